@@ -1,0 +1,203 @@
+#!/bin/bash
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
+cd "$SIGNOFF_DIR"
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# STIMULUS PLAN
+# 50 MHz reference with its first rising edge at 20 ns. Two cycles run at zero offset, then two
+# cycles per offset with ref leading, two at zero phase error at the detector, and fb leading.
+# Offsets run from 0.2 to 2.0 ns, in 50 ps steps from 0.5 to 1.6 ns where the threshold lies at
+# every corner. The zero-error point follows 2.0 ns of lead, so late must clear on the narrowest
+# pulse. Its offset is known after the delay run, and the delay run uses only the first two cycles.
+period=20
+first=20
+edge=0.1
+cycles=2
+make_plan() {
+  # make_plan ZERO_OFFSET offset|kind
+  awk -v n=$cycles -v zero="$1" -v what="$2" '
+    function emit(value, kind,   c) { for (c = 1; c <= n; c++) printf " %s", (what == "kind" ? kind : value) }
+    BEGIN {
+      printf (what == "kind" ? "start start" : "0 0")
+      for (sign = 1; sign >= -1; sign -= 2) {
+        if (sign < 0) emit(sprintf("%.4f", zero), "zero")
+        for (i = 4; i <= 40; i++) {
+          if (i < 10 && i % 4 != 0) continue
+          if (i > 32 && i % 4 != 0) continue
+          emit(sprintf("%.2f", sign * i / 20), sign > 0 ? "lead" : "lag")
+        }
+      }
+    }'
+}
+plan=$(make_plan 0 offset)
+kinds=$(make_plan 0 kind)
+ncycles=$(wc -w <<< "$plan")
+
+pwl() {
+  # rising edge at every reference edge, moved by the cycle offset for fb
+  awk -v name="$1" -v f=$first -v p=$period -v e=$edge -v v="$vdd" -v plan="$plan" -v n="$2" 'BEGIN {
+    split(plan, s, " ")
+    printf "+ 0 0"
+    for (k = 1; k <= n; k++) {
+      t = f + (k - 1) * p + (name == "fb" ? s[k] : 0)
+      printf "\n+ %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", t, t + e, v, t + p / 2, v, t + p / 2 + e
+    }
+    printf "\n"
+  }'
+}
+
+common() {
+  cat <<EOF
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.option method=trap
+
+* SUPPLY AND PUMP BIAS
+Vdd vdd 0 $vdd
+Iref ibias 0 10u
+Vmid vmid 0 0.6
+Vctrl vctrl 0 0.6
+
+* CONTROL THROUGH 1 KOHM
+Ven en_src 0 pwl(0 0 5n 0 5.1n $vdd)
+Ren en_src cp_en 1k
+Vpre pre_src 0 0
+Rpre pre_src preset 1k
+
+* DETECTOR AND ITS PUMP
+Vref ref_src 0 pwl(
+$(pwl ref "$1"))
+Vfb fb_src 0 pwl(
+$(pwl fb "$1"))
+Rref ref_src ref_clk 1k
+Rfb fb_src fb_clk 1k
+xpfd ref_clk fb_clk cp_en up up_b dn dn_b late vdd 0 pfd
+xcp up up_b dn dn_b cp_en preset vmid ibias vctrl vdd 0 cp
+
+* TOP-LEVEL WIRE LOADS
+cw_ref_clk ref_clk 0 40f
+cw_fb_clk fb_clk 0 20f
+cw_up up 0 10f
+cw_up_b up_b 0 10f
+cw_dn dn 0 10f
+cw_dn_b dn_b 0 10f
+EOF
+}
+
+# DELAYS AT ZERO OFFSET
+# The first two cycles of the plan run with tight tolerances. A plain retime flip-flop on the same
+# reference, loaded by a flip-flop clock and an inverter like ck_ref, gives the clock-to-Q that
+# the reference path must match. The reset overlap is the time up and dn are both high.
+cat > pfd_delay.sp <<EOF
+* detector delays at zero offset
+$(common 2)
+Vrd rd_src 0 pwl(0 0 30n 0 30.1n $vdd)
+Rrd rd_src rd 1k
+Xrt rt rt_n ref_clk rd cp_en vdd 0 sg13g2_dfrbp_1
+Xrtl rt_l1 rt_l2 rt vdd cp_en vdd 0 sg13g2_dfrbp_1
+Xrti rt_l3 rt vdd 0 sg13g2_inv_1
+
+.option reltol=1e-4
+.tran 10p 55n 0 20p
+.control
+set num_threads=1
+run
+meas tran ref_edge when v(ref_clk)=$half rise=1 td=35n
+meas tran ckref_edge when v(xpfd.ck_ref)=$half rise=1 td=35n
+meas tran ckfb_edge when v(xpfd.ck_fb)=$half rise=1 td=35n
+meas tran retime_edge when v(rt)=$half rise=1 td=35n
+meas tran up_rise when v(up)=$half rise=1 td=35n
+meas tran dn_rise when v(dn)=$half rise=1 td=35n
+meas tran up_fall when v(up)=$half fall=1 td=35n
+meas tran dn_fall when v(dn)=$half fall=1 td=35n
+let ckref_delay = 1e9*(ckref_edge - ref_edge)
+let retime_delay = 1e9*(retime_edge - ref_edge)
+let skew = 1e9*(ckfb_edge - ckref_edge)
+let last_rise = up_rise
+if dn_rise > up_rise
+  let last_rise = dn_rise
+end
+let first_fall = up_fall
+if dn_fall < up_fall
+  let first_fall = dn_fall
+end
+let overlap = 1e9*(first_fall - last_rise)
+echo figure ck_ref_delay_ns \$&ckref_delay
+echo figure retime_ckq_ns \$&retime_delay
+echo figure reset_pulse_ns \$&overlap
+echo figure zero_offset_error_ns \$&skew
+.endc
+.end
+EOF
+ngspice -b pfd_delay.sp > pfd_delay.log 2>&1 || { echo "ngspice failed, see $SIGNOFF_DIR/pfd_delay.log" >&2; exit 1; }
+awk '$1 == "figure" { print $2, $3 }' pfd_delay.log > pfd_late.figures
+skew=$(awk '$1 == "zero_offset_error_ns" { print $2 }' pfd_late.figures)
+[[ "$skew" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "zero-offset error not measured, see $SIGNOFF_DIR/pfd_delay.log" >&2; exit 1; }
+
+# OFFSET SWEEP
+# The detector phase error of each point is its source offset plus the error measured at zero
+# offset, because the paths from the sources to ck_ref and ck_fb do not change with the offset.
+plan=$(make_plan "$(awk -v s="$skew" 'BEGIN { print -s }')" offset)
+stop=$(awk -v f=$first -v p=$period -v n="$ncycles" 'BEGIN { print f + n * p }')
+cat > pfd_late.sp <<EOF
+* pfd lock window
+$(common "$ncycles")
+
+.save v(late)
+* A tight truncation error is needed here, because the default moves the threshold by 0.1 ns.
+.option trtol=1
+.tran 10p ${stop}n 0 200p
+.control
+set num_threads=1
+run
+wrdata pfd_late.txt v(late)
+.endc
+.end
+EOF
+ngspice -b pfd_late.sp > pfd_late.log 2>&1 || { echo "ngspice failed, see $SIGNOFF_DIR/pfd_late.log" >&2; exit 1; }
+[ -s pfd_late.txt ] || { echo "no waveform, see $SIGNOFF_DIR/pfd_late.log" >&2; exit 1; }
+
+# THRESHOLDS
+# late of each point is read 14 ns after the reference edge of its last cycle. The threshold is
+# the midpoint between the largest error that leaves late low and the smallest that sets it, and
+# the bench fails unless late switches exactly once on each side and clears at zero error.
+awk -v f=$first -v p=$period -v n="$ncycles" -v h="$half" -v plan="$plan" -v kinds="$kinds" -v cyc=$cycles -v skew="$skew" '
+  BEGIN { split(plan, shift, " "); split(kinds, kind, " "); k = 1 }
+  {
+    t = $1 * 1e9
+    while (k <= n && t >= f + (k - 1) * p + 14) { late_at[k] = ($2 > h); k++ }
+  }
+  END {
+    lo["lead"] = -1; hi["lead"] = -1; lo["lag"] = -1; hi["lag"] = -1
+    for (j = 2 + cyc; j <= n; j += cyc) {
+      if (!(j in late_at)) { print "late not sampled in cycle " j > "/dev/stderr"; exit 1 }
+      x = kind[j]
+      if (x == "zero") {
+        if (late_at[j]) { print "late does not clear at zero phase error" > "/dev/stderr"; exit 1 }
+        continue
+      }
+      err = shift[j] + skew
+      mag = err < 0 ? -err : err
+      if (kind[j - cyc] == x && late_at[j] != late_at[j - cyc]) flips[x]++
+      if (!late_at[j] && mag > lo[x]) lo[x] = mag
+      if (late_at[j] && (hi[x] < 0 || mag < hi[x])) hi[x] = mag
+    }
+    for (x in lo)
+      if (flips[x] == 1 && lo[x] >= 0 && hi[x] > lo[x]) print "late_threshold_" x "_ns", (lo[x] + hi[x]) / 2
+  }' pfd_late.txt >> pfd_late.figures
+
+# Every figure must be present and numeric, or the bench fails.
+status=0
+for name in late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_delay_ns retime_ckq_ns; do
+  value=$(awk -v n="$name" '$1 == n { print $2 }' pfd_late.figures)
+  if [[ "$value" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+    printf '%s = %.3f\n' "$name" "$value"
+  else
+    echo "missing $name, see $SIGNOFF_DIR/pfd_late.log and pfd_delay.log" >&2
+    status=1
+  fi
+done
+exit $status

@@ -1,0 +1,58 @@
+.subckt cp up up_b dn dn_b cp_en preset vmid ibias vctrl vdd vss
+
+* CONTROL INVERTERS
+Xinven en_b cp_en vdd vss sg13g2_inv_1 $ static, smallest cell
+Xinvpre preset_b preset vdd vss sg13g2_inv_1 $ static, smallest cell
+
+* REFERENCE MIRROR
+* Unit PMOS is 10/2 um and unit NMOS 2/4 um, both at 2.5 uA. The reference rails pass through
+* always-on devices at the current density of the enable switches, so the enable drop is matched.
+XMPR ref_rail vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 $ 16 um at 20 uA, density of the up enable
+XMPD ibias ibias ref_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=4 $ 4 units take the 10 uA of biasref
+XMPF nfeed ibias ref_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=4 $ 4 units, 10 uA to the NMOS side
+XMPFS nbias vss nfeed vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ narrow, puts nfeed mid-range of the up node
+XMNC nbias vcas nref vss sg13_lv_nmos w=2u l=2u ng=1 m=4 $ cascode, twice the W/L of a unit for low drive
+XMND nref nbias nref_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=4 $ 4 units, about 0.15 V overdrive
+XMNR nref_rail vdd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1 $ 3.2 um at 10 uA, density of the dn enable
+
+* CASCODE BIAS
+XMPV vcas ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=1 $ 1 unit, 2.5 uA
+XMNV vcas vcas vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 $ W/L 1/8, puts nref near 0.2 V
+
+* TAIL BIAS
+XMPT tbias ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=1 $ 1 unit, 2.5 uA
+XMNT tbias tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ weak inversion, low saturation voltage
+
+* UP BRANCH
+XMPE up_rail en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=5 $ 20 um, about 3 mV at 25 uA
+XMPU up_node ibias up_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=10 $ 10 units, 0.15 V overdrive leaves room at vctrl 0.84 V and 1.14 V
+* The up switches saturate below vctrl 0.65 V and hold up_node at one voltage in both states.
+XMPS vctrl up_b up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ narrow, it leaks about 50 pA/um into vctrl at 125 C
+XMPH hold up up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ same as the vctrl switch
+
+* DN BRANCH
+XMNS vctrl dn dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ 15 mV or less at vctrl 0.36 V
+XMNH hold dn_b dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ same as the vctrl switch
+XMNK dn_node vcas dn_mid vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ 10 cascode units, dn_mid tracks nref
+XMNU dn_mid nbias dn_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=10 $ 10 units, 25 uA
+XMNE dn_rail cp_en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 $ 8 um, about 2 mV at 25 uA
+
+* HOLD BUFFER
+* Two stages, so the idle nodes stay within 2 mV of vctrl from 0.30 to 0.90 V. The second stage
+* runs at three times the current of a load device in three times its width, so ota_y sits at
+* ota_x and the buffer has no built-in offset.
+XMT tail tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 $ 8 units, 20 uA
+XMA ota_x hold tail vss sg13_lv_nmos w=16u l=1u ng=4 m=1 $ weak inversion, 0.25 V gate drive at 0.30 V input
+XMB ota_y vctrl tail vss sg13_lv_nmos w=16u l=1u ng=4 m=1 $ same as XMA
+XMLA ota_x ota_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 $ low gate drive keeps the pair saturated to 0.84 V
+XMLB ota_y ota_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 $ same as XMLA
+XMO hold ota_y vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 m=1 $ 3x XMLA at 30 uA
+XMS hold tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=12 $ 12 units, 30 uA sinks an idle up branch
+XCC ota_y comp cap_cmim w=31.5u l=31.5u $ 1.5 pF Miller, follower bandwidth 18 to 36 MHz without peaking
+XRZ comp hold vss rppd w=1u l=7u b=0 $ 1.9 kohm moves the Miller zero into the left half plane
+XCH hold vss cap_cmim w=25u l=25u $ 0.94 pF carries the node through switching edges
+
+* PRESET SWITCH
+XMQN vctrl preset vmid vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1 $ a few kohm at vmid, small beside the filter resistor
+XMQP vctrl preset_b vmid vdd sg13_lv_pmos w=1u l=0.3u ng=1 m=1 $ small, its junction leaks into vctrl
+.ends cp
