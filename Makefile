@@ -39,9 +39,7 @@ vco: meas
 	signoff sim signoff/rintile.toml vco --corner tt
 
 loop-behavioural: deps
-	mkdir -p $(BUILD)/loop_behavioural
-	cp benches/loop_behavioural.sp $(BUILD)/loop_behavioural/
-	cd $(BUILD)/loop_behavioural && ngspice -b loop_behavioural.sp
+	cd benches && ngspice -b loop_behavioural.sp
 
 # PLOTS
 $(PLOT_PYTHON):

@@ -9,9 +9,10 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # STIMULUS PLAN
 # 50 MHz reference with its first rising edge at 20 ns. Two cycles run at zero offset, then two
 # cycles per offset with ref leading, two at zero phase error at the detector, and fb leading.
-# Offsets run from 0.2 to 2.0 ns, in 50 ps steps from 0.5 to 1.6 ns where the threshold lies at
-# every corner. The zero-error point follows 2.0 ns of lead, so late must clear on the narrowest
-# pulse. Its offset is known after the delay run, and the delay run uses only the first two cycles.
+# Offsets run from 0.1 to 2.0 ns, in 50 ps steps from 0.5 to 1.6 ns where the threshold lies at
+# every corner. The steps of 100 ps below 0.5 ns keep a window that is far too short measurable.
+# The zero-error point follows 2.0 ns of lead, so late must clear on the narrowest pulse. Its
+# offset is known after the delay run, and the delay run uses only the first two cycles.
 period=20
 first=20
 edge=0.1
@@ -24,8 +25,8 @@ make_plan() {
       printf (what == "kind" ? "start start" : "0 0")
       for (sign = 1; sign >= -1; sign -= 2) {
         if (sign < 0) emit(sprintf("%.4f", zero), "zero")
-        for (i = 4; i <= 40; i++) {
-          if (i < 10 && i % 4 != 0) continue
+        for (i = 2; i <= 40; i++) {
+          if (i < 10 && i % 2 != 0) continue
           if (i > 32 && i % 4 != 0) continue
           emit(sprintf("%.2f", sign * i / 20), sign > 0 ? "lead" : "lag")
         }

@@ -104,6 +104,9 @@ for band in $(seq 0 15); do
         fail "band $band: no linearity"
 done
 
+# TUNING CURVES
+awk 'BEGIN { print "band,vctrl_v,freq_mhz" } { print $1 "," $2 "," $3 }' "$table" > "$dir/tuning.csv"
+
 # FIGURES
 # Ranges and fits use the central 80% of the control range (0.36 to 0.84 V).
 errors=$(for band in $(seq 0 15); do awk -v b=$band '$1 == "error_pct" { print b, $2 }' "$dir/linearity$band.txt"; done)
