@@ -6,6 +6,8 @@ dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 templates=$root/benches/loop
 top=$root/circuits/rintile_analog.sp
+# The netlist holds only the kit cells of our blocks, and the clock-root load is a kit cell too.
+cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 rtmeas=${RTMEAS:-$root/build/bin/rtmeas}
 
 # Detector inputs as named inside pfd.sp
@@ -25,7 +27,7 @@ fail() {
 mkdir -p "$dir"
 cd "$dir"
 [[ -x $rtmeas ]] || fail "$rtmeas is missing (make meas)"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$top"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$top" "$cells"; do
     [[ -r $file ]] || fail "$file is missing"
 done
 level=$(awk -v v="$vdd" 'BEGIN { print v/2 }')
@@ -47,7 +49,8 @@ fi
 write_deck() {
     local template=$1 deck=$2 pair
     shift 2
-    local script=(-e "s|@HEADER@|$SIGNOFF_HEADER|g" -e "s|@NETLIST@|$SIGNOFF_NETLIST|g" -e "s|@TOP@|$top|g")
+    local script=(-e "s|@HEADER@|$SIGNOFF_HEADER|g" -e "s|@NETLIST@|$SIGNOFF_NETLIST|g" -e "s|@TOP@|$top|g"
+        -e "s|@CELLS@|$cells|g")
     for pair in "$@"; do
         script+=(-e "s|@${pair%%=*}@|${pair#*=}|g")
     done

@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - blocker
      - ring_en and div_sync retimed by kit flip-flops clocked by ref_clk, the reference through a matching flip-flop, detector released on the following falling edge, skew under 0.4 ns and fitted into the model.
      - a restart bench at each corner; model relock at 125 °C at every level
-     - retime flip-flops built; bench and model not yet
+     - retime flip-flops built; a hand run shows −454 ps at ff_cold, 300 MHz (doc/runs.md); bench and model not yet
    * - R4
      - Measured only at vmid, a level just out of reach gives the same search trace as one just within reach.
      - major
@@ -71,8 +71,8 @@ The plan was reviewed against the specification before design work, by reviewers
      - About 730 instances at up to 220k steps gave 20 to 44 minutes a corner.
      - major
      - The kit device's own ng and m keep the loop small, it starts near lock and saves only measured nodes, and a corner over 30 minutes uses the two-run form.
-     - run times in the sign-off report for each bench and corner; the loop's CPU time and step count
-     - yes
+     - run times in the sign-off report for each bench and corner; the loop's CPU time (doc/runs.md); a make target printing the loop's step counts at ss_hot
+     - run times yes; step-count target not yet
    * - S1
      - After loss of lock on a fast die the search runs band 15 at vmid, near 1150 MHz, and full pulses reach the tile's logic built for 600 MHz.
      - major
@@ -95,5 +95,5 @@ The plan was reviewed against the specification before design work, by reviewers
      - late samples up or dn 1 ns after it rises, but the pulse includes the reset overlap, so the lock window is about half the stated 1 ns.
      - major
      - The lock-window delay is 1 ns plus the reset overlap; the switching point is measured for both signs at each corner and used by the model.
-     - pfd late bench at each corner; the model's lock window
-     - pfd bench yes; model not yet
+     - pfd late bench at each corner, with the project's rows lock_window_lead and lock_window_lag and a planted fault; the model's lock window
+     - pfd bench and rows yes; model not yet

@@ -3,6 +3,7 @@ rintile closed loop at 600 MHz, N = 12, from preset codes with a phase step
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
+.include @CELLS@
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

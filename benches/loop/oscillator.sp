@@ -3,6 +3,7 @@ rintile oscillator at the loop's corner, pump open, vctrl forced
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
+.include @CELLS@
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
