@@ -22,7 +22,7 @@ def main(source, target):
     top.plot(time, error, marker=".", linewidth=1)
     top.axhspan(-300, 300, color="#dde8f5", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Lock at 600 MHz, N = 12, every block on transistors, tt")
+    top.set_title("Lock at 600 MHz, N = 12, every block on transistors, schematic, tt")
     top.grid(alpha=0.3)
     bottom.plot(time, vctrl, linewidth=1)
     bottom.set_ylabel("vctrl (V)")

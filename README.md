@@ -32,7 +32,27 @@ circuits/rintile_analog.sp connects the blocks and carries the estimated wire lo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit junction areas and estimated wire loads, no layout yet) and was printed by the sign-off run of `make check` on this revision, one run per corner. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| lowest frequency of band 0, central 80% | at most 300 MHz | 178.3 MHz | 116.0 MHz | 260.4 MHz | vco |
+| highest frequency of band 15, central 80% | at least 600 MHz | 1054 MHz | 787 MHz | 1415 MHz | vco |
+| least overlap of adjacent bands | at least 10% | 59.8% | 80.3% | 24.2% | vco |
+| period linearity, worst band | at most 3% | 1.12% | 2.25% | 0.96% | vco |
+| Kvco at 600 MHz (band, vctrl) | none (plan 360 to 510 MHz/V) | 465 MHz/V (8, 0.61 V) | 625 MHz/V (14, 0.61 V) | 355 MHz/V (4, 0.67 V) | vco |
+| lock, phase error over the last 20 reference cycles | at most 300 ps | 25.6 ps | 10.9 ps | 12.8 ps | loop |
+| lock, frequency error over the same cycles | at most 0.1% | 0.0005% | 0.0002% | 0.0004% | loop |
+| power at 600 MHz | at most 14 mW at tt | 2.80 mW | 2.05 mW | 3.97 mW | loop |
+| lock window, reference leading (project row) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late |
+| lock window, feedback leading (project row) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late |
+| up and dn current match over 0.36 to 0.84 V (project row) | at most 5% | 1.58% | 1.82% | 1.91% | cp_current |
+
+The loop bench starts from a preset band and vctrl that it finds with two short oscillator runs of its own, with the reference stepped by 2.5 ns, and runs 2.5 µs on every block's transistors (power counts the IP's supply, not the clock-root load). Duty cycle, static phase error, jitter, relock and level change are not measured yet; their benches and the model are listed in signoff/pending. doc/runs.md holds the runs made by hand outside CI, and the two plots below are made by `make plots` (scripts/plot_tuning.py and scripts/plot_lock.py) from the same benches.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ## Tools
 
@@ -54,4 +74,10 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-STATUS_TEXT
+The first closed loop is built: every analog block is on transistors, and the loop locks at 600 MHz at tt in ngspice. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
+- the controller (its rules are in doc/controller.md), the loop model, the ring and vcobias layout, and the controller's OpenROAD flow are not built yet, nor the three planted faults that come with them;
+- the duty-cycle and static-phase-error rows need their mismatch benches, and jitter, relock and level change need the model;
+- the whole transistor loop command takes 28 to 34 minutes of CPU a corner, so the specification's two-run form is to replace it;
+- the restart skew misses 0.4 ns at ff_cold and 300 MHz (doc/runs.md).
+
+More notes: doc/design_review.rst (the review of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix), doc/runs.md (runs made by hand outside CI) and doc/controller.md.

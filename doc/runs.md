@@ -11,7 +11,17 @@ The loop bench (benches/loop.sh) first picks its band and vctrl from two short o
 | tt | 3 µs | 24.7 | 0.0001 | 2.80 | 1989 s |
 | ss_hot | 3 µs | 10.9 | 0.0002 | 2.05 | 1372 s |
 
-At tt the phase error falls below 200 ps within 0.4 µs of the step and then settles with the filter's zero (R·C1 = 0.56 µs): 56 ps at 1.2 µs, 35 ps at 1.6 µs and 24 ps at 3 µs. A corner takes over 30 minutes of CPU at 3 µs, so the specification's two-run form is to replace the whole-loop run at the corners (listed in signoff/pending). CI_LOOP_TIMES
+At tt the phase error falls below 200 ps within 0.4 µs of the step and then settles with the filter's zero (R·C1 = 0.56 µs): 56 ps at 1.2 µs, 35 ps at 1.6 µs and 24 ps at 3 µs. A corner took over 30 minutes of CPU at 3 µs.
+
+In the sign-off run of `make check` with the 2.5 µs loop run, the three corners ran side by side with the other benches on 8 cores:
+
+| corner | band choice runs | closed loop (2.5 µs) | whole command | lock_error_ps |
+|---|---|---|---|---|
+| tt | 384 s | 1497 s | 1881 s | 25.6 |
+| ss_hot | 334 s | 1339 s | 1673 s | 10.9 |
+| ff_cold | 441 s | 1567 s | 2008 s | 12.8 |
+
+The closed loop itself takes 22 to 26 minutes of CPU a corner, and the whole command 28 to 34 minutes, over 30 at tt and ff_cold. The whole sign-off run took 44 minutes of wall time.
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`, ideal blocks with Icp = 25 µA, Kvco = 0.44 GHz/V, 14 kΩ, 40 pF and 1.2 pF): it settles within 100 ps in 0.82 µs, with 1.96 MHz of bandwidth and 63° of phase margin with the half-period sampling delay. The blocks were then swapped for transistors one at a time. Each step locked:
 
