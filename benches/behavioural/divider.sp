@@ -7,6 +7,7 @@ asyncff sync clock_ref null null started null div_ff
 .model div_ff d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
 
 * COUNTER
+* divide_ratio comes from the deck, and ndiv is not read.
 * The ring clock is held off until the start flip-flop is set, so the count begins at zero
 * on the ring's first rising edge.
 agate [clock started] gated div_and

@@ -9,6 +9,7 @@ arunout [run] [running] ring_drive
 .model ring_drive dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
 * PHASE INTEGRATORS
+* lock_frequency, lock_vctrl and vco_gain come from the deck, and the band code is not read.
 * Phase is kept as lock_frequency*(time - stopped) + excess, so that both integrators stay small
 * and the simulator's relative tolerance never acts on thousands of cycles.
 bstop stop_rate vss v = 1 - v(running,vss)
