@@ -48,3 +48,8 @@ Each failure met while building the first closed loop, with its cause and its fi
 - The first lock-window chain set late at 0.3 ns, because the delay cells ran at 0.35 ns under their light load instead of the 0.42 ns assumed. Fix: buf_1, four dlygate4sd3 and one dlygate4sd2, about 1.6 ns at tt, which is the reset overlap plus 1 ns.
 - Default tolerances moved the measured late threshold by 0.1 ns and the edge times by ±20 ps. Fix: trtol = 1 in the sweep, a separate short delay run at reltol = 1e-4, and each point's error taken as the source offset plus an error calibrated once at zero offset.
 - The first late bench took 16.6 minutes because a 10 ps tstep capped the time step. Fix: a 200 ps maximum step in the sweep and the delays in a short run of their own, about 3.2 minutes.
+
+## loop bench
+- The sg13g2_buf_16 load was placed with its output on clk_out, so it fought outbuf and clk_out swung only 0.74 to 1.2 V. Fix: the cell's pin order (X A VDD VSS) in both loop templates.
+- With the behavioural pfd, which has no retime flip-flop on ck_ref, the first compared edges were only 1.74 ns apart. Fix: the bench fails when the first error is under 2 ns; with the real blocks it is −2.7 to −2.8 ns.
+- In the sign-off netlist the clock-root load's kit cell was missing, because only our blocks' kit cells are supplied. Fix: the loop decks include the kit's cell library.

@@ -4,12 +4,13 @@ These runs are made by hand with the benches in benches/, on the schematics with
 
 ## Closed transistor loop, CPU time
 
-The loop bench (benches/loop.sh) first picks its band and vctrl from two short oscillator runs and then runs the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs loop run on one thread while other benches shared the machine. Since then the bench runs 2.5 µs, which the settled tails below allow.
+The loop bench (benches/loop.sh) first picks its band and vctrl from two short oscillator runs and then runs the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs (tt) or 2.5 µs loop run on one thread while other benches shared the machine. Since then the bench runs 2.5 µs, which the settled tails below allow.
 
 | corner | loop run | lock_error_ps | freq_error_pct | power_mw | CPU of the loop run |
 |---|---|---|---|---|---|
 | tt | 3 µs | 24.7 | 0.0001 | 2.80 | 1989 s |
-| ss_hot | 3 µs | 10.9 | 0.0002 | 2.05 | 1372 s |
+| ss_hot | 2.5 µs | 10.9 | 0.0002 | 2.05 | 1372 s |
+| ff_cold | 2.5 µs | 12.8 | 0.0004 | 3.97 | 1582 s |
 
 At tt the phase error falls below 200 ps within 0.4 µs of the step and then settles with the filter's zero (R·C1 = 0.56 µs): 56 ps at 1.2 µs, 35 ps at 1.6 µs and 24 ps at 3 µs. A corner took over 30 minutes of CPU at 3 µs.
 
@@ -27,10 +28,15 @@ The loop was closed on behavioural blocks first (`make loop-behavioural`, ideal 
 
 | step | blocks on transistors | lock_error_ps | freq_error_pct | CPU |
 |---|---|---|---|---|
-| 4 | lpf, refbuf, vcobias and ring, cp with biasref | 13.4 | 0.0001 | 1130 s |
-| 5 | as 4, and the divider | 2.1 | 0.0011 | 1652 s |
-| 6 | as 5, and the pfd | 27.1 | 0.0000 | 2256 s |
+| 1 | lpf | 1.3 | 0.0001 | 29 s |
+| 2 | as 1, and refbuf | 1.2 | 0.0002 | 84 s |
+| 3 | as 2, and biasref, vcobias and ring | 3.2 | 0.0009 | 1010 s |
+| 4 | as 3, and cp | 13.4 | 0.0001 | 1130 s |
+| 5 | as 3, and the divider | 2.1 | 0.0011 | 1652 s |
+| 6 | as 4, and the pfd | 27.1 | 0.0000 | 2256 s |
 | all | every block, outbuf with its load included | 24.7 | 0.0001 | 1989 s |
+
+With the measured Icp, Kvco and an AC fit of the filter, the phase margin with the half-period sampling delay is 63.1° at tt (2.01 MHz), 58.1° at ss_hot (2.51 MHz) and 64.2° at ff_cold (1.66 MHz), calculated, not simulated. ss_hot misses the plan's 60° because of the Kvco spread. A C2 of 0.8 pF would give at least 61.7° at every corner at about 1.5 times the reference ripple; it is not made yet.
 
 ## Ring stop (R6)
 
