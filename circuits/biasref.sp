@@ -1,5 +1,3 @@
-* rintile bias reference
-
 .subckt biasref ibias vmid vdd vss
 
 * BETA MULTIPLIER

@@ -5,15 +5,15 @@ Xinven en_b cp_en vdd vss sg13g2_inv_1 $ static, smallest cell
 Xinvpre preset_b preset vdd vss sg13g2_inv_1 $ static, smallest cell
 
 * REFERENCE MIRROR
-* Unit PMOS is 10/2 um and unit NMOS 2/4 um, both at 2.5 uA. The reference rails pass through
-* always-on devices at the current density of the enable switches, so the enable drop is matched.
-XMPR ref_rail vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 $ 16 um at 20 uA, density of the up enable
+* Unit PMOS is 10/2 um and unit NMOS 2/4 um, both at 2.5 uA. The reference and output rails pass
+* through always-on devices at one current density, so their drops match.
+XMPR ref_rail vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 $ 16 um at 20 uA, density of XMPE
 XMPD ibias ibias ref_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=4 $ 4 units take the 10 uA of biasref
 XMPF nfeed ibias ref_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=4 $ 4 units, 10 uA to the NMOS side
-XMPFS nbias vss nfeed vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ narrow, puts nfeed mid-range of the up node
+XMPFS nbias vss nfeed vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1 $ narrow, puts nfeed mid-range of the up node
 XMNC nbias vcas nref vss sg13_lv_nmos w=2u l=2u ng=1 m=4 $ cascode, twice the W/L of a unit for low drive
 XMND nref nbias nref_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=4 $ 4 units, about 0.15 V overdrive
-XMNR nref_rail vdd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1 $ 3.2 um at 10 uA, density of the dn enable
+XMNR nref_rail vdd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1 $ 3.2 um at 10 uA, density of XMNE
 
 * CASCODE BIAS
 XMPV vcas ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=1 $ 1 unit, 2.5 uA
@@ -24,18 +24,30 @@ XMPT tbias ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=1 $ 1 unit, 2.5 uA
 XMNT tbias tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ weak inversion, low saturation voltage
 
 * UP BRANCH
-XMPE up_rail en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=5 $ 20 um, about 3 mV at 25 uA
+* The sources keep running while the pump is open, and cp_en only steers their current to the
+* hold node. The enables sit behind the vctrl switches to keep every moving gate off vctrl. While
+* the pump is open, the keepers hold the switch sources at the hold node to stop the switches
+* leaking.
+XMPE up_rail vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=5 $ always on, 20 um, about 3 mV at 25 uA
 XMPU up_node ibias up_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=10 $ 10 units, 0.15 V overdrive leaves room at vctrl 0.84 V and 1.14 V
+XMPG up_sw en_b up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ enable
+XMPW hold cp_en up_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ keeper, carries no current
+XMPM up_idle vss up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ always on, same drop as XMPG
+XMPO hold cp_en up_idle vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ idle path while open
 * The up switches saturate below vctrl 0.65 V and hold up_node at one voltage in both states.
-XMPS vctrl up_b up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ narrow, it leaks about 50 pA/um into vctrl at 125 C
-XMPH hold up up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ same as the vctrl switch
+XMPS vctrl up_b up_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ narrow, it leaks about 50 pA/um into vctrl at 125 C
+XMPH hold up up_idle vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ same as XMPS
 
 * DN BRANCH
-XMNS vctrl dn dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ 15 mV or less at vctrl 0.36 V
-XMNH hold dn_b dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ same as the vctrl switch
+XMNS vctrl dn dn_sw vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ 15 mV or less at vctrl 0.36 V
+XMNH hold dn_b dn_idle vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ same as XMNS
+XMNG dn_sw cp_en dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ enable
+XMNW hold en_b dn_sw vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ keeper, carries no current
+XMNM dn_idle vdd dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ always on, same drop as XMNG
+XMNO hold en_b dn_idle vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ idle path while open
 XMNK dn_node vcas dn_mid vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ 10 cascode units, dn_mid tracks nref
 XMNU dn_mid nbias dn_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=10 $ 10 units, 25 uA
-XMNE dn_rail cp_en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 $ 8 um, about 2 mV at 25 uA
+XMNE dn_rail vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 $ always on, 8 um, about 2 mV at 25 uA
 
 * HOLD BUFFER
 * Two stages, so the idle nodes stay within 2 mV of vctrl from 0.30 to 0.90 V. The second stage

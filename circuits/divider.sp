@@ -6,8 +6,12 @@
 xsync sync sync_n ref_clk div_sync vdd vdd vss sg13g2_dfrbp_1
 
 * INPUT BUFFER
-XMIP clock clk vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ sg13g2_inv_2 size, the load the ring tap expects
-XMIN clock clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sg13g2_inv_2 size
+* The counter counts rising edges of clk. The ring taps stage 3 for it, whose first rise after
+* a restart comes eight stage delays after the enable, which holds the restart skew near zero.
+XMIP clk_n clk vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ sg13g2_inv_2 size, the load the ring tap expects
+XMIN clk_n clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sg13g2_inv_2 size
+XMBP clock clk_n vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ drives the counter's clock loads
+XMBN clock clk_n vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
 
 * RIPPLE COUNTER
 * Four TSPC toggle stages, each clocked by the rising edge of the one before, hold the count

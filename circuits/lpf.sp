@@ -1,7 +1,7 @@
 .subckt lpf vctrl vss
 
 * VALUES
-.param r=14k c1=40p c2=1.2p
+.param r=12.5k c1=40p c2=0.9p
 
 * GEOMETRY
 * rppd is 260 ohm/sq at res_typ on a width grown by 12 nm, plus 35 ohm.um of head resistance at each end.
@@ -15,7 +15,7 @@
 .param c2side={1e-6*(-0.16e-15 + sqrt(0.0256e-30 + 6e-15*c2))/3e-15}
 
 * ZERO RESISTOR
-XR vctrl mid vss rppd w={rw} l={rl} b={rb} $ 1 um wide, one bend, two 26.5 um legs at 14 kohm
+XR vctrl mid vss rppd w={rw} l={rl} b={rb} $ 1 um wide, one bend, two 23.6 um legs at 12.5 kohm
 
 * INTEGRATING CAPACITOR
 XC1a mid vss cap_cmim w={c1side} l={c1side} $ six plates of 66.6 um at 40 pF, up to 50 pF stays within 75 um
@@ -26,5 +26,5 @@ XC1e mid vss cap_cmim w={c1side} l={c1side} $ same
 XC1f mid vss cap_cmim w={c1side} l={c1side} $ same
 
 * RIPPLE CAPACITOR
-XC2 vctrl vss cap_cmim w={c2side} l={c2side} $ one 28.2 um plate at 1.2 pF
+XC2 vctrl vss cap_cmim w={c2side} l={c2side} $ one 24.4 um plate at 0.9 pF
 .ends lpf

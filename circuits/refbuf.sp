@@ -1,5 +1,3 @@
-* rintile reference buffer
-
 .subckt refbuf ref_in ref_clk vdd vss
 
 * SCHMITT INPUT

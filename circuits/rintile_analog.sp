@@ -1,7 +1,5 @@
-* rintile analog top
-
-.subckt rintile_analog ref_in clk_out ref_clk fb_clk late vctrl
-+ band0 band1 band2 band3 ndiv0 ndiv1 ndiv2 ndiv3
+.subckt rintile_analog ref_in clk_out ref_clk fb_clk late vhi vlo vctrl
++ band0 band1 band2 band3 band4 ndiv0 ndiv1 ndiv2 ndiv3
 + ring_en div_sync cp_en preset clk_en vdd vss
 
 * REFERENCE AND DETECTOR
@@ -15,7 +13,8 @@ xlpf vctrl vss lpf
 
 * OSCILLATOR
 xvcobias vctrl vmid vbp vbn vdd vss vcobias
-xring vbp vbn band0 band1 band2 band3 ring_en ref_clk tap_div tap_out vdd vss ring
+xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd vss ring
+xvmon vctrl vhi vlo vdd vss vmon
 
 * FEEDBACK AND OUTPUT
 xdivider tap_div ndiv0 ndiv1 ndiv2 ndiv3 div_sync ref_clk fb_clk vdd vss divider
@@ -30,6 +29,8 @@ cw_up_b up_b vss 10f
 cw_dn dn vss 10f
 cw_dn_b dn_b vss 10f
 cw_vctrl vctrl vss 20f
+cw_vhi vhi vss 10f
+cw_vlo vlo vss 10f
 cw_vmid vmid vss 20f
 cw_ibias ibias vss 20f
 cw_vbp vbp vss 60f

@@ -38,13 +38,14 @@ XMA2 vb2 vb2 vss vss sg13_lv_nmos w=5.4u l=2u $ matches XMA1
 
 * OUTPUT STAGE
 * The follower drops vb1 by one vgs, so the output overdrive is V0 - sqrt(I1/kA) and the
-* output current rises with vctrl. The reference diodes are 1 um long for low flicker noise.
+* output current rises with vctrl. Both output branches carry at least 250 uA at every corner and
+* 1 um devices, because their noise moves every ring stage at once.
 XMFO vdd vb1 vg vss sg13_lv_nmos w=60u l=1u ng=6 $ wide, holds vg above the sink's saturation at 0.84 V
 XMKO vg vsink vss vss sg13_lv_nmos w=20u l=2u $ I0/2
-XMO vbn vg vdd vdd sg13_lv_pmos w=1.8u l=1u m=12 $ 12 replica units, 370 uA at tt and vmid
-XMND vbn vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 $ reference of the NMOS starving legs
-XMNM vbp vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 $ matches XMND
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=73u l=1u ng=8 $ reference of the PMOS starving legs
+XMO vbn vg vdd vdd sg13_lv_pmos w=1.8u l=1u m=18 $ 18 replica units, 275 uA at ss_hot and 0.36 V, 560 uA at tt and vmid
+XMND vbn vbn vss vss sg13_lv_nmos w=45u l=1u ng=9 $ reference of the NMOS starving legs
+XMNM vbp vbn vss vss sg13_lv_nmos w=45u l=1u ng=9 $ matches XMND
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=109.5u l=1u ng=12 $ reference of the PMOS starving legs
 
 * DECOUPLING
 * About 1 pF on each bias net keeps the ring's switching kicks off the starving gates.
