@@ -1,25 +1,18 @@
 #!/bin/bash
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init cp_current
 
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
-cd "$SIGNOFF_DIR"
-vdd=$SIGNOFF_VDD
-deck=cp_current.sp
-log=cp_current.log
-
-cat > "$deck" <<EOF
+cat > cp_current.sp <<DECK
 * charge pump currents
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $root/benches/cp_pulse/bias.sp
 .option method=trap
 
-* SUPPLY AND BIAS
 Vdd vdd 0 $vdd
-* ideal 10 uA sink in place of biasref, and its vmid
-Iref ibias 0 10u
-Vmid vmid 0 0.6
 
-* CONTROL INPUTS THROUGH 1 KOHM
+* CONTROL THROUGH 1 KOHM
 Vup up_src 0 0
 Vupb up_b_src 0 $vdd
 Vdn dn_src 0 0
@@ -58,41 +51,44 @@ let idn = -i(vctrl)
 
 let mismatch = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
 let worst = vecmax(mismatch)
-let at_mid = 24
-let iup_mid = dc1.iup[at_mid]
-let idn_mid = idn[at_mid]
-let vmid_check = dc1.vsweep[at_mid]
+echo mismatch_pct = \$&worst
 
-echo figure vmid_check $&vmid_check
-echo figure icp_up_ua $&iup_mid
-echo figure icp_dn_ua $&idn_mid
-echo figure mismatch_pct $&worst
+* Sweep points 4, 24 and 44 are 0.40, 0.60 and 0.80 V.
+foreach point 4 24 44
+  let at = dc1.vsweep[\$point]
+  let up = 1e6*dc1.iup[\$point]
+  let dn = 1e6*idn[\$point]
+  echo vctrl_\$point = \$&at
+  echo icp_up_\$point = \$&up
+  echo icp_dn_\$point = \$&dn
+end
 
-* pump open, detector held in reset
+* pump open with the detector held in reset
 alter Vdn dc=0
 alter Vdnb dc=$vdd
 alter Ven dc=0
 op
-let leak = i(vctrl)
-echo figure leak_na $&leak
+let leak = 1e9*i(vctrl)
+echo leak_na = \$&leak
+
 .endc
 .end
-EOF
+DECK
+run_spice cp_current
 
-ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed, see $SIGNOFF_DIR/$log" >&2; exit 1; }
+for point in 4 24 44; do
+    at=$(measured vctrl_$point cp_current.log)
+    awk -v v="$at" -v p=$point 'BEGIN { exit !(v > 0.36 + p * 0.01 - 1e-3 && v < 0.36 + p * 0.01 + 1e-3) }' ||
+        fail "sweep point $point is at $at V (see $PWD/cp_current.log)"
+done
 
-awk -v logfile="$SIGNOFF_DIR/$log" '
-  $1 == "figure" { value[$2] = $3 }
-  END {
-    if (!("vmid_check" in value) || value["vmid_check"] + 0 < 0.599 || value["vmid_check"] + 0 > 0.601) {
-      print "sweep point is not 0.6 V, see " logfile > "/dev/stderr"; exit 1
-    }
-    n = split("icp_up_ua icp_dn_ua mismatch_pct leak_na", names, " ")
-    scale["icp_up_ua"] = 1e6; scale["icp_dn_ua"] = 1e6; scale["mismatch_pct"] = 1; scale["leak_na"] = 1e9
-    for (i = 1; i <= n; i++) {
-      if (!(names[i] in value) || value[names[i]] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) {
-        print "missing " names[i] ", see " logfile > "/dev/stderr"; exit 1
-      }
-      printf "%s = %.4g\n", names[i], value[names[i]] * scale[names[i]]
-    }
-  }' "$log"
+echo "icp_up_ua = $(measured icp_up_24 cp_current.log)"
+echo "icp_dn_ua = $(measured icp_dn_24 cp_current.log)"
+echo "mismatch_pct = $(measured mismatch_pct cp_current.log)"
+echo "leak_na = $(measured leak_na cp_current.log)"
+for point in 4 24 44; do
+    tag=$(printf '%03d' $(( 36 + point )))
+    echo "icp_up_${tag}_ua = $(measured icp_up_$point cp_current.log)"
+    echo "icp_dn_${tag}_ua = $(measured icp_dn_$point cp_current.log)"
+done
+echo "cp_current: $(cpu_seconds cp_current) s of CPU in ngspice" >&2

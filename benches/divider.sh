@@ -1,22 +1,7 @@
 #!/bin/bash
 set -euo pipefail
-
-vdd=${SIGNOFF_VDD:?}
-dir=${SIGNOFF_DIR:?}
-root=$(pwd)
-rtmeas=$root/build/bin/rtmeas
-
-# KIT MODELS
-# The kit's OSDI models load from a .spiceinit beside the decks, written here when the
-# caller has not placed one.
-if [[ ! -f $dir/.spiceinit ]]; then
-    osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
-    {
-        echo "set num_threads=1"
-        echo "set ng_nomodcheck"
-        for model in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $osdi/$model.osdi"; done
-    } > "$dir/.spiceinit"
-fi
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init divider
 
 # one run: ndiv, input frequency in MHz, number of feedback periods, run name
 simulate() {
@@ -31,7 +16,7 @@ simulate() {
         if (( (ndiv >> bit) & 1 )); then bits+=(0); else bits+=("$vdd"); fi
     done
 
-    cat > "$dir/$name.spice" <<EOF
+    cat > "$name.sp" <<EOF
 divider testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -40,9 +25,9 @@ vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd
 
 * RING TAP
-* clk sits low until the clock starts, as tap_div does while the ring is stopped, and the
-* divider's first counted edge is the first fall of clk.
-vsource source 0 pulse($vdd 0 ${start}n 50p 50p $(awk -v p="$period" 'BEGIN { print p / 2 - 0.05 }')n ${period}n)
+* clk sits high until the clock starts, as tap_div does while the ring is stopped, and the
+* divider's first counted edge is the first rise of clk.
+vsource source 0 pulse(0 $vdd ${start}n 50p 50p $(awk -v p="$period" 'BEGIN { print p / 2 - 0.05 }')n ${period}n)
 xtap clk source vdrive 0 sg13g2_inv_2
 cw_tap_div clk 0 10f
 
@@ -78,34 +63,23 @@ save v(clk) v(fb_clk) v(xdivider.sync) i(vsupply)
 tran ${step}n ${stop}n 0 ${step}n
 set wr_singlescale
 set wr_vecnames
-wrdata $dir/$name.dat v(clk) v(fb_clk) v(xdivider.sync) i(vsupply)
+wrdata $name.dat v(clk) v(fb_clk) v(xdivider.sync) i(vsupply)
 quit
 .endc
 .end
 EOF
-    if ! (cd "$dir" && ngspice -b "$name.spice" > "$name.log" 2>&1); then
-        echo "divider: ngspice failed, see $dir/$name.log" >&2
-        return 2
-    fi
-    if [[ ! -s $dir/$name.dat ]]; then
-        echo "divider: no waveform from $name, see $dir/$name.log" >&2
-        return 2
-    fi
+    run_spice "$name" "$name.dat"
 }
 
 # clock periods between the start and the first feedback edge, then between feedback edges,
 # printed one count a line
 counts() {
-    local name=$1 file=$dir/$1.dat
+    local name=$1 file=$1.dat
     local start
     start=$("$rtmeas" edges "$file" "v(xdivider.sync)" | awk '$1 == "edge" { print $2; exit }')
-    if [[ -z $start ]]; then
-        echo "divider: divider never left reset in $name" >&2
-        return 2
-    fi
-    # the divider counts rising edges of its own inverted clock, the falling edges of clk
-    "$rtmeas" edges "$file" "v(clk)" --fall --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" > "$dir/$name.clock"
-    "$rtmeas" edges "$file" "v(fb_clk)" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" > "$dir/$name.fb"
+    [[ -n $start ]] || fail "the divider never left reset in $name"
+    "$rtmeas" edges "$file" "v(clk)" --level "$(calc "$vdd / 2")" > "$name.clock"
+    "$rtmeas" edges "$file" "v(fb_clk)" --level "$(calc "$vdd / 2")" > "$name.fb"
     awk -v start="$start" '
         FNR == NR { if ($1 == "edge") clock[++nclock] = $2; next }
         $1 == "edge" && $2 > start {
@@ -113,7 +87,7 @@ counts() {
             for (i = 1; i <= nclock; i++) if (clock[i] > start && clock[i] < $2) count++
             print count
             start = $2
-        }' "$dir/$name.clock" "$dir/$name.fb"
+        }' "$name.clock" "$name.fb"
 }
 
 # number of wrong counts in a run that must show at least the given number of periods
@@ -129,25 +103,22 @@ errors() {
 # COUNT AT 600 MHZ
 count_errors=0
 for ndiv in 6 7 8 9 10 11 12; do
-    simulate "$ndiv" 600 3 "count_$ndiv" || exit 1
-    wrong=$(errors "$ndiv" "count_$ndiv" 3) || exit 1
+    simulate "$ndiv" 600 3 "count_$ndiv"
+    wrong=$(errors "$ndiv" "count_$ndiv" 3)
     count_errors=$((count_errors + wrong))
 done
 
 # POWER AT 600 MHZ, N = 12
-fb=$(awk '$1 == "edge" { print $2 }' "$dir/count_12.fb" | tail -n 4)
+fb=$(awk '$1 == "edge" { print $2 }' count_12.fb | tail -n 4)
 from=$(sed -n 1p <<< "$fb")
 to=$(sed -n 4p <<< "$fb")
-if [[ -z $from || -z $to ]]; then
-    echo "divider: too few feedback edges for the power window" >&2
-    exit 1
-fi
+[[ -n $from && -n $to ]] || fail "too few feedback edges for the power window"
 power_uw=$(awk -v a="$from" -v b="$to" -v v="$vdd" '
     NR > 1 && $1 >= a && $1 <= b {
         if (started) area += (($5 + last) / 2) * ($1 - time)
         started = 1; time = $1; last = $5
     }
-    END { if (b > a) printf "%.4g", -area / (b - a) * v * 1e6 }' "$dir/count_12.dat")
+    END { if (b > a) printf "%.4g", -area / (b - a) * v * 1e6 }' count_12.dat)
 
 # HIGHEST INPUT FREQUENCY
 # Steps of 25% from 600 MHz up to the first failure of N = 6, 8 or 12, then three halvings of
@@ -190,10 +161,7 @@ fi
 f_max=$low
 
 # FIGURES
-if [[ ! $power_uw =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
-    echo "divider: power measure missing" >&2
-    exit 1
-fi
+[[ $power_uw =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "power measure missing"
 echo "count_errors = $count_errors"
 echo "f_max_mhz = $f_max"
 echo "power_uw = $power_uw"

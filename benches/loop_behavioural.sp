@@ -6,7 +6,7 @@ rintile loop on behavioural blocks at 600 MHz
 .param vco_gain=0.44e9
 .param lock_frequency=600e6
 .param lock_vctrl=0.6
-.param filter_r=14k filter_c1=40p filter_c2=1.2p
+.param filter_r=12.5k filter_c1=40p filter_c2=0.9p
 .param divide_ratio=12
 .param reference_period=20n
 .param phase_step=2.5n

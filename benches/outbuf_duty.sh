@@ -1,22 +1,7 @@
 #!/bin/bash
 set -euo pipefail
-
-vdd=${SIGNOFF_VDD:?}
-dir=${SIGNOFF_DIR:?}
-root=$(pwd)
-rtmeas=$root/build/bin/rtmeas
-
-# KIT MODELS
-# The kit's OSDI models load from a .spiceinit beside the decks, written here when the
-# caller has not placed one.
-if [[ ! -f $dir/.spiceinit ]]; then
-    osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
-    {
-        echo "set num_threads=1"
-        echo "set ng_nomodcheck"
-        for model in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $osdi/$model.osdi"; done
-    } > "$dir/.spiceinit"
-fi
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init outbuf_duty
 
 # one run at the given frequency in MHz: writes NAME.dat and prints the supply power in uW
 simulate() {
@@ -24,7 +9,7 @@ simulate() {
     local period
     period=$(awk -v f="$mhz" 'BEGIN { printf "%.6g", 1e3 / f }')
 
-    cat > "$dir/$name.spice" <<EOF
+    cat > "$name.sp" <<EOF
 outbuf duty testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -60,16 +45,13 @@ let power_uw = -supply * $vdd * 1e6
 echo "figure power_uw = \$&power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata $dir/$name.dat v(tap) v(clk_out)
+wrdata $name.dat v(tap) v(clk_out)
 quit
 .endc
 .end
 EOF
-    if ! (cd "$dir" && ngspice -b "$name.spice" > "$name.log" 2>&1); then
-        echo "outbuf: ngspice failed, see $dir/$name.log" >&2
-        return 2
-    fi
-    awk '$1 == "figure" && $2 == "power_uw" && $3 == "=" { print $4 }' "$dir/$name.log" | tail -n 1
+    run_spice "$name" "$name.dat"
+    awk '$1 == "figure" && $2 == "power_uw" && $3 == "=" { print $4 }' "$name.log" | tail -n 1
 }
 
 # duty cycle of clk_out over the last ten cycles, at vdd/2
@@ -77,25 +59,20 @@ duty() {
     local mhz=$1 name=$2
     local from
     from=$(awk -v f="$mhz" 'BEGIN { printf "%.6g", 6e-6 / f }')
-    "$rtmeas" duty "$dir/$name.dat" "v(clk_out)" --from "$from" \
+    "$rtmeas" duty "$name.dat" "v(clk_out)" --from "$from" \
         --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" | awk '$1 == "duty_pct" { print $2 }'
 }
 
 # RUNS
-power_uw=$(simulate 600 duty_600) || exit 1
-simulate 300 duty_300 > /dev/null || exit 1
-duty_pct=$(duty 600 duty_600) || exit 1
-duty_300_pct=$(duty 300 duty_300) || exit 1
+power_uw=$(simulate 600 duty_600)
+simulate 300 duty_300 > /dev/null
+duty_pct=$(duty 600 duty_600)
+duty_300_pct=$(duty 300 duty_300)
 
 # FIGURES
-status=0
 for name in duty_pct duty_300_pct power_uw; do
-    value=${!name}
-    if [[ ! $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
-        echo "outbuf: measure $name missing" >&2
-        status=1
-        continue
-    fi
-    echo "$name = $value"
+    [[ ${!name} =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "measure $name missing"
 done
-exit $status
+for name in duty_pct duty_300_pct power_uw; do
+    echo "$name = ${!name}"
+done

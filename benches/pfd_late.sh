@@ -1,10 +1,8 @@
 #!/bin/bash
 set -euo pipefail
-
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
-cd "$SIGNOFF_DIR"
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init pfd_late
+half=$(calc "$vdd / 2")
 
 # STIMULUS PLAN
 # 50 MHz reference with its first rising edge at 20 ns. Two cycles run at zero offset, then two
@@ -13,19 +11,25 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # every corner. The steps of 100 ps below 0.5 ns keep a window that is far too short measurable.
 # The zero-error point follows 2.0 ns of lead, so late must clear on the narrowest pulse. Its
 # offset is known after the delay run, and the delay run uses only the first two cycles.
+# With the argument coarse (the loop model's fit) each offset runs one cycle, from 0.5 ns in
+# 100 ps steps, which finds the threshold within 50 ps at a quarter of the CPU.
+resolution=${1:-fine}
+[[ $resolution == fine || $resolution == coarse ]] || fail "fine or coarse, not $resolution"
 period=20
 first=20
 edge=0.1
 cycles=2
+[[ $resolution == fine ]] || cycles=1
 make_plan() {
   # make_plan ZERO_OFFSET offset|kind
-  awk -v n=$cycles -v zero="$1" -v what="$2" '
+  awk -v n=$cycles -v zero="$1" -v what="$2" -v coarse=$([[ $resolution == coarse ]] && echo 1 || echo 0) '
     function emit(value, kind,   c) { for (c = 1; c <= n; c++) printf " %s", (what == "kind" ? kind : value) }
     BEGIN {
       printf (what == "kind" ? "start start" : "0 0")
       for (sign = 1; sign >= -1; sign -= 2) {
         if (sign < 0) emit(sprintf("%.4f", zero), "zero")
         for (i = 2; i <= 40; i++) {
+          if (coarse && (i < 10 || i % 2 != 0)) continue
           if (i < 10 && i % 2 != 0) continue
           if (i > 32 && i % 4 != 0) continue
           emit(sprintf("%.2f", sign * i / 20), sign > 0 ? "lead" : "lag")
@@ -54,12 +58,10 @@ common() {
   cat <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $root/benches/cp_pulse/bias.sp
 .option method=trap
 
-* SUPPLY AND PUMP BIAS
 Vdd vdd 0 $vdd
-Iref ibias 0 10u
-Vmid vmid 0 0.6
 Vctrl vctrl 0 0.6
 
 * CONTROL THROUGH 1 KOHM
@@ -133,10 +135,10 @@ echo figure zero_offset_error_ns \$&skew
 .endc
 .end
 EOF
-ngspice -b pfd_delay.sp > pfd_delay.log 2>&1 || { echo "ngspice failed, see $SIGNOFF_DIR/pfd_delay.log" >&2; exit 1; }
+run_spice pfd_delay
 awk '$1 == "figure" { print $2, $3 }' pfd_delay.log > pfd_late.figures
 skew=$(awk '$1 == "zero_offset_error_ns" { print $2 }' pfd_late.figures)
-[[ "$skew" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "zero-offset error not measured, see $SIGNOFF_DIR/pfd_delay.log" >&2; exit 1; }
+[[ "$skew" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "zero-offset error not measured (see $PWD/pfd_delay.log)"
 
 # OFFSET SWEEP
 # The detector phase error of each point is its source offset plus the error measured at zero
@@ -158,8 +160,8 @@ wrdata pfd_late.txt v(late)
 .endc
 .end
 EOF
-ngspice -b pfd_late.sp > pfd_late.log 2>&1 || { echo "ngspice failed, see $SIGNOFF_DIR/pfd_late.log" >&2; exit 1; }
-[ -s pfd_late.txt ] || { echo "no waveform, see $SIGNOFF_DIR/pfd_late.log" >&2; exit 1; }
+run_spice pfd_late pfd_late.txt
+echo "pfd_late: $(cpu_seconds pfd_delay) and $(cpu_seconds pfd_late) s of CPU in ngspice" >&2
 
 # THRESHOLDS
 # late of each point is read 14 ns after the reference edge of its last cycle. The threshold is
@@ -197,7 +199,7 @@ for name in late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_d
   if [[ "$value" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
     printf '%s = %.3f\n' "$name" "$value"
   else
-    echo "missing $name, see $SIGNOFF_DIR/pfd_late.log and pfd_delay.log" >&2
+    echo "pfd_late: missing $name (see $PWD/pfd_late.log and pfd_delay.log)" >&2
     status=1
   fi
 done

@@ -1,26 +1,7 @@
 #!/bin/bash
 set -euo pipefail
-
-vdd=${SIGNOFF_VDD:?}
-dir=${SIGNOFF_DIR:?}
-root=$(pwd)
-rtmeas=$root/build/bin/rtmeas
-
-# KIT MODELS
-# The kit's OSDI models load from a .spiceinit beside the decks, written here when the
-# caller has not placed one.
-if [[ ! -f $dir/.spiceinit ]]; then
-    osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
-    {
-        echo "set num_threads=1"
-        echo "set ng_nomodcheck"
-        for model in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $osdi/$model.osdi"; done
-    } > "$dir/.spiceinit"
-fi
-
-calc() {
-    awk "BEGIN { printf \"%.9g\", $1 }"
-}
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init ring_stop
 
 # a piecewise-linear logic level: pwl_logic INITIAL "t1 t2 ..." toggles at each time (ns)
 pwl_logic() {
@@ -43,12 +24,12 @@ pwl_reference() {
 }
 
 # deck NAME BAND_PWL VCTRL_PWL REFERENCE_TIMES ENABLE_TIMES STEP_NS STOP_NS
-# BAND_PWL holds four pwl bodies, one for each band bit, separated by '|'.
+# BAND_PWL holds five pwl bodies, one for each band bit, separated by '|'.
 deck() {
     local name=$1 band=$2 vctrl=$3 reference=$4 enable=$5 step=$6 stop=$7
     local bits
     IFS='|' read -r -a bits <<< "$band"
-    cat > "$dir/$name.spice" <<EOF
+    cat > "$name.sp" <<EOF
 ring stop testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -64,10 +45,12 @@ vband0 band0_in 0 pwl(${bits[0]})
 vband1 band1_in 0 pwl(${bits[1]})
 vband2 band2_in 0 pwl(${bits[2]})
 vband3 band3_in 0 pwl(${bits[3]})
+vband4 band4_in 0 pwl(${bits[4]})
 rband0 band0_in band0 1k
 rband1 band1_in band1 1k
 rband2 band2_in band2 1k
 rband3 band3_in band3 1k
+rband4 band4_in band4 1k
 venable enable_in 0 pwl($(pwl_logic 1 "$enable"))
 xenable ring_en enable_in vdrive 0 sg13g2_inv_1
 vclock_enable clock_enable_in 0 0
@@ -78,7 +61,7 @@ cw_ref_clk ref_clk 0 40f
 
 * OSCILLATOR AND OUTPUT
 xvcobias vctrl vmid vbp vbn vdd 0 vcobias
-xring vbp vbn band0 band1 band2 band3 ring_en ref_clk tap_div tap_out vdd 0 ring
+xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd 0 ring
 xoutbuf tap_out clk_en clk_out vdd 0 outbuf
 cw_vbp vbp 0 60f
 cw_vbn vbn 0 60f
@@ -99,21 +82,18 @@ save v(tap_out) v(clk_out)
 tran ${step}n ${stop}n 0 ${step}n
 set wr_singlescale
 set wr_vecnames
-wrdata $dir/$name.dat v(tap_out) v(clk_out)
+wrdata $name.dat v(tap_out) v(clk_out)
 quit
 .endc
 .end
 EOF
-    if ! (cd "$dir" && ngspice -b "$name.spice" > "$name.log" 2>&1) || [[ ! -s $dir/$name.dat ]]; then
-        echo "ring_stop: ngspice failed, see $dir/$name.log" >&2
-        return 1
-    fi
+    run_spice "$name" "$name.dat"
 }
 
 # steady band bits for a code, as pwl bodies
 band_code() {
     local code=$1 bit text=""
-    for bit in 0 1 2 3; do
+    for bit in 0 1 2 3 4; do
         if (( (code >> bit) & 1 )); then text="$text|0 $vdd"; else text="$text|0 0"; fi
     done
     echo "${text#|}"
@@ -121,18 +101,19 @@ band_code() {
 
 # frequency in MHz of tap_out between two times (ns), empty without a whole cycle
 frequency() {
-    "$rtmeas" freq "$dir/$1.dat" "v(tap_out)" --from "$2n" --to "$3n" 2> /dev/null |
+    "$rtmeas" freq "$1.dat" "v(tap_out)" --from "$2n" --to "$3n" 2> /dev/null |
         awk '$1 == "frequency_hz" { f = $2 } $1 == "cycles" { c = $2 } END { if (c >= 1) printf "%.6g", f / 1e6 }'
 }
 
 # FREE-RUNNING BANDS
 # Every band code for 12 ns at vctrl = 0.6 V after the ring starts at 21 ns.
+codes=32
 start=21
 window=12
 bits=""
-for bit in 0 1 2 3; do
+for bit in 0 1 2 3 4; do
     level=0 times=""
-    for code in $(seq 1 15); do
+    for code in $(seq 1 $((codes - 1))); do
         new=$(( (code >> bit) & 1 ))
         old=$(( ((code - 1) >> bit) & 1 ))
         (( new == old )) || times="$times $((start + code * window))"
@@ -144,16 +125,13 @@ for bit in 0 1 2 3; do
     done
     bits="$bits|$text"
 done
-deck bands "${bits#|}" "0 0.6" "1 $start" "$((start - 10))" 0.02 $((start + 16 * window)) || exit 1
+deck bands "${bits#|}" "0 0.6" "1 $start" "$((start - 10))" 0.02 $((start + codes * window))
 table=""
-for code in $(seq 0 15); do
+for code in $(seq 0 $((codes - 1))); do
     f=$(frequency bands $((start + code * window + 3)) $((start + (code + 1) * window))) || true
     [[ -n $f ]] && table="$table$code $f"$'\n'
 done
-if [[ -z $table ]]; then
-    echo "ring_stop: the ring did not run in any band" >&2
-    exit 1
-fi
+[[ -n $table ]] || fail "the ring did not run in any band"
 
 # BAND AND VCTRL FOR EACH TARGET
 # The band nearest the target at 0.6 V, then vctrl from a straight line of the period through
@@ -163,10 +141,7 @@ fit() {
     f1=$(frequency "$name" 35 50)
     f2=$(frequency "$name" 55 70)
     f3=$(frequency "$name" 75 90)
-    if [[ -z $f1 || -z $f2 || -z $f3 ]]; then
-        echo "ring_stop: no frequency in band $code" >&2
-        return 1
-    fi
+    [[ -n $f1 && -n $f2 && -n $f3 ]] || fail "no frequency in band $code"
     awk -v c="$code" -v t="$target" -v f1="$f1" -v f2="$f2" -v f3="$f3" 'BEGIN {
         n = 3; v[1] = 0.42; v[2] = 0.6; v[3] = 0.78; p[1] = 1e3 / f1; p[2] = 1e3 / f2; p[3] = 1e3 / f3
         for (i = 1; i <= n; i++) { sv += v[i]; sp += p[i]; svv += v[i] * v[i]; svp += v[i] * p[i] }
@@ -186,13 +161,13 @@ choose() {
     for attempt in 1 2 3; do
         name=vctrl_${target}_$code
         deck "$name" "$(band_code "$code")" "0 0.42 50n 0.42 50.2n 0.6 70n 0.6 70.2n 0.78" "1 21" 11 \
-            "$(calc "1e3 / $target / 50")" 90 || return 1
-        result=$(fit "$name" "$code" "$target") || return 1
+            "$(calc "1e3 / $target / 50")" 90
+        result=$(fit "$name" "$code" "$target")
         side=$(awk '{ print $4 }' <<< "$result")
         # vctrl rises with frequency, so a target below the band's range needs a lower band
         if (( side < 0 && code > 0 )); then
             code=$((code - 1))
-        elif (( side > 0 && code < 15 )); then
+        elif (( side > 0 && code < codes - 1 )); then
             code=$((code + 1))
         else
             break
@@ -209,7 +184,7 @@ stops() {
     local target=$1 choice code vctrl period
     choice=$(choose "$target") || return 1
     read -r code vctrl period <<< "$choice"
-    echo "$target MHz: band $code, vctrl $vctrl V, period $period ns" >> "$dir/ring_stop.log"
+    echo "$target MHz: band $code, vctrl $vctrl V, period $period ns" >> ring_stop.log
     local reference="1" enable="" restart=21 stop k first
     reference="$reference $restart"
     enable="$((restart - 10))"
@@ -225,34 +200,26 @@ stops() {
     local end
     end=$(calc "$restart + 20")
     deck "stops_$target" "$(band_code "$code")" "0 $vctrl" "$reference" "$enable" \
-        "$(calc "$period / 50")" "$end" || return 1
+        "$(calc "$period / 50")" "$end"
 
     # every stop must show as a long low time on clk_out
     local long
-    long=$("$rtmeas" edges "$dir/stops_$target.dat" "v(clk_out)" --from "${first}n" |
+    long=$("$rtmeas" edges "stops_$target.dat" "v(clk_out)" --from "${first}n" |
         awk '$1 == "edge" { if (last != "" && $2 - last > 5e-9) n++; last = $2 } END { print n + 0 }')
-    if (( long != 20 )); then
-        echo "ring_stop: $long of 20 stops seen at $target MHz" >&2
-        return 1
-    fi
-    "$rtmeas" pulses "$dir/stops_$target.dat" "v(clk_out)" --from "${first}n" --level "$(calc "$vdd / 2")" |
+    (( long == 20 )) || fail "$long of 20 stops seen at $target MHz"
+    "$rtmeas" pulses "stops_$target.dat" "v(clk_out)" --from "${first}n" --level "$(calc "$vdd / 2")" |
         awk '$1 == "narrowest_high_s" { h = $2 } $1 == "narrowest_low_s" { l = $2 }
              END { if (h != "" && l != "") printf "%.4g", (h < l ? h : l) * 1e12 }'
 }
 
-: > "$dir/ring_stop.log"
-narrowest_300=$(stops 300) || exit 1
-narrowest_600=$(stops 600) || exit 1
+: > ring_stop.log
+narrowest_300=$(stops 300)
+narrowest_600=$(stops 600)
 
 # FIGURES
-status=0
 for name in narrowest_300 narrowest_600; do
-    if [[ ! ${!name} =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
-        echo "ring_stop: measure $name missing" >&2
-        status=1
-    fi
+    [[ ${!name} =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "measure $name missing"
 done
-(( status == 0 )) || exit 1
 echo "narrowest_pulse_ps = $(awk -v a="$narrowest_300" -v b="$narrowest_600" 'BEGIN { print (a < b ? a : b) }')"
 echo "narrowest_pulse_300_ps = $narrowest_300"
 echo "narrowest_pulse_600_ps = $narrowest_600"

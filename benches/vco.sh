@@ -1,136 +1,136 @@
 #!/bin/bash
 set -euo pipefail
-
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-rtmeas=${RTMEAS:-$root/build/bin/rtmeas}
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init vco
 template=$root/benches/vco/staircase.sp
-dir=$SIGNOFF_DIR
-log=$dir/vco.log
-: > "$log"
-
-fail() {
-    echo "vco: $*" >&2
-    exit 1
-}
-
-[ -x "$rtmeas" ] || fail "no rtmeas at $rtmeas (make meas)"
-[ -f "$SIGNOFF_HEADER" ] && [ -f "$SIGNOFF_NETLIST" ] || fail "header or netlist missing"
-
-# KIT MODELS AND ONE THREAD PER RUN
-if [ ! -f "$dir/.spiceinit" ]; then
-    osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
-    {
-        echo "set num_threads=1"
-        echo "set ng_nomodcheck"
-        for model in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $osdi/$model.osdi"; done
-    } > "$dir/.spiceinit"
-fi
+bands=32
+jobs=2
 
 # STAIRCASE
-# Eleven steps of vctrl from 0.30 to 0.90 V. A step lasts a settling time and eleven periods at
-# vctrl = 0.30 V, and the time step is a fiftieth of the period at 0.90 V. Both periods are
-# estimated from the typical band law, scaled by process, temperature and supply, and a step
-# that holds fewer than five whole cycles stops the bench.
-steps=11
-vstart=0.30
-vstep=0.06
-start_ns=5
-settle_ns=3
-speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$SIGNOFF_VDD" 'BEGIN {
+# Seven steps of vctrl over the central 80% of the control range. A step lasts a settling time
+# and a number of estimated periods, and the time step is a fiftieth of the estimated period at
+# 0.60 V. A step that holds fewer than five whole cycles stops the bench.
+# The frequency lags a vctrl step by several ns, most at ss_hot and high vctrl, where vb1 in
+# vcobias runs on the least current, and the ring adds a tail of about 10 ns. 12 ns of settling
+# read 2.79% period error at ss_hot for band 16, against 2.56% with 40 ns, 3.04% with 8 ns and
+# much more with the 2.5 ns first tried.
+points=(0.36 0.44 0.52 0.60 0.68 0.76 0.84)
+start_ns=6
+settle_ns=12
+
+# bit_level CODE BIT prints the source level of one band bit
+bit_level() {
+    calc "$((($1 >> $2) & 1)) * $vdd"
+}
+
+# band_deck BAND CYCLES P0 ... P6 writes bandB.sp for periods estimated in ns, and keeps the
+# step times in bandB.timing
+band_deck() {
+    local band=$1 cycles=$2 times pwl stop
+    shift 2
+    times=$(awk -v a=$start_ns -v s=$settle_ns -v c="$cycles" -v list="$*" 'BEGIN {
+        n = split(list, p, " "); t = a
+        for (k = 1; k <= n; k++) { printf "%.4f ", t; t += s + c * p[k] }
+        printf "%.4f", t }')
+    echo "$times" > "band$band.timing"
+    stop=${times##* }
+    pwl=$(awk -v times="$times" -v list="${points[*]}" 'BEGIN {
+        n = split(times, t, " "); split(list, v, " ")
+        printf "pwl(0 %s", v[1]
+        for (k = 2; k < n; k++) printf " %.4fn %s %.4fn %s", t[k] - 0.2, v[k - 1], t[k], v[k]
+        printf ")" }')
+    write_deck "$template" "band$band.sp" "BAND=$band" "SUPPLY={vdd}" "VCTRL=$pwl" \
+        "BAND0=$(bit_level "$band" 0)" "BAND1=$(bit_level "$band" 1)" "BAND2=$(bit_level "$band" 2)" \
+        "BAND3=$(bit_level "$band" 3)" "BAND4=$(bit_level "$band" 4)" \
+        "STOP=${stop}n" "MAXSTEP=$(calc "$4 / 50")n" "WAVE=band$band.txt"
+}
+
+# measure_band BAND appends 'band vctrl freq_mhz period_ns' rows to staircase.txt
+measure_band() {
+    local band=$1 times k from to output
+    read -r -a times < "band$band.timing"
+    for k in "${!points[@]}"; do
+        from=$(calc "${times[k]} + $settle_ns")
+        to=${times[k + 1]}
+        output=$("$rtmeas" freq "band$band.txt" "v(tap_out)" --from "${from}n" --to "${to}n") ||
+            fail "band $band at ${points[k]} V: no frequency"
+        awk -v b="$band" -v v="${points[k]}" '$1 == "frequency_hz" { f = $2 } $1 == "cycles" { c = $2 }
+            END { if (c < 5) exit 1; printf "%d %s %.6f %.6f\n", b, v, f / 1e6, 1e3 / (f / 1e6) }' <<< "$output" \
+            >> staircase.txt || fail "band $band at ${points[k]} V: fewer than 5 cycles"
+    done
+}
+
+# FIRST AND LAST BANDS
+# Their periods come from the typical law scaled for process, temperature and supply, with nine
+# periods a step for margin. The two bands then fix the law a(v)/(8 + b) + c(v) at every step,
+# which sets the steps of the other bands.
+speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
     s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
     printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
-period_ns() {
-    awk -v b="$1" -v s="$2" -v f="$speed" 'BEGIN { printf "%.4f", s / f * (0.12 + 23 / (4 + b)) }'
+typical() {
+    awk -v b="$1" -v s="$speed" -v list="${points[*]}" 'BEGIN {
+        split(list, v, " "); for (k = 1; k <= 7; k++) printf "%.4f ", (34.1 * (1 - 0.77 * (v[k] - 0.6)) / (8 + b) + 0.2) / s }'
 }
+: > staircase.txt
+# shellcheck disable=SC2046
+band_deck 0 9 $(typical 0)
+# shellcheck disable=SC2046
+band_deck $((bands - 1)) 9 $(typical $((bands - 1)))
+run_side_by_side $jobs band0 band$((bands - 1))
+measure_band 0
+measure_band $((bands - 1))
 
-write_deck() {
-    local band=$1 step_ns tmax_ns tstop_ns pwl
-    step_ns=$(awk -v p="$(period_ns "$band" 1.15)" -v s=$settle_ns 'BEGIN { printf "%.3f", s + 11 * p }')
-    tmax_ns=$(awk -v p="$(period_ns "$band" 0.6)" 'BEGIN { printf "%.4f", p / 50 }')
-    tstop_ns=$(awk -v a=$start_ns -v s="$step_ns" -v n=$steps 'BEGIN { printf "%.3f", a + n * s }')
-    # Each step ramps in 0.2 ns.
-    pwl=$(awk -v a=$start_ns -v s="$step_ns" -v n=$steps -v v0=$vstart -v d=$vstep 'BEGIN {
-        printf "0 %.2f", v0
-        for (k = 1; k < n; k++) printf " %.4fn %.2f %.4fn %.2f", a + k * s, v0 + (k - 1) * d, a + k * s + 0.2, v0 + k * d }')
-    echo "$band $step_ns $tstop_ns" > "$dir/band$band.timing"
-    sed -e "s#@BAND@#$band#" \
-        -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-        -e "s#@VCTRL@#$pwl#" \
-        -e "s#@BAND0@#{$(( band & 1 ? 1 : 0 )) * vdd}#" \
-        -e "s#@BAND1@#{$(( band & 2 ? 1 : 0 )) * vdd}#" \
-        -e "s#@BAND2@#{$(( band & 4 ? 1 : 0 )) * vdd}#" \
-        -e "s#@BAND3@#{$(( band & 8 ? 1 : 0 )) * vdd}#" \
-        -e "s#@TSTEP@#${tmax_ns}n#" -e "s#@TSTOP@#${tstop_ns}n#" -e "s#@TMAX@#${tmax_ns}n#" \
-        -e "s#@OUT@#band$band.txt#" \
-        "$template" > "$dir/band$band.sp"
+estimate() {
+    awk -v b="$1" -v last=$((bands - 1)) '
+        $1 == 0 { p0[$2] = $4 } $1 == last { p1[$2] = $4; order[++n] = $2 }
+        END {
+            for (k = 1; k <= n; k++) {
+                v = order[k]; a = (p0[v] - p1[v]) / (1 / 8 - 1 / (8 + last)); c = p0[v] - a / 8
+                printf "%.4f ", a / (8 + b) + c
+            }
+        }' staircase.txt
 }
-
-run_band() {
-    cd "$dir"
-    rm -f "band$1.txt"
-    ngspice -b "band$1.sp" > "band$1.log" 2>&1
-}
-export -f run_band
-export dir
-
-for band in $(seq 0 15); do write_deck "$band"; done
-start=$(date +%s)
-seq 15 -1 0 | xargs -P 4 -I{} bash -c 'run_band {}' || fail "an ngspice run failed (see $dir/band*.log)"
-echo "wall $(( $(date +%s) - start )) s" >> "$log"
-
-# MEASUREMENT
-# One row per band and step: band, vctrl, frequency in MHz, period in ns.
-table=$dir/staircase.txt
-: > "$table"
-for band in $(seq 0 15); do
-    data=$dir/band$band.txt
-    [ -s "$data" ] || fail "band $band wrote no waveform"
-    read -r _ step_ns tstop_ns < "$dir/band$band.timing"
-    last=$(tail -n 1 "$data" | awk '{ print $1 * 1e9 }')
-    awk -v l="$last" -v s="$tstop_ns" 'BEGIN { exit !(l >= s - 0.01) }' || fail "band $band stopped at $last ns"
-    for ((k = 0; k < steps; k++)); do
-        from=$(awk -v a=$start_ns -v s="$step_ns" -v k=$k -v d=$settle_ns 'BEGIN { printf "%.4f", a + k * s + d }')
-        to=$(awk -v a=$start_ns -v s="$step_ns" -v k=$k 'BEGIN { printf "%.4f", a + (k + 1) * s }')
-        out=$("$rtmeas" freq "$data" "v(tap_out)" --from "${from}n" --to "${to}n") ||
-            fail "band $band step $k: no frequency"
-        echo "band $band step $k $out" | tr '\n' ' ' >> "$log"; echo >> "$log"
-        awk -v b=$band -v v="$(awk -v a=$vstart -v d=$vstep -v k=$k 'BEGIN { printf "%.2f", a + k * d }')" \
-            '$1 == "frequency_hz" { f = $2 } $1 == "cycles" { c = $2 }
-             END { if (c < 5) exit 1; printf "%d %s %.6f %.6f\n", b, v, f / 1e6, 1e3 / (f / 1e6) }' <<< "$out" >> "$table" ||
-            fail "band $band step $k: fewer than 5 cycles"
-    done
-    awk -v b=$band 'BEGIN { print "vctrl period" } $1 == b { print $2, $4 }' "$table" > "$dir/period$band.txt"
-    "$rtmeas" linearity "$dir/period$band.txt" vctrl period --lo 0.355 --hi 0.845 > "$dir/linearity$band.txt" ||
-        fail "band $band: no linearity"
+names=()
+for ((band = 1; band < bands - 1; band++)); do
+    # shellcheck disable=SC2046
+    band_deck "$band" 6.5 $(estimate "$band")
+    names+=("band$band")
 done
+run_side_by_side $jobs "${names[@]}"
+for ((band = 1; band < bands - 1; band++)); do
+    measure_band "$band"
+done
+sort -n -k1,1 -k2,2 staircase.txt -o staircase.txt
 
-# TUNING CURVES
-awk 'BEGIN { print "band,vctrl_v,freq_mhz" } { print $1 "," $2 "," $3 }' "$table" > "$dir/tuning.csv"
+# LINEARITY
+for ((band = 0; band < bands; band++)); do
+    awk -v b="$band" 'BEGIN { print "vctrl period" } $1 == b { print $2, $4 }' staircase.txt > "period$band.txt"
+    figure error_pct linearity "period$band.txt" vctrl period --lo 0.355 --hi 0.845 > "linearity$band.txt"
+done
+awk 'BEGIN { print "band,vctrl_v,freq_mhz" } { print $1 "," $2 "," $3 }' staircase.txt > tuning.csv
 
-# FIGURES
-# Ranges and fits use the central 80% of the control range (0.36 to 0.84 V).
-errors=$(for band in $(seq 0 15); do awk -v b=$band '$1 == "error_pct" { print b, $2 }' "$dir/linearity$band.txt"; done)
-[ "$(wc -l <<< "$errors")" -eq 16 ] || fail "linearity missing for a band"
-awk -v errors="$errors" '
-    $2 >= 0.355 && $2 <= 0.845 {
+# RANGE, OVERLAP AND 600 MHZ
+summary=$(for ((band = 0; band < bands; band++)); do echo "error $band $(cat "linearity$band.txt")"; done
+    cat staircase.txt)
+read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last=$((bands - 1)) '
+    $1 == "error" { if ($3 > worst) worst = $3; next }
+    {
         b = $1
         if (!(b in lo) || $3 < lo[b]) lo[b] = $3
         if (!(b in hi) || $3 > hi[b]) hi[b] = $3
         n[b]++; v[b, n[b]] = $2; f[b, n[b]] = $3
+        if (b == 16 && $2 == 0.60) mid = $3
     }
     END {
-        split(errors, e, "\n")
-        worst = 0
-        for (i in e) { split(e[i], x, " "); if (x[2] > worst) worst = x[2] }
         overlap = -1
-        for (b = 0; b < 15; b++) {
+        for (b = 0; b < last; b++) {
             if (hi[b] < 300 || lo[b] > 600 || hi[b + 1] < 300 || lo[b + 1] > 600) continue
             span = hi[b] - lo[b]; if (hi[b + 1] - lo[b + 1] < span) span = hi[b + 1] - lo[b + 1]
             pct = 100 * (hi[b] - lo[b + 1]) / span
             if (overlap < 0 || pct < overlap) overlap = pct
         }
         best = -1
-        for (b = 0; b < 16; b++) {
+        for (b = 0; b <= last; b++) {
             for (k = 1; k < n[b]; k++) {
                 f0 = f[b, k]; f1 = f[b, k + 1]
                 if ((f0 - 600) * (f1 - 600) > 0) continue
@@ -139,12 +139,37 @@ awk -v errors="$errors" '
                 if (best < 0 || (vc - 0.6) ^ 2 < (best_v - 0.6) ^ 2) { best = b; best_v = vc; best_k = slope }
             }
         }
-        if (overlap < 0 || best < 0) exit 1
-        printf "f_low_mhz = %.2f\n", lo[0]
-        printf "f_high_mhz = %.2f\n", hi[15]
-        printf "overlap_pct = %.2f\n", overlap
-        printf "period_error_pct = %.3f\n", worst
-        printf "kvco_mhz_per_v = %.1f\n", best_k
-        printf "band_600 = %d\n", best
-        printf "vctrl_600 = %.3f\n", best_v
-    }' "$table" || fail "no band holds 600 MHz or no adjacent bands meet 300 to 600 MHz"
+        if (overlap < 0 || best < 0 || mid == "") exit 1
+        printf "%.2f %.2f %.2f %.3f %.1f %d %.4f %.2f\n", lo[0], hi[last], overlap, worst, best_k, best, best_v, mid
+    }' <<< "$summary") || fail "no band holds 600 MHz, or no adjacent bands meet 300 to 600 MHz"
+
+# SUPPLY PUSHING
+# The 600 MHz band and vctrl with the supply 30 mV below and then 30 mV above its corner value.
+# vmid moves with the supply through biasref, as it does in the IP.
+push_ns=$(calc "5 + 12 * 1e3 / 600")
+low=$(calc "$vdd - 0.03")
+high=$(calc "$vdd + 0.03")
+edge=$(calc "$start_ns + $push_ns")
+write_deck "$template" push.sp "BAND=$band_600" "VCTRL=$vctrl_600" \
+    "SUPPLY=pwl(0 $low ${edge}n $low $(calc "$edge + 0.5")n $high)" \
+    "BAND0=$(bit_level "$band_600" 0)" "BAND1=$(bit_level "$band_600" 1)" "BAND2=$(bit_level "$band_600" 2)" \
+    "BAND3=$(bit_level "$band_600" 3)" "BAND4=$(bit_level "$band_600" 4)" \
+    "STOP=$(calc "$edge + $push_ns")n" "MAXSTEP=$(calc "1e3 / 650 / 50")n" "WAVE=push.txt"
+run_spice push push.txt
+f_minus=$(figure frequency_hz freq push.txt "v(tap_out)" --from "$(calc "$start_ns + 5")n" --to "${edge}n")
+f_plus=$(figure frequency_hz freq push.txt "v(tap_out)" --from "$(calc "$edge + 5")n" --to "$(calc "$edge + $push_ns")n")
+push=$(calc "200 * ($f_plus - $f_minus) / ($f_plus + $f_minus) / 0.06")
+
+cpu=$(for name in band*.cpu push.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.0f", s }')
+echo "ngspice CPU $cpu s over $((bands + 1)) runs" > vco.log
+
+# FIGURES
+echo "f_low_mhz = $f_low"
+echo "f_high_mhz = $f_high"
+echo "overlap_pct = $overlap"
+echo "period_error_pct = $worst"
+echo "kvco_mhz_per_v = $kvco"
+echo "band_600 = $band_600"
+echo "vctrl_600 = $vctrl_600"
+echo "push_pct_per_v = $push"
+echo "f_band16_vmid_mhz = $f_mid"

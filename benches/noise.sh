@@ -1,0 +1,247 @@
+#!/bin/bash
+set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+bench_init noise
+
+band=${1:?usage: noise.sh BAND VCTRL}
+vctrl=${2:?usage: noise.sh BAND VCTRL}
+[[ $band =~ ^[0-9]+$ ]] && (( band <= 31 )) || fail "band $band is not a code from 0 to 31"
+awk -v v="$vctrl" 'BEGIN { exit !(v + 0 == v && v >= 0.3 && v <= 0.9) }' || fail "vctrl $vctrl is outside 0.30 to 0.90 V"
+
+ring_port="vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd vss"
+port=$(awk 'tolower($1) == ".subckt" && tolower($2) == "ring" { $1 = ""; $2 = ""; print tolower($0) }' "$SIGNOFF_NETLIST" | xargs)
+[[ $port == "$ring_port" ]] || fail "the ring's port is '$port', the bench expects '$ring_port'"
+
+# LEGS
+# Starving legs of a stage by gate net, read from ring_legs.
+declare -A legs
+while read -r gate count; do
+    legs[$gate]=$count
+done < <(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring_legs") }
+    inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
+        m = 1
+        for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
+        count[tolower($3)] += m
+    }
+    END { for (g in count) print g, count[g] }' "$SIGNOFF_NETLIST")
+for gate in vbn vbp gn0 gn1 gn2 gn3 gn4 gp0 gp1 gp2 gp3 gp4; do
+    [[ -n ${legs[$gate]:-} ]] || fail "ring_legs has no legs on $gate"
+done
+
+stages=5
+held_stage=xring.xstage4  # drives tap_out from tap_div
+kicks=24
+charge=5e-15             # about 2% of the swing charge of a stage output
+amplitude=$(calc "$charge/15e-12")
+first=30e-9
+step_volts=2e-3
+max_step=$(calc "1/600e6/100")
+
+bits=()
+for bit in 0 1 2 3 4; do
+    bits+=("BAND$bit={$(( (band >> bit) & 1 ))*vdd}")
+done
+level=$(calc "$vdd/2")
+period_in() {
+    figure period_s freq "$1" "v(tap_div)" --from "$2" --to "$3" --level "$level"
+}
+
+# SETTLED RUN
+# The period drifts by almost 1% over the first 20 ns after the start, so the kicks begin at
+# 30 ns and are placed from this run. It also steps vbn and then vbp by 2 mV, with clean
+# stretches before and after to take out the remaining drift.
+segments=(23.5e-9 29e-9 30.7e-9 35.5e-9 37.2e-9 42e-9 43.7e-9 48.5e-9)  # clean, vbn, vbp, clean
+step_n=$(calc "${segments[1]} + 0.2e-9")
+step_p=$(calc "${segments[3]} + 0.2e-9")
+step_off=$(calc "${segments[5]} + 0.2e-9")
+write_deck "$root/benches/noise/kicks.sp" settled.sp "${bits[@]}" "VCTRL=$vctrl" "KICKS=0 0 1e-9 0" \
+    "STEP_N=0 0 $step_n 0 $(calc "$step_n + 20e-12") $step_volts $step_p $step_volts $(calc "$step_p + 20e-12") 0" \
+    "STEP_P=0 0 $step_p 0 $(calc "$step_p + 20e-12") $step_volts $step_off $step_volts $(calc "$step_off + 20e-12") 0" \
+    "MAXSTEP=$max_step" "STOP=${segments[7]}" "WAVE=settled.txt"
+run_spice settled settled.txt
+end=$(awk 'END { print $1 }' settled.txt)
+awk -v t="$end" -v s="${segments[7]}" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the settled run stopped at $end s"
+
+periods=()
+for i in 0 2 4 6; do
+    periods+=("$(period_in settled.txt "${segments[i]}" "${segments[i + 1]}")")
+done
+period=${periods[3]}
+f0=$(calc "1/$period")
+awk -v f="$f0" 'BEGIN { exit !(f > 450e6 && f < 750e6) }' ||
+    fail "the ring runs at $f0 Hz, not near 600 MHz, at band $band and vctrl $vctrl V"
+read -r sense_n sense_p < <(awk -v s=$step_volts -v times="${segments[*]}" -v periods="${periods[*]}" 'BEGIN {
+    split(times, t); split(periods, p)
+    for (i = 1; i <= 4; i++) { middle[i] = (t[2*i - 1] + t[2*i]) / 2; f[i] = 1 / p[i] }
+    for (i = 2; i <= 3; i++) {
+        base = f[1] + (f[4] - f[1]) * (middle[i] - middle[1]) / (middle[4] - middle[1])
+        printf "%.6e ", (f[i] - base) / s
+    }
+    printf "\n" }')
+[[ -n ${sense_p:-} ]] || fail "no frequency sensitivities"
+
+# KICK RUNS
+# Both runs kick tap_out at the same times with opposite charges. Half their difference is the
+# response to one kick with the even-order part removed, so no unkicked run is needed. The shift
+# of each kick is read from the edges between half a period after it and the next kick.
+"$rtmeas" edges settled.txt "v(tap_out)" --from "${segments[0]}" --to "${segments[1]}" --level "$level" > clean_edges.txt ||
+    fail "no rising edges of tap_out in the first clean stretch"
+clean_edge=$(awk 'NR == 1 { print $2 }' clean_edges.txt)
+reference=$(awk 'END { print $2 }' clean_edges.txt)
+period_a=${periods[0]}
+awk -v start="$clean_edge" -v period="$period_a" -v reference="$reference" -v first=$first -v kicks=$kicks \
+    -f "$root/benches/noise/kicks.awk" settled.txt > kick_times.txt || fail "the kicks could not be placed"
+stop=$(awk -v p="$period" 'END { printf "%.6e", $2 + 1.5*p }' kick_times.txt)
+kick_pwl() {
+    awk -v a="$1" '{
+        t = $2
+        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t - 5e-12, a, t + 5e-12, a, t + 10e-12 }
+        END { print "" }' kick_times.txt
+}
+for run in plus minus; do
+    sign=""
+    [[ $run == minus ]] && sign="-"
+    write_deck "$root/benches/noise/kicks.sp" $run.sp "${bits[@]}" "VCTRL=$vctrl" \
+        "KICKS=0 0$(kick_pwl "$sign$amplitude")" "STEP_N=0 0 1e-9 0" "STEP_P=0 0 1e-9 0" \
+        "MAXSTEP=$max_step" "STOP=$stop" "WAVE=$run.txt"
+done
+run_side_by_side 2 plus minus
+for run in plus minus; do
+    end=$(awk 'END { print $1 }' $run.txt)
+    awk -v t="$end" -v s="$stop" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the $run run stopped at $end s"
+done
+
+# IMPULSE SENSITIVITY
+: > edges.txt
+for run in plus minus; do
+    for node in tap_div tap_out; do
+        for direction in rise fall; do
+            option=()
+            [[ $direction == fall ]] && option=(--fall)
+            "$rtmeas" edges $run.txt "v($node)" --level "$level" "${option[@]}" |
+                awk -v r=$run -v s="$node $direction" '$1 == "edge" { print r, s, NR, $2 }' >> edges.txt ||
+                fail "no $direction edges of $node in the $run run"
+        done
+    done
+done
+awk -v period="$period" -v stop="$stop" -f "$root/benches/noise/isf.awk" kick_times.txt edges.txt > isf.txt ||
+    fail "the kick responses could not be read"
+[[ $(wc -l < isf.txt) -eq $kicks ]] || fail "isf.txt holds $(wc -l < isf.txt) kicks, not $kicks"
+
+# HELD POINTS
+# The stage outputs are held at the voltages that a clean cycle of the settled run shows at
+# each kick's phase. vbp and vbn are held at their means over the same cycle.
+awk -v start="$clean_edge" -v period="$period_a" -f "$root/benches/noise/points.awk" isf.txt settled.txt > points.txt ||
+    fail "the clean cycle could not be sampled"
+read -r vbp vbn < <(awk -v start="$clean_edge" -v period="$period_a" '
+    NR > 1 && $1 > start && $1 <= start + period && t > 0 {
+        n++; d = $1 - t; w += d
+        p += d * ($4 + vp) / 2; q += d * ($5 + vq) / 2
+    }
+    NR > 1 { t = $1; vp = $4; vq = $5 }
+    END { if (n > 10) printf "%.6f %.6f\n", p/w, q/w }' settled.txt)
+[[ -n ${vbn:-} ]] || fail "the clean cycle holds too few samples"
+
+# One noise analysis a point, and the output hold's admittance at 1 GHz for the node capacitance
+write_deck "$root/benches/noise/stage.sp" stage.sp "${bits[@]}" "VBP=$vbp" "VBN=$vbn" "VDD=$vdd"
+{
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    while read -r k phase vin vout v1 v2 v5; do
+        echo "alter vhold_in dc = $vin"
+        echo "alter vhold_out dc = $vout"
+        echo "alter vhold_1 dc = $v1"
+        echo "alter vhold_2 dc = $v2"
+        echo "alter vhold_5 dc = $v5"
+        echo "noise v(sense) vhold_out dec 3 1k 100meg 1"
+        echo "setplot previous"
+        echo "wrdata held$k.txt all"
+        echo "ac lin 1 1e9 1e9"
+        echo "let cap$k = abs(imag(i(vhold_out)))/(2*pi*1e9)"
+        echo "print cap$k"
+        echo "destroy all"
+    done < points.txt
+    echo "quit 0"
+    echo ".endc"
+    echo ".end"
+} >> stage.sp
+
+# SOURCES
+# Frequency gains of the fixed legs and of each enabled leg group (GHz/V)
+gains=()
+for side in n p; do
+    sense=sense_$side
+    active=${legs[vb$side]}
+    for bit in 0 1 2 3 4; do
+        (( (band >> bit) & 1 )) && active=$(( active + ${legs[g$side$bit]} ))
+    done
+    gains+=("GAIN_${side^^}=$(calc "${!sense}*1e-9*${legs[vb$side]}/$active")")
+    for bit in 0 1 2 3 4; do
+        gains+=("GAIN_${side^^}$bit=$(calc "${!sense}*1e-9*$(( (band >> bit) & 1 ))*${legs[g$side$bit]}/$active")")
+    done
+done
+write_deck "$root/benches/noise/sources.sp" sources.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
+rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt
+run_side_by_side 2 stage sources
+for wave in pump vmid ibias bias; do
+    [[ -s $wave.txt ]] || fail "sources.sp wrote no $wave.txt"
+done
+
+# RING DEVICES
+# Only the held stage's own devices count here. The band switches also show at its output, but
+# their noise reaches every stage at once through the group gates and is counted with the bias.
+: > devices.txt
+while read -r k _; do
+    [[ -s held$k.txt ]] || fail "stage.sp wrote no held$k.txt"
+    cap=$(measured "cap$k" stage.log)
+    awk -v k="$k" -v cap="$cap" -v keep="n.$held_stage." -v lo=1e3 -v hi=100e6 -f "$root/benches/noise/devices.awk" \
+        held$k.txt >> devices.txt ||
+        fail "the device noise of point $k could not be fitted"
+    rm -f held$k.txt
+done < points.txt
+read -r a2_ring a3_ring gamma_rms gamma_dc q_max < <(awk -v f0="$f0" -v q="$charge" -v stages=$stages -v vdd="$vdd" \
+    -f "$root/benches/noise/ring.awk" isf.txt devices.txt) || fail "the ring noise could not be summed"
+[[ -n ${q_max:-} ]] || fail "the ring noise could not be summed"
+
+# BIAS, MIDPOINT, PUMP AND REFERENCE CURRENT
+# These are fitted over 1 kHz to 1 MHz. Their white noise rolls off above a few MHz on the
+# decoupling and filter capacitors, and the model holds it flat, which overstates it there.
+fit() {
+    awk -v lo=1e3 -v hi=1e6 -v scale="${2:-1}" -f "$root/benches/noise/fit.awk" "$1" || fail "no fit to $1"
+}
+read -r a2_bias a3_bias < <(fit bias.txt 1e-9)
+read -r vmid_white vmid_flicker < <(fit vmid.txt)
+read -r pump_white pump_flicker < <(fit pump.txt)
+ibias=$(measured ibias_a sources.log)
+read -r ibias_white ibias_flicker < <(fit ibias.txt "$ibias")
+for value in a2_bias a3_bias vmid_white vmid_flicker pump_white pump_flicker ibias_white ibias_flicker; do
+    [[ -n ${!value:-} ]] || fail "$value is missing"
+done
+
+# PLANT KEYS
+{
+    echo "# noise sources at band $band, vctrl $vctrl V, ring at $(calc "$f0/1e6") MHz"
+    echo "noise.ring.a2 $a2_ring"
+    echo "noise.ring.a3 $a3_ring"
+    echo "noise.bias.a2 $a2_bias"
+    echo "noise.bias.a3 $a3_bias"
+    echo "noise.vmid.white_v2hz $vmid_white"
+    echo "noise.vmid.flicker_v2 $vmid_flicker"
+    echo "noise.pump.white_a2hz $pump_white"
+    echo "noise.pump.flicker_a2 $pump_flicker"
+    echo "noise.ibias.rel_white_1hz $ibias_white"
+    echo "noise.ibias.rel_flicker $ibias_flicker"
+} > plant_noise.txt
+
+# SUMMARY
+# Estimates from simulated sensitivities and device noise, not from noisy runs.
+awk -v a2r="$a2_ring" -v a3r="$a3_ring" -v a2b="$a2_bias" -v a3b="$a3_bias" -v f0="$f0" \
+    -v grms="$gamma_rms" -v gdc="$gamma_dc" -v qmax="$q_max" -v sn="$sense_n" -v sp="$sense_p" 'BEGIN {
+    f = 1e6
+    printf "noise estimate at %.1f MHz from the impulse sensitivity and .noise (no noisy run):\n", f0/1e6
+    printf "  impulse sensitivity: Gamma_rms %.3f, Gamma_dc %.3f, q_max %.1f fC\n", grms, gdc, qmax*1e15
+    printf "  frequency per volt: %.3g Hz/V on vbn, %.3g Hz/V on vbp\n", sn, sp
+    printf "  free-running L(1 MHz): ring %.1f dBc/Hz, bias %.1f dBc/Hz\n",
+        10*log((a2r/f^2 + a3r/f^3)/2)/log(10), 10*log((a2b/f^2 + a3b/f^3)/2)/log(10) }'
+echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s of CPU"
