@@ -1,0 +1,181 @@
+#include "plant.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace rintile {
+
+double Plant::period(int band_code, double vctrl) const {
+    const PeriodLine &line = band.at(band_code);
+    return line.p0 + line.p1 * std::clamp(vctrl, vctrl_min, vctrl_max);
+}
+
+double Plant::kvco(int band_code, double vctrl) const {
+    double p = period(band_code, vctrl);
+    return -band.at(band_code).p1 / (p * p);
+}
+
+double Plant::vctrl_for(int band_code, double hz) const {
+    const PeriodLine &line = band.at(band_code);
+    return (1.0 / hz - line.p0) / line.p1;
+}
+
+int Plant::nearest_band(double hz) const {
+    int best = 0;
+    for (int code = 1; code < band_count; ++code) {
+        if (std::abs(frequency(code, vmid_v) - hz) < std::abs(frequency(best, vmid_v) - hz)) best = code;
+    }
+    return best;
+}
+
+namespace {
+
+struct Entry {
+    std::string text;
+    int line = 0;
+    bool used = false;
+};
+
+class Reader {
+public:
+    Reader(std::string path, std::map<std::string, Entry> entries)
+        : path_(std::move(path)), entries_(std::move(entries)) {}
+
+    bool has(const std::string &key) const { return entries_.count(key) > 0; }
+
+    const Entry &entry(const std::string &key) {
+        auto found = entries_.find(key);
+        if (found == entries_.end()) throw std::runtime_error(path_ + ": missing key '" + key + "'");
+        found->second.used = true;
+        return found->second;
+    }
+
+    std::string text(const std::string &key) { return entry(key).text; }
+
+    // check returns an empty string when the value is acceptable, otherwise what it must be.
+    double number(const std::string &key, const std::function<std::string(double)> &check = nullptr) {
+        const Entry &found = entry(key);
+        const char *begin = found.text.c_str();
+        char *end = nullptr;
+        double value = std::strtod(begin, &end);
+        std::string where = path_ + ":" + std::to_string(found.line) + ": ";
+        if (end == begin || *end != '\0' || !std::isfinite(value)) {
+            throw std::runtime_error(where + key + " '" + found.text + "' is not a finite number");
+        }
+        if (check) {
+            std::string problem = check(value);
+            if (!problem.empty()) throw std::runtime_error(where + key + " " + found.text + " must be " + problem);
+        }
+        return value;
+    }
+
+    void refuse_unused() const {
+        for (const auto &[key, found] : entries_) {
+            if (!found.used) {
+                throw std::runtime_error(path_ + ":" + std::to_string(found.line) + ": unknown key '" + key + "'");
+            }
+        }
+    }
+
+private:
+    std::string path_;
+    std::map<std::string, Entry> entries_;
+};
+
+std::string positive(double value) { return value > 0 ? "" : "positive"; }
+std::string not_negative(double value) { return value >= 0 ? "" : "zero or more"; }
+std::string negative(double value) { return value < 0 ? "" : "negative"; }
+std::string below_one(double value) { return std::abs(value) < 1 ? "" : "a fraction under 1"; }
+
+}  // namespace
+
+Plant read_plant(const std::string &path, bool with_noise) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path + ": cannot open the plant file");
+
+    std::map<std::string, Entry> entries;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        line = line.substr(0, line.find('#'));
+        std::istringstream fields(line);
+        std::string key, value, extra;
+        if (!(fields >> key)) continue;
+        if (!(fields >> value) || (fields >> extra)) {
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'key value'");
+        }
+        if (entries.count(key)) {
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": key '" + key + "' appears twice");
+        }
+        entries[key] = Entry{value, number};
+    }
+    if (entries.empty()) throw std::runtime_error(path + ": the plant file holds no keys");
+
+    Reader reader(path, std::move(entries));
+    Plant plant;
+    plant.corner = reader.text("corner");
+    plant.vdd = reader.number("vdd", positive);
+    plant.temp = reader.number("temp");
+    plant.reference_hz = reader.number("reference_hz", positive);
+
+    // BAND LINES
+    for (int code = 0; code < band_count; ++code) {
+        std::string prefix = "band." + std::to_string(code);
+        plant.band[code].p0 = reader.number(prefix + ".p0", positive);
+        plant.band[code].p1 = reader.number(prefix + ".p1", negative);
+        if (plant.period(code, Plant::vctrl_max) <= 0) {
+            throw std::runtime_error(path + ": " + prefix + " gives no positive period at 0.9 V");
+        }
+    }
+    plant.drift_per_k = reader.number("drift_per_k", below_one);
+    plant.push_per_v = reader.number("push_per_v");
+
+    // PUMP AND FILTER
+    plant.icp_up = {reader.number("icp_up.a", positive), reader.number("icp_up.b")};
+    plant.icp_dn = {reader.number("icp_dn.a", positive), reader.number("icp_dn.b")};
+    plant.width_offset_s = reader.number("pump.width_offset_s");
+    plant.first_ratio = reader.number("pump.first_ratio", not_negative);
+    plant.leak_a = reader.number("leak_a");
+    plant.r_ohm = reader.number("filter.r_ohm", positive);
+    plant.c1_f = reader.number("filter.c1_f", positive);
+    plant.c2_f = reader.number("filter.c2_f", positive);
+
+    // DETECTOR, RETIME AND RESTART
+    plant.reset_s = reader.number("pfd.reset_s", positive);
+    plant.late_lead_s = reader.number("pfd.late_lead_s", positive);
+    plant.late_lag_s = reader.number("pfd.late_lag_s", positive);
+    plant.clk_to_q_s = reader.number("retime.clk_to_q_s", not_negative);
+    for (int level = 0; level < level_count; ++level) {
+        plant.restart_skew_s[level] = reader.number("restart." + std::to_string(level) + ".skew_s");
+    }
+    plant.preset_r_ohm = reader.number("preset.r_ohm", positive);
+    plant.vmid_v = reader.number("vmid_v", positive);
+    plant.vmon_high_v = reader.number("vmon.high_v", positive);
+    plant.vmon_low_v = reader.number("vmon.low_v", positive);
+    plant.vmon_hysteresis_v = reader.number("vmon.hysteresis_v", not_negative);
+    if (plant.vmon_low_v >= plant.vmon_high_v) throw std::runtime_error(path + ": vmon.low_v must be under vmon.high_v");
+
+    // NOISE
+    if (!with_noise && !reader.has("noise.ring.a2")) {
+        reader.refuse_unused();
+        return plant;
+    }
+    plant.ring_noise = {reader.number("noise.ring.a2", not_negative), reader.number("noise.ring.a3", not_negative)};
+    plant.bias_noise = {reader.number("noise.bias.a2", not_negative), reader.number("noise.bias.a3", not_negative)};
+    plant.vmid_noise = {reader.number("noise.vmid.white_v2hz", not_negative),
+                        reader.number("noise.vmid.flicker_v2", not_negative)};
+    plant.pump_noise = {reader.number("noise.pump.white_a2hz", not_negative),
+                        reader.number("noise.pump.flicker_a2", not_negative)};
+    plant.ibias_noise = {reader.number("noise.ibias.rel_white_1hz", not_negative),
+                         reader.number("noise.ibias.rel_flicker", not_negative)};
+
+    reader.refuse_unused();
+    return plant;
+}
+
+}  // namespace rintile

@@ -1,0 +1,69 @@
+#pragma once
+
+#include <array>
+#include <string>
+
+namespace rintile {
+
+constexpr int band_count = 32;
+constexpr int level_count = 7;
+constexpr int lowest_ndiv = 6;
+
+struct PeriodLine {
+    double p0 = 0;  // s
+    double p1 = 0;  // s/V
+};
+
+struct CurrentLine {
+    double a = 0;  // A at vctrl = 0.6 V
+    double b = 0;  // A/V
+    double at(double vctrl) const { return a + b * (vctrl - 0.6); }
+};
+
+struct NoiseLaw {
+    double first = 0;   // a2, white or rel_white
+    double second = 0;  // a3 or flicker
+};
+
+struct Plant {
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double reference_hz = 0;
+    std::array<PeriodLine, band_count> band{};
+    double drift_per_k = 0;
+    double push_per_v = 0;
+    CurrentLine icp_up, icp_dn;
+    double width_offset_s = 0;
+    double first_ratio = 0;
+    double leak_a = 0;
+    double r_ohm = 0, c1_f = 0, c2_f = 0;
+    double reset_s = 0;
+    double late_lead_s = 0, late_lag_s = 0;
+    double clk_to_q_s = 0;
+    std::array<double, level_count> restart_skew_s{};
+    double preset_r_ohm = 0;
+    double vmid_v = 0;
+    double vmon_high_v = 0, vmon_low_v = 0, vmon_hysteresis_v = 0;
+    NoiseLaw ring_noise, bias_noise;  // rad^2 Hz, rad^2 Hz^2
+    NoiseLaw vmid_noise;              // V^2/Hz, V^2
+    NoiseLaw pump_noise;              // A^2/Hz, A^2
+    NoiseLaw ibias_noise;             // 1/Hz, 1
+
+    // Control range of the period lines
+    static constexpr double vctrl_min = 0.30;
+    static constexpr double vctrl_max = 0.90;
+
+    double period(int band_code, double vctrl) const;
+    double frequency(int band_code, double vctrl) const { return 1.0 / period(band_code, vctrl); }
+    double kvco(int band_code, double vctrl) const;  // Hz/V
+    double vctrl_for(int band_code, double hz) const;
+    int nearest_band(double hz) const;  // band nearest hz at vmid
+    double level_hz(int level) const { return (lowest_ndiv + level) * reference_hz; }
+};
+
+// Throws std::runtime_error naming the file, the line or the missing key. Runs without noise
+// (the step run) may leave the noise keys out.
+Plant read_plant(const std::string &path, bool with_noise = true);
+
+}  // namespace rintile

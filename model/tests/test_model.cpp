@@ -1,0 +1,186 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "filter.hpp"
+#include "plant.hpp"
+#include "runs.hpp"
+
+using namespace rintile;
+
+namespace {
+
+int failures = 0;
+
+void expect(bool condition, const std::string &what) {
+    if (!condition) {
+        std::fprintf(stderr, "FAILED: %s\n", what.c_str());
+        ++failures;
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string &what) {
+    expect(std::abs(value - expected) <= tolerance,
+           what + ": " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+// FILTER
+
+// Fourth-order Runge-Kutta with a fine step, as the reference for the closed form
+FilterState integrate(double r, double c1, double c2, FilterState state, const FilterInput &input, double time) {
+    auto derivative = [&](const FilterState &x) {
+        double current = (x.vctrl - x.mid) / r;
+        return FilterState{(input.source_a + input.slope_s * x.vctrl - current) / c2,
+                           (current + input.mid_source_a) / c1};
+    };
+    int steps = 200000;
+    double h = time / steps;
+    for (int k = 0; k < steps; ++k) {
+        FilterState k1 = derivative(state);
+        FilterState k2 = derivative({state.vctrl + 0.5 * h * k1.vctrl, state.mid + 0.5 * h * k1.mid});
+        FilterState k3 = derivative({state.vctrl + 0.5 * h * k2.vctrl, state.mid + 0.5 * h * k2.mid});
+        FilterState k4 = derivative({state.vctrl + h * k3.vctrl, state.mid + h * k3.mid});
+        state.vctrl += h / 6 * (k1.vctrl + 2 * k2.vctrl + 2 * k3.vctrl + k4.vctrl);
+        state.mid += h / 6 * (k1.mid + 2 * k2.mid + 2 * k3.mid + k4.mid);
+    }
+    return state;
+}
+
+void test_filter() {
+    double r = 14e3, c1 = 40e-12, c2 = 1.2e-12;
+    LoopFilter filter(r, c1, c2);
+
+    // Pump current with its slope, then the preset pull towards 0.6 V through 5 kohm
+    FilterInput pump{25e-6, -2e-6, 0};
+    FilterInput preset{0.6 / 5e3, -1 / 5e3, 0};
+    FilterInput resistor_noise{1e-6, 0, -1e-6};
+    for (const FilterInput &input : {pump, preset, resistor_noise}) {
+        for (double time : {0.2e-9, 3e-9, 60e-9}) {
+            FilterState exact = filter.advance({0.45, 0.52}, input, time);
+            FilterState reference = integrate(r, c1, c2, {0.45, 0.52}, input, time);
+            near(exact.vctrl, reference.vctrl, 1e-9, "filter vctrl after " + std::to_string(time));
+            near(exact.mid, reference.mid, 1e-9, "filter mid after " + std::to_string(time));
+        }
+    }
+
+    // A constant current adds exactly its charge
+    FilterState after = filter.advance({0.6, 0.6}, {25e-6, 0, 0}, 20e-9);
+    near(c2 * after.vctrl + c1 * after.mid, (c1 + c2) * 0.6 + 25e-6 * 20e-9, 1e-20, "filter charge");
+
+    // Several steps equal one step
+    FilterState split = filter.advance(filter.advance({0.5, 0.7}, pump, 7e-9), pump, 13e-9);
+    FilterState whole = filter.advance({0.5, 0.7}, pump, 20e-9);
+    near(split.vctrl, whole.vctrl, 1e-12, "filter split vctrl");
+    near(split.mid, whole.mid, 1e-12, "filter split mid");
+}
+
+// PLANT
+
+void test_plant(const std::string &cases) {
+    Plant plant = read_plant(cases + "/plant_test.txt");
+    near(plant.frequency(18, 0.623), 600e6, 1e3, "band 18 at 0.623 V");
+    near(plant.kvco(18, 0.623), 465e6, 1e4, "Kvco of band 18");
+    near(plant.vctrl_for(18, 600e6), 0.623, 1e-6, "vctrl for 600 MHz");
+    expect(plant.nearest_band(600e6) == 18, "nearest band to 600 MHz");
+    near(plant.period(0, 0.1), plant.period(0, 0.3), 1e-18, "period clamped below 0.3 V");
+    expect(plant.restart_skew_s[0] < 0 && plant.restart_skew_s[6] < 0, "restart skews read");
+
+    auto refused = [&](const std::string &name, const std::string &fragment) {
+        try {
+            read_plant(cases + "/" + name);
+            expect(false, name + " was accepted");
+        } catch (const std::runtime_error &error) {
+            expect(std::string(error.what()).find(fragment) != std::string::npos,
+                   name + ": '" + error.what() + "' lacks '" + fragment + "'");
+        }
+    };
+    refused("plant_missing_key.txt", "missing key 'filter.c2_f'");
+    refused("plant_malformed.txt", "leak_a '2.5pA' is not a finite number");
+    refused("no_plant.txt", "cannot open");
+}
+
+// LOOP
+
+void test_loop(const std::string &cases) {
+    Plant plant = read_plant(cases + "/plant_test.txt");
+
+    // Phase step: the first edge after it carries the whole step, and the loop settles again.
+    StepSettings settings;
+    settings.band = 18;
+    settings.vctrl = 0.623;
+    settings.phase_step_s = 2.5e-9;
+    settings.phase_at_s = 1e-6;
+    settings.stop_s = 5e-6;
+    std::vector<StepRow> rows = run_step(plant, settings);
+    size_t after = 0;
+    while (after < rows.size() && rows[after].time_s < settings.phase_at_s) ++after;
+    expect(after > 0 && after < rows.size(), "rows on both sides of the step");
+    near(rows[after].phase_error_ps - rows[after - 1].phase_error_ps, -2500, 30, "error across the step");
+    expect(std::abs(rows.back().phase_error_ps) < 60, "phase settled 4 us after the step");
+
+    // Frequency step of 1%: the output follows to 12 x 50.5 MHz.
+    settings.phase_step_s = 0;
+    settings.frequency_step = 0.01;
+    settings.frequency_at_s = 0.5e-6;
+    settings.stop_s = 8e-6;
+    rows = run_step(plant, settings);
+    near(rows.back().frequency_hz / (12 * 50.5e6), 1, 1e-4, "frequency after the step");
+}
+
+// ANALYSIS
+
+void test_analysis(const std::string &cases) {
+    Plant plant = read_plant(cases + "/plant_test.txt");
+    OperatingPoint point = operating_point(plant, 6);
+    expect(point.band == 18, "level 6 band");
+    near(std::abs(loop_gain(plant, point, point.bandwidth_hz)), 1, 1e-9, "unity gain at the bandwidth");
+    // Icp Kvco R / (2 pi N) is the crossover well above the zero and below the pole.
+    double estimate = point.icp * point.kvco * plant.r_ohm / (2 * M_PI * point.ndiv);
+    near(point.bandwidth_hz / estimate, 1, 0.1, "bandwidth against Icp Kvco R / (2 pi N)");
+    expect(point.phase_margin_deg > 55 && point.phase_margin_deg < 70, "phase margin");
+
+    // S = c/f^2 integrates to c (1/f1 - 1/f2).
+    std::vector<double> frequencies, psd;
+    for (int k = 0; k <= 2000; ++k) {
+        double f = 1e3 * std::pow(10.0, k / 400.0);
+        frequencies.push_back(f);
+        psd.push_back(1e3 / (f * f));
+    }
+    double expected = std::sqrt(1e3 * (1 / jitter_low_hz - 1 / jitter_high_hz)) / (2 * M_PI * 600e6);
+    near(integrate_jitter(frequencies, psd, 600e6) / expected, 1, 1e-4, "integrated 1/f^2 noise");
+
+    // Static error: up weaker than dn needs the reference to lead.
+    expect(static_phase_error(plant, 0.6) > 0, "static error sign");
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_model GROUP CASES\n");
+        return 2;
+    }
+    std::map<std::string, std::function<void()>> groups = {
+        {"filter", test_filter},
+        {"plant", [&] { test_plant(argv[2]); }},
+        {"loop", [&] { test_loop(argv[2]); }},
+        {"analysis", [&] { test_analysis(argv[2]); }},
+    };
+    auto group = groups.find(argv[1]);
+    if (group == groups.end()) {
+        std::fprintf(stderr, "unknown group %s\n", argv[1]);
+        return 2;
+    }
+    try {
+        group->second();
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "FAILED: %s\n", error.what());
+        ++failures;
+    }
+    return failures == 0 ? 0 : 1;
+}

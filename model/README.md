@@ -1,0 +1,118 @@
+# Loop model and logic bench
+
+The model is an event-driven simulator of the rintile loop in C++17. It holds the reference, the retime flip-flops, the phase detector, the pump, the filter, the ring, the divider and vmon, and it is driven either by the Verilated controller (rtl/) or by a fixed script that copies the transistor loop deck. Every number comes from a plant file that benches/model.sh writes from the block benches at one corner. Nothing in the code stands for a measured figure.
+
+## Loop
+
+Between events the filter is solved in closed form. The pump current is piecewise constant in time and linear in vctrl (`a + b (vctrl - 0.6)`), and the preset switch adds a conductance to vmid, so the two states (vctrl on C2, the C1 node behind R) follow `x(t) = exp(A t) x0 + phi(A, t) b`. A and phi(A, t) are taken from their two real eigenvalues.
+
+The ring advances its phase at `F / (p0 + p1 vctrl)`, with vctrl clamped to 0.30 to 0.90 V and F the drift and pushing factor `(1 + drift_per_k (T - temp)) (1 + push_per_v (V - vdd))`. The phase is integrated by Gauss-Legendre quadrature over pieces of at most 0.25 ns, and each ring edge is found by Newton steps on that integral. Every ring edge is an event, and clk_out is checked cycle by cycle. The divider emits fb_clk on every Nth ring edge and reloads N at that edge.
+
+We use these events:
+
+| Event | Time | Action |
+|---|---|---|
+| ref_clk rising | reference source | retime flip-flops sample ring_en and div_sync, controller clocked, vmon sampled |
+| ref_clk falling | half a period later | controller clocked (the cp_en flip-flop) |
+| ck_ref | rising edge + clk_to_q | reference edge at the detector |
+| controller outputs | clock edge + clk_to_q | band, ndiv, cp_en, preset, clk_en reach the blocks |
+| retime | rising edge + clk_to_q | ring and divider start or stop |
+| ring edge, fb_clk | from the ring phase | clk_out (if clk_en), divider count, detector, controller |
+| pfd reset | second edge + reset_s | up and dn fall together |
+| late sample | first edge + reset_s + threshold | late set when the second edge came later than late_lead_s (up first) or late_lag_s (dn first) |
+| pump | pulse end + width_offset_s | the pump stops conducting |
+
+A ring start sets the ring phase ahead by `-restart.L.skew_s` (L from ndiv). The first feedback edge after a restart on target frequency comes exactly skew_s from the reference edge that follows the retiming edge. A stop lets the ring finish its cycle and halt on its next edge. While cp_en is low the detector is held, late is cleared and vctrl takes leak_a. The first comparison after cp_en rises scales both pump currents by first_ratio. The pump sources cannot drive vctrl past the supply or ground.
+
+The controller's outputs all pass clk_to_q before they reach the blocks, as kit flip-flops do. A controller that writes cp_en on the rising edge therefore ties with ck_ref, and the model lets ck_ref win (the edge is lost while the detector is still held). That is why the logic fault releases the pump half a cycle early rather than on the rising edge.
+
+## Plant file
+
+One `key value` pair a line, `#` starts a comment, SI units. The reader stops on a missing key, a value that is not a finite number or has the wrong sign, a key given twice and an unknown key, and names the file and line. `rtmodel step` accepts a plant without the `noise.*` keys, since it runs without noise.
+
+| Key | Use |
+|---|---|
+| corner, vdd, temp, reference_hz | conditions of the fit |
+| band.B.p0, band.B.p1 (B = 0 to 31) | period line of the ring at clk_out |
+| drift_per_k, push_per_v | frequency factor at a fixed code |
+| icp_up.a, icp_up.b, icp_dn.a, icp_dn.b | pump currents, linear in vctrl about 0.6 V |
+| pump.width_offset_s, pump.first_ratio, leak_a | pulse charge, first pulse, hold leakage |
+| filter.r_ohm, filter.c1_f, filter.c2_f | loop filter |
+| pfd.reset_s, pfd.late_lead_s, pfd.late_lag_s | reset overlap and lock window |
+| retime.clk_to_q_s, restart.L.skew_s (L = 0 to 6) | restart timing |
+| preset.r_ohm, vmid_v | preset switch |
+| vmon.high_v, vmon.low_v, vmon.hysteresis_v | vhi and vlo thresholds |
+| noise.ring.a2/a3, noise.bias.a2/a3, noise.vmid.*, noise.pump.*, noise.ibias.* | jitter sources |
+
+## Programs
+
+Both programs are built by `make model` into build/bin. Verilator is taken from the `verilator` on PATH (its own VERILATOR_ROOT), because /usr/bin may hold a verilator_bin of an older release.
+
+| Command | Prints |
+|---|---|
+| `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; jitter per source; the seeded time-domain jitter; `jitter_ps = X` |
+| `rtmodel relock PLANT` | per level the relock time after 20 us of standby, `relock_us = X` |
+| `rtmodel level PLANT` | every adjacent level change, `level_change_us = X` |
+| `rtmodel step PLANT --band B --vctrl V --ndiv N --stop T --csv FILE [--phase-step S --at T] [--freq-step F --at T]` | one line; the CSV of the step response |
+| `rtmodel compare MODEL.csv TRANSISTOR.csv --column phase\|frequency [--from T] [--target HZ]` | `error_pct`, `peak_ps` or `peak_hz` and `target_hz`, `edges` |
+| `rtlogic PLANT [CASE...]` | one line a case, `failures = N`, `cases = M` |
+
+Lines without ` = ` are notes and are not judged. The exit status is 0 on success, 1 when a sequence failed (calibration, a lock that never came), and 2 on a usage or input error. No figure is printed after a failure.
+
+Relock is measured at every level after calibration. The level is locked and held 5 us, standby is requested, and after 20 us in standby the request is dropped 1 ns after a reference edge, which gives the request synchroniser its longest wait. The time runs from that drop to the last reference edge whose phase error lies more than 100 ps from the mean error 10 to 12 us after the exit. Level change is measured from the request to the first reference cycle after which the ring's frequency stays within 1% of the target with lock asserted, over 10 us.
+
+### Step run and comparison
+
+`rtmodel step` drives the controls as the transistor loop deck does: ring_en and div_sync rise at 8 ns, cp_en at 23 ns, and the reference rises at 10 ns and every 20 ns after. The filter starts at `--vctrl` on both nodes. A phase step delays every reference edge from the first one at or after `--at` by S. A frequency step changes the reference period to 20 ns/(1 + F) from the interval that holds `--at`. An `--at` after a step option belongs to that step, and one given before both applies to both.
+
+The CSV has the columns `time_s,phase_error_ps,vctrl_v,frequency_hz`, one row for each reference edge at the detector after the pump closes. The phase error is the nearest feedback edge minus the reference edge. The frequency is N over the feedback period that ends at that feedback edge, as benches/model.sh measures it on the transistors, and rows without an earlier feedback edge are left out.
+
+`compare` pairs every transistor row at or after `--from` with the model row nearest in time, and fails when that row is more than a quarter of the transistors' median row spacing away. It prints the largest distance of the chosen column in % of the transistors' peak (peak of |phase error|, or peak of |f - target|). The target is N times the reference frequency, both taken from the transistors' last ten rows unless `--target` gives it.
+
+### Jitter
+
+The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` prints, with the loop gain `L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s)`. Each source is taken to the output phase and integrated from 10 kHz to 25 MHz:
+
+| Source | Shaping |
+|---|---|
+| ring, bias | `S(f) |1/(1 + L)|^2` |
+| vmid | `S_v (Kvco/f)^2 |1/(1 + L)|^2` |
+| resistor | 4kTR onto vctrl through `C1/(C1 + C2 + s R C1 C2)`, then as vmid |
+| pump | duty `(reset_s + |static error|)/T` times S_i, `(2 pi N/Icp)^2 |L/(1 + L)|^2` |
+| ibias | `S_rel` times the net pump current squared, as the pump |
+
+ibias scales the up and dn currents alike, so its noise reaches vctrl only through their net current. In lock that is the current the hold leakage takes, and we use |leak_a| for it. This source therefore prints near zero. The output says that the figure is an estimate from simulated sensitivities and device noise.
+
+The second estimate runs the loop with every source drawn once a reference cycle (seed 1, 1500 cycles to settle, then 16384 cycles recorded). Flicker noise is a sum of first-order processes two a decade from 100 Hz. The ring phase at each reference edge, less its mean and slope, gives a Hann-windowed periodogram that is integrated over the same band.
+
+## Logic bench
+
+benches/logic.sh runs `rtlogic` on model/plant_tt.txt, a file that `model/make_plant.sh` writes from the model bench at tt (never edited by hand, and not a built-in fallback). The bench fails when the binary or the plant file is missing or when rtlogic does not end normally.
+
+Every case builds its own bench from the plant and changes the plant as listed. These checks run through every case, and a case fails on the first of them that trips:
+
+- clk_out is never shorter than the period of the faster of the level in force (ndiv) and the requested level, and after lock rises following a request, never shorter than the requested level's. A period may come short by the ripple of one pump pulse as long as the lock window on C2 (`Kvco Icp window / C2`, at each level's operating point) plus 0.5% of frequency, which is about 2.2% with the schematic figures.
+- lock is never asserted while cp_en is low.
+- The first comparison after every restart pairs the first feedback edge with the reference edge one period after the retiming edge (R15). When the ring restarts within 0.5% of its level's frequency (a standby exit), that first up or dn pulse, reset overlap included, is at most 1 ns. After a band change or a preset the pulse also carries the ring's frequency error, so only the pairing is held there.
+
+| Case | Plant change | Passes when |
+|---|---|---|
+| cold_start | none | every level valid, cal_err low, each level locks within 20 us, runs within 0.1% of its frequency, and its code is within one of the band nearest at vmid |
+| calibration_fails | band 31 at 0.9 V 4% short of level 6 | cal_err set, valid bits 0111111, a request for level 6 is refused and level 5 stays locked |
+| count_window | all bands alike, giving 63, 64, 65 and 128 divider edges a 64-cycle window at level 0 | level 0 reads band 31 for 63 and band 0 for the rest, and is valid except at 128 |
+| reach_level6_inside, reach_level6_outside | band 31 at 0.9 V 1% over or under 600 MHz | valid bits 1111111 or 0111111, cal_err to match |
+| reach_level0_inside, reach_level0_outside | band 0 at 0.3 V 1% under or over 300 MHz | valid bits 1111111 or 1111110, cal_err to match |
+| lock_held_low | band 0 at vmid 0.5% over 300 MHz, late stuck low | lock low through the search and 20 us of standby at levels 0 and 6 |
+| output_gating | bands scaled so that band 31 at vmid runs 1200 MHz | periods hold through level changes, standby and a 5 ns reference hit, over at least 10,000 edges |
+| request_timing | none | 48 requests from a 31.3 MHz clock with 0.7 ns between bits, level 7 and standby among them, in every eighth of the reference period: only the old and new levels are ever in force and each request locks |
+| standby_every_level | none | every level relocks after 20 us of standby, with clk_en, cp_en and the ring off while parked |
+| level_steps | none | every adjacent change up and down settles within 10 us |
+| first_pulse | none | a standby exit at every level, 14 or more restarts checked |
+| warm_up | calibrated at -40 C, warmed to 125 C over 600 us at level 6 | no band search, every clock interruption under 5 us, level 6 locked at 125 C, then every other level locks within 10 us |
+| reset_mid_run | none | rst_n mid-run returns the outputs to their reset state and stops the ring, then a clean calibration and lock |
+
+The reach cases print the band's end frequency and the same figure for each half-unit leg (the band's frequency over 8 + code), and warm_up prints how many interruptions it counted and the longest.
+
+## Tests
+
+`make test` runs the unit tests with ctest. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys, the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)` and an integral known in closed form. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
