@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4. "Exists" says whether the covering test or run is in the project now.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, and a review of the plan against the first loop's figures added R11 to R15. "Exists" says whether the covering test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -18,82 +18,112 @@ The plan was reviewed against the specification before design work, by reviewers
      - blocker
      - 4 fixed and 15 switched legs (6.7:1, lowest overlap 39% of a span), re-centred after the first extraction, range kept at 1.2 times twice the measured corner spread.
      - range and overlap rows of the vco bench at every corner; the crossing runs
-     - schematic only; extracted and crossings not yet
+     - schematic only, all 32 codes at every corner; extracted not yet; crossings in doc/runs.md
    * - R2
      - A 6-bit count of 64 divider edges reads 0, so the band search calls every band slow and ends at band 15 with cal_err low.
      - blocker
      - The Gray counter only carries counts across the domains; a 12-bit accumulator is compared with 64.
      - logic bench cases across the corner and layout range; a count test at 63, 64, 65 and 128 edges
-     - no (controller not built)
+     - yes: logic bench cases count_window (63, 64, 65 and 128 edges) and the searches of every case
    * - R3
      - On standby exit the pump closes on the reference edge that the detector must see, so the first compared edges give an 18 ns pulse of the wrong sign, and the restart path adds up to 2.1 ns of skew.
      - blocker
      - ring_en and div_sync retimed by kit flip-flops clocked by ref_clk, the reference through a matching flip-flop, detector released on the following falling edge, skew under 0.4 ns and fitted into the model.
      - a restart bench at each corner; model relock at 125 °C at every level
-     - retime flip-flops built; a hand run shows −454 ps at ff_cold, 300 MHz (doc/runs.md); bench and model not yet
+     - yes: divider moved to stage 3, restart bench at each corner in CI with every level, the model's relock at 125 °C from the fitted skew
    * - R4
      - Measured only at vmid, a level just out of reach gives the same search trace as one just within reach.
      - major
      - Bands 0 and 15 are tried, every level must lock within 8 µs, a failing level is tried at the neighbouring band and then marked invalid with cal_err.
      - logic bench cases at 20 and 22 MHz a unit (level 6) and 43 and 45 (level 0)
-     - no (controller not built)
+     - yes: logic bench cases reach_level6_inside, reach_level6_outside, reach_level0_inside and reach_level0_outside
    * - R5
      - With the detector held, late keeps its last value, so lock stays asserted through standby and can assert during the search.
      - major
      - late is cleared while the detector is held, lock is held low whenever the pump is open, and the count window is 15 to 17.
      - logic bench checks through calibration and standby; a case 0.5% off frequency with late stuck low
-     - late clearing built in pfd; logic bench not yet
+     - yes: late clearing in pfd; logic bench case lock_held_low (search 0.5% off with late stuck low, and standby)
    * - R6
      - An asynchronous ring stop leaves a pulse of 0 to 833 ps at clk_out.
      - major
      - The ring stops only while the gated stage's output is high, and clk_out passes the kit's clock gate.
      - ring stop bench (20 phases at 300 and 600 MHz, each corner, narrowest clk_out pulse); the same with rst_n
-     - ring stop bench yes (run by hand); rst_n case not yet
+     - ring stop bench yes (run by hand); rst_n reaches the ring only through the ring_en retime flip-flop, and the logic bench case reset_mid_run checks that the controller's outputs return to reset at once
    * - R7
      - The loop table did not add up: tt came out at 1.4 MHz and the bounds at 3.7 MHz and 47°.
      - major
-     - Icp 25 µA ±25%, Kvco 0.36 to 0.51 GHz/V, R 14 kΩ, C1 40 pF, C2 1.2 pF; the model prints bandwidth and phase margin per level and corner.
+     - Icp 25 µA ±25%, Kvco 0.36 to 0.51 GHz/V, R 14 kΩ, C1 40 pF, C2 1.2 pF; the model prints bandwidth and phase margin per level and corner. The measured Kvco (355 to 625 MHz/V) left ss_hot at 56.6°, so the filter became 12.5 kΩ, 40 pF and 0.9 pF.
      - Kvco figure of the vco bench; the model's print; model agreement at ff_cold
-     - Kvco yes; model not yet
+     - yes: the model bench prints bandwidth and phase margin for every level at each corner, and the loop bench compares model and transistors
    * - R8
      - A beta-multiplier I0 drifts the reciprocal law off its linear point, from 0.5% to 4.4% of 1/I linearity over corners.
      - major
      - I0 from a replica of the output stage; a level that loses lock is searched again.
      - period linearity at ss_hot and ff_cold; a vcobias 1/I bench; a fixed-code sweep from −40 to 125 °C; a logic bench drift case
-     - period linearity yes; the rest not yet
+     - period linearity yes; fixed-code runs at −40 and 125 °C in the model bench at each corner; logic bench case warm_up; a vcobias 1/I bench not yet
    * - R9
      - The bias's noise moves every stage at once and was left out; with 50 µA branches jitter reached 11.6 ps at ss_hot before divider and buffers.
      - major
      - Jitter budgeted at the worst corner, vcobias output branches of at least 250 µA in long devices, the bias's current noise in the model, the figure printed by source.
      - the jitter row at every corner with its breakdown; a vcobias .noise bench on the starving current
-     - no (model not built); branch current built
+     - yes: jitter row at every corner with its breakdown by source, vcobias .noise in the model bench's noise run, output branches of at least 250 µA
    * - R10
      - About 730 instances at up to 220k steps gave 20 to 44 minutes a corner.
      - major
      - The kit device's own ng and m keep the loop small, it starts near lock and saves only measured nodes, and a corner over 30 minutes uses the two-run form.
      - run times in the sign-off report for each bench and corner; the loop's CPU time (doc/runs.md); a make target printing the loop's step counts at ss_hot
-     - run times yes; step-count target not yet
+     - yes: run times in the sign-off report and doc/runs.md; make loop-steps
    * - S1
      - After loss of lock on a fast die the search runs band 15 at vmid, near 1150 MHz, and full pulses reach the tile's logic built for 600 MHz.
      - major
      - clk_en stays low from every loss of lock, search or ring stop until lock is asserted.
      - logic bench check on every clk_out period against the requested level
-     - no (controller not built)
+     - yes: logic bench case output_gating, every clk_out period of a fast die
    * - S2
      - Calibrated cold and run hot, the codes of the unused levels go 33% stale, so a level change sticks at the end of the control range.
      - major
      - The locked level's vctrl is tracked and all seven codes shift with it; a level that fails to lock is searched again.
      - model case calibrated at −40 °C and changed at 125 °C
-     - no (controller and model not built)
+     - yes: logic bench case warm_up, calibrated at −40 °C and warmed to 125 °C
    * - S3
      - level_req changes three bits at once, and an unsynchronised sample can read 111 (N = 13) or 000.
      - major
      - Every request bit is synchronised, a level is accepted after two equal samples, and level 7 is ignored.
      - logic bench sweep of the request timing against ref_clk
-     - no (controller not built)
+     - yes: logic bench case request_timing, requests from a 31.3 MHz always-on clock at many phases
    * - S4
      - late samples up or dn 1 ns after it rises, but the pulse includes the reset overlap, so the lock window is about half the stated 1 ns.
      - major
      - The lock-window delay is 1 ns plus the reset overlap; the switching point is measured for both signs at each corner and used by the model.
      - pfd late bench at each corner, with the project's rows lock_window_lead and lock_window_lag and a planted fault; the model's lock window
-     - pfd bench and rows yes; model not yet
+     - yes: pfd bench and rows; the model takes its lock window from the coarse pfd_late run at its corner
+   * - R11
+     - The controller sees only lock, late and the divider count, so a die warming at one code leaves the control range near +28 °C at ff_cold, and the first sign is a lost lock with 13 to 20 µs of stopped clock.
+     - blocker
+     - vmon: two comparators on vctrl near 0.40 and 0.80 V. On a flag the active level moves one band toward the centre at its next restart, or at once with clk_en low if lock is lost while the flag is up, and the other levels' codes are rescaled by the ratio of leg counts.
+     - vmon bench at each corner with the rows vmon_high, vmon_low and vmon_hysteresis; logic bench case warming from −40 to 125 °C that counts each clock interruption and its length
+     - yes: vmon bench and rows at each corner; logic bench case warm_up
+   * - R12
+     - The loop command with a phase step, a frequency step and separate band-choice runs needs 2200 to 2600 s a corner before the model's fits, and the two-run form holds no step to compare.
+     - blocker
+     - The presets come from the fits that the same command makes for the model, with no band-choice runs. The phase step and the frequency step each run on transistors from those presets once settled, side by side, and the lock rows take the last 20 cycles of the phase-step run.
+     - the loop bench's model_phase_step and model_frequency_step rows and its wall time at each corner (doc/runs.md)
+     - yes: loop bench at each corner; wall times in doc/runs.md
+   * - R13
+     - At ff_cold bands 0, 1 and 2 run at about 295, 365 and 435 MHz at vmid, so 350 and 400 MHz share band 1 and a level change restarts 7 MHz off, which takes about 2.06 µs.
+     - major
+     - A half-unit leg group and band[4:0], so the band step (12.5% at code 0) is finer than the level step at every corner.
+     - the vco bench over all 32 codes at each corner; the model's print of every adjacent level change
+     - yes: vco bench over 32 codes; model bench's level-change print
+   * - R14
+     - On standby entry the ring stops, so a requester clocked by clk_out can never drop standby_req.
+     - major
+     - level_req and standby_req come from a clock that runs in standby, stated in the port table.
+     - the logic bench's requester runs on its own always-on clock; doc/controller.md
+     - yes: doc/controller.md port table; logic bench requester on its own clock
+   * - R15
+     - RTL that releases the pump half a cycle early lets the next reference edge meet a ring only then starting, which gives an up pulse of about 20 ns and relock in 1.0 to 1.1 µs.
+     - major
+     - The model holds ring_en, div_sync and the reference retime as flip-flops with their latency and fitted skew, and the logic bench fails any first up or dn pulse over 1 ns after a restart.
+     - logic bench case on the first pulse after every restart; the logic fault patch
+     - yes: logic bench case first_pulse; tests/faults/pump_release_early.patch

@@ -1,4 +1,4 @@
-rintile closed loop at 600 MHz, N = 12, from preset codes with a phase step
+rintile closed loop at 600 MHz, N = 12, from preset codes and vctrl
 
 .include @HEADER@
 .include @NETLIST@
@@ -10,10 +10,9 @@ vvdd vdd 0 {vdd}
 vroot vdd_root 0 {vdd}
 
 * REFERENCE
-* The edge at 10 ns starts ring and divider. Every later edge comes 2.5 ns late, beginning with
-* the falling edge that closes the pump, so the first compared edges carry the whole step.
-vreference_start reference_source reference_train pulse(0 {vdd} 10n 0.5n 0.5n 12n 1)
-vreference_train reference_train 0 pulse(0 {vdd} 32.5n 0.5n 0.5n 9.5n 20n)
+* The edge at 10 ns starts ring and divider, and the pump closes at 23 ns. The script lists every
+* later edge, with the phase or frequency step.
+vreference reference_source 0 @REFERENCE@
 rreference reference_source ref_in 1k
 
 * CONTROL INPUTS
@@ -21,6 +20,7 @@ vband0 band0_source 0 @BAND0@
 vband1 band1_source 0 @BAND1@
 vband2 band2_source 0 @BAND2@
 vband3 band3_source 0 @BAND3@
+vband4 band4_source 0 @BAND4@
 vndiv0 ndiv0_source 0 0
 vndiv1 ndiv1_source 0 0
 vndiv2 ndiv2_source 0 {vdd}
@@ -34,6 +34,7 @@ rband0 band0_source band0 1k
 rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 rband3 band3_source band3 1k
+rband4 band4_source band4 1k
 rndiv0 ndiv0_source ndiv0 1k
 rndiv1 ndiv1_source ndiv1 1k
 rndiv2 ndiv2_source ndiv2 1k
@@ -45,10 +46,14 @@ rpreset preset_source preset 1k
 rclk_en clk_en_source clk_en 1k
 
 * IP AND OUTPUT LOAD
-xtop ref_in clk_out ref_clk fb_clk late vctrl band0 band1 band2 band3 ndiv0 ndiv1 ndiv2 ndiv3
-+ ring_en div_sync cp_en preset clk_en vdd 0 rintile_analog
+* The buffer stands for the tile's clock root, which has its own supply.
+xtop ref_in clk_out ref_clk fb_clk late vhi vlo vctrl band0 band1 band2 band3 band4
++ ndiv0 ndiv1 ndiv2 ndiv3 ring_en div_sync cp_en preset clk_en vdd 0 rintile_analog
 cload clk_out 0 100f
 xroot root_out clk_out vdd_root 0 sg13g2_buf_16
+cvhi vhi 0 5f
+cvlo vlo 0 5f
+cw_late late 0 5f
 
 * PRESET FILTER VOLTAGE
 * mid is the node between the zero resistor and C1 inside lpf.
@@ -59,7 +64,6 @@ xroot root_out clk_out vdd_root 0 sg13g2_buf_16
 .save v(@REF@) v(@FB@) v(clk_out) v(vctrl) i(vvdd)
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -1,0 +1,402 @@
+#!/bin/bash
+set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+
+mode=${1:?model or loop}
+[[ $mode == model || $mode == loop ]] || { echo "model.sh: model or loop, not $mode" >&2; exit 2; }
+bench_init "$mode"
+rtmodel=${RTMODEL:-$root/build/bin/rtmodel}
+[[ -x $rtmodel ]] || fail "$rtmodel is missing (make model)"
+temp=${SIGNOFF_TEMP:?}
+jobs=${BENCH_JOBS:-2}
+reference_hz=50e6
+level=$(calc "$vdd / 2")
+
+# TASKS SIDE BY SIDE
+# task NAME COMMAND... runs in the background, at most $jobs at once; tasks_wait fails if any failed.
+task_names=()
+task() {
+    local name=$1
+    shift
+    while (( $(jobs -rp | wc -l) >= jobs )); do
+        wait -n || true
+    done
+    rm -f "$name.status"
+    ( set +e; "$@" > "$name.out" 2> "$name.err"; echo $? > "$name.status" ) &
+    task_names+=("$name")
+}
+tasks_wait() {
+    local name failed=()
+    wait
+    for name in "${task_names[@]}"; do
+        [[ $(cat "$name.status" 2>/dev/null) == 0 ]] || failed+=("$name")
+    done
+    task_names=()
+    (( ${#failed[@]} == 0 )) || fail "failed: ${failed[*]} (see $dir/NAME.err)"
+}
+
+# sub_bench NAME SCRIPT ARGS... runs another bench script at this corner in a folder of its own.
+sub_bench() {
+    local name=$1 script=$2
+    shift 2
+    mkdir -p "$dir/$name"
+    SIGNOFF_DIR=$dir/$name bash "$root/benches/$script" "$@"
+}
+
+# value NAME FILE prints a 'NAME = VALUE' figure of a task's output.
+value() {
+    local found
+    found=$(awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { print v }' "$2")
+    [[ $found =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "$2 has no figure $1"
+    echo "$found"
+}
+
+# OSCILLATOR RUNS
+# Periods are estimated from the band law, scaled for the corner, only to size the holds and the
+# time step. A measured hold with fewer than three cycles fails.
+speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$temp" -v v="$vdd" 'BEGIN {
+    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
+    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+period_ns() {
+    awk -v b="$1" -v v="$2" -v f="$speed" 'BEGIN {
+        s = 1.15 - (v - 0.30) / 0.60 * 0.55
+        printf "%.4f", s / f * (0.12 + 46 / (8 + b)) }'
+}
+
+# band_fields CODE SUPPLY prints the five band-bit fields of a deck held at one code.
+band_fields() {
+    local bit
+    for bit in 0 1 2 3 4; do
+        echo "BAND$bit=$(( ($1 >> bit) & 1 ? 1 : 0 ))"
+    done | sed "s/=1\$/=$2/"
+}
+
+# bands_deck NAME VCTRL CODE... writes one run that holds each code in turn, and its plan.
+# Every code is held for a settling time and about five periods. vbp and vbn recover from a code
+# change with a time constant of about 5 ns, from an upset that grows with the leg group switched,
+# so the settling time grows with the highest bit that changes.
+bands_deck() {
+    local name=$1 vctrl=$2 code previous=-1 changed bit t=2 hold settle fastest=0 fields=()
+    shift 2
+    : > "$name.plan"
+    for code in "$@"; do
+        settle=25
+        if (( previous >= 0 )); then
+            changed=$(( code ^ previous ))
+            for ((bit = 4; bit > 0 && !((changed >> bit) & 1); bit--)); do :; done
+            settle=$(( 5 + 4 * bit ))
+        fi
+        hold=$(awk -v s="$settle" -v p="$(period_ns "$code" "$vctrl")" 'BEGIN { h = 5 * p; if (h < 5) h = 5; printf "%.3f", s + h }')
+        echo "$code $t $hold $settle" >> "$name.plan"
+        t=$(calc "$t + $hold")
+        (( code > fastest )) && fastest=$code
+        previous=$code
+    done
+    for bit in 0 1 2 3 4; do
+        fields+=("BAND$bit=$(awk -v bit=$bit -v v="$vdd" '
+            { level = (int($1 / 2^bit) % 2) ? v : 0 }
+            NR == 1 { printf "pwl(0 %.4g", level }
+            NR > 1 { printf " %.4fn %.4g %.4fn %.4g", $2, previous, $2 + 0.1, level }
+            { previous = level }
+            END { printf ")" }' "$name.plan")")
+    done
+    write_deck "$root/benches/model/bands.sp" "$name.sp" "${fields[@]}" "VCTRL=$vctrl" "VDD=$vdd" "TEMP=" \
+        "STEP=$(awk -v p="$(period_ns "$fastest" "$vctrl")" 'BEGIN { printf "%.4fn", p / 50 }')" \
+        "STOP=${t}n" "WAVE=$name.txt"
+}
+
+# bands_points NAME VCTRL appends 'code vctrl period' for every hold of a run to band_points.txt.
+bands_points() {
+    local name=$1 vctrl=$2 code start hold settle out
+    while read -r code start hold settle; do
+        out=$("$rtmeas" freq "$name.txt" "v(clk_out)" --from "$(calc "($start + $settle) * 1e-9")" \
+            --to "$(calc "($start + $hold) * 1e-9")" --level "$level") || fail "band $code at $vctrl V: no frequency"
+        awk -v c="$code" -v v="$vctrl" '$1 == "period_s" { p = $2 } $1 == "cycles" { n = $2 }
+            END { if (n < 3) exit 1; printf "%d %s %.6e\n", c, v, p }' <<< "$out" >> band_points.txt ||
+            fail "band $code at $vctrl V: fewer than 3 cycles"
+    done < "$name.plan"
+}
+
+# fixed_deck NAME CODE VCTRL SUPPLY TEMPERATURE writes a short run at one code.
+fixed_deck() {
+    local name=$1 code=$2 vctrl=$3 supply=$4 temperature=$5
+    write_deck "$root/benches/model/bands.sp" "$name.sp" $(band_fields "$code" "$supply") "VCTRL=$vctrl" \
+        "VDD=$supply" "TEMP=.temp $temperature" \
+        "STEP=$(awk -v p="$(period_ns "$code" 0.90)" 'BEGIN { printf "%.4fn", p / 50 }')" \
+        "STOP=$(awk -v p="$(period_ns "$code" "$vctrl")" 'BEGIN { printf "%.3fn", 30 + 10 * p }')" "WAVE=$name.txt"
+}
+
+# fixed_hz NAME SUPPLY prints the frequency of a fixed run after its first 30 ns. A ring started
+# from rest runs up to 3% fast for about 20 ns while vbp and vbn take up its current.
+fixed_hz() {
+    local stop
+    stop=$(awk 'END { print $1 }' "$1.txt")
+    figure frequency_hz freq "$1.txt" "v(clk_out)" --from 30e-9 --to "$stop" --level "$(calc "$2 / 2")"
+}
+
+# CONTROL NODE
+node_deck() {
+    write_deck "$root/benches/model/node.sp" "$1.sp" "VDD=$vdd" "TEMP=" "CP_EN=$2" "PRESET=$3" "VCTRL=$4"
+}
+
+# FIRST ROUND
+# Nine codes at 0.40 and 0.80 V fit the band law period = a/(8 + b) + c at each voltage, which
+# holds every band within 0.8% at tt. Slow and fast codes run apart, each at its own time step.
+: > band_points.txt
+bands_runs=()
+for vctrl in 0.40 0.80; do
+    bands_deck "bands_${vctrl}_slow" "$vctrl" 0 4 12 8
+    bands_deck "bands_${vctrl}_fast" "$vctrl" 16 20 28 24 31
+    bands_runs+=("bands_${vctrl}_slow" "bands_${vctrl}_fast")
+done
+node_deck node_ac "$vdd" 0 0.6
+node_deck node_preset 0 "$vdd" "$(calc "$vdd / 2 + 0.05")"
+
+for run in "${bands_runs[@]}"; do
+    task "$run" run_spice "$run" "$run.txt"
+done
+task node_ac run_spice node_ac
+task node_preset run_spice node_preset
+task cp_current sub_bench cp_current cp_current.sh
+task cp_pulse sub_bench cp_pulse cp_pulse.sh
+task pfd_late sub_bench pfd_late pfd_late.sh coarse
+task vmon sub_bench vmon vmon.sh
+task restart sub_bench restart restart.sh
+tasks_wait
+
+for run in "${bands_runs[@]}"; do
+    vctrl=${run#bands_}
+    bands_points "$run" "${vctrl%%_*}"
+done
+
+# BAND LAW
+# band_law VCTRL prints a and c of the law fitted to the points at VCTRL.
+band_law() {
+    awk -v v="$1" '$2 == v { n++; x = 1 / (8 + $1); sx += x; sy += $3; sxx += x * x; sxy += x * $3 }
+        END {
+            if (n < 3) exit 1
+            a = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+            printf "%.6e %.6e\n", a, (sy - a * sx) / n
+        }' band_points.txt
+}
+read -r law_a_040 law_c_040 < <(band_law 0.40) || fail "too few band points at 0.40 V"
+read -r law_a_080 law_c_080 < <(band_law 0.80) || fail "too few band points at 0.80 V"
+
+# The band whose period at 0.60 V, halfway along its line, is nearest 1/600 MHz.
+band_600=$(awk -v a1="$law_a_040" -v c1="$law_c_040" -v a2="$law_a_080" -v c2="$law_c_080" 'BEGIN {
+    a = (a1 + a2) / 2; c = (c1 + c2) / 2; b = int(a / (1 / 600e6 - c) - 8 + 0.5)
+    print (b < 0 ? 0 : b > 31 ? 31 : b) }')
+
+# CONTROL NODE FIGURES
+# Admittance at 10 Hz gives C1 + C2 and at 100 MHz gives 1/R and C2 (the capacitance of every
+# block on vctrl counts with C2). The preset switch is taken from a 50 mV offset from vmid.
+vmid=$(measured "v(vmid)" node_ac.log)
+read -r r_filter c2_filter c1_filter < <(awk '
+    $1 == "real(y_low)" { gl = $3 } $1 == "imag(y_low)" { bl = $3 }
+    $1 == "real(y_high)" { gh = $3 } $1 == "imag(y_high)" { bh = $3 }
+    END { if (gh <= 0 || bh <= 0 || bl <= 0) exit 1
+          pi = 3.14159265358979; c2 = bh / (2 * pi * 1e8); printf "%.6e %.6e %.6e\n", 1 / gh, c2, bl / (2 * pi * 10) - c2 }' node_ac.log) ||
+    fail "the control node's admittance was not measured"
+preset_vmid=$(measured "v(vmid)" node_preset.log)
+preset_current=$(measured "i(vprobe)" node_preset.log)
+r_preset=$(awk -v a="$(calc "$vdd / 2 + 0.05")" -v m="$preset_vmid" -v i="$preset_current" \
+    'BEGIN { printf "%.4g", (a - m) / (i < 0 ? -i : i) }')
+
+# SECOND ROUND
+# Runs at the 600 MHz code: its line at 0.55 and 0.65 V, drift over temperature at 0.60 V, and
+# pushing at +-30 mV of supply. The model adds the noise sources there.
+fixed_deck fixed_055 "$band_600" 0.55 "$vdd" "$temp"
+fixed_deck fixed_065 "$band_600" 0.65 "$vdd" "$temp"
+fixed_runs=(fixed_055 fixed_065)
+if [[ $mode == model ]]; then
+    fixed_deck fixed_cold "$band_600" 0.60 "$vdd" -40
+    fixed_deck fixed_hot "$band_600" 0.60 "$vdd" 125
+    fixed_deck fixed_low "$band_600" 0.60 "$(calc "$vdd - 0.03")" "$temp"
+    fixed_deck fixed_high "$band_600" 0.60 "$(calc "$vdd + 0.03")" "$temp"
+    fixed_runs+=(fixed_cold fixed_hot fixed_low fixed_high)
+fi
+for run in "${fixed_runs[@]}"; do
+    task "$run" run_spice "$run" "$run.txt"
+done
+tasks_wait
+
+read -r p0_600 p1_600 vctrl_600 < <(awk -v a="$(fixed_hz fixed_055 "$vdd")" -v b="$(fixed_hz fixed_065 "$vdd")" 'BEGIN {
+    p1 = (1 / b - 1 / a) / 0.10; p0 = 1 / a - 0.55 * p1
+    printf "%.6e %.6e %.4f\n", p0, p1, (1 / 600e6 - p0) / p1 }')
+awk -v v="$vctrl_600" 'BEGIN { exit !(v >= 0.36 && v <= 0.84) }' ||
+    fail "band $band_600 needs vctrl = $vctrl_600 V for 600 MHz, outside 0.36 to 0.84 V"
+
+if [[ $mode == model ]]; then
+    task noise sub_bench noise noise.sh "$band_600" "$vctrl_600"
+    tasks_wait
+    drift=$(awk -v c="$(fixed_hz fixed_cold "$vdd")" -v h="$(fixed_hz fixed_hot "$vdd")" \
+        'BEGIN { printf "%.4e", (h - c) / (0.5 * (h + c)) / 165 }')
+    push=$(awk -v l="$(fixed_hz fixed_low "$(calc "$vdd - 0.03")")" -v h="$(fixed_hz fixed_high "$(calc "$vdd + 0.03")")" \
+        'BEGIN { printf "%.4e", (h - l) / (0.5 * (h + l)) / 0.06 }')
+fi
+
+# PLANT
+# pump_line up|dn: the pump current in pulses at 0.60 V, with the slope of its DC values at 0.40 and
+# 0.80 V scaled alike. Pulses deliver 3 to 4% less than DC, because part of the current follows
+# vctrl's ramp into the pump's own nodes.
+pump_line() {
+    awk -v a="$(value "icp_${1}_040_ua" cp_current.out)" -v b="$(value "icp_${1}_080_ua" cp_current.out)" \
+        -v m="$(value "icp_${1}_060_ua" cp_current.out)" -v p="$(value "${1}_ua" cp_pulse.out)" -v k="$1" \
+        'BEGIN { printf "icp_%s.a %.6e\nicp_%s.b %.6e\n", k, p * 1e-6, k, (b - a) / 0.4 * p / m * 1e-6 }'
+}
+{
+    echo "# generated by benches/model.sh from ngspice runs of the blocks at this corner, schematic"
+    echo "corner ${SIGNOFF_CORNER:-unknown}"
+    echo "vdd $vdd"
+    echo "temp $temp"
+    echo "reference_hz $reference_hz"
+    # Every band follows the law's line between 0.40 and 0.80 V, except the preset band, whose
+    # line comes from its own runs at 0.55 and 0.65 V.
+    echo "# bands other than $band_600 follow the band law fitted at 0.40 and 0.80 V"
+    awk -v k="$band_600" -v p0="$p0_600" -v p1="$p1_600" -v a1="$law_a_040" -v c1="$law_c_040" \
+        -v a2="$law_a_080" -v c2="$law_c_080" 'BEGIN {
+        for (b = 0; b < 32; b++) {
+            if (b == k) { printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, p0, b, p1; continue }
+            low = a1 / (8 + b) + c1; high = a2 / (8 + b) + c2; slope = (high - low) / 0.40
+            printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, low - 0.40 * slope, b, slope
+        }
+    }'
+    [[ $mode == loop ]] || echo "drift_per_k $drift"
+    [[ $mode == loop ]] || echo "push_per_v $push"
+    [[ $mode == model ]] || echo "# drift and pushing are not measured for the loop runs, which hold temperature and supply"
+    [[ $mode == model ]] || echo "drift_per_k 0"
+    [[ $mode == model ]] || echo "push_per_v 0"
+    pump_line up
+    pump_line dn
+    echo "pump.width_offset_s $(calc "0.5 * ($(value up_width_offset_ps cp_pulse.out) + $(value dn_width_offset_ps cp_pulse.out)) * 1e-12")"
+    echo "pump.first_ratio $(calc "$(value first_ratio_pct cp_pulse.out) / 100")"
+    echo "leak_a $(calc "$(value leak_na cp_current.out) * 1e-9")"
+    echo "filter.r_ohm $r_filter"
+    echo "filter.c1_f $c1_filter"
+    echo "filter.c2_f $c2_filter"
+    echo "pfd.reset_s $(calc "$(value reset_pulse_ns pfd_late.out) * 1e-9")"
+    echo "pfd.late_lead_s $(calc "$(value late_threshold_lead_ns pfd_late.out) * 1e-9")"
+    echo "pfd.late_lag_s $(calc "$(value late_threshold_lag_ns pfd_late.out) * 1e-9")"
+    echo "retime.clk_to_q_s $(calc "$(value retime_ckq_ns pfd_late.out) * 1e-9")"
+    for index in 0 1 2 3 4 5 6; do
+        echo "restart.$index.skew_s $(calc "$(value "skew_level${index}_ps" restart.out) * 1e-12")"
+    done
+    echo "preset.r_ohm $r_preset"
+    echo "vmid_v $vmid"
+    echo "vmon.high_v $(value high_rise_v vmon.out)"
+    echo "vmon.low_v $(value low_fall_v vmon.out)"
+    echo "vmon.hysteresis_v $(calc "$(value hysteresis_mv vmon.out) * 1e-3")"
+    if [[ $mode == model ]]; then
+        [[ -s noise/plant_noise.txt ]] || fail "the noise run wrote no plant_noise.txt"
+        cat noise/plant_noise.txt
+    fi
+} > plant.txt
+
+echo "preset_band = $band_600"
+echo "preset_vctrl_v = $vctrl_600"
+
+# LOOP MODEL
+if [[ $mode == model ]]; then
+    "$rtmodel" summary plant.txt --csv phase_noise.csv > summary.out || fail "rtmodel summary failed"
+    "$rtmodel" relock plant.txt > relock.out || fail "rtmodel relock failed"
+    "$rtmodel" level plant.txt > level.out || fail "rtmodel level failed"
+    cat summary.out relock.out level.out
+    exit 0
+fi
+
+# TRANSISTOR LOOP
+# Two runs side by side from the same presets: a 2.5 ns phase step and a 0.5% reference frequency
+# step, each once the loop has settled. The lock rows come from the last 20 reference cycles of
+# the phase-step run.
+top=$root/circuits/rintile_analog.sp
+ref_node=xtop.xpfd.ck_ref
+fb_node=xtop.xpfd.ck_fb
+max_step=33p
+settle_s=0.25e-6
+after_s=0.9e-6
+stop_s=$(calc "$settle_s + $after_s")
+window_s=$(calc "$stop_s - 20 * 20e-9")
+phase_step_s=2.5e-9
+freq_step=0.005
+
+# reference_pwl phase|frequency: rising edges at 10 ns and every 20 ns, with the step after settle_s.
+reference_pwl() {
+    awk -v kind="$1" -v v="$vdd" -v settle="$settle_s" -v stop="$stop_s" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
+        t = 10e-9; period = 20e-9; printf "pwl(0 0"
+        while (t < stop) {
+            printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
+            next_t = t + period
+            if (t < settle && next_t >= settle) {
+                if (kind == "phase") next_t += shift
+                if (kind == "frequency") { period = 20e-9 / (1 + step); next_t = t + period }
+            }
+            t = next_t
+        }
+        printf ")" }'
+}
+
+for kind in phase frequency; do
+    write_deck "$root/benches/loop/lock.sp" "lock_$kind.sp" $(band_fields "$band_600" "$vdd") "TOP=$top" \
+        "REFERENCE=$(reference_pwl "$kind")" "VCTRL=$vctrl_600" "STOP=$stop_s" "MAXSTEP=$max_step" \
+        "WINDOW=$window_s" "REF=$ref_node" "FB=$fb_node" "WAVE=lock_$kind.txt"
+    task "lock_$kind" run_spice "lock_$kind" "lock_$kind.txt"
+done
+step_args=(--band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "$stop_s")
+"$rtmodel" step plant.txt "${step_args[@]}" --phase-step "$phase_step_s" --at "$settle_s" --csv model_phase.csv \
+    > model_phase.out || fail "rtmodel step with the phase step failed"
+"$rtmodel" step plant.txt "${step_args[@]}" --freq-step "$freq_step" --at "$settle_s" --csv model_frequency.csv \
+    > model_frequency.out || fail "rtmodel step with the frequency step failed"
+tasks_wait
+
+# RESPONSES
+# One row for every reference edge after the pump closes: time, phase error at the detector,
+# vctrl, and the output frequency over the feedback cycle that ends nearest that edge.
+response() {
+    local run=$1 last
+    last=$(awk 'END { print $1 }' "$run.txt")
+    awk -v t="$last" -v s="$stop_s" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "$run stopped at $last s"
+    "$rtmeas" edges "$run.txt" "v($ref_node)" --from 24e-9 --to "$stop_s" --level "$level" > "$run.ref_edges" ||
+        fail "rtmeas edges failed on the reference of $run"
+    "$rtmeas" edges "$run.txt" "v($fb_node)" --level "$level" > "$run.fb_edges" ||
+        fail "rtmeas edges failed on the feedback of $run"
+    awk -v n=12 '
+        FNR == 1 { file++ }
+        file == 1 { ref[++nr] = $2 }
+        file == 2 { fb[++nf] = $2 }
+        file == 3 && FNR > 1 { tv[++nv] = $1; vv[nv] = $5 }
+        END {
+            print "time_s,phase_error_ps,vctrl_v,frequency_hz"
+            j = 1; k = 1
+            for (i = 1; i <= nr; i++) {
+                while (j < nf && (fb[j + 1] - ref[i])^2 < (fb[j] - ref[i])^2) j++
+                if (j < 2) continue
+                while (k < nv && tv[k + 1] <= ref[i]) k++
+                printf "%.6e,%.2f,%.5f,%.6e\n", ref[i], (fb[j] - ref[i]) * 1e12, vv[k], n / (fb[j] - fb[j - 1])
+            }
+        }' "$run.ref_edges" "$run.fb_edges" "$run.txt" > "$run.csv"
+    (( $(wc -l < "$run.csv") > 20 )) || fail "$run has too few compared edges"
+}
+response lock_phase
+response lock_frequency
+
+# LOCK FIGURES
+phase=$("$rtmeas" phase lock_phase.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$stop_s" --level "$level") ||
+    fail "rtmeas phase failed on the lock window"
+worst=$(awk '$1 == "worst_ps" { print $2 }' <<< "$phase")
+edges=$(awk '$1 == "edges" { print $2 }' <<< "$phase")
+[[ -n $worst && $edges -eq 20 ]] || fail "the lock window holds $edges reference edges, not 20"
+hz=$(figure frequency_hz freq lock_phase.txt "v(clk_out)" --from "$window_s" --to "$stop_s" --level "$level")
+current=$(measured supply_current lock_phase.log)
+
+# COMPARISON
+phase_error=$("$rtmodel" compare model_phase.csv lock_phase.csv --column phase --from "$settle_s") ||
+    fail "rtmodel compare failed on the phase step"
+freq_error=$("$rtmodel" compare model_frequency.csv lock_frequency.csv --column frequency --from "$settle_s") ||
+    fail "rtmodel compare failed on the frequency step"
+
+awk -v w="$worst" 'BEGIN { printf "lock_error_ps = %.1f\n", (w < 0 ? -w : w) }'
+awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
+awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
+echo "phase_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$phase_error")"
+echo "freq_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$freq_error")"
+echo "transistor runs: phase step $(cpu_seconds lock_phase) s, frequency step $(cpu_seconds lock_frequency) s of CPU"

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first closed loop, with its cause and its fix. Figures are from schematic runs unless a note says otherwise.
+Each failure met while building the blocks, the controller and the model, with its cause and its fix. Figures are from schematic runs unless a note says otherwise.
 
 ## refbuf
 - The bench lost its transient results once the DC sweep for the hysteresis ran, so every figure came out missing. Cause: a later analysis replaces the plot that the measures read. Fix: the transient figures are printed before the sweep.
@@ -15,7 +15,7 @@ Each failure met while building the first closed loop, with its cause and its fi
 ## divider
 - With the clock PMOS at the supply end of the terminal-count stack, the inner nodes shared charge onto the match node while the clock was high, which pulled the precharged node halfway down and put a glitch on reload and fb_clk. Fix: the clock PMOS sits next to the match node.
 - With small output stages the 11 to 12 ripple arrived late at ss_hot, so above about 1.4 GHz N = 12 counted 13 or left a runt fb_clk pulse. Fix: larger ripple output devices and weak match pull-downs.
-- A div_sync release within about 100 ps of a clock edge gives a first count of N + 1 and one runt fb_clk pulse, which is inherent to an asynchronous release. In the IP the ring's first counted edge comes seven stage delays after its enable, so the release always leads the clock. The bench starts its clock after the release for the same reason.
+- A div_sync release within about 100 ps of a clock edge gives a first count of N + 1 and one runt fb_clk pulse, which is inherent to an asynchronous release. In the IP the ring's first counted edge comes eight stage delays after its enable, so the release always leads the clock. The bench starts its clock after the release for the same reason.
 - N = 8 is the slowest ratio, not 6 or 12, because its 7 to 8 step ripples through all four stages. The divider bench's f_max includes it.
 
 ## outbuf
@@ -33,6 +33,10 @@ Each failure met while building the first closed loop, with its cause and its fi
 - The clean stop had only 26 ps of margin at band 15, ff_cold, because an or2_1 driving the wide NAND enable devices took 260 ps. Fix: the OR folded into the NAND, en and held buffered, and the latch window closed on the fall of the divider tap, three stage delays before out5 rises.
 - ngspice stopped with "timestep too small" at a ring_en breakpoint in the stop check at ff_cold. Fix: the enable breakpoints moved by 13.7 ps.
 - The vco bench used `$0` where `BASH_SOURCE` was needed, and `1 * {vdd}` did not parse. Both fixed.
+- The restart skew reached −454 ps at ff_cold and 300 MHz, because the divider counted stage 2, whose first counted edge came seven stage delays after the enable. Fix: the divider taps stage 3 through a second input inverter (eight stage delays), now −169 to +77 ps over every level and corner.
+- With 2.5 ns of settling a step, the vco staircase read 2.0% period error on a band whose settled error is 0.76%, and lagged 2.5% at 0.84 V, because vb1 in vcobias settles over several ns and the ring adds a tail of about 10 ns. With 8 ns, ss_hot read 3.17%. Fix: 12 ns of settling a step.
+- Doubling the follower sinks (XMKO and XMKR) to speed up vcobias moved its operating point and worsened the settled linearity at ss_hot (2.78% against 2.56%), so it was not kept.
+- The output branches carried 179 µA at ss_hot and 0.36 V, under the 250 µA that the noise budget needs. Fix: 18 output units in place of 12 with the reference diodes scaled alike, 275 µA there and 557 µA at tt, at 1.67 mW for vcobias against its 1.2 mW budget.
 
 ## cp
 - A plain NMOS dn mirror rose 7% over vctrl 0.36 to 0.84 V, because the lv NMOS has poor output resistance even at 8 µm length (about 2% per 100 mV). Fix: a wide-swing cascode mirror with a matching cascode on the reference side.
@@ -41,6 +45,18 @@ Each failure met while building the first closed loop, with its cause and its fi
 - A five-transistor hold buffer fell 80 mV off when it had to carry 25 µA, and even with both branches idle it sat −20 to +28 mV off vctrl, which moved the locked phase by −90 to +54 ps over vctrl. Fix: a two-stage Miller buffer whose second stage runs at the load's current density, now within 2 mV.
 - PMOS drains on vctrl leak about 50 pA/µm at 125 °C, so a 4 µm preset PMOS alone gave 0.21 nA. Fix: a 1 µm preset PMOS and a 2 µm vctrl switch, 0.15 nA in total at ss_hot.
 - With 1/2 µm NMOS mirror units one mismatch seed reached 5.4% between up and dn. Fix: 2/4 µm units, 3.8% worst of 8 seeds.
+- With cp_en switching the current sources off, the first pulse after a close delivered only 25 to 33% of its steady charge at every corner (cp_pulse bench), because the pump was still starting. In the ss_hot loop the first dn pulse drew about 7 µA. Fix: the sources always run and cp_en only steers both branches to the hold buffer, 98.8 to 98.9% now.
+- With the enables behind the switches and nothing else, the node between them floated to 1.04 V while open at ss_hot and the leak rose from 0.15 to 0.18 nA. Fix: small keepers hold that node at the hold node.
+- Enables placed on vctrl either added drain leakage (0.26 nA with a 4 µm PMOS) or injected −0.6 fC at each close (91% first pulse at ss_hot). Fix: the enables stay behind the switches.
+- The series enable raised up_node by about 75 mV, so the replica in the NMOS feed no longer matched and the mismatch reached 2.59% at ss_hot. Fix: XMPFS narrowed to 0.25 µm, 1.29, 1.78 and 1.53% at tt, ss_hot and ff_cold.
+- The first cp_pulse bench read the currents 6% low, because vctrl had not settled within its 10 ns windows and the rest of the vctrl node took charge. Fix: isolated pulses 100 ns apart, windows that end 2 ns before the next edge, and the node's fitted capacitance added back.
+
+## lpf
+- With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, at least 63.0° and 1.53 to 2.51 MHz over the corners.
+
+## vmon
+- A 10 mV/µs ramp added about 2.5 mV of comparator delay to each threshold, so the hysteresis read 24.5 mV. Fix: the bench ramps at 2.5 mV/µs.
+- The first ladder taps (0.79 and 0.41 V) left the ff_cold high threshold within 3σ of offset of 0.84 V. Fix: taps at 0.785 and 0.415 V.
 
 ## pfd
 - The locked phase sat 140 ps off, because up started its charge on a transmission gate and dn on an inverter. Fix: dn's phases come from Q_N, so both branches start on a transmission gate and end on an inverter, leaving 10 to 25 ps.
@@ -53,3 +69,31 @@ Each failure met while building the first closed loop, with its cause and its fi
 - The sg13g2_buf_16 load was placed with its output on clk_out, so it fought outbuf and clk_out swung only 0.74 to 1.2 V. Fix: the cell's pin order (X A VDD VSS) in both loop templates.
 - With the behavioural pfd, which has no retime flip-flop on ck_ref, the first compared edges were only 1.74 ns apart. Fix: the bench fails when the first error is under 2 ns; with the real blocks it is −2.7 to −2.8 ns.
 - In the sign-off netlist the clock-root load's kit cell was missing, because only our blocks' kit cells are supplied. Fix: the loop decks include the kit's cell library.
+- Before the phase step the transistor loop sat 200 ps off while the model sat at zero, and the lock window missed 300 ps. Cause: the preset came from fixed-code runs measured from 10 ns, while a ring started from rest runs up to 3% fast for about 20 ns, so the preset vctrl was 2 mV low and the loop was still integrating it when the step came. Fix: the fixed-code runs are measured from 30 ns.
+
+## controller
+- Lock was first visible during the calibration lock trials and for two cycles while the sequencer handed over to the requested level, which breaks the rule that lock stays low through calibration (R5). Fix: lock is shown only while the sequencer runs the level in force.
+- The refused-request status bit was masked while no level was in force. Fix: the mask was removed.
+- After lock was hidden during the lock trials, ready still rose at the last trial, one cycle before the level in force showed lock. A request made on ready then met a fresh lock and three cycles of clk_en at the trial's level (level 6, about 600 MHz) against a requested level 0, and seven logic bench cases failed on the first plant fitted at tt. Fix: ready is set when the level in force is chosen, on the same edge as lock.
+- Icarus 13 rejected an enum-valued `?:` without a cast and warned on constant bit-selects inside `always_comb`. Fix: if and else, and continuous assigns.
+
+## loop model and logic bench
+- A plain 1 ns limit on every first up or dn pulse failed correct RTL, because lock trials and level changes restart on a new band away from the level's frequency. Fix: every restart is checked for comparing its own first edges, and the 1 ns limit holds where the ring restarts within 0.5% of its level's frequency (standby exits).
+- vctrl ran up to 2.03 V in the model when a level was out of reach, because the pump currents were straight lines with no rails. Fix: the model's pump sources stop at the supply and ground.
+- The output-gating check took the old level's lock for the new level's after a request, because the bench kept a stale lock sample. Fix: the lock state is sampled again at each request.
+
+## noise sources
+- The band switches' thermal noise sits on the group gates and moves all five stages at once, so counting it with the held stage tripled the ring's a2 (210 against 73 at tt). Fix: the switches count with the bias, through frequency gains split over the fixed legs and each group by leg count.
+- Kicks placed at a fixed 600 MHz pitch clustered in phase, because the ring runs about 1% off and drifts in its first 20 ns, which left half the cycle unsampled. Fix: a short settled run measures the period and waveform, and the kicks start at 30 ns.
+- Holding only stage 4 sent every operating point at ss_hot into gmin stepping (57 s). Fix: all five stage outputs are held and the flip-flop and latch outputs get a .nodeset (8 s).
+- Two kicks at the same phase were weighted as a whole cycle, and `rm -f point*.txt` deleted points.txt. Both fixed.
+
+## model bench
+- The first band runs ramped each band bit over a whole hold, because each PWL point repeated the new level at both ends of the edge. Fix: the old level at the edge's start and the new one 0.1 ns later.
+- Codes held in counting order read up to 2.5% off after a carry, because vbp and vbn recover from a leg-group switch with a time constant of about 5 ns. Fix: Gray order, and a settling time that grows with the group switched.
+
+## duty and pfdcp benches
+- A phase integrator on 1 F carried currents up to 1e5 A and its node stayed at zero. Fix: 1 pF with a current 1e-12 times smaller.
+- With a fixed reference, ck_ref moved 20 to 40 ps from cycle to cycle at default tolerances, and the settled offset read about 17 ps low. Fix: chgtol = 1e-15 in the pfdcp deck.
+- The XSPICE integrator and a d_osc with a dac_bridge needed about three times the time points of the B source, and trap with xmu = 0.4 stopped with "timestep too small" on ref_in, so the B source and plain trap were kept.
+- The duty cycle at clk_out sits near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passes it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Mismatch moves it by about ±0.3%.
