@@ -20,6 +20,7 @@ simulate() {
 divider testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $cells
 
 vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd

@@ -188,14 +188,25 @@ band_600=$(awk -v a1="$law_a_040" -v c1="$law_c_040" -v a2="$law_a_080" -v c2="$
     print (b < 0 ? 0 : b > 31 ? 31 : b) }')
 
 # CONTROL NODE FIGURES
-# Admittance at 10 Hz gives C1 + C2 and at 100 MHz gives 1/R and C2 (the capacitance of every
-# block on vctrl counts with C2). The preset switch is taken from a 50 mV offset from vmid.
+# Admittance at 10 Hz gives C1 + C2. At 10 MHz the branch R + 1/(s C1) is taken out of the
+# admittance by a few fixed-point steps, which give R and C2 (the capacitance of every block on
+# vctrl counts with C2). Higher up, the vcobias follower's input adds a negative conductance that
+# reads R 9% high at 100 MHz. The preset switch is taken from a 50 mV offset from vmid.
 vmid=$(measured "v(vmid)" node_ac.log)
 read -r r_filter c2_filter c1_filter < <(awk '
     $1 == "real(y_low)" { gl = $3 } $1 == "imag(y_low)" { bl = $3 }
     $1 == "real(y_high)" { gh = $3 } $1 == "imag(y_high)" { bh = $3 }
-    END { if (gh <= 0 || bh <= 0 || bl <= 0) exit 1
-          pi = 3.14159265358979; c2 = bh / (2 * pi * 1e8); printf "%.6e %.6e %.6e\n", 1 / gh, c2, bl / (2 * pi * 10) - c2 }' node_ac.log) ||
+    END {
+        pi = 3.14159265358979; w = 2 * pi * 1e7
+        total = bl / (2 * pi * 10); c2 = bh / w
+        for (k = 0; k < 20; k++) {
+            c1 = total - c2
+            zr = gh / (gh * gh + (bh - w * c2)^2); r = zr
+            x = -1 / (w * c1); yb = -x / (r * r + x * x)
+            c2 = (bh - yb) / w
+        }
+        if (gh <= 0 || bh <= 0 || bl <= 0 || r <= 0 || c1 <= 0 || c2 <= 0) exit 1
+        printf "%.6e %.6e %.6e\n", r, c2, total - c2 }' node_ac.log) ||
     fail "the control node's admittance was not measured"
 preset_vmid=$(measured "v(vmid)" node_preset.log)
 preset_current=$(measured "i(vprobe)" node_preset.log)
@@ -307,13 +318,14 @@ fi
 # TRANSISTOR LOOP
 # Two runs side by side from the same presets: a 2.5 ns phase step and a 0.5% reference frequency
 # step, each once the loop has settled. The lock rows come from the last 20 reference cycles of
-# the phase-step run.
+# the frequency-step run, held to its new target of N times the stepped reference, and the power
+# from the same cycles of the phase-step run at 600 MHz.
 top=$root/circuits/rintile_analog.sp
 ref_node=xtop.xpfd.ck_ref
 fb_node=xtop.xpfd.ck_fb
 max_step=33p
 settle_s=0.25e-6
-after_s=0.9e-6
+after_s=1.1e-6
 stop_s=$(calc "$settle_s + $after_s")
 window_s=$(calc "$stop_s - 20 * 20e-9")
 phase_step_s=2.5e-9
@@ -380,12 +392,13 @@ response lock_phase
 response lock_frequency
 
 # LOCK FIGURES
-phase=$("$rtmeas" phase lock_phase.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$stop_s" --level "$level") ||
+phase=$("$rtmeas" phase lock_frequency.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$stop_s" --level "$level") ||
     fail "rtmeas phase failed on the lock window"
 worst=$(awk '$1 == "worst_ps" { print $2 }' <<< "$phase")
 edges=$(awk '$1 == "edges" { print $2 }' <<< "$phase")
 [[ -n $worst && $edges -eq 20 ]] || fail "the lock window holds $edges reference edges, not 20"
-hz=$(figure frequency_hz freq lock_phase.txt "v(clk_out)" --from "$window_s" --to "$stop_s" --level "$level")
+hz=$(figure frequency_hz freq lock_frequency.txt "v(clk_out)" --from "$window_s" --to "$stop_s" --level "$level")
+target_hz=$(calc "600e6 * (1 + $freq_step)")
 current=$(measured supply_current lock_phase.log)
 
 # COMPARISON
@@ -395,7 +408,7 @@ freq_error=$("$rtmodel" compare model_frequency.csv lock_frequency.csv --column 
     fail "rtmodel compare failed on the frequency step"
 
 awk -v w="$worst" 'BEGIN { printf "lock_error_ps = %.1f\n", (w < 0 ? -w : w) }'
-awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
+awk -v f="$hz" -v t="$target_hz" 'BEGIN { e = 100 * (f / t - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
 echo "phase_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$phase_error")"
 echo "freq_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$freq_error")"

@@ -13,6 +13,7 @@ simulate() {
 outbuf duty testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $cells
 
 vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd

@@ -54,12 +54,14 @@ pwl() {
   }'
 }
 
+# The operating point skips its first direct iteration (noopiter), because at ss, -40 C and 1.14 V
+# that iteration takes biasref to NaN and the stepping after it fails.
 common() {
   cat <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/benches/cp_pulse/bias.sp
-.option method=trap
+.option method=trap noopiter
 
 Vdd vdd 0 $vdd
 Vctrl vctrl 0 0.6

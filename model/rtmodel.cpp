@@ -100,6 +100,12 @@ int summary(const Arguments &arguments) {
     }
 
     JitterEstimate estimate = estimate_jitter(plant);
+    // A loop past -180 degrees at crossover does not settle, so its noise has no finite integral.
+    if (estimate.point.phase_margin_deg <= 0) {
+        std::fprintf(stderr, "rtmodel: the loop is unstable at N = %d (phase margin %.1f deg), so there is no jitter estimate\n",
+                     estimate.point.ndiv, estimate.point.phase_margin_deg);
+        return 1;
+    }
     std::printf("jitter at %.0f MHz, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise, "
                 "not a measurement\n",
                 estimate.point.ndiv * plant.reference_hz / 1e6);

@@ -37,7 +37,7 @@ print v(vmid) i(vprobe)
 ac lin 1 10 10
 let y_low = -i(vprobe)
 print real(y_low) imag(y_low)
-ac lin 1 100meg 100meg
+ac lin 1 10meg 10meg
 let y_high = -i(vprobe)
 print real(y_high) imag(y_high)
 .endc

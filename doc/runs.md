@@ -1,10 +1,94 @@
 # Runs outside CI
 
-These runs are made by hand with the benches in benches/, on the schematics with estimated wire loads, and are recorded here with their results, misses included. None of them is an extracted-layout figure.
+These runs were made with the benches in benches/, on the schematics with estimated wire loads, outside the sign-off run, and are recorded here with their results, misses included. None of them is an extracted-layout figure.
 
-## Closed transistor loop, CPU time
+## Filter and phase margin
 
-The loop bench (benches/loop.sh) first picks its band and vctrl from two short oscillator runs and then runs the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs (tt) or 2.5 µs loop run on one thread while other benches shared the machine. Since then the bench runs 2.5 µs, which the settled tails below allow.
+With each corner's AC impedance of lpf.sp, the pump current with ibias from biasref, Kvco of 465, 625 and 355 MHz/V, N = 12 and the 10 ns sampling delay, calculated and not simulated:
+
+| filter | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 14 kΩ, 40 pF, 1.2 pF | 2.07 MHz, 62.7° | 2.70 MHz, 56.6° | 1.67 MHz, 64.2° |
+| C2 = 0.8 pF alone | 2.11 MHz, 66.4° | 2.80 MHz, 61.8° | 1.69 MHz, 66.7° |
+| 12.5 kΩ, 40 pF, 0.9 pF (built) | 1.89 MHz, 66.2° | 2.51 MHz, 63.0° | 1.53 MHz, 65.1° |
+
+C2 = 0.8 pF alone puts ss_hot above the plan's 2.6 MHz, because biasref's current and the wcs resistor raise the loop gain there. The earlier 58.1° for ss_hot did not use the corner resistance. The reference ripple of the built filter is 0.38 mV at tt and 0.66 mV at ss_hot (pfd, cp and lpf at zero phase error over 10 cycles). The model bench prints the same figures per level from its fitted plant.
+
+## Pump start-up
+
+The cp_pulse bench closes the pump ten times with a first pulse 8 ns after cp_en rises, one for each width (0.3, 0.5, 1, 2 and 5 ns) and polarity, and compares its charge with the steady charge of the same pulse. With the current sources switched off by cp_en, the first pulse delivered 29.0% at tt, 25.0% at ss_hot and 32.7% at ff_cold. With the sources running and cp_en steering, it delivers 98.86, 98.89 and 98.82%. Twenty mismatch seeds of the pump gave 0.93 to 2.92% between up and dn at tt, 1.55 to 3.21% at ss_hot and 0.98 to 3.33% at ff_cold. Twenty seeds of vmon at ss_hot and at ff_cold gave a threshold sigma of 3.3 to 3.6 mV, high_rise 0.738 to 0.831 V and low_fall 0.387 to 0.441 V.
+
+## Ring stop (R6)
+
+benches/ring_stop.sh runs vcobias, ring and outbuf with its load (100 fF and one sg13g2_buf_16), stops the ring at 20 phases of one period at 300 and at 600 MHz with clk_en held high, restarts it after each stop, and reports the narrowest clk_out pulse over all 40 stops. It still uses an ideal 0.6 V vmid.
+
+| corner | narrowest pulse | at 300 MHz | at 600 MHz | band and vctrl (300, 600 MHz) | CPU |
+|---|---|---|---|---|---|
+| tt | 734.5 ps | 1467 ps | 734.5 ps | 3 at 0.590 V, 16 at 0.565 V | 352 s |
+| ss_hot | 736.6 ps | 1458 ps | 736.6 ps | 8 at 0.599 V, 27 at 0.617 V | 336 s |
+| ff_cold | 731 ps | 1455 ps | 731 ps | 0 at 0.556 V, 8 at 0.606 V | 356 s |
+
+All 20 stops were seen at every corner and no runt leaves the IP. The narrowest pulses are full ones.
+
+## Restart skew (R3)
+
+The restart bench (CI, every corner) restarts ring, vcobias and divider through their retime flip-flops as the controller does, for every level, and compares the first feedback edge with the first reference edge at the detector, corrected to the exact target frequency. With the divider on stage 3 of the ring (eight stage delays to its first counted edge):
+
+| corner | skew, levels 0 to 6 | widest first pulse | CPU |
+|---|---|---|---|
+| tt | −168.8, −128.2, −109.0, −79.4, −57.7, −43.2, −29.6 ps | 0.712 ns | 297 s |
+| ss_hot | −94.2, −42.8, −10.0, −23.4, +25.6, +44.9, +76.8 ps | 0.990 ns | 255 s |
+| ff_cold | −169.3, −116.3, −100.9, −70.5, −45.7, −25.0, −12.0 ps | 0.542 ns | 279 s |
+
+With the divider on stage 2 the skew reached −454 ps at ff_cold and 300 MHz. At ff_cold the seven levels land in bands 0, 1, 3, 4, 5, 7 and 8, so no two adjacent levels share a band (R13). The widest first pulse at ss_hot is mostly the detector's own reset overlap of 0.63 ns.
+
+## Oscillator
+
+The vco bench at each corner, schematic, 32 codes and 7 points from 0.36 to 0.84 V each, vmid from biasref:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0, lowest | 186.2 MHz | 125.0 MHz | 266.9 MHz |
+| band 31, highest | 1101.8 MHz | 838.8 MHz | 1458.3 MHz |
+| least overlap | 77.4% | 88.5% | 61.2% |
+| period linearity, worst band | 1.071% | 2.978% | 1.135% |
+| Kvco at 600 MHz (band, vctrl) | 461.8 MHz/V (15, 0.611 V) | 557.0 MHz/V (26, 0.597 V) | 333.0 MHz/V (8, 0.636 V) |
+| supply pushing at 600 MHz | 199 %/V | 224 %/V | 162 %/V |
+| band 16 at 0.60 V | 617.5 MHz | 447.7 MHz | 851.0 MHz |
+| CPU | 855 s | 777 s | 1098 s |
+
+The corner spread at a fixed code is 1.90:1 (band 16 at 0.60 V, ss_hot to ff_cold). The pushing is about five times the plan's Kvco/2, because the output current of the reciprocal-current law follows vdd through its (Vdd − ...)² term, so a 60 mV supply step moves the frequency by about 12%. Period linearity at ss_hot is met by 0.02%. With 40 ns of settling, the two worst bands at ss_hot read 2.35% and 2.56%, so the bench's 12 ns of settling still carries some of vcobias's slow settling. The vcobias output branches carry 275 µA at ss_hot and 0.36 V, 557 µA at tt and 0.60 V and about 990 µA at ff_cold and 0.84 V, which puts vcobias at about 1.67 mW at tt (from the operating point's device currents) against the plan's 1.2 mW.
+
+## Noise sources
+
+The noise run of the model bench (benches/noise.sh) at the 600 MHz band and vctrl gives these impulse sensitivity figures and free-running phase noise at 1 MHz. They are estimates from simulated sensitivities and device noise, not a noise simulation of the oscillating ring.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Gamma_rms, Gamma_dc | 0.671, −0.003 | 0.615, 0.004 | 0.691, 0.001 |
+| q_max | 258.8 fC | 239.2 fC | 282.1 fC |
+| L(1 MHz) free-running, ring and bias | −101.6, −92.6 dBc/Hz | −101.8, −91.8 dBc/Hz | −102.0, −94.4 dBc/Hz |
+| CPU | 83 s | 85 s | 98 s |
+
+Halving the kick charge at tt moved no edge advance by more than 0.06 ps, and two kick placements at ss_hot gave a2 and a3 within about 10%, the sampling error of 24 kicks. The bias noise leads at every corner. At 1 kHz most of its flicker comes from XMO (31%), XMOR (17%), XMND (16%), XMA1 (7%), XMBD (6%) and XMB1 (5%).
+
+## Duty cycle and static phase error
+
+The duty and pfdcp benches were run with a few mismatch samples at each corner before CI ran all 20. Their figures in CI are in the README.
+
+| corner | duty, plain and samples | phase error, plain and samples | reference spur, plain and samples |
+|---|---|---|---|
+| tt | 53.13%, 53.03 to 53.45% (4) | 50.5 ps, 33.5 to 55.2 ps (4) | −74.5, −79.4 to −73.0 dBc |
+| ss_hot | 53.14%, 52.86 to 53.07% (2) | 50.9 ps, 45.6 to 59.4 ps (2) | −74.8, −74.0 to −72.1 dBc |
+| ff_cold | 53.45%, 53.40 to 53.57% (2) | 33.0 ps, 32.0 to 37.5 ps (2) | −76.9, −76.4 to −76.2 dBc |
+
+The duty cycle sits near 53% because the ring's tap_out runs at 53.2% at vdd/2 and outbuf passes it on. Mismatch moves it by about ±0.3%. The feedback edge lags in every pfdcp run, by the pump's net charge of about 1.2 fC a cycle at zero phase error.
+
+@LOOPRUNS@
+
+## First closed loop
+
+The first loop bench (since replaced by the loop half of benches/model.sh) first picked its band and vctrl from two short oscillator runs and then ran the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs (tt) or 2.5 µs loop run on one thread while other benches shared the machine. It then ran 2.5 µs in CI.
 
 | corner | loop run | lock_error_ps | freq_error_pct | power_mw | CPU of the loop run |
 |---|---|---|---|---|---|
@@ -36,48 +120,11 @@ The loop was closed on behavioural blocks first (`make loop-behavioural`, ideal 
 | 6 | as 4, and the pfd | 27.1 | 0.0000 | 2256 s |
 | all | every block, outbuf with its load included | 24.7 | 0.0001 | 1989 s |
 
-With the measured Icp, Kvco and an AC fit of the filter, the phase margin with the half-period sampling delay is 63.1° at tt (2.01 MHz), 58.1° at ss_hot (2.51 MHz) and 64.2° at ff_cold (1.66 MHz), calculated, not simulated. ss_hot misses the plan's 60° because of the Kvco spread. A C2 of 0.8 pF would give at least 61.7° at every corner at about 1.5 times the reference ripple; it is not made yet.
+With the measured Icp, Kvco and an AC fit of the filter, the phase margin with the half-period sampling delay is 63.1° at tt (2.01 MHz), 58.1° at ss_hot (2.51 MHz) and 64.2° at ff_cold (1.66 MHz), calculated, not simulated. ss_hot missed the plan's 60° because of the Kvco spread, which led to the filter of the next section.
 
-## Ring stop (R6)
+@CROSSINGS@
 
-benches/ring_stop.sh runs vcobias, ring and outbuf with its load (100 fF and one sg13g2_buf_16), stops the ring at 20 phases of one period at 300 and at 600 MHz with clk_en held high, restarts it after each stop, and reports the narrowest clk_out pulse over all 40 stops.
-
-| corner | narrowest pulse | at 300 MHz | at 600 MHz | band and vctrl (300, 600 MHz) |
-|---|---|---|---|---|
-| tt | 779 ps | 1582 ps | 779 ps | 2 at 0.627 V, 9 at 0.623 V |
-| ss_hot | 774 ps | 1573 ps | 774 ps | 5 at 0.614 V, 15 at 0.666 V |
-| ff_cold | 793 ps | 1573 ps | 793 ps | 0 at 0.733 V, 5 at 0.603 V |
-
-No runt leaves the IP. The narrowest pulses are full ones: the first low pulse after a restart and the tap's own duty cycle of about 52% at 600 MHz. A sweep of the clean stop alone over 25 phases gave at least 96% of a steady pulse on every stage, with 236 ps of margin at 604 MHz, tt, and 31 ps at band 15, 0.84 V, ff_cold (1418 MHz).
-
-## Restart skew (R3)
-
-Ring, vcobias and divider were restarted by their retime flip-flops, and the first feedback edge was compared with a reference edge passed through a matching kit flip-flop, corrected to exactly 300 and 600 MHz.
-
-| corner | 600 MHz | 300 MHz |
-|---|---|---|
-| tt | −49 ps | −376 ps |
-| ss_hot | +120 ps | −238 ps |
-| ff_cold | −98 ps | −454 ps |
-
-The skew misses its 0.4 ns bound at ff_cold, 300 MHz. The divider taps stage 2 of the ring, whose first counted edge after a restart comes seven stage delays later, so the skew is about three stage delays less a path delay of 0.4 to 0.8 ns. Moving tap_div to stage 3 with a second inverter in the divider input is estimated, from the measured delays and not simulated, at −120 to +290 ps. This is listed in signoff/pending.
-
-## Crossings
-
-Run so far for biasref, refbuf and cp only. The other blocks' crossings are listed in signoff/pending.
-
-| crossing | biasref ibias | refbuf | cp |
-|---|---|---|---|
-| ss, −40 °C, 1.14 V, res_wcs | 7.44 µA (−26%) | rise 66 ps, hysteresis 286 mV | mismatch 1.26%, leak about 1 pA |
-| ff, 125 °C, 1.14 V, res_bcs | 11.76 µA | hysteresis 184 mV | mismatch 3.29%, leak 0.27 nA |
-| ff, 125 °C, 1.26 V, wcs | | | mismatch 2.84%, leak 0.31 nA |
-| ss_hot with res_bcs | 9.95 µA | | |
-| ff_cold with res_wcs | 9.89 µA | | |
-| tt at −40 and 125 °C | 9.32 and 11.00 µA | | |
-
-ibias misses the plan's ±25% at the slow and cold crossing by 1%. The pump's current follows it, which moves the loop bandwidth by the same amount.
-
-## Block benches at the corners
+## Block benches at the corners, first loop
 
 | bench | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -85,7 +132,7 @@ ibias misses the plan's ±25% at the slow and cold crossing by 1%. The pump's cu
 | biasref | ibias, vmid, start-up | 10.03 µA, 0.600 V, 0.69 µs | 9.03 µA, 0.570 V, 0.74 µs | 11.49 µA, 0.630 V, 0.64 µs |
 | cp_current | up, dn, mismatch, leak | 25.05, 25.12 µA, 1.58%, −2.5 pA | 24.94, 25.04 µA, 1.82%, 0.15 nA | 25.25, 25.37 µA, 1.91%, −4.3 pA |
 | pfd_late | late threshold lead, lag; reset overlap | 1.057, 1.043 ns; 0.449 ns | 1.479, 1.496 ns; 0.632 ns | 0.799, 0.751 ns; 0.329 ns |
-| divider | count errors, f_max, power | 0, 1942 MHz, 42 µW | 0, 1390 MHz, 37 µW | 0, 2641 MHz, 47 µW |
+| divider | count errors, f_max, power | 0, 1942 MHz, 50 µW (42 µW before the stage-3 tap) | 0, 1390 MHz, 37 µW | 0, 2641 MHz, 47 µW |
 | outbuf_duty | duty at 600 and 300 MHz | 49.94%, 49.87% | 49.91%, 49.92% | 50.44%, 50.30% |
 
 With the lock-window delay cut to 1 ns from the start of the pulse (the plan's first form, planted by tests/faults/short_lock_window.patch), late is set at 0.41 ns leading and 0.32 ns lagging at tt, which shows the case of the second review. The divider's f_max covers N = 6, 8 and 12, and N = 8 fails first because its 7 to 8 step ripples through all four stages. Eight mismatch seeds of the pump (mos_tt_mismatch) gave 1.1 to 3.8% between up and dn.
