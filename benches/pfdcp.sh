@@ -8,9 +8,9 @@ bench_init pfdcp
 # feedback edge is placed near the settled phase at the corner, so the loop settles in a few
 # cycles.
 case ${SIGNOFF_CORNER:?} in
-    tt) kvco=465e6 v600=0.623 fb_start=5.716e-9 ;;
-    ss_hot) kvco=625e6 v600=0.61 fb_start=5.837e-9 ;;
-    ff_cold) kvco=355e6 v600=0.67 fb_start=5.59e-9 ;;
+    tt) kvco=465e6 v600=0.623 fb_start=5.184e-9 ;;
+    ss_hot) kvco=625e6 v600=0.61 fb_start=5.228e-9 ;;
+    ff_cold) kvco=355e6 v600=0.67 fb_start=5.117e-9 ;;
     *) fail "no oscillator gain for corner $SIGNOFF_CORNER" ;;
 esac
 
@@ -24,9 +24,19 @@ window=$(calc "$stop - $window_cycles*$reference_period")
 level=$(calc "$vdd/2")
 
 # CLOSED LOOP
-write_deck "$root/benches/pfdcp/loop.sp" loop.sp "KVCO=$kvco" "V600=$v600" "FB_START=$fb_start" \
-    "REF_START=$ref_start" "STOP=$stop" "WAVE=loop.txt"
-run_spice loop loop.txt
+# With some mismatch samples ngspice stops with "timestep too small" at a reference edge. Such a
+# run is repeated with a smaller maximum step, which moves its time points, and any other failure
+# ends the bench.
+for max_step in 2n 1.7n 1.3n; do
+    write_deck "$root/benches/pfdcp/loop.sp" loop.sp "KVCO=$kvco" "V600=$v600" "FB_START=$fb_start" \
+        "REF_START=$ref_start" "STOP=$stop" "MAXSTEP=$max_step" "WAVE=loop.txt"
+    if ( run_spice loop loop.txt ) 2> loop.err; then
+        break
+    fi
+    grep -qi "timestep too small" loop.log || fail "$(cat loop.err)"
+    [[ $max_step != 1.3n ]] || fail "timestep too small at every maximum step (see $PWD/loop.log)"
+    echo "timestep too small with a maximum step of $max_step, repeated with a smaller one"
+done
 
 last=$(awk 'END { print $1 }' loop.txt)
 awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the loop run stopped at $last s"

@@ -7,10 +7,10 @@ pfdcp loop closed through a behavioural oscillator at 600 MHz
 vvdd vdd 0 {vdd}
 
 * REFERENCE
-* Loads on ref_clk only delay ck_ref, which the loop follows, so they are left out.
-vreference reference_source 0 pulse(0 {vdd} @REF_START@ 0.5n 0.5n 9.5n 20n)
-rreference reference_source ref_in 1k
-xrefbuf ref_in ref_clk vdd 0 refbuf
+* The reference drives ref_clk through 1 kohm with refbuf's output edge, because refbuf's delay
+* only moves ck_ref, which the loop follows.
+vreference reference_source 0 pulse(0 {vdd} @REF_START@ 0.1n 0.1n 9.9n 20n)
+rreference reference_source ref_clk 1k
 
 * CONTROL INPUTS
 * cp_en rises before the first reference edge, so the detector starts from reset.
@@ -54,9 +54,9 @@ rdivider fb_source fb_clk 1k
 * vctrl and the node between the zero resistor and C1 start at the 600 MHz control voltage.
 .ic v(vctrl)=@V600@ v(xlpf.mid)=@V600@ v(excess)=0
 
-* The default charge tolerance lets the detector edges wander by 20 to 40 ps from cycle to cycle.
-.option method=trap chgtol=1e-15
-.tran 0.1n @STOP@ 0 2n
+* Default tolerances let the detector edges wander by 20 to 40 ps from cycle to cycle.
+.option method=trap reltol=1e-4 noopiter
+.tran 0.1n @STOP@ 0 @MAXSTEP@
 .save v(xpfd.ck_ref) v(xpfd.ck_fb) v(vctrl)
 
 .control

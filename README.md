@@ -33,7 +33,48 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 
 circuits/rintile_analog.sp connects the analog blocks and carries the estimated wire loads between them.
 
-@RESULTS@
+## Results
+
+Every figure below comes from the schematic (kit junction areas and estimated wire loads, no layout yet) and was printed by one sign-off run of `.ci/run` on a clean clone of this revision, one run per corner, or per mismatch sample where the row has samples. The static phase error and spur figures come from `signoff sim` of the pfdcp bench with all 20 samples at each corner after it was changed to drive ref_clk directly, and the restart figures from `signoff sim` of the restart bench once its rows were added. Figures from the model are marked (model). Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| range_low: band 0, central 80% | at most 300 MHz | 186.2 MHz | 125.0 MHz | 266.9 MHz | vco |
+| range_high: band 31, central 80% | at least 600 MHz | 1101.8 MHz | 838.8 MHz | 1458.3 MHz | vco |
+| band_overlap | at least 10% | 77.4% | 88.5% | 61.2% | vco |
+| period_linearity, worst band | at most 3% | 1.071% | 2.978% | 1.135% | vco |
+| Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 462 (15, 0.611 V) | 557 (26, 0.597 V) | 333 (8, 0.636 V) | vco |
+| supply pushing at 600 MHz, no row | none | 199 %/V | 224 %/V | 162 %/V | vco |
+| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 52.43 to 53.72% | 52.39 to 53.66% | 52.56 to 53.97% | duty |
+| static_phase_error, 20 samples | at most 300 ps | 22.1 to 73.9 ps | 11.1 to 77.2 ps | 12.8 to 54.2 ps | pfdcp |
+| reference_spur (stretch) | at most −35 dBc | −71.8 dBc | −72.1 dBc | −72.2 dBc | pfdcp |
+| jitter, 10 kHz to 25 MHz at 600 MHz (model, estimate) | at most 12 ps | 9.57 ps | 10.55 ps | 9.11 ps | model |
+| jitter_stretch (model, estimate) | at most 9 ps | 9.57 ps, missed | 10.55 ps, missed | 9.11 ps, missed | model |
+| relock after 20 µs of standby at 125 °C, worst level (model) | at most 1 µs | 0.279 µs | 0.239 µs | 0.299 µs | model |
+| level_change, worst adjacent step (model) | at most 2 µs | 0.600 µs | 0.600 µs | 1.420 µs | model |
+| lock, last 20 reference cycles | at most 300 ps | 152.6 ps | 135.1 ps | 138.2 ps | loop |
+| lock_frequency, same cycles | at most 0.1% | 0.0173% | 0.0098% | 0.0204% | loop |
+| power at 600 MHz | at most 14 mW at tt | 3.27 mW | 2.34 mW | 4.68 mW | loop |
+| model_phase_step | at most 20% | 6.61% | 5.84% | 6.29% | loop |
+| model_frequency_step | at most 20% | 11.07% | 9.95% | 13.04% | loop |
+| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 | | | logic |
+| logic_reset (no corner) | 0 unknown outputs | 0 | | | reset |
+| lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late |
+| lock_window_lag (project) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late |
+| pump_match (project) | at most 5% | 1.29% | 1.78% | 1.53% | cp_current |
+| pump_first_pulse (project) | 95 to 105% | 98.86% | 98.89% | 98.82% | cp_pulse |
+| vmon_high, vmon_low, vmon_hysteresis (project) | 0.72 to 0.84 V, 0.36 to 0.48 V, 10 to 40 mV | 0.785 V, 0.415 V, 20.6 mV | 0.746 V, 0.395 V, 19.6 mV | 0.824 V, 0.436 V, 21.4 mV | vmon |
+| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −168.8 ps, 0.712 ns | −94.2 ps, 0.990 ns | −169.3 ps, 0.542 ns | restart |
+
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The vcobias output branches give 8.2 to 9.9 ps of each figure. The model also prints, per level and corner, a bandwidth of 1.36 to 2.48 MHz and a phase margin of 60.3° to 64.6° with the half-period sampling delay.
+
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12): a 2.5 ns phase step and a 0.5% reference frequency step, each 0.25 µs after the pump closes, and 1.1 µs after that. The lock rows take the last 20 reference cycles of the frequency-step run, against its new target, and power (the IP's supply, not the clock-root load) the same cycles of the phase-step run. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Phase step at tt, transistors and model](doc/plots/lock_tt.png)
+
+![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
 ## Tools
 
@@ -53,4 +94,13 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment). `.ci/run` runs `make check` and prints signoff/pending.
 
-@STATUS@
+## Status
+
+The controller, the loop model and every row of the specification outside the drawn ring and the controller's flow are built and run in CI. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
+- the ring and vcobias layout, its extraction and the configuration of the drawn block, and the controller's OpenROAD flow with its four rows, are not built yet, nor the layout fault;
+- the jitter estimate misses the 9 ps stretch goal at tt and ss_hot, and the vcobias output branches carry most of it;
+- four crossings miss, listed with their mends (biasref at slow and cold, the loop bandwidth at fast and hot, period linearity at ss_hot with bcs passives, the duty cycle at slow and cold);
+- plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ff_cold (333 MHz/V), supply pushing (160 to 224 %/V), the reset overlap at ff_cold (0.33 ns);
+- the whole of CI takes 68 minutes (4065 s) on 8 cores on 8 cores, against an aim of 30 minutes on a slower machine.
+
+More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

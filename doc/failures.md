@@ -94,6 +94,14 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## duty and pfdcp benches
 - A phase integrator on 1 F carried currents up to 1e5 A and its node stayed at zero. Fix: 1 pF with a current 1e-12 times smaller.
-- With a fixed reference, ck_ref moved 20 to 40 ps from cycle to cycle at default tolerances, and the settled offset read about 17 ps low. Fix: chgtol = 1e-15 in the pfdcp deck.
+- With a fixed reference, ck_ref moved 20 to 40 ps from cycle to cycle at default tolerances, and the settled offset read about 17 ps low. Fix: reltol = 1e-4 in the pfdcp deck.
+- In the sign-off run, 8 of 60 pfdcp mismatch samples stopped with "timestep too small" on ref_in at a reference edge, and one sample's operating point failed. A 20 fF input wire, reltol = 1e-4 in place of chgtol and gear integration each still left one to three samples stopped there. Driving ref_clk directly through 1 kohm with refbuf's output edge (refbuf's delay only moves ck_ref, which the loop follows) still left 4 of 60 stopped at a reference edge, now on cp_en or ref_clk. Fix: direct drive, noopiter for the operating point, and a run stopped by "timestep too small" repeated with a smaller maximum step (2, then 1.7 and 1.3 ns), which all 60 samples then passed, 4 of them on the second step.
 - The XSPICE integrator and a d_osc with a dac_bridge needed about three times the time points of the B source, and trap with xmu = 0.4 stopped with "timestep too small" on ref_in, so the B source and plain trap were kept.
 - The duty cycle at clk_out sits near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passes it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Mismatch moves it by about ±0.3%.
+
+## crossings
+- biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Listed, with XR1 at 21.8 µm as the mend found on biasref alone.
+- The loop bandwidth reached 2.70 MHz at ff, 125 °C, 1.14 V and bcs (calculated), because Icp·Kvco·R moves 2.07:1 over the crossings. Listed, with a pump current that tracks 1/R of the filter's rppd as the mend.
+- Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed, with XRD at 10 µm as the mend found on vcobias alone.
+- The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring tap's own duty is skewed there. Listed.
+- pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.

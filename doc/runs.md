@@ -74,7 +74,7 @@ Halving the kick charge at tt moved no edge advance by more than 0.06 ps, and tw
 
 ## Duty cycle and static phase error
 
-The duty and pfdcp benches were run with a few mismatch samples at each corner before CI ran all 20. Their figures in CI are in the README.
+The duty and pfdcp benches were run with a few mismatch samples at each corner before the sign-off run ran all 20; the README has the figures of all 20. The pfdcp bench then had refbuf in the reference path. It now drives ref_clk directly and repeats a run that ngspice stops with "timestep too small" with a smaller maximum step (doc/failures.md).
 
 | corner | duty, plain and samples | phase error, plain and samples | reference spur, plain and samples |
 |---|---|---|---|
@@ -84,7 +84,21 @@ The duty and pfdcp benches were run with a few mismatch samples at each corner b
 
 The duty cycle sits near 53% because the ring's tap_out runs at 53.2% at vdd/2 and outbuf passes it on. Mismatch moves it by about ±0.3%. The feedback edge lags in every pfdcp run, by the pump's net charge of about 1.2 fC a cycle at zero phase error.
 
-@LOOPRUNS@
+## Loop bench and run times
+
+The loop bench (benches/model.sh loop) measures the blocks at its corner with two ngspice at a time, fits the model's plant, and then runs two transistor loops side by side from the presets of that fit: a 2.5 ns phase step and a 0.5% reference frequency step, each 0.25 µs after the pump closes and 1.1 µs after that. The presets come from two runs of the 600 MHz code at 0.55 and 0.65 V, measured from 30 ns, since a ring started from rest runs up to 3% fast for its first 20 ns. An earlier form measured from 10 ns, left the preset 2 mV low and sat 200 ps off before the step, which took its lock window to 374 ps at tt.
+
+In the `.ci/run` of this revision on a clean clone (8 cores, every bench at its corners side by side), the commands took these wall times:
+
+| command | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 10.4 min | 9.2 min | 11.8 min |
+| model (plain corner and at 125 °C) | 13.0 and 12.6 min | 12.7 and 12.9 min | 14.0 and 12.7 min |
+| loop | 28.7 min | 25.8 min | 24.7 min |
+| ngspice CPU of the loop command | 2152 s | 1878 s | 2256 s |
+| of it, the two transistor runs | 974 and 962 s | 844 and 852 s | 984 and 984 s |
+
+The spec check took 3121 s (52 min) of the run. The loop command stays inside its 60-minute time-out, but a machine that runs ngspice 1.5 times slower would take 37 to 43 minutes a corner, over the 30-minute aim, and the whole run over an hour. The specification's two-run form would not shorten the command, because the step runs stay on transistors. This is listed in signoff/pending.
 
 ## First closed loop
 
@@ -122,7 +136,45 @@ The loop was closed on behavioural blocks first (`make loop-behavioural`, ideal 
 
 With the measured Icp, Kvco and an AC fit of the filter, the phase margin with the half-period sampling delay is 63.1° at tt (2.01 MHz), 58.1° at ss_hot (2.51 MHz) and 64.2° at ff_cold (1.66 MHz), calculated, not simulated. ss_hot missed the plan's 60° because of the Kvco spread, which led to the filter of the next section.
 
-@CROSSINGS@
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, from a scratch configuration with these corners. None of them is in CI.
+
+| crossing | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | −40 °C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 °C | bcs |
+| ss_hot_bcs | ss | 1.14 V | 125 °C | bcs |
+| ff_cold_wcs | ff | 1.26 V | −40 °C | wcs |
+
+| block, bench | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| pfd, pfd_late: lead, lag, overlap | 1.094, 1.006, 0.603 ns | 1.229, 1.221, 0.423 ns | 1.479, 1.496, 0.632 ns | 0.799, 0.751, 0.329 ns |
+| vmon: high rise, low fall, hysteresis | 0.746 V, 0.394 V, 19.9 mV | 0.746 V, 0.400 V, 15.5 mV | 0.746 V, 0.395 V, 19.5 mV | 0.8245 V, 0.436 V, 21.5 mV |
+| cp: up, dn, mismatch, leak, first pulse | 18.31, 18.23 µA, 1.02%, −0.75 pA, 98.74% | 29.48, 29.94 µA, 3.42%, 0.168 nA, 99.06% | 24.69, 24.68 µA, 1.91%, 0.154 nA, 98.94% | 24.88, 24.96 µA, 1.66%, −4.3 pA, 98.80% |
+| biasref: ibias, vmid, start-up | **7.443 µA (−25.6%)**, 0.570 V, 0.78 µs | 11.76 µA, 0.570 V, 0.64 µs | 9.95 µA, 0.570 V, 0.75 µs | 9.89 µA, 0.630 V, 0.64 µs |
+| lpf: R, C1, C2 | 13.62 kΩ, 43.99 pF, 0.993 pF | 11.48 kΩ, 36.02 pF, 0.814 pF | 11.48 kΩ, 36.02 pF, 0.814 pF | 13.62 kΩ, 43.99 pF, 0.993 pF |
+| loop at 600 MHz, calculated: bandwidth, margin | 1.32 MHz, 67.6° | **2.70 MHz**, 63.4° | 2.19 MHz, 65.0° | 1.35 MHz, 67.6° |
+| vco: band 0 low, band 31 high | 138.2, 731.1 MHz | 163.5, 1223.9 MHz | 124.6, 852.2 MHz | 267.95, 1436.1 MHz |
+| vco: overlap, linearity | 83.9%, 1.377% | 82.9%, 2.386% | 89.0%, **3.451%** | 57.4%, 1.134% |
+| vco: Kvco at 600 MHz (band), pushing | 403.8 MHz/V (29), 272 %/V | 610.5 MHz/V (14), 151 %/V | 591.8 MHz/V (26), 223 %/V | 302 MHz/V (8), 163 %/V |
+| duty at 300 and 600 MHz, no mismatch | **55.16%**, 54.79% | 52.40%, 52.42% | 53.10%, 52.95% | 53.37%, 53.39% |
+| divider: count errors, f_max, power | 0, 1353 MHz, 44.5 µW | 0, 2227 MHz, 48.4 µW | 0, 1390 MHz, 45.0 µW | 0, 2641 MHz, 57.8 µW |
+| outbuf_duty at 600 and 300 MHz | 49.41, 49.72% | 50.71, 50.41% | 49.91, 49.92% | 50.44, 50.30% |
+
+The loop figures use each crossing's own Icp and the vco bench's Kvco there, with N = 12 and the 10 ns sampling delay. The divider counts well past the ring's highest frequency at every crossing. Four misses are listed in signoff/pending and not mended yet, each with the mend found by block runs alone:
+- biasref at ss_cold: the supply (through XMR), the cold, ss and res_wcs each take 6 to 7% of ibias. XR1 at 21.8 µm gives 7.61 µA there and 10.22 µA at tt.
+- the loop bandwidth at ff_hot_low: Icp·Kvco·R moves 2.07:1 over the crossings, against the plan's 2:1 window, so no trim of R or Icp holds both ends. A pump current that tracks 1/R of the filter's rppd gives 1.65 to 2.49 MHz (calculated).
+- period linearity at ss_hot_bcs: the three bands measured bow alike, so the bias is the cause. vcobias's 1/I alone is 1.87% nonlinear there (1.46% at ss_hot), and XRD at 10 µm gives 1.66%. The ring was not rerun with it.
+- the duty cycle at ss_cold: outbuf_duty gives 49.4% there, so the skew comes from the ring tap. Raising the first tap inverter's threshold by about 3 points of duty is the candidate.
+
+At ss_cold pfd_late found no operating point until it skipped the first direct iteration (noopiter, now in the bench), and the duty bench's two-code law chose a setting 8% off 300 MHz, so that figure came from the vco run's settings. divider.sh and outbuf_duty.sh now include the kit's cell netlist, which their loads need. refbuf, restart, ring_stop, pfdcp, noise, the model and the loop were not run at the crossings. The first loop's crossings of refbuf and of the earlier pump:
+
+| crossing | refbuf | cp before the enable change |
+|---|---|---|
+| ss, −40 °C, 1.14 V, res_wcs | rise 66 ps, hysteresis 286 mV | mismatch 1.26%, leak about 1 pA |
+| ff, 125 °C, 1.14 V, res_bcs | hysteresis 184 mV | mismatch 3.29%, leak 0.27 nA |
+| ff, 125 °C, 1.26 V, wcs | | mismatch 2.84%, leak 0.31 nA |
 
 ## Block benches at the corners, first loop
 
