@@ -58,7 +58,7 @@ plots: meas model $(PLOT_PYTHON)
 	signoff sim signoff/rintile.toml loop --corner tt
 	signoff sim signoff/rintile.toml model --corner tt
 	$(PLOT_PYTHON) scripts/plot_tuning.py $(BUILD)/signoff/rintile.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
-	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/signoff/rintile.sim.loop/spec/loop/tt/lock_phase.csv \
+	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/signoff/rintile.sim.loop/spec/loop/tt/loop_phase.csv \
 	  $(BUILD)/signoff/rintile.sim.loop/spec/loop/tt/model_phase.csv doc/plots/lock_tt.png
 	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/rintile.sim.model/spec/model/tt/phase_noise.csv \
 	  doc/plots/phase_noise_tt.png
@@ -66,7 +66,7 @@ plots: meas model $(PLOT_PYTHON)
 # The loop's time steps at ss_hot, from the transistor runs' ngspice statistics.
 loop-steps: meas model
 	signoff sim signoff/rintile.toml loop --corner ss_hot
-	grep -H -i "timepoints\|iterations\|cpu time" $(BUILD)/signoff/rintile.sim.loop/spec/loop/ss_hot/lock_*.log
+	grep -H -i "timepoints\|iterations\|cpu time" $(BUILD)/signoff/rintile.sim.loop/spec/loop/ss_hot/loop_*.log
 
 # The plant of the logic bench, from the model bench at tt.
 plant: meas model

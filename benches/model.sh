@@ -149,9 +149,14 @@ for vctrl in 0.40 0.80; do
     bands_deck "bands_${vctrl}_fast" "$vctrl" 16 20 28 24 31
     bands_runs+=("bands_${vctrl}_slow" "bands_${vctrl}_fast")
 done
+# The model restarts at every level. The loop's runs restart at level 6 alone, N = 12.
+restart_levels=(0 1 2 3 4 5 6)
+[[ $mode == model ]] || restart_levels=(6)
 node_deck node_ac "$vdd" 0 0.6
 node_deck node_preset 0 "$vdd" "$(calc "$vdd / 2 + 0.05")"
 
+# The restart runs, the longest task, start first.
+task restart sub_bench restart restart.sh "${restart_levels[@]}"
 for run in "${bands_runs[@]}"; do
     task "$run" run_spice "$run" "$run.txt"
 done
@@ -161,7 +166,6 @@ task cp_current sub_bench cp_current cp_current.sh
 task cp_pulse sub_bench cp_pulse cp_pulse.sh
 task pfd_late sub_bench pfd_late pfd_late.sh coarse
 task vmon sub_bench vmon vmon.sh
-task restart sub_bench restart restart.sh
 tasks_wait
 
 for run in "${bands_runs[@]}"; do
@@ -214,21 +218,13 @@ r_preset=$(awk -v a="$(calc "$vdd / 2 + 0.05")" -v m="$preset_vmid" -v i="$prese
     'BEGIN { printf "%.4g", (a - m) / (i < 0 ? -i : i) }')
 
 # SECOND ROUND
-# Runs at the 600 MHz code: its line at 0.55 and 0.65 V, drift over temperature at 0.60 V, and
-# pushing at +-30 mV of supply. The model adds the noise sources there.
+# Runs at the 600 MHz code: its line at 0.55 and 0.65 V, which sets the preset vctrl, and then for
+# the model, side by side, the noise sources at that point, drift over temperature at 0.60 V and
+# pushing at +-30 mV of supply.
 fixed_deck fixed_055 "$band_600" 0.55 "$vdd" "$temp"
 fixed_deck fixed_065 "$band_600" 0.65 "$vdd" "$temp"
-fixed_runs=(fixed_055 fixed_065)
-if [[ $mode == model ]]; then
-    fixed_deck fixed_cold "$band_600" 0.60 "$vdd" -40
-    fixed_deck fixed_hot "$band_600" 0.60 "$vdd" 125
-    fixed_deck fixed_low "$band_600" 0.60 "$(calc "$vdd - 0.03")" "$temp"
-    fixed_deck fixed_high "$band_600" 0.60 "$(calc "$vdd + 0.03")" "$temp"
-    fixed_runs+=(fixed_cold fixed_hot fixed_low fixed_high)
-fi
-for run in "${fixed_runs[@]}"; do
-    task "$run" run_spice "$run" "$run.txt"
-done
+task fixed_055 run_spice fixed_055 fixed_055.txt
+task fixed_065 run_spice fixed_065 fixed_065.txt
 tasks_wait
 
 read -r p0_600 p1_600 vctrl_600 < <(awk -v a="$(fixed_hz fixed_055 "$vdd")" -v b="$(fixed_hz fixed_065 "$vdd")" 'BEGIN {
@@ -239,6 +235,13 @@ awk -v v="$vctrl_600" 'BEGIN { exit !(v >= 0.36 && v <= 0.84) }' ||
 
 if [[ $mode == model ]]; then
     task noise sub_bench noise noise.sh "$band_600" "$vctrl_600"
+    fixed_deck fixed_cold "$band_600" 0.60 "$vdd" -40
+    fixed_deck fixed_hot "$band_600" 0.60 "$vdd" 125
+    fixed_deck fixed_low "$band_600" 0.60 "$(calc "$vdd - 0.03")" "$temp"
+    fixed_deck fixed_high "$band_600" 0.60 "$(calc "$vdd + 0.03")" "$temp"
+    for run in fixed_cold fixed_hot fixed_low fixed_high; do
+        task "$run" run_spice "$run" "$run.txt"
+    done
     tasks_wait
     drift=$(awk -v c="$(fixed_hz fixed_cold "$vdd")" -v h="$(fixed_hz fixed_hot "$vdd")" \
         'BEGIN { printf "%.4e", (h - c) / (0.5 * (h + c)) / 165 }')
@@ -289,7 +292,8 @@ pump_line() {
     echo "pfd.late_lead_s $(calc "$(value late_threshold_lead_ns pfd_late.out) * 1e-9")"
     echo "pfd.late_lag_s $(calc "$(value late_threshold_lag_ns pfd_late.out) * 1e-9")"
     echo "retime.clk_to_q_s $(calc "$(value retime_ckq_ns pfd_late.out) * 1e-9")"
-    for index in 0 1 2 3 4 5 6; do
+    [[ $mode == model ]] || echo "# the loop runs restart at level 6 alone, so the other levels are not measured"
+    for index in "${restart_levels[@]}"; do
         echo "restart.$index.skew_s $(calc "$(value "skew_level${index}_ps" restart.out) * 1e-12")"
     done
     echo "preset.r_ohm $r_preset"
@@ -316,24 +320,29 @@ if [[ $mode == model ]]; then
 fi
 
 # TRANSISTOR LOOP
-# Two runs side by side from the same presets: a 2.5 ns phase step and a 0.5% reference frequency
-# step, each once the loop has settled. The lock rows come from the last 20 reference cycles of
-# the frequency-step run, held to its new target of N times the stepped reference, and the power
-# from the same cycles of the phase-step run at 600 MHz.
+# Three runs side by side from the same presets. The step runs apply a 2.5 ns phase step or a 0.5%
+# reference frequency step once the loop has settled, and hold 0.5 us of the response, where the
+# model's distance from the transistors peaks. A loop that ran on to its lock window after the
+# frequency step took over 30 minutes a corner on a machine 1.5 times slower, so the lock rows take
+# the specification's two-run form: the model's step runs settle the loop, and a third transistor
+# run, started in lock from the same presets, holds 20 reference cycles that give the lock figures
+# and the power at 600 MHz.
 top=$root/circuits/rintile_analog.sp
 ref_node=xtop.xpfd.ck_ref
 fb_node=xtop.xpfd.ck_fb
 max_step=33p
-settle_s=0.25e-6
-after_s=1.1e-6
-stop_s=$(calc "$settle_s + $after_s")
-window_s=$(calc "$stop_s - 20 * 20e-9")
+settle_s=0.2e-6
+after_s=0.5e-6
+step_stop_s=$(calc "$settle_s + $after_s")
+lock_stop_s=0.5e-6
+window_s=$(calc "$lock_stop_s - 20 * 20e-9")
 phase_step_s=2.5e-9
 freq_step=0.005
 
-# reference_pwl phase|frequency: rising edges at 10 ns and every 20 ns, with the step after settle_s.
+# reference_pwl phase|frequency|lock STOP: rising edges at 10 ns and every 20 ns, with the step
+# after settle_s.
 reference_pwl() {
-    awk -v kind="$1" -v v="$vdd" -v settle="$settle_s" -v stop="$stop_s" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
+    awk -v kind="$1" -v v="$vdd" -v settle="$settle_s" -v stop="$2" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
         t = 10e-9; period = 20e-9; printf "pwl(0 0"
         while (t < stop) {
             printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
@@ -347,13 +356,18 @@ reference_pwl() {
         printf ")" }'
 }
 
-for kind in phase frequency; do
-    write_deck "$root/benches/loop/lock.sp" "lock_$kind.sp" $(band_fields "$band_600" "$vdd") "TOP=$top" \
-        "REFERENCE=$(reference_pwl "$kind")" "VCTRL=$vctrl_600" "STOP=$stop_s" "MAXSTEP=$max_step" \
-        "WINDOW=$window_s" "REF=$ref_node" "FB=$fb_node" "WAVE=lock_$kind.txt"
-    task "lock_$kind" run_spice "lock_$kind" "lock_$kind.txt"
+for kind in phase frequency lock; do
+    stop=$step_stop_s
+    [[ $kind != lock ]] || stop=$lock_stop_s
+    write_deck "$root/benches/loop/lock.sp" "loop_$kind.sp" $(band_fields "$band_600" "$vdd") "TOP=$top" \
+        "REFERENCE=$(reference_pwl "$kind" "$stop")" "VCTRL=$vctrl_600" "STOP=$stop" "MAXSTEP=$max_step" \
+        "WINDOW=$(calc "$stop - 20 * 20e-9")" "REF=$ref_node" "FB=$fb_node" "WAVE=loop_$kind.txt"
 done
-step_args=(--band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "$stop_s")
+jobs=3
+for kind in phase frequency lock; do
+    task "loop_$kind" run_spice "loop_$kind" "loop_$kind.txt"
+done
+step_args=(--band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "$step_stop_s")
 "$rtmodel" step plant.txt "${step_args[@]}" --phase-step "$phase_step_s" --at "$settle_s" --csv model_phase.csv \
     > model_phase.out || fail "rtmodel step with the phase step failed"
 "$rtmodel" step plant.txt "${step_args[@]}" --freq-step "$freq_step" --at "$settle_s" --csv model_frequency.csv \
@@ -364,10 +378,10 @@ tasks_wait
 # One row for every reference edge after the pump closes: time, phase error at the detector,
 # vctrl, and the output frequency over the feedback cycle that ends nearest that edge.
 response() {
-    local run=$1 last
+    local run=$1 stop=$2 last
     last=$(awk 'END { print $1 }' "$run.txt")
-    awk -v t="$last" -v s="$stop_s" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "$run stopped at $last s"
-    "$rtmeas" edges "$run.txt" "v($ref_node)" --from 24e-9 --to "$stop_s" --level "$level" > "$run.ref_edges" ||
+    awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "$run stopped at $last s"
+    "$rtmeas" edges "$run.txt" "v($ref_node)" --from 24e-9 --to "$stop" --level "$level" > "$run.ref_edges" ||
         fail "rtmeas edges failed on the reference of $run"
     "$rtmeas" edges "$run.txt" "v($fb_node)" --level "$level" > "$run.fb_edges" ||
         fail "rtmeas edges failed on the feedback of $run"
@@ -388,28 +402,32 @@ response() {
         }' "$run.ref_edges" "$run.fb_edges" "$run.txt" > "$run.csv"
     (( $(wc -l < "$run.csv") > 20 )) || fail "$run has too few compared edges"
 }
-response lock_phase
-response lock_frequency
+response loop_phase "$step_stop_s"
+response loop_frequency "$step_stop_s"
+response loop_lock "$lock_stop_s"
 
 # LOCK FIGURES
-phase=$("$rtmeas" phase lock_frequency.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$stop_s" --level "$level") ||
+# From the run started in lock: the largest phase error over its last 20 reference cycles, the
+# output frequency over them against 600 MHz, and the supply power.
+phase=$("$rtmeas" phase loop_lock.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$lock_stop_s" --level "$level") ||
     fail "rtmeas phase failed on the lock window"
 worst=$(awk '$1 == "worst_ps" { print $2 }' <<< "$phase")
 edges=$(awk '$1 == "edges" { print $2 }' <<< "$phase")
 [[ -n $worst && $edges -eq 20 ]] || fail "the lock window holds $edges reference edges, not 20"
-hz=$(figure frequency_hz freq lock_frequency.txt "v(clk_out)" --from "$window_s" --to "$stop_s" --level "$level")
-target_hz=$(calc "600e6 * (1 + $freq_step)")
-current=$(measured supply_current lock_phase.log)
+hz=$(figure frequency_hz freq loop_lock.txt "v(clk_out)" --from "$window_s" --to "$lock_stop_s" --level "$level")
+current=$(measured supply_current loop_lock.log)
 
 # COMPARISON
-phase_error=$("$rtmodel" compare model_phase.csv lock_phase.csv --column phase --from "$settle_s") ||
+phase_error=$("$rtmodel" compare model_phase.csv loop_phase.csv --column phase --from "$settle_s") ||
     fail "rtmodel compare failed on the phase step"
-freq_error=$("$rtmodel" compare model_frequency.csv lock_frequency.csv --column frequency --from "$settle_s") ||
+freq_error=$("$rtmodel" compare model_frequency.csv loop_frequency.csv --column frequency --from "$settle_s") ||
     fail "rtmodel compare failed on the frequency step"
 
+echo "lock figures: 20 transistor cycles started in lock, $(calc "$window_s * 1e6") to $(calc "$lock_stop_s * 1e6") us"
+echo "step responses: transistors and model, $(calc "$after_s * 1e6") us after each step"
 awk -v w="$worst" 'BEGIN { printf "lock_error_ps = %.1f\n", (w < 0 ? -w : w) }'
-awk -v f="$hz" -v t="$target_hz" 'BEGIN { e = 100 * (f / t - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
+awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
 echo "phase_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$phase_error")"
 echo "freq_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$freq_error")"
-echo "transistor runs: phase step $(cpu_seconds lock_phase) s, frequency step $(cpu_seconds lock_frequency) s of CPU"
+echo "transistor runs: phase step $(cpu_seconds loop_phase) s, frequency step $(cpu_seconds loop_frequency) s, lock $(cpu_seconds loop_lock) s of CPU"

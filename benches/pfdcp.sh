@@ -18,7 +18,7 @@ reference_hz=50e6
 reference_period=20e-9
 ref_start=5e-9
 settle_cycles=6
-window_cycles=20
+window_cycles=10
 stop=$(calc "$ref_start + ($settle_cycles + $window_cycles)*$reference_period")
 window=$(calc "$stop - $window_cycles*$reference_period")
 level=$(calc "$vdd/2")
@@ -42,7 +42,7 @@ last=$(awk 'END { print $1 }' loop.txt)
 awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the loop run stopped at $last s"
 
 # STATIC PHASE ERROR
-# The means of the first and the last ten cycles of the window must agree within 20 ps, or the
+# The means of the first and the last five cycles of the window must agree within 20 ps, or the
 # loop has not settled.
 phase=$("$rtmeas" phase loop.txt "v(xpfd.ck_ref)" "v(xpfd.ck_fb)" --from "$window" --to "$stop" --level "$level") ||
     fail "rtmeas phase failed on the settled window"

@@ -5,6 +5,12 @@ bench_init restart
 templates=$root/benches/restart
 jobs=2
 fit_points=(0.45 0.75)
+# Every level, or the levels given as arguments.
+levels=(0 1 2 3 4 5 6)
+(( $# == 0 )) || levels=("$@")
+for level in "${levels[@]}"; do
+    [[ $level =~ ^[0-6]$ ]] || fail "no level $level"
+done
 
 bit_level() {
     calc "$((($1 >> $2) & 1)) * $vdd"
@@ -84,7 +90,7 @@ release=32
 compared=41
 stop=73
 names=()
-for level in 0 1 2 3 4 5 6; do
+for level in "${levels[@]}"; do
     ndiv=$((6 + level))
     target=$((300 + 50 * level))
     read -r band vctrl < <(choose "$target") || fail "no band reaches $target MHz inside 0.36 to 0.84 V"
@@ -113,7 +119,7 @@ first_rise() {
     { "$rtmeas" edges "$1" "$2" --from "$3" --level "$half" || true; } | awk '$1 == "edge" { print $2; exit }'
 }
 : > skew.txt
-for level in 0 1 2 3 4 5 6; do
+for level in "${levels[@]}"; do
     read -r _ ndiv target band vctrl < "level$level.choice"
     wave=level$level.txt
     fb=$(first_rise "$wave" "v(xpfd.ck_fb)" 0)

@@ -72,7 +72,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - major
      - The kit device's own ng and m keep the loop small, it starts near lock and saves only measured nodes, and a corner over 30 minutes uses the two-run form.
      - run times in the sign-off report for each bench and corner; the loop's CPU time (doc/runs.md); a make target printing the loop's step counts at ss_hot
-     - yes: run times in the sign-off report and doc/runs.md; make loop-steps
+     - yes: run times in the sign-off report and doc/runs.md; make loop-steps; the loop takes the two-run form, with its lock rows from 20 transistor cycles started in lock
    * - S1
      - After loss of lock on a fast die the search runs band 15 at vmid, near 1150 MHz, and full pulses reach the tile's logic built for 600 MHz.
      - major
@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R12
      - The loop command with a phase step, a frequency step and separate band-choice runs needs 2200 to 2600 s a corner before the model's fits, and the two-run form holds no step to compare.
      - blocker
-     - The presets come from the fits that the same command makes for the model, with no band-choice runs. The phase step and the frequency step each run on transistors from those presets once settled, side by side, and the lock rows take the last 20 cycles of the phase-step run.
+     - The presets come from the fits that the same command makes for the model, with no band-choice runs. The phase step and the frequency step each run on transistors from those presets once settled, side by side, for 0.5 µs after the step, and the lock rows take the two-run form: the last 20 reference cycles of a third transistor run, started in lock from the same presets beside them.
      - the loop bench's model_phase_step and model_frequency_step rows and its wall time at each corner (doc/runs.md)
      - yes: loop bench at each corner; wall times in doc/runs.md
    * - R13

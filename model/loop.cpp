@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
+#include <string>
 
 namespace rintile {
 
@@ -194,6 +196,10 @@ void Loop::process(const Event &event) {
                 // The first feedback edge after a restart must come skew_s from the next compared
                 // reference edge, and the ring starts that much ahead of its own phase.
                 int level = std::clamp(applied_.ndiv - lowest_ndiv, 0, level_count - 1);
+                if (std::isnan(plant_.restart_skew_s[level])) {
+                    throw std::runtime_error("a restart at level " + std::to_string(level) +
+                                             ", whose restart skew the plant does not hold");
+                }
                 ring_fraction_ = -plant_.restart_skew_s[level] * ring_hz();
                 ring_running_ = true;
                 if (probes.ring_start) probes.ring_start(now_);

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <limits>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -150,9 +151,15 @@ Plant read_plant(const std::string &path, bool with_noise) {
     plant.late_lead_s = reader.number("pfd.late_lead_s", positive);
     plant.late_lag_s = reader.number("pfd.late_lag_s", positive);
     plant.clk_to_q_s = reader.number("retime.clk_to_q_s", not_negative);
+    int measured_levels = 0;
     for (int level = 0; level < level_count; ++level) {
-        plant.restart_skew_s[level] = reader.number("restart." + std::to_string(level) + ".skew_s");
+        std::string key = "restart." + std::to_string(level) + ".skew_s";
+        plant.restart_skew_s[level] = std::numeric_limits<double>::quiet_NaN();
+        if (!reader.has(key)) continue;
+        plant.restart_skew_s[level] = reader.number(key);
+        ++measured_levels;
     }
+    if (measured_levels == 0) throw std::runtime_error(path + ": no restart.LEVEL.skew_s");
     plant.preset_r_ohm = reader.number("preset.r_ohm", positive);
     plant.vmid_v = reader.number("vmid_v", positive);
     plant.vmon_high_v = reader.number("vmon.high_v", positive);

@@ -41,6 +41,7 @@ struct Plant {
     double reset_s = 0;
     double late_lead_s = 0, late_lag_s = 0;
     double clk_to_q_s = 0;
+    // A level whose restart was not measured holds NaN, and a restart at that level fails.
     std::array<double, level_count> restart_skew_s{};
     double preset_r_ohm = 0;
     double vmid_v = 0;

@@ -42,5 +42,5 @@ def main(transistors, model, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_lock.py lock_phase.csv model_phase.csv out.png")
+        sys.exit("usage: plot_lock.py loop_phase.csv model_phase.csv out.png")
     main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -68,7 +68,7 @@ Every figure below comes from the schematic (kit junction areas and estimated wi
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The vcobias output branches give 8.2 to 9.9 ps of each figure. The model also prints, per level and corner, a bandwidth of 1.36 to 2.48 MHz and a phase margin of 60.3° to 64.6° with the half-period sampling delay.
 
-The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12): a 2.5 ns phase step and a 0.5% reference frequency step, each 0.25 µs after the pump closes, and 1.1 µs after that. The lock rows take the last 20 reference cycles of the frequency-step run, against its new target, and power (the IP's supply, not the clock-root load) the same cycles of the phase-step run. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
+The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 

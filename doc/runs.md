@@ -82,13 +82,15 @@ The duty and pfdcp benches were run with a few mismatch samples at each corner b
 | ss_hot | 53.14%, 52.86 to 53.07% (2) | 50.9 ps, 45.6 to 59.4 ps (2) | −74.8, −74.0 to −72.1 dBc |
 | ff_cold | 53.45%, 53.40 to 53.57% (2) | 33.0 ps, 32.0 to 37.5 ps (2) | −76.9, −76.4 to −76.2 dBc |
 
+The pfdcp bench's settled window was then cut from 20 to 10 reference cycles, with its drift check on the means of the first and last five, which nearly halved its CPU (about 21 s a run, from 38 s). `signoff sim` with two samples at each corner gave, schematic: static phase error 53.5 ps plain and 21.2 to 43.4 ps at tt, 56.4 ps and 12.9 to 38.5 ps at ss_hot, 34.4 ps and 9.4 to 27.0 ps at ff_cold; reference spur −72.6, −71.8 and −76.7 dBc plain.
+
 The duty cycle sits near 53% because the ring's tap_out runs at 53.2% at vdd/2 and outbuf passes it on. Mismatch moves it by about ±0.3%. The feedback edge lags in every pfdcp run, by the pump's net charge of about 1.2 fC a cycle at zero phase error.
 
 ## Loop bench and run times
 
-The loop bench (benches/model.sh loop) measures the blocks at its corner with two ngspice at a time, fits the model's plant, and then runs two transistor loops side by side from the presets of that fit: a 2.5 ns phase step and a 0.5% reference frequency step, each 0.25 µs after the pump closes and 1.1 µs after that. The presets come from two runs of the 600 MHz code at 0.55 and 0.65 V, measured from 30 ns, since a ring started from rest runs up to 3% fast for its first 20 ns. An earlier form measured from 10 ns, left the preset 2 mV low and sat 200 ps off before the step, which took its lock window to 374 ps at tt.
+The loop bench (benches/model.sh loop) measures the blocks at its corner with two tasks at a time, fits the model's plant, and then runs three transistor loops side by side from the presets of that fit: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs and followed for 0.5 µs, and a run started in lock whose last 20 reference cycles (0.1 to 0.5 µs) give the lock rows and the power. The presets come from two runs of the 600 MHz code at 0.55 and 0.65 V, measured from 30 ns, since a ring started from rest runs up to 3% fast for its first 20 ns. An earlier form measured from 10 ns, left the preset 2 mV low and sat 200 ps off before the step, which took its lock window to 374 ps at tt. The loop's restart skew comes from the restart runs at level 6 alone, N = 12, the only level that its runs use.
 
-In the `.ci/run` of this revision on a clean clone (8 cores, every bench at its corners side by side), the commands took these wall times:
+The form before this one ran each step 0.25 µs after the pump closed and 1.1 µs after it, and took the lock rows from the last 20 cycles of the frequency-step run. In the `.ci/run` of that form on a clean clone (8 cores, every bench at its corners side by side), the commands took these wall times:
 
 | command | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -98,7 +100,19 @@ In the `.ci/run` of this revision on a clean clone (8 cores, every bench at its 
 | ngspice CPU of the loop command | 2152 s | 1878 s | 2256 s |
 | of it, the two transistor runs | 974 and 962 s | 844 and 852 s | 984 and 984 s |
 
-The spec check took 3121 s (52 min) of the run. The loop command stays inside its 60-minute time-out, but a machine that runs ngspice 1.5 times slower would take 37 to 43 minutes a corner, over the 30-minute aim, and the whole run over an hour. The specification's two-run form would not shorten the command, because the step runs stay on transistors. This is listed in signoff/pending.
+A machine that runs ngspice 1.5 times slower would have taken 37 to 43 minutes a corner, well over 30 minutes, so the lock rows now take the specification's two-run form and the step runs hold 0.5 µs after the step, where the model's distance from the transistors peaks: cutting the compared data of that run at 0.5 µs after each step moved either agreement figure by less than 0.2 points. The spec rows run in the order of the locked rows, so the loop commands start once the vco, duty, pfdcp and model commands have left places in the pool of eight.
+
+Simulator options were tried on the tt loop deck alone (one thread each, folder outside the project, not kept): no maximum step cut the CPU by 10% but moved feedback edges by 500 ps; a 50 ps maximum step cut 15% and moved them 200 ps; reltol = 2e-3 cut 16% and moved them about 20 ps; gear integration and a looser abstol took longer. The deck keeps trapezoidal integration and a 33 ps maximum step.
+
+`signoff sim` of the loop bench at the three corners at once (nine ngspice on 8 cores, nothing else running), schematic:
+
+| corner | wall | ngspice CPU | phase, frequency, lock runs | lock_error_ps | freq_error_pct | power_mw | phase, frequency step agreement | preset band, vctrl |
+|---|---|---|---|---|---|---|---|---|
+| tt | 582 s | 1395 s | 400, 398, 285 s | 110.8 | 0.0041 | 3.272 | 6.94%, 12.66% | 15, 0.6067 V |
+| ss_hot | 507 s | 1194 s | 340, 338, 239 s | 40.3 | 0.0027 | 2.339 | 5.77%, 10.24% | 26, 0.5946 V |
+| ff_cold | 646 s | 1523 s | 437, 426, 303 s | 147.7 | 0.0001 | 4.675 | 6.64%, 13.85% | 8, 0.6301 V |
+
+The run started in lock holds its preset's residue in the window: the lock error is 40 to 148 ps against 135 to 153 ps in the last 20 cycles of the earlier frequency-step run, and the frequency error under 0.005%.
 
 ## First closed loop
 
