@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below comes from the schematic (kit junction areas and estimated wire loads, no layout yet) and was printed by one sign-off run of `.ci/run` on a clean clone of this revision, one run per corner, or per mismatch sample where the row has samples. The static phase error and spur figures come from `signoff sim` of the pfdcp bench with all 20 samples at each corner after it was changed to drive ref_clk directly, and the restart figures from `signoff sim` of the restart bench once its rows were added. Figures from the model are marked (model). Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below comes from the schematic (kit junction areas and estimated wire loads, no layout yet) and was printed by one sign-off run of `.ci/run` on a clean clone of revision 379ccc5, one run per corner, or per mismatch sample where the row has samples. Figures from the model are marked (model). Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -46,17 +46,17 @@ Every figure below comes from the schematic (kit junction areas and estimated wi
 | Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 462 (15, 0.611 V) | 557 (26, 0.597 V) | 333 (8, 0.636 V) | vco |
 | supply pushing at 600 MHz, no row | none | 199 %/V | 224 %/V | 162 %/V | vco |
 | duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 52.43 to 53.72% | 52.39 to 53.66% | 52.56 to 53.97% | duty |
-| static_phase_error, 20 samples | at most 300 ps | 22.1 to 73.9 ps | 11.1 to 77.2 ps | 12.8 to 54.2 ps | pfdcp |
-| reference_spur (stretch) | at most −35 dBc | −71.8 dBc | −72.1 dBc | −72.2 dBc | pfdcp |
+| static_phase_error, 20 samples | at most 300 ps | 21.2 to 73.2 ps | 11.3 to 78.6 ps | 9.4 to 50.4 ps | pfdcp |
+| reference_spur (stretch) | at most −35 dBc | −72.6 dBc | −71.8 dBc | −76.7 dBc | pfdcp |
 | jitter, 10 kHz to 25 MHz at 600 MHz (model, estimate) | at most 12 ps | 9.57 ps | 10.55 ps | 9.11 ps | model |
 | jitter_stretch (model, estimate) | at most 9 ps | 9.57 ps, missed | 10.55 ps, missed | 9.11 ps, missed | model |
 | relock after 20 µs of standby at 125 °C, worst level (model) | at most 1 µs | 0.279 µs | 0.239 µs | 0.299 µs | model |
 | level_change, worst adjacent step (model) | at most 2 µs | 0.600 µs | 0.600 µs | 1.420 µs | model |
-| lock, last 20 reference cycles | at most 300 ps | 152.6 ps | 135.1 ps | 138.2 ps | loop |
-| lock_frequency, same cycles | at most 0.1% | 0.0173% | 0.0098% | 0.0204% | loop |
-| power at 600 MHz | at most 14 mW at tt | 3.27 mW | 2.34 mW | 4.68 mW | loop |
-| model_phase_step | at most 20% | 6.61% | 5.84% | 6.29% | loop |
-| model_frequency_step | at most 20% | 11.07% | 9.95% | 13.04% | loop |
+| lock, 20 reference cycles of the run started in lock | at most 300 ps | 110.8 ps | 40.3 ps | 147.7 ps | loop |
+| lock_frequency, same cycles | at most 0.1% | 0.0041% | 0.0027% | 0.0001% | loop |
+| power at 600 MHz, same cycles | at most 14 mW at tt | 3.27 mW | 2.34 mW | 4.68 mW | loop |
+| model_phase_step | at most 20% | 6.94% | 5.77% | 6.64% | loop |
+| model_frequency_step | at most 20% | 12.66% | 10.24% | 13.85% | loop |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 | | | logic |
 | logic_reset (no corner) | 0 unknown outputs | 0 | | | reset |
 | lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late |
@@ -101,6 +101,6 @@ The controller, the loop model and every row of the specification outside the dr
 - the jitter estimate misses the 9 ps stretch goal at tt and ss_hot, and the vcobias output branches carry most of it;
 - four crossings miss, listed with their mends (biasref at slow and cold, the loop bandwidth at fast and hot, period linearity at ss_hot with bcs passives, the duty cycle at slow and cold);
 - plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ff_cold (333 MHz/V), supply pushing (160 to 224 %/V), the reset overlap at ff_cold (0.33 ns);
-- the whole of CI takes 68 minutes (4065 s) on 8 cores on 8 cores, against an aim of 30 minutes on a slower machine.
+- the whole of CI takes 56 minutes (3336 s) on 8 cores, about 83 minutes on a machine that runs ngspice 1.5 times slower, against an aim of 30 minutes there.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

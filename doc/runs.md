@@ -114,6 +114,18 @@ Simulator options were tried on the tt loop deck alone (one thread each, folder 
 
 The run started in lock holds its preset's residue in the window: the lock error is 40 to 148 ps against 135 to 153 ps in the last 20 cycles of the earlier frequency-step run, and the frequency error under 0.005%.
 
+In the `.ci/run` of revision 379ccc5 on a clean clone (8 cores, empty HOME), the whole run took 3336 s (56 min): the unit tests, 2644 s of spec runs and 669 s of fault runs. For its last 6 minutes a vco bench of the drawn ring ran beside it on two more cores. The commands took these wall times, from the first to the last file written in each run folder:
+
+| command | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 10.6 min | 9.2 min | 12.2 min |
+| model (plain corner and at 125 °C) | 14.8 and 14.5 min | 12.9 and 13.7 min | 15.6 and 14.5 min |
+| loop | 24.3 min | 23.0 min | 17.5 min |
+| pfd_late | 7.5 min | 6.9 min | 8.0 min |
+| transistor runs of the loop (phase, frequency, lock), CPU | 511, 516, 398 s | 466, 459, 334 s | 481, 506, 360 s |
+
+The loop commands at tt and ss_hot started at 15 minutes beside the six model commands, with some 20 ngspice on the 8 cores, and the one at ff_cold at 27 minutes, once a model command had ended. The ngspice CPU of the spec runs was 18 600 s (loop 5367, model 5051, vco 2770, duty 2057, pfdcp 1664, restart 822, pfd_late 742), so the spec runs kept the 8 cores busy for 88% of their time, and the fault runs added 2850 s, most of it the model bench at three corners. On a machine that runs ngspice 1.5 times slower the longest commands would take about 36 minutes (loop, time-out 60), 23 minutes (model, time-out 40) and 18 minutes (vco, time-out 30), and the whole run about 83 minutes, against the aim of 30. Reaching that aim needs the ngspice CPU of the whole run about halved, and it is listed in signoff/pending.
+
 ## First closed loop
 
 The first loop bench (since replaced by the loop half of benches/model.sh) first picked its band and vctrl from two short oscillator runs and then ran the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs (tt) or 2.5 µs loop run on one thread while other benches shared the machine. It then ran 2.5 µs in CI.
