@@ -1,5 +1,6 @@
 # rintile build, tests and sign-off
 
+SHELL := /bin/bash
 BUILD := build
 MEAS_BUILD := $(BUILD)/meas
 RTMEAS := $(BUILD)/bin/rtmeas
@@ -7,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check lock vco plots loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots loop-steps plant loop-behavioural clean
 
 all: meas
 
@@ -18,6 +19,7 @@ deps:
 	  { apt-get update && apt-get install -y --no-install-recommends cmake g++ make verilator iverilog; }
 	@command -v ngspice >/dev/null || { echo "ngspice is needed (ngspice 45 with OSDI)" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "the signoff command is needed" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "Magic is needed for the layout" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT must hold ihp-sg13g2" >&2; exit 1; }
 
 # MEASUREMENTS
@@ -35,14 +37,43 @@ test: meas model
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
 # SIGN-OFF
-check: test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side, each into its own log, which is printed once it ends.
+check: test extracted
+	@pids=(); for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/check-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; for config in $(CONFIGS); do \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  cat $(BUILD)/check-$$(basename $$config .toml).log; \
+	done; exit $$status
+
+# LAYOUT
+# Each script draws one block from the kit's device generators and writes its GDS in the
+# current folder.
+LAYOUT := $(BUILD)/layout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)/ring.gds $(LAYOUT)/vcobias.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	test -s $@
+
+# Magic's extraction through the sign-off command, then one instance with m for each group of
+# parallel fingers or legs, which the benches simulate.
+extracted: layout
+	rm -f $(BUILD)/extracted/ring.spice $(BUILD)/extracted/vcobias.spice
+	signoff extract layout/extract.toml ring vcobias
+	mkdir -p $(BUILD)/merged
+	python3 scripts/merge_parallel.py $(BUILD)/extracted/ring.spice $(BUILD)/merged/ring.spice
+	python3 scripts/merge_parallel.py $(BUILD)/extracted/vcobias.spice $(BUILD)/merged/vcobias.spice
 
 # MAIN JOB
-lock: meas model
+lock: meas model extracted
 	signoff sim signoff/rintile.toml loop --corner tt
 
-vco: meas
+vco: meas extracted
 	signoff sim signoff/rintile.toml vco --corner tt
 
 loop-behavioural: deps
@@ -53,7 +84,7 @@ $(PLOT_PYTHON):
 	python3 -m venv $(VENV)
 	$(PLOT_PYTHON) -m pip install --quiet matplotlib
 
-plots: meas model $(PLOT_PYTHON)
+plots: meas model extracted $(PLOT_PYTHON)
 	signoff sim signoff/rintile.toml vco --corner tt
 	signoff sim signoff/rintile.toml loop --corner tt
 	signoff sim signoff/rintile.toml model --corner tt
@@ -63,13 +94,19 @@ plots: meas model $(PLOT_PYTHON)
 	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/rintile.sim.model/spec/model/tt/phase_noise.csv \
 	  doc/plots/phase_noise_tt.png
 
+# The drawn cells in the kit's layer colours, by KLayout's Python module.
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+layout-plots: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT)/ring.gds doc/plots/layout_ring.png 1400
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT)/vcobias.gds doc/plots/layout_vcobias.png 700
+
 # The loop's time steps at ss_hot, from the transistor runs' ngspice statistics.
-loop-steps: meas model
+loop-steps: meas model extracted
 	signoff sim signoff/rintile.toml loop --corner ss_hot
 	grep -H -i "timepoints\|iterations\|cpu time" $(BUILD)/signoff/rintile.sim.loop/spec/loop/ss_hot/loop_*.log
 
 # The plant of the logic bench, from the model bench at tt.
-plant: meas model
+plant: meas model extracted
 	bash model/make_plant.sh
 
 clean:

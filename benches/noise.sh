@@ -12,24 +12,43 @@ ring_port="vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out
 port=$(awk 'tolower($1) == ".subckt" && tolower($2) == "ring" { $1 = ""; $2 = ""; print tolower($0) }' "$SIGNOFF_NETLIST" | xargs)
 [[ $port == "$ring_port" ]] || fail "the ring's port is '$port', the bench expects '$ring_port'"
 
-# LEGS
-# Starving legs of a stage by gate net, read from ring_legs.
+# HELD STAGE
+# Stage 4 drives tap_out from tap_div. In the schematic its devices are those of the instance
+# xstage4, and its legs those of ring_legs. The extracted ring is flat, and there the stage's
+# devices are those on its leg nodes xstage4_sp and xstage4_sn, and its legs the ones among
+# them gated by a bias or group net.
 declare -A legs
-while read -r gate count; do
-    legs[$gate]=$count
-done < <(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring_legs") }
-    inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
-        m = 1
-        for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
-        count[tolower($3)] += m
-    }
-    END { for (g in count) print g, count[g] }' "$SIGNOFF_NETLIST")
+if grep -qi '^\.subckt ring_legs ' "$SIGNOFF_NETLIST"; then
+    held_devices=n.xring.xstage4.
+    while read -r gate count; do
+        legs[$gate]=$count
+    done < <(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring_legs") }
+        inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
+            m = 1
+            for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
+            count[tolower($3)] += m
+        }
+        END { for (g in count) print g, count[g] }' "$SIGNOFF_NETLIST")
+else
+    stage_devices=$(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring") }
+        inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
+            on = 0
+            for (i = 2; i <= 5; i++) if (tolower($i) == "xstage4_sp" || tolower($i) == "xstage4_sn") on = 1
+            if (!on) next
+            m = 1
+            for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
+            print tolower($1), tolower($3), m
+        }' "$SIGNOFF_NETLIST")
+    held_devices=$(awk '{ printf "n.xring.%s. ", $1 }' <<< "$stage_devices")
+    while read -r gate count; do
+        legs[$gate]=$count
+    done < <(awk '$2 ~ /^(vb[np]|g[np][0-4])$/ { count[$2] += $3 } END { for (g in count) print g, count[g] }' <<< "$stage_devices")
+fi
 for gate in vbn vbp gn0 gn1 gn2 gn3 gn4 gp0 gp1 gp2 gp3 gp4; do
-    [[ -n ${legs[$gate]:-} ]] || fail "ring_legs has no legs on $gate"
+    [[ -n ${legs[$gate]:-} ]] || fail "the ring's stage 4 has no legs on $gate"
 done
 
 stages=5
-held_stage=xring.xstage4  # drives tap_out from tap_div
 kicks=24
 charge=5e-15             # about 2% of the swing charge of a stage output
 amplitude=$(calc "$charge/15e-12")
@@ -195,7 +214,7 @@ done
 while read -r k _; do
     [[ -s held$k.txt ]] || fail "stage.sp wrote no held$k.txt"
     cap=$(measured "cap$k" stage.log)
-    awk -v k="$k" -v cap="$cap" -v keep="n.$held_stage." -v lo=1e3 -v hi=100e6 -f "$root/benches/noise/devices.awk" \
+    awk -v k="$k" -v cap="$cap" -v keep="$held_devices" -v lo=1e3 -v hi=100e6 -f "$root/benches/noise/devices.awk" \
         held$k.txt >> devices.txt ||
         fail "the device noise of point $k could not be fitted"
     rm -f held$k.txt

@@ -33,6 +33,7 @@ deck() {
 ring stop testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $cells
 
 vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd

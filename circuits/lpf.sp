@@ -1,7 +1,7 @@
 .subckt lpf vctrl vss
 
 * VALUES
-.param r=12.5k c1=40p c2=0.9p
+.param r=12.5k c1=40p c2=0.7p
 
 * GEOMETRY
 * rppd is 260 ohm/sq at res_typ on a width grown by 12 nm, plus 35 ohm.um of head resistance at each end.
@@ -26,5 +26,5 @@ XC1e mid vss cap_cmim w={c1side} l={c1side} $ same
 XC1f mid vss cap_cmim w={c1side} l={c1side} $ same
 
 * RIPPLE CAPACITOR
-XC2 vctrl vss cap_cmim w={c2side} l={c2side} $ one 24.4 um plate at 0.9 pF
+XC2 vctrl vss cap_cmim w={c2side} l={c2side} $ one 21.5 um plate at 0.7 pF, with about 0.37 pF of the blocks on vctrl
 .ends lpf

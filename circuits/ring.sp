@@ -71,25 +71,6 @@ XCdummy_tap2 out2 vss cap_cmim w=2.58u l=2.58u
 xdummy_tap5 dummy_tap5 out5 vdd vss sg13g2_inv_2
 XCdummy_tap5 out5 vss cap_cmim w=2.58u l=2.58u
 
-* ESTIMATED WIRE LOADS
-* Plain capacitors stand for routing, not for devices.
-cw_out1 out1 vss 3f
-cw_out2 out2 vss 3f
-cw_out3 tap_div vss 3f
-cw_out4 tap_out vss 3f
-cw_out5 out5 vss 3f
-cw_gn0 gn0 vss 10f
-cw_gp0 gp0 vss 10f
-cw_gn1 gn1 vss 10f
-cw_gp1 gp1 vss 10f
-cw_gn2 gn2 vss 10f
-cw_gp2 gp2 vss 10f
-cw_gn3 gn3 vss 10f
-cw_gp3 gp3 vss 10f
-cw_gn4 gn4 vss 10f
-cw_gp4 gp4 vss 10f
-cw_en_drive en_drive vss 5f
-cw_held_drive held_drive vss 5f
 .ends ring
 
 .subckt ring_stage in out vbp vbn gp0 gp1 gp2 gp3 gp4 gn0 gn1 gn2 gn3 gn4 vdd vss

@@ -33,8 +33,9 @@ cw_vhi vhi vss 10f
 cw_vlo vlo vss 10f
 cw_vmid vmid vss 20f
 cw_ibias ibias vss 20f
-cw_vbp vbp vss 60f
-cw_vbn vbn vss 60f
+* The ring's own vbp and vbn buses are extracted with it, and vcobias sits at its west end.
+cw_vbp vbp vss 10f
+cw_vbn vbn vss 10f
 cw_tap_div tap_div vss 10f
 cw_tap_out tap_out vss 10f
 .ends rintile_analog

@@ -18,7 +18,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - blocker
      - 4 fixed and 15 switched legs (6.7:1, lowest overlap 39% of a span), re-centred after the first extraction, range kept at 1.2 times twice the measured corner spread.
      - range and overlap rows of the vco bench at every corner; the crossing runs
-     - schematic only, all 32 codes at every corner; extracted not yet; crossings in doc/runs.md
+     - yes: all 32 codes at every corner on the extracted ring and bias, and at the four crossings (doc/runs.md); the extracted ring runs at 0.90 to 0.94 of its schematic, so the legs were not re-centred
    * - R2
      - A 6-bit count of 64 divider edges reads 0, so the band search calls every band slow and ends at band 15 with cal_err low.
      - blocker
@@ -52,7 +52,7 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R7
      - The loop table did not add up: tt came out at 1.4 MHz and the bounds at 3.7 MHz and 47°.
      - major
-     - Icp 25 µA ±25%, Kvco 0.36 to 0.51 GHz/V, R 14 kΩ, C1 40 pF, C2 1.2 pF; the model prints bandwidth and phase margin per level and corner. The measured Kvco (355 to 625 MHz/V) left ss_hot at 56.6°, so the filter became 12.5 kΩ, 40 pF and 0.9 pF.
+     - Icp 25 µA ±25%, Kvco 0.36 to 0.51 GHz/V, R 14 kΩ, C1 40 pF, C2 1.2 pF; the model prints bandwidth and phase margin per level and corner. The measured Kvco (355 to 625 MHz/V) left ss_hot at 56.6°, so the filter became 12.5 kΩ, 40 pF and 0.9 pF, and with the extracted ring C2 became 0.7 pF.
      - Kvco figure of the vco bench; the model's print; model agreement at ff_cold
      - yes: the model bench prints bandwidth and phase margin for every level at each corner, and the loop bench compares model and transistors
    * - R8

@@ -1,10 +1,14 @@
 # DEVICE TOTALS
 # A column is a device's total unless it is another column's name with a generator suffix.
+# keep holds the prefixes of the devices that count, separated by spaces.
 NR == 1 {
+    prefixes = split(keep, prefix, " ")
     for (i = 1; i <= NF; i++) known[$i] = 1
     for (i = 1; i <= NF; i++) {
         name = $i
-        if (index(name, "onoise_" keep) != 1) continue
+        kept = 0
+        for (j = 1; j <= prefixes; j++) if (index(name, "onoise_" prefix[j]) == 1) kept = 1
+        if (!kept) continue
         stem = name; sub(/_[^_.]*$/, "", stem)
         if (stem != name && stem in known) continue
         column[++devices] = i; label[devices] = substr(name, 8)

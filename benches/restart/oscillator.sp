@@ -1,6 +1,7 @@
 restart bench, free-running ring in band @BAND@ at @VCTRL@ V
 .include @HEADER@
 .include @NETLIST@
+.include @CELLS@
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 @VCTRL@

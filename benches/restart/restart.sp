@@ -1,6 +1,7 @@
 restart at level @LEVEL@, band @BAND@, vctrl @VCTRL@ V
 .include @HEADER@
 .include @NETLIST@
+.include @CELLS@
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 @VCTRL@

@@ -1,6 +1,7 @@
 vco staircase, band @BAND@
 .include @HEADER@
 .include @NETLIST@
+.include @CELLS@
 
 * SUPPLY AND CONTROL
 vdd vdd 0 @SUPPLY@

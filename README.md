@@ -2,7 +2,7 @@
 
 rintile is a per-tile clock generator for a many-core accelerator on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 6 to 12, so a tile runs at 300 to 600 MHz in 50 MHz steps. The oscillator is a five-stage current-starved ring with switched band legs. Its starving currents come from the reciprocal-current bias of the linear current-starved delay element (Jovanović and Stojčev, Linear Current Starved Delay Element, section III), which makes the period, rather than the frequency, a straight line in the control voltage within each band. Supply is 1.14 to 1.26 V and temperature −40 to 125 °C.
 
-The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring's layout and the controller's OpenROAD flow are not built yet (see Status).
+The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring and its bias are drawn in Magic, and every bench that holds them simulates their extracted netlist. The controller's OpenROAD flow is not built yet (see Status).
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 | biasref | circuits/biasref.sp | beta-multiplier reference on rppd with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
 | pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference passes a matching kit flip-flop; a lock-window flip-flop sets late |
 | cp | circuits/cp.sp | pump of 25 µA whose sources always run, cp_en steering both branches to a unity-gain hold buffer while open, and a preset switch to vmid |
-| lpf | circuits/lpf.sp | 12.5 kΩ of rppd in series with 40 pF of cap_cmim, and 0.9 pF across |
+| lpf | circuits/lpf.sp | 12.5 kΩ of rppd in series with 40 pF of cap_cmim, and 0.7 pF across |
 | vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads and a folded output stage of at least 250 µA; the converter's current comes from a replica of the output stage |
 | ring | circuits/ring.sp | five current-starved stages, each with 8 fixed and 31 switched half-unit legs (band[4:0]); one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop and passed to the NAND stage only while its output is high |
 | vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds near 0.40 and 0.80 V and about 20 mV of hysteresis, vhi and vlo to the controller |
@@ -76,11 +76,29 @@ The loop bench measures the blocks at its corner, fits the model, and runs three
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
+## Layout
+
+The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic scripts that place the kit's device generators and standard cells and wire them by explicit coordinates (`make layout` writes the GDS to build/layout). signoff/rintile_vco.toml signs them off as a drawn block: zero DRC errors in the kit's KLayout deck, an LVS match, and its vco bench on the extracted ring and bias.
+
+| Cell | Size | Area |
+|---|---|---|
+| ring | 178.5 × 42.2 µm | 7531 µm² |
+| vcobias | 101.0 × 88.6 µm | 8949 µm² |
+
+The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched pairs sit side by side in one orientation, and vbp and vbn leave its east edge beside their decoupling capacitors.
+
+`make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 812 transistor instances to 197. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
+
+![Ring layout](doc/plots/layout_ring.png)
+
+![vcobias layout](doc/plots/layout_vcobias.png)
+
 ## Tools
 
 The project needs these on the machine:
 - `signoff`, the sign-off command. It runs every bench at the corners of signoff/rintile.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- Magic for the layout and its extraction, and KLayout's Python module for the layout pictures.
 - cmake and g++ for the measurement tool and the model, Verilator for the model and the logic bench, and Icarus Verilog for the reset test. `make deps` installs them from the distribution where they are missing.
 
 ## Use
@@ -92,12 +110,12 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment). `.ci/run` runs `make check` and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment). `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 
-The controller, the loop model and every row of the specification outside the drawn ring and the controller's flow are built and run in CI. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
-- the ring and vcobias layout, its extraction and the configuration of the drawn block, and the controller's OpenROAD flow with its four rows, are not built yet, nor the layout fault;
+The controller, the loop model, the drawn ring and bias, and every row of the specification outside the controller's flow are built and run in CI. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
+- the controller's OpenROAD flow with its four rows is not built yet;
 - the jitter estimate misses the 9 ps stretch goal at tt and ss_hot, and the vcobias output branches carry most of it;
 - four crossings miss, listed with their mends (biasref at slow and cold, the loop bandwidth at fast and hot, period linearity at ss_hot with bcs passives, the duty cycle at slow and cold);
 - plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ff_cold (333 MHz/V), supply pushing (160 to 224 %/V), the reset overlap at ff_cold (0.33 ns);

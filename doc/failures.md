@@ -53,6 +53,7 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## lpf
 - With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, at least 63.0° and 1.53 to 2.51 MHz over the corners.
+- With the extracted ring, Kvco at ss_hot rose to 609 MHz/V, and the model bench at ss_hot gave 59.9° at level 0 (2.49 MHz), with the blocks on vctrl adding 0.37 pF to the filter's 0.9 pF. Fix: C2 = 0.7 pF, which the model puts at 62.0° and 2.52 MHz there, from the same fitted plant with C2 changed.
 
 ## vmon
 - A 10 mV/µs ramp added about 2.5 mV of comparator delay to each threshold, so the hysteresis read 24.5 mV. Fix: the bench ramps at 2.5 mV/µs.
@@ -105,3 +106,8 @@ Each failure met while building the blocks, the controller and the model, with i
 - Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed, with XRD at 10 µm as the mend found on vcobias alone.
 - The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring tap's own duty is skewed there. Listed.
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
+
+## ring and vcobias layout
+- The vco bench stopped at once on the first extraction with "unknown subckt" for its own load inverters. Cause: the flat extracted ring no longer carries the kit cells' subcircuits, which the schematic netlist had brought in. Fix: the vco, restart and ring_stop decks include the kit's cell library themselves, as the other benches do.
+- Magic writes every finger and every leg as its own transistor, so the extracted ring held 812 instances against 197 drawn devices, and a vco band run took about 90 s of CPU against 37 s on the schematic. Fix: `make extracted` merges parallel transistors of one model, gate, bulk, size and drain-source pair into one instance with m (scripts/merge_parallel.py), which keeps every coupling capacitance and the junction totals. A band run then took 26 to 37 s.
+- Painting n-well across the row of kit cells covered N+ active inside sg13g2_dfrbp_1, which gave well errors in DRC and put its NMOS on vdd in LVS. Fix: the kit cells keep their own wells.

@@ -2,6 +2,24 @@
 
 These runs were made with the benches in benches/, on the schematics with estimated wire loads, outside the sign-off run, and are recorded here with their results, misses included. None of them is an extracted-layout figure.
 
+## Drawn ring and bias
+
+The vco bench was run with `signoff sim` on signoff/rintile_vco.toml at each corner, with the ring and vcobias from their merged extraction and biasref on its schematic, and at the four crossings below from a scratch configuration with the same cells. None of the crossing runs is in CI.
+
+| corner | band 0 low | band 31 high | overlap | period linearity | Kvco at 600 MHz (band, vctrl) | pushing |
+|---|---|---|---|---|---|---|
+| tt | 170.0 MHz | 1009.9 MHz | 79.8% | 1.007% | 425 MHz/V (18, 0.591 V) | 214 %/V |
+| ss_hot | 111.1 MHz | 752.9 MHz | 89.4% | 2.955% | 609 MHz/V (31, 0.602 V) | 238 %/V |
+| ff_cold | 251.0 MHz | 1365.9 MHz | 61.8% | 1.160% | 329 MHz/V (9, 0.649 V) | 168 %/V |
+| ss_cold (ss, 1.14 V, −40 °C, wcs) | 120.7 MHz | 653.6 MHz | 86.2% | 1.134% | 418 MHz/V (31, 0.715 V) | 252 %/V |
+| ff_hot_low (ff, 1.14 V, 125 °C, bcs) | 156.1 MHz | 1148.2 MHz | 84.5% | 2.372% | 550 MHz/V (16, 0.596 V) | 163 %/V |
+| ss_hot_bcs (ss, 1.14 V, 125 °C, bcs) | 110.7 MHz | 764.2 MHz | 89.9% | **3.425%** | 590 MHz/V (31, 0.594 V) | 237 %/V |
+| ff_cold_wcs (ff, 1.26 V, −40 °C, wcs) | 252.2 MHz | 1345.7 MHz | 58.0% | 1.137% | 287 MHz/V (10, 0.557 V) | 182 %/V |
+
+The extracted ring runs at 0.90 to 0.94 of its schematic at the same code and vctrl, far above the 0.45 to 0.8 that the plan allowed for, because the stage devices' own capacitance dominates each output and every output carries only 35 to 44 fF of wire. Band 16 at vmid spans 372.8 MHz (ss_cold) to 797.4 MHz (ff_cold), a corner spread of 2.14:1, and the 5.9:1 range of a corner exceeds 1.2 times twice that spread (5.1:1). The range is centred within about 5%: 600 MHz at ss_cold needs band 31 at 0.715 V, 9% below its top, and band 0's bottom at ff_cold lies 16% below 300 MHz. So the legs were not re-centred. Period linearity at ss_hot_bcs misses by 0.43%, as it did on the schematic (3.451%), and stays listed with its mend.
+
+With the extracted ring, Kvco at ss_hot rose from 557 to 609 MHz/V, and the model bench at ss_hot printed 59.9° at level 0. C2 went from 0.9 to 0.7 pF, which the model puts at 62.0° and 2.52 MHz there from the same fitted plant (jitter 10.39 against 10.59 ps). The sign-off run gives the figures of the built filter at every corner.
+
 ## Filter and phase margin
 
 With each corner's AC impedance of lpf.sp, the pump current with ibias from biasref, Kvco of 465, 625 and 355 MHz/V, N = 12 and the 10 ns sampling delay, calculated and not simulated:
