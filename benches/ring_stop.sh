@@ -64,8 +64,8 @@ cw_ref_clk ref_clk 0 40f
 xvcobias vctrl vmid vbp vbn vdd 0 vcobias
 xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd 0 ring
 xoutbuf tap_out clk_en clk_out vdd 0 outbuf
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 cw_tap_div tap_div 0 10f
 cw_tap_out tap_out 0 10f
 

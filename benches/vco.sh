@@ -6,6 +6,11 @@ template=$root/benches/vco/staircase.sp
 bands=32
 jobs=2
 
+# vmid comes from biasref, as in the IP. The drawn block's own configuration holds the ring and
+# vcobias alone, and there a copy of biasref's divider gives vmid.
+bias=$root/benches/vco/bias_biasref.sp
+grep -qi '^\.subckt biasref ' "$SIGNOFF_NETLIST" || bias=$root/benches/vco/bias_divider.sp
+
 # STAIRCASE
 # Seven steps of vctrl over the central 80% of the control range. A step lasts a settling time
 # and a number of estimated periods, and the time step is a fiftieth of the estimated period at
@@ -39,7 +44,7 @@ band_deck() {
         printf "pwl(0 %s", v[1]
         for (k = 2; k < n; k++) printf " %.4fn %s %.4fn %s", t[k] - 0.2, v[k - 1], t[k], v[k]
         printf ")" }')
-    write_deck "$template" "band$band.sp" "BAND=$band" "SUPPLY={vdd}" "VCTRL=$pwl" \
+    write_deck "$template" "band$band.sp" "BIAS=$bias" "BAND=$band" "SUPPLY={vdd}" "VCTRL=$pwl" \
         "BAND0=$(bit_level "$band" 0)" "BAND1=$(bit_level "$band" 1)" "BAND2=$(bit_level "$band" 2)" \
         "BAND3=$(bit_level "$band" 3)" "BAND4=$(bit_level "$band" 4)" \
         "STOP=${stop}n" "MAXSTEP=$(calc "$4 / 50")n" "WAVE=band$band.txt"
@@ -145,12 +150,12 @@ read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last
 
 # SUPPLY PUSHING
 # The 600 MHz band and vctrl with the supply 30 mV below and then 30 mV above its corner value.
-# vmid moves with the supply through biasref, as it does in the IP.
+# vmid moves with the supply, as it does in the IP.
 push_ns=$(calc "5 + 12 * 1e3 / 600")
 low=$(calc "$vdd - 0.03")
 high=$(calc "$vdd + 0.03")
 edge=$(calc "$start_ns + $push_ns")
-write_deck "$template" push.sp "BAND=$band_600" "VCTRL=$vctrl_600" \
+write_deck "$template" push.sp "BIAS=$bias" "BAND=$band_600" "VCTRL=$vctrl_600" \
     "SUPPLY=pwl(0 $low ${edge}n $low $(calc "$edge + 0.5")n $high)" \
     "BAND0=$(bit_level "$band_600" 0)" "BAND1=$(bit_level "$band_600" 1)" "BAND2=$(bit_level "$band_600" 2)" \
     "BAND3=$(bit_level "$band_600" 3)" "BAND4=$(bit_level "$band_600" 4)" \

@@ -52,8 +52,8 @@ cw_ref_clk ref_clk 0 40f
 cw_fb_clk fb_clk 0 20f
 cw_vmid vmid 0 20f
 cw_ibias ibias 0 20f
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 cw_tap_div tap_div 0 10f
 cw_tap_out tap_out 0 10f
 cload clk_out 0 100f

@@ -26,8 +26,8 @@ xvmon vctrl vhi vlo vdd 0 vmon
 cw_vctrl vctrl 0 20f
 cw_vmid vmid 0 20f
 cw_ibias ibias 0 20f
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 cw_vhi vhi 0 10f
 cw_vlo vlo 0 10f
 

@@ -13,8 +13,8 @@ vvctrl vctrl 0 @VCTRL@
 xbiasref ibias vmid vdd 0 biasref
 vibias ibias 0 {vdd - 0.5}
 xbias vctrl vmid vbp_bias vbn_bias vdd 0 vcobias
-cw_vbp vbp_bias 0 60f
-cw_vbn vbn_bias 0 60f
+cw_vbp vbp_bias 0 10f
+cw_vbn vbn_bias 0 10f
 
 * SENSITIVITY STEPS
 * Both sources stay at zero while the kicks run. Afterwards one of them steps by a few mV, so

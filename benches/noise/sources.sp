@@ -45,8 +45,8 @@ hsense_pump sense_pump 0 vhold_pump 1
 * source of its own.
 vvmid_bias vmid_bias 0 0
 xbias vctrl vmid_bias vbp vbn vdd 0 vcobias
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 vband0 band0_in 0 @BAND0@
 vband1 band1_in 0 @BAND1@
 vband2 band2_in 0 @BAND2@

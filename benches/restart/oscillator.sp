@@ -29,8 +29,8 @@ xbias vctrl vmid vbp vbn vdd 0 vcobias
 xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd 0 ring
 cw_vmid vmid 0 20f
 cw_ibias ibias 0 20f
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 
 * TAP LOADS
 xload_div load_div tap_div vdd 0 sg13g2_inv_2

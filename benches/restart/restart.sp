@@ -65,8 +65,8 @@ cw_dn_b dn_b 0 10f
 cw_late late 0 10f
 cw_vmid vmid 0 20f
 cw_ibias ibias 0 20f
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 cw_tap_div tap_div 0 10f
 cw_tap_out tap_out 0 10f
 

@@ -26,17 +26,13 @@ vref ref_in 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 4n 0 4.1n {vdd})
 rref ref_in ref_clk 1k
 
 * BIAS
-* The pump's input diode takes the 10 uA of biasref.
-xbiasref ibias vmid vdd 0 biasref
-xpump_diode ibias ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=4
-cw_vmid vmid 0 20f
-cw_ibias ibias 0 20f
+.include @BIAS@
 
 * OSCILLATOR
 xbias vctrl vmid vbp vbn vdd 0 vcobias
 xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd 0 ring
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
+cw_vbp vbp 0 10f
+cw_vbn vbn 0 10f
 
 * TAP LOADS
 xload_div load_div tap_div vdrive 0 sg13g2_inv_2
