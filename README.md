@@ -2,7 +2,7 @@
 
 rintile is a per-tile clock generator for a many-core accelerator on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 6 to 12, so a tile runs at 300 to 600 MHz in 50 MHz steps. The oscillator is a five-stage current-starved ring with switched band legs. Its starving currents come from the reciprocal-current bias of the linear current-starved delay element (Jovanović and Stojčev, Linear Current Starved Delay Element, section III), which makes the period, rather than the frequency, a straight line in the control voltage within each band. Supply is 1.14 to 1.26 V and temperature −40 to 125 °C.
 
-The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring and its bias are drawn in Magic, and every bench that holds them simulates their extracted netlist. The controller's OpenROAD flow is not built yet (see Status).
+The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring and its bias are drawn in Magic, and every bench that holds them simulates their extracted netlist. The controller's OpenROAD flow is not yet part of the sign-off (see Status).
 
 ## Block diagram
 
@@ -35,38 +35,38 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below comes from the schematic (kit junction areas and estimated wire loads, no layout yet) and was printed by one sign-off run of `.ci/run` on a clean clone of revision 379ccc5, one run per corner, or per mismatch sample where the row has samples. Figures from the model are marked (model). Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by one sign-off run of `.ci/run` on a clean clone of revision 9af37f7, one run per corner, or per mismatch sample where the row has samples. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, and the model's rows come from the loop model fitted at the corner. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| range_low: band 0, central 80% | at most 300 MHz | 186.2 MHz | 125.0 MHz | 266.9 MHz | vco |
-| range_high: band 31, central 80% | at least 600 MHz | 1101.8 MHz | 838.8 MHz | 1458.3 MHz | vco |
-| band_overlap | at least 10% | 77.4% | 88.5% | 61.2% | vco |
-| period_linearity, worst band | at most 3% | 1.071% | 2.978% | 1.135% | vco |
-| Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 462 (15, 0.611 V) | 557 (26, 0.597 V) | 333 (8, 0.636 V) | vco |
-| supply pushing at 600 MHz, no row | none | 199 %/V | 224 %/V | 162 %/V | vco |
-| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 52.43 to 53.72% | 52.39 to 53.66% | 52.56 to 53.97% | duty |
-| static_phase_error, 20 samples | at most 300 ps | 21.2 to 73.2 ps | 11.3 to 78.6 ps | 9.4 to 50.4 ps | pfdcp |
-| reference_spur (stretch) | at most −35 dBc | −72.6 dBc | −71.8 dBc | −76.7 dBc | pfdcp |
-| jitter, 10 kHz to 25 MHz at 600 MHz (model, estimate) | at most 12 ps | 9.57 ps | 10.55 ps | 9.11 ps | model |
-| jitter_stretch (model, estimate) | at most 9 ps | 9.57 ps, missed | 10.55 ps, missed | 9.11 ps, missed | model |
-| relock after 20 µs of standby at 125 °C, worst level (model) | at most 1 µs | 0.279 µs | 0.239 µs | 0.299 µs | model |
-| level_change, worst adjacent step (model) | at most 2 µs | 0.600 µs | 0.600 µs | 1.420 µs | model |
-| lock, 20 reference cycles of the run started in lock | at most 300 ps | 110.8 ps | 40.3 ps | 147.7 ps | loop |
-| lock_frequency, same cycles | at most 0.1% | 0.0041% | 0.0027% | 0.0001% | loop |
-| power at 600 MHz, same cycles | at most 14 mW at tt | 3.27 mW | 2.34 mW | 4.68 mW | loop |
-| model_phase_step | at most 20% | 6.94% | 5.77% | 6.64% | loop |
-| model_frequency_step | at most 20% | 12.66% | 10.24% | 13.85% | loop |
-| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 | | | logic |
-| logic_reset (no corner) | 0 unknown outputs | 0 | | | reset |
-| lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late |
-| lock_window_lag (project) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late |
-| pump_match (project) | at most 5% | 1.29% | 1.78% | 1.53% | cp_current |
-| pump_first_pulse (project) | 95 to 105% | 98.86% | 98.89% | 98.82% | cp_pulse |
-| vmon_high, vmon_low, vmon_hysteresis (project) | 0.72 to 0.84 V, 0.36 to 0.48 V, 10 to 40 mV | 0.785 V, 0.415 V, 20.6 mV | 0.746 V, 0.395 V, 19.6 mV | 0.824 V, 0.436 V, 21.4 mV | vmon |
-| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −168.8 ps, 0.712 ns | −94.2 ps, 0.990 ns | −169.3 ps, 0.542 ns | restart |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | View |
+|---|---|---|---|---|---|---|
+| range_low: band 0, central 80% | at most 300 MHz | 170.0 MHz | 111.1 MHz | 251.0 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| range_high: band 31, central 80% | at least 600 MHz | 1009.9 MHz | 752.9 MHz | 1365.9 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| band_overlap | at least 10% | 79.8% | 89.4% | 61.8% | vco | extracted ring and vcobias, other blocks schematic |
+| period_linearity, worst band | at most 3% | 1.002% | 2.953% | 1.159% | vco | extracted ring and vcobias, other blocks schematic |
+| Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 425 (18, 0.591 V) | 609 (31, 0.602 V) | 329 (9, 0.649 V) | vco | extracted ring and vcobias, other blocks schematic |
+| supply pushing at 600 MHz, no row | none | 214 %/V | 238 %/V | 168 %/V | vco | extracted ring and vcobias, other blocks schematic |
+| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 52.89 to 53.77% | 52.50 to 53.65% | 53.06 to 54.11% | duty | extracted ring and vcobias, other blocks schematic |
+| static_phase_error, 20 samples | at most 300 ps | 21.2 to 73.0 ps | 11.1 to 78.1 ps | 9.4 to 50.2 ps | pfdcp | schematic |
+| reference_spur (stretch) | at most −35 dBc | −71.0 dBc | −70.4 dBc | −75.1 dBc | pfdcp | schematic |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 9.14 ps | 10.41 ps | 8.88 ps | model | model |
+| jitter_stretch (estimate) | at most 9 ps | 9.14 ps, missed | 10.41 ps, missed | 8.88 ps, met | model | model |
+| relock after 20 µs of standby at 125 °C, worst level | at most 1 µs | 0.279 µs | 0.279 µs | 0.299 µs | model | model |
+| level_change, worst adjacent step | at most 2 µs | 1.200 µs | 1.000 µs | 1.440 µs | model | model |
+| lock, 20 reference cycles of the run started in lock | at most 300 ps | 133.7 ps | 64.2 ps | 160.8 ps | loop | extracted ring and vcobias, other blocks schematic |
+| lock_frequency, same cycles | at most 0.1% | 0.0028% | 0.0050% | 0.0011% | loop | extracted ring and vcobias, other blocks schematic |
+| power at 600 MHz, same cycles | at most 14 mW at tt | 3.34 mW | 2.44 mW | 4.77 mW | loop | extracted ring and vcobias, other blocks schematic |
+| model_phase_step | at most 20% | 7.68% | 6.54% | 7.91% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_frequency_step | at most 20% | 12.39% | 7.05% | 13.25% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 |  |  | logic | RTL and model |
+| logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
+| lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late | schematic |
+| lock_window_lag (project) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late | schematic |
+| pump_match (project) | at most 5% | 1.29% | 1.78% | 1.53% | cp_current | schematic |
+| pump_first_pulse (project) | 95 to 105% | 98.89% | 98.90% | 98.86% | cp_pulse | schematic |
+| vmon_high, vmon_low, vmon_hysteresis (project) | 0.72 to 0.84 V, 0.36 to 0.48 V, 10 to 40 mV | 0.785 V, 0.415 V, 20.6 mV | 0.746 V, 0.395 V, 19.6 mV | 0.824 V, 0.436 V, 21.4 mV | vmon | schematic |
+| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −146.0 ps, 0.700 ns | 149.6 ps, 0.893 ns | −180.9 ps, 0.542 ns | restart | extracted ring and vcobias, other blocks schematic |
 
-The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The vcobias output branches give 8.2 to 9.9 ps of each figure. The model also prints, per level and corner, a bandwidth of 1.36 to 2.48 MHz and a phase margin of 60.3° to 64.6° with the half-period sampling delay.
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The vcobias output branches give 8.1 to 9.3 ps of each figure. The model also prints, per level and corner, a bandwidth of 1.36 to 2.50 MHz and a phase margin of 62.3° to 66.0° with the half-period sampling delay (2.29 to 2.65 MHz and at least 62.6° in the runs at 125 °C that the relock row adds).
 
 The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
 
@@ -114,11 +114,11 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-The controller, the loop model, the drawn ring and bias, and every row of the specification outside the controller's flow are built and run in CI. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
-- the controller's OpenROAD flow with its four rows is not built yet;
-- the jitter estimate misses the 9 ps stretch goal at tt and ss_hot, and the vcobias output branches carry most of it;
+The controller, the loop model, the drawn ring and bias, and every row of the specification outside the controller's flow are built and run in CI. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS, so the drawn ring and vcobias are signed off as a block (DRC, LVS, extraction and period linearity at every corner on the extracted netlist, and the layout fault caught). `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
+- flow/run.sh takes the controller through the kit's stock OpenROAD flow, and its one run outside CI gave 2.937 ns of setup and 0.114 ns of hold slack with the 5% derate and no routing violations, but it is not a bench in CI yet, so its four rows stay open;
+- the jitter estimate misses the 9 ps stretch goal at tt (9.14 ps) and ss_hot (10.41 ps), and the vcobias output branches carry most of it;
 - four crossings miss, listed with their mends (biasref at slow and cold, the loop bandwidth at fast and hot, period linearity at ss_hot with bcs passives, the duty cycle at slow and cold);
-- plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ff_cold (333 MHz/V), supply pushing (160 to 224 %/V), the reset overlap at ff_cold (0.33 ns);
-- the whole of CI takes 56 minutes (3336 s) on 8 cores, about 83 minutes on a machine that runs ngspice 1.5 times slower, against an aim of 30 minutes there.
+- plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ss_hot and ff_cold (609 and 329 MHz/V on the extracted ring), supply pushing (168 to 238 %/V), the reset overlap at ff_cold (0.33 ns);
+- the whole of CI takes 54 minutes (3238 s) on 8 cores, about 81 minutes on a machine that runs ngspice 1.5 times slower, against an aim of 30 minutes there, and the vco commands would use about 24 of their 30 minutes there.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

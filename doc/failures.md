@@ -111,3 +111,4 @@ Each failure met while building the blocks, the controller and the model, with i
 - The vco bench stopped at once on the first extraction with "unknown subckt" for its own load inverters. Cause: the flat extracted ring no longer carries the kit cells' subcircuits, which the schematic netlist had brought in. Fix: the vco, restart and ring_stop decks include the kit's cell library themselves, as the other benches do.
 - Magic writes every finger and every leg as its own transistor, so the extracted ring held 812 instances against 197 drawn devices, and a vco band run took about 90 s of CPU against 37 s on the schematic. Fix: `make extracted` merges parallel transistors of one model, gate, bulk, size and drain-source pair into one instance with m (scripts/merge_parallel.py), which keeps every coupling capacitance and the junction totals. A band run then took 26 to 37 s.
 - Painting n-well across the row of kit cells covered N+ active inside sg13g2_dfrbp_1, which gave well errors in DRC and put its NMOS on vdd in LVS. Fix: the kit cells keep their own wells.
+- The first sign-off of the drawn block failed its period_linearity row although the figure was met, because the vco bench held biasref, which has no layout, so the row was not judged on the drawn block alone. Fix: in that configuration the bench holds the ring and vcobias alone and takes vmid from a copy of biasref's divider and capacitor. Period linearity at ss_hot moved from 2.955% to 2.953%.

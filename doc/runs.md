@@ -144,6 +144,18 @@ In the `.ci/run` of revision 379ccc5 on a clean clone (8 cores, empty HOME), the
 
 The loop commands at tt and ss_hot started at 15 minutes beside the six model commands, with some 20 ngspice on the 8 cores, and the one at ff_cold at 27 minutes, once a model command had ended. The ngspice CPU of the spec runs was 18 600 s (loop 5367, model 5051, vco 2770, duty 2057, pfdcp 1664, restart 822, pfd_late 742), so the spec runs kept the 8 cores busy for 88% of their time, and the fault runs added 2850 s, most of it the model bench at three corners. On a machine that runs ngspice 1.5 times slower the longest commands would take about 36 minutes (loop, time-out 60), 23 minutes (model, time-out 40) and 18 minutes (vco, time-out 30), and the whole run about 83 minutes, against the aim of 30. Reaching that aim needs the ngspice CPU of the whole run about halved, and it is listed in signoff/pending.
 
+In the `.ci/run` of revision 9af37f7 on a clean clone (8 cores, empty HOME), with the ring and vcobias extracted and the two configurations run side by side, the whole run took 3238 s (54 min). signoff/rintile.toml took 2590 s of spec runs and 621 s of fault runs, and signoff/rintile_vco.toml 948 s of spec runs beside it. A helper ran the controller's OpenROAD flow on one core for the first 20 minutes of it. Wall times of the commands:
+
+| command | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco (rintile) | 14.3 min | 13.0 min | 15.9 min |
+| vco (drawn block) | 13.8 min | 12.5 min | 15.8 min |
+| model (plain corner and at 125 °C) | 12.3 and 11.6 min | 10.7 and 10.6 min | 12.8 and 11.9 min |
+| loop | 20.2 min | 19.0 min | 14.8 min |
+| pfd_late | 6.4 min | 6.3 min | 6.8 min |
+
+The ngspice CPU was 21 240 s: 16 320 s in the spec runs of rintile (loop 4805, model 4175, vco 2514, duty 1903, pfdcp 1446), 2386 s in the drawn block's vco runs and 2535 s in the faults. On a machine 1.5 times slower the loop would take about 30 of its 60 minutes, the model 19 of its 40, and the vco commands, which start beside each other, about 24 of their 30, and the whole run about 81 minutes.
+
 ## First closed loop
 
 The first loop bench (since replaced by the loop half of benches/model.sh) first picked its band and vctrl from two short oscillator runs and then ran the closed loop on every block's transistors at 600 MHz, N = 12, from a 2.5 ns reference phase step. The hand runs below used a 3 µs (tt) or 2.5 µs loop run on one thread while other benches shared the machine. It then ran 2.5 µs in CI.
