@@ -17,33 +17,26 @@ port=$(awk 'tolower($1) == ".subckt" && tolower($2) == "ring" { $1 = ""; $2 = ""
 # xstage4, and its legs those of ring_legs. The extracted ring is flat, and there the stage's
 # devices are those on its leg nodes xstage4_sp and xstage4_sn, and its legs the ones among
 # them gated by a bias or group net.
+stage_cell=ring
+stage_nodes="xstage4_sp xstage4_sn"
+grep -qi '^\.subckt ring_legs ' "$SIGNOFF_NETLIST" && { stage_cell=ring_legs; stage_nodes=""; }
+stage_devices=$(awk -v cell="$stage_cell" -v nodes="$stage_nodes" '
+    BEGIN { for (i = split(nodes, list, " "); i > 0; i--) wanted[list[i]] = 1 }
+    tolower($1) == ".subckt" { inside = (tolower($2) == cell) }
+    inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
+        on = (nodes == "")
+        for (i = 2; i <= 5; i++) if (tolower($i) in wanted) on = 1
+        if (!on) next
+        m = 1
+        for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
+        print tolower($1), tolower($3), m
+    }' "$SIGNOFF_NETLIST")
+held_devices=n.xring.xstage4.
+[[ $stage_cell == ring_legs ]] || held_devices=$(awk '{ printf "n.xring.%s. ", $1 }' <<< "$stage_devices")
 declare -A legs
-if grep -qi '^\.subckt ring_legs ' "$SIGNOFF_NETLIST"; then
-    held_devices=n.xring.xstage4.
-    while read -r gate count; do
-        legs[$gate]=$count
-    done < <(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring_legs") }
-        inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
-            m = 1
-            for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
-            count[tolower($3)] += m
-        }
-        END { for (g in count) print g, count[g] }' "$SIGNOFF_NETLIST")
-else
-    stage_devices=$(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring") }
-        inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ {
-            on = 0
-            for (i = 2; i <= 5; i++) if (tolower($i) == "xstage4_sp" || tolower($i) == "xstage4_sn") on = 1
-            if (!on) next
-            m = 1
-            for (i = 7; i <= NF; i++) if (tolower($i) ~ /^m=/) m = substr($i, 3)
-            print tolower($1), tolower($3), m
-        }' "$SIGNOFF_NETLIST")
-    held_devices=$(awk '{ printf "n.xring.%s. ", $1 }' <<< "$stage_devices")
-    while read -r gate count; do
-        legs[$gate]=$count
-    done < <(awk '$2 ~ /^(vb[np]|g[np][0-4])$/ { count[$2] += $3 } END { for (g in count) print g, count[g] }' <<< "$stage_devices")
-fi
+while read -r gate count; do
+    legs[$gate]=$count
+done < <(awk '$2 ~ /^(vb[np]|g[np][0-4])$/ { count[$2] += $3 } END { for (g in count) print g, count[g] }' <<< "$stage_devices")
 for gate in vbn vbp gn0 gn1 gn2 gn3 gn4 gp0 gp1 gp2 gp3 gp4; do
     [[ -n ${legs[$gate]:-} ]] || fail "the ring's stage 4 has no legs on $gate"
 done

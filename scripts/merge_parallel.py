@@ -23,7 +23,7 @@ def number(text):
 
 
 def merge(lines):
-    output, devices, order = [], {}, []
+    output, devices = [], {}
     for line in lines:
         fields = line.split()
         if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or not MOS.match(fields[5]):
@@ -38,7 +38,6 @@ def merge(lines):
         if key not in devices:
             devices[key] = {"name": fields[0], "pins": (drain, gate, source, bulk), "model": model,
                             "others": others, "junction": {name: [] for name in JUNCTION}}
-            order.append(key)
             output.append((key, None))
         # A finger drawn the other way round has its drain and source swapped.
         swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if drain != devices[key]["pins"][0] else {}
