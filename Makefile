@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots power-blocks loop-steps plant loop-behavioural clean
 
 all: meas
 
@@ -99,6 +99,19 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
 layout-plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT)/ring.gds doc/plots/layout_ring.png 1400
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT)/vcobias.gds doc/plots/layout_vcobias.png 700
+
+# The controller's OpenROAD flow on one thread in build/flow, and its routed layout.
+.PHONY: flow
+flow:
+	NUM_CORES=1 bash flow/run.sh
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/flow/results/ihp-sg13g2/rintile_ctrl/base/6_final.gds \
+	  doc/plots/layout_ctrl.png 800
+
+# Supply power of each analog block in the loop's run started in lock.
+POWER_CORNER ?= tt
+power-blocks: meas model extracted
+	signoff sim signoff/rintile.toml loop --corner $(POWER_CORNER)
+	bash benches/power_blocks.sh $(BUILD)/signoff/rintile.sim.loop/spec/loop/$(POWER_CORNER) $(BUILD)/power_blocks/$(POWER_CORNER)
 
 # The loop's time steps at ss_hot, from the transistor runs' ngspice statistics.
 loop-steps: meas model extracted

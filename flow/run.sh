@@ -4,12 +4,10 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=${1:-${CTRL_FLOW_WORK:-$root/build/flow}}  # the argument, else CTRL_FLOW_WORK, else build/flow
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-derate_pct=5
 
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 export CTRL_ROOT=$root
-export DERATE_PCT=$derate_pct
 
 orfs=(make --no-print-directory -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES="${NUM_CORES:-1}")
@@ -46,17 +44,22 @@ figure() {
 }
 setup=$(figure setup_slack_ns)
 hold=$(figure hold_slack_ns)
+derate=$(figure derate_pct)
 cells=$(sed -n 's/^cells: //p' "$work/timing.log")
 area=$(sed -n 's/^core area: //p' "$work/timing.log")
 
-# The router writes its count at every iteration; the last one stands
+# The router writes its count at every iteration; the last one stands, and its report lists what is left
 violations=$(sed -n 's/.*Number of violations = \([0-9]\+\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+drc_report=$work/reports/ihp-sg13g2/rintile_ctrl/base/5_route_drc.rpt
+[[ -f $drc_report ]] || { echo "run.sh: no router report at $drc_report" >&2; exit 1; }
+listed=$(grep -c "violation type" "$drc_report" || true)
 [[ -n $violations && -n $cells && -n $area ]] || { echo "run.sh: a figure could not be read" >&2; exit 1; }
+if (( listed > violations )); then violations=$listed; fi
 
-grep -h "^corner " "$work/timing.log"
+grep -h "^corner \|^derate " "$work/timing.log"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
-echo "derate_pct = $derate_pct"
+echo "derate_pct = $derate"
 echo "route_violations = $violations"
 echo "cells: $cells"
 echo "core area: $area"
