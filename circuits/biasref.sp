@@ -7,9 +7,13 @@ XMP1 pgate pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ long for matching, 0.22 
 XMP2 ngate pgate psource psource sg13_lv_pmos w=40u l=2u ng=8 $ four times XMP1
 * A triode PMOS makes up about half of the source resistance. Its resistance rises with
 * temperature as mobility falls, which cancels most of the current's rise when hot. The
-* price is about 12%/100 mV of supply sensitivity, because its gate sits at vss.
+* price is about 12%/100 mV of supply sensitivity, because its gate sits at vss. A share of
+* rsil (+3100 ppm/K) takes out more of the rise, since the cold end otherwise fell 25.6% low
+* at ss, -40 C, 1.14 V with wcs passives. A larger share lifts ff_cold towards +25% (+24.0%
+* with 2.5 kohm).
 XMR vdd vss rtop vdd sg13_lv_pmos w=2u l=1u $ about 7 kohm at tt
-XR1 rtop psource vss rppd w=1u l=22.5u $ trimmed for 10 uA at tt
+XRS rtop rmid vss rsil w=0.5u l=146u $ about 2 kohm, -22.3 to +21.7% over corners and crossings
+XR1 rmid psource vss rppd w=1u l=14.8u $ trimmed for 10 uA at tt
 XMN1 pgate ngate vss vss sg13_lv_nmos w=8u l=4u ng=2 $ same as XMN2
 XMN2 ngate ngate vss vss sg13_lv_nmos w=8u l=4u ng=2 $ long for matching, 0.17 V overdrive
 

@@ -1,11 +1,13 @@
 .subckt outbuf tap clk_en clk_out vdd vss
 
 * TAP INVERTERS
-* The tap's slow edges meet a threshold near vdd/2 in the first inverter, so the duty cycle
-* is set there and by the ring. The second one keeps clk_out in phase with the tap, so a
-* stopped ring leaves clk_out low just as clk_en does.
-XMAP tap_n tap vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ sg13g2_inv_2 size, the load the ring tap expects
-XMAN tap_n tap vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ kit p/n ratio, threshold near vdd/2
+* The tap's slow edges meet the first inverter's threshold, so the duty cycle is set there
+* and by the ring. The ring holds tap_out high for 52.5 to 53.6% of a period at vdd/2, so the
+* first inverter is skewed towards its PMOS: a threshold above vdd/2 and a faster rise of
+* tap_n take 2.4 to 4.3 points off the high time. The second one keeps clk_out in phase with
+* the tap, so a stopped ring leaves clk_out low just as clk_en does.
+XMAP tap_n tap vdd vdd sg13_lv_pmos w=3.1u l=0.13u ng=2 $ with XMAN, the gate width of sg13g2_inv_2, the load the ring tap expects
+XMAN tap_n tap vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 $ p/n of 4.7 centres clk_out on 50% within 2.6 points over corners and crossings
 XMBP tap_p tap_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ drives the gate's clock input, about 4 fF
 XMBN tap_p tap_n vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -20,5 +22,5 @@ XMCN gated_n gated vss vss sg13_lv_nmos w=2u l=0.13u
 * and the inverters rise slower than they fall and take 1.1 to 1.9% off the high time at
 * 600 MHz.
 XMDP clk_out gated_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 80 ps rise at tt into 100 fF and the buf_16 input
-XMDN clk_out gated_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ p/n of 2.7 sets the duty cycle within 0.2% at every corner
+XMDN clk_out gated_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ p/n of 2.7 makes up for the gate's slower rise
 .ends outbuf

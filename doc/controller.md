@@ -42,6 +42,8 @@ After reset the outputs are band 0, ndiv 6, preset high, and every other output 
 
 fb_clk clocks a 6-bit Gray counter, which passes a two-stage synchroniser into the ref_clk domain. There it is turned into binary, and the difference from the previous cycle gives the divider edges of that cycle. The difference wraps at 64, which is harmless because no more than 9 edges arrive in a cycle. The 64-cycle search window is summed into a 12-bit count, because a 6-bit count reads 64 edges (the target) as 0.
 
+The Gray counter's reset comes straight from the reset synchroniser in the ref_clk domain, with no second synchroniser on fb_clk. Its release is safe because fb_clk is then held low: the synchronised reset keeps ring_en and div_sync low for at least two ref_clk edges, and the divider holds fb_clk low until div_sync rises. The flow's constraints declare the two clocks asynchronous, so this release is not timed, and the reset test, which runs fb_clk through the release, does not show the case.
+
 The edge figure of a cycle lags the divider by three reference edges: the fb_clk edges between ref_clk edges j − 1 and j appear in the figure registered at edge j + 2. Near lock the Gray counter changes close to a ref_clk edge, so a sample can read either value. Any figure summed over a window is therefore exact to one edge.
 
 ## Start-up calibration

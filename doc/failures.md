@@ -9,7 +9,7 @@ Each failure met while building the blocks, the controller and the model, with i
 ## biasref
 - A plain NMOS mirror output moved 6% over the 0.4 V range of the pump's diode, and 4.5% even at 12 µm length. Fix: a cascode gated by vmid.
 - With the cascode gated from a 0.45·vdd tap the mirror device sat near triode at ss_hot (3.2%). Fix: a wider mirror device and the cascode gated by vmid, one resistor fewer.
-- A beta multiplier on rppd alone gave good corners but 0.29 %/K and a 1/R² law, so the crossings reached −37% and +50%. Fix: a triode PMOS makes up about half of the source resistance, which brings the crossings to −26% and +17% at the cost of about 12 % per 100 mV of supply. The slow and cold crossing stays 1% outside the ±25% allowance (see the crossings table in the README).
+- A beta multiplier on rppd alone gave good corners but 0.29 %/K and a 1/R² law, so the crossings reached −37% and +50%. Fix: a triode PMOS makes up about half of the source resistance, which brings the crossings to −26% and +17% at the cost of about 12 % per 100 mV of supply. The slow and cold crossing then stayed 0.6% outside the ±25% allowance (see crossings below).
 - The bench's up and down supply sweeps were compared by voltage keys that did not match at −0.00 V. Fix: whole-number keys.
 
 ## divider
@@ -20,6 +20,7 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## outbuf
 - The second tap inverter took 1.1 to 1.9% off the high time at 600 MHz. Fix: the last inverter is skewed.
+- The output ran at 52.5 to 54.1% duty over the corners, from the ring tap's own skew. Fix: the first tap inverter at p/n 4.7 (see crossings).
 
 ## ring stop bench
 - The first band search only accepted bands with two whole cycles in 7 ns and picked band 8 for 300 MHz at ss_hot, and its reference pulses overlapped, which gave a PWL running backwards in time, so the ring did not start at ss_hot. Fix: 12 ns windows with one cycle accepted, reference edges 20 ns apart, and a band step when the fitted vctrl falls outside 0.36 to 0.84 V.
@@ -65,6 +66,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - The first lock-window chain set late at 0.3 ns, because the delay cells ran at 0.35 ns under their light load instead of the 0.42 ns assumed. Fix: buf_1, four dlygate4sd3 and one dlygate4sd2, about 1.6 ns at tt, which is the reset overlap plus 1 ns.
 - Default tolerances moved the measured late threshold by 0.1 ns and the edge times by ±20 ps. Fix: trtol = 1 in the sweep, a separate short delay run at reltol = 1e-4, and each point's error taken as the source offset plus an error calibrated once at zero offset.
 - The first late bench took 16.6 minutes because a 10 ps tstep capped the time step. Fix: a 200 ps maximum step in the sweep and the delays in a short run of their own, about 3.2 minutes.
+- Stretching the reset overlap to the plan's 0.4 ns at ff_cold with more gates took the first pulse after a restart at ss_hot to 1.075 ns, over its 1 ns, because gate delay spreads 1.9:1 between those corners. An RC onto the flip-flops' reset pins spread 1.6:1 or more, since its slow edge meets their own thresholds, and rhigh into the reset buffer, whose resistance falls with temperature, met both by 10 and 15 ps. Not kept; the overlap stays listed (doc/attempts/reset_overlap.md).
 
 ## loop bench
 - The sg13g2_buf_16 load was placed with its output on clk_out, so it fought outbuf and clk_out swung only 0.74 to 1.2 V. Fix: the cell's pin order (X A VDD VSS) in both loop templates.
@@ -101,11 +103,12 @@ Each failure met while building the blocks, the controller and the model, with i
 - The duty cycle at clk_out sits near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passes it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Mismatch moves it by about ±0.3%.
 
 ## crossings
-- biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Listed, with XR1 at 21.8 µm as the mend found on biasref alone.
+- biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Lengthening XR1 raised every corner alike and moved tt by 1.9%. Fix: about 2 kΩ of rsil in series with a shorter XR1, which cuts the current's rise with temperature about tt: −22.3% there, +21.7% at ff_cold, tt within 0.1%.
 - The loop bandwidth reached 2.70 MHz at ff, 125 °C, 1.14 V and bcs (calculated), because Icp·Kvco·R moves 2.07:1 over the crossings. Listed, with a pump current that tracks 1/R of the filter's rppd as the mend.
 - Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed, with XRD at 10 µm as the mend found on vcobias alone.
-- The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring tap's own duty is skewed there. Listed.
+- The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz: 47.9 to 52.4% over the corners and crossings.
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
+- The restart bench has no noopiter yet: at the same crossing four of its seven level runs stopped at the operating point with "timestep too small" on ref_in. Listed; the restart bench does not run at the crossings.
 
 ## ring and vcobias layout
 - The vco bench stopped at once on the first extraction with "unknown subckt" for its own load inverters. Cause: the flat extracted ring no longer carries the kit cells' subcircuits, which the schematic netlist had brought in. Fix: the vco, restart and ring_stop decks include the kit's cell library themselves, as the other benches do.

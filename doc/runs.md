@@ -209,20 +209,22 @@ Each block's shortest bench was run once at the crossings that the specification
 | vmon: high rise, low fall, hysteresis | 0.746 V, 0.394 V, 19.9 mV | 0.746 V, 0.400 V, 15.5 mV | 0.746 V, 0.395 V, 19.5 mV | 0.8245 V, 0.436 V, 21.5 mV |
 | cp: up, dn, mismatch, leak, first pulse | 18.31, 18.23 µA, 1.02%, −0.75 pA, 98.74% | 29.48, 29.94 µA, 3.42%, 0.168 nA, 99.06% | 24.69, 24.68 µA, 1.91%, 0.154 nA, 98.94% | 24.88, 24.96 µA, 1.66%, −4.3 pA, 98.80% |
 | biasref: ibias, vmid, start-up | **7.443 µA (−25.6%)**, 0.570 V, 0.78 µs | 11.76 µA, 0.570 V, 0.64 µs | 9.95 µA, 0.570 V, 0.75 µs | 9.89 µA, 0.630 V, 0.64 µs |
+| biasref with its rsil share (now built) | 7.766 µA (−22.3%), 0.570 V, 0.78 µs | 11.32 µA, 0.570 V, 0.63 µs | 9.61 µA, 0.570 V, 0.74 µs | 10.35 µA, 0.630 V, 0.64 µs |
 | lpf: R, C1, C2 | 13.62 kΩ, 43.99 pF, 0.993 pF | 11.48 kΩ, 36.02 pF, 0.814 pF | 11.48 kΩ, 36.02 pF, 0.814 pF | 13.62 kΩ, 43.99 pF, 0.993 pF |
 | loop at 600 MHz, calculated: bandwidth, margin | 1.32 MHz, 67.6° | **2.70 MHz**, 63.4° | 2.19 MHz, 65.0° | 1.35 MHz, 67.6° |
 | vco: band 0 low, band 31 high | 138.2, 731.1 MHz | 163.5, 1223.9 MHz | 124.6, 852.2 MHz | 267.95, 1436.1 MHz |
 | vco: overlap, linearity | 83.9%, 1.377% | 82.9%, 2.386% | 89.0%, **3.451%** | 57.4%, 1.134% |
 | vco: Kvco at 600 MHz (band), pushing | 403.8 MHz/V (29), 272 %/V | 610.5 MHz/V (14), 151 %/V | 591.8 MHz/V (26), 223 %/V | 302 MHz/V (8), 163 %/V |
 | duty at 300 and 600 MHz, no mismatch | **55.16%**, 54.79% | 52.40%, 52.42% | 53.10%, 52.95% | 53.37%, 53.39% |
+| the same with outbuf's first inverter at p/n 4.7 (now built) | 52.38%, 51.21% | 48.36%, 47.94% | 49.94%, 48.75% | 50.51%, 50.19% |
 | divider: count errors, f_max, power | 0, 1353 MHz, 44.5 µW | 0, 2227 MHz, 48.4 µW | 0, 1390 MHz, 45.0 µW | 0, 2641 MHz, 57.8 µW |
-| outbuf_duty at 600 and 300 MHz | 49.41, 49.72% | 50.71, 50.41% | 49.91, 49.92% | 50.44, 50.30% |
+| outbuf_duty at 600 and 300 MHz, outbuf before its first inverter was skewed | 49.41, 49.72% | 50.71, 50.41% | 49.91, 49.92% | 50.44, 50.30% |
 
-The loop figures use each crossing's own Icp and the vco bench's Kvco there, with N = 12 and the 10 ns sampling delay. The divider counts well past the ring's highest frequency at every crossing. Four misses are listed in signoff/pending and not mended yet, each with the mend found by block runs alone:
-- biasref at ss_cold: the supply (through XMR), the cold, ss and res_wcs each take 6 to 7% of ibias. XR1 at 21.8 µm gives 7.61 µA there and 10.22 µA at tt.
+The loop figures use each crossing's own Icp and the vco bench's Kvco there, with N = 12 and the 10 ns sampling delay. The divider counts well past the ring's highest frequency at every crossing. Four rows missed here. Two are mended and rerun at every crossing (doc/attempts/crossing_biasref.md and doc/attempts/crossing_duty.md); the other two are listed in signoff/pending with their attempts. The mends found by block runs alone, before those attempts:
+- biasref at ss_cold: the supply (through XMR), the cold, ss and res_wcs each take 6 to 7% of ibias. XR1 at 21.8 µm gives 7.61 µA there and 10.22 µA at tt. Now mended by a share of rsil in the source resistance, which cuts the current's rise with temperature about tt.
 - the loop bandwidth at ff_hot_low: Icp·Kvco·R moves 2.07:1 over the crossings, against the plan's 2:1 window, so no trim of R or Icp holds both ends. A pump current that tracks 1/R of the filter's rppd gives 1.65 to 2.49 MHz (calculated).
 - period linearity at ss_hot_bcs: the three bands measured bow alike, so the bias is the cause. vcobias's 1/I alone is 1.87% nonlinear there (1.46% at ss_hot), and XRD at 10 µm gives 1.66%. The ring was not rerun with it.
-- the duty cycle at ss_cold: outbuf_duty gives 49.4% there, so the skew comes from the ring tap. Raising the first tap inverter's threshold by about 3 points of duty is the candidate.
+- the duty cycle at ss_cold: outbuf_duty gives 49.4% there, so the skew comes from the ring tap. Raising the first tap inverter's threshold by about 3 points of duty is the candidate. Now mended so: the first tap inverter runs at p/n 4.7 with the gate width of inv_2.
 
 At ss_cold pfd_late found no operating point until it skipped the first direct iteration (noopiter, now in the bench), and the duty bench's two-code law chose a setting 8% off 300 MHz, so that figure came from the vco run's settings. divider.sh and outbuf_duty.sh now include the kit's cell netlist, which their loads need. refbuf, restart, ring_stop, pfdcp, noise, the model and the loop were not run at the crossings. The first loop's crossings of refbuf and of the earlier pump:
 

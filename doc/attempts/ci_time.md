@@ -1,0 +1,32 @@
+# Whole CI run within 30 minutes
+
+The specification aims CI at 30 minutes. The aim is read here as 30 minutes on a machine that runs ngspice 1.5 times slower than this one, that is about 20 minutes on this one with 8 cores. Best figure: 3238 s (54 min) here, about 81 minutes on the slower machine, in the `.ci/run` of revision 9af37f7 (doc/runs.md, Loop bench and run times).
+
+## Attempt 1: the lock rows in the two-run form
+
+Before: the loop command ran each step 0.25 µs after the pump closed and followed it 1.1 µs, and the lock rows came from the last 20 cycles of the frequency-step run. In the `.ci/run` of that form the loop commands took 28.7, 25.8 and 24.7 minutes (tt, ss_hot, ff_cold), 1878 to 2256 s of ngspice CPU each.
+
+Change: the lock rows take the specification's two-run form. The model settles the loop, and a third transistor run, started in lock from the fitted presets, gives the lock error, the frequency and the power over 20 reference cycles. The step runs stop 0.5 µs after the step, where the model's distance from the transistors peaks (cutting the compared data there moved either agreement figure by less than 0.2 points).
+
+Result: in the `.ci/run` of 379ccc5 the loop commands took 24.3, 23.0 and 17.5 minutes and the whole run 3336 s (56 min); in that of 9af37f7, 20.2, 19.0 and 14.8 minutes and 3238 s (54 min). Each loop command now fits its 60-minute time-out on the slower machine (about 30 minutes), but the whole run barely moved, since the other commands filled the cores that the loop left.
+
+## Attempt 2: shorter windows and looser solver settings
+
+The pfdcp bench's settled window was cut from 20 to 10 reference cycles, with its drift check on the means of the first and last five: about 21 s a run against 38 s, for the plain run and each mismatch sample at each corner. The plain run's static phase error moved from 50.5 to 53.5 ps at tt, 50.9 to 56.4 ps at ss_hot and 33.0 to 34.4 ps at ff_cold, within the spread of the mismatch samples (doc/runs.md, Duty cycle and static phase error).
+
+Simulator options were tried on the tt loop deck alone, one thread each: no maximum step cut its CPU by 10% but moved feedback edges by 500 ps; a 50 ps maximum step cut 15% and moved them 200 ps; reltol = 2e-3 cut 16% and moved them about 20 ps; gear integration and a looser abstol took longer. None was kept, since a 200 ps move of the feedback edge is of the order of the 300 ps lock row itself, and 16% of the loop's CPU is under 4% of the whole run.
+
+## Attempt 3: the extracted ring merged
+
+Magic writes every finger and leg as its own transistor: the extracted ring held 812 instances, and a vco band run took about 90 s of CPU against 37 s on the schematic. `make extracted` merges parallel transistors of one model, gate, bulk, size and drain-source pair into one instance with m, which keeps every capacitance: a band run took 26 to 37 s again. Without it the vco, duty, restart and loop commands, which all hold the ring, would have taken about 2.4 times their CPU, and the vco commands of both configurations, 12.5 to 15.9 minutes under load with the merged netlist, would have come near or past their 30-minute time-out here.
+
+## Analysis
+
+The ngspice CPU of the run of 9af37f7 was 21 240 s: 16 320 s in the spec runs of rintile (loop 4805, model 4175, vco 2514, duty 1903, pfdcp 1446, the rest under 900 each), 2386 s in the drawn block's vco runs, and 2535 s in the faults, most of it the model bench at three corners for the filter fault. Spread perfectly over 8 cores that is 44 minutes here, against 20 needed for the aim. Reaching it needs the CPU cut by more than half, and each large share is set by a row of the specification rather than by the benches' form:
+
+- loop: three transistor runs a corner (the phase and frequency steps that the model's agreement rows compare, and the run in lock for the lock and power rows), each 0.5 µs of a 600 MHz ring with every block on transistors, at three corners;
+- model: the block measurements and the noise bench that the model takes its parameters from at each corner, and the runs at 125 °C that the relock row needs;
+- vco: 32 bands at 7 points each, which the period linearity, overlap and range rows need on the extracted ring, once for each configuration, since each configuration runs its own benches;
+- duty and pfdcp: 20 mismatch samples at three corners, the specification's fixed-seed mismatch run.
+
+So the aim is out of reach with the rows that the specification holds on transistors at three corners, on 8 cores of this machine. Every command stays inside its own time-out with a margin on the slower machine (the vco commands at about 24 of 30 minutes are the thinnest), which is what a landing needs; the whole-run figure stays listed.
