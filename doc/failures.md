@@ -38,6 +38,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - With 2.5 ns of settling a step, the vco staircase read 2.0% period error on a band whose settled error is 0.76%, and lagged 2.5% at 0.84 V, because vb1 in vcobias settles over several ns and the ring adds a tail of about 10 ns. With 8 ns, ss_hot read 3.17%. Fix: 12 ns of settling a step.
 - Doubling the follower sinks (XMKO and XMKR) to speed up vcobias moved its operating point and worsened the settled linearity at ss_hot (2.78% against 2.56%), so it was not kept.
 - The output branches carried 179 µA at ss_hot and 0.36 V, under the 250 µA that the noise budget needs. Fix: 18 output units in place of 12 with the reference diodes scaled alike, 275 µA there and 557 µA at tt, at 1.67 mW for vcobias against its 1.2 mW budget.
+- XMBD, XMB1 and XMB2 were written and drawn as single 40 µm fingers of sg13_lv_pmos at l = 1 µm. The kit's model gives such a finger less current than one of 20 µm (3.5 against 16.3 µA at |vgs| 0.5 V and |vds| 0.8 V, tt), and four fingers of 10 µm 41.8 µA, so the simulated converter current and sink ratios are not those of the drawn sizes. A fingered copy draws 1.39 mW at tt against 1.74 mW and runs the ring 7 to 11% slower at tt. Listed as vcobias_fingers, not mended: the mend needs vcobias redrawn and every bench rerun.
 
 ## cp
 - A plain NMOS dn mirror rose 7% over vctrl 0.36 to 0.84 V, because the lv NMOS has poor output resistance even at 8 µm length (about 2% per 100 mV). Fix: a wide-swing cascode mirror with a matching cascode on the reference side.
