@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots power-blocks loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots plots-from-run power-blocks loop-steps plant loop-behavioural clean
 
 all: meas
 
@@ -93,6 +93,14 @@ plots: meas model extracted $(PLOT_PYTHON)
 	  $(BUILD)/signoff/rintile.sim.loop/spec/loop/tt/model_phase.csv doc/plots/lock_tt.png
 	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/rintile.sim.model/spec/model/tt/phase_noise.csv \
 	  doc/plots/phase_noise_tt.png
+
+# The same plots from the tt runs of a whole sign-off run, `signoff run signoff/rintile.toml`.
+PLOT_RUN ?= $(BUILD)/signoff/rintile/spec
+plots-from-run: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_tuning.py $(PLOT_RUN)/vco/tt/tuning.csv doc/plots/tuning_tt.png
+	$(PLOT_PYTHON) scripts/plot_lock.py $(PLOT_RUN)/loop/tt/loop_phase.csv $(PLOT_RUN)/loop/tt/model_phase.csv \
+	  doc/plots/lock_tt.png
+	$(PLOT_PYTHON) scripts/plot_phase_noise.py $(PLOT_RUN)/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
 # The drawn cells in the kit's layer colours, by KLayout's Python module.
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)

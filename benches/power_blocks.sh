@@ -7,7 +7,10 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 # presets, netlists and lock run this bench repeats. The second is the folder to work in.
 loop_run=$(cd "${1:?the folder of a loop bench run at one corner}" && pwd)
 corner=$(basename "$loop_run")
-export SIGNOFF_DIR=${2:-$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/power_blocks/$corner}
+SIGNOFF_DIR=${2:-$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/power_blocks/$corner}
+mkdir -p "$SIGNOFF_DIR"
+SIGNOFF_DIR=$(cd "$SIGNOFF_DIR" && pwd)
+export SIGNOFF_DIR
 export SIGNOFF_HEADER=$loop_run/header.spice
 export SIGNOFF_NETLIST=$loop_run/cells.spice
 [[ -r $SIGNOFF_HEADER ]] || { echo "power_blocks: $SIGNOFF_HEADER is missing" >&2; exit 1; }

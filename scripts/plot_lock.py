@@ -24,7 +24,7 @@ def main(transistors, model, target):
     measured, modelled = read(transistors), read(model)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=110)
-    top.plot(measured["time"], measured["error"], marker=".", linewidth=1, label="transistors (schematic)")
+    top.plot(measured["time"], measured["error"], marker=".", linewidth=1, label="transistors (extracted ring and vcobias)")
     top.plot(modelled["time"], modelled["error"], linewidth=1, label="model")
     top.axhspan(-300, 300, color="#dde8f5", zorder=0)
     top.set_ylabel("phase error (ps)")

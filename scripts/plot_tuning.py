@@ -24,7 +24,7 @@ def main(source, target):
     axes.axhspan(300, 600, color="#dde8f5", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning curves, schematic, tt (1.2 V, 27 °C)")
+    axes.set_title("Tuning curves, extracted ring and vcobias, tt (1.2 V, 27 °C)")
     axes.legend(title="band", ncol=2, fontsize=6, title_fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()

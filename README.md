@@ -2,7 +2,7 @@
 
 rintile is a per-tile clock generator for a many-core accelerator on IHP SG13G2 at 1.2 V. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 6 to 12, so a tile runs at 300 to 600 MHz in 50 MHz steps. The oscillator is a five-stage current-starved ring with switched band legs. Its starving currents come from the reciprocal-current bias of the linear current-starved delay element (Jovanović and Stojčev, Linear Current Starved Delay Element, section III), which makes the period, rather than the frequency, a straight line in the control voltage within each band. Supply is 1.14 to 1.26 V and temperature −40 to 125 °C.
 
-The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring and its bias are drawn in Magic, and every bench that holds them simulates their extracted netlist. The controller's OpenROAD flow is not yet part of the sign-off (see Status).
+The analog blocks are hand-written SPICE subcircuits on the kit's devices and standard cells. A SystemVerilog controller in the reference domain calibrates the bands at start-up, moves the tile between levels, parks it in standby and gates the output clock. An event-driven C++17 model of the loop, built around the Verilated controller and fitted to the blocks at each corner, carries the rows that the transistors can't reach in a run: jitter, relock and level change. The ring and its bias are drawn in Magic, and every bench that holds them simulates their extracted netlist. The controller goes through the kit's stock OpenROAD flow as a sign-off bench, timed at the slow and fast corners.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 | Block | File | Function |
 |---|---|---|
 | refbuf | circuits/refbuf.sp | Schmitt input and a tapered inverter chain, ref_in to ref_clk |
-| biasref | circuits/biasref.sp | beta-multiplier reference on rppd with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
+| biasref | circuits/biasref.sp | beta-multiplier reference on rppd and rsil with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
 | pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference passes a matching kit flip-flop; a lock-window flip-flop sets late |
 | cp | circuits/cp.sp | pump of 25 µA whose sources always run, cp_en steering both branches to a unity-gain hold buffer while open, and a preset switch to vmid |
 | lpf | circuits/lpf.sp | 12.5 kΩ of rppd in series with 40 pF of cap_cmim, and 0.7 pF across |
@@ -28,14 +28,14 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 | ring | circuits/ring.sp | five current-starved stages, each with 8 fixed and 31 switched half-unit legs (band[4:0]); one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop and passed to the NAND stage only while its output is high |
 | vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds near 0.40 and 0.80 V and about 20 mV of hysteresis, vhi and vlo to the controller |
 | divider | circuits/divider.sp | TSPC counter dividing by ndiv (6 to 12) on stage 3 of the ring, div_sync retimed by a kit flip-flop |
-| outbuf | circuits/outbuf.sp | tap buffer, the kit's clock gate sg13g2_lgcp_1 and the output inverters |
+| outbuf | circuits/outbuf.sp | tap inverters (the first skewed to centre the duty cycle), the kit's clock gate sg13g2_lgcp_1 and the output inverters |
 | ctrl | rtl/rintile_ctrl.sv and the modules beside it | start-up sequencer, band search, lock detection, level table, band tracking on vhi and vlo, standby, level change, output gating and registers (doc/controller.md) |
 
 circuits/rintile_analog.sp connects the analog blocks and carries the estimated wire loads between them.
 
 ## Results
 
-Every figure below was printed by one sign-off run of `.ci/run` on a clean clone of revision 9af37f7, one run per corner, or per mismatch sample where the row has samples. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, and the model's rows come from the loop model fitted at the corner. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the release run `signoff run signoff/rintile.toml --release` of revision 0eef26b, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, Release runs); doc/datasheet.md holds every row at every corner with its margin. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, and the model's rows come from the loop model fitted at the corner. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -45,28 +45,31 @@ Every figure below was printed by one sign-off run of `.ci/run` on a clean clone
 | period_linearity, worst band | at most 3% | 1.002% | 2.953% | 1.159% | vco | extracted ring and vcobias, other blocks schematic |
 | Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 425 (18, 0.591 V) | 609 (31, 0.602 V) | 329 (9, 0.649 V) | vco | extracted ring and vcobias, other blocks schematic |
 | supply pushing at 600 MHz, no row | none | 214 %/V | 238 %/V | 168 %/V | vco | extracted ring and vcobias, other blocks schematic |
-| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 52.89 to 53.77% | 52.50 to 53.65% | 53.06 to 54.11% | duty | extracted ring and vcobias, other blocks schematic |
-| static_phase_error, 20 samples | at most 300 ps | 21.2 to 73.0 ps | 11.1 to 78.1 ps | 9.4 to 50.2 ps | pfdcp | schematic |
-| reference_spur (stretch) | at most −35 dBc | −71.0 dBc | −70.4 dBc | −75.1 dBc | pfdcp | schematic |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 9.14 ps | 10.41 ps | 8.88 ps | model | model |
-| jitter_stretch (estimate) | at most 9 ps | 9.14 ps, missed | 10.41 ps, missed | 8.88 ps, met | model | model |
+| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 49.42 to 51.22% | 48.24 to 50.75% | 49.70 to 51.21% | duty | extracted ring and vcobias, other blocks schematic |
+| static_phase_error, 20 samples | at most 300 ps | 29.6 to 77.0 ps | 20.1 to 90.7 ps | 18.5 to 53.9 ps | pfdcp | schematic |
+| reference_spur (stretch) | at most −35 dBc | −70.9 dBc | −70.2 dBc | −74.2 dBc | pfdcp | schematic |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 9.21 ps | 10.66 ps | 8.59 ps | model | model |
+| jitter_stretch (estimate) | at most 9 ps | 9.21 ps, missed | 10.66 ps, missed | 8.59 ps, met | model | model |
 | relock after 20 µs of standby at 125 °C, worst level | at most 1 µs | 0.279 µs | 0.279 µs | 0.299 µs | model | model |
-| level_change, worst adjacent step | at most 2 µs | 1.200 µs | 1.000 µs | 1.440 µs | model | model |
-| lock, 20 reference cycles of the run started in lock | at most 300 ps | 133.7 ps | 64.2 ps | 160.8 ps | loop | extracted ring and vcobias, other blocks schematic |
-| lock_frequency, same cycles | at most 0.1% | 0.0028% | 0.0050% | 0.0011% | loop | extracted ring and vcobias, other blocks schematic |
-| power at 600 MHz, same cycles | at most 14 mW at tt | 3.34 mW | 2.44 mW | 4.77 mW | loop | extracted ring and vcobias, other blocks schematic |
-| model_phase_step | at most 20% | 7.68% | 6.54% | 7.91% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| model_frequency_step | at most 20% | 12.39% | 7.05% | 13.25% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| level_change, worst adjacent step | at most 2 µs | 1.26 µs | 1.02 µs | 1.42 µs | model | model |
+| lock, 20 reference cycles of the run started in lock | at most 300 ps | 137.0 ps | 62.3 ps | 163.0 ps | loop | extracted ring and vcobias, other blocks schematic |
+| lock_frequency, same cycles | at most 0.1% | 0.0030% | 0.0046% | 0.0026% | loop | extracted ring and vcobias, other blocks schematic |
+| power at 600 MHz, same cycles | at most 14 mW at tt | 3.342 mW | 2.434 mW | 4.777 mW | loop | extracted ring and vcobias, other blocks schematic |
+| model_phase_step | at most 20% | 7.50% | 5.66% | 8.84% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_frequency_step | at most 20% | 10.56% | 9.19% | 13.85% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
+| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.711 ns, 0.096 ns |  |  | flow | routed controller |
+| logic_derate, logic_routing (no corner) | at least 5%, 0 violations | 5.00%, 0 |  |  | flow | routed controller |
 | lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late | schematic |
 | lock_window_lag (project) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late | schematic |
-| pump_match (project) | at most 5% | 1.29% | 1.78% | 1.53% | cp_current | schematic |
-| pump_first_pulse (project) | 95 to 105% | 98.89% | 98.90% | 98.86% | cp_pulse | schematic |
+| pump_match (project) | at most 5% | 1.29% | 1.73% | 1.48% | cp_current | schematic |
+| pump_first_pulse (project) | 95 to 105% | 98.89% | 98.86% | 98.89% | cp_pulse | schematic |
 | vmon_high, vmon_low, vmon_hysteresis (project) | 0.72 to 0.84 V, 0.36 to 0.48 V, 10 to 40 mV | 0.785 V, 0.415 V, 20.6 mV | 0.746 V, 0.395 V, 19.6 mV | 0.824 V, 0.436 V, 21.4 mV | vmon | schematic |
 | restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −146.0 ps, 0.700 ns | 149.6 ps, 0.893 ns | −180.9 ps, 0.542 ns | restart | extracted ring and vcobias, other blocks schematic |
+| vcobias_linearity (project, plan's 1/I law) | at most 1% | 1.446%, missed | 2.033%, missed | 2.252%, missed | vcobias | extracted vcobias with the ring as load |
 
-The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The vcobias output branches give 8.1 to 9.3 ps of each figure. The model also prints, per level and corner, a bandwidth of 1.36 to 2.50 MHz and a phase margin of 62.3° to 66.0° with the half-period sampling delay (2.29 to 2.65 MHz and at least 62.6° in the runs at 125 °C that the relock row adds).
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias) gives 7.8 to 9.5 ps of each figure, most of it from the converter's current devices and its load. The model also prints, per level and corner, a bandwidth of 1.43 to 2.38 MHz and a phase margin of 63.1° to 66.0° with the half-period sampling delay (2.18 to 2.56 MHz and at least 63.0° in the runs at 125 °C that the relock row adds).
 
 The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
 
@@ -93,6 +96,10 @@ The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 
 
 ![vcobias layout](doc/plots/layout_vcobias.png)
 
+The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 10 minutes), which is also the sign-off's flow bench. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the release run of revision 0eef26b the routed controller holds 2736 standard cells, 337 of them flip-flops, and 16 077 fill cells in a core of 318.24 × 313.74 µm (99 845 µm², 42 981 µm² of it cells) and a die of 353.61 µm square, with 2.711 ns of setup and 0.096 ns of hold slack and no routing violations.
+
+![Routed controller](doc/plots/layout_ctrl.png)
+
 ## Tools
 
 The project needs these on the machine:
@@ -114,11 +121,16 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-The controller, the loop model, the drawn ring and bias, and every row of the specification outside the controller's flow are built and run in CI. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS, so the drawn ring and vcobias are signed off as a block (DRC, LVS, extraction and period linearity at every corner on the extracted netlist, and the layout fault caught). `signoff run signoff/rintile.toml` ends SIGNOFF OPEN, which is not a sign-off. Everything that still fails or is not built is on the list signoff/pending, which CI prints, with its figure or its reason. The main open parts are these:
-- flow/run.sh takes the controller through the kit's stock OpenROAD flow, and its one run outside CI gave 2.937 ns of setup and 0.114 ns of hold slack with the 5% derate and no routing violations, but it is not a bench in CI yet, so its four rows stay open;
-- the jitter estimate misses the 9 ps stretch goal at tt (9.14 ps) and ss_hot (10.41 ps), and the vcobias output branches carry most of it;
-- four crossings miss, listed with their mends (biasref at slow and cold, the loop bandwidth at fast and hot, period linearity at ss_hot with bcs passives, the duty cycle at slow and cold);
-- plan figures outside the plan's bounds: vcobias power (1.67 mW against 1.2 mW), Kvco at ss_hot and ff_cold (609 and 329 MHz/V on the extracted ring), supply pushing (168 to 238 %/V), the reset overlap at ff_cold (0.33 ns);
-- the whole of CI takes 54 minutes (3238 s) on 8 cores, about 81 minutes on a machine that runs ngspice 1.5 times slower, against an aim of 30 minutes there, and the vco commands would use about 24 of their 30 minutes there.
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml --release` ends SIGNOFF PASS (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught).
+
+Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure, and all but the last with three recorded attempts in doc/attempts/:
+- vcobias's own 1/I law, 1.45 to 2.25% against the plan's 1% (the ring's period linearity row is met);
+- the jitter stretch goal of 9 ps, missed at tt (9.21 ps) and ss_hot (10.66 ps), an estimate from sensitivities and device noise;
+- vcobias power, 1.74 mW at tt against the plan's 1.2 mW;
+- Kvco at 600 MHz, 329 to 609 MHz/V against the plan's 360 to 510, and the supply pushing, 168 to 238 %/V against about Kvco/2;
+- the detector's reset overlap, 0.33 ns at ff_cold against the plan's 0.4 ns;
+- two crossings outside the sign-off corners: the loop bandwidth at ff, 125 °C, 1.14 V (2.68 MHz in the model before the biasref mend, against 2.6) and period linearity at ss_hot with bcs passives (3.43%);
+- CI's time, 54 minutes on 8 cores, about 81 on a machine 1.5 times slower, against an aim of 30 there;
+- vcobias_fingers: three PMOS of vcobias's converter are single 40 µm fingers, a width at which the kit's model gives less current than at 20 µm. Split into 10 µm fingers, vcobias draws 1.39 mW at tt and the ring runs 7 to 11% slower at tt (vco bench on a schematic copy). Every figure above comes from the devices as drawn; the mend, which redraws vcobias and reruns every bench, is not made.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

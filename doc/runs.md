@@ -1,6 +1,17 @@
 # Runs outside CI
 
-These runs were made with the benches in benches/, on the schematics with estimated wire loads, outside the sign-off run, and are recorded here with their results, misses included. None of them is an extracted-layout figure.
+These runs were made with the benches in benches/ outside CI's sign-off run, and are recorded here with their results, misses included. Each section says what it simulated: the schematics with estimated wire loads, or the ring and vcobias from their extraction.
+
+## Release runs
+
+`signoff run signoff/rintile_vco.toml --release` at revision 42f8f92 (the files that configuration reads are the same at 0eef26b) ended SIGNOFF PASS: lock, pex, lvs, drc, spec and faults passed, and lef, rebuilt and goals had nothing to judge. Period linearity on the extracted ring and vcobias alone was 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold, and the layout fault was caught by lvs. It took 8 min 36 s of wall time.
+
+`signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
+
+## Controller flow
+
+The flow bench (flow/run.sh, OpenROAD-flow-scripts from $FLOW_HOME on one thread) ran in the release run above: setup slack 2.711 ns (slow corner; 3.555 ns fast), hold slack 0.096 ns (fast corner, the removal check from rst_n to the reset synchroniser; 0.259 ns slow), a derate of 5.00% early and late measured on the worst register path, and 0 routing violations. The routed controller holds 2736 standard cells, 337 of them flip-flops, and 16 077 fill cells, in a core of 318.24 × 313.74 µm (99 845 µm², 43% of it cells) and a die of 353.61 µm square. The constraints' only exception declares ref_clk and fb_clk asynchronous; rst_n, level_req, standby_req, late, vhi and vlo take plain input delays, so their paths to a first synchroniser stage are timed for setup and hold. fb_clk is timed at 4.11 ns, band 31 at ff_cold on the schematic ring (1458.3 MHz) divided by 6. Three runs through `signoff sim` took 9 min 24 s to 9 min 44 s on one thread with the machine loaded to about 6 of 8 cores.
+
 
 ## Drawn ring and bias
 
