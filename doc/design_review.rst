@@ -60,7 +60,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - major
      - I0 from a replica of the output stage; a level that loses lock is searched again.
      - period linearity at ss_hot and ff_cold; a vcobias 1/I bench; a fixed-code sweep from −40 to 125 °C; a logic bench drift case
-     - period linearity yes; fixed-code runs at −40 and 125 °C in the model bench at each corner; logic bench case warm_up; a vcobias 1/I bench not yet
+     - period linearity yes; fixed-code runs at −40 and 125 °C in the model bench at each corner; logic bench case warm_up; the vcobias 1/I bench (benches/vcobias.sh) at every corner on the extracted vcobias, whose row vcobias_linearity misses the plan's 1% (1.45 to 2.25%) and is listed with three attempts
    * - R9
      - The bias's noise moves every stage at once and was left out; with 50 µA branches jitter reached 11.6 ps at ss_hot before divider and buffers.
      - major

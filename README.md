@@ -71,7 +71,7 @@ Every figure below was printed by the release run `signoff run signoff/rintile.t
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias) gives 7.8 to 9.5 ps of each figure, most of it from the converter's current devices and its load. The model also prints, per level and corner, a bandwidth of 1.43 to 2.38 MHz and a phase margin of 63.1° to 66.0° with the half-period sampling delay (2.18 to 2.56 MHz and at least 63.0° in the runs at 125 °C that the relock row adds).
 
-The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below are made by `make plots`.
+The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the release run.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -117,7 +117,7 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment). `.ci/run` runs `make check` and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's run started in lock with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 
@@ -130,7 +130,7 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - Kvco at 600 MHz, 329 to 609 MHz/V against the plan's 360 to 510, and the supply pushing, 168 to 238 %/V against about Kvco/2;
 - the detector's reset overlap, 0.33 ns at ff_cold against the plan's 0.4 ns;
 - two crossings outside the sign-off corners: the loop bandwidth at ff, 125 °C, 1.14 V (2.68 MHz in the model before the biasref mend, against 2.6) and period linearity at ss_hot with bcs passives (3.43%);
-- CI's time, 54 minutes on 8 cores, about 81 on a machine 1.5 times slower, against an aim of 30 there;
+- CI's time, 64 minutes on 8 cores for revision 277c5c0 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower; the vco command at ff_cold took 19.4 of its 30 minutes there, about 29 on such a machine;
 - vcobias_fingers: three PMOS of vcobias's converter are single 40 µm fingers, a width at which the kit's model gives less current than at 20 µm. Split into 10 µm fingers, vcobias draws 1.39 mW at tt and the ring runs 7 to 11% slower at tt (vco bench on a schematic copy). Every figure above comes from the devices as drawn; the mend, which redraws vcobias and reruns every bench, is not made.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

@@ -8,10 +8,28 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## CI run of revision 277c5c0
+
+`.ci/run` on a clean clone of revision 277c5c0 (8 cores, empty HOME, a read-only copy of the shared files beside it) took 3855 s (64 min) and exited 0. 49 and 26 unit tests passed. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 32 of 33 items, the open one being vcobias_linearity (listed), and the faults check caught 3 of 3 (pump_release_early by logic_bench, short_lock_window by lock_window_lead, filter_resistor_decade by jitter). Its figures are those of the release run above. Wall times of the longest commands, from the first to the last file written in each run folder:
+
+| command | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 23.3 min | 21.9 min | 19.1 min |
+| vco (rintile) | 17.6 min | 15.7 min | 19.4 min |
+| vco (drawn block) | 16.8 min | 15.1 min | 19.1 min |
+| model (plain corner and at 125 °C) | 13.1 and 12.2 min | 11.3 and 10.8 min | 13.5 and 12.2 min |
+| flow (no corner) | 14.9 min | | |
+
+The vco commands of both configurations and the flow ran side by side with the spec runs, some 16 processes on 8 cores at the peak, so the vco command at ff_cold took 19.4 of its 30 minutes; a machine 1.5 times slower would bring it to about 29. The ngspice CPU read from the .cpu files of the run folders was 15 570 s in rintile's spec runs (loop 4972, vco 3026, duty 2299, pfdcp 1747, the model bench's top-level runs 1748), 2888 s in the drawn block's vco runs and 3104 s in the faults.
+
 ## Controller flow
 
 The flow bench (flow/run.sh, OpenROAD-flow-scripts from $FLOW_HOME on one thread) ran in the release run above: setup slack 2.711 ns (slow corner; 3.555 ns fast), hold slack 0.096 ns (fast corner, the removal check from rst_n to the reset synchroniser; 0.259 ns slow), a derate of 5.00% early and late measured on the worst register path, and 0 routing violations. The routed controller holds 2736 standard cells, 337 of them flip-flops, and 16 077 fill cells, in a core of 318.24 × 313.74 µm (99 845 µm², 43% of it cells) and a die of 353.61 µm square. The constraints' only exception declares ref_clk and fb_clk asynchronous; rst_n, level_req, standby_req, late, vhi and vlo take plain input delays, so their paths to a first synchroniser stage are timed for setup and hold. fb_clk is timed at 4.11 ns, band 31 at ff_cold on the schematic ring (1458.3 MHz) divided by 6. Three runs through `signoff sim` took 9 min 24 s to 9 min 44 s on one thread with the machine loaded to about 6 of 8 cores.
 
+
+## Power by block
+
+benches/power_blocks.sh repeated the loop bench's run started in lock from each corner's folder of the release run of revision 0eef26b, with each analog block's vdd pin through its own zero-volt meter in a bench-local copy of the analog top (extracted ring and vcobias, other blocks schematic). At tt vcobias drew 1726 µW (51.6%), the ring 1088 µW (32.5%), outbuf 201 µW (6.0%), cp 134 µW, biasref 87 µW, the divider 52 µW, pfd 38 µW, refbuf 10 µW and vmon 6 µW; at ss_hot and ff_cold vcobias took 42.4% and 59.8%. The sums, 3.342, 2.434 and 4.777 mW, equal the loop bench's figures. Each lock run took 335 to 372 s of CPU, the three side by side. The controller is not in the run. The datasheet holds the whole table.
 
 ## Drawn ring and bias
 
