@@ -401,7 +401,7 @@ The drawn ring and vcobias in the kit's layer colours (`make layout-plots`), and
 ## Open items
 
 rintile is not signed off: its release run ends SIGNOFF FAIL and its CI run SIGNOFF OPEN. The drawn ring and vcobias are signed off as a block (rintile_vco, SIGNOFF PASS). signoff/pending lists every item that fails or is not built, with its figure, its reason and, where three attempts were made, the record in doc/attempts/. For an integrator the main ones are these:
-- vcobias's converter holds three single 40 µm PMOS fingers, a width at which the kit's model gives less current than at 20 µm; in 10 µm fingers the bias draws 0.35 mW less at tt and the ring runs 7 to 11% slower at tt (schematic copy). Every figure here comes from the model as the devices are drawn, and the mend, which redraws vcobias, is not made;
+- vcobias's converter holds three single 40 µm PMOS fingers, a width at which the kit's model gives less current than at 20 µm; in 10 µm fingers the bias draws 0.35 mW less at tt, the ring runs 7 to 11% slower at tt, Kvco at ss_hot rises to 810 MHz/V and the model at tt run at 125 °C gives 12.29 ps of jitter estimate (schematic copy, doc/attempts/vcobias_fingers.md). Every figure here comes from the kit's model with the devices as drawn, and the mend, which sets the filter and bias again and redraws vcobias, is not made;
 - vcobias's own 1/I law is 1.4 to 2.3% from a straight line against the plan's 1%, though the ring's period linearity row (3%) is met;
 - the jitter estimate misses the 9 ps stretch goal at tt and ss_hot, and vcobias draws 1.74 mW at tt against the plan's 1.2 mW;
 - Kvco at 600 MHz spans 329 to 609 MHz/V and the supply pushing 168 to 238 %/V, outside the plan's bounds; the loop holds 1.43 to 2.56 MHz and at least 63.0° in every model run;
