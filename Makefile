@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots plots-from-run power-blocks loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots plots-from-run flow power-blocks loop-steps plant loop-behavioural clean
 
 all: meas
 
@@ -109,7 +109,6 @@ layout-plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT)/vcobias.gds doc/plots/layout_vcobias.png 700
 
 # The controller's OpenROAD flow on one thread in build/flow, and its routed layout.
-.PHONY: flow
 flow:
 	NUM_CORES=1 bash flow/run.sh
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/flow/results/ihp-sg13g2/rintile_ctrl/base/6_final.gds \
