@@ -130,6 +130,7 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - Kvco at 600 MHz, 329 to 609 MHz/V against the plan's 360 to 510, and the supply pushing, 168 to 238 %/V against about Kvco/2;
 - the detector's reset overlap, 0.33 ns at ff_cold against the plan's 0.4 ns;
 - two crossings outside the sign-off corners: the loop bandwidth at ff, 125 °C, 1.14 V (2.68 MHz in the model before the biasref mend, against 2.6) and period linearity at ss_hot with bcs passives (3.43%);
+- two benches outside CI with known gaps: the restart bench fails four level runs at ss, −40 °C, 1.14 V at the operating point, and outbuf_duty no longer stands for the output's duty cycle since outbuf's first inverter was skewed;
 - CI's time, 64 minutes on 8 cores for revision 277c5c0 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower; the vco command at ff_cold took 19.4 of its 30 minutes there, about 29 on such a machine;
 - vcobias_fingers: three PMOS of vcobias's converter are single 40 µm fingers, a width at which the kit's model gives less current than at 20 µm. Split into 10 µm fingers (schematic copy, one attempt in doc/attempts/vcobias_fingers.md), vcobias draws 1.39 mW at tt and the ring runs 7 to 11% slower at tt, Kvco at ss_hot rises to 810 MHz/V, and the model at tt run at 125 °C gives 12.29 ps of jitter estimate and 2.91 MHz of bandwidth. Every figure above comes from the devices as drawn; the mend, which sets the filter and the bias again, redraws vcobias and reruns every bench, is not made.
 

@@ -111,6 +111,9 @@ Each failure met while building the blocks, the controller and the model, with i
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
 - The restart bench has no noopiter yet: at the same crossing four of its seven level runs stopped at the operating point with "timestep too small" on ref_in. Listed; the restart bench does not run at the crossings.
 
+## power by block bench
+- benches/power_blocks.sh wrote its metered top into a work folder given as a relative path and then ran ngspice from inside it, so the deck's include of that path failed. Fix: the work folder is made absolute before the bench starts.
+
 ## ring and vcobias layout
 - The vco bench stopped at once on the first extraction with "unknown subckt" for its own load inverters. Cause: the flat extracted ring no longer carries the kit cells' subcircuits, which the schematic netlist had brought in. Fix: the vco, restart and ring_stop decks include the kit's cell library themselves, as the other benches do.
 - Magic writes every finger and every leg as its own transistor, so the extracted ring held 812 instances against 197 drawn devices, and a vco band run took about 90 s of CPU against 37 s on the schematic. Fix: `make extracted` merges parallel transistors of one model, gate, bulk, size and drain-source pair into one instance with m (scripts/merge_parallel.py), which keeps every coupling capacitance and the junction totals. A band run then took 26 to 37 s.
