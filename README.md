@@ -123,7 +123,7 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml --release` ends SIGNOFF PASS (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught).
 
-Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure, and all but the last with three recorded attempts in doc/attempts/:
+Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure; the rows of the plan and the specification among them have three recorded attempts in doc/attempts/, except vcobias_fingers, which has one:
 - vcobias's own 1/I law, 1.45 to 2.25% against the plan's 1% (the ring's period linearity row is met);
 - the jitter stretch goal of 9 ps, missed at tt (9.21 ps) and ss_hot (10.66 ps), an estimate from sensitivities and device noise;
 - vcobias power, 1.74 mW at tt against the plan's 1.2 mW;
