@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check lock vco layout extracted layout-plots plots plots-from-run flow power-blocks loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check fingers lock vco layout extracted layout-plots plots plots-from-run flow power-blocks ring-stop loop-steps plant loop-behavioural clean
 
 all: meas
 
@@ -38,7 +38,7 @@ test: meas model
 
 # SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed once it ends.
-check: test extracted
+check: test extracted fingers
 	@pids=(); for config in $(CONFIGS); do \
 	  signoff run $$config > $(BUILD)/check-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
@@ -68,6 +68,16 @@ extracted: layout
 	mkdir -p $(BUILD)/merged
 	python3 scripts/merge_parallel.py $(BUILD)/extracted/ring.spice $(BUILD)/merged/ring.spice
 	python3 scripts/merge_parallel.py $(BUILD)/extracted/vcobias.spice $(BUILD)/merged/vcobias.spice
+
+# FINGER WIDTH
+# Every MOSFET finger of the schematics and of both extracted netlists is held to 10 um. The
+# schematics without a MOSFET are named, so a device added to one of them is still checked.
+PASSIVE_CIRCUITS := circuits/lpf.sp circuits/rintile_analog.sp
+fingers: extracted
+	python3 tests/finger_width.py $(filter-out $(PASSIVE_CIRCUITS),$(wildcard circuits/*.sp)) \
+	  $(addprefix --passive ,$(PASSIVE_CIRCUITS)) \
+	  $(BUILD)/merged/ring.spice $(BUILD)/merged/vcobias.spice \
+	  $(BUILD)/extracted/ring.spice $(BUILD)/extracted/vcobias.spice
 
 # MAIN JOB
 lock: meas model extracted
@@ -119,6 +129,12 @@ POWER_CORNER ?= tt
 power-blocks: meas model extracted
 	signoff sim signoff/rintile.toml loop --corner $(POWER_CORNER)
 	bash benches/power_blocks.sh $(BUILD)/signoff/rintile.sim.loop/spec/loop/$(POWER_CORNER) $(BUILD)/power_blocks/$(POWER_CORNER)
+
+# The ring-stop bench on the extracted ring and vcobias, two corners at a time. Its configuration
+# adds the bench to signoff/rintile.toml from outside signoff/, which keeps it out of CI.
+RING_STOP_CORNERS ?= tt ss_hot ff_cold
+ring-stop: meas extracted
+	signoff sim benches/ring_stop.toml ring_stop -j 2 --corner $$(echo $(RING_STOP_CORNERS) | tr ' ' ',')
 
 # The loop's time steps at ss_hot, from the transistor runs' ngspice statistics.
 loop-steps: meas model extracted

@@ -3,6 +3,16 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init cp_current
 
+# SWEEP
+# 5 mV steps over the central 80% of the control range. The line figures are read near its ends
+# and at its middle, each at a whole sweep point.
+step=0.005
+line_points=("$(calc "$vctrl_low + 0.02")" "$vctrl_mid" "$(calc "$vctrl_high - 0.02")")
+indices=()
+for point in "${line_points[@]}"; do
+    indices+=("$(awk -v v="$point" -v l="$vctrl_low" -v s="$step" 'BEGIN { printf "%d", (v - l) / s + 0.5 }')")
+done
+
 cat > cp_current.sp <<DECK
 * charge pump currents
 .include $SIGNOFF_HEADER
@@ -27,7 +37,7 @@ Ren cp_en_src cp_en 1k
 Rpre preset_src preset 1k
 
 * PUMP ON A HELD CONTROL VOLTAGE
-Vctrl vctrl 0 0.6
+Vctrl vctrl 0 $vctrl_mid
 xcp up up_b dn dn_b cp_en preset vmid ibias vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 
@@ -37,7 +47,7 @@ set num_threads=1
 * up on, dn idle
 alter Vup dc=$vdd
 alter Vupb dc=0
-dc Vctrl 0.36 0.84 0.01
+dc Vctrl $vctrl_low $vctrl_high $step
 let iup = i(vctrl)
 let vsweep = v(vctrl)
 
@@ -46,15 +56,16 @@ alter Vup dc=0
 alter Vupb dc=$vdd
 alter Vdn dc=$vdd
 alter Vdnb dc=0
-dc Vctrl 0.36 0.84 0.01
+dc Vctrl $vctrl_low $vctrl_high $step
 let idn = -i(vctrl)
 
 let mismatch = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
 let worst = vecmax(mismatch)
 echo mismatch_pct = \$&worst
+let final = dc1.vsweep[length(dc1.vsweep) - 1]
+echo sweep_end = \$&final
 
-* Sweep points 4, 24 and 44 are 0.40, 0.60 and 0.80 V.
-foreach point 4 24 44
+foreach point ${indices[*]}
   let at = dc1.vsweep[\$point]
   let up = 1e6*dc1.iup[\$point]
   let dn = 1e6*idn[\$point]
@@ -76,19 +87,22 @@ echo leak_na = \$&leak
 DECK
 run_spice cp_current
 
-for point in 4 24 44; do
-    at=$(measured vctrl_$point cp_current.log)
-    awk -v v="$at" -v p=$point 'BEGIN { exit !(v > 0.36 + p * 0.01 - 1e-3 && v < 0.36 + p * 0.01 + 1e-3) }' ||
-        fail "sweep point $point is at $at V (see $PWD/cp_current.log)"
+at=$(measured sweep_end cp_current.log)
+awk -v v="$at" -v w="$vctrl_high" 'BEGIN { exit !(v > w - 1e-3 && v < w + 1e-3) }' ||
+    fail "the sweep ended at $at V, not $vctrl_high V (see $PWD/cp_current.log)"
+for k in 0 1 2; do
+    at=$(measured "vctrl_${indices[k]}" cp_current.log)
+    awk -v v="$at" -v w="${line_points[k]}" 'BEGIN { exit !(v > w - 1e-3 && v < w + 1e-3) }' ||
+        fail "sweep point ${indices[k]} is at $at V, not ${line_points[k]} V (see $PWD/cp_current.log)"
 done
 
-echo "icp_up_ua = $(measured icp_up_24 cp_current.log)"
-echo "icp_dn_ua = $(measured icp_dn_24 cp_current.log)"
+echo "icp_up_ua = $(measured "icp_up_${indices[1]}" cp_current.log)"
+echo "icp_dn_ua = $(measured "icp_dn_${indices[1]}" cp_current.log)"
 echo "mismatch_pct = $(measured mismatch_pct cp_current.log)"
 echo "leak_na = $(measured leak_na cp_current.log)"
-for point in 4 24 44; do
-    tag=$(printf '%03d' $(( 36 + point )))
-    echo "icp_up_${tag}_ua = $(measured icp_up_$point cp_current.log)"
-    echo "icp_dn_${tag}_ua = $(measured icp_dn_$point cp_current.log)"
+for k in 0 1 2; do
+    tag=$(awk -v v="${line_points[k]}" 'BEGIN { printf "%03d", 100 * v + 0.5 }')
+    echo "icp_up_${tag}_ua = $(measured "icp_up_${indices[k]}" cp_current.log)"
+    echo "icp_dn_${tag}_ua = $(measured "icp_dn_${indices[k]}" cp_current.log)"
 done
 echo "cp_current: $(cpu_seconds cp_current) s of CPU in ngspice" >&2

@@ -39,10 +39,19 @@ pwl() {
         }' plan.txt
 }
 
+# FILTER PLATES
+# The filter current is the sum of the currents of every cap_cmim plate in lpf.
+plates=$(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "lpf"); next }
+    tolower($1) == ".ends" { inside = 0 }
+    inside && tolower($4) == "cap_cmim" { printf "@c.xlpf.%s.c1[i] ", tolower($1) }' "$SIGNOFF_NETLIST")
+[[ -n $plates ]] || fail "lpf holds no cap_cmim plate in $SIGNOFF_NETLIST"
+plate_sum=$(sed 's/ *$//; s/ / + /g' <<< "$plates")
+
 stop=$(awk '$1 == "stop" { print $2 }' plan.txt)
 write_deck "$root/benches/cp_pulse/pulse.sp" cp_pulse.sp VDD="$vdd" \
     UP="$(pwl up 0 "$vdd")" UPB="$(pwl up "$vdd" 0)" DN="$(pwl dn 0 "$vdd")" DNB="$(pwl dn "$vdd" 0)" \
-    EN="$(pwl en 0 "$vdd")" STOP="${stop}n" TMAX=50p OPTIONS="reltol=1e-5 chgtol=1e-17"
+    EN="$(pwl en 0 "$vdd")" STOP="${stop}n" TMAX=50p OPTIONS="reltol=1e-5 chgtol=1e-17" \
+    PLATES="$plates" PLATE_SUM="$plate_sum"
 run_spice cp_pulse pulse.txt
 echo "cp_pulse: $(cpu_seconds cp_pulse) s of CPU in ngspice" >&2
 

@@ -26,8 +26,8 @@ band_sources() {
 }
 
 # PERIOD LAW AT THE CORNER
-# Band b holds 8 + b half-unit legs, so its period is close to d0 + K(vctrl)/(8 + b). Codes 4
-# and 28 at vdd/2 give d0 and K, and code 28 at 0.45 V gives the slope of K. A step across
+# Band b holds n + b half-unit legs, n the fixed legs, so its period is close to
+# d0 + K(vctrl)/(n + b). Codes 4 and 28 at vdd/2 give d0 and K, and code 28 at 0.45 V gives the slope of K. A step across
 # several bits upsets vbp and vbn for about 15 ns, so each step holds 22 ns and the last 10 ns
 # are measured.
 start=10e-9
@@ -48,24 +48,24 @@ for k in "${!codes[@]}"; do
 done
 
 # d0 and K0 from the codes at vdd/2, and the slope of K relative to K0
-read -r d0 k0 slope < <(awk -v mid="$level" '
+read -r d0 k0 slope < <(awk -v mid="$level" -v legs="$fixed_legs" '
     NR == 1 { next }
-    $2 == mid { x = 1/(8 + $1); n++; sx += x; sy += $3; sxx += x*x; sxy += x*$3 }
+    $2 == mid { x = 1/(legs + $1); n++; sx += x; sy += $3; sxx += x*x; sxy += x*$3 }
     $1 == 28 { p[$2] = $3 }
     END {
         k = (n*sxy - sx*sy)/(n*sxx - sx*sx); d = (sy - k*sx)/n
-        printf "%.6e %.6e %.6e\n", d, k, (p[mid] - p[0.45])*36/(mid - 0.45)/k
+        printf "%.6e %.6e %.6e\n", d, k, (p[mid] - p[0.45])*(legs + 28)/(mid - 0.45)/k
     }' law_points.txt)
 awk -v k="$k0" -v s="$slope" 'BEGIN { exit !(k > 0 && s < 0) }' ||
     fail "the period law did not fit (see $PWD/law_points.txt)"
 
 # choose_setting HZ prints the band and vctrl for one frequency
 choose_setting() {
-    awk -v f="$1" -v d="$d0" -v k="$k0" -v s="$slope" -v mid="$level" 'BEGIN {
-        b = int(k/(1/f - d) - 8 + 0.5)
+    awk -v f="$1" -v d="$d0" -v k="$k0" -v s="$slope" -v mid="$level" -v legs="$fixed_legs" 'BEGIN {
+        b = int(k/(1/f - d) - legs + 0.5)
         if (b < 0) b = 0
         if (b > 31) b = 31
-        v = mid + ((1/f - d)*(8 + b)/k - 1)/s
+        v = mid + ((1/f - d)*(legs + b)/k - 1)/s
         printf "%d %.4f\n", b, v
     }'
 }

@@ -17,6 +17,18 @@ bench_init() {
     spice_init .
 }
 
+# CONTROL RANGE
+# The central 80% of vctrl's range, the span that vcobias's stack holds with every device
+# saturated at ss_hot, its middle and its seven equal steps.
+vctrl_low=0.44
+vctrl_high=0.74
+vctrl_mid=0.59
+vctrl_steps=(0.44 0.49 0.54 0.59 0.64 0.69 0.74)
+
+# RING LEGS
+# Half-unit legs a stage that no band bit switches, so band b runs on fixed_legs + b.
+fixed_legs=7
+
 fail() {
     echo "${bench_name:-bench}: $*" >&2
     exit 1

@@ -53,14 +53,17 @@ value() {
 
 # OSCILLATOR RUNS
 # Periods are estimated from the band law, scaled for the corner, only to size the holds and the
-# time step. A measured hold with fewer than three cycles fails.
+# time step. A measured hold with fewer than three cycles fails. The estimate's period falls by
+# about half across the whole control range, of which lib.sh's span is the central 80%.
+range_low=$(calc "$vctrl_mid - 0.625 * ($vctrl_high - $vctrl_low)")
+range_high=$(calc "$vctrl_mid + 0.625 * ($vctrl_high - $vctrl_low)")
 speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$temp" -v v="$vdd" 'BEGIN {
     s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
     printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
 period_ns() {
-    awk -v b="$1" -v v="$2" -v f="$speed" 'BEGIN {
-        s = 1.15 - (v - 0.30) / 0.60 * 0.55
-        printf "%.4f", s / f * (0.12 + 46 / (8 + b)) }'
+    awk -v b="$1" -v v="$2" -v f="$speed" -v low="$range_low" -v high="$range_high" -v n="$fixed_legs" 'BEGIN {
+        s = 1.15 - (v - low) / (high - low) * 0.55
+        printf "%.4f", s / f * (0.12 + 40.25 / (n + b)) }'
 }
 
 # band_fields CODE SUPPLY prints the five band-bit fields of a deck held at one code.
@@ -122,7 +125,7 @@ fixed_deck() {
     local name=$1 code=$2 vctrl=$3 supply=$4 temperature=$5
     write_deck "$root/benches/model/bands.sp" "$name.sp" $(band_fields "$code" "$supply") "VCTRL=$vctrl" \
         "VDD=$supply" "TEMP=.temp $temperature" \
-        "STEP=$(awk -v p="$(period_ns "$code" 0.90)" 'BEGIN { printf "%.4fn", p / 50 }')" \
+        "STEP=$(awk -v p="$(period_ns "$code" "$range_high")" 'BEGIN { printf "%.4fn", p / 50 }')" \
         "STOP=$(awk -v p="$(period_ns "$code" "$vctrl")" 'BEGIN { printf "%.3fn", 30 + 10 * p }')" "WAVE=$name.txt"
 }
 
@@ -140,11 +143,13 @@ node_deck() {
 }
 
 # FIRST ROUND
-# Nine codes at 0.40 and 0.80 V fit the band law period = a/(8 + b) + c at each voltage, which
-# holds every band within 0.8% at tt. Slow and fast codes run apart, each at its own time step.
+# Nine codes at 20 mV inside each end of the control range fit the band law
+# period = a/(n + b) + c at each voltage, n the fixed legs. Slow and fast codes run apart, each at its own time step.
+law_low=$(calc "$vctrl_low + 0.02")
+law_high=$(calc "$vctrl_high - 0.02")
 : > band_points.txt
 bands_runs=()
-for vctrl in 0.40 0.80; do
+for vctrl in "$law_low" "$law_high"; do
     bands_deck "bands_${vctrl}_slow" "$vctrl" 0 4 12 8
     bands_deck "bands_${vctrl}_fast" "$vctrl" 16 20 28 24 31
     bands_runs+=("bands_${vctrl}_slow" "bands_${vctrl}_fast")
@@ -152,7 +157,7 @@ done
 # The model restarts at every level. The loop's runs restart at level 6 alone, N = 12.
 restart_levels=(0 1 2 3 4 5 6)
 [[ $mode == model ]] || restart_levels=(6)
-node_deck node_ac "$vdd" 0 0.6
+node_deck node_ac "$vdd" 0 "$vctrl_mid"
 node_deck node_preset 0 "$vdd" "$(calc "$vdd / 2 + 0.05")"
 
 # The restart runs, the longest task, start first.
@@ -176,19 +181,19 @@ done
 # BAND LAW
 # band_law VCTRL prints a and c of the law fitted to the points at VCTRL.
 band_law() {
-    awk -v v="$1" '$2 == v { n++; x = 1 / (8 + $1); sx += x; sy += $3; sxx += x * x; sxy += x * $3 }
+    awk -v v="$1" -v legs="$fixed_legs" '$2 == v { n++; x = 1 / (legs + $1); sx += x; sy += $3; sxx += x * x; sxy += x * $3 }
         END {
             if (n < 3) exit 1
             a = (n * sxy - sx * sy) / (n * sxx - sx * sx)
             printf "%.6e %.6e\n", a, (sy - a * sx) / n
         }' band_points.txt
 }
-read -r law_a_040 law_c_040 < <(band_law 0.40) || fail "too few band points at 0.40 V"
-read -r law_a_080 law_c_080 < <(band_law 0.80) || fail "too few band points at 0.80 V"
+read -r law_a_low law_c_low < <(band_law "$law_low") || fail "too few band points at $law_low V"
+read -r law_a_high law_c_high < <(band_law "$law_high") || fail "too few band points at $law_high V"
 
-# The band whose period at 0.60 V, halfway along its line, is nearest 1/600 MHz.
-band_600=$(awk -v a1="$law_a_040" -v c1="$law_c_040" -v a2="$law_a_080" -v c2="$law_c_080" 'BEGIN {
-    a = (a1 + a2) / 2; c = (c1 + c2) / 2; b = int(a / (1 / 600e6 - c) - 8 + 0.5)
+# The band whose period at vctrl_mid, halfway along its line, is nearest 1/600 MHz.
+band_600=$(awk -v a1="$law_a_low" -v c1="$law_c_low" -v a2="$law_a_high" -v c2="$law_c_high" -v n="$fixed_legs" 'BEGIN {
+    a = (a1 + a2) / 2; c = (c1 + c2) / 2; b = int(a / (1 / 600e6 - c) - n + 0.5)
     print (b < 0 ? 0 : b > 31 ? 31 : b) }')
 
 # CONTROL NODE FIGURES
@@ -218,27 +223,30 @@ r_preset=$(awk -v a="$(calc "$vdd / 2 + 0.05")" -v m="$preset_vmid" -v i="$prese
     'BEGIN { printf "%.4g", (a - m) / (i < 0 ? -i : i) }')
 
 # SECOND ROUND
-# Runs at the 600 MHz code: its line at 0.55 and 0.65 V, which sets the preset vctrl, and then for
-# the model, side by side, the noise sources at that point, drift over temperature at 0.60 V and
-# pushing at +-30 mV of supply.
-fixed_deck fixed_055 "$band_600" 0.55 "$vdd" "$temp"
-fixed_deck fixed_065 "$band_600" 0.65 "$vdd" "$temp"
-task fixed_055 run_spice fixed_055 fixed_055.txt
-task fixed_065 run_spice fixed_065 fixed_065.txt
+# Runs at the 600 MHz code: its line at 50 mV either side of vctrl_mid, which sets the preset
+# vctrl, and then for the model, side by side, the noise sources at that point, drift over
+# temperature at vctrl_mid and pushing at +-30 mV of supply.
+line_low=$(calc "$vctrl_mid - 0.05")
+line_high=$(calc "$vctrl_mid + 0.05")
+fixed_deck fixed_line_low "$band_600" "$line_low" "$vdd" "$temp"
+fixed_deck fixed_line_high "$band_600" "$line_high" "$vdd" "$temp"
+task fixed_line_low run_spice fixed_line_low fixed_line_low.txt
+task fixed_line_high run_spice fixed_line_high fixed_line_high.txt
 tasks_wait
 
-read -r p0_600 p1_600 vctrl_600 < <(awk -v a="$(fixed_hz fixed_055 "$vdd")" -v b="$(fixed_hz fixed_065 "$vdd")" 'BEGIN {
-    p1 = (1 / b - 1 / a) / 0.10; p0 = 1 / a - 0.55 * p1
+read -r p0_600 p1_600 vctrl_600 < <(awk -v a="$(fixed_hz fixed_line_low "$vdd")" -v b="$(fixed_hz fixed_line_high "$vdd")" \
+    -v va="$line_low" -v vb="$line_high" 'BEGIN {
+    p1 = (1 / b - 1 / a) / (vb - va); p0 = 1 / a - va * p1
     printf "%.6e %.6e %.4f\n", p0, p1, (1 / 600e6 - p0) / p1 }')
-awk -v v="$vctrl_600" 'BEGIN { exit !(v >= 0.36 && v <= 0.84) }' ||
-    fail "band $band_600 needs vctrl = $vctrl_600 V for 600 MHz, outside 0.36 to 0.84 V"
+awk -v v="$vctrl_600" -v low="$vctrl_low" -v high="$vctrl_high" 'BEGIN { exit !(v >= low && v <= high) }' ||
+    fail "band $band_600 needs vctrl = $vctrl_600 V for 600 MHz, outside $vctrl_low to $vctrl_high V"
 
 if [[ $mode == model ]]; then
     task noise sub_bench noise noise.sh "$band_600" "$vctrl_600"
-    fixed_deck fixed_cold "$band_600" 0.60 "$vdd" -40
-    fixed_deck fixed_hot "$band_600" 0.60 "$vdd" 125
-    fixed_deck fixed_low "$band_600" 0.60 "$(calc "$vdd - 0.03")" "$temp"
-    fixed_deck fixed_high "$band_600" 0.60 "$(calc "$vdd + 0.03")" "$temp"
+    fixed_deck fixed_cold "$band_600" "$vctrl_mid" "$vdd" -40
+    fixed_deck fixed_hot "$band_600" "$vctrl_mid" "$vdd" 125
+    fixed_deck fixed_low "$band_600" "$vctrl_mid" "$(calc "$vdd - 0.03")" "$temp"
+    fixed_deck fixed_high "$band_600" "$vctrl_mid" "$(calc "$vdd + 0.03")" "$temp"
     for run in fixed_cold fixed_hot fixed_low fixed_high; do
         task "$run" run_spice "$run" "$run.txt"
     done
@@ -250,13 +258,19 @@ if [[ $mode == model ]]; then
 fi
 
 # PLANT
-# pump_line up|dn: the pump current in pulses at 0.60 V, with the slope of its DC values at 0.40 and
-# 0.80 V scaled alike. Pulses deliver 3 to 4% less than DC, because part of the current follows
-# vctrl's ramp into the pump's own nodes.
+# pump_line up|dn: the pump current in pulses at 0.60 V, the model's reference point, with the
+# slope of its DC values 20 mV inside the ends of the control range, scaled by pulses over DC at
+# vctrl_mid. Pulses deliver 3 to 4% less than DC, because part of the current follows vctrl's ramp
+# into the pump's own nodes.
+pump_tag() {
+    awk -v v="$1" 'BEGIN { printf "%03d", 100 * v + 0.5 }'
+}
 pump_line() {
-    awk -v a="$(value "icp_${1}_040_ua" cp_current.out)" -v b="$(value "icp_${1}_080_ua" cp_current.out)" \
-        -v m="$(value "icp_${1}_060_ua" cp_current.out)" -v p="$(value "${1}_ua" cp_pulse.out)" -v k="$1" \
-        'BEGIN { printf "icp_%s.a %.6e\nicp_%s.b %.6e\n", k, p * 1e-6, k, (b - a) / 0.4 * p / m * 1e-6 }'
+    awk -v a="$(value "icp_${1}_$(pump_tag "$law_low")_ua" cp_current.out)" \
+        -v b="$(value "icp_${1}_$(pump_tag "$law_high")_ua" cp_current.out)" \
+        -v m="$(value "icp_${1}_$(pump_tag "$vctrl_mid")_ua" cp_current.out)" -v p="$(value "${1}_ua" cp_pulse.out)" \
+        -v span="$(calc "$law_high - $law_low")" -v k="$1" \
+        'BEGIN { printf "icp_%s.a %.6e\nicp_%s.b %.6e\n", k, p * 1e-6, k, (b - a) / span * p / m * 1e-6 }'
 }
 {
     echo "# generated by benches/model.sh from ngspice runs of the blocks at this corner, schematic"
@@ -264,15 +278,15 @@ pump_line() {
     echo "vdd $vdd"
     echo "temp $temp"
     echo "reference_hz $reference_hz"
-    # Every band follows the law's line between 0.40 and 0.80 V, except the preset band, whose
-    # line comes from its own runs at 0.55 and 0.65 V.
-    echo "# bands other than $band_600 follow the band law fitted at 0.40 and 0.80 V"
-    awk -v k="$band_600" -v p0="$p0_600" -v p1="$p1_600" -v a1="$law_a_040" -v c1="$law_c_040" \
-        -v a2="$law_a_080" -v c2="$law_c_080" 'BEGIN {
+    # Every band follows the law's line between its two voltages, except the preset band, whose
+    # line comes from its own runs either side of vctrl_mid.
+    echo "# bands other than $band_600 follow the band law fitted at $law_low and $law_high V"
+    awk -v k="$band_600" -v p0="$p0_600" -v p1="$p1_600" -v a1="$law_a_low" -v c1="$law_c_low" \
+        -v a2="$law_a_high" -v c2="$law_c_high" -v v1="$law_low" -v v2="$law_high" -v n="$fixed_legs" 'BEGIN {
         for (b = 0; b < 32; b++) {
             if (b == k) { printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, p0, b, p1; continue }
-            low = a1 / (8 + b) + c1; high = a2 / (8 + b) + c2; slope = (high - low) / 0.40
-            printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, low - 0.40 * slope, b, slope
+            low = a1 / (n + b) + c1; high = a2 / (n + b) + c2; slope = (high - low) / (v2 - v1)
+            printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, low - v1 * slope, b, slope
         }
     }'
     [[ $mode == loop ]] || echo "drift_per_k $drift"

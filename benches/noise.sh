@@ -194,9 +194,9 @@ for side in n p; do
     done
 done
 write_deck "$root/benches/noise/sources.sp" sources.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
-rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt
+rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt bias_devices.txt
 run_side_by_side 2 stage sources
-for wave in pump vmid ibias bias; do
+for wave in pump vmid ibias bias bias_devices; do
     [[ -s $wave.txt ]] || fail "sources.sp wrote no $wave.txt"
 done
 
@@ -231,6 +231,41 @@ for value in a2_bias a3_bias vmid_white vmid_flicker pump_white pump_flicker ibi
     [[ -n ${!value:-} ]] || fail "$value is missing"
 done
 
+# BIAS DEVICES
+# Every device of vcobias, and the ring's band switches (the devices on a group net), under
+# their schematic names, fitted as the bias total is.
+awk -v cell=vcobias -f "$root/benches/device_names.awk" "$root/circuits/vcobias.sp" "$SIGNOFF_NETLIST" \
+    > vcobias_names.txt || fail "the devices of vcobias could not be named"
+awk -v cell=ring -f "$root/benches/device_names.awk" "$root/circuits/ring.sp" "$SIGNOFF_NETLIST" \
+    > ring_names.txt || fail "the devices of the ring could not be named"
+awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring") }
+    inside && $1 ~ /^[Xx]/ && tolower($6) ~ /^sg13_lv_[np]mos$/ &&
+        (tolower($2) ~ /^g[np][0-9]+$/ || tolower($4) ~ /^g[np][0-9]+$/) { print tolower($1) }' \
+    "$SIGNOFF_NETLIST" > switches.txt
+[[ -s switches.txt ]] || fail "the ring has no band switches on its group nets"
+{
+    awk '{ print "xbias." $1, $2 }' vcobias_names.txt
+    awk 'FNR == NR { wanted[$1] = 1; next } $1 in wanted { print "xring." $1, "ring." $2 }' switches.txt ring_names.txt
+} > bias_names.txt
+awk -v top=xbias -f "$root/benches/noise/bias_devices.awk" bias_names.txt bias_devices.txt > bias_table.txt ||
+    fail "the bias noise could not be split by device"
+rm -f bias_devices.txt
+: > bias_fits.txt
+columns=$(head -1 bias_table.txt | wc -w)
+for ((column = 3; column <= columns; column++)); do
+    device=$(awk -v c=$column 'NR == 1 { print $c }' bias_table.txt)
+    awk -v c=$column 'NR > 1 { print $1, $c }' bias_table.txt > device.txt
+    # A device whose noise never reaches the output (a dummy) has nothing to fit.
+    if awk '$2 > 0 { exit 1 }' device.txt; then
+        a2=0 a3=0
+    else
+        read -r a2 a3 < <(fit device.txt 1e-9)
+    fi
+    [[ -n ${a3:-} ]] || fail "no fit to the bias noise of $device"
+    echo "$device $a2 $a3" >> bias_fits.txt
+done
+rm -f device.txt
+
 # PLANT KEYS
 {
     echo "# noise sources at band $band, vctrl $vctrl V, ring at $(calc "$f0/1e6") MHz"
@@ -238,6 +273,7 @@ done
     echo "noise.ring.a3 $a3_ring"
     echo "noise.bias.a2 $a2_bias"
     echo "noise.bias.a3 $a3_bias"
+    awk '{ printf "noise.bias.device.%s.a2 %s\nnoise.bias.device.%s.a3 %s\n", $1, $2, $1, $3 }' bias_fits.txt
     echo "noise.vmid.white_v2hz $vmid_white"
     echo "noise.vmid.flicker_v2 $vmid_flicker"
     echo "noise.pump.white_a2hz $pump_white"
@@ -256,4 +292,10 @@ awk -v a2r="$a2_ring" -v a3r="$a3_ring" -v a2b="$a2_bias" -v a3b="$a3_bias" -v f
     printf "  frequency per volt: %.3g Hz/V on vbn, %.3g Hz/V on vbp\n", sn, sp
     printf "  free-running L(1 MHz): ring %.1f dBc/Hz, bias %.1f dBc/Hz\n",
         10*log((a2r/f^2 + a3r/f^3)/2)/log(10), 10*log((a2b/f^2 + a3b/f^3)/2)/log(10) }'
+awk -v a2="$a2_bias" -v a3="$a3_bias" '{ white += $2; flicker += $3; n++ }
+    END {
+        printf "  bias by device: %d devices named, together", n
+        if (a2 > 0) printf " %.1f%% of the white term", 100 * white / a2
+        if (a3 > 0) printf "%s %.1f%% of the flicker term", (a2 > 0 ? " and" : ""), 100 * flicker / a3
+        printf "\n" }' bias_fits.txt
 echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s of CPU"

@@ -64,7 +64,7 @@ common() {
 .option method=trap noopiter
 
 Vdd vdd 0 $vdd
-Vctrl vctrl 0 0.6
+Vctrl vctrl 0 $vctrl_mid
 
 * CONTROL THROUGH 1 KOHM
 Ven en_src 0 pwl(0 0 5n 0 5.1n $vdd)

@@ -4,13 +4,13 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init pfdcp
 
 # OSCILLATOR AT 600 MHZ
-# Kvco and the control voltage of 600 MHz come from the vco bench on the schematic. The first
+# Kvco and the control voltage of 600 MHz come from the vco bench on the extracted ring. The first
 # feedback edge is placed near the settled phase at the corner, so the loop settles in a few
 # cycles.
 case ${SIGNOFF_CORNER:?} in
-    tt) kvco=465e6 v600=0.623 fb_start=5.184e-9 ;;
-    ss_hot) kvco=625e6 v600=0.61 fb_start=5.228e-9 ;;
-    ff_cold) kvco=355e6 v600=0.67 fb_start=5.117e-9 ;;
+    tt) kvco=772e6 v600=0.599 fb_start=5.184e-9 ;;
+    ss_hot) kvco=865e6 v600=0.590 fb_start=5.228e-9 ;;
+    ff_cold) kvco=538e6 v600=0.577 fb_start=5.117e-9 ;;
     *) fail "no oscillator gain for corner $SIGNOFF_CORNER" ;;
 esac
 

@@ -11,6 +11,7 @@ cat > "$deck" <<EOF
 refbuf testbench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The load has a supply of its own, so the supply current is the block's alone.
 vsupply vdd 0 $vdd

@@ -4,7 +4,7 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init restart
 templates=$root/benches/restart
 jobs=2
-fit_points=(0.45 0.75)
+fit_points=("${vctrl_steps[1]}" "${vctrl_steps[5]}")
 # Every level, or the levels given as arguments.
 levels=(0 1 2 3 4 5 6)
 (( $# == 0 )) || levels=("$@")
@@ -25,13 +25,14 @@ band_fields() {
 
 # PERIOD LAW
 # Two bands, near 300 and 600 MHz by the typical law, each at two control voltages. The four
-# periods fix P (8 + b) = a + a' v + (c + c' v)(8 + b), which holds the ring's fixed delay as well.
+# periods fix P (n + b) = a + a' v + (c + c' v)(n + b), n the fixed legs, which holds the ring's
+# fixed delay as well.
 speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
     s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
     printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
 typical_band() {
-    awk -v t="$1" -v s="$speed" 'BEGIN {
-        for (b = 0; b < 32; b++) { p = (34.1 / (8 + b) + 0.2) / s; d = (p - 1e3 / t) ^ 2; if (b == 0 || d < best) { best = d; band = b } }
+    awk -v t="$1" -v s="$speed" -v n="$fixed_legs" 'BEGIN {
+        for (b = 0; b < 32; b++) { p = (29.8 / (n + b) + 0.2) / s; d = (p - 1e3 / t) ^ 2; if (b == 0 || d < best) { best = d; band = b } }
         print band }'
 }
 fit_bands=("$(typical_band 300)" "$(typical_band 600)")
@@ -41,7 +42,7 @@ for band in "${fit_bands[@]}"; do
     for vctrl in "${fit_points[@]}"; do
         name=fit_${band}_$vctrl
         write_deck "$templates/oscillator.sp" "$name.sp" "BAND=$band" "VCTRL=$vctrl" $(band_fields "$band") \
-            "STOP=40n" "MAXSTEP=$(calc "(34.1 / (8 + $band) + 0.2) / $speed / 50")n" "WAVE=$name.txt"
+            "STOP=40n" "MAXSTEP=$(calc "(29.8 / ($fixed_legs + $band) + 0.2) / $speed / 50")n" "WAVE=$name.txt"
         names+=("$name")
     done
 done
@@ -56,23 +57,23 @@ for band in "${fit_bands[@]}"; do
 done
 
 # BAND AND VCTRL FOR EACH LEVEL
-# The band whose vctrl for the level is nearest vmid, inside 0.36 to 0.84 V, as the band search
-# would choose it.
+# The band whose vctrl for the level is nearest vmid (0.6 V), inside the central 80% of the
+# control range, as the band search would choose it.
 choose() {
-    awk -v target="$1" '
+    awk -v target="$1" -v low="$vctrl_low" -v high="$vctrl_high" -v legs="$fixed_legs" '
         { b[NR] = $1; v[NR] = $2; p[NR] = $3 * 1e9 }
         END {
-            # per band: p (8 + b) = A + A1 v, with A and A1 linear in (8 + b)
+            # per band: p (n + b) = A + A1 v, with A and A1 linear in (n + b)
             for (i = 1; i <= 3; i += 2) {
-                n = 8 + b[i]; slope[i] = (p[i + 1] - p[i]) * n / (v[i + 1] - v[i]); base[i] = p[i] * n - slope[i] * v[i]
+                n = legs + b[i]; slope[i] = (p[i + 1] - p[i]) * n / (v[i + 1] - v[i]); base[i] = p[i] * n - slope[i] * v[i]
             }
-            n1 = 8 + b[1]; n3 = 8 + b[3]
+            n1 = legs + b[1]; n3 = legs + b[3]
             for (band = 0; band < 32; band++) {
-                n = 8 + band
+                n = legs + band
                 a = base[1] + (base[3] - base[1]) * (n - n1) / (n3 - n1)
                 a1 = slope[1] + (slope[3] - slope[1]) * (n - n1) / (n3 - n1)
                 x = (1e3 / target * n - a) / a1
-                if (x < 0.36 || x > 0.84) continue
+                if (x < low || x > high) continue
                 if (best == "" || (x - 0.6) ^ 2 < (best_x - 0.6) ^ 2) { best = band; best_x = x }
             }
             if (best == "") exit 1
@@ -93,7 +94,7 @@ names=()
 for level in "${levels[@]}"; do
     ndiv=$((6 + level))
     target=$((300 + 50 * level))
-    read -r band vctrl < <(choose "$target") || fail "no band reaches $target MHz inside 0.36 to 0.84 V"
+    read -r band vctrl < <(choose "$target") || fail "no band reaches $target MHz inside $vctrl_low to $vctrl_high V"
     echo "$level $ndiv $target $band $vctrl" > "level$level.choice"
     fields=()
     for bit in 0 1 2 3; do

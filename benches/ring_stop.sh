@@ -2,6 +2,8 @@
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init ring_stop
+grep -qi '^\.subckt biasref ' "$SIGNOFF_NETLIST" || fail "the netlist holds no biasref for vmid"
+(( ${#vctrl_steps[@]} >= 3 )) || fail "the control range has fewer than three steps"
 
 # a piecewise-linear logic level: pwl_logic INITIAL "t1 t2 ..." toggles at each time (ns)
 pwl_logic() {
@@ -37,8 +39,8 @@ ring stop testbench
 
 vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd
-vmid vmid 0 0.6
 vctrl vctrl 0 pwl($vctrl)
+.include $root/benches/vco/bias_biasref.sp
 
 * CONTROLS
 * Band bits through 1 kohm, ring_en and clk_en through kit inverters.
@@ -107,7 +109,7 @@ frequency() {
 }
 
 # FREE-RUNNING BANDS
-# Every band code for 12 ns at vctrl = 0.6 V after the ring starts at 21 ns.
+# Every band code for 12 ns at the middle of the control range after the ring starts at 21 ns.
 codes=32
 start=21
 window=12
@@ -126,7 +128,7 @@ for bit in 0 1 2 3 4; do
     done
     bits="$bits|$text"
 done
-deck bands "${bits#|}" "0 0.6" "1 $start" "$((start - 10))" 0.02 $((start + codes * window))
+deck bands "${bits#|}" "0 $vctrl_mid" "1 $start" "$((start - 10))" 0.02 $((start + codes * window))
 table=""
 for code in $(seq 0 $((codes - 1))); do
     f=$(frequency bands $((start + code * window + 3)) $((start + (code + 1) * window))) || true
@@ -135,34 +137,38 @@ done
 [[ -n $table ]] || fail "the ring did not run in any band"
 
 # BAND AND VCTRL FOR EACH TARGET
-# The band nearest the target at 0.6 V, then vctrl from a straight line of the period through
-# three control steps. A target outside 0.36 to 0.84 V moves to the next band, twice at most.
+# The band nearest the target at the middle of the control range, then vctrl from a straight
+# line of the period through the second, middle and second-last control steps. A target outside
+# the control range moves to the next band, twice at most.
+fit_low=${vctrl_steps[1]}
+fit_high=${vctrl_steps[${#vctrl_steps[@]} - 2]}
 fit() {
     local name=$1 code=$2 target=$3 f1 f2 f3
     f1=$(frequency "$name" 35 50)
     f2=$(frequency "$name" 55 70)
     f3=$(frequency "$name" 75 90)
     [[ -n $f1 && -n $f2 && -n $f3 ]] || fail "no frequency in band $code"
-    awk -v c="$code" -v t="$target" -v f1="$f1" -v f2="$f2" -v f3="$f3" 'BEGIN {
-        n = 3; v[1] = 0.42; v[2] = 0.6; v[3] = 0.78; p[1] = 1e3 / f1; p[2] = 1e3 / f2; p[3] = 1e3 / f3
+    awk -v c="$code" -v t="$target" -v f1="$f1" -v f2="$f2" -v f3="$f3" -v low="$vctrl_low" \
+        -v high="$vctrl_high" -v v1="$fit_low" -v v2="$vctrl_mid" -v v3="$fit_high" 'BEGIN {
+        n = 3; v[1] = v1; v[2] = v2; v[3] = v3; p[1] = 1e3 / f1; p[2] = 1e3 / f2; p[3] = 1e3 / f3
         for (i = 1; i <= n; i++) { sv += v[i]; sp += p[i]; svv += v[i] * v[i]; svp += v[i] * p[i] }
         slope = (n * svp - sv * sp) / (n * svv - sv * sv)
         offset = (sp - slope * sv) / n
         x = (1e3 / t - offset) / slope
         side = 0
-        if (x < 0.36) { x = 0.36; side = -1 }
-        if (x > 0.84) { x = 0.84; side = 1 }
+        if (x < low) { x = low; side = -1 }
+        if (x > high) { x = high; side = 1 }
         printf "%d %.4f %.6g %d\n", c, x, offset + slope * x, side
     }'
 }
 
 choose() {
-    local target=$1 code name attempt result side
+    local target=$1 code name attempt result side steps
     code=$(awk -v t="$target" '{ d = ($2 - t) ^ 2; if (best == "" || d < best) { best = d; code = $1 } } END { print code }' <<< "$table")
     for attempt in 1 2 3; do
         name=vctrl_${target}_$code
-        deck "$name" "$(band_code "$code")" "0 0.42 50n 0.42 50.2n 0.6 70n 0.6 70.2n 0.78" "1 21" 11 \
-            "$(calc "1e3 / $target / 50")" 90
+        steps="0 $fit_low 50n $fit_low 50.2n $vctrl_mid 70n $vctrl_mid 70.2n $fit_high"
+        deck "$name" "$(band_code "$code")" "$steps" "1 21" 11 "$(calc "1e3 / $target / 50")" 90
         result=$(fit "$name" "$code" "$target")
         side=$(awk '{ print $4 }' <<< "$result")
         # vctrl rises with frequency, so a target below the band's range needs a lower band
@@ -224,3 +230,5 @@ done
 echo "narrowest_pulse_ps = $(awk -v a="$narrowest_300" -v b="$narrowest_600" 'BEGIN { print (a < b ? a : b) }')"
 echo "narrowest_pulse_300_ps = $narrowest_300"
 echo "narrowest_pulse_600_ps = $narrowest_600"
+awk '$2 == "MHz:" { sub(",", "", $4); sub(",", "", $6); print "band_" $1 " = " $4; print "vctrl_" $1 "_v = " $6 }' \
+    ring_stop.log

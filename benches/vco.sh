@@ -14,12 +14,12 @@ grep -qi '^\.subckt biasref ' "$SIGNOFF_NETLIST" || bias=$root/benches/vco/bias_
 # STAIRCASE
 # Seven steps of vctrl over the central 80% of the control range. A step lasts a settling time
 # and a number of estimated periods, and the time step is a fiftieth of the estimated period at
-# 0.60 V. A step that holds fewer than five whole cycles stops the bench.
+# the middle step. A step that holds fewer than five whole cycles stops the bench.
 # The frequency lags a vctrl step by several ns, most at ss_hot and high vctrl, where vb1 in
 # vcobias runs on the least current, and the ring adds a tail of about 10 ns. 12 ns of settling
 # read 2.79% period error at ss_hot for band 16, against 2.56% with 40 ns, 3.04% with 8 ns and
 # much more with the 2.5 ns first tried.
-points=(0.36 0.44 0.52 0.60 0.68 0.76 0.84)
+points=("${vctrl_steps[@]}")
 start_ns=6
 settle_ns=12
 
@@ -67,14 +67,14 @@ measure_band() {
 
 # FIRST AND LAST BANDS
 # Their periods come from the typical law scaled for process, temperature and supply, with nine
-# periods a step for margin. The two bands then fix the law a(v)/(8 + b) + c(v) at every step,
-# which sets the steps of the other bands.
+# periods a step for margin. The two bands then fix the law a(v)/(n + b) + c(v) at every step,
+# n the fixed legs, which sets the steps of the other bands.
 speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
     s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
     printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
 typical() {
-    awk -v b="$1" -v s="$speed" -v list="${points[*]}" 'BEGIN {
-        split(list, v, " "); for (k = 1; k <= 7; k++) printf "%.4f ", (34.1 * (1 - 0.77 * (v[k] - 0.6)) / (8 + b) + 0.2) / s }'
+    awk -v b="$1" -v s="$speed" -v list="${points[*]}" -v mid="$vctrl_mid" -v n="$fixed_legs" 'BEGIN {
+        split(list, v, " "); for (k = 1; k <= 7; k++) printf "%.4f ", (29.8 * (1 - 0.77 * (v[k] - mid)) / (n + b) + 0.2) / s }'
 }
 : > staircase.txt
 # shellcheck disable=SC2046
@@ -86,12 +86,12 @@ measure_band 0
 measure_band $((bands - 1))
 
 estimate() {
-    awk -v b="$1" -v last=$((bands - 1)) '
+    awk -v b="$1" -v last=$((bands - 1)) -v legs="$fixed_legs" '
         $1 == 0 { p0[$2] = $4 } $1 == last { p1[$2] = $4; order[++n] = $2 }
         END {
             for (k = 1; k <= n; k++) {
-                v = order[k]; a = (p0[v] - p1[v]) / (1 / 8 - 1 / (8 + last)); c = p0[v] - a / 8
-                printf "%.4f ", a / (8 + b) + c
+                v = order[k]; a = (p0[v] - p1[v]) / (1 / legs - 1 / (legs + last)); c = p0[v] - a / legs
+                printf "%.4f ", a / (legs + b) + c
             }
         }' staircase.txt
 }
@@ -110,21 +110,21 @@ sort -n -k1,1 -k2,2 staircase.txt -o staircase.txt
 # LINEARITY
 for ((band = 0; band < bands; band++)); do
     awk -v b="$band" 'BEGIN { print "vctrl period" } $1 == b { print $2, $4 }' staircase.txt > "period$band.txt"
-    figure error_pct linearity "period$band.txt" vctrl period --lo 0.355 --hi 0.845 > "linearity$band.txt"
+    figure error_pct linearity "period$band.txt" vctrl period --lo "$(calc "$vctrl_low - 0.005")" --hi "$(calc "$vctrl_high + 0.005")" > "linearity$band.txt"
 done
 awk 'BEGIN { print "band,vctrl_v,freq_mhz" } { print $1 "," $2 "," $3 }' staircase.txt > tuning.csv
 
 # RANGE, OVERLAP AND 600 MHZ
 summary=$(for ((band = 0; band < bands; band++)); do echo "error $band $(cat "linearity$band.txt")"; done
     cat staircase.txt)
-read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last=$((bands - 1)) '
+read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last=$((bands - 1)) -v centre="$vctrl_mid" '
     $1 == "error" { if ($3 > worst) worst = $3; next }
     {
         b = $1
         if (!(b in lo) || $3 < lo[b]) lo[b] = $3
         if (!(b in hi) || $3 > hi[b]) hi[b] = $3
         n[b]++; v[b, n[b]] = $2; f[b, n[b]] = $3
-        if (b == 16 && $2 == 0.60) mid = $3
+        if (b == 16 && $2 == centre) mid = $3
     }
     END {
         overlap = -1
@@ -141,7 +141,7 @@ read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last
                 if ((f0 - 600) * (f1 - 600) > 0) continue
                 slope = (f1 - f0) / (v[b, k + 1] - v[b, k])
                 vc = v[b, k] + (600 - f0) / slope
-                if (best < 0 || (vc - 0.6) ^ 2 < (best_v - 0.6) ^ 2) { best = b; best_v = vc; best_k = slope }
+                if (best < 0 || (vc - centre) ^ 2 < (best_v - centre) ^ 2) { best = b; best_v = vc; best_k = slope }
             }
         }
         if (overlap < 0 || best < 0 || mid == "") exit 1

@@ -13,7 +13,7 @@ XMPF nfeed ibias ref_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=4 $ 4 units, 10 uA 
 XMPFS nbias vss nfeed vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1 $ narrow, puts nfeed mid-range of the up node
 XMNC nbias vcas nref vss sg13_lv_nmos w=2u l=2u ng=1 m=4 $ cascode, twice the W/L of a unit for low drive
 XMND nref nbias nref_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=4 $ 4 units, about 0.15 V overdrive
-XMNR nref_rail vdd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1 $ 3.2 um at 10 uA, density of XMNE
+XMNR nref_rail vdd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=2 $ 3.2 um at 10 uA, density of XMNE
 
 * CASCODE BIAS
 XMPV vcas ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 m=1 $ 1 unit, 2.5 uA
@@ -29,7 +29,7 @@ XMNT tbias tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ weak inversion, low s
 * the pump is open, the keepers hold the switch sources at the hold node to stop the switches
 * leaking.
 XMPE up_rail vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=5 $ always on, 20 um, about 3 mV at 25 uA
-XMPU up_node ibias up_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=10 $ 10 units, 0.15 V overdrive leaves room at vctrl 0.84 V and 1.14 V
+XMPU up_node ibias up_rail vdd sg13_lv_pmos w=10u l=2u ng=1 m=10 $ 10 units, 0.15 V overdrive leaves room at vctrl 0.70 V and 1.14 V
 XMPG up_sw en_b up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ enable
 XMPW hold cp_en up_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ keeper, carries no current
 XMPM up_idle vss up_node vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ always on, same drop as XMPG
@@ -39,7 +39,7 @@ XMPS vctrl up_b up_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ narrow, it leaks 
 XMPH hold up up_idle vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ same as XMPS
 
 * DN BRANCH
-XMNS vctrl dn dn_sw vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ 15 mV or less at vctrl 0.36 V
+XMNS vctrl dn dn_sw vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ about 20 mV at vctrl 0.46 V
 XMNH hold dn_b dn_idle vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ same as XMNS
 XMNG dn_sw cp_en dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ enable
 XMNW hold en_b dn_sw vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ keeper, carries no current
@@ -47,7 +47,7 @@ XMNM dn_idle vdd dn_node vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ always on, sam
 XMNO hold en_b dn_idle vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ idle path while open
 XMNK dn_node vcas dn_mid vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ 10 cascode units, dn_mid tracks nref
 XMNU dn_mid nbias dn_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=10 $ 10 units, 25 uA
-XMNE dn_rail vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 $ always on, 8 um, about 2 mV at 25 uA
+XMNE dn_rail vdd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=5 $ always on, 8 um, about 2 mV at 25 uA
 
 * HOLD BUFFER
 * Two stages, so the idle nodes stay within 2 mV of vctrl from 0.30 to 0.90 V. The second stage

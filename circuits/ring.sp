@@ -16,7 +16,8 @@ xheld_buffer held_drive held vdd vss sg13g2_buf_8
 * BAND GROUP SWITCHES
 * The gates of each leg group are switched once for all five stages. A series switch in every
 * leg would add 50 devices and a drain-source drop in each stage at 1.14 V, while a gate switch
-* only has to settle its group net after a band change. Switch widths follow the group size.
+* only has to settle its group net after a band change. Switch widths follow the group size,
+* and a switch wider than 2 um is drawn in 2 um fingers.
 xband0_n band0_n band0 vdd vss sg13g2_inv_1
 xband1_n band1_n band1 vdd vss sg13g2_inv_1
 xband2_n band2_n band2 vdd vss sg13g2_inv_1
@@ -32,15 +33,15 @@ XMPS1 gp1 band1_n vbp vdd sg13_lv_pmos w=2u l=0.13u
 XMPO1 gp1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS2 gn2 band2 vbn vss sg13_lv_nmos w=2u l=0.13u
 XMNO2 gn2 band2_n vss vss sg13_lv_nmos w=1u l=0.13u
-XMPS2 gp2 band2_n vbp vdd sg13_lv_pmos w=4u l=0.13u
+XMPS2 gp2 band2_n vbp vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMPO2 gp2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNS3 gn3 band3 vbn vss sg13_lv_nmos w=4u l=0.13u
+XMNS3 gn3 band3 vbn vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMNO3 gn3 band3_n vss vss sg13_lv_nmos w=1u l=0.13u
-XMPS3 gp3 band3_n vbp vdd sg13_lv_pmos w=8u l=0.13u
+XMPS3 gp3 band3_n vbp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMPO3 gp3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNS4 gn4 band4 vbn vss sg13_lv_nmos w=8u l=0.13u
+XMNS4 gn4 band4 vbn vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMNO4 gn4 band4_n vss vss sg13_lv_nmos w=1u l=0.13u
-XMPS4 gp4 band4_n vbp vdd sg13_lv_pmos w=16u l=0.13u
+XMPS4 gp4 band4_n vbp vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMPO4 gp4 band4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * STAGE 1, NAND
@@ -80,15 +81,17 @@ XN out in sn vss sg13_lv_nmos w=24u l=0.13u ng=12
 .ends ring_stage
 
 .subckt ring_legs sp sn vbp vbn gp0 gp1 gp2 gp3 gp4 gn0 gn1 gn2 gn3 gn4 vdd vss
-* Half-unit legs at twice the minimum length for flicker noise, 8 fixed and groups of 1, 2, 4, 8
-* and 16, so band b runs on 8 + b half units.
-XPF sp vbp vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=8
+* Half-unit legs at twice the minimum length for flicker noise, 7 fixed and groups of 1, 2, 4, 8
+* and 16, so band b runs on 7 + b half units. An off dummy ends each row beside the fixed legs.
+XPX sp vdd vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1
+XPF sp vbp vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=7
 XPB0 sp gp0 vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=1
 XPB1 sp gp1 vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=2
 XPB2 sp gp2 vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=4
 XPB3 sp gp3 vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=8
 XPB4 sp gp4 vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=16
-XNF sn vbn vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1 m=8
+XNX sn vss vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1
+XNF sn vbn vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1 m=7
 XNB0 sn gn0 vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1 m=1
 XNB1 sn gn1 vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1 m=2
 XNB2 sn gn2 vss vss sg13_lv_nmos w=1.8u l=0.26u ng=1 m=4

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, and a review of the plan against the first loop's figures added R11 to R15. "Exists" says whether the covering test or run is in the project now.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, and a review of the drawn ring and bias added R16, R17 and R23. "Exists" says whether the covering test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,21 @@ The plan was reviewed against the specification before design work, by reviewers
      - The model holds ring_en, div_sync and the reference retime as flip-flops with their latency and fitted skew, and the logic bench fails any first up or dn pulse over 1 ns after a restart.
      - logic bench case on the first pulse after every restart; the logic fault patch
      - yes: logic bench case first_pulse; tests/faults/pump_release_early.patch
+   * - R16
+     - The kit's PSP card gives a single sg13_lv_pmos finger of 40 µm 3.5 µA where four fingers of 10 µm give 41.8 µA, and vcobias's I0 diode and sources were single 40 µm fingers, its sinks single 20 µm fingers, and the ring's band-4 switch one 16 µm finger in the schematic against eight of 2 µm in the layout, so every figure through vcobias came from devices outside the model's fitted range.
+     - blocker
+     - Every MOSFET in fingers of at most 10 µm, ratioed devices in equal fingers and lengths (the ring's bias diodes in the legs' own units), the band switches' schematic as drawn, vcobias re-sized, re-centred and redrawn, the ring re-centred on it with 7 fixed legs and an off dummy at each row's end, and every bench rerun on the extraction.
+     - tests/finger_width.py on every circuit and both extracted netlists (`make fingers`, part of `make check`) with its planted 12 µm case; every bench on the new extraction
+     - yes: the finger test in CI; every bench reruns on the extraction in CI
+   * - R17
+     - At ss_hot and vctrl 0.84 V the I0 sources sat at 0.107 to 0.133 V of vsd, so I0 fell 9 to 14% across 0.36 to 0.84 V and period linearity at ss_hot reached 2.953%, and 3.425% with bcs passives.
+     - major
+     - I0 sources at 3 µm in 64 fingers, the output follower removed, and the control range set to 0.44 to 0.74 V, where every device of vcobias stays at least 57 mV out of triode and I0 moves at most 1.2% at every corner.
+     - the vcobias bench's headroom_mv and i0_droop_pct with the rows vcobias_headroom and vcobias_i0_droop at every corner; period_linearity at ss_hot and at its bcs crossing (doc/runs.md)
+     - yes: vcobias bench and rows in CI; the crossing run outside CI
+   * - R23
+     - With the I0 sources fingered the stack of sink, follower, pair and I0 source leaves about 0.36 V of input at one corner, less over the corners, and the bias gave 7.8 to 9.5 ps of the jitter estimate, which only a converter at three times its current brought under 9 ps.
+     - blocker
+     - The control range is as wide as the stack holds with 50 mV on every device at every corner, 0.44 to 0.74 V, and the pump range, vmon's thresholds and the filter follow it. I0 runs at about four times the first cut in 10 µm fingers and the output stage at 45 units; vcobias draws 2.4 mW at tt against its 2.5 mW budget.
+     - the vcobias bench's headroom and droop rows; the jitter rows at every corner and the model bench's 125 °C runs; the model's print of the bias's five largest devices
+     - yes: vcobias and model benches in CI

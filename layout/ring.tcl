@@ -72,12 +72,13 @@ box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2.58 l 2.58 doports 0}]
 
 # RING LEGS
-# Each side is one row of 39 fingers on shared diffusion, gates grouped fixed 8, then bands 4
-# to 0, contacted towards their buses. Buses and rails belong to the top cell.
+# Each side is one row of 39 fingers on shared diffusion: an end dummy held off, 7 fixed, then
+# bands 4 to 0, contacted towards their buses. The dummy's gate is tied to the source line, and
+# it gives the fixed legs a finger on either side. Buses and rails belong to the top cell.
 set stage_width 27.5
 set legs_x 13.75
 set legs_pitch 0.64
-set legs_groups {vb 0 7 b4 8 23 b3 24 31 b2 32 35 b1 36 37 b0 38 38}
+set legs_groups {off 0 0 vb 1 7 b4 8 23 b3 24 31 b2 32 35 b1 36 37 b0 38 38}
 # bus track centres, outwards from the row
 set bus_y {vb 7.6 b0 8.7 b1 9.5 b2 10.3 b3 11.1 b4 11.9}
 
@@ -110,8 +111,13 @@ foreach {sign side} {1 p -1 n} {
         }
         set xr [gate $legs_x $legs_pitch 39 [expr {($first + $last + 1) / 2}]]
         set yr [expr {$sign * 5.52}]
-        set yb [expr {$sign * [dict get $bus_y $group]}]
         via 1 $xr $yr
+        if {$group eq "off"} {
+            set ys [expr {$sign > 0 ? 4.65 : -4.55}]
+            rect m2 [expr {$xr - 0.15}] [expr {min($yr, $ys) - 0.15}] [expr {$xr + 0.15}] [expr {max($yr, $ys) + 0.15}]
+            continue
+        }
+        set yb [expr {$sign * [dict get $bus_y $group]}]
         rect m2 [expr {$xr - 0.15}] [expr {min($yr, $yb) - 0.15}] [expr {$xr + 0.15}] [expr {max($yr, $yb) + 0.15}]
         via 2 $xr $yb
     }

@@ -2,6 +2,19 @@ units microns
 cellname create vcobias
 load vcobias
 
+# UNIT COUNTS
+# XMO's units and the fingers of XMND, XMNM and XMPD follow the ring's legs. The other counts
+# are fingers of each group, split evenly over its rows. Every device east of a group is placed
+# from these counts.
+set units 45
+set legs 21
+set replica 6                 ;# XMOR units
+set loads 8                   ;# XMAR, XMRM, XMA1, XMA2 in two rows
+set sources 64                ;# XMBD, XMB1, XMB2 in eight rows
+set sinks 16                  ;# XMRS in eight rows
+set pairs 48                  ;# XMD1, XMD2 in four rows
+set reswidth 4                ;# XRD, l = 9 um
+
 # HELPERS
 # Coordinates in um, vss rail on y = 0, west edge on x = 0
 
@@ -12,12 +25,12 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc hwire {layer y x1 x2 {w 0.3}} {
     set h [expr {$w / 2.0}]
-    rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
 }
 
 proc vwire {layer x y1 y2 {w 0.3}} {
     set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
 proc via {type x y {size 0.3}} {
@@ -32,6 +45,24 @@ proc tap {kind x1 y1 x2 y2} {
     rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
 }
 
+# Metal1 up to Metal4, inner pads 0.4 um square for the metal minimum area
+proc stack {x y {top 3}} {
+    for {set level 1} {$level <= $top} {incr level} {
+        via via$level $x $y
+        if {$level > 1} {
+            via m$level $x $y 0.4
+        }
+    }
+}
+
+# count split evenly over rows
+proc rowsof {count rows} {
+    if {$count % $rows} {
+        error "$count fingers do not split over $rows rows"
+    }
+    return [lrepeat $rows [expr {$count / $rows}]]
+}
+
 proc place {name cell x y} {
     load vcobias
     box values 0 0 0 0
@@ -39,10 +70,14 @@ proc place {name cell x y} {
     identify $name
 }
 
-# A transistor is placed by the lower left corner (xl, yb) of its diffusion, with the gate
-# strap on the top or bottom side. Columns k = 0..nf alternate drain and source from the
-# west; each is a Metal1 strip with a Metal2 strip on it.
-proc fet {name type xl yb w l nf side {m 1}} {
+# A transistor is placed by the lower left corner (xl, yb) of its diffusion, as rows of fingers
+# stacked upwards, one kit cell a row with nf from the list, and the gate strap on the top or
+# bottom side of each row, and optional extra space under given rows. Columns k = 0..nf
+# alternate drain and source from the west, each a Metal1 strip with a Metal2 strip on it. Rows
+# are listed shortest first, so that every column of a row is also in the rows above it. The
+# Metal2 strips are joined from row to row, and so are the gate straps, by Metal2 between the
+# columns.
+proc fet {name type xl yb w l nflist side {gaps {}}} {
     global fet fetcell
     set pitch [expr {$l + 0.38}]
     set rowpitch [expr {$w + 0.73}]
@@ -53,22 +88,54 @@ proc fet {name type xl yb w l nf side {m 1}} {
         set contacts {topc 0 botc 1}
         set offset -0.095
     }
-    set key [list $type $w $l $nf $m $side]
-    if {![info exists fetcell($key)]} {
-        set fetcell($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf m $m \
-                               conn_gates 1 viagate 0 {*}$contacts]
+    set x0 [expr {$xl + 0.15}]
+    set rows {}
+    set count [llength $nflist]
+    set rb $yb
+    for {set i 0} {$i < $count} {incr i} {
+        set nf [lindex $nflist $i]
+        set key [list $type $w $l $nf $side]
+        if {![info exists fetcell($key)]} {
+            set fetcell($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf m 1 \
+                                   conn_gates 1 viagate 0 {*}$contacts]
+        }
+        if {[dict exists $gaps $i]} {
+            set rb [expr {$rb + [dict get $gaps $i]}]
+        }
+        set rt [expr {$rb + $w}]
+        set yg [expr {$side eq "top" ? $rt + 0.22 : $rb - 0.22}]
+        set x [expr {round(($x0 + $nf * $pitch / 2.0) / 0.005) * 0.005}]
+        set y [expr {round(($rb + $w / 2.0 + $offset) / 0.005) * 0.005}]
+        place [expr {$count > 1 ? "${name}_$i" : $name}] $fetcell($key) $x $y
+        lappend rows [dict create nf $nf yb $rb yt $rt yg $yg]
+        set rb [expr {$rb + $rowpitch}]
     }
-    set x [expr {$xl + 0.15 + $nf * $pitch / 2.0}]
-    set y [expr {round(($yb + $w / 2.0 + $offset + ($m - 1) * $rowpitch / 2.0) / 0.005) * 0.005}]
-    place $name $fetcell($key) $x $y
-    set yt [expr {$yb + ($m - 1) * $rowpitch + $w}]
-    if {$side eq "top"} {
-        set yg [expr {$yt + 0.22}]
-    } else {
-        set yg [expr {$yb - 0.22}]
+    set nfmin [tcl::mathfunc::min {*}$nflist]
+    set nfmax [tcl::mathfunc::max {*}$nflist]
+    set fet($name) [dict create x0 $x0 pitch $pitch nf $nfmax nfmin $nfmin rows $rows \
+                        yb $yb yt [dict get [lindex $rows end] yt] side $side]
+    if {$count == 1} {
+        return
     }
-    set fet($name) [dict create x0 [expr {$xl + 0.15}] pitch $pitch nf $nf yb $yb yt $yt \
-                        yg $yg side $side]
+
+    set top [lindex $rows end]
+    for {set k 0} {$k <= $nfmax} {incr k} {
+        foreach row $rows {
+            if {[dict get $row nf] >= $k} {
+                set ya [expr {([dict get $row yb] + [dict get $row yt]) / 2.0}]
+                break
+            }
+        }
+        set yz [expr {([dict get $top yb] + [dict get $top yt]) / 2.0}]
+        vwire m2 [column $name $k] $ya $yz 0.2
+    }
+    for {set k 0} {$k < $nfmin} {incr k} {
+        set x [gatecenter $name $k]
+        foreach row $rows {
+            via via1 $x [dict get $row yg]
+        }
+        vwire m2 $x [dict get [lindex $rows 0] yg] [dict get $top yg] 0.2
+    }
 }
 
 proc param {name key} {
@@ -84,372 +151,374 @@ proc gatecenter {name k} {
     return [expr {[column $name $k] + [param $name pitch] / 2.0}]
 }
 
-proc middle {name} {
-    return [expr {([param $name yb] + [param $name yt]) / 2.0}]
-}
-
-# column k up or down to a Metal3 track
-proc sdpin {name k y} {
-    set x [column $name $k]
-    vwire m2 $x [middle $name] $y 0.2
-    via via2 $x $y
-}
-
-# gate strap at finger k up or down to a Metal3 track
-proc gatepin {name k y} {
-    set x [gatecenter $name $k]
-    set yg [param $name yg]
-    via via1 $x $yg
-    vwire m2 $x $yg $y 0.2
-    via via2 $x $y
-}
-
-# column k to a Metal3 strap over the device
-proc sdvia {name k y} {
-    via via2 [column $name $k] $y
-}
-
-# drain column k to the gate strap
-proc diode {name k} {
-    set x [column $name $k]
-    set yg [param $name yg]
-    if {[param $name side] eq "top"} {
-        rect m1 [expr {$x - 0.15}] [expr {[param $name yt] - 0.1}] [expr {$x + 0.15}] [expr {$yg + 0.08}]
-    } else {
-        rect m1 [expr {$x - 0.15}] [expr {$yg - 0.08}] [expr {$x + 0.15}] [expr {[param $name yb] + 0.1}]
+# the row holding y
+proc rowat {name y} {
+    foreach row [param $name rows] {
+        if {$y > [dict get $row yb] && $y < [dict get $row yt]} {
+            return $row
+        }
     }
-    if {[param $name nf] == 1} {
-        rect m1 [expr {$x - 0.15}] [expr {$yg - 0.08}] [gatecenter $name 0] [expr {$yg + 0.08}]
+    error "$name has no row at $y"
+}
+
+# Metal3 strap at y over the drain (even) or source (odd) columns of the row there, stretched to
+# any x given
+proc strap {name parity y args} {
+    set nf [dict get [rowat $name $y] nf]
+    set xs $args
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [column $name $k]
+        via via2 $x $y
+        lappend xs $x
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Metal3 strap at y over every gate, stretched to any x given. A single row gets a Metal2 stub
+# from its gate strap at each finger.
+proc gate {name y args} {
+    set xs $args
+    set rows [param $name rows]
+    for {set k 0} {$k < [param $name nfmin]} {incr k} {
+        set x [gatecenter $name $k]
+        if {[llength $rows] == 1} {
+            set yg [dict get [lindex $rows 0] yg]
+            via via1 $x $yg
+            vwire m2 $x $yg $y 0.2
+        }
+        via via2 $x $y
+        lappend xs $x
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# drain columns of a single row to its gate strap
+proc diode {name} {
+    set row [lindex [param $name rows] 0]
+    set yg [dict get $row yg]
+    for {set k 0} {$k <= [dict get $row nf]} {incr k 2} {
+        set x [column $name $k]
+        if {[param $name side] eq "top"} {
+            rect m1 [expr {$x - 0.15}] [expr {[dict get $row yt] - 0.1}] [expr {$x + 0.15}] [expr {$yg + 0.08}]
+        } else {
+            rect m1 [expr {$x - 0.15}] [expr {$yg - 0.08}] [expr {$x + 0.15}] [expr {[dict get $row yb] + 0.1}]
+        }
     }
 }
 
-# source column k to a rail or tap edge at y
-proc supply {name k y} {
-    set x [column $name $k]
-    if {$y < [param $name yb]} {
-        rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {[param $name yb] + 0.1}]
-    } else {
-        rect m1 [expr {$x - 0.15}] [expr {[param $name yt] - 0.1}] [expr {$x + 0.15}] $y
+# source columns of the row nearest a rail, in Metal1 to the rail edge at y
+proc supply {name y} {
+    set rows [param $name rows]
+    set row [lindex $rows [expr {$y < [param $name yb] ? 0 : "end"}]]
+    for {set k 1} {$k <= [dict get $row nf]} {incr k 2} {
+        set x [column $name $k]
+        if {$y < [param $name yb]} {
+            rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {[dict get $row yb] + 0.1}]
+        } else {
+            rect m1 [expr {$x - 0.15}] [expr {[dict get $row yt] - 0.1}] [expr {$x + 0.15}] $y
+        }
     }
 }
 
-# Metal4 jumper with Via3 on each listed track
+# source columns of a single row in Metal2 across the tap strip at ytap to a Metal3 bus at y
+proc tiedown {name ytap y} {
+    set row [lindex [param $name rows] 0]
+    for {set k 1} {$k <= [dict get $row nf]} {incr k 2} {
+        set x [column $name $k]
+        vwire m2 $x [expr {([dict get $row yb] + [dict get $row yt]) / 2.0}] $y 0.2
+        via via1 $x $ytap
+        via via2 $x $y
+    }
+}
+
+proc right {name} {
+    return [expr {[column $name [param $name nf]] + 0.15}]
+}
+
+proc rowtop {name index} {
+    return [dict get [lindex [param $name rows] $index] yt]
+}
+
+# Metal4 line with Via3 on each listed track
 proc jump {x args} {
-    vwire m4 $x [lindex $args 0] [lindex $args end]
+    vwire m4 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
     foreach y $args {
         via via3 $x $y
     }
 }
 
 # FLOORPLAN
-# Three rows: sinks and loads on the vss rail (N1), followers, converter pair and resistor
-# (N2), and the PMOS under the vdd rail (P). Metal3 tracks ta..td run in the channel above
-# N1, te..ti (N2) and tj..tn (P) in the channel below P; Metal4 jumps between them.
-# The ring sits on the east edge, so vbn and vbp leave there, each beside its cap.
-set east 101.0
-set ytop 88.4
-lassign {24.3 24.9 25.5 26.1} ta tb tc td
-lassign {38.8 39.4 40.0 40.6 41.2} te tf tg th ti
-lassign {42.0 42.6 43.2 43.8 44.4} tj tk tl tm tn
+# Sinks, loads and the vbn diodes sit on the vss rail (N1), the followers and the
+# converter pair with its resistor above them (N2), and the PMOS under the vdd rail (P), with the
+# output units in a short row of their own beneath it. Each device is wired by Metal3 straps
+# across its own rows, and Metal4 lines join the straps from row to row. The decoupling caps sit
+# east of P, and vbn and vbp rise to them east of N1 and N2.
 
 # N1: sources on the vss rail
-# Pairs XMK1/XMK2, XMA1/XMA2 and XMND/XMNM side by side, same orientation
-fet XMAR sg13_lv_nmos 1.60 3.4 5.4 2 1 top
-fet XMRM sg13_lv_nmos 5.88 3.4 5.4 2 1 top
-fet XMKR sg13_lv_nmos 10.16 3.4 20 2 1 top
-fet XMKD sg13_lv_nmos 14.44 3.4 20 2 1 top
-fet XMK1 sg13_lv_nmos 18.72 3.4 10 2 1 top
-fet XMK2 sg13_lv_nmos 23.00 3.4 10 2 1 top
-fet XMA1 sg13_lv_nmos 27.28 3.4 5.4 2 1 top
-fet XMA2 sg13_lv_nmos 31.56 3.4 5.4 2 1 top
-fet XMKO sg13_lv_nmos 35.84 3.4 20 2 1 top
-fet XMND sg13_lv_nmos 40.12 3.4 5 1 9 top
-fet XMNM sg13_lv_nmos 54.44 3.4 5 1 9 top
+# Sinks, loads and the vbn diodes, each group side by side in one orientation
+fet XMKD sg13_lv_nmos 0.60 3.4 10 1 4 top
+fet XMK1 sg13_lv_nmos 7.22 3.4 10 1 4 top
+fet XMK2 sg13_lv_nmos 13.84 3.4 10 1 4 top
+set x 21.26
+foreach name {XMAR XMRM XMA1 XMA2} {
+    fet $name sg13_lv_nmos $x 3.4 5.4 2 [rowsof $loads 2] top
+    set x [expr {[right $name] + 0.8}]
+}
+fet XMND sg13_lv_nmos [expr {[right XMA2] + 1.6}] 3.4 1.8 0.26 $legs top
+fet XMNM sg13_lv_nmos [expr {[right XMND] + 0.8}] 3.4 1.8 0.26 $legs top
 
-# N2: followers, converter pair and resistor
-# Pairs XMF1/XMF2 and XMD1/XMD2 side by side, same orientation
-fet XMFR sg13_lv_nmos 1.60 27.9 10 1 6 top
-fet XMF1 sg13_lv_nmos 11.78 27.9 10 1 10 top
-fet XMF2 sg13_lv_nmos 27.48 27.9 10 1 10 top
-fet XMD1 sg13_lv_pmos 43.80 27.9 10 1 2 top
-fet XMD2 sg13_lv_pmos 48.90 27.9 10 1 2 top
-fet XMFO sg13_lv_nmos 57.30 27.9 10 1 6 top
+# N2: followers and converter pair, four rows each
+# XMD1 and XMD2 sit in their own wells, tied on both sides, with XRD between them.
+fet XMF1 sg13_lv_nmos 0.60 16.7 10 1.5 {10 10 10 10} top
+fet XMF2 sg13_lv_nmos 20.50 16.7 10 1.5 {10 10 10 10} top
+set well1 [expr {[right XMF2] + 0.6}]
+fet XMD1 sg13_lv_pmos [expr {$well1 + 1.3}] 16.7 10 1.5 [rowsof $pairs 4] top
+set resx [expr {[right XMD1] + 2.35 + $reswidth / 2.0}]
+set well2 [expr {$resx + 1.05 + $reswidth / 2.0}]
+fet XMD2 sg13_lv_pmos [expr {$well2 + 1.3}] 16.7 10 1.5 [rowsof $pairs 4] top
 
 # Magic writes rppd without EXTBlock (Rppd.d), so the resistor cell carries it as a mask
 # hint, 0.18 um beyond the poly.
-set rescell [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0]
-cellname property $rescell MASKHINTS_EXTBLOCK "-0.45 -5.11 0.45 5.11"
-place XRD $rescell 54.7 32.9
+set rescell [magic::gencell_makecell sg13g2::rppd w $reswidth l 9 bar 0]
+set hint [expr {$reswidth / 2.0 + 0.2}]
+cellname property $rescell MASKHINTS_EXTBLOCK "-$hint -5.11 $hint 5.11"
+place XRD $rescell $resx 25.14
 
-# P: tops aligned under the vdd rail
-# XMO as 6 fingers by 3 rows of 1.8 um units; pair XMB1/XMB2 side by side
-fet XMOR sg13_lv_pmos 1.60 83.6 1.8 1 1 bottom
-fet XMBD sg13_lv_pmos 4.88 45.4 40 1 1 bottom
-fet XMRS sg13_lv_pmos 8.16 65.4 20 1 1 bottom
-fet XMO sg13_lv_pmos 11.44 78.54 1.8 1 6 bottom 3
-fet XMPD sg13_lv_pmos 21.62 76.27 9.125 1 12 bottom
-fet XMB1 sg13_lv_pmos 41.00 45.4 40 1 1 bottom
-fet XMB2 sg13_lv_pmos 44.28 45.4 40 1 1 bottom
+# Output units and the replica and vbp diodes, in one row under P
+fet XMOR sg13_lv_pmos 0.60 62.59 1.8 1 $replica bottom
+fet XMO sg13_lv_pmos [expr {[right XMOR] + 0.8}] 62.59 1.8 1 $units bottom
+fet XMPD sg13_lv_pmos [expr {[right XMO] + 0.8}] 62.59 1.9 0.26 $legs bottom
 
-# Decoupling caps in the east column
+# P: I0 sources side by side, eight rows each, tops under the vdd rail
+# Tie rows over the third and sixth rows keep every part of them within 20 um of a tie.
+set tierows {2 5}
+set x 0.60
+foreach {name count} [list XMRS $sinks XMBD $sources XMB1 $sources XMB2 $sources] {
+    fet $name sg13_lv_pmos $x 65.3 10 3 [rowsof $count 8] bottom {3 0.9 6 0.9}
+    set x [expr {[right $name] + 0.8}]
+}
+set ytop [expr {[param XMB2 yt] + 3.0}]
+
+# Decoupling caps east of P
+set capx [expr {[right XMB2] + 14.6}]
+set vbny 80.0
+set vbpy 110.0
 set capcell [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26]
-place XCN $capcell 83.6 16.6
-place XCP $capcell 83.6 46.6
+place XCN $capcell $capx $vbny
+place XCP $capcell $capx $vbpy
 
 load vcobias
+set east [expr {$capx + 17.4}]
 
 # RAILS AND TAPS
 # vss along the south edge, vdd along the north edge, Metal1 to Metal3
 foreach layer {m1 m2 m3} {
     rect $layer 0 0 $east 2.4
-    rect $layer 0 86.0 $east $ytop
+    rect $layer 0 [expr {$ytop - 2.4}] $east $ytop
 }
 rect via1 0.4 0.3 [expr {$east - 0.4}] 0.9
 rect via2 0.4 1.5 [expr {$east - 0.4}] 2.1
-rect via1 0.4 87.5 [expr {$east - 0.4}] 88.1
-rect via2 0.4 86.3 [expr {$east - 0.4}] 86.9
+rect via1 0.4 [expr {$ytop - 0.9}] [expr {$east - 0.4}] [expr {$ytop - 0.3}]
+rect via2 0.4 [expr {$ytop - 2.1}] [expr {$east - 0.4}] [expr {$ytop - 1.5}]
 tap p 0.4 0.5 [expr {$east - 0.4}] 1.9
 
-# P well, ties along the rail and between devices
-rect nwell 0 44.7 48.2 88.6
-tap n 0.4 86.4 47.6 88.0
-foreach x {0.80 4.08 7.36 10.64 20.82 39.74 43.48 46.76} {
-    tap n [expr {$x - 0.2}] 45.4 [expr {$x + 0.2}] 86.6
+# P well, ties along the rail, under the output row and over the tie rows
+rect nwell 0 61.29 $east $ytop
+tap n 0.4 [expr {$ytop - 2.0}] [expr {$east - 0.4}] [expr {$ytop - 0.4}]
+tap n 0.3 61.59 [right XMB2] 61.99
+foreach index $tierows {
+    set y [expr {[rowtop XMB2 $index] + 0.6}]
+    tap n 0.3 $y [right XMB2] [expr {$y + 0.4}]
 }
 
-# N1 ties between devices
-foreach x {0.80 5.08 9.36 13.64 17.92 22.20 26.48 30.76 35.04 39.32 53.64 67.96} {
-    tap p [expr {$x - 0.2}] 1.8 [expr {$x + 0.2}] 23.4
-}
+# N2 ties under and over the rows, clear of the pair wells
+tap p 0.3 15.7 [expr {$well1 - 0.3}] 16.1
+tap p 0.3 59.6 [expr {$well1 - 0.3}] 60.0
+tap p [expr {[right XMD1] + 1.6}] 15.7 [expr {$well2 - 0.3}] 16.1
 
-# N2 ties under the row, fed from four N1 ties
-foreach x {5.08 26.48 39.32 67.96} {
-    rect m1 [expr {$x - 0.18}] 23.0 [expr {$x + 0.18}] 27.1
-}
-tap p 1.0 26.7 42.4 27.1
-tap p 56.8 26.7 68.16 27.1
+# Ties to the vss rail: Metal1 between N1 groups, Metal4 to the upper row and the XRD ring
+rect m1 20.28 2.3 20.64 15.8
+stack 14.0 15.9
+stack 14.0 59.8
+vwire m4 14.0 1.2 59.8 1.0
+via via3 14.0 1.2
+rect m1 [expr {$resx - 0.18}] 15.8 [expr {$resx + 0.18}] 19.65
+stack $resx 17.2
+vwire m4 $resx 1.2 17.2
+via via3 $resx 1.2
 
 # XMD1 and XMD2 each in its own well, tied to its own source (s1, s2)
-foreach name {XMD1 XMD2} {
-    set xl [expr {[column $name 0] - 0.15}]
-    rect nwell [expr {$xl - 0.6}] 26.3 [expr {$xl + 3.66}] 38.3
-    tap n $xl 26.75 [expr {$xl + 3.06}] 27.15
-    foreach k {0 2} {
-        supply $name $k 27.1
-    }
+foreach {name west} [list XMD1 $well1 XMD2 $well2] {
+    set x [right $name]
+    rect nwell $west 16.1 [expr {$x + 1.3}] 59.49
+    tap n [expr {$west + 0.3}] 16.7 [expr {$west + 0.7}] 58.89
+    tap n [expr {$x + 0.6}] 16.7 [expr {$x + 1.0}] 58.89
 }
 
 # SUPPLY CONNECTIONS
-foreach name {XMAR XMRM XMKR XMKD XMK1 XMK2 XMA1 XMA2 XMKO} {
-    supply $name 1 2.3
+foreach name {XMKD XMK1 XMK2 XMAR XMRM XMA1 XMA2 XMND XMNM} {
+    supply $name 2.3
 }
-foreach k {1 3 5 7 9} {
-    supply XMND $k 2.3
-    supply XMNM $k 2.3
-}
-foreach name {XMOR XMBD XMRS XMB1 XMB2} {
-    supply $name 1 86.1
-}
-foreach k {1 3 5} {
-    supply XMO $k 86.1
-}
-foreach k {1 3 5 7 9 11} {
-    supply XMPD $k 86.1
-}
-
-# Follower drains
-hwire m3 $te 1.6 41.6
-hwire m3 $te 57.3 65.9
-foreach {name ks} {XMFR {0 2 4 6} XMF1 {0 2 4 6 8 10} XMF2 {0 2 4 6 8 10} XMFO {0 2 4 6}} {
-    foreach k $ks {
-        sdpin $name $k $te
+foreach name {XMRS XMBD XMB1 XMB2} {
+    supply $name [expr {$ytop - 2.3}]
+    foreach index $tierows {
+        set row [lindex [param $name rows] $index]
+        for {set k 1} {$k <= [dict get $row nf]} {incr k 2} {
+            set x [column $name $k]
+            rect m1 [expr {$x - 0.15}] [expr {[dict get $row yt] - 0.1}] [expr {$x + 0.15}] \
+                [expr {[dict get $row yt] + 0.67}]
+        }
     }
 }
-foreach x {15.0 26.7 60.9} {
-    vwire m4 $x $te 87.2 1.0
-    via via3 $x $te
-    via via3 $x 87.2
-}
 
-# XMO rows joined column by column
-foreach k {0 1 2 3 4 5 6} {
-    vwire m2 [column XMO $k] 78.67 85.27 0.2
+# Output row sources down to a vdd bus, follower drains, and vdd Metal4 to the rail
+hwire m3 60.7 0.6 [right XMPD] 0.6
+foreach name {XMOR XMO XMPD} {
+    tiedown $name 61.79 60.7
+}
+hwire m3 18.0 [column XMF1 0] [column XMF2 10]
+foreach name {XMF1 XMF2} {
+    for {set k 0} {$k <= 10} {incr k 2} {
+        via via2 [column $name $k] 18.0
+    }
+}
+foreach x {8.5 23.5 32.4} {
+    vwire m4 $x 18.0 [expr {$ytop - 1.2}] 1.0
+    foreach y [list 18.0 60.7 [expr {$ytop - 1.2}]] {
+        via via3 $x $y
+    }
 }
 
 # DIODES
-foreach name {XMAR XMKD XMA1 XMA2 XMBD} {
-    diode $name 0
-}
-foreach k {0 2 4 6 8} {
-    diode XMND $k
-}
-foreach k {0 2 4 6 8 10 12} {
-    diode XMPD $k
+foreach name {XMKD XMND XMOR XMPD} {
+    diode $name
 }
 
 # NETS
-# vbr
-hwire m3 $tb 1.0 [gatecenter XMRM 0]
-sdpin XMAR 0 $tb
-gatepin XMRM 0 $tb
-hwire m3 $tg 1.0 [gatecenter XMFR 1]
-gatepin XMFR 1 $tg
-hwire m3 $ti 1.0 [column XMOR 0]
-sdpin XMOR 0 $ti
-jump 1.0 $tb $tg $ti
-
-# vgr
-hwire m3 $tc 9.9 [column XMKR 0]
-sdpin XMKR 0 $tc
-hwire m3 $tf [column XMFR 1] 9.9
-foreach k {1 3 5} {
-    sdpin XMFR $k $tf
-}
-hwire m3 $th [gatecenter XMOR 0] 9.9
-gatepin XMOR 0 $th
-jump 9.9 $tc $tf $th
-
-# vpb
-hwire m3 $tc [column XMRM 0] 6.6
-sdpin XMRM 0 $tc
-hwire m3 $tm [gatecenter XMBD 0] [gatecenter XMB2 0]
-foreach name {XMBD XMRS XMB1 XMB2} {
-    gatepin $name 0 $tm
-}
-jump 6.6 $tc $tm
-
 # vsink
-hwire m3 $ta 10.9 [gatecenter XMKO 0]
-gatepin XMKR 0 $ta
-sdpin XMKD 0 $ta
-foreach name {XMK1 XMK2 XMKO} {
-    gatepin $name 0 $ta
+strap XMKD 0 12.0 [gatecenter XMK2 3]
+gate XMK1 12.0
+gate XMK2 12.0
+strap XMRS 0 70.0
+jump 6.0 12.0 70.0
+
+# vbr: the replica diodes and XMRM's gate
+strap XMAR 0 11.0 3.0
+gate XMAR 11.0
+gate XMRM 11.0 [column XMAR 0]
+strap XMOR 0 63.2 3.0
+jump 3.0 11.0 63.2
+
+# vpb: the I0 sources' gates and XMBD's drain on one line
+strap XMRM 0 5.0
+set last [gatecenter XMB2 [expr {[param XMB2 nfmin] - 1}]]
+foreach name {XMRS XMBD XMB1 XMB2} {
+    gate $name 80.0 [gatecenter XMRS 0] $last
 }
-hwire m3 $tn [column XMRS 0] 10.9
-sdpin XMRS 0 $tn
-jump 10.9 $ta $tn
+strap XMBD 0 80.0
+jump [column XMRM 2] 5.0 80.0
 
 # vf1 and vf2
-foreach {side x track} [list 1 19.5 $th 2 29.5 $ti] {
-    hwire m3 $tc [column XMK$side 0] $x
-    sdpin XMK$side 0 $tc
-    hwire m3 $tf [column XMF$side 1] [column XMF$side 9]
-    foreach k {1 3 5 7 9} {
-        sdpin XMF$side $k $tf
-    }
-    hwire m3 $track $x [gatecenter XMD$side 0]
-    gatepin XMD$side 0 $track
-    jump $x $tc $tf $track
-}
+strap XMK1 0 10.0
+strap XMF1 1 19.2
+set x [gatecenter XMD1 2]
+hwire m3 40.0 11.0 $x
+gate XMD1 31.2
+jump 11.0 10.0 19.2 40.0
+jump $x 31.2 40.0
+strap XMK2 0 10.0 17.0
+strap XMF2 1 19.2
+set x [gatecenter XMD2 1]
+hwire m3 40.6 17.0 $x
+gate XMD2 31.2
+jump 17.0 10.0 40.6
+jump 30.5 19.2 40.6
+jump $x 31.2 40.6
 
-# vb1
-hwire m3 $td [column XMA1 0] 28.0
-sdpin XMA1 0 $td
-hwire m3 $tg 28.0 [gatecenter XMFO 0]
-sdpin XMD1 1 $tg
-gatepin XMFO 0 $tg
-jump 28.0 $td $tg
+# vb1 and vb2
+# vb1 rises over XMD1's first drain column, vb2 between XMD1's well and XRD.
+set x [column XMD1 0]
+strap XMA1 0 12.5 $x
+gate XMA1 12.5
+strap XMD1 0 21.6 $x
+gate XMO 63.2
+jump $x 12.5 21.6 63.2
+set x [expr {[right XMD1] + 1.65}]
+strap XMA2 0 13.5 $x
+gate XMA2 13.5
+strap XMD2 0 21.6 $x
+jump $x 13.5 21.6
 
-# vb2
-hwire m3 $td [column XMA2 0] 42.2
-sdpin XMA2 0 $td
-hwire m3 $tf 42.2 [column XMD2 1]
-sdpin XMD2 1 $tf
-jump 42.2 $td $tf
-
-# vg
-hwire m3 $tc [column XMKO 0] 36.6
-sdpin XMKO 0 $tc
-hwire m3 $tf [column XMFO 1] 64.9
-foreach k {1 3 5} {
-    sdpin XMFO $k $tf
+# s1 and s2: pair sources, well ties and resistor ends
+set ties1 [list [expr {$well1 + 0.5}] [expr {[right XMD1] + 0.8}]]
+set ties2 [list [expr {$well2 + 0.5}] [expr {[right XMD2] + 0.8}]]
+strap XMD1 1 20.4 {*}$ties1 $resx
+strap XMD2 1 29.88 {*}$ties2 $resx
+foreach x $ties1 {
+    stack $x 20.4 2
 }
-set x [gatecenter XMO 0]
-foreach y {83.38 80.85 78.32} {
-    via via1 $x $y
+foreach x $ties2 {
+    stack $x 29.88 2
 }
-vwire m2 $x $tl 83.38 0.2
-via via2 $x $tl
-hwire m3 $tl $x 64.9
-jump 36.6 $tc $tl
-jump 64.9 $tf $tl
-
-# s1 and s2: pair sources and resistor ends, across the N2 row
-hwire m3 37.64 43.3 54.7
-hwire m3 28.16 47.9 54.7
-foreach k {0 2} {
-    sdvia XMD1 $k 37.64
-    sdvia XMD2 $k 28.16
-}
-foreach y {37.64 28.16} {
-    rect m2 54.52 [expr {$y - 0.25}] 54.88 [expr {$y + 0.25}]
-    via via2 54.7 $y
-}
-hwire m3 $tj [column XMB1 0] 43.3
-sdpin XMB1 0 $tj
-hwire m3 $tk [column XMB2 0] 47.9
-sdpin XMB2 0 $tk
-jump 43.3 37.64 $tj
-jump 47.9 28.16 $tk
+via via2 $resx 20.4
+via via2 $resx 29.88
+strap XMB1 0 70.0
+strap XMB2 0 71.0
+jump [column XMD1 5] 20.4 70.0
+jump [column XMD2 5] 29.88 71.0
 
 # vctrl and vmid from the west edge
-hwire m3 $tj 0.15 [gatecenter XMF1 0]
-gatepin XMF1 0 $tj
-hwire m3 $tk 0.15 [gatecenter XMF2 0]
-gatepin XMF2 0 $tk
+gate XMF1 30.0 0.15
+gate XMF2 30.6 0.15
 
-# vbn
-hwire m3 $tb 40.5 55.0
-hwire m3 $tb 55.0 [expr {$east - 0.75}] 1.5
-gatepin XMND 0 $tb
-gatepin XMNM 0 $tb
-hwire m3 82.0 [column XMO 0] [column XMO 6]
-foreach k {0 2 4 6} {
-    sdvia XMO $k 82.0
-}
-vwire m2 [column XMO 6] $tj 79.0 0.2
-via via2 [column XMO 6] $tj
-hwire m3 $tj [column XMO 6] 40.5
-jump 40.5 $tb $tj
+# vbn and vbp
+# The straps of N1 and of the output row run east of N1 and N2 to one Metal4 line for each net,
+# which rises to its cap.
+set vbnx [expr {max([right XMD2] + 1.3, [right XMNM]) + 0.8}]
+set vbpx [expr {$vbnx + 1.4}]
+strap XMND 0 3.9 $vbnx
+strap XMO 0 64.0 $vbnx
+hwire m3 $vbny $vbnx [expr {$east - 0.75}] 1.5
+jump $vbnx 3.9 64.0 $vbny
+strap XMNM 0 4.7 $vbpx
+strap XMPD 0 63.2 $vbpx
+hwire m3 $vbpy $vbpx [expr {$east - 0.75}] 1.5
+jump $vbpx 4.7 63.2 $vbpy
 
-# vbp
-hwire m3 6.0 [column XMNM 0] 66.4
-foreach k {0 2 4 6 8} {
-    sdvia XMNM $k 6.0
-}
-hwire m3 $tn [gatecenter XMPD 0] 55.0
-hwire m3 $tn 55.0 [expr {$east - 0.75}] 1.5
-gatepin XMPD 0 $tn
-jump 66.4 6.0 $tn
+# XMNM's gates hang off XMND's strap
+set row [lindex [param XMND rows] 0]
+rect m1 [column XMND $legs] [expr {[dict get $row yg] - 0.08}] [column XMNM 0] [expr {[dict get $row yg] + 0.08}]
 
 # CAPS
 # XCN bottom plate to the vss rail
-rect m5 71.0 0.3 96.2 3.2
-rect m4 71.0 0.3 96.2 2.3
-rect via4 71.5 1.4 95.7 2.0
-rect via3 71.5 0.5 95.7 1.1
+set x1 [expr {$capx + 6.6}]
+set x2 [expr {$capx + 12.6}]
+rect m5 $x1 0.3 $x2 [expr {$vbny - 13.4}]
+rect m4 $x1 0.3 $x2 2.3
+rect via4 [expr {$x1 + 0.5}] 1.4 [expr {$x2 - 0.5}] 2.0
+rect via3 [expr {$x1 + 0.5}] 0.5 [expr {$x2 - 0.5}] 1.1
 
 # XCN top plate to the vbn line, east of the plate
-rect m6 96.0 23.9 100.6 25.9
-rect m5 98.7 23.9 100.6 25.9
-rect m4 98.7 24.15 100.6 25.65
+rect m6 [expr {$capx + 12.4}] [expr {$vbny - 1.0}] [expr {$east - 0.4}] [expr {$vbny + 1.0}]
+rect m5 [expr {$east - 2.3}] [expr {$vbny - 1.0}] [expr {$east - 0.4}] [expr {$vbny + 1.0}]
+rect m4 [expr {$east - 2.3}] [expr {$vbny - 0.75}] [expr {$east - 0.4}] [expr {$vbny + 0.75}]
 foreach type {via5 via4 via3} {
-    rect $type 99.1 24.4 100.1 25.4
+    rect $type [expr {$east - 1.9}] [expr {$vbny - 0.5}] [expr {$east - 0.9}] [expr {$vbny + 0.5}]
 }
 
 # XCP bottom plate to the vbp line
-rect m5 96.0 43.4 100.6 45.4
-rect m4 98.7 43.65 100.6 45.15
+rect m5 [expr {$capx + 12.4}] [expr {$vbpy - 1.0}] [expr {$east - 0.4}] [expr {$vbpy + 1.0}]
+rect m4 [expr {$east - 2.3}] [expr {$vbpy - 0.75}] [expr {$east - 0.4}] [expr {$vbpy + 0.75}]
 foreach type {via4 via3} {
-    rect $type 99.1 43.9 100.1 44.9
+    rect $type [expr {$east - 1.9}] [expr {$vbpy - 0.5}] [expr {$east - 0.9}] [expr {$vbpy + 0.5}]
 }
 
 # XCP top plate to the vdd rail
-rect m6 80.0 59.0 90.0 $ytop
-rect m5 80.0 86.0 90.0 $ytop
-rect m4 80.0 86.0 90.0 $ytop
+rect m6 [expr {$capx - 3.6}] [expr {$vbpy + 12.4}] [expr {$capx + 6.4}] $ytop
+rect m5 [expr {$capx - 3.6}] [expr {$ytop - 2.4}] [expr {$capx + 6.4}] $ytop
+rect m4 [expr {$capx - 3.6}] [expr {$ytop - 2.4}] [expr {$capx + 6.4}] $ytop
 foreach type {via5 via4 via3} {
-    rect $type 80.5 86.5 89.5 87.9
+    rect $type [expr {$capx - 3.1}] [expr {$ytop - 1.9}] [expr {$capx + 5.9}] [expr {$ytop - 0.5}]
 }
 
 # PORTS
@@ -458,11 +527,11 @@ proc pin {name index x1 y1 x2 y2} {
     label $name c m3
     port make $index
 }
-pin vctrl 1 0.0 [expr {$tj - 0.15}] 0.3 [expr {$tj + 0.15}]
-pin vmid 2 0.0 [expr {$tk - 0.15}] 0.3 [expr {$tk + 0.15}]
-pin vbp 3 [expr {$east - 1.0}] [expr {$tn - 0.75}] $east [expr {$tn + 0.75}]
-pin vbn 4 [expr {$east - 1.0}] [expr {$tb - 0.75}] $east [expr {$tb + 0.75}]
-pin vdd 5 0.0 86.0 2.0 $ytop
+pin vctrl 1 0.0 29.85 0.3 30.15
+pin vmid 2 0.0 30.45 0.3 30.75
+pin vbp 3 [expr {$east - 1.0}] [expr {$vbpy - 0.75}] $east [expr {$vbpy + 0.75}]
+pin vbn 4 [expr {$east - 1.0}] [expr {$vbny - 0.75}] $east [expr {$vbny + 0.75}]
+pin vdd 5 0.0 [expr {$ytop - 2.4}] 2.0 $ytop
 pin vss 6 0.0 0.0 2.0 2.4
 
 gds write vcobias.gds

@@ -40,6 +40,16 @@ void require_edges(const Signal& signal, const std::vector<double>& times, std::
                      + " at level " + format_number(level) + ", need " + std::to_string(needed));
 }
 
+std::string range(double lo, const std::string& x_name, double hi)
+{
+    return format_number(lo) + " <= " + x_name + " <= " + format_number(hi);
+}
+
+std::string count_of_rows(std::size_t count)
+{
+    return std::to_string(count) + (count == 1 ? " row" : " rows");
+}
+
 }  // namespace
 
 std::string describe(const Window& window)
@@ -219,10 +229,10 @@ Linearity linearity(const Table& table, const std::string& x, const std::string&
     auto fail_rows = [&](const std::string& message) {
         throw Error(Failure::measurement, table.file + ": " + y_name + " over " + x_name + ": " + message);
     };
-    const std::string range = format_number(lo) + " <= " + x_name + " <= " + format_number(hi);
+    const std::string rows = range(lo, x_name, hi);
     const std::size_t count = xs.size();
     if (count < 3)
-        fail_rows(std::to_string(count) + " rows with " + range + ", need 3");
+        fail_rows(count_of_rows(count) + " with " + rows + ", need 3");
 
     double x_mean = 0.0;
     double y_mean = 0.0;
@@ -240,7 +250,7 @@ Linearity linearity(const Table& table, const std::string& x, const std::string&
         sxy += (xs[i] - x_mean) * (ys[i] - y_mean);
     }
     if (!(sxx > 0.0))
-        fail_rows(x_name + " is constant over the rows with " + range);
+        fail_rows(x_name + " is constant over the rows with " + rows);
 
     Linearity result{};
     result.rows = static_cast<int>(count);
@@ -253,8 +263,81 @@ Linearity linearity(const Table& table, const std::string& x, const std::string&
         worst = std::max(worst, std::fabs(ys[i] - (result.intercept + result.slope * xs[i])));
     const double span = *y_high - *y_low;
     if (!(span > 0.0))
-        fail_rows(y_name + " is constant over the rows with " + range);
+        fail_rows(y_name + " is constant over the rows with " + rows);
     result.error_pct = 100.0 * worst / span;
+    return result;
+}
+
+Least least(const Table& table, const std::string& x, double lo, double hi)
+{
+    const std::size_t x_column = table.find(x);
+    const std::string& x_name = table.names[x_column];
+
+    // The first column is the scale that wrdata writes, not a measured quantity.
+    std::vector<std::size_t> measured;
+    for (std::size_t i = 1; i < table.names.size(); ++i)
+        if (i != x_column)
+            measured.push_back(i);
+    if (measured.empty())
+        throw Error(Failure::input, location(table.file, table.header_line) + ": no columns besides the scale and "
+                                        + x_name);
+
+    // Ties go to the earliest row, then to the leftmost column.
+    Least result{0.0, "", 0.0, 0};
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        const double position = table.columns[x_column][row];
+        if (position < lo || position > hi)
+            continue;
+        for (std::size_t column : measured) {
+            const double value = table.columns[column][row];
+            if (!result.column.empty() && !(value < result.value))
+                continue;
+            result.value = value;
+            result.column = table.names[column];
+            result.x = position;
+        }
+        ++result.rows;
+    }
+    if (result.rows == 0)
+        throw Error(Failure::measurement,
+                    table.file + ": least over " + x_name + ": 0 rows with " + range(lo, x_name, hi));
+    return result;
+}
+
+Spread spread(const Table& table, const std::string& x, const std::string& y, double lo, double hi)
+{
+    const std::size_t x_column = table.find(x);
+    const std::size_t y_column = table.find(y);
+    const std::string& x_name = table.names[x_column];
+    const std::string& y_name = table.names[y_column];
+
+    auto fail_rows = [&](const std::string& message) {
+        throw Error(Failure::measurement, table.file + ": " + y_name + " over " + x_name + ": " + message);
+    };
+    const std::string rows = range(lo, x_name, hi);
+
+    Spread result{0.0, 0.0, 0.0, 0.0, 0};
+    double sum = 0.0;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        const double position = table.columns[x_column][row];
+        if (position < lo || position > hi)
+            continue;
+        const double value = table.columns[y_column][row];
+        result.low = result.rows ? std::min(result.low, value) : value;
+        result.high = result.rows ? std::max(result.high, value) : value;
+        sum += value;
+        ++result.rows;
+    }
+    if (result.rows < 2)
+        fail_rows(count_of_rows(result.rows) + " with " + rows + ", need 2");
+
+    // A mean lost in the rounding of the sum is taken as zero.
+    result.mean = sum / result.rows;
+    const double rounding = result.rows * std::numeric_limits<double>::epsilon()
+                            * std::max(std::fabs(result.low), std::fabs(result.high));
+    if (!(std::fabs(result.mean) > rounding))
+        fail_rows(y_name + " has a mean of zero over the rows with " + rows);
+    result.spread_pct = 100.0 * (result.high - result.low) / std::fabs(result.mean);
     return result;
 }
 

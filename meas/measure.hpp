@@ -47,6 +47,21 @@ struct Linearity {
     int rows;
 };
 
+struct Least {
+    double value;
+    std::string column;
+    double x;  // where the least value occurs
+    int rows;
+};
+
+struct Spread {
+    double spread_pct;  // (max - min) / |mean|
+    double low;
+    double high;
+    double mean;
+    int rows;
+};
+
 struct Pulses {
     double narrowest_high_s;
     double narrowest_low_s;
@@ -67,5 +82,10 @@ Pulses pulses(const Signal& signal, const Window& window, std::optional<double> 
 Linearity linearity(const Table& table, const std::string& x, const std::string& y,
                     double lo = -std::numeric_limits<double>::infinity(),
                     double hi = std::numeric_limits<double>::infinity());
+Least least(const Table& table, const std::string& x, double lo = -std::numeric_limits<double>::infinity(),
+            double hi = std::numeric_limits<double>::infinity());
+Spread spread(const Table& table, const std::string& x, const std::string& y,
+              double lo = -std::numeric_limits<double>::infinity(),
+              double hi = std::numeric_limits<double>::infinity());
 
 }  // namespace rtmeas

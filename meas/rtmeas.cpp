@@ -18,6 +18,8 @@ const char* const usage =
     "       rtmeas duty FILE SIGNAL [--from T] [--to T] [--level V]\n"
     "       rtmeas phase FILE REF FB [--from T] [--to T] [--level V]\n"
     "       rtmeas linearity FILE X Y [--lo X0] [--hi X1]\n"
+    "       rtmeas least FILE X [--lo X0] [--hi X1]\n"
+    "       rtmeas spread FILE X Y [--lo X0] [--hi X1]\n"
     "       rtmeas edges FILE SIGNAL [--fall] [--from T] [--to T] [--level V]\n"
     "       rtmeas pulses FILE SIGNAL [--from T] [--to T] [--level V]\n"
     "Numbers take SPICE scale suffixes (f p n u m k meg g t).\n";
@@ -37,6 +39,8 @@ const std::map<std::string, Command> commands = {
     {"duty", {1, {"from", "to", "level"}}},
     {"phase", {2, {"from", "to", "level"}}},
     {"linearity", {2, {"lo", "hi"}}},
+    {"least", {1, {"lo", "hi"}}},
+    {"spread", {2, {"lo", "hi"}}},
     {"edges", {1, {"fall", "from", "to", "level"}}},
     {"pulses", {1, {"from", "to", "level"}}},
 };
@@ -148,6 +152,11 @@ void print(const std::string& name, int value)
     std::cout << name << ' ' << value << '\n';
 }
 
+void print(const std::string& name, const std::string& value)
+{
+    std::cout << name << ' ' << value << '\n';
+}
+
 void run(const Arguments& arguments)
 {
     using namespace rtmeas;
@@ -158,17 +167,34 @@ void run(const Arguments& arguments)
     window.from = arguments.value("from").value_or(window.from);
     window.to = arguments.value("to").value_or(window.to);
     const std::string& command = arguments.command;
+    const double lo = arguments.value("lo").value_or(-std::numeric_limits<double>::infinity());
+    const double hi = arguments.value("hi").value_or(std::numeric_limits<double>::infinity());
 
+    // TABLE MEASURES
     if (command == "linearity") {
-        const auto result = linearity(table, arguments.signals[0], arguments.signals[1],
-                                      arguments.value("lo").value_or(-std::numeric_limits<double>::infinity()),
-                                      arguments.value("hi").value_or(std::numeric_limits<double>::infinity()));
+        const auto result = linearity(table, arguments.signals[0], arguments.signals[1], lo, hi);
         print("error_pct", result.error_pct);
         print("slope", result.slope);
         print("intercept", result.intercept);
         return;
     }
+    if (command == "least") {
+        const auto result = least(table, arguments.signals[0], lo, hi);
+        print("least", result.value);
+        print("column", result.column);
+        print("x", result.x);
+        return;
+    }
+    if (command == "spread") {
+        const auto result = spread(table, arguments.signals[0], arguments.signals[1], lo, hi);
+        print("spread_pct", result.spread_pct);
+        print("min", result.low);
+        print("max", result.high);
+        print("mean", result.mean);
+        return;
+    }
 
+    // WAVEFORM MEASURES
     const Signal first = signal(table, arguments.signals[0]);
     if (command == "freq") {
         const auto result = frequency(first, window, level);

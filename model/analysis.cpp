@@ -99,6 +99,7 @@ JitterEstimate estimate_jitter(const Plant &plant) {
 
     const char *names[] = {"ring", "bias", "vmid", "pump", "ibias", "resistor"};
     for (const char *name : names) estimate.sources.push_back({name, 0, {}});
+    for (const BiasDevice &device : plant.bias_devices) estimate.bias_devices.push_back({device.name, 0, 0, {}});
 
     int points_per_decade = 200;
     double first = 1e3, last = 1e8;
@@ -128,10 +129,23 @@ JitterEstimate estimate_jitter(const Plant &plant) {
             total += psd[source];
         }
         estimate.total_psd.push_back(total);
+        for (size_t d = 0; d < plant.bias_devices.size(); ++d) {
+            const NoiseLaw &law = plant.bias_devices[d].noise;
+            estimate.bias_devices[d].phase_psd.push_back((law.first / (f * f) + law.second / (f * f * f)) * high_pass);
+        }
     }
     for (NoiseSource &source : estimate.sources) {
         source.jitter_s = integrate_jitter(estimate.frequencies, source.phase_psd, carrier);
     }
+
+    // BIAS DEVICES
+    double bias_s = estimate.sources[1].jitter_s;
+    for (DeviceNoise &device : estimate.bias_devices) {
+        device.jitter_s = integrate_jitter(estimate.frequencies, device.phase_psd, carrier);
+        device.bias_share = bias_s > 0 ? std::pow(device.jitter_s / bias_s, 2) : 0;
+    }
+    std::stable_sort(estimate.bias_devices.begin(), estimate.bias_devices.end(),
+                     [](const DeviceNoise &a, const DeviceNoise &b) { return a.jitter_s > b.jitter_s; });
     estimate.total_s = integrate_jitter(estimate.frequencies, estimate.total_psd, carrier);
     return estimate;
 }

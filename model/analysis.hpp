@@ -33,10 +33,19 @@ struct NoiseSource {
     std::vector<double> phase_psd;  // rad^2/Hz at the output, one a frequency
 };
 
+// A part of the bias source, shaped as the bias source is
+struct DeviceNoise {
+    std::string name;
+    double jitter_s = 0;
+    double bias_share = 0;  // of the bias source's variance
+    std::vector<double> phase_psd;
+};
+
 struct JitterEstimate {
     OperatingPoint point;
     std::vector<double> frequencies;
     std::vector<NoiseSource> sources;  // ring, bias, vmid, pump, ibias, resistor
+    std::vector<DeviceNoise> bias_devices;  // largest first
     double total_s = 0;
     std::vector<double> total_psd;
 };

@@ -50,6 +50,16 @@ public:
 
     bool has(const std::string &key) const { return entries_.count(key) > 0; }
 
+    // Keys that begin with prefix, in file order, with their lines
+    std::vector<std::pair<std::string, int>> starting(const std::string &prefix) const {
+        std::vector<std::pair<std::string, int>> keys;
+        for (const auto &[key, found] : entries_) {
+            if (key.rfind(prefix, 0) == 0) keys.push_back({key, found.line});
+        }
+        std::sort(keys.begin(), keys.end(), [](const auto &a, const auto &b) { return a.second < b.second; });
+        return keys;
+    }
+
     const Entry &entry(const std::string &key) {
         auto found = entries_.find(key);
         if (found == entries_.end()) throw std::runtime_error(path_ + ": missing key '" + key + "'");
@@ -94,6 +104,38 @@ std::string not_negative(double value) { return value >= 0 ? "" : "zero or more"
 std::string negative(double value) { return value < 0 ? "" : "negative"; }
 std::string below_one(double value) { return std::abs(value) < 1 ? "" : "a fraction under 1"; }
 
+// Dot-separated words of a to z, 0 to 9, '_' and '+'
+bool device_name(const std::string &name) {
+    if (name.empty() || name.front() == '.' || name.back() == '.' || name.find("..") != std::string::npos) return false;
+    for (char c : name) {
+        if (!((c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_' || c == '+' || c == '.')) return false;
+    }
+    return true;
+}
+
+// noise.bias.device.NAME.a2 and .a3 for each device, in the order of their first key
+std::vector<BiasDevice> read_bias_devices(Reader &reader, const std::string &path) {
+    const std::string prefix = "noise.bias.device.";
+    std::vector<std::string> names;
+    for (const auto &[key, line] : reader.starting(prefix)) {
+        std::string rest = key.substr(prefix.size());
+        size_t dot = rest.rfind('.');
+        std::string name = dot == std::string::npos ? "" : rest.substr(0, dot);
+        std::string term = dot == std::string::npos ? rest : rest.substr(dot + 1);
+        if ((term != "a2" && term != "a3") || !device_name(name)) {
+            throw std::runtime_error(path + ":" + std::to_string(line) + ": '" + key +
+                                     "' is not noise.bias.device.NAME.a2 or .a3 (NAME of a-z, 0-9, _, + and .)");
+        }
+        if (std::find(names.begin(), names.end(), name) == names.end()) names.push_back(name);
+    }
+    std::vector<BiasDevice> devices;
+    for (const std::string &name : names) {
+        devices.push_back({name, {reader.number(prefix + name + ".a2", not_negative),
+                                  reader.number(prefix + name + ".a3", not_negative)}});
+    }
+    return devices;
+}
+
 }  // namespace
 
 Plant read_plant(const std::string &path, bool with_noise) {
@@ -130,7 +172,7 @@ Plant read_plant(const std::string &path, bool with_noise) {
         plant.band[code].p0 = reader.number(prefix + ".p0", positive);
         plant.band[code].p1 = reader.number(prefix + ".p1", negative);
         if (plant.period(code, Plant::vctrl_max) <= 0) {
-            throw std::runtime_error(path + ": " + prefix + " gives no positive period at 0.9 V");
+            throw std::runtime_error(path + ": " + prefix + " gives no positive period at the top of the control range");
         }
     }
     plant.drift_per_k = reader.number("drift_per_k", below_one);
@@ -174,6 +216,7 @@ Plant read_plant(const std::string &path, bool with_noise) {
     }
     plant.ring_noise = {reader.number("noise.ring.a2", not_negative), reader.number("noise.ring.a3", not_negative)};
     plant.bias_noise = {reader.number("noise.bias.a2", not_negative), reader.number("noise.bias.a3", not_negative)};
+    plant.bias_devices = read_bias_devices(reader, path);
     plant.vmid_noise = {reader.number("noise.vmid.white_v2hz", not_negative),
                         reader.number("noise.vmid.flicker_v2", not_negative)};
     plant.pump_noise = {reader.number("noise.pump.white_a2hz", not_negative),

@@ -2,10 +2,12 @@
 
 #include <array>
 #include <string>
+#include <vector>
 
 namespace rintile {
 
 constexpr int band_count = 32;
+constexpr int fixed_legs = 7;  // half-unit legs a ring stage that no band bit switches
 constexpr int level_count = 7;
 constexpr int lowest_ndiv = 6;
 
@@ -23,6 +25,11 @@ struct CurrentLine {
 struct NoiseLaw {
     double first = 0;   // a2, white or rel_white
     double second = 0;  // a3 or flicker
+};
+
+struct BiasDevice {
+    std::string name;  // schematic name, or ring.NAME for a band switch
+    NoiseLaw noise;    // as bias_noise
 };
 
 struct Plant {
@@ -50,10 +57,11 @@ struct Plant {
     NoiseLaw vmid_noise;              // V^2/Hz, V^2
     NoiseLaw pump_noise;              // A^2/Hz, A^2
     NoiseLaw ibias_noise;             // 1/Hz, 1
+    std::vector<BiasDevice> bias_devices;  // parts of bias_noise, in file order; may be empty
 
-    // Control range of the period lines
-    static constexpr double vctrl_min = 0.30;
-    static constexpr double vctrl_max = 0.90;
+    // Control range of the period lines, whose central 80% is 0.44 to 0.74 V
+    static constexpr double vctrl_min = 0.4025;
+    static constexpr double vctrl_max = 0.7775;
 
     double period(int band_code, double vctrl) const;
     double frequency(int band_code, double vctrl) const { return 1.0 / period(band_code, vctrl); }
@@ -64,7 +72,8 @@ struct Plant {
 };
 
 // Throws std::runtime_error naming the file, the line or the missing key. Runs without noise
-// (the step run) may leave the noise keys out.
+// (the step run) may leave the noise keys out, and every plant may leave out the bias devices
+// (noise.bias.device.NAME.a2 and .a3).
 Plant read_plant(const std::string &path, bool with_noise = true);
 
 }  // namespace rintile

@@ -140,7 +140,7 @@ std::string reach(const Plant &nominal, int level, bool inside) {
     double wanted = plant.level_hz(level) * (level == 6 ? (inside ? 1.01 : 0.99) : (inside ? 0.99 : 1.01));
     scale_frequency(plant, wanted / plant.frequency(band, end));
     std::printf("reach level %d %s: band %d ends at %.1f MHz, %.2f MHz a half-unit leg\n", level,
-                inside ? "inside" : "outside", band, wanted / 1e6, wanted / 1e6 / (8 + band));
+                inside ? "inside" : "outside", band, wanted / 1e6, wanted / 1e6 / (fixed_legs + band));
 
     Bench bench(plant);
     if (!bench.cold_start()) return "calibration did not end within 400 us";

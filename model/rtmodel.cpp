@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -26,6 +27,8 @@ const char *usage =
     "       rtmodel step PLANT --band B --vctrl V --ndiv N --stop T --csv FILE\n"
     "                    [--phase-step S --at T] [--freq-step F --at T]\n"
     "       rtmodel compare MODEL.csv TRANSISTOR.csv --column phase|frequency [--from T] [--target HZ]\n";
+
+constexpr size_t bias_devices_shown = 5;
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -112,6 +115,19 @@ int summary(const Arguments &arguments) {
     for (const NoiseSource &source : estimate.sources) {
         std::printf("jitter source %s: %.3f ps\n", source.name.c_str(), source.jitter_s * 1e12);
     }
+    std::vector<DeviceNoise> largest(estimate.bias_devices.begin(),
+                                     estimate.bias_devices.begin() +
+                                         std::min(estimate.bias_devices.size(), bias_devices_shown));
+    if (!largest.empty()) {
+        double listed = 0;
+        for (const DeviceNoise &device : estimate.bias_devices) listed += device.bias_share;
+        std::printf("bias source by device: %zu devices, together %.1f%% of its variance, the largest %zu:\n",
+                    estimate.bias_devices.size(), 100 * listed, largest.size());
+    }
+    for (const DeviceNoise &device : largest) {
+        std::printf("bias device %s: %.3f ps, %.1f%% of the bias variance\n", device.name.c_str(),
+                    device.jitter_s * 1e12, 100 * device.bias_share);
+    }
     NoiseRun run;
     double time_domain = run_noise(plant, run);
     std::printf("jitter of the time-domain run with seeded noise (seed %u, %d reference cycles): %.3f ps\n", run.seed,
@@ -121,13 +137,16 @@ int summary(const Arguments &arguments) {
     if (!csv.empty()) {
         std::ofstream file(csv);
         if (!file) throw std::runtime_error(csv + ": cannot write");
-        file << "freq_hz,total,ring,bias,vmid,pump,ibias,resistor\n";
+        file << "freq_hz,total,ring,bias,vmid,pump,ibias,resistor";
+        for (const DeviceNoise &device : largest) file << ",bias." << device.name;
+        file << '\n';
         auto dbc = [](double psd) { return 10 * std::log10(std::max(psd, 1e-30) / 2); };
         for (size_t k = 0; k < estimate.frequencies.size(); ++k) {
             double f = estimate.frequencies[k];
             if (f < jitter_low_hz || f > jitter_high_hz) continue;
             file << f << ',' << dbc(estimate.total_psd[k]);
             for (const NoiseSource &source : estimate.sources) file << ',' << dbc(source.phase_psd[k]);
+            for (const DeviceNoise &device : largest) file << ',' << dbc(device.phase_psd[k]);
             file << '\n';
         }
         if (!file) throw std::runtime_error(csv + ": write failed");

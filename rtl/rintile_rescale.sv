@@ -6,15 +6,18 @@ module rintile_rescale (
     output logic [4:0] code_new
 );
 
-    // c' = round((8 + c)(8 + b')/(8 + b)) - 8 reduces to a step of round((8 + c)/(8 + b)), at most 5.
-    // Halves round up, which for a move down drops the half step, hence the strict compare there.
+    // c' = round((n + c)(n + b')/(n + b)) - n, with n the ring's fixed half-unit legs, reduces to a
+    // step of round((n + c)/(n + b)), at most 5. Halves round up, which for a move down drops the
+    // half step, hence the strict compare there.
+    localparam logic [9:0] FixedLegs = 10'd7;
+
     logic [9:0] twice_legs;
     logic [9:0] active_legs;
     logic [2:0] step;
     logic [5:0] raised;
 
-    assign twice_legs  = 10'd2 * (10'd8 + {5'd0, code});
-    assign active_legs = 10'd8 + {5'd0, active};
+    assign twice_legs  = 10'd2 * (FixedLegs + {5'd0, code});
+    assign active_legs = FixedLegs + {5'd0, active};
 
     always_comb begin
         step = '0;

@@ -1,4 +1,7 @@
-"""Tuning curves of every band from the vco bench's tuning.csv (band, vctrl_v, freq_mhz)."""
+"""Tuning curves of every band from the vco bench's tuning.csv (band, vctrl_v, freq_mhz).
+
+The shaded control range is the CSV's own range of vctrl unless LOW and HIGH are given.
+"""
 import csv
 import sys
 
@@ -8,19 +11,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
-def main(source, target):
+def main(source, target, span=None):
     curves = {}
     with open(source, newline="") as handle:
         for row in csv.DictReader(handle):
             curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["freq_mhz"])))
     if not curves:
         sys.exit(f"{source}: no rows")
+    if span is None:
+        voltages = [point[0] for points in curves.values() for point in points]
+        span = (min(voltages), max(voltages))
 
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=110)
     for band in sorted(curves):
         points = sorted(curves[band])
         axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", linewidth=1, label=str(band))
-    axes.axvspan(0.36, 0.84, color="0.92", zorder=0)
+    axes.axvspan(*span, color="0.92", zorder=0)
     axes.axhspan(300, 600, color="#dde8f5", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
@@ -32,6 +38,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_tuning.py tuning.csv out.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: plot_tuning.py tuning.csv out.png [LOW HIGH]")
+    main(sys.argv[1], sys.argv[2], tuple(float(value) for value in sys.argv[3:]) or None)

@@ -412,6 +412,92 @@ void test_linearity()
     CHECK_FAILS(linearity(line_table({1, 2, 3}, {4, 4, 4}), "x", "y"), Failure::measurement, "y is constant");
 }
 
+// LEAST
+void test_least()
+{
+    const Table table = read_table(cases + "/least.txt");
+
+    // least in the middle column, last row, negative
+    const auto whole = least(table, "vctrl_v");
+    CHECK_NEAR(whole.value, -0.05, 1e-15);
+    CHECK(whole.column == "xmb");
+    CHECK_NEAR(whole.x, 0.9, 1e-15);
+    CHECK(whole.rows == 7);
+
+    // the window leaves out the row at 0.9 V
+    const auto cut = least(table, "vctrl_v", 0.25, 0.85);
+    CHECK_NEAR(cut.value, 0.09, 1e-15);
+    CHECK(cut.column == "xmc");
+    CHECK_NEAR(cut.x, 0.8, 1e-15);
+    CHECK(cut.rows == 6);
+
+    const auto low = least(table, "vctrl_v", 0.25, 0.65);
+    CHECK_NEAR(low.value, 0.2, 1e-15);
+    CHECK(low.column == "xma");
+    CHECK_NEAR(low.x, 0.5, 1e-15);
+
+    // the scale is not a measured column
+    const auto single = least(table, "vctrl_v", 0.25, 0.35);
+    CHECK_NEAR(single.value, 0.35, 1e-15);
+    CHECK(single.column == "xmb");
+    CHECK(single.rows == 1);
+    const auto scale = least(parse("time x a\n0 1 5\n1 2 4\n"), "x");
+    CHECK(scale.value == 4.0 && scale.column == "a" && scale.x == 2.0);
+    CHECK(least(table, "v-sweep").column == "xmb");
+
+    // least first and last, in either column
+    const auto first = least(parse("x a b\n0 -3 2\n1 1 -2\n2 4 5\n"), "x");
+    CHECK(first.value == -3.0 && first.column == "a" && first.x == 0.0);
+    const auto last = least(parse("x a b\n0 -2 2\n1 1 -1\n2 4 -3\n"), "x");
+    CHECK(last.value == -3.0 && last.column == "b" && last.x == 2.0);
+    const auto swapped = least(parse("x a b\n0 2 -3\n1 -2 1\n2 5 4\n"), "x");
+    CHECK(swapped.value == -3.0 && swapped.column == "b" && swapped.x == 0.0);
+
+    // ties go to the earliest row, then the leftmost column
+    const auto tie = least(parse("x a b\n0 2 1\n1 1 1\n"), "x");
+    CHECK(tie.column == "b" && tie.x == 0.0);
+    CHECK(least(parse("x a b\n0 1 1\n1 1 1\n"), "x").column == "a");
+
+    CHECK_FAILS(least(table, "vctrl"), Failure::input, "no signal 'vctrl'");
+    CHECK_FAILS(least(parse("x\n0\n1\n"), "x"), Failure::input, "memory:1: no columns besides the scale and x");
+    CHECK_FAILS(least(parse("time x\n0 1\n"), "x"), Failure::input, "no columns besides");
+    CHECK_FAILS(least(table, "vctrl_v", 1.0, 2.0), Failure::measurement, "least over vctrl_v: 0 rows with 1 <= vctrl_v <= 2");
+    CHECK_FAILS(least(read_table(cases + "/bad_field.txt"), "time"), Failure::input, "bad_field.txt:4: field 2");
+}
+
+// SPREAD
+void test_spread()
+{
+    const Table table = read_table(cases + "/spread.txt");
+
+    // 294 to 306 about a mean of 300
+    const auto inside = spread(table, "v-sweep", "i0", 0.35, 0.85);
+    CHECK_NEAR(inside.spread_pct, 4.0, 1e-12);
+    CHECK(inside.low == 294.0 && inside.high == 306.0);
+    CHECK_NEAR(inside.mean, 300.0, 1e-12);
+    CHECK(inside.rows == 5);
+
+    // the rows at 0.3 and 0.9 V hold 400 and 200, same mean
+    const auto whole = spread(table, "v-sweep", "i0");
+    CHECK_NEAR(whole.spread_pct, 200.0 / 3.0, 1e-12);
+    CHECK(whole.rows == 7);
+
+    // negative values, taken against the mean's magnitude
+    const auto negative = spread(table, "v-sweep", "i0_negative", 0.35, 0.85);
+    CHECK_NEAR(negative.spread_pct, 4.0, 1e-12);
+    CHECK_NEAR(negative.mean, -300.0, 1e-12);
+    CHECK(negative.low == -306.0 && negative.high == -294.0);
+
+    CHECK_NEAR(spread(line_table({0, 1, 2}, {5, 5, 5}), "x", "y").spread_pct, 0.0, 1e-15);
+
+    CHECK_FAILS(spread(table, "v-sweep", "offset", 0.35, 0.85), Failure::measurement, "offset has a mean of zero");
+    CHECK_FAILS(spread(line_table({0, 1}, {0, 0}), "x", "y"), Failure::measurement, "y has a mean of zero");
+    CHECK_FAILS(spread(table, "v-sweep", "i0", 0.55, 0.65), Failure::measurement, "i0 over v-sweep: 1 row with 0.55 <= v-sweep <= 0.65, need 2");
+    CHECK_FAILS(spread(table, "v-sweep", "i0", 1.0, 2.0), Failure::measurement, "0 rows with");
+    CHECK_FAILS(spread(table, "v-sweep", "i1"), Failure::input, "no signal 'i1'");
+    CHECK_FAILS(spread(table, "vctrl", "i0"), Failure::input, "no signal 'vctrl'");
+}
+
 // PULSES
 void test_pulses()
 {
@@ -480,7 +566,8 @@ int main(int argc, char** argv)
     const std::map<std::string, std::function<void()>> groups = {
         {"reader", test_reader},       {"crossings", test_crossings}, {"frequency", test_frequency},
         {"duty", test_duty},           {"phase", test_phase},         {"linearity", test_linearity},
-        {"pulses", test_pulses},       {"ngspice", test_ngspice},
+        {"least", test_least},         {"spread", test_spread},       {"pulses", test_pulses},
+        {"ngspice", test_ngspice},
     };
 
     if (argc != 3 || !groups.count(argv[1])) {

@@ -34,16 +34,14 @@ cw_vctrl vctrl 0 20f
 * The filter starts at 0.6 V with the pump open, so the first close follows an open pump at rest.
 .ic v(vctrl)=0.6 v(xlpf.mid)=0.6
 
-.save v(vctrl) @c.xlpf.xc2.c1[i] @c.xlpf.xc1a.c1[i] @c.xlpf.xc1b.c1[i] @c.xlpf.xc1c.c1[i]
-+ @c.xlpf.xc1d.c1[i] @c.xlpf.xc1e.c1[i] @c.xlpf.xc1f.c1[i]
+.save v(vctrl) @PLATES@
 .tran 10p @STOP@ 0 @TMAX@
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let ifilter = @c.xlpf.xc2.c1[i] + @c.xlpf.xc1a.c1[i] + @c.xlpf.xc1b.c1[i] + @c.xlpf.xc1c.c1[i]
-+ + @c.xlpf.xc1d.c1[i] + @c.xlpf.xc1e.c1[i] + @c.xlpf.xc1f.c1[i]
+let ifilter = @PLATE_SUM@
 wrdata pulse.txt ifilter v(vctrl)
 .endc
 .end

@@ -102,9 +102,11 @@ noise v(sense_ibias) vhold_pump dec 10 1k 100meg
 setplot previous
 wrdata ibias.txt onoise_spectrum
 
-noise v(frequency) vhold_pump dec 10 1k 100meg
+* A summary at every point keeps each device's output noise in the plot.
+noise v(frequency) vhold_pump dec 10 1k 100meg 1
 setplot previous
 wrdata bias.txt onoise_spectrum
+wrdata bias_devices.txt all
 quit 0
 .endc
 .end

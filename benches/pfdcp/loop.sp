@@ -26,8 +26,8 @@ xcp up up_b dn dn_b cp_en preset vmid ibias vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 
 * VCTRL LOAD
-* Copy of the vcobias input follower, with a resistor in place of its I0/4 sink (24 uA at 0.6 V).
-XMF vdd vctrl follower 0 sg13_lv_nmos w=100u l=1u ng=10 $ same as XMF1 in vcobias
+* Copy of the vcobias input follower, with a resistor in place of its sink (about 28 uA at tt).
+XMF vdd vctrl follower 0 sg13_lv_nmos w=400u l=1.5u ng=40 $ same as XMF1 in vcobias
 XRF follower 0 0 rppd w=1u l=58u $ about 15 kohm
 
 * ESTIMATED WIRE LOADS

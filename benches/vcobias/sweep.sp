@@ -7,7 +7,7 @@ vcobias starving current over vctrl
 * vcobias has a supply of its own, so that its power is read apart from the ring and the sense legs.
 vdd vdd 0 {vdd}
 vsupply_bias vdd_bias 0 {vdd}
-vctrl vctrl 0 0.6
+vctrl vctrl 0 @MID@
 vhalf half 0 {vdd/2}
 
 * BIAS
@@ -45,9 +45,9 @@ vcopy_p copy_p track_p 0
 * STARVING LEGS
 * A copy of one stage's fixed legs on each bias net, drains held at vdd/2, where a ring output
 * crosses its threshold.
-XLEG_N leg_n vbn 0 0 sg13_lv_nmos w=1.8u l=0.26u ng=1 m=8
+XLEG_N leg_n vbn 0 0 sg13_lv_nmos w=1.8u l=0.26u ng=1 m=@FIXED_LEGS@
 vleg_n half leg_n 0
-XLEG_P leg_p vbp vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=8
+XLEG_P leg_p vbp vdd vdd sg13_lv_pmos w=1.9u l=0.26u ng=1 m=@FIXED_LEGS@
 vleg_p leg_p half 0
 
 .options sparse
@@ -55,6 +55,8 @@ vleg_p leg_p half 0
 .control
 set wr_singlescale
 set wr_vecnames
+* The bench writes the device probes, since device names differ between schematic and extraction.
+.include @SAVES@
 dc vctrl @FROM@ @TO@ @STEP@
 let vctrl_v = v(vctrl)
 let branch_n = i(vcopy_n)
@@ -62,7 +64,8 @@ let branch_p = i(vcopy_p)
 let leg_n = i(vleg_n)
 let leg_p = i(vleg_p)
 let supply_bias = -i(vsupply_bias)
-wrdata @WAVE@ vctrl_v branch_n branch_p leg_n leg_p supply_bias
+.include @PROBES@
+wrdata @WAVE@ vctrl_v branch_n branch_p leg_n leg_p supply_bias i0
 quit 0
 .endc
 .end

@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -87,7 +88,7 @@ void test_plant(const std::string &cases) {
     near(plant.kvco(18, 0.623), 465e6, 1e4, "Kvco of band 18");
     near(plant.vctrl_for(18, 600e6), 0.623, 1e-6, "vctrl for 600 MHz");
     expect(plant.nearest_band(600e6) == 18, "nearest band to 600 MHz");
-    near(plant.period(0, 0.1), plant.period(0, 0.3), 1e-18, "period clamped below 0.3 V");
+    near(plant.period(0, 0.1), plant.period(0, Plant::vctrl_min), 1e-18, "period clamped below the control range");
     expect(plant.restart_skew_s[0] < 0 && plant.restart_skew_s[6] < 0, "restart skews read");
 
     auto refused = [&](const std::string &name, const std::string &fragment) {
@@ -158,6 +159,54 @@ void test_analysis(const std::string &cases) {
     expect(static_phase_error(plant, 0.6) > 0, "static error sign");
 }
 
+// BIAS DEVICES
+
+// The fixture with lines added, written beside the test
+std::string plant_with(const std::string &cases, const std::string &name, const std::string &lines) {
+    std::ifstream source(cases + "/plant_test.txt");
+    std::ofstream target(name);
+    target << source.rdbuf() << lines;
+    if (!source || !target) throw std::runtime_error(name + ": cannot write");
+    return name;
+}
+
+void test_bias_devices(const std::string &cases) {
+    // A quarter and three quarters of the fixture's bias noise (a2 300, a3 6e7)
+    Plant plant = read_plant(plant_with(cases, "plant_devices.txt",
+                                        "noise.bias.device.xma.a2 75\n"
+                                        "noise.bias.device.xma.a3 1.5e7\n"
+                                        "noise.bias.device.ring.xmb.a2 225\n"
+                                        "noise.bias.device.ring.xmb.a3 4.5e7\n"));
+    expect(plant.bias_devices.size() == 2, "two bias devices read");
+    JitterEstimate estimate = estimate_jitter(plant);
+    expect(estimate.bias_devices.size() == 2 && estimate.bias_devices[0].name == "ring.xmb" &&
+               estimate.bias_devices[1].name == "xma",
+           "bias devices largest first");
+    if (estimate.bias_devices.size() == 2) {
+        near(estimate.bias_devices[0].bias_share, 0.75, 1e-9, "share of ring.xmb");
+        near(estimate.bias_devices[1].bias_share, 0.25, 1e-9, "share of xma");
+        near(estimate.bias_devices[1].jitter_s / estimate.sources[1].jitter_s, 0.5, 1e-9, "jitter of xma");
+    }
+    near(estimate_jitter(read_plant(cases + "/plant_test.txt")).total_s, estimate.total_s, 1e-18,
+         "devices leave the total alone");
+
+    auto refused = [&](const std::string &lines, const std::string &fragment) {
+        try {
+            read_plant(plant_with(cases, "plant_devices_refused.txt", lines));
+            expect(false, "'" + lines + "' was accepted");
+        } catch (const std::runtime_error &error) {
+            expect(std::string(error.what()).find(fragment) != std::string::npos,
+                   "'" + std::string(error.what()) + "' lacks '" + fragment + "'");
+        }
+    };
+    refused("noise.bias.device.xma.a4 1\n", "'noise.bias.device.xma.a4' is not noise.bias.device.NAME.a2");
+    refused("noise.bias.device..a2 1\nnoise.bias.device..a3 1\n", "'noise.bias.device..a2' is not");
+    refused("noise.bias.device.XMA.a2 1\nnoise.bias.device.XMA.a3 1\n", "'noise.bias.device.XMA.a2' is not");
+    refused("noise.bias.device.xma.a2 1\n", "missing key 'noise.bias.device.xma.a3'");
+    refused("noise.bias.device.xma.a2 1e-3x\nnoise.bias.device.xma.a3 1\n", "noise.bias.device.xma.a2 '1e-3x' is not a finite number");
+    refused("noise.bias.device.xma.a2 -1\nnoise.bias.device.xma.a3 1\n", "must be zero or more");
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -170,6 +219,7 @@ int main(int argc, char **argv) {
         {"plant", [&] { test_plant(argv[2]); }},
         {"loop", [&] { test_loop(argv[2]); }},
         {"analysis", [&] { test_analysis(argv[2]); }},
+        {"bias_devices", [&] { test_bias_devices(argv[2]); }},
     };
     auto group = groups.find(argv[1]);
     if (group == groups.end()) {

@@ -23,10 +23,10 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 | biasref | circuits/biasref.sp | beta-multiplier reference on rppd and rsil with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
 | pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference passes a matching kit flip-flop; a lock-window flip-flop sets late |
 | cp | circuits/cp.sp | pump of 25 µA whose sources always run, cp_en steering both branches to a unity-gain hold buffer while open, and a preset switch to vmid |
-| lpf | circuits/lpf.sp | 12.5 kΩ of rppd in series with 40 pF of cap_cmim, and 0.7 pF across |
-| vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads and a folded output stage of at least 250 µA; the converter's current comes from a replica of the output stage |
-| ring | circuits/ring.sp | five current-starved stages, each with 8 fixed and 31 switched half-unit legs (band[4:0]); one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop and passed to the NAND stage only while its output is high |
-| vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds near 0.40 and 0.80 V and about 20 mV of hysteresis, vhi and vlo to the controller |
+| lpf | circuits/lpf.sp | 7.5 kΩ of rppd in series with 60 pF of cap_cmim, and 0.7 pF across |
+| vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads driving an output stage of at least 250 µA a branch, every device in fingers of at most 10 µm; the converter's current comes from a replica of the output stage, and the ring's bias diodes are made of its own leg units |
+| ring | circuits/ring.sp | five current-starved stages, each with 7 fixed and 31 switched half-unit legs (band[4:0]) and an off dummy at each row's end; one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop and passed to the NAND stage only while its output is high |
+| vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds at 0.40 and 0.583 of vdd (0.48 and 0.70 V at 1.2 V) and about 20 mV of hysteresis, vhi and vlo to the controller |
 | divider | circuits/divider.sp | TSPC counter dividing by ndiv (6 to 12) on stage 3 of the ring, div_sync retimed by a kit flip-flop |
 | outbuf | circuits/outbuf.sp | tap inverters (the first skewed to centre the duty cycle), the kit's clock gate sg13g2_lgcp_1 and the output inverters |
 | ctrl | rtl/rintile_ctrl.sv and the modules beside it | start-up sequencer, band search, lock detection, level table, band tracking on vhi and vlo, standby, level change, output gating and registers (doc/controller.md) |
@@ -86,9 +86,9 @@ The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic 
 | Cell | Size | Area |
 |---|---|---|
 | ring | 178.5 × 42.2 µm | 7531 µm² |
-| vcobias | 101.0 × 88.6 µm | 8949 µm² |
+| vcobias | 124.1 × 155.2 µm | 19 258 µm² |
 
-The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched pairs sit side by side in one orientation, and vbp and vbn leave its east edge beside their decoupling capacitors.
+The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and leg-unit diodes along the vss rail, the followers and the converter pair (each half in its own n-well) in the middle, the output units in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
 
 `make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 812 transistor instances to 197. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
 
@@ -117,7 +117,7 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's run started in lock with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's run started in lock with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 

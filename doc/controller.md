@@ -29,7 +29,7 @@ The controller (rtl/, top module rintile_ctrl) calibrates the oscillator bands a
 | lock | out | the loop is locked at the level in force |
 | ready | out | calibration has ended |
 | cal_err | out | a level was marked invalid |
-| band[4:0] | out | band code, 8 + band half-unit legs |
+| band[4:0] | out | band code, 7 + band half-unit legs |
 | ndiv[3:0] | out | divide ratio 6 to 12 in binary |
 | ring_en, div_sync | out | ring and divider enable, the same flip-flop, retimed beside the ring on the rising edge of ref_clk |
 | cp_en | out | pump closed and detector out of reset, from a falling-edge flip-flop |
@@ -95,7 +95,7 @@ While the level in force is locked, the controller keeps the state of vhi and vl
 - at a level change or a standby exit, before the new band is applied;
 - at once if lock is lost while a flag is up, or was up in the last locked cycle. The level is then restarted at the moved band, keeping vctrl, with clk_en low.
 
-When the active level moves from code b to b', every other valid level's code c is rescaled as c' = round((8 + c)(8 + b') / (8 + b)) − 8, clamped to 0 to 31. A half rounds up. The rescale walks the seven entries one a cycle. A code at 0 or 31 cannot move further, so the level counts as moved and nothing is rescaled.
+When the active level moves from code b to b', every other valid level's code c is rescaled as c' = round((7 + c)(7 + b') / (7 + b)) − 7, with 7 the ring's fixed half-unit legs, clamped to 0 to 31. A half rounds up. The rescale walks the seven entries one a cycle. A code at 0 or 31 cannot move further, so the level counts as moved and nothing is rescaled.
 
 A lost lock with both flags down waits for the loop to pull in again, and lock re-asserts by itself. If lock has not returned 400 cycles (8 µs) after it was lost or after the restart, the controller looks at the flags. With a flag up and no move since the last lock, it moves the band. Otherwise, that is when a moved band still fails or when the loop fails with both flags down, the level is searched again. That search presets vctrl for 256 cycles, runs the trials and the lock trial with its one retry, and marks the level invalid when both fail. The level in force is then chosen again as at the end of calibration.
 

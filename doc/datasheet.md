@@ -39,7 +39,7 @@ standby_req ►│                                                              
 | cp | 25 µA charge pump with a hold buffer and a preset switch to vmid |
 | lpf | 12.5 kΩ in series with 40 pF, and 0.7 pF across, on rppd and cap_cmim |
 | vcobias | reciprocal-current bias, vctrl to vbp and vbn |
-| ring | five current-starved stages, 8 fixed and 31 switched half-unit legs each (band[4:0]), stopped and started by ring_en |
+| ring | five current-starved stages, 7 fixed and 31 switched half-unit legs each (band[4:0]), stopped and started by ring_en |
 | vmon | two comparators on vctrl, vhi above about 0.80 V and vlo below about 0.40 V |
 | divider | TSPC counter dividing the ring by ndiv (6 to 12), started by div_sync |
 | outbuf | tap inverters, the kit's clock gate sg13g2_lgcp_1 and the output driver |
@@ -73,7 +73,7 @@ The nets between the two parts stay inside the IP:
 | fb_clk | divider | controller, pfd | divided ring clock |
 | late | pfd | controller | phase error beyond the lock window, 0.75 to 1.50 ns over the corners (lock_window rows), asynchronous |
 | vhi, vlo | vmon | controller | vctrl near the top or the bottom of its range, asynchronous |
-| band[4:0] | controller | ring | band code, 8 + band half-unit legs a stage |
+| band[4:0] | controller | ring | band code, 7 + band half-unit legs a stage |
 | ndiv[3:0] | controller | divider | divide ratio 6 to 12, binary |
 | ring_en, div_sync | controller | ring, divider | run enable, retimed beside the ring on the next rising edge of ref_clk |
 | cp_en | controller | pfd, cp | pump closed and detector out of reset, from a falling-edge flip-flop |
@@ -357,7 +357,7 @@ The table repeats the lock run of the loop bench of the sign-off run of revision
 | vcobias | 101.0 × 88.6 µm | 8949 µm² | drawn, layout/vcobias.tcl |
 | controller, routed | core 318.24 × 313.74 µm, die 353.61 µm square | 99 845 µm² core, 42 981 µm² of cells | flow/run.sh, 2736 standard cells (337 flip-flops) and 16 077 fill cells |
 
-The areas of the drawn cells are those that the rintile_vco release run (revision 42f8f92, whose drawn cells, benches and configuration are the same at 0eef26b) reports. The controller's figures are those of the flow bench in the rintile release run of revision 0eef26b. The other analog blocks are not drawn. Of them, the filter's capacitors alone take about 27,100 µm² of MIM plate: six plates of 66.6 µm for C1 and one of 21.5 µm for C2 (circuits/lpf.sp).
+The areas of the drawn cells are those that the rintile_vco release run (revision 42f8f92, whose drawn cells, benches and configuration are the same at 0eef26b) reports. The controller's figures are those of the flow bench in the rintile release run of revision 0eef26b. The other analog blocks are not drawn. Of them, the filter's capacitors alone take about 40,400 µm² of MIM plate: eight plates of 70.7 µm for C1 and one of 21.5 µm for C2 (circuits/lpf.sp).
 
 In the rintile_vco release run both drawn cells show no DRC violation in the kit's KLayout deck (antenna and density rules not run) and match their schematics in LVS (ring 197 devices and 13 ports, vcobias 27 devices and 6 ports). The extraction is capacitance only, with 896.6 fF of wiring in the ring and 426.2 fF in vcobias.
 

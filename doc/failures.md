@@ -38,7 +38,14 @@ Each failure met while building the blocks, the controller and the model, with i
 - With 2.5 ns of settling a step, the vco staircase read 2.0% period error on a band whose settled error is 0.76%, and lagged 2.5% at 0.84 V, because vb1 in vcobias settles over several ns and the ring adds a tail of about 10 ns. With 8 ns, ss_hot read 3.17%. Fix: 12 ns of settling a step.
 - Doubling the follower sinks (XMKO and XMKR) to speed up vcobias moved its operating point and worsened the settled linearity at ss_hot (2.78% against 2.56%), so it was not kept.
 - The output branches carried 179 µA at ss_hot and 0.36 V, under the 250 µA that the noise budget needs. Fix: 18 output units in place of 12 with the reference diodes scaled alike, 275 µA there and 557 µA at tt, at 1.67 mW for vcobias against its 1.2 mW budget.
-- XMBD, XMB1 and XMB2 were written and drawn as single 40 µm fingers of sg13_lv_pmos at l = 1 µm. The kit's model gives such a finger less current than one of 20 µm (3.5 against 16.3 µA at |vgs| 0.5 V and |vds| 0.8 V, tt), and four fingers of 10 µm 41.8 µA, so the simulated converter current and sink ratios are not those of the drawn sizes. A fingered copy draws 1.39 mW at tt against 1.74 mW and runs the ring 7 to 11% slower at tt. Listed as vcobias_fingers, not mended: the mend needs vcobias redrawn and every bench rerun.
+- The I0 diode and sources (XMBD, XMB1, XMB2) were single 40 µm fingers and XMRS, XMKD, XMKR and XMKO single 20 µm fingers. The kit's PSP card gives a 40 µm finger 3.5 µA where four 10 µm fingers give 41.8 µA, so every figure that passed through vcobias came from devices outside the model's fitted range. Fix: every device in fingers of at most 10 µm, ratioed devices in equal fingers, checked on every circuit and both extractions by tests/finger_width.py.
+- In fingers, with the I0 sources at 1 µm and a follower between the square-law load and the output units, every device stayed 50 mV out of triode only from 0.41 to 0.555 V of vctrl over the three corners, and I0 fell 9 to 18% across 0.36 to 0.84 V at ss_hot. The input follower's gate-source voltage falls by about 0.1 V from −40 to 125 °C, which moves each corner's window, and XMB1, XMB2 and the output follower's sink ran out at the top at ss_hot. Fix: I0 sources at 3 µm (droop 0.9 to 1.2%), a wider pair at 1.5 µm, the output follower removed and the control range set to 0.44 to 0.74 V, where every device holds at least 57 mV at every corner.
+- With the ring's bias diodes made of leg units, as a mirror needs, the output branch's spread over corners reached the legs whole: 2.8:1 in current from ss_hot to ff_cold with the output follower, so that 600 MHz at ss_hot needed band 31 while band 0 at ff_cold already ran at 298.8 MHz (schematic vcobias, extracted ring). The follower's gate-source voltage falls with temperature and the output overdrive V0 with it. Fix: the load drives the output units directly, so V0 = vdd − Vtn − |Vtp| rises at ss_hot against ff_cold. The spread fell to 2.4:1, band 0 at ff_cold to 260 MHz, and 600 MHz at ss_hot moved to band 27 at 0.63 V.
+- Period linearity at ss_hot read 2.53% with x centred at V0/4 at tt, because the ring adds a convex bow of its own at ss_hot about as large as the bias's. Fix: fewer replica units put x a little under V0/4, which bends 1/I the other way at tt and ff_cold and straightens ss_hot: 2.04%, 1.01% and 1.43% at ss_hot, tt and ff_cold (schematic vcobias with 28 output units, extracted ring).
+- With the bias diodes in 16 leg units at 0.26 µm, the model put vcobias at 8.06 ps of the 9.28 ps jitter estimate at tt and 10.05 of 11.23 ps at tt run at 125 °C, led by XMND (21 to 27% of the bias's variance) and the I0 reference chain (XMBD, XMRM, XMOR, XMAR, 32%). Fix: the converter, its replica and references at twice the current in twice the fingers, and the output stage at 1.5 times (45 units, 24 leg units per diode).
+- XMBD, XMB1 and XMB2 were written and drawn as single 40 µm fingers of sg13_lv_pmos at l = 1 µm. The kit's model gives such a finger less current than one of 20 µm (3.5 against 16.3 µA at |vgs| 0.5 V and |vds| 0.8 V, tt), and four fingers of 10 µm 41.8 µA, so the simulated converter current and sink ratios are not those of the drawn sizes. A fingered copy draws 1.39 mW at tt against 1.74 mW and runs the ring 7 to 11% slower at tt. First listed as vcobias_fingers, then mended with the redesigned converter above, redrawn and extracted.
+- With the redesigned converter drawn and extracted, 600 MHz at ss_hot needed band 30 at 0.588 V, which left band tracking a single band upwards, while band 0 at ff_cold already ran at 261.5 MHz, 3% under the 270 MHz that the range's margin allows. A faster unit leg alone would take ff_cold past 270 MHz. Fix: 7 fixed half-unit legs in place of 8, with an off dummy at each row's end, and the bias diodes in 21 leg units in place of 24, so every leg carries 14% more current and band 0 keeps its frequency while the upper bands run faster. 600 MHz then sits in band 27 at 0.590 V at ss_hot, band 16 at 0.599 V at tt and band 8 at 0.577 V at ff_cold, with band 0 at ff_cold at 257.7 MHz (vco bench, extracted ring and vcobias).
+- In the fingered vcobias layout the I0 sources, four rows of 10 µm fingers, failed the kit's LU.a rule (every part of a P+ diffusion in an n-well within 20 µm of an n-well tie) in their middle rows, because their only ties lay under the block and in the vdd rail. Fix: a tie row between the second and third rows, 0.9 µm more height.
 
 ## cp
 - A plain NMOS dn mirror rose 7% over vctrl 0.36 to 0.84 V, because the lv NMOS has poor output resistance even at 8 µm length (about 2% per 100 mV). Fix: a wide-swing cascode mirror with a matching cascode on the reference side.
@@ -56,6 +63,7 @@ Each failure met while building the blocks, the controller and the model, with i
 ## lpf
 - With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, at least 63.0° and 1.53 to 2.51 MHz over the corners.
 - With the extracted ring, Kvco at ss_hot rose to 609 MHz/V, and the model bench at ss_hot gave 59.9° at level 0 (2.49 MHz), with the blocks on vctrl adding 0.37 pF to the filter's 0.9 pF. Fix: C2 = 0.7 pF, which the model puts at 62.0° and 2.52 MHz there, from the same fitted plant with C2 changed.
+- With the control range at 0.44 to 0.74 V and the ring re-centred on the new bias, the 7.5 kΩ, 50 pF and 0.7 pF filter gave 59.8° at ff_cold, levels 4 to 6 (1.57 MHz), because its zero at 424 kHz gives too little lead at ff_cold's low bandwidth. Fix: C1 = 60 pF in eight plates, with the zero at 354 kHz. The model then gives at least 61.8° and 1.56 to 2.27 MHz at every level, corner and 125 °C run and at ff, 125 °C, 1.14 V, bcs.
 
 ## vmon
 - A 10 mV/µs ramp added about 2.5 mV of comparator delay to each threshold, so the hysteresis read 24.5 mV. Fix: the bench ramps at 2.5 mV/µs.
@@ -94,6 +102,7 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## model bench
 - The first band runs ramped each band bit over a whole hold, because each PWL point repeated the new level at both ends of the edge. Fix: the old level at the edge's start and the new one 0.1 ns later.
+- The cp_pulse bench summed the currents of six named C1 plates, so with C1 in eight plates it read the pump at 18.1 µA instead of 24.1 µA at tt, and the model put the bandwidth 25% low and the jitter estimate at 8.92 ps instead of 7.63 ps. Fix: the bench sums every cap_cmim plate that it finds in lpf.
 - Codes held in counting order read up to 2.5% off after a carry, because vbp and vbn recover from a leg-group switch with a time constant of about 5 ns. Fix: Gray order, and a settling time that grows with the group switched.
 
 ## duty and pfdcp benches

@@ -49,6 +49,48 @@ The extracted ring runs at 0.90 to 0.94 of its schematic at the same code and vc
 
 With the extracted ring, Kvco at ss_hot rose from 557 to 609 MHz/V, and the model bench at ss_hot printed 59.9° at level 0. C2 went from 0.9 to 0.7 pF, which the model puts at 62.0° and 2.52 MHz there from the same fitted plant (jitter 10.39 against 10.59 ps). The sign-off run gives the figures of the built filter at every corner.
 
+## Redesigned converter and re-centred ring
+
+vcobias was redesigned for the 0.44 to 0.74 V span that its stack holds, in fingers of at most 10 µm, redrawn and extracted, and the ring re-centred on it with 7 fixed half-unit legs and bias diodes of 21 leg units. These runs were made with `signoff sim` on the working design before its CI run, one bench and corner a command with several side by side: the ring and vcobias from their merged extraction and the other blocks on their schematics. The crossings were added as corners in a scratch configuration that includes signoff/rintile.toml. The sign-off run in CI repeats the corner figures.
+
+The vco bench (signoff/rintile_vco.toml at the corners, the scratch configuration at the crossing):
+
+| corner | band 0 low | band 31 high | overlap | period linearity | Kvco at 600 MHz (band, vctrl) | pushing |
+|---|---|---|---|---|---|---|
+| tt | 164.7 MHz | 1081.0 MHz | 79.4% | 1.010% | 772 MHz/V (16, 0.599 V) | 259 %/V |
+| ss_hot | 117.2 MHz | 807.0 MHz | 87.2% | 1.870% | 865 MHz/V (27, 0.590 V) | 259 %/V |
+| ff_cold | 257.7 MHz | 1540.8 MHz | 61.3% | 1.282% | 538 MHz/V (8, 0.577 V) | 230 %/V |
+| ss_hot_bcs | 117.1 MHz | 819.7 MHz | 86.9% | 2.004% | 817 MHz/V (27, 0.584 V) | 259 %/V |
+
+Every corner keeps 10% of margin on the range (band 0 at most 270 MHz, band 31 at least 660 MHz), and period linearity is inside 2.5% at the corners and 3% at ss_hot_bcs, where it was 3.425% before. The model bench picks its operating point at vmid, which is vdd/2 and so 0.57 V at ss_hot, and there puts 600 MHz in band 28 at 0.566 V (level 6), one band above the vco bench's choice at the middle of the span.
+
+The vcobias bench, at the corners and the four crossings:
+
+| corner | least vds − vdsat (device, vctrl) | I0 droop | output branch at 0.44 V | inverse_error_pct | power at 0.59 V |
+|---|---|---|---|---|---|
+| tt | 122.8 mV (XMD1, 0.44 V) | 1.061% | 580 µA | 2.033% | 2.368 mW |
+| ss_hot | 57.2 mV (XMKD, 0.74 V) | 0.907% | 388 µA | 2.131% | 1.578 mW |
+| ff_cold | 96.5 mV (XMD1, 0.44 V) | 1.152% | 981 µA | 2.197% | 3.982 mW |
+| ss_cold | 92.9 mV (XMK1, 0.44 V) | 1.186% | 327 µA | 3.094% | 1.349 mW |
+| ff_hot_low | **−4.1 mV** (XMKD, 0.74 V) | 1.022% | 677 µA | 1.594% | 2.639 mW |
+| ss_hot_bcs | 57.2 mV (XMKD, 0.74 V) | 0.864% | 385 µA | 2.423% | 1.580 mW |
+| ff_cold_wcs | 99.0 mV (XMD1, 0.44 V) | 1.186% | 994 µA | 1.738% | 3.993 mW |
+
+The headroom row covers the three corners, all met. At ff_hot_low the least figure is the sink diode XMKD, whose drain is its gate, so it carries its current as a diode does, but the mirror that copies it into the follower sinks then sits at the edge of saturation by the model's vdsat at the top of the span. It is listed with the crossings.
+
+The model bench, at each corner, its 125 °C run and at ff_hot_low (jitter an estimate from sensitivities and device noise):
+
+| run | jitter | bias part | bandwidth over the levels | least phase margin | relock | level change |
+|---|---|---|---|---|---|---|
+| tt | 7.628 ps | 6.18 ps | 1.86 to 2.09 MHz | 63.1° | 0.279 µs | 1.40 µs |
+| tt at 125 °C | 9.418 ps | 8.05 ps | 1.92 to 2.27 MHz | 62.1° | 0.259 µs | 0.60 µs |
+| ss_hot | 8.748 ps | 6.96 ps | 1.87 to 2.25 MHz | 62.0° | 0.259 µs | 0.60 µs |
+| ff_cold | 7.592 ps | 6.56 ps | 1.56 to 1.69 MHz | 62.7° | 0.299 µs | 1.36 µs |
+| ff_cold at 125 °C | 8.851 ps | 7.60 ps | 1.91 to 2.13 MHz | 62.1° | 0.299 µs | 1.22 µs |
+| ff_hot_low | 9.435 ps | | 1.88 to 2.20 MHz | 61.8° | 0.299 µs | 1.10 µs |
+
+The five largest devices of the bias's variance are XMND, XMBD, XMO, XMA1 and XMB1 at ss_hot, and at tt and ff_cold the band-4 and band-3 switches of the ring and XMPD join them. At the crossings, vmon gave its high threshold at 0.666 V (0.736 V at ff_cold_wcs) and its low one at 0.456 to 0.504 V, with 17.0 to 22.4 mV of hysteresis, inside 0.65 to 0.74 and 0.44 to 0.53 V, and the pump 19.0 to 28.8 µA with at most 2.24% mismatch. pfd_late, biasref, duty, the divider and outbuf_duty were not rerun at the crossings on this design.
+
 ## Filter and phase margin
 
 With each corner's AC impedance of lpf.sp, the pump current with ibias from biasref, Kvco of 465, 625 and 355 MHz/V, N = 12 and the 10 ns sampling delay, calculated and not simulated:
@@ -67,15 +109,21 @@ The cp_pulse bench closes the pump ten times with a first pulse 8 ns after cp_en
 
 ## Ring stop (R6)
 
-benches/ring_stop.sh runs vcobias, ring and outbuf with its load (100 fF and one sg13g2_buf_16), stops the ring at 20 phases of one period at 300 and at 600 MHz with clk_en held high, restarts it after each stop, and reports the narrowest clk_out pulse over all 40 stops. It still uses an ideal 0.6 V vmid.
+benches/ring_stop.sh runs vcobias, ring and outbuf with its load (100 fF and one sg13g2_buf_16), with vmid from biasref loaded by the pump's input diode as in the vco bench. It stops the ring at 20 phases of one period at 300 and at 600 MHz with clk_en held high, restarts it after each stop, and reports the narrowest clk_out pulse over all 40 stops. The band for each target is the one nearest it at the middle of the control range, and vctrl comes from a straight-line fit of the period through the second, middle and second-last of the control steps that benches/lib.sh defines. A stop that does not show as a long low time on clk_out fails the bench.
 
-| corner | narrowest pulse | at 300 MHz | at 600 MHz | band and vctrl (300, 600 MHz) | CPU |
-|---|---|---|---|---|---|
-| tt | 734.5 ps | 1467 ps | 734.5 ps | 3 at 0.590 V, 16 at 0.565 V | 352 s |
-| ss_hot | 736.6 ps | 1458 ps | 736.6 ps | 8 at 0.599 V, 27 at 0.617 V | 336 s |
-| ff_cold | 731 ps | 1455 ps | 731 ps | 0 at 0.556 V, 8 at 0.606 V | 356 s |
+The bench is not in CI. `make ring-stop` runs it through `signoff sim` on benches/ring_stop.toml, which adds the bench to signoff/rintile.toml, so every corner gets the sign-off's own header (models, supply, temperature and passives) and netlist. RING_STOP_CORNERS selects the corners (tt ss_hot ff_cold by default), and two run at once.
 
-All 20 stops were seen at every corner and no runt leaves the IP. The narrowest pulses are full ones.
+We ran `make ring-stop` at revision a089cfd with uncommitted changes in the working tree, among them the control range of 0.38 to 0.74 V in benches/lib.sh. The ring and vcobias were their merged extraction, and outbuf and biasref their schematics. vcobias is being redesigned, so these figures hold for the vcobias drawn at that revision only.
+
+| corner | narrowest pulse | at 300 MHz | at 600 MHz | band and vctrl (300, 600 MHz) | wall time | CPU |
+|---|---|---|---|---|---|---|
+| tt | 791.5 ps | 1547 ps | 791.5 ps | 4 at 0.599 V, 19 at 0.548 V | 5.6 min | 332 s |
+| ss_hot | 773.8 ps | 1570 ps | 773.8 ps | 10 at 0.580 V, 31 at 0.612 V | 5.1 min | 305 s |
+| ff_cold | 774.1 ps | 1534 ps | 774.1 ps | 1 at 0.488 V, 10 at 0.550 V | 6.6 min | 397 s |
+
+All 20 stops at each frequency were seen at every corner and no runt leaves the IP. The narrowest pulses are full ones, at least 93% of a half period. The wall time of a corner runs from the first to the last file written in its run folder. tt and ss_hot ran side by side and ff_cold after them, so the whole command took 717 s (12.0 min) of wall time, the build of rtmeas and the extraction included, with other simulations running on the machine.
+
+The earlier form of the bench, with an ideal 0.6 V vmid and the control range of 0.36 to 0.84 V, gave 734.5, 736.6 and 731 ps at tt, ss_hot and ff_cold.
 
 ## Restart skew (R3)
 

@@ -16,6 +16,8 @@ Every malformed input stops the tool with a message that names the file and, whe
 | `rtmeas duty FILE SIGNAL [--from T] [--to T] [--level V]` | `duty_pct`, `cycles` |
 | `rtmeas phase FILE REF FB [--from T] [--to T] [--level V]` | `worst_ps`, `mean_ps`, `edges` |
 | `rtmeas linearity FILE X Y [--lo X0] [--hi X1]` | `error_pct`, `slope`, `intercept` |
+| `rtmeas least FILE X [--lo X0] [--hi X1]` | `least`, `column`, `x` |
+| `rtmeas spread FILE X Y [--lo X0] [--hi X1]` | `spread_pct`, `min`, `max`, `mean` |
 | `rtmeas edges FILE SIGNAL [--fall] [--from T] [--to T] [--level V]` | one `edge t` line per crossing |
 | `rtmeas pulses FILE SIGNAL [--from T] [--to T] [--level V]` | `narrowest_high_s`, `narrowest_low_s`, `pulses` |
 
@@ -33,8 +35,12 @@ A crossing is found by linear interpolation between the two samples that bracket
 | `worst_ps` | fb-minus-ref error of largest magnitude, sign kept |
 | `mean_ps` | signed mean of the errors, positive when FB lags |
 | `error_pct` | 100 × max \|Y − fit\| / (max Y − min Y) over rows with X0 ≤ X ≤ X1, where fit is the least-squares line of Y on X |
+| `least`, `column`, `x` | least value over the rows with X0 ≤ X ≤ X1 and every column except X and the first (the scale), the name of its column and its X |
+| `spread_pct` | 100 × (max Y − min Y) / \|mean Y\| over the rows with X0 ≤ X ≤ X1, at least two |
 | `narrowest_high_s`, `narrowest_low_s` | narrowest high and low time between successive crossings, both inside the window |
 | `pulses` | count of complete high and low pulses together |
+
+For `least` a tie goes to the earliest row, then to the leftmost column. `spread` fails when the mean is zero or lost in the rounding of the sum.
 
 For `phase` every rising edge of REF inside the window is paired with the nearest rising edge of FB. The FB edges are taken from the whole file, so a reference edge near the window boundary still finds its true neighbour. When the leading and the lagging FB edge are equally near, the lagging one is used.
 
@@ -44,7 +50,7 @@ For `phase` every rising edge of REF inside the window is paired with the neares
 |---|---|
 | 0 | figures printed |
 | 2 | usage error or input error (missing file, unknown signal, malformed table) |
-| 3 | too few edges, cycles, pulses or rows in the window to measure |
+| 3 | too few edges, cycles, pulses or rows in the window to measure, or a mean of zero for `spread` |
 
 Errors go to stderr as `rtmeas: FILE:LINE: message`, or `rtmeas: FILE: message` when no line applies. Nothing is printed on stdout when a command fails, and no default value is ever reported in place of a figure.
 
@@ -58,4 +64,4 @@ ctest --test-dir build/meas --output-on-failure
 
 The tool is placed in `build/bin` (cache variable `RTMEAS_BIN_DIR`). The tests in `../tests` are registered with ctest. The `library.*` tests call the library directly, and the `tool.*` tests run the tool through `run_tool.cmake`, which checks the exit status, the exact stdout and a fragment of stderr.
 
-The waveforms in `tests/cases` are piecewise linear with every corner on a sample, so each crossing has an exact answer. `clock.txt`, `phase.txt` and `linearity.txt` are written by `make_cases.py`. In `linearity.txt` the deviations inside the fitted range are orthogonal to a straight line, so the fit and the error are known in closed form. `ngspice_rc.txt` was written by ngspice-45 from `ngspice -b ngspice_rc.cir`, and it checks that the reader accepts the exact wrdata layout. Its 50 % delay through the RC is 349.9 ps from the closed-form ramp response, and rtmeas reports 349.7 ps.
+The waveforms in `tests/cases` are piecewise linear with every corner on a sample, so each crossing has an exact answer. `clock.txt`, `phase.txt` and `linearity.txt` are written by `make_cases.py`, and `least.txt` and `spread.txt` are small tables written by hand in the wrdata layout. In `linearity.txt` the deviations inside the fitted range are orthogonal to a straight line, so the fit and the error are known in closed form. `ngspice_rc.txt` was written by ngspice-45 from `ngspice -b ngspice_rc.cir`, and it checks that the reader accepts the exact wrdata layout. Its 50 % delay through the RC is 349.9 ps from the closed-form ramp response, and rtmeas reports 349.7 ps.

@@ -6,7 +6,7 @@ The model is an event-driven simulator of the rintile loop in C++17. It holds th
 
 Between events the filter is solved in closed form. The pump current is piecewise constant in time and linear in vctrl (`a + b (vctrl - 0.6)`), and the preset switch adds a conductance to vmid, so the two states (vctrl on C2, the C1 node behind R) follow `x(t) = exp(A t) x0 + phi(A, t) b`. A and phi(A, t) are taken from their two real eigenvalues.
 
-The ring advances its phase at `F / (p0 + p1 vctrl)`, with vctrl clamped to 0.30 to 0.90 V and F the drift and pushing factor `(1 + drift_per_k (T - temp)) (1 + push_per_v (V - vdd))`. The phase is integrated by Gauss-Legendre quadrature over pieces of at most 0.25 ns, and each ring edge is found by Newton steps on that integral. Every ring edge is an event, and clk_out is checked cycle by cycle. The divider emits fb_clk on every Nth ring edge and reloads N at that edge.
+The ring advances its phase at `F / (p0 + p1 vctrl)`, with vctrl clamped to the control range, 0.4025 to 0.7775 V, and F the drift and pushing factor `(1 + drift_per_k (T - temp)) (1 + push_per_v (V - vdd))`. The phase is integrated by Gauss-Legendre quadrature over pieces of at most 0.25 ns, and each ring edge is found by Newton steps on that integral. Every ring edge is an event, and clk_out is checked cycle by cycle. The divider emits fb_clk on every Nth ring edge and reloads N at that edge.
 
 We use these events:
 
@@ -43,6 +43,7 @@ One `key value` pair a line, `#` starts a comment, SI units. The reader stops on
 | preset.r_ohm, vmid_v | preset switch |
 | vmon.high_v, vmon.low_v, vmon.hysteresis_v | vhi and vlo thresholds |
 | noise.ring.a2/a3, noise.bias.a2/a3, noise.vmid.*, noise.pump.*, noise.ibias.* | jitter sources |
+| noise.bias.device.NAME.a2/a3 | part of the bias source from one device, optional |
 
 ## Programs
 
@@ -50,7 +51,7 @@ Both programs are built by `make model` into build/bin. Verilator is taken from 
 
 | Command | Prints |
 |---|---|
-| `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; jitter per source; the seeded time-domain jitter; `jitter_ps = X` |
+| `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; jitter per source and of the five largest bias devices; the seeded time-domain jitter; `jitter_ps = X` |
 | `rtmodel relock PLANT` | per level the relock time after 20 us of standby, `relock_us = X` |
 | `rtmodel level PLANT` | every adjacent level change, `level_change_us = X` |
 | `rtmodel step PLANT --band B --vctrl V --ndiv N --stop T --csv FILE [--phase-step S --at T] [--freq-step F --at T]` | one line; the CSV of the step response |
@@ -83,6 +84,8 @@ The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` p
 
 ibias scales the up and dn currents alike, so its noise reaches vctrl only through their net current. In lock that is the current the hold leakage takes, and we use |leak_a| for it. This source therefore prints near zero. The output says that the figure is an estimate from simulated sensitivities and device noise.
 
+The bias source is also split by device. benches/noise.sh takes each device's output noise from the same .noise run and fits it as it fits the total, for every device of vcobias and for the ring's band switches (`ring.NAME`). A device carries its schematic name even when the extracted netlist is simulated, because benches/device_names.awk matches the extracted devices to the schematic by model and nets. A device missing from the schematic is named by its model and nets, and several schematic devices on the same nets by their names joined with `+`. Any number of devices may be given, each with both keys, and a plant without them loads as before. NAME is made of dot-separated words of a to z, 0 to 9, `_` and `+`, and any other key under noise.bias.device is refused. `summary` shapes each device as the bias source and prints the five largest with their share of the bias variance, and the CSV gets a `bias.NAME` column for each of them.
+
 The second estimate runs the loop with every source drawn once a reference cycle (seed 1, 1500 cycles to settle, then 16384 cycles recorded). Flicker noise is a sum of first-order processes two a decade from 100 Hz. The ring phase at each reference edge, less its mean and slope, gives a Hann-windowed periodogram that is integrated over the same band.
 
 ## Logic bench
@@ -111,8 +114,8 @@ Every case builds its own bench from the plant and changes the plant as listed. 
 | warm_up | calibrated at -40 C, warmed to 125 C over 600 us at level 6 | no band search, every clock interruption under 5 us, level 6 locked at 125 C, then every other level locks within 10 us |
 | reset_mid_run | none | rst_n mid-run returns the outputs to their reset state and stops the ring, then a clean calibration and lock |
 
-The reach cases print the band's end frequency and the same figure for each half-unit leg (the band's frequency over 8 + code), and warm_up prints how many interruptions it counted and the longest.
+The reach cases print the band's end frequency and the same figure for each half-unit leg (the band's frequency over 7 + code, 7 the fixed legs), and warm_up prints how many interruptions it counted and the longest.
 
 ## Tests
 
-`make test` runs the unit tests with ctest. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys, the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)` and an integral known in closed form. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
+`make test` runs the unit tests with ctest. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.

@@ -77,3 +77,7 @@ The phase margin stays at or above 62.8°, and the jitter at tt, ss_hot and ff_c
 ## Analysis
 
 With the pump and filter of revision 9af37f7, the model's bandwidth over the sign-off runs and the two crossings spans 1.31 to 2.68 MHz, 2.05:1, while the plan's window is 2:1. A change of R, or of a pump current that does not follow the oscillator, scales every run alike, so it moves the miss from one end to the other, as the table of attempt 2 shows. Meeting 2.6 MHz at ff_hot_low and 1.3 MHz at ff_cold_wcs together needs a pump current that falls where Kvco is high, hot and slow. biasref's rsil share in the working tree does part of that and, with R at 12.2 kΩ, holds every run listed here in the rescaled plants; those figures stand until the model bench is run with both at every corner, at 125 °C and at the crossings. The fuller mend takes the pump's current partly from the bias's replica: in cp.sp, a copy of vcobias's replica loop (XMAR, XMFR, XMKR and XMOR with their sink reference, about 31 µA in its output branch at tt) feeding 30% of the pump's reference mirror beside 70% of biasref's 10 µA, in multi-finger devices, then cp_current, cp_pulse and the model bench at every corner and crossing. That was not built here.
+
+## The redesigned converter and filter
+
+With vcobias redesigned, the ring re-centred and the filter at 7.5 kΩ, 60 pF and 0.7 pF, the model bench at ff_hot_low (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics, the crossing added as a corner) gives 1.88 to 2.20 MHz and at least 61.8°, and the jitter estimate there is 9.435 ps. The crossing is met.

@@ -64,3 +64,7 @@ Before the model bench, each copy went through benches/noise.sh run by hand at t
 At ss_hot the bias's noise in the 1 to 3 MHz band, where the loop no longer suppresses the oscillator, sets the figure, and that noise comes from the converter's I0 path, not from the output stage. Longer output devices cut the flicker that leads at tt and meet 9 ps there (8.527 ps), but leave ss_hot at 10.773 ps. More output units leave the noise carried on vg untouched, since it moves every unit alike (10.978 ps at ss_hot with 5/3 of the current). Raising I0 threefold with the converter, its replica and references scaled alike is the only attempt that meets 9 ps at both corners (7.549 and 8.015 ps). It costs 0.70 mW over the frozen vcobias, 2.438 mW at tt against the plan's 1.2 mW, so it deepens the vcobias_power miss, and it takes 2.3° of phase margin at ss_hot, leaving 60.3° against the plan's 60°. A twofold I0 (2.076 mW at tt) read 9.060 ps at ss_hot in a screening run, which is too coarse to say whether it would clear 9 ps in its own model run.
 
 So the goal is out of reach with this bias within the vcobias power budget. Reaching it means carrying the tripled converter, and with it the plan's power budget for vcobias raised to about 2.5 mW or taken from elsewhere. It also changes circuits/vcobias.sp, which LVS holds the drawn vcobias to: the replica, references, followers and converter at three times their width would have to be redrawn in layout/vcobias.tcl and extracted again, and the vco, duty, restart and loop benches run again on the new extraction, since the ring's legs read 6% under the frozen current with this copy.
+
+## The redesigned converter: met
+
+The converter, its replica and references now run at about four times their first current in 10 µm fingers, vcobias draws 2.368 mW at tt against the plan's new budget of 2.5 mW, and the output diodes are made of the ring's own leg units. The model bench (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) gives 7.628 ps at tt, 8.748 ps at ss_hot and 7.592 ps at ff_cold, and 9.418 and 8.851 ps at tt and ff_cold run at 125 °C. The bias gives 6.18, 6.96 and 6.56 ps of it, led by XMND (23 to 32% of the bias's variance), XMBD and XMO, and at tt and ff_cold by the band-4 and band-3 switches. The stretch goal is met at every corner, and the item leaves signoff/pending.

@@ -45,3 +45,7 @@ The first form of this copy mirrored biasref's 10 µA into a 12.8 µm device aga
 At a fixed vctrl the oscillator's relative gain is about the converter's fractional swing per volt, 1/(R·I0), times x/(V0 − x) of the output stage, and the replica ties I0 to the headroom so that the second factor stays near 1/3. What is left moves with mobility, thresholds and the supply together: the relative gain at 600 MHz is 0.99/V at ss_hot and 0.55/V at ff_cold (591 and 332 MHz/V, model fits on the extraction). Band choice and the leg ratio only pick a point on each corner's curve, and at ss_hot that curve lies above 560 MHz/V wherever 600 MHz can be reached (0.60 to 0.84 V). A longer XRD scales every corner alike, and a converter current that ignores the headroom widens the spread. Reaching 360 to 510 MHz/V needs a bias whose relative gain moves less than 1.42:1 from ss_hot to ff_cold at the same period linearity, which is a new bias law, not a change of these sizes.
 
 What the window protects is the loop: a bandwidth of 1.3 to 2.6 MHz and at least 60° of phase margin. With the Kvco as it is, the model holds 1.36 to 2.50 MHz and at least 62.3° at the three corners, and misses only at ff_cold run at 125 °C (2.65 MHz). A filter resistor of 12.0 kΩ would hold every level of the three corners and of the 125 °C runs inside the window, but then misses 1.3 MHz at ff_cold_wcs among the crossings; a pump current that takes 30% of itself from a copy of the bias's replica current holds every run and crossing in the model's rescaled plants (crossing_bandwidth.md). The loop can absorb the spread; the oscillator does not remove it.
+
+## The redesigned converter
+
+The plan's window is now 0.48 to 0.68 GHz/V, with the control range narrowed to what vcobias's stack holds. The ring keeps its frequency range over 0.30 V of central span where it had 0.48 V, so the gain per volt rose by about 1.6 times. The vco bench (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) gives 772 MHz/V at tt (band 16, 0.599 V), 865 MHz/V at ss_hot (band 27, 0.590 V) and 538 MHz/V at ff_cold (band 8, 0.577 V). The model's fit at level 6 gives 776, 795 and 603 MHz/V. The spread from ss_hot to ff_cold fell from 1.85:1 to 1.61:1, against the window's 1.42:1, and tt and ss_hot lie over 680 MHz/V. The pump current (25 µA at tt) and the filter were set from these figures: 7.5 kΩ, 60 pF and 0.7 pF hold 1.56 to 2.27 MHz and at least 61.8° at every level, corner and 125 °C run of the model and at ff, 125 °C, 1.14 V, bcs (1.88 to 2.20 MHz), inside the plan's 1.3 to 2.6 MHz. Best figure: 538 to 865 MHz/V as built.

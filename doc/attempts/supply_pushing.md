@@ -49,3 +49,7 @@ What remains is the ring's own term and the rest of the bias, negative and of th
 ## Analysis
 
 The pushing is the supply term of the reciprocal-current law: the output current is kO(V0 − x)², V0 holds vdd one for one, and x, set by the converter from a ground-referenced square-law load, can follow it only through I1, whose share would have to rise several times faster than the branch's own current. The replica and vmid give about a third of that rise, and the centre input of attempt 1 a little more. Reaching Kvco/2 needs the output stage's source, and the replica's with it, on a rail that does not follow vdd: a regulator from a supply-independent reference, carrying 350 µA at ss_hot and 900 µA at ff_cold, whose dropout at 1.14 V comes out of V0, so XMO would have to widen and the law's fit and period linearity be set again, and the drawn vcobias redrawn. biasref's current moves about 12% per 100 mV of supply, so it could not serve as that reference as it is. The pushing has no row in the specification; the model bench fits it at every corner (push_per_v, 1.56 to 1.94 /V in the plants of the sign-off run).
+
+## The redesigned converter
+
+The redesign keeps the output stage's square law, with the load driving the output units directly, so the supply term stays: 259, 259 and 230 %/V at tt, ss_hot and ff_cold (vco bench, `signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics), against Kvco/2 of 64, 72 and 45 %/V at the new Kvco. Relative to Kvco the pushing fell, from about five to about four times Kvco/2, because the narrower control range raised Kvco. The mend named in the analysis, a regulated rail for the output stage, was not tried.

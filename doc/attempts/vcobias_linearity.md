@@ -50,3 +50,15 @@ XMBD, XMB1 and XMB2 are single 40 µm fingers, a width at which the kit's model 
 ## Analysis
 
 The reciprocal law is most linear where the converter's x sits near a quarter of the output headroom V0, and the replica holds that ratio only partly: V0 follows the supply and the thresholds while x follows mobility (review case R8 in doc/design_review.rst), so the curvature moves in opposite directions at ss_hot and ff_cold. Every size tried trades one of them against the other, and the best worst corner is 2.18% (XRD at 10 µm), against 1%. The ring's period_linearity row (3%) is met on the extracted ring with the frozen sizes. Meeting 1% at every corner needs a law whose operating point x/V0 holds over process, temperature and supply, for example a converter current set from the output stage's headroom directly rather than from a replica of one output unit, or a second-order correction of the square-law load; either is a new circuit, and the drawn vcobias, which LVS holds to circuits/vcobias.sp, would have to be redrawn and extracted again. None of the runs above is in CI.
+
+## Attempt 4: the redesigned stack
+
+The converter was redesigned for the span that its stack holds (0.44 to 0.74 V), with I0 sources at 3 µm that move I0 by at most 1.2% across it, so the droop that bowed 1/I at ss_hot is gone. The bench now sweeps 0.44 to 0.74 V (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics):
+
+| corner | inverse_error_pct | at the seven vco steps | I0 droop |
+|---|---|---|---|
+| tt | 2.033% | 1.517% | 1.061% |
+| ss_hot | 2.131% | 1.562% | 0.907% |
+| ff_cold | 2.197% | 1.740% | 1.152% |
+
+At the crossings the same bench gives 3.094% at ss, −40 °C, 1.14 V, wcs, 1.594% at ff_hot_low, 2.423% at ss_hot_bcs and 1.738% at ff_cold_wcs. The ring's period_linearity is 1.010, 1.870 and 1.282% at the three corners and 2.004% at ss_hot_bcs, inside the margins of 2.5% and 3%, where it was 2.953% and 3.425% before. So the droop set the ring's bow, but not vcobias's own law, which stays near 2% because x/V0 still moves over the corners as the analysis above says. Best figure: 2.18% at the worst corner (attempt 1), and 2.197% as built.

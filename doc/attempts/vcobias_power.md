@@ -35,3 +35,7 @@ The vco bench at tt (`signoff sim`, extracted ring, the copy on its schematic) g
 ## Analysis
 
 The output branches alone set the floor. Their current rises with vctrl and moves with the corner: 275 µA at ss_hot and 0.36 V against 557 µA at tt and 0.60 V, a ratio of 2.03 on the frozen sizes. Holding at least 250 µA in each branch at ss_hot (review case R9) therefore means about 507 µA in each at tt, 1.22 mW for the two branches at 1.2 V before the converter and references (0.40 mW now), about 1.6 mW in all. 1.2 mW and the 250 µA floor can't both hold with two full output branches whose current follows the reciprocal law over the corners. The two attempts meet 1.2 mW only by leaving that floor, and leave the 1/I figure where it was. Meeting both would need a bias whose output current moves less between ss_hot and tt at the same control law, or a PMOS reference branch at a fraction of the output current with its own noise held some other way, and it would conflict with the jitter stretch goal, whose best attempts add power (doc/attempts/jitter_stretch.md). Either change alters circuits/vcobias.sp, which LVS holds the drawn vcobias to, so the layout would have to be redrawn and extracted again.
+
+## The redesigned converter against the new budget
+
+The plan now budgets vcobias at 2.5 mW of a 7.4 mW total, since the jitter needs the converter at about three times its first current. The redesigned vcobias (I0 about four times the first cut, in 10 µm fingers, 45 output units) draws 2.368 mW at tt at vctrl 0.59 V, 1.578 mW at ss_hot and 3.982 mW at ff_cold, with its output branches at 388 µA or more at ss_hot (vcobias bench, `signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics). That meets the new budget at tt with 5% to spare, so the item leaves signoff/pending. The jitter stretch goal is met with it at every corner (doc/attempts/jitter_stretch.md).
