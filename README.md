@@ -35,43 +35,45 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the release run `signoff run signoff/rintile.toml --release` of revision 0eef26b, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, Release runs); doc/datasheet.md holds every row at every corner with its margin. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, and the model's rows come from the loop model fitted at the corner. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision e0e9a97, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, and the model's rows come from the loop model fitted at the corner. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
-| range_low: band 0, central 80% | at most 300 MHz | 170.0 MHz | 111.1 MHz | 251.0 MHz | vco | extracted ring and vcobias, other blocks schematic |
-| range_high: band 31, central 80% | at least 600 MHz | 1009.9 MHz | 752.9 MHz | 1365.9 MHz | vco | extracted ring and vcobias, other blocks schematic |
-| band_overlap | at least 10% | 79.8% | 89.4% | 61.8% | vco | extracted ring and vcobias, other blocks schematic |
-| period_linearity, worst band | at most 3% | 1.002% | 2.953% | 1.159% | vco | extracted ring and vcobias, other blocks schematic |
-| Kvco at 600 MHz (band, vctrl), no row | plan 360 to 510 MHz/V | 425 (18, 0.591 V) | 609 (31, 0.602 V) | 329 (9, 0.649 V) | vco | extracted ring and vcobias, other blocks schematic |
-| supply pushing at 600 MHz, no row | none | 214 %/V | 238 %/V | 168 %/V | vco | extracted ring and vcobias, other blocks schematic |
-| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 49.42 to 51.22% | 48.24 to 50.75% | 49.70 to 51.21% | duty | extracted ring and vcobias, other blocks schematic |
-| static_phase_error, 20 samples | at most 300 ps | 29.6 to 77.0 ps | 20.1 to 90.7 ps | 18.5 to 53.9 ps | pfdcp | schematic |
-| reference_spur (stretch) | at most −35 dBc | −70.9 dBc | −70.2 dBc | −74.2 dBc | pfdcp | schematic |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 9.21 ps | 10.66 ps | 8.59 ps | model | model |
-| jitter_stretch (estimate) | at most 9 ps | 9.21 ps, missed | 10.66 ps, missed | 8.59 ps, met | model | model |
-| relock after 20 µs of standby at 125 °C, worst level | at most 1 µs | 0.279 µs | 0.279 µs | 0.299 µs | model | model |
-| level_change, worst adjacent step | at most 2 µs | 1.26 µs | 1.02 µs | 1.42 µs | model | model |
-| lock, 20 reference cycles of the run started in lock | at most 300 ps | 137.0 ps | 62.3 ps | 163.0 ps | loop | extracted ring and vcobias, other blocks schematic |
-| lock_frequency, same cycles | at most 0.1% | 0.0030% | 0.0046% | 0.0026% | loop | extracted ring and vcobias, other blocks schematic |
-| power at 600 MHz, same cycles | at most 14 mW at tt | 3.342 mW | 2.434 mW | 4.777 mW | loop | extracted ring and vcobias, other blocks schematic |
-| model_phase_step | at most 20% | 7.50% | 5.66% | 8.84% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| model_frequency_step | at most 20% | 10.56% | 9.19% | 13.85% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| range_low: band 0, central 80% | at most 300 MHz | 164.7 MHz | 117.2 MHz | 257.7 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| range_high: band 31, central 80% | at least 600 MHz | 1081.0 MHz | 807.0 MHz | 1540.8 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| band_overlap | at least 10% | 79.4% | 87.2% | 61.3% | vco | extracted ring and vcobias, other blocks schematic |
+| period_linearity, worst band | at most 3% | 1.010% | 1.877% | 1.282% | vco | extracted ring and vcobias, other blocks schematic |
+| Kvco at 600 MHz (band, vctrl), no row | plan 480 to 680 MHz/V | 772 (16, 0.599 V) | 865 (27, 0.590 V) | 538 (8, 0.577 V) | vco | extracted ring and vcobias, other blocks schematic |
+| supply pushing at 600 MHz, no row | none | 259 %/V | 259 %/V | 230 %/V | vco | extracted ring and vcobias, other blocks schematic |
+| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 48.52 to 50.37% | 48.11 to 49.38% | 48.82 to 50.63% | duty | extracted ring and vcobias, other blocks schematic |
+| static_phase_error, 20 samples | at most 300 ps | 30.2 to 79.8 ps | 18.4 to 89.2 ps | 17.5 to 58.3 ps | pfdcp | schematic |
+| reference_spur (stretch) | at most −35 dBc | −70.8 dBc | −72.1 dBc | −76.5 dBc | pfdcp | schematic |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 7.63 ps | 8.75 ps | 7.59 ps | model | model |
+| jitter_stretch (estimate) | at most 9 ps | 7.63 ps, met | 8.75 ps, met | 7.59 ps, met | model | model |
+| relock after 20 µs of standby at 125 °C, worst level | at most 1 µs | 0.259 µs | 0.259 µs | 0.299 µs | model | model |
+| level_change, worst adjacent step | at most 2 µs | 1.40 µs | 0.60 µs | 1.36 µs | model | model |
+| lock, 20 reference cycles of the run started in lock | at most 300 ps | 178.5 ps | 82.6 ps | 205.3 ps | loop | extracted ring and vcobias, other blocks schematic |
+| lock_frequency, same cycles | at most 0.1% | 0.0054% | 0.0056% | 0.0072% | loop | extracted ring and vcobias, other blocks schematic |
+| power at 600 MHz, same cycles | at most 14 mW at tt | 4.000 mW | 2.951 mW | 5.855 mW | loop | extracted ring and vcobias, other blocks schematic |
+| model_phase_step | at most 20% | 10.36% | 8.94% | 9.31% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_frequency_step | at most 20% | 15.69% | 11.53% | 14.98% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
-| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.711 ns, 0.096 ns |  |  | flow | routed controller |
+| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.782 ns, 0.104 ns |  |  | flow | routed controller |
 | logic_derate, logic_routing (no corner) | at least 5%, 0 violations | 5.00%, 0 |  |  | flow | routed controller |
 | lock_window_lead (project) | 0.7 to 1.6 ns | 1.057 ns | 1.479 ns | 0.799 ns | pfd_late | schematic |
 | lock_window_lag (project) | 0.7 to 1.6 ns | 1.043 ns | 1.496 ns | 0.751 ns | pfd_late | schematic |
-| pump_match (project) | at most 5% | 1.29% | 1.73% | 1.48% | cp_current | schematic |
-| pump_first_pulse (project) | 95 to 105% | 98.89% | 98.86% | 98.89% | cp_pulse | schematic |
-| vmon_high, vmon_low, vmon_hysteresis (project) | 0.72 to 0.84 V, 0.36 to 0.48 V, 10 to 40 mV | 0.785 V, 0.415 V, 20.6 mV | 0.746 V, 0.395 V, 19.6 mV | 0.824 V, 0.436 V, 21.4 mV | vmon | schematic |
-| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −146.0 ps, 0.700 ns | 149.6 ps, 0.893 ns | −180.9 ps, 0.542 ns | restart | extracted ring and vcobias, other blocks schematic |
-| vcobias_linearity (project, plan's 1/I law) | at most 1% | 1.446%, missed | 2.033%, missed | 2.252%, missed | vcobias | extracted vcobias with the ring as load |
+| pump_match (project) | at most 5% | 0.45% | 0.57% | 0.66% | cp_current | schematic |
+| pump_first_pulse (project) | 95 to 105% | 99.02% | 98.92% | 99.18% | cp_pulse | schematic |
+| vmon_high, vmon_low, vmon_hysteresis (project) | 0.65 to 0.74 V, 0.44 to 0.53 V, 10 to 40 mV | 0.701 V, 0.480 V, 21.5 mV | 0.666 V, 0.456 V, 20.6 mV | 0.735 V, 0.504 V, 22.2 mV | vmon | schematic |
+| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −166.0 ps, 0.623 ns | 116.7 ps, 0.859 ns | −166.5 ps, 0.495 ns | restart | extracted ring and vcobias, other blocks schematic |
+| vcobias_headroom (project), least vds − vdsat over 0.44 to 0.74 V | at least 50 mV | 122.8 mV (XMD1) | 57.2 mV (XMKD) | 96.5 mV (XMD1) | vcobias | extracted vcobias with the ring as load |
+| vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
+| vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
 
-The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias) gives 7.8 to 9.5 ps of each figure, most of it from the converter's current devices and its load. The model also prints, per level and corner, a bandwidth of 1.43 to 2.38 MHz and a phase margin of 63.1° to 66.0° with the half-period sampling delay (2.18 to 2.56 MHz and at least 63.0° in the runs at 125 °C that the relock row adds).
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
 
-The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the release run.
+The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the CI run of revision e0e9a97.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -88,7 +90,7 @@ The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic 
 | ring | 178.5 × 42.2 µm | 7531 µm² |
 | vcobias | 124.1 × 155.2 µm | 19 258 µm² |
 
-The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and leg-unit diodes along the vss rail, the followers and the converter pair (each half in its own n-well) in the middle, the output units in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
+The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and leg-unit diodes along the vss rail, the followers and the converter pair (each half in its own n-well) in the middle, the output units in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
 
 `make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 812 transistor instances to 197. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
 
@@ -96,7 +98,7 @@ The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 
 
 ![vcobias layout](doc/plots/layout_vcobias.png)
 
-The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 10 minutes), which is also the sign-off's flow bench. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the release run of revision 0eef26b the routed controller holds 2736 standard cells, 337 of them flip-flops, and 16 077 fill cells in a core of 318.24 × 313.74 µm (99 845 µm², 42 981 µm² of it cells) and a die of 353.61 µm square, with 2.711 ns of setup and 0.096 ns of hold slack and no routing violations.
+The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 10 minutes), which is also the sign-off's flow bench. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision e0e9a97 the routed controller holds 2892 standard cells, 337 of them flip-flops, and 16 820 fill cells in a core of 322.56 × 321.30 µm (103 639 µm²) and a die of 357.83 µm square, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. The picture below is of the release run of revision 0eef26b.
 
 ![Routed controller](doc/plots/layout_ctrl.png)
 
@@ -121,17 +123,14 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml --release` ends SIGNOFF PASS (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in the CI run of revision e0e9a97 (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught), and `--release` at that revision also ends SIGNOFF PASS (doc/runs.md).
 
-Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure; the rows of the plan and the specification among them have three recorded attempts in doc/attempts/, except vcobias_fingers, which has one:
-- vcobias's own 1/I law, 1.45 to 2.25% against the plan's 1% (the ring's period linearity row is met);
-- the jitter stretch goal of 9 ps, missed at tt (9.21 ps) and ss_hot (10.66 ps), an estimate from sensitivities and device noise;
-- vcobias power, 1.74 mW at tt against the plan's 1.2 mW;
-- Kvco at 600 MHz, 329 to 609 MHz/V against the plan's 360 to 510, and the supply pushing, 168 to 238 %/V against about Kvco/2;
+Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the jitter stretch goal and the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure; the rows of the plan and the specification among them have three recorded attempts in doc/attempts/:
+- vcobias's own 1/I law, 2.03 to 2.20% against the plan's 1% (the ring's period linearity row is met with 1.01 to 1.88%);
+- Kvco at 600 MHz, 538 to 865 MHz/V against the plan's 480 to 680, and the supply pushing, 230 to 259 %/V against about Kvco/2;
 - the detector's reset overlap, 0.33 ns at ff_cold against the plan's 0.4 ns;
-- two crossings outside the sign-off corners: the loop bandwidth at ff, 125 °C, 1.14 V (2.68 MHz in the model before the biasref mend, against 2.6) and period linearity at ss_hot with bcs passives (3.43%);
+- the crossings outside the sign-off corners: on this design period linearity at ss_hot with bcs passives (2.00%) and the loop at ff, 125 °C, 1.14 V, bcs (2.20 MHz, 61.8°) are met, but vcobias's least vds − vdsat there reads −4.1 mV in its sink diode, and pfd_late, biasref, duty and the divider were not rerun at the crossings;
 - two benches outside CI with known gaps: the restart bench fails four level runs at ss, −40 °C, 1.14 V at the operating point, and outbuf_duty no longer stands for the output's duty cycle since outbuf's first inverter was skewed;
-- CI's time, 64 minutes on 8 cores for revision 277c5c0 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower; the vco command at ff_cold took 19.4 of its 30 minutes there, about 29 on such a machine;
-- vcobias_fingers: three PMOS of vcobias's converter are single 40 µm fingers, a width at which the kit's model gives less current than at 20 µm. Split into 10 µm fingers (schematic copy, one attempt in doc/attempts/vcobias_fingers.md), vcobias draws 1.39 mW at tt and the ring runs 7 to 11% slower at tt, Kvco at ss_hot rises to 810 MHz/V, and the model at tt run at 125 °C gives 12.29 ps of jitter estimate and 2.91 MHz of bandwidth. Every figure above comes from the devices as drawn; the mend, which sets the filter and the bias again, redraws vcobias and reruns every bench, is not made.
+- CI's time, 50 minutes on 8 cores for revision e0e9a97 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

@@ -4,23 +4,25 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 ## Release runs
 
+`signoff run signoff/rintile_vco.toml --release` at revision e0e9a97, with vcobias redesigned and the ring re-centred, ended SIGNOFF PASS: lock, pex, lvs, drc, spec and faults passed, and lef, rebuilt and goals had nothing to judge. Period linearity on the extracted ring and vcobias alone was 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold, and the layout fault was caught by lvs. It took 8 min 49 s of wall time on a clean clone with nothing else running. The runs below are of the design before the redesign.
+
 `signoff run signoff/rintile_vco.toml --release` at revision 42f8f92 (the files that configuration reads are the same at 0eef26b) ended SIGNOFF PASS: lock, pex, lvs, drc, spec and faults passed, and lef, rebuilt and goals had nothing to judge. Period linearity on the extracted ring and vcobias alone was 1.002%, 2.953% and 1.159% at tt, ss_hot and ff_cold, and the layout fault was caught by lvs. It took 8 min 36 s of wall time.
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
-## CI run of revision 277c5c0
+## CI run of revision e0e9a97
 
-`.ci/run` on a clean clone of revision 277c5c0 (8 cores, empty HOME, a read-only copy of the shared files beside it) took 3855 s (64 min) and exited 0. 49 and 26 unit tests passed. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 32 of 33 items, the open one being vcobias_linearity (listed), and the faults check caught 3 of 3 (pump_release_early by logic_bench, short_lock_window by lock_window_lead, filter_resistor_decade by jitter). Its figures are those of the release run above. Wall times of the longest commands, from the first to the last file written in each run folder:
+`.ci/run` on a clean clone of revision e0e9a97 (8 cores, empty HOME, a read-only copy of the shared files beside it) took 3010 s (50 min) and exited 0. 73 and 27 unit tests passed, and the finger test passed on every circuit and both extractions. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 34 of 35 items, the open one being vcobias_linearity (2.033, 2.131 and 2.197% at tt, ss_hot and ff_cold, listed), and the faults check caught 3 of 3. The stretch rows were met: jitter_stretch 7.592 to 8.748 ps (an estimate from sensitivities and device noise) and reference_spur −76.5 to −70.8 dBc. Its figures are in the README's Results. Wall times of the longest commands, from the first to the last file written in each run folder:
 
 | command | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop | 23.3 min | 21.9 min | 19.1 min |
-| vco (rintile) | 17.6 min | 15.7 min | 19.4 min |
-| vco (drawn block) | 16.8 min | 15.1 min | 19.1 min |
-| model (plain corner and at 125 °C) | 13.1 and 12.2 min | 11.3 and 10.8 min | 13.5 and 12.2 min |
-| flow (no corner) | 14.9 min | | |
+| loop | 19.0 min | 18.0 min | 13.7 min |
+| vco (rintile) | 13.5 min | 12.0 min | 15.4 min |
+| vco (drawn block) | 13.0 min | 11.5 min | 15.2 min |
+| model (plain corner and at 125 °C) | 11.5 and 11.0 min | 10.3 min | 11.7 and 10.9 min |
+| flow (no corner) | 11.5 min | | |
 
-The vco commands of both configurations and the flow ran side by side with the spec runs, some 16 processes on 8 cores at the peak, so the vco command at ff_cold took 19.4 of its 30 minutes; a machine 1.5 times slower would bring it to about 29. The ngspice CPU read from the .cpu files of the run folders was 15 570 s in rintile's spec runs (loop 4972, vco 3026, duty 2299, pfdcp 1747, the model bench's top-level runs 1748), 2888 s in the drawn block's vco runs and 3104 s in the faults.
+The ngspice CPU read from the .cpu files of the run folders was 14 923 s in rintile's spec runs (loop 4223, model with its block runs 3926, vco 2371, duty 1750, pfdcp 1326), 2260 s in the drawn block's vco runs and 2357 s in the faults. The previous CI run, of revision 277c5c0 before the redesign, took 3855 s (64 min).
 
 ## Controller flow
 
@@ -51,7 +53,7 @@ With the extracted ring, Kvco at ss_hot rose from 557 to 609 MHz/V, and the mode
 
 ## Redesigned converter and re-centred ring
 
-vcobias was redesigned for the 0.44 to 0.74 V span that its stack holds, in fingers of at most 10 µm, redrawn and extracted, and the ring re-centred on it with 7 fixed half-unit legs and bias diodes of 21 leg units. These runs were made with `signoff sim` on the working design before its CI run, one bench and corner a command with several side by side: the ring and vcobias from their merged extraction and the other blocks on their schematics. The crossings were added as corners in a scratch configuration that includes signoff/rintile.toml. The sign-off run in CI repeats the corner figures.
+vcobias was redesigned for the 0.44 to 0.74 V span that its stack holds, in fingers of at most 10 µm, redrawn and extracted, and the ring re-centred on it with 7 fixed half-unit legs and bias diodes of 21 leg units. These runs were made with `signoff sim` on the working design before its CI run, one bench and corner a command with several side by side: the ring and vcobias from their merged extraction and the other blocks on their schematics. The crossings were added as corners in a scratch configuration that includes signoff/rintile.toml. The CI run of revision e0e9a97 gave the same corner figures, except period linearity at ss_hot, 1.877% in rintile's own vco bench, which holds biasref, against 1.870% on the drawn block alone.
 
 The vco bench (signoff/rintile_vco.toml at the corners, the scratch configuration at the crossing):
 
@@ -113,15 +115,17 @@ benches/ring_stop.sh runs vcobias, ring and outbuf with its load (100 fF and one
 
 The bench is not in CI. `make ring-stop` runs it through `signoff sim` on benches/ring_stop.toml, which adds the bench to signoff/rintile.toml, so every corner gets the sign-off's own header (models, supply, temperature and passives) and netlist. RING_STOP_CORNERS selects the corners (tt ss_hot ff_cold by default), and two run at once.
 
-We ran `make ring-stop` at revision a089cfd with uncommitted changes in the working tree, among them the control range of 0.38 to 0.74 V in benches/lib.sh. The ring and vcobias were their merged extraction, and outbuf and biasref their schematics. vcobias is being redesigned, so these figures hold for the vcobias drawn at that revision only.
+We ran `make ring-stop` at revision e0e9a97, with the redesigned vcobias and the re-centred ring from their merged extraction and outbuf and biasref on their schematics.
 
 | corner | narrowest pulse | at 300 MHz | at 600 MHz | band and vctrl (300, 600 MHz) | wall time | CPU |
 |---|---|---|---|---|---|---|
-| tt | 791.5 ps | 1547 ps | 791.5 ps | 4 at 0.599 V, 19 at 0.548 V | 5.6 min | 332 s |
-| ss_hot | 773.8 ps | 1570 ps | 773.8 ps | 10 at 0.580 V, 31 at 0.612 V | 5.1 min | 305 s |
-| ff_cold | 774.1 ps | 1534 ps | 774.1 ps | 1 at 0.488 V, 10 at 0.550 V | 6.6 min | 397 s |
+| tt | 772.8 ps | 1550 ps | 772.8 ps | 4 at 0.586 V, 15 at 0.647 V | 6.5 min | 320 s |
+| ss_hot | 737.3 ps | 1480 ps | 737.3 ps | 7 at 0.661 V, 26 at 0.636 V | 5.9 min | 295 s |
+| ff_cold | 797.2 ps | 1561 ps | 797.2 ps | 0 at 0.606 V, 8 at 0.579 V | 5.8 min | 348 s |
 
-All 20 stops at each frequency were seen at every corner and no runt leaves the IP. The narrowest pulses are full ones, at least 93% of a half period. The wall time of a corner runs from the first to the last file written in its run folder. tt and ss_hot ran side by side and ff_cold after them, so the whole command took 717 s (12.0 min) of wall time, the build of rtmeas and the extraction included, with other simulations running on the machine.
+All 20 stops at each frequency were seen at every corner and no runt leaves the IP. The narrowest pulses are full ones, at least 88% of a half period. The wall time of a corner runs from the first to the last file written in its run folder. tt and ss_hot ran side by side and ff_cold after them, so the three corners took 703 s (11.7 min) from the first file to the last, with a loop bench running beside them.
+
+Before the redesign, at revision a089cfd with a control range of 0.38 to 0.74 V, the bench gave 791.5, 773.8 and 774.1 ps at tt, ss_hot and ff_cold.
 
 The earlier form of the bench, with an ideal 0.6 V vmid and the control range of 0.36 to 0.84 V, gave 734.5, 736.6 and 731 ps at tt, ss_hot and ff_cold.
 

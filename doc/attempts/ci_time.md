@@ -30,3 +30,8 @@ The ngspice CPU of the run of 9af37f7 was 21 240 s: 16 320 s in the spec runs of
 - duty and pfdcp: 20 mismatch samples at three corners, the specification's fixed-seed mismatch run.
 
 So the aim is out of reach with the rows that the specification holds on transistors at three corners, on 8 cores of this machine. Every command stays inside its own time-out with a margin on the slower machine (the vco commands at about 24 of 30 minutes are the thinnest), which is what a landing needs; the whole-run figure stays listed.
+
+## The run of e0e9a97
+
+With vcobias redesigned and the ring re-centred, `.ci/run` on a clean clone of revision e0e9a97 took 3010 s (50 min) on 8 cores. The ngspice CPU was 19 540 s (14 923 s in rintile's spec runs, 2260 s in the drawn block's vco runs and 2357 s in the faults). The loop at tt took 19.0 minutes and the vco command at ff_cold 15.4 minutes of its 30, about 23 on a machine 1.5 times slower. No bench was shortened for it, and the cause of the lower CPU against 9af37f7's 21 240 s was not looked into. The aim of 30 minutes on the slower machine is still missed.
+
