@@ -7,7 +7,7 @@ bench_init cp_current
 # 5 mV steps over the central 80% of the control range. The line figures are read near its ends
 # and at its middle, each at a whole sweep point.
 step=0.005
-line_points=("$(calc "$vctrl_low + 0.02")" "$vctrl_mid" "$(calc "$vctrl_high - 0.02")")
+line_points=("$vctrl_inner_low" "$vctrl_mid" "$vctrl_inner_high")
 indices=()
 for point in "${line_points[@]}"; do
     indices+=("$(awk -v v="$point" -v l="$vctrl_low" -v s="$step" 'BEGIN { printf "%d", (v - l) / s + 0.5 }')")
@@ -101,7 +101,7 @@ echo "icp_dn_ua = $(measured "icp_dn_${indices[1]}" cp_current.log)"
 echo "mismatch_pct = $(measured mismatch_pct cp_current.log)"
 echo "leak_na = $(measured leak_na cp_current.log)"
 for k in 0 1 2; do
-    tag=$(awk -v v="${line_points[k]}" 'BEGIN { printf "%03d", 100 * v + 0.5 }')
+    tag=$(vctrl_tag "${line_points[k]}")
     echo "icp_up_${tag}_ua = $(measured "icp_up_${indices[k]}" cp_current.log)"
     echo "icp_dn_${tag}_ua = $(measured "icp_dn_${indices[k]}" cp_current.log)"
 done

@@ -24,6 +24,9 @@ vctrl_low=0.44
 vctrl_high=0.74
 vctrl_mid=0.59
 vctrl_steps=(0.44 0.49 0.54 0.59 0.64 0.69 0.74)
+# 20 mV inside the ends, where the pump's line and the band law are read
+vctrl_inner_low=0.46
+vctrl_inner_high=0.72
 
 # RING LEGS
 # Half-unit legs a stage that no band bit switches, so band b runs on fixed_legs + b.
@@ -50,6 +53,11 @@ spice_init() {
 
 calc() {
     awk "BEGIN { printf \"%.9g\", $1 }"
+}
+
+# vctrl_tag VOLTS names a control voltage in figure names, 0.46 V as 046
+vctrl_tag() {
+    awk -v v="$1" 'BEGIN { printf "%03d", 100 * v + 0.5 }'
 }
 
 # DECKS

@@ -144,9 +144,10 @@ node_deck() {
 
 # FIRST ROUND
 # Nine codes at 20 mV inside each end of the control range fit the band law
-# period = a/(n + b) + c at each voltage, n the fixed legs. Slow and fast codes run apart, each at its own time step.
-law_low=$(calc "$vctrl_low + 0.02")
-law_high=$(calc "$vctrl_high - 0.02")
+# period = a/(n + b) + c at each voltage, n the fixed legs. Slow and fast codes run apart, each
+# at its own time step.
+law_low=$vctrl_inner_low
+law_high=$vctrl_inner_high
 : > band_points.txt
 bands_runs=()
 for vctrl in "$law_low" "$law_high"; do
@@ -262,13 +263,10 @@ fi
 # slope of its DC values 20 mV inside the ends of the control range, scaled by pulses over DC at
 # vctrl_mid. Pulses deliver 3 to 4% less than DC, because part of the current follows vctrl's ramp
 # into the pump's own nodes.
-pump_tag() {
-    awk -v v="$1" 'BEGIN { printf "%03d", 100 * v + 0.5 }'
-}
 pump_line() {
-    awk -v a="$(value "icp_${1}_$(pump_tag "$law_low")_ua" cp_current.out)" \
-        -v b="$(value "icp_${1}_$(pump_tag "$law_high")_ua" cp_current.out)" \
-        -v m="$(value "icp_${1}_$(pump_tag "$vctrl_mid")_ua" cp_current.out)" -v p="$(value "${1}_ua" cp_pulse.out)" \
+    awk -v a="$(value "icp_${1}_$(vctrl_tag "$law_low")_ua" cp_current.out)" \
+        -v b="$(value "icp_${1}_$(vctrl_tag "$law_high")_ua" cp_current.out)" \
+        -v m="$(value "icp_${1}_$(vctrl_tag "$vctrl_mid")_ua" cp_current.out)" -v p="$(value "${1}_ua" cp_pulse.out)" \
         -v span="$(calc "$law_high - $law_low")" -v k="$1" \
         'BEGIN { printf "icp_%s.a %.6e\nicp_%s.b %.6e\n", k, p * 1e-6, k, (b - a) / span * p / m * 1e-6 }'
 }
