@@ -86,8 +86,9 @@ lock: meas model extracted
 vco: meas extracted
 	signoff sim signoff/rintile.toml vco --corner tt
 
-loop-behavioural: deps
-	cd benches && ngspice -b loop_behavioural.sp
+# The settling run at tt, with ring, vcobias and divider behavioural and the block runs that fit them.
+loop-behavioural: meas extracted
+	LOOP_SETTLE_ONLY=1 signoff sim signoff/rintile.toml loop --corner tt --out $(BUILD)/signoff/loop_behavioural
 
 # PLOTS
 $(PLOT_PYTHON):

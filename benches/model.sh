@@ -5,6 +5,10 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 mode=${1:?model or loop}
 [[ $mode == model || $mode == loop ]] || { echo "model.sh: model or loop, not $mode" >&2; exit 2; }
 bench_init "$mode"
+# make loop-behavioural sets LOOP_SETTLE_ONLY for the settling run alone, with the block runs
+# that fit it.
+settle_only=0
+[[ $mode != loop || ${LOOP_SETTLE_ONLY:-0} != 1 ]] || settle_only=1
 rtmodel=${RTMODEL:-$root/build/bin/rtmodel}
 [[ -x $rtmodel ]] || fail "$rtmodel is missing (make model)"
 temp=${SIGNOFF_TEMP:?}
@@ -148,7 +152,7 @@ node_deck() {
 # at its own time step.
 law_low=$vctrl_inner_low
 law_high=$vctrl_inner_high
-: > band_points.txt
+echo "band vctrl period_s" > band_points.txt
 bands_runs=()
 for vctrl in "$law_low" "$law_high"; do
     bands_deck "bands_${vctrl}_slow" "$vctrl" 0 4 12 8
@@ -166,12 +170,14 @@ task restart sub_bench restart restart.sh "${restart_levels[@]}"
 for run in "${bands_runs[@]}"; do
     task "$run" run_spice "$run" "$run.txt"
 done
-task node_ac run_spice node_ac
-task node_preset run_spice node_preset
-task cp_current sub_bench cp_current cp_current.sh
-task cp_pulse sub_bench cp_pulse cp_pulse.sh
 task pfd_late sub_bench pfd_late pfd_late.sh coarse
-task vmon sub_bench vmon vmon.sh
+if (( ! settle_only )); then
+    task node_ac run_spice node_ac
+    task node_preset run_spice node_preset
+    task cp_current sub_bench cp_current cp_current.sh
+    task cp_pulse sub_bench cp_pulse cp_pulse.sh
+    task vmon sub_bench vmon vmon.sh
+fi
 tasks_wait
 
 for run in "${bands_runs[@]}"; do
@@ -180,48 +186,29 @@ for run in "${bands_runs[@]}"; do
 done
 
 # BAND LAW
-# band_law VCTRL prints a and c of the law fitted to the points at VCTRL.
-band_law() {
-    awk -v v="$1" -v legs="$fixed_legs" '$2 == v { n++; x = 1 / (legs + $1); sx += x; sy += $3; sxx += x * x; sxy += x * $3 }
-        END {
-            if (n < 3) exit 1
-            a = (n * sxy - sx * sy) / (n * sxx - sx * sx)
-            printf "%.6e %.6e\n", a, (sy - a * sx) / n
-        }' band_points.txt
-}
-read -r law_a_low law_c_low < <(band_law "$law_low") || fail "too few band points at $law_low V"
-read -r law_a_high law_c_high < <(band_law "$law_high") || fail "too few band points at $law_high V"
-
-# The band whose period at vctrl_mid, halfway along its line, is nearest 1/600 MHz.
-band_600=$(awk -v a1="$law_a_low" -v c1="$law_c_low" -v a2="$law_a_high" -v c2="$law_c_high" -v n="$fixed_legs" 'BEGIN {
-    a = (a1 + a2) / 2; c = (c1 + c2) / 2; b = int(a / (1 / 600e6 - c) - n + 0.5)
-    print (b < 0 ? 0 : b > 31 ? 31 : b) }')
+# The law is fitted at each voltage, and the band whose period at vctrl_mid, halfway along its
+# line, is nearest 1/600 MHz is taken.
+band_600=$(figure band band-law band_points.txt --legs "$fixed_legs" --low "$law_low" --high "$law_high" \
+    --target 600e6 --bands 32)
 
 # CONTROL NODE FIGURES
 # Admittance at 10 Hz gives C1 + C2. At 10 MHz the branch R + 1/(s C1) is taken out of the
 # admittance by a few fixed-point steps, which give R and C2 (the capacitance of every block on
 # vctrl counts with C2). Higher up, the vcobias follower's input adds a negative conductance that
 # reads R 9% high at 100 MHz. The preset switch is taken from a 50 mV offset from vmid.
-vmid=$(measured "v(vmid)" node_ac.log)
-read -r r_filter c2_filter c1_filter < <(awk '
-    $1 == "real(y_low)" { gl = $3 } $1 == "imag(y_low)" { bl = $3 }
-    $1 == "real(y_high)" { gh = $3 } $1 == "imag(y_high)" { bh = $3 }
-    END {
-        pi = 3.14159265358979; w = 2 * pi * 1e7
-        total = bl / (2 * pi * 10); c2 = bh / w
-        for (k = 0; k < 20; k++) {
-            c1 = total - c2
-            zr = gh / (gh * gh + (bh - w * c2)^2); r = zr
-            x = -1 / (w * c1); yb = -x / (r * r + x * x)
-            c2 = (bh - yb) / w
-        }
-        if (gh <= 0 || bh <= 0 || bl <= 0 || r <= 0 || c1 <= 0 || c2 <= 0) exit 1
-        printf "%.6e %.6e %.6e\n", r, c2, total - c2 }' node_ac.log) ||
-    fail "the control node's admittance was not measured"
-preset_vmid=$(measured "v(vmid)" node_preset.log)
-preset_current=$(measured "i(vprobe)" node_preset.log)
-r_preset=$(awk -v a="$(calc "$vdd / 2 + 0.05")" -v m="$preset_vmid" -v i="$preset_current" \
-    'BEGIN { printf "%.4g", (a - m) / (i < 0 ? -i : i) }')
+if (( ! settle_only )); then
+    vmid=$(measured "v(vmid)" node_ac.log)
+    "$rtmeas" filter-fit --g-low "$(measured "real(y_low)" node_ac.log)" --b-low "$(measured "imag(y_low)" node_ac.log)" \
+        --f-low 10 --g-high "$(measured "real(y_high)" node_ac.log)" --b-high "$(measured "imag(y_high)" node_ac.log)" \
+        --f-high 1e7 > filter.txt || fail "the control node's admittance gave no filter"
+    r_filter=$(awk '$1 == "r_ohm" { print $2 }' filter.txt)
+    c1_filter=$(awk '$1 == "c1_f" { print $2 }' filter.txt)
+    c2_filter=$(awk '$1 == "c2_f" { print $2 }' filter.txt)
+    preset_vmid=$(measured "v(vmid)" node_preset.log)
+    preset_current=$(measured "i(vprobe)" node_preset.log)
+    r_preset=$(awk -v a="$(calc "$vdd / 2 + 0.05")" -v m="$preset_vmid" -v i="$preset_current" \
+        'BEGIN { printf "%.4g", (a - m) / (i < 0 ? -i : i) }')
+fi
 
 # SECOND ROUND
 # Runs at the 600 MHz code: its line at 50 mV either side of vctrl_mid, which sets the preset
@@ -235,12 +222,23 @@ task fixed_line_low run_spice fixed_line_low fixed_line_low.txt
 task fixed_line_high run_spice fixed_line_high fixed_line_high.txt
 tasks_wait
 
-read -r p0_600 p1_600 vctrl_600 < <(awk -v a="$(fixed_hz fixed_line_low "$vdd")" -v b="$(fixed_hz fixed_line_high "$vdd")" \
-    -v va="$line_low" -v vb="$line_high" 'BEGIN {
-    p1 = (1 / b - 1 / a) / (vb - va); p0 = 1 / a - va * p1
-    printf "%.6e %.6e %.4f\n", p0, p1, (1 / 600e6 - p0) / p1 }')
-awk -v v="$vctrl_600" -v low="$vctrl_low" -v high="$vctrl_high" 'BEGIN { exit !(v >= low && v <= high) }' ||
-    fail "band $band_600 needs vctrl = $vctrl_600 V for 600 MHz, outside $vctrl_low to $vctrl_high V"
+"$rtmeas" line "$line_low" "$(fixed_hz fixed_line_low "$vdd")" "$line_high" "$(fixed_hz fixed_line_high "$vdd")" \
+    --target 600e6 --min "$vctrl_low" --max "$vctrl_high" > line_600.txt || fail "band $band_600 has no line to 600 MHz"
+p0_600=$(awk '$1 == "p0" { print $2 }' line_600.txt)
+p1_600=$(awk '$1 == "p1" { print $2 }' line_600.txt)
+vctrl_600=$(awk '$1 == "vctrl" { printf "%.4f", $2 }' line_600.txt)
+kvco_600=$(awk '$1 == "kvco_hz_per_v" { printf "%.0f", $2 / 1e6 }' line_600.txt)
+
+settle_run() {
+    sub_bench settle loop/settle.sh "$band_600" "$vctrl_600" "$p0_600" "$p1_600" \
+        "$(value retime_ckq_ns pfd_late.out)" "$(value skew_level6_ps restart.out)"
+}
+if (( settle_only )); then
+    echo "preset_band = $band_600"
+    echo "preset_vctrl_v = $vctrl_600"
+    settle_run
+    exit 0
+fi
 
 if [[ $mode == model ]]; then
     task noise sub_bench noise noise.sh "$band_600" "$vctrl_600"
@@ -252,10 +250,9 @@ if [[ $mode == model ]]; then
         task "$run" run_spice "$run" "$run.txt"
     done
     tasks_wait
-    drift=$(awk -v c="$(fixed_hz fixed_cold "$vdd")" -v h="$(fixed_hz fixed_hot "$vdd")" \
-        'BEGIN { printf "%.4e", (h - c) / (0.5 * (h + c)) / 165 }')
-    push=$(awk -v l="$(fixed_hz fixed_low "$(calc "$vdd - 0.03")")" -v h="$(fixed_hz fixed_high "$(calc "$vdd + 0.03")")" \
-        'BEGIN { printf "%.4e", (h - l) / (0.5 * (h + l)) / 0.06 }')
+    drift=$(figure per_unit relative "$(fixed_hz fixed_cold "$vdd")" "$(fixed_hz fixed_hot "$vdd")" --span 165)
+    push=$(figure per_unit relative "$(fixed_hz fixed_low "$(calc "$vdd - 0.03")")" \
+        "$(fixed_hz fixed_high "$(calc "$vdd + 0.03")")" --span 0.06)
 fi
 
 # PLANT
@@ -279,14 +276,8 @@ pump_line() {
     # Every band follows the law's line between its two voltages, except the preset band, whose
     # line comes from its own runs either side of vctrl_mid.
     echo "# bands other than $band_600 follow the band law fitted at $law_low and $law_high V"
-    awk -v k="$band_600" -v p0="$p0_600" -v p1="$p1_600" -v a1="$law_a_low" -v c1="$law_c_low" \
-        -v a2="$law_a_high" -v c2="$law_c_high" -v v1="$law_low" -v v2="$law_high" -v n="$fixed_legs" 'BEGIN {
-        for (b = 0; b < 32; b++) {
-            if (b == k) { printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, p0, b, p1; continue }
-            low = a1 / (n + b) + c1; high = a2 / (n + b) + c2; slope = (high - low) / (v2 - v1)
-            printf "band.%d.p0 %.6e\nband.%d.p1 %.6e\n", b, low - v1 * slope, b, slope
-        }
-    }'
+    "$rtmeas" plant-bands band_points.txt --legs "$fixed_legs" --low "$law_low" --high "$law_high" --bands 32 \
+        --preset "$band_600" --p0 "$p0_600" --p1 "$p1_600" || fail "the band lines could not be written"
     [[ $mode == loop ]] || echo "drift_per_k $drift"
     [[ $mode == loop ]] || echo "push_per_v $push"
     [[ $mode == model ]] || echo "# drift and pushing are not measured for the loop runs, which hold temperature and supply"
@@ -321,6 +312,7 @@ pump_line() {
 
 echo "preset_band = $band_600"
 echo "preset_vctrl_v = $vctrl_600"
+echo "preset line: band $band_600 reaches 600 MHz at $vctrl_600 V with Kvco $kvco_600 MHz/V"
 
 # LOOP MODEL
 if [[ $mode == model ]]; then
@@ -332,34 +324,33 @@ if [[ $mode == model ]]; then
 fi
 
 # TRANSISTOR LOOP
-# Three runs side by side from the same presets. The step runs apply a 2.5 ns phase step or a 0.5%
-# reference frequency step once the loop has settled, and hold 0.5 us of the response, where the
-# model's distance from the transistors peaks. A loop that ran on to its lock window after the
-# frequency step took over 30 minutes a corner on a machine 1.5 times slower, so the lock rows take
-# the specification's two-run form: the model's step runs settle the loop, and a third transistor
-# run, started in lock from the same presets, holds 20 reference cycles that give the lock figures
-# and the power at 600 MHz.
+# Two transistor runs side by side from the same presets, each followed for 0.5 us after its step,
+# where the model's distance from the transistors peaks. The phase-step run starts in lock and
+# holds 0.5 us before its 2.5 ns step, and its last 20 reference cycles before the step give the
+# output frequency, the power and the edge count. The frequency-step run keeps its 0.5% step at
+# 0.2 us. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
+# transistors, so the settling run beside them holds ring, vcobias and divider behavioural and
+# gives the lock error. Every phase error is read at the ports, ref_clk against fb_clk.
 top=$root/circuits/rintile_analog.sp
-ref_node=xtop.xpfd.ck_ref
-fb_node=xtop.xpfd.ck_fb
+ref_node=ref_clk
+fb_node=fb_clk
 max_step=33p
-settle_s=0.2e-6
+phase_at_s=0.5e-6
+frequency_at_s=0.2e-6
 after_s=0.5e-6
-step_stop_s=$(calc "$settle_s + $after_s")
-lock_stop_s=0.5e-6
-window_s=$(calc "$lock_stop_s - 20 * 20e-9")
+window_s=$(calc "$phase_at_s - 20 * 20e-9")
 phase_step_s=2.5e-9
 freq_step=0.005
 
-# reference_pwl phase|frequency|lock STOP: rising edges at 10 ns and every 20 ns, with the step
-# after settle_s.
+# reference_pwl phase|frequency AT STOP: rising edges at 10 ns and every 20 ns, with the step
+# after AT.
 reference_pwl() {
-    awk -v kind="$1" -v v="$vdd" -v settle="$settle_s" -v stop="$2" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
+    awk -v kind="$1" -v v="$vdd" -v at="$2" -v stop="$3" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
         t = 10e-9; period = 20e-9; printf "pwl(0 0"
         while (t < stop) {
             printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
             next_t = t + period
-            if (t < settle && next_t >= settle) {
+            if (t < at && next_t >= at) {
                 if (kind == "phase") next_t += shift
                 if (kind == "frequency") { period = 20e-9 / (1 + step); next_t = t + period }
             }
@@ -368,78 +359,70 @@ reference_pwl() {
         printf ")" }'
 }
 
-for kind in phase frequency lock; do
-    stop=$step_stop_s
-    [[ $kind != lock ]] || stop=$lock_stop_s
+declare -A step_at=([phase]=$phase_at_s [frequency]=$frequency_at_s)
+declare -A stop_at
+for kind in phase frequency; do
+    stop_at[$kind]=$(calc "${step_at[$kind]} + $after_s")
     write_deck "$root/benches/loop/lock.sp" "loop_$kind.sp" $(band_fields "$band_600" "$vdd") "TOP=$top" \
-        "REFERENCE=$(reference_pwl "$kind" "$stop")" "VCTRL=$vctrl_600" "STOP=$stop" "MAXSTEP=$max_step" \
-        "WINDOW=$(calc "$stop - 20 * 20e-9")" "REF=$ref_node" "FB=$fb_node" "WAVE=loop_$kind.txt"
+        "REFERENCE=$(reference_pwl "$kind" "${step_at[$kind]}" "${stop_at[$kind]}")" "VCTRL=$vctrl_600" \
+        "STOP=${stop_at[$kind]}" "MAXSTEP=$max_step" "POWER_FROM=$window_s" "POWER_TO=$phase_at_s" \
+        "REF=$ref_node" "FB=$fb_node" "WAVE=loop_$kind.txt"
 done
 jobs=3
-for kind in phase frequency lock; do
+for kind in phase frequency; do
     task "loop_$kind" run_spice "loop_$kind" "loop_$kind.txt"
 done
-step_args=(--band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "$step_stop_s")
-"$rtmodel" step plant.txt "${step_args[@]}" --phase-step "$phase_step_s" --at "$settle_s" --csv model_phase.csv \
-    > model_phase.out || fail "rtmodel step with the phase step failed"
-"$rtmodel" step plant.txt "${step_args[@]}" --freq-step "$freq_step" --at "$settle_s" --csv model_frequency.csv \
-    > model_frequency.out || fail "rtmodel step with the frequency step failed"
+task settle settle_run
+"$rtmodel" step plant.txt --band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "${stop_at[phase]}" \
+    --phase-step "$phase_step_s" --at "$phase_at_s" --csv model_phase.csv > model_phase.out ||
+    fail "rtmodel step with the phase step failed"
+"$rtmodel" step plant.txt --band "$band_600" --vctrl "$vctrl_600" --ndiv 12 --stop "${stop_at[frequency]}" \
+    --freq-step "$freq_step" --at "$frequency_at_s" --csv model_frequency.csv > model_frequency.out ||
+    fail "rtmodel step with the frequency step failed"
+wait
+cat settle.out
 tasks_wait
 
 # RESPONSES
-# One row for every reference edge after the pump closes: time, phase error at the detector,
-# vctrl, and the output frequency over the feedback cycle that ends nearest that edge.
-response() {
-    local run=$1 stop=$2 last
-    last=$(awk 'END { print $1 }' "$run.txt")
-    awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "$run stopped at $last s"
-    "$rtmeas" edges "$run.txt" "v($ref_node)" --from 24e-9 --to "$stop" --level "$level" > "$run.ref_edges" ||
-        fail "rtmeas edges failed on the reference of $run"
-    "$rtmeas" edges "$run.txt" "v($fb_node)" --level "$level" > "$run.fb_edges" ||
-        fail "rtmeas edges failed on the feedback of $run"
-    awk -v n=12 '
-        FNR == 1 { file++ }
-        file == 1 { ref[++nr] = $2 }
-        file == 2 { fb[++nf] = $2 }
-        file == 3 && FNR > 1 { tv[++nv] = $1; vv[nv] = $5 }
-        END {
-            print "time_s,phase_error_ps,vctrl_v,frequency_hz"
-            j = 1; k = 1
-            for (i = 1; i <= nr; i++) {
-                while (j < nf && (fb[j + 1] - ref[i])^2 < (fb[j] - ref[i])^2) j++
-                if (j < 2) continue
-                while (k < nv && tv[k + 1] <= ref[i]) k++
-                printf "%.6e,%.2f,%.5f,%.6e\n", ref[i], (fb[j] - ref[i]) * 1e12, vv[k], n / (fb[j] - fb[j - 1])
-            }
-        }' "$run.ref_edges" "$run.fb_edges" "$run.txt" > "$run.csv"
-    (( $(wc -l < "$run.csv") > 20 )) || fail "$run has too few compared edges"
-}
-response loop_phase "$step_stop_s"
-response loop_frequency "$step_stop_s"
-response loop_lock "$lock_stop_s"
+# One row for every reference edge after the pump closes: time, phase error, vctrl, and the
+# output frequency over the feedback cycle that ends at the paired edge.
+for kind in phase frequency; do
+    last=$(awk 'END { print $1 }' "loop_$kind.txt")
+    awk -v t="$last" -v s="${stop_at[$kind]}" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "loop_$kind stopped at $last s"
+    "$rtmeas" response "loop_$kind.txt" "v($ref_node)" "v($fb_node)" "v(vctrl)" --ratio 12 --from 24e-9 \
+        --to "${stop_at[$kind]}" --level "$level" > "loop_$kind.csv" || fail "rtmeas response failed on loop_$kind"
+    (( $(wc -l < "loop_$kind.csv") > 20 )) || fail "loop_$kind has too few compared edges"
+done
 
 # LOCK FIGURES
-# From the run started in lock: the largest phase error over its last 20 reference cycles, the
-# output frequency over them against 600 MHz, and the supply power.
-phase=$("$rtmeas" phase loop_lock.txt "v($ref_node)" "v($fb_node)" --from "$window_s" --to "$lock_stop_s" --level "$level") ||
-    fail "rtmeas phase failed on the lock window"
-worst=$(awk '$1 == "worst_ps" { print $2 }' <<< "$phase")
-edges=$(awk '$1 == "edges" { print $2 }' <<< "$phase")
-[[ -n $worst && $edges -eq 20 ]] || fail "the lock window holds $edges reference edges, not 20"
-hz=$(figure frequency_hz freq loop_lock.txt "v(clk_out)" --from "$window_s" --to "$lock_stop_s" --level "$level")
-current=$(measured supply_current loop_lock.log)
+# From the phase-step run's last 20 reference cycles before its step: the output frequency against
+# 600 MHz, the supply power and the feedback edges against the reference edges. After the step,
+# the change of vctrl over five reference cycles must move the period the way that shrinks the error.
+count=$("$rtmeas" settle loop_phase.txt "v($ref_node)" "v($fb_node)" --limit 50p --from "$window_s" --to "$phase_at_s" \
+    --level "$level") || fail "rtmeas settle failed on the lock window"
+edges=$(awk '$1 == "edges" { print $2 }' <<< "$count")
+[[ $edges -eq 20 ]] || fail "the lock window holds $edges reference edges, not 20"
+hz=$(figure frequency_hz freq loop_phase.txt "v(clk_out)" --from "$window_s" --to "$phase_at_s" --level "$level")
+current=$(measured supply_current loop_phase.log)
+correction_from=$(calc "$phase_at_s + 11e-9")
+correction=$("$rtmeas" correction loop_phase.txt "v($ref_node)" "v($fb_node)" "v(vctrl)" --slope "$p1_600" \
+    --from "$correction_from" --to "$(calc "$correction_from + 5 * 20e-9")" --level "$level") ||
+    fail "rtmeas correction failed after the phase step"
 
 # COMPARISON
-phase_error=$("$rtmodel" compare model_phase.csv loop_phase.csv --column phase --from "$settle_s") ||
+phase_error=$("$rtmodel" compare model_phase.csv loop_phase.csv --column phase --from "$phase_at_s") ||
     fail "rtmodel compare failed on the phase step"
-freq_error=$("$rtmodel" compare model_frequency.csv loop_frequency.csv --column frequency --from "$settle_s") ||
+freq_error=$("$rtmodel" compare model_frequency.csv loop_frequency.csv --column frequency --from "$frequency_at_s") ||
     fail "rtmodel compare failed on the frequency step"
 
-echo "lock figures: 20 transistor cycles started in lock, $(calc "$window_s * 1e6") to $(calc "$lock_stop_s * 1e6") us"
+echo "freq_error_pct, power_mw, lock_count_error: phase-step run on transistors, started in lock, $(calc "$window_s * 1e6") to $(calc "$phase_at_s * 1e6") us, before its step"
+echo "correction_sign_ok: phase-step run, vctrl over the five reference cycles after its step"
 echo "step responses: transistors and model, $(calc "$after_s * 1e6") us after each step"
-awk -v w="$worst" 'BEGIN { printf "lock_error_ps = %.1f\n", (w < 0 ? -w : w) }'
 awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
+echo "lock_count_error = $(awk '$1 == "count_error" { print $2 }' <<< "$count")"
+echo "correction_sign_ok = $(awk '$1 == "reduces" { print $2 }' <<< "$correction")"
+echo "correction_vctrl_mv = $(awk '$1 == "vctrl_change_v" { printf "%.2f", $2 * 1e3 }' <<< "$correction")"
 echo "phase_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$phase_error")"
 echo "freq_step_error_pct = $(awk '$1 == "error_pct" { print $2 }' <<< "$freq_error")"
-echo "transistor runs: phase step $(cpu_seconds loop_phase) s, frequency step $(cpu_seconds loop_frequency) s, lock $(cpu_seconds loop_lock) s of CPU"
+echo "transistor runs: phase step $(cpu_seconds loop_phase) s, frequency step $(cpu_seconds loop_frequency) s of CPU"

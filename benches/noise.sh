@@ -54,8 +54,10 @@ for bit in 0 1 2 3 4; do
     bits+=("BAND$bit={$(( (band >> bit) & 1 ))*vdd}")
 done
 level=$(calc "$vdd/2")
-period_in() {
-    figure period_s freq "$1" "v(tap_div)" --from "$2" --to "$3" --level "$level"
+
+# read_figure NAME FILE prints the value of one figure that rtmeas wrote to FILE.
+read_figure() {
+    awk -v n="$1" '$1 == n { print $2 }' "$2"
 }
 
 # SETTLED RUN
@@ -74,23 +76,15 @@ run_spice settled settled.txt
 end=$(awk 'END { print $1 }' settled.txt)
 awk -v t="$end" -v s="${segments[7]}" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the settled run stopped at $end s"
 
-periods=()
-for i in 0 2 4 6; do
-    periods+=("$(period_in settled.txt "${segments[i]}" "${segments[i + 1]}")")
-done
-period=${periods[3]}
+"$rtmeas" sensitivity settled.txt "v(tap_div)" "${segments[@]}" --step $step_volts --level "$level" > steps.txt ||
+    fail "the frequency sensitivities could not be read from the settled run"
+period_a=$(read_figure period_first_s steps.txt)
+period=$(read_figure period_last_s steps.txt)
+sense_n=$(read_figure sensitivity_1 steps.txt)
+sense_p=$(read_figure sensitivity_2 steps.txt)
 f0=$(calc "1/$period")
 awk -v f="$f0" 'BEGIN { exit !(f > 450e6 && f < 750e6) }' ||
     fail "the ring runs at $f0 Hz, not near 600 MHz, at band $band and vctrl $vctrl V"
-read -r sense_n sense_p < <(awk -v s=$step_volts -v times="${segments[*]}" -v periods="${periods[*]}" 'BEGIN {
-    split(times, t); split(periods, p)
-    for (i = 1; i <= 4; i++) { middle[i] = (t[2*i - 1] + t[2*i]) / 2; f[i] = 1 / p[i] }
-    for (i = 2; i <= 3; i++) {
-        base = f[1] + (f[4] - f[1]) * (middle[i] - middle[1]) / (middle[4] - middle[1])
-        printf "%.6e ", (f[i] - base) / s
-    }
-    printf "\n" }')
-[[ -n ${sense_p:-} ]] || fail "no frequency sensitivities"
 
 # KICK RUNS
 # Both runs kick tap_out at the same times with opposite charges. Half their difference is the
@@ -100,12 +94,11 @@ read -r sense_n sense_p < <(awk -v s=$step_volts -v times="${segments[*]}" -v pe
     fail "no rising edges of tap_out in the first clean stretch"
 clean_edge=$(awk 'NR == 1 { print $2 }' clean_edges.txt)
 reference=$(awk 'END { print $2 }' clean_edges.txt)
-period_a=${periods[0]}
-awk -v start="$clean_edge" -v period="$period_a" -v reference="$reference" -v first=$first -v kicks=$kicks \
-    -f "$root/benches/noise/kicks.awk" settled.txt > kick_times.txt || fail "the kicks could not be placed"
+"$rtmeas" kicks settled.txt "v(tap_out)" --start "$clean_edge" --period "$period_a" --reference "$reference" \
+    --first $first --count $kicks > kick_times.txt || fail "the kicks could not be placed"
 stop=$(awk -v p="$period" 'END { printf "%.6e", $2 + 1.5*p }' kick_times.txt)
 kick_pwl() {
-    awk -v a="$1" '{
+    awk -v a="$1" 'NR > 1 {
         t = $2
         printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t - 5e-12, a, t + 5e-12, a, t + 10e-12 }
         END { print "" }' kick_times.txt
@@ -124,35 +117,20 @@ for run in plus minus; do
 done
 
 # IMPULSE SENSITIVITY
-: > edges.txt
-for run in plus minus; do
-    for node in tap_div tap_out; do
-        for direction in rise fall; do
-            option=()
-            [[ $direction == fall ]] && option=(--fall)
-            "$rtmeas" edges $run.txt "v($node)" --level "$level" "${option[@]}" |
-                awk -v r=$run -v s="$node $direction" '$1 == "edge" { print r, s, NR, $2 }' >> edges.txt ||
-                fail "no $direction edges of $node in the $run run"
-        done
-    done
-done
-awk -v period="$period" -v stop="$stop" -f "$root/benches/noise/isf.awk" kick_times.txt edges.txt > isf.txt ||
-    fail "the kick responses could not be read"
-[[ $(wc -l < isf.txt) -eq $kicks ]] || fail "isf.txt holds $(wc -l < isf.txt) kicks, not $kicks"
+# The phase of each kick is taken from the rising edges of tap_out, and the shifts from both
+# edges of tap_out and tap_div.
+"$rtmeas" isf kick_times.txt plus.txt minus.txt "v(tap_out)" "v(tap_div)" --period "$period" --stop "$stop" \
+    --level "$level" > isf.txt || fail "the kick responses could not be read"
+[[ $(( $(wc -l < isf.txt) - 1 )) -eq $kicks ]] || fail "isf.txt holds $(( $(wc -l < isf.txt) - 1 )) kicks, not $kicks"
 
 # HELD POINTS
 # The stage outputs are held at the voltages that a clean cycle of the settled run shows at
 # each kick's phase. vbp and vbn are held at their means over the same cycle.
-awk -v start="$clean_edge" -v period="$period_a" -f "$root/benches/noise/points.awk" isf.txt settled.txt > points.txt ||
-    fail "the clean cycle could not be sampled"
-read -r vbp vbn < <(awk -v start="$clean_edge" -v period="$period_a" '
-    NR > 1 && $1 > start && $1 <= start + period && t > 0 {
-        n++; d = $1 - t; w += d
-        p += d * ($4 + vp) / 2; q += d * ($5 + vq) / 2
-    }
-    NR > 1 { t = $1; vp = $4; vq = $5 }
-    END { if (n > 10) printf "%.6f %.6f\n", p/w, q/w }' settled.txt)
-[[ -n ${vbn:-} ]] || fail "the clean cycle holds too few samples"
+"$rtmeas" points isf.txt settled.txt "v(tap_div)" "v(tap_out)" "v(xring.out1)" "v(xring.out2)" "v(xring.out5)" \
+    --start "$clean_edge" --period "$period_a" > points.txt || fail "the clean cycle could not be sampled"
+cycle_end=$(calc "$clean_edge + $period_a")
+vbp=$(figure mean average settled.txt "v(vbp)" --from "$clean_edge" --to "$cycle_end")
+vbn=$(figure mean average settled.txt "v(vbn)" --from "$clean_edge" --to "$cycle_end")
 
 # One noise analysis a point, and the output hold's admittance at 1 GHz for the node capacitance
 write_deck "$root/benches/noise/stage.sp" stage.sp "${bits[@]}" "VBP=$vbp" "VBN=$vbn" "VDD=$vdd"
@@ -173,7 +151,7 @@ write_deck "$root/benches/noise/stage.sp" stage.sp "${bits[@]}" "VBP=$vbp" "VBN=
         echo "let cap$k = abs(imag(i(vhold_out)))/(2*pi*1e9)"
         echo "print cap$k"
         echo "destroy all"
-    done < points.txt
+    done < <(tail -n +2 points.txt)
     echo "quit 0"
     echo ".endc"
     echo ".end"
@@ -203,24 +181,32 @@ done
 # RING DEVICES
 # Only the held stage's own devices count here. The band switches also show at its output, but
 # their noise reaches every stage at once through the group gates and is counted with the bias.
+keep=()
+for prefix in $held_devices; do
+    keep+=(--keep "$prefix")
+done
 : > devices.txt
 while read -r k _; do
     [[ -s held$k.txt ]] || fail "stage.sp wrote no held$k.txt"
-    cap=$(measured "cap$k" stage.log)
-    awk -v k="$k" -v cap="$cap" -v keep="$held_devices" -v lo=1e3 -v hi=100e6 -f "$root/benches/noise/devices.awk" \
-        held$k.txt >> devices.txt ||
-        fail "the device noise of point $k could not be fitted"
+    "$rtmeas" device-noise held$k.txt --kick "$k" --cap "$(measured "cap$k" stage.log)" "${keep[@]}" --lo 1e3 \
+        --hi 100e6 >> devices.txt || fail "the device noise of point $k could not be fitted"
     rm -f held$k.txt
-done < points.txt
-read -r a2_ring a3_ring gamma_rms gamma_dc q_max < <(awk -v f0="$f0" -v q="$charge" -v stages=$stages -v vdd="$vdd" \
-    -f "$root/benches/noise/ring.awk" isf.txt devices.txt) || fail "the ring noise could not be summed"
-[[ -n ${q_max:-} ]] || fail "the ring noise could not be summed"
+done < <(tail -n +2 points.txt)
+"$rtmeas" ring-noise isf.txt devices.txt --f0 "$f0" --charge $charge --stages $stages --vdd "$vdd" > ring.txt ||
+    fail "the ring noise could not be summed"
+a2_ring=$(read_figure a2 ring.txt)
+a3_ring=$(read_figure a3 ring.txt)
+gamma_rms=$(read_figure gamma_rms ring.txt)
+gamma_dc=$(read_figure gamma_dc ring.txt)
+q_max=$(read_figure q_max ring.txt)
 
 # BIAS, MIDPOINT, PUMP AND REFERENCE CURRENT
 # These are fitted over 1 kHz to 1 MHz. Their white noise rolls off above a few MHz on the
 # decoupling and filter capacitors, and the model holds it flat, which overstates it there.
 fit() {
-    awk -v lo=1e3 -v hi=1e6 -v scale="${2:-1}" -f "$root/benches/noise/fit.awk" "$1" || fail "no fit to $1"
+    "$rtmeas" noise-fit "$1" onoise_spectrum --lo 1e3 --hi 1e6 --scale "${2:-1}" > "${1%.txt}_fit.txt" ||
+        fail "no fit to $1"
+    echo "$(read_figure white "${1%.txt}_fit.txt") $(read_figure flicker "${1%.txt}_fit.txt")"
 }
 read -r a2_bias a3_bias < <(fit bias.txt 1e-9)
 read -r vmid_white vmid_flicker < <(fit vmid.txt)
@@ -247,24 +233,10 @@ awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring") }
     awk '{ print "xbias." $1, $2 }' vcobias_names.txt
     awk 'FNR == NR { wanted[$1] = 1; next } $1 in wanted { print "xring." $1, "ring." $2 }' switches.txt ring_names.txt
 } > bias_names.txt
-awk -v top=xbias -f "$root/benches/noise/bias_devices.awk" bias_names.txt bias_devices.txt > bias_table.txt ||
+"$rtmeas" bias-noise bias_names.txt bias_devices.txt --top xbias --lo 1e3 --hi 1e6 --scale 1e-9 > bias_split.txt ||
     fail "the bias noise could not be split by device"
 rm -f bias_devices.txt
-: > bias_fits.txt
-columns=$(head -1 bias_table.txt | wc -w)
-for ((column = 3; column <= columns; column++)); do
-    device=$(awk -v c=$column 'NR == 1 { print $c }' bias_table.txt)
-    awk -v c=$column 'NR > 1 { print $1, $c }' bias_table.txt > device.txt
-    # A device whose noise never reaches the output (a dummy) has nothing to fit.
-    if awk '$2 > 0 { exit 1 }' device.txt; then
-        a2=0 a3=0
-    else
-        read -r a2 a3 < <(fit device.txt 1e-9)
-    fi
-    [[ -n ${a3:-} ]] || fail "no fit to the bias noise of $device"
-    echo "$device $a2 $a3" >> bias_fits.txt
-done
-rm -f device.txt
+awk '$1 == "device" { print $2, $3, $4 }' bias_split.txt > bias_fits.txt
 
 # PLANT KEYS
 {
@@ -284,18 +256,17 @@ rm -f device.txt
 
 # SUMMARY
 # Estimates from simulated sensitivities and device noise, not from noisy runs.
-awk -v a2r="$a2_ring" -v a3r="$a3_ring" -v a2b="$a2_bias" -v a3b="$a3_bias" -v f0="$f0" \
-    -v grms="$gamma_rms" -v gdc="$gamma_dc" -v qmax="$q_max" -v sn="$sense_n" -v sp="$sense_p" 'BEGIN {
-    f = 1e6
-    printf "noise estimate at %.1f MHz from the impulse sensitivity and .noise (no noisy run):\n", f0/1e6
-    printf "  impulse sensitivity: Gamma_rms %.3f, Gamma_dc %.3f, q_max %.1f fC\n", grms, gdc, qmax*1e15
-    printf "  frequency per volt: %.3g Hz/V on vbn, %.3g Hz/V on vbp\n", sn, sp
-    printf "  free-running L(1 MHz): ring %.1f dBc/Hz, bias %.1f dBc/Hz\n",
-        10*log((a2r/f^2 + a3r/f^3)/2)/log(10), 10*log((a2b/f^2 + a3b/f^3)/2)/log(10) }'
-awk -v a2="$a2_bias" -v a3="$a3_bias" '{ white += $2; flicker += $3; n++ }
+ring_l=$(figure l_dbc_hz phase-noise "$a2_ring" "$a3_ring" --offset 1e6)
+bias_l=$(figure l_dbc_hz phase-noise "$a2_bias" "$a3_bias" --offset 1e6)
+printf "noise estimate at %.1f MHz from the impulse sensitivity and .noise (no noisy run):\n" "$(calc "$f0/1e6")"
+printf "  impulse sensitivity: Gamma_rms %.3f, Gamma_dc %.3f, q_max %.1f fC\n" "$gamma_rms" "$gamma_dc" \
+    "$(calc "$q_max*1e15")"
+printf "  frequency per volt: %.3g Hz/V on vbn, %.3g Hz/V on vbp\n" "$sense_n" "$sense_p"
+printf "  free-running L(1 MHz): ring %.1f dBc/Hz, bias %.1f dBc/Hz\n" "$ring_l" "$bias_l"
+awk '$1 == "devices" { n = $2 } $1 == "white_share_pct" { white = $2 } $1 == "flicker_share_pct" { flicker = $2 }
     END {
         printf "  bias by device: %d devices named, together", n
-        if (a2 > 0) printf " %.1f%% of the white term", 100 * white / a2
-        if (a3 > 0) printf "%s %.1f%% of the flicker term", (a2 > 0 ? " and" : ""), 100 * flicker / a3
-        printf "\n" }' bias_fits.txt
+        if (white != "") printf " %.1f%% of the white term", white
+        if (flicker != "") printf "%s %.1f%% of the flicker term", (white != "" ? " and" : ""), flicker
+        printf "\n" }' bias_split.txt
 echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s of CPU"

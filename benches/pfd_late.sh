@@ -93,9 +93,10 @@ EOF
 }
 
 # DELAYS AT ZERO OFFSET
-# The first two cycles of the plan run with tight tolerances. A plain retime flip-flop on the same
+# The first two cycles of the plan run with tight tolerances. A plain kit flip-flop on the same
 # reference, loaded by a flip-flop clock and an inverter like ck_ref, gives the clock-to-Q that
-# the reference path must match. The reset overlap is the time up and dn are both high.
+# the loop model uses for the controller's outputs. The reset overlap is the time up and dn are
+# both high.
 cat > pfd_delay.sp <<EOF
 * detector delays at zero offset
 $(common 2)
@@ -142,6 +143,42 @@ awk '$1 == "figure" { print $2, $3 }' pfd_delay.log > pfd_late.figures
 skew=$(awk '$1 == "zero_offset_error_ns" { print $2 }' pfd_late.figures)
 [[ "$skew" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "zero-offset error not measured (see $PWD/pfd_delay.log)"
 
+# PULSE WIDTHS AT ZERO PHASE ERROR
+# fb_clk gets the wire load of ref_clk here, so both pins see the same edge at the same time and
+# up and dn differ only by the detector's own paths. The launch flip-flops' clock-to-Q moves with
+# the edge rate at the pin, so aligning the crossings of two different edges would not do.
+cat > pfd_widths.sp <<EOF
+* detector pulse widths with aligned clocks
+$(common 2)
+cw_fb_clk_match fb_clk 0 20f
+
+.option reltol=1e-4
+.tran 10p 55n 0 20p
+.control
+set num_threads=1
+run
+meas tran ref_edge when v(ref_clk)=$half rise=1 td=35n
+meas tran fb_edge when v(fb_clk)=$half rise=1 td=35n
+meas tran up_rise when v(up)=$half rise=1 td=35n
+meas tran dn_rise when v(dn)=$half rise=1 td=35n
+meas tran up_fall when v(up)=$half fall=1 td=35n
+meas tran dn_fall when v(dn)=$half fall=1 td=35n
+let up_width = 1e9*(up_fall - up_rise)
+let dn_width = 1e9*(dn_fall - dn_rise)
+let difference = 1e3*abs(up_width - dn_width)
+let residual = 1e12*abs(fb_edge - ref_edge)
+echo figure up_width_ns \$&up_width
+echo figure dn_width_ns \$&dn_width
+echo figure width_difference_ps \$&difference
+echo figure pin_residual_ps \$&residual
+.endc
+.end
+EOF
+run_spice pfd_widths
+awk '$1 == "figure" { print $2, $3 }' pfd_widths.log >> pfd_late.figures
+awk '$1 == "pin_residual_ps" { found = 1; aligned = ($2 < 0.5) } END { exit !(found && aligned) }' pfd_late.figures ||
+  fail "ref_clk and fb_clk were not aligned (see $PWD/pfd_widths.log)"
+
 # OFFSET SWEEP
 # The detector phase error of each point is its source offset plus the error measured at zero
 # offset, because the paths from the sources to ck_ref and ck_fb do not change with the offset.
@@ -163,7 +200,7 @@ wrdata pfd_late.txt v(late)
 .end
 EOF
 run_spice pfd_late pfd_late.txt
-echo "pfd_late: $(cpu_seconds pfd_delay) and $(cpu_seconds pfd_late) s of CPU in ngspice" >&2
+echo "pfd_late: $(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths) and $(cpu_seconds pfd_late) s of CPU in ngspice" >&2
 
 # THRESHOLDS
 # late of each point is read 14 ns after the reference edge of its last cycle. The threshold is
@@ -196,7 +233,8 @@ awk -v f=$first -v p=$period -v n="$ncycles" -v h="$half" -v plan="$plan" -v kin
 
 # Every figure must be present and numeric, or the bench fails.
 status=0
-for name in late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_delay_ns retime_ckq_ns; do
+for name in late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_delay_ns retime_ckq_ns \
+  up_width_ns dn_width_ns width_difference_ps; do
   value=$(awk -v n="$name" '$1 == n { print $2 }' pfd_late.figures)
   if [[ "$value" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
     printf '%s = %.3f\n' "$name" "$value"

@@ -2,28 +2,113 @@
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init pfdcp
-
-# OSCILLATOR AT 600 MHZ
-# Kvco and the control voltage of 600 MHz come from the vco bench on the extracted ring. The first
-# feedback edge is placed near the settled phase at the corner, so the loop settles in a few
-# cycles.
-case ${SIGNOFF_CORNER:?} in
-    tt) kvco=772e6 v600=0.599 fb_start=5.184e-9 ;;
-    ss_hot) kvco=865e6 v600=0.590 fb_start=5.228e-9 ;;
-    ff_cold) kvco=538e6 v600=0.577 fb_start=5.117e-9 ;;
-    *) fail "no oscillator gain for corner $SIGNOFF_CORNER" ;;
-esac
+staircase=$root/benches/vco/staircase.sp
+bias=$root/benches/vco/bias_biasref.sp
 
 reference_hz=50e6
 reference_period=20e-9
+output_hz=600e6
+level=$(calc "$vdd/2")
+
+# PERIOD ESTIMATE
+# The typical band law scaled for the corner sizes the first run's holds and time step only.
+speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
+    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
+    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+estimate_ns() {
+    awk -v b="$1" -v s="$speed" -v n="$fixed_legs" 'BEGIN { printf "%.4f", (29.8 / (n + b) + 0.2) / s }'
+}
+
+# oscillator_deck NAME VCTRL PERIOD_NS writes NAME.sp, which holds each 'code start hold settle'
+# row of NAME.plan in turn at VCTRL, with a time step of a fiftieth of PERIOD_NS.
+oscillator_deck() {
+    local name=$1 vctrl=$2 step_period=$3 plan=$1.plan bit fields=() stop
+    for bit in 0 1 2 3 4; do
+        fields+=("BAND$bit=$(awk -v bit=$bit -v v="$vdd" '
+            { level = (int($1 / 2^bit) % 2) ? v : 0 }
+            NR == 1 { printf "pwl(0 %.4g", level }
+            NR > 1 { printf " %.4fn %.4g %.4fn %.4g", $2 - 0.1, previous, $2, level }
+            { previous = level }
+            END { printf ")" }' "$plan")")
+    done
+    stop=$(awk 'END { printf "%.3f", $2 + $3 }' "$plan")
+    write_deck "$staircase" "$name.sp" "BIAS=$bias" "BAND=$name" "SUPPLY={vdd}" "VCTRL=$vctrl" "${fields[@]}" \
+        "STOP=${stop}n" "MAXSTEP=$(calc "$step_period / 50")n" "WAVE=$name.txt"
+}
+
+# hold_periods NAME POINTS appends 'X period' for every hold of NAME.plan to POINTS, X being the
+# hold's code or the value in its fifth column where there is one.
+hold_periods() {
+    local name=$1 points=$2 code start hold settle x output
+    while read -r code start hold settle x; do
+        output=$("$rtmeas" freq "$name.txt" "v(tap_out)" --from "$(calc "$start + $settle")n" \
+            --to "$(calc "$start + $hold")n") || fail "$name: code $code from $start ns: no frequency"
+        awk -v x="${x:-$code}" '$1 == "period_s" { p = $2 } $1 == "cycles" { c = $2 }
+            END { if (c < 3) exit 1; print x, p }' <<< "$output" >> "$points" ||
+            fail "$name: code $code from $start ns: fewer than 3 cycles"
+    done < "$name.plan"
+}
+
+# OSCILLATOR AT 600 MHZ
+# The ring and vcobias run at this corner, with biasref for vmid. Three codes at the middle of the
+# control range fit the band law, which names the band nearest 600 MHz there. That band then runs
+# 50 mV either side of the middle, and the period's line gives v600 and Kvco. The ring starts about
+# 4 ns into each run and is fast for some 15 ns while vbp and vbn take up its current. vbp and vbn
+# settle to 0.1% from a code change in about 5 + 3k ns, k the highest bit changed, which is close
+# enough to choose a band.
+start=6
+: > bands.plan
+previous=-1
+codes=(8 18 28)
+for code in "${codes[@]}"; do
+    settle=14
+    if (( previous >= 0 )); then
+        changed=$((code ^ previous))
+        for ((bit = 4; bit > 0 && !((changed >> bit) & 1); bit--)); do :; done
+        settle=$((5 + 3 * bit))
+    fi
+    hold=$(calc "$settle + 5.5 * $(estimate_ns "$code")")
+    echo "$code $start $hold $settle" >> bands.plan
+    start=$(calc "$start + $hold")
+    previous=$code
+done
+oscillator_deck bands "$vctrl_mid" "$(estimate_ns "${codes[-1]}")"
+run_spice bands bands.txt
+echo "code period_s" > bands.points
+hold_periods bands bands.points
+"$rtmeas" bandlaw bands.points code period_s --legs "$fixed_legs" --freq "$output_hz" --lo 0 --hi 31 > bands.law ||
+    fail "no band law from $PWD/bands.points"
+band=$(awk '$1 == "band" { print $2 }' bands.law)
+band_ns=$(awk '$1 == "band_hz" { printf "%.4f", 1e9 / $2 }' bands.law)
+
+# A step of vctrl leaves the period moving by 0.3% a cycle 20 ns later, so each voltage has a run
+# of its own from rest.
+echo "vctrl period_s" > line.points
+for vctrl in $(calc "$vctrl_mid - 0.05") $(calc "$vctrl_mid + 0.05"); do
+    name=line_$(vctrl_tag "$vctrl")
+    echo "$band 6 $(calc "20 + 6 * $band_ns") 20 $vctrl" > "$name.plan"
+    oscillator_deck "$name" "$vctrl" "$band_ns"
+    run_spice "$name" "$name.txt"
+    hold_periods "$name" line.points
+done
+"$rtmeas" periodline line.points vctrl period_s --freq "$output_hz" > line.fit || fail "no period line from $PWD/line.points"
+v600=$(awk '$1 == "x_at_freq" { printf "%.4f", $2 }' line.fit)
+kvco=$(awk '$1 == "gain_hz_per_x" { print $2 }' line.fit)
+awk -v v="$v600" -v lo="$vctrl_low" -v hi="$vctrl_high" -v k="$kvco" 'BEGIN { exit !(v >= lo && v <= hi && k > 0) }' ||
+    fail "band $band gives 600 MHz at $v600 V with a gain of $kvco Hz/V"
+
+# CLOSED LOOP
+# The first feedback edge crosses mid-supply with the reference's at the ports, and vctrl starts
+# at v600. A detector whose two paths differ settles some 200 ps away from there, closing about a
+# fifth of the gap each cycle, so the window starts after 10 cycles.
 ref_start=5e-9
-settle_cycles=6
+fb_start=$(calc "$ref_start + 0.05e-9")
+settle_cycles=10
 window_cycles=10
 stop=$(calc "$ref_start + ($settle_cycles + $window_cycles)*$reference_period")
 window=$(calc "$stop - $window_cycles*$reference_period")
-level=$(calc "$vdd/2")
+middle=$(calc "$window + $window_cycles/2*$reference_period")
 
-# CLOSED LOOP
 # With some mismatch samples ngspice stops with "timestep too small" at a reference edge. Such a
 # run is repeated with a smaller maximum step, which moves its time points, and any other failure
 # ends the bench.
@@ -37,53 +122,45 @@ for max_step in 2n 1.7n 1.3n; do
     [[ $max_step != 1.3n ]] || fail "timestep too small at every maximum step (see $PWD/loop.log)"
     echo "timestep too small with a maximum step of $max_step, repeated with a smaller one"
 done
-
 last=$(awk 'END { print $1 }' loop.txt)
 awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the loop run stopped at $last s"
 
 # STATIC PHASE ERROR
-# The means of the first and the last five cycles of the window must agree within 20 ps, or the
-# loop has not settled.
-phase=$("$rtmeas" phase loop.txt "v(xpfd.ck_ref)" "v(xpfd.ck_fb)" --from "$window" --to "$stop" --level "$level") ||
-    fail "rtmeas phase failed on the settled window"
-mean=$(awk '$1 == "mean_ps" { print $2 }' <<< "$phase")
-edges=$(awk '$1 == "edges" { print $2 }' <<< "$phase")
-[[ -n $mean && $edges -eq $window_cycles ]] || fail "the window holds $edges reference edges, not $window_cycles"
-middle=$(calc "$window + $window_cycles/2*$reference_period")
-early=$(figure mean_ps phase loop.txt "v(xpfd.ck_ref)" "v(xpfd.ck_fb)" --from "$window" --to "$middle" --level "$level")
-late=$(figure mean_ps phase loop.txt "v(xpfd.ck_ref)" "v(xpfd.ck_fb)" --from "$middle" --to "$stop" --level "$level")
+# Read at the detector's ports. The means of the first and the last five cycles of the window must
+# agree within 20 ps, or the loop has not settled.
+ports=("v(ref_clk)" "v(fb_clk)")
+edges=$(figure edges phase loop.txt "${ports[@]}" --from "$window" --to "$stop" --level "$level")
+[[ $edges -eq $window_cycles ]] || fail "the window holds $edges reference edges, not $window_cycles"
+mean=$(figure mean_ps phase loop.txt "${ports[@]}" --from "$window" --to "$stop" --level "$level")
+early=$(figure mean_ps phase loop.txt "${ports[@]}" --from "$window" --to "$middle" --level "$level")
+late=$(figure mean_ps phase loop.txt "${ports[@]}" --from "$middle" --to "$stop" --level "$level")
 drift=$(calc "$late - ($early)")
 awk -v d="$drift" 'BEGIN { exit !(d*d < 20*20) }' || fail "the phase moved by $drift ps within the window"
 
+# PUMP PULSES IN LOCK
+"$rtmeas" widths loop.txt "v(up)" "v(dn)" --from "$window" --to "$stop" --level "$level" > widths.txt ||
+    fail "no up and dn pulses in the settled window"
+up_width=$(awk '$1 == "first_width_s" { printf "%.1f", $2 * 1e12 }' widths.txt)
+dn_width=$(awk '$1 == "second_width_s" { printf "%.1f", $2 * 1e12 }' widths.txt)
+width_difference=$(awk '$1 == "difference_s" { printf "%.1f", $2 * 1e12 }' widths.txt)
+
 # REFERENCE SPUR
-# vctrl is taken as piecewise linear between samples, so its Fourier integral over whole
-# reference cycles is exact and the mean leaves no residue at 50 MHz.
-amplitude=$(awk -v from="$window" -v to="$stop" -v f="$reference_hz" '
-    BEGIN { w = 2*3.14159265358979*f }
-    NR == 1 { next }
-    {
-        t = $1 - from; v = $4
-        if (t > 0 && started) {
-            t0 = previous_t; v0 = previous_v
-            if (t0 < 0) { v0 = v0 + (v - v0)*(0 - t0)/(t - t0); t0 = 0 }
-            h = t - t0; b = (v - v0)/h
-            s0 = sin(w*t0); s1 = sin(w*t); c0 = cos(w*t0); c1 = cos(w*t)
-            re += v0*(s1 - s0)/w + b*(h*s1/w + (c1 - c0)/(w*w))
-            im += v0*(c0 - c1)/w + b*(-h*c1/w + (s1 - s0)/(w*w))
-            used++
-        }
-        started = 1; previous_t = t; previous_v = v
-    }
-    END {
-        if (used < 100) exit 1
-        printf "%.6e", 2*sqrt(re*re + im*im)/(to - from)
-    }' loop.txt) || fail "too few vctrl samples in the window"
-awk -v a="$amplitude" 'BEGIN { exit !(a > 0) }' || fail "no vctrl ripple at 50 MHz"
-spur=$(awk -v k="$kvco" -v a="$amplitude" -v f="$reference_hz" 'BEGIN { printf "%.1f", 20*log(k*a/f/2)/log(10) }')
+"$rtmeas" spur loop.txt "v(vctrl)" --freq "$reference_hz" --gain "$kvco" --from "$window" --to "$stop" > spur.txt ||
+    fail "no vctrl ripple at 50 MHz in the settled window"
+ripple=$(awk '$1 == "amplitude" { printf "%.3f", $2 * 1e6 }' spur.txt)
+spur=$(awk '$1 == "spur_dbc" { printf "%.1f", $2 }' spur.txt)
 
-echo "settled phase at the detector: $mean ps (fb lagging is positive), drift $drift ps over the window"
-echo "vctrl ripple at 50 MHz: $(calc "$amplitude*1e6") uV"
-echo "loop run: $(cpu_seconds loop) s of CPU"
+oscillator_cpu=$(for name in bands line_*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.1f", s }')
+echo "oscillator: band $band (band law within $(awk '$1 == "error_pct" { printf "%.2f", $2 }' bands.law)% at codes ${codes[*]}), 600 MHz at $v600 V, Kvco $(calc "$kvco/1e6") MHz/V"
+echo "settled phase at the ports: $mean ps (fb lagging is positive), drift $drift ps over the window"
+echo "vctrl ripple at 50 MHz: $ripple uV"
+echo "oscillator runs: $oscillator_cpu s of CPU, loop run: $(cpu_seconds loop) s of CPU"
 
-awk -v m="$mean" 'BEGIN { printf "phase_error_ps = %.1f\n", (m < 0 ? -m : m) }'
+echo "phase_error_ps = $(awk -v m="$mean" 'BEGIN { printf "%.1f", (m < 0 ? -m : m) }')"
 echo "spur_dbc = $spur"
+echo "up_width_ps = $up_width"
+echo "dn_width_ps = $dn_width"
+echo "up_dn_difference_ps = $width_difference"
+echo "band_600 = $band"
+echo "vctrl_600_v = $v600"
+echo "kvco_mhz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.1f", k / 1e6 }')"

@@ -4,7 +4,7 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 
 # LOOP RUN
 # The first argument is the folder of a loop bench run at one corner (signoff sim ... loop), whose
-# presets, netlists and lock run this bench repeats. The second is the folder to work in.
+# presets, netlists and phase-step run (started in lock) this bench repeats up to its window before the step. The second is the folder to work in.
 loop_run=$(cd "${1:?the folder of a loop bench run at one corner}" && pwd)
 corner=$(basename "$loop_run")
 SIGNOFF_DIR=${2:-$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/power_blocks/$corner}
@@ -18,10 +18,10 @@ SIGNOFF_VDD=$(awk -F= '/^\.param vdd=/ { print $2 }' "$SIGNOFF_HEADER")
 export SIGNOFF_VDD
 bench_init power_blocks
 
-[[ -r $loop_run/loop_lock.sp && -r $loop_run/loop_lock.log ]] || fail "$loop_run holds no lock run of the loop bench"
+[[ -r $loop_run/loop_phase.sp && -r $loop_run/loop_phase.log ]] || fail "$loop_run holds no phase-step run of the loop bench"
 preset_band=$(measured preset_band "$loop_run/command.log")
 preset_vctrl=$(measured preset_vctrl_v "$loop_run/command.log")
-loop_current=$(measured supply_current "$loop_run/loop_lock.log")
+loop_current=$(measured supply_current "$loop_run/loop_phase.log")
 blocks=(refbuf biasref pfd cp lpf vcobias ring vmon divider outbuf)
 
 # joined FILE prints a netlist with its continuation lines joined.
@@ -62,9 +62,9 @@ unlisted=$(awk -v listed=" ${blocks[*]} " '/^vmeter_/ { b = substr($1, 8); if (i
 # LOCK RUN
 # The deck is the loop run's own, so the presets, reference edges, time step and window are the
 # same; only the top and the saved currents change.
-top_lines=$(grep -c '^\.include .*/circuits/rintile_analog\.sp$' "$loop_run/loop_lock.sp" || true)
+top_lines=$(grep -c '^\.include .*/circuits/rintile_analog\.sp$' "$loop_run/loop_phase.sp" || true)
 [[ $top_lines -eq 1 ]] || fail "the loop run's deck does not include the analog top once"
-instance=$(joined "$loop_run/loop_lock.sp" | awk '/^x/ && $NF == "rintile_analog" { print $1 }')
+instance=$(joined "$loop_run/loop_phase.sp" | awk '/^x/ && $NF == "rintile_analog" { print $1 }')
 [[ $instance =~ ^x[a-z0-9_]+$ ]] || fail "the loop run's deck holds no single instance of the analog top"
 awk -v top="$dir/rintile_metered.sp" -v list="${metered[*]}" -v prefix="v.$instance.vmeter_" '
     BEGIN { n = split(list, block, " ") }
@@ -73,16 +73,16 @@ awk -v top="$dir/rintile_metered.sp" -v list="${metered[*]}" -v prefix="v.$insta
     { print }
     /^meas tran supply_current avg i\(vvdd\) / {
         for (k = 1; k <= n; k++) print "meas tran current_" block[k] " avg i(" prefix block[k] ") " $6 " " $7
-    }' "$loop_run/loop_lock.sp" > loop_lock.sp
-window=$(awk '/^meas tran supply_current / { sub("from=", "", $6); sub("to=", "", $7); print $6, $7 }' loop_lock.sp)
+    }' "$loop_run/loop_phase.sp" > loop_phase.sp
+window=$(awk '/^meas tran supply_current / { sub("from=", "", $6); sub("to=", "", $7); print $6, $7 }' loop_phase.sp)
 read -r window_from window_to <<< "$window"
 [[ -n $window_to ]] || fail "the loop run's deck has no supply measure"
-run_spice loop_lock loop_lock.txt
+run_spice loop_phase loop_phase.txt
 
 # LOCK CHECK
-stop=$(awk 'END { print $1 }' loop_lock.txt)
+stop=$(awk 'END { print $1 }' loop_phase.txt)
 awk -v t="$stop" -v s="$window_to" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "the lock run stopped at $stop s"
-hz=$(figure frequency_hz freq loop_lock.txt "v(clk_out)" --from "$window_from" --to "$window_to" --level "$(calc "$vdd / 2")")
+hz=$(figure frequency_hz freq loop_phase.txt "v(clk_out)" --from "$window_from" --to "$window_to" --level "$(calc "$vdd / 2")")
 freq_error=$(awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "%.4f", (e < 0 ? -e : e) }')
 awk -v e="$freq_error" 'BEGIN { exit !(e <= 0.1) }' || fail "clk_out runs $freq_error% off 600 MHz in the window"
 
@@ -94,11 +94,11 @@ for block in "${blocks[@]}"; do
     if [[ " ${unsupplied[*]} " == *" $block "* ]]; then
         echo "$block none" >> blocks.txt
     else
-        current=$(measured "current_$block" loop_lock.log)
+        current=$(measured "current_$block" loop_phase.log)
         echo "$block $current" >> blocks.txt
     fi
 done
-total_current=$(measured supply_current loop_lock.log)
+total_current=$(measured supply_current loop_phase.log)
 
 # The controller is not in the deck: the loop run drives its outputs from sources.
 
@@ -127,4 +127,4 @@ awk -v v="$vdd" -v total="$total_current" -v loop="$loop_current" '
         if (kcl < -0.1 || kcl > 0.1) { printf "the meters carry %.2f%% off the supply\n", kcl > "/dev/stderr"; exit 1 }
         if (offset < -3 || offset > 3) { printf "the sum is %.2f%% off the loop run\n", offset > "/dev/stderr"; exit 1 }
     }' blocks.txt || fail "the block powers do not add up"
-echo "lock run: $(cpu_seconds loop_lock) s of CPU"
+echo "lock run: $(cpu_seconds loop_phase) s of CPU"

@@ -19,19 +19,21 @@ vload vddload 0 $vdd
 vsource source 0 dc 0 pulse(0 $vdd 1n 0.5n 0.5n 9.5n 20n)
 rsource source ref_in 1k
 
-xrefbuf ref_in ref_clk vdd 0 refbuf
+xrefbuf ref_in ref_clk retime_clk vdd 0 refbuf
 
 * LOAD
-* detector, its matching reference flip-flop and the two restart retime flip-flops
+* the detector's launch flip-flop and one more for margin on ref_clk, the two restart retime
+* flip-flops on retime_clk
 xff1 q1 qn1 ref_clk qn1 vddload vddload 0 sg13g2_dfrbp_1
 xff2 q2 qn2 ref_clk qn2 vddload vddload 0 sg13g2_dfrbp_1
-xff3 q3 qn3 ref_clk qn3 vddload vddload 0 sg13g2_dfrbp_1
-xff4 q4 qn4 ref_clk qn4 vddload vddload 0 sg13g2_dfrbp_1
+xff3 q3 qn3 retime_clk qn3 vddload vddload 0 sg13g2_dfrbp_1
+xff4 q4 qn4 retime_clk qn4 vddload vddload 0 sg13g2_dfrbp_1
 * controller clock tree input
 xtree tree ref_clk vddload 0 sg13g2_buf_4
 ctree tree 0 20f
-* wire estimate as in the analog top
+* wire estimates as in the analog top
 cw_ref_clk ref_clk 0 40f
+cw_retime_clk retime_clk 0 20f
 
 .option method=trap
 .control
@@ -39,16 +41,19 @@ set num_threads=1
 tran 5p 50n 0 5p
 meas tran t_in when v(ref_in)=$vdd/2 rise=2
 meas tran t_out when v(ref_clk)=$vdd/2 rise=2
+meas tran t_retime when v(retime_clk)=$vdd/2 rise=2
 meas tran t_fall when v(ref_clk)=$vdd/2 fall=2
 meas tran t_next when v(ref_clk)=$vdd/2 rise=3
 meas tran t_10 when v(ref_clk)=$vdd*0.1 rise=2
 meas tran t_90 when v(ref_clk)=$vdd*0.9 rise=2
 meas tran i_avg avg i(vsupply) from=t_out to=t_next
 let delay_ps = (t_out - t_in)*1e12
+let retime_lead_ps = (t_out - t_retime)*1e12
 let rise_ps = (t_90 - t_10)*1e12
 let duty_pct = (t_fall - t_out)/(t_next - t_out)*100
 let power_uw = -i_avg*$vdd*1e6
 echo "figure delay_ps = \$&delay_ps"
+echo "figure retime_lead_ps = \$&retime_lead_ps"
 echo "figure rise_ps = \$&rise_ps"
 echo "figure duty_pct = \$&duty_pct"
 echo "figure power_uw = \$&power_uw"
@@ -74,7 +79,7 @@ fi
 
 # FIGURES
 status=0
-for name in delay_ps rise_ps hysteresis_mv duty_pct power_uw; do
+for name in delay_ps retime_lead_ps rise_ps hysteresis_mv duty_pct power_uw; do
     value=$(awk -v n="$name" '$1 == "figure" && $2 == n && $3 == "=" { print $4 }' "$log" | tail -n 1)
     if [[ ! $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
         echo "refbuf: measure $name missing, see $log" >&2

@@ -3,7 +3,7 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init restart
 templates=$root/benches/restart
-jobs=2
+jobs=${BENCH_JOBS:-2}
 fit_points=("${vctrl_steps[1]}" "${vctrl_steps[5]}")
 # Every level, or the levels given as arguments.
 levels=(0 1 2 3 4 5 6)

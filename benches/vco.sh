@@ -1,6 +1,8 @@
 #!/bin/bash
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+mode=${1:-all}
+[[ $mode == all || $mode == linearity ]] || { echo "vco.sh: all or linearity, not $mode" >&2; exit 2; }
 bench_init vco
 template=$root/benches/vco/staircase.sp
 bands=32
@@ -76,7 +78,7 @@ typical() {
     awk -v b="$1" -v s="$speed" -v list="${points[*]}" -v mid="$vctrl_mid" -v n="$fixed_legs" 'BEGIN {
         split(list, v, " "); for (k = 1; k <= 7; k++) printf "%.4f ", (29.8 * (1 - 0.77 * (v[k] - mid)) / (n + b) + 0.2) / s }'
 }
-: > staircase.txt
+echo "band vctrl freq_mhz period_ns" > staircase.txt
 # shellcheck disable=SC2046
 band_deck 0 9 $(typical 0)
 # shellcheck disable=SC2046
@@ -85,68 +87,48 @@ run_side_by_side $jobs band0 band$((bands - 1))
 measure_band 0
 measure_band $((bands - 1))
 
-estimate() {
-    awk -v b="$1" -v last=$((bands - 1)) -v legs="$fixed_legs" '
-        $1 == 0 { p0[$2] = $4 } $1 == last { p1[$2] = $4; order[++n] = $2 }
-        END {
-            for (k = 1; k <= n; k++) {
-                v = order[k]; a = (p0[v] - p1[v]) / (1 / legs - 1 / (legs + last)); c = p0[v] - a / legs
-                printf "%.4f ", a / (legs + b) + c
-            }
-        }' staircase.txt
-}
 names=()
 for ((band = 1; band < bands - 1; band++)); do
+    periods=$("$rtmeas" band-estimate staircase.txt --legs "$fixed_legs" --first 0 --last $((bands - 1)) \
+        --band "$band") || fail "no law estimate for band $band"
     # shellcheck disable=SC2046
-    band_deck "$band" 6.5 $(estimate "$band")
+    band_deck "$band" 6.5 $(awk '$1 == "period_ns" { printf "%.4f ", $2 }' <<< "$periods")
     names+=("band$band")
 done
 run_side_by_side $jobs "${names[@]}"
 for ((band = 1; band < bands - 1; band++)); do
     measure_band "$band"
 done
-sort -n -k1,1 -k2,2 staircase.txt -o staircase.txt
+{ head -1 staircase.txt; tail -n +2 staircase.txt | sort -n -k1,1 -k2,2; } > sorted.txt
+mv sorted.txt staircase.txt
+awk 'BEGIN { print "band,vctrl_v,freq_mhz" } NR > 1 { print $1 "," $2 "," $3 }' staircase.txt > tuning.csv
 
-# LINEARITY
-for ((band = 0; band < bands; band++)); do
-    awk -v b="$band" 'BEGIN { print "vctrl period" } $1 == b { print $2, $4 }' staircase.txt > "period$band.txt"
-    figure error_pct linearity "period$band.txt" vctrl period --lo "$(calc "$vctrl_low - 0.005")" --hi "$(calc "$vctrl_high + 0.005")" > "linearity$band.txt"
-done
-awk 'BEGIN { print "band,vctrl_v,freq_mhz" } { print $1 "," $2 "," $3 }' staircase.txt > tuning.csv
+# RANGE, OVERLAP, LINEARITY AND 600 MHZ
+# Overlap counts the adjacent bands that both reach into 300 to 600 MHz. The 600 MHz band is the
+# one that meets it nearest vctrl_mid, and band 16 at vctrl_mid is printed as a check.
+"$rtmeas" tuning staircase.txt --floor 300 --ceiling 600 --target 600 --centre "$vctrl_mid" \
+    --lo "$(calc "$vctrl_low - 0.005")" --hi "$(calc "$vctrl_high + 0.005")" --probe-band 16 > summary.txt ||
+    fail "no band holds 600 MHz, or no adjacent bands meet 300 to 600 MHz"
+summary_value() {
+    awk -v n="$1" -v f="$2" '$1 == n { printf f, $2 }' summary.txt
+}
+f_low=$(summary_value f_low_mhz %.2f)
+f_high=$(summary_value f_high_mhz %.2f)
+overlap=$(summary_value overlap_pct %.2f)
+worst=$(summary_value worst_linearity_pct %.3f)
+kvco=$(summary_value kvco_mhz_per_v %.1f)
+band_600=$(summary_value band %d)
+vctrl_600=$(summary_value vctrl %.4f)
+f_mid=$(summary_value probe_mhz %.2f)
 
-# RANGE, OVERLAP AND 600 MHZ
-summary=$(for ((band = 0; band < bands; band++)); do echo "error $band $(cat "linearity$band.txt")"; done
-    cat staircase.txt)
-read -r f_low f_high overlap worst kvco band_600 vctrl_600 f_mid < <(awk -v last=$((bands - 1)) -v centre="$vctrl_mid" '
-    $1 == "error" { if ($3 > worst) worst = $3; next }
-    {
-        b = $1
-        if (!(b in lo) || $3 < lo[b]) lo[b] = $3
-        if (!(b in hi) || $3 > hi[b]) hi[b] = $3
-        n[b]++; v[b, n[b]] = $2; f[b, n[b]] = $3
-        if (b == 16 && $2 == centre) mid = $3
-    }
-    END {
-        overlap = -1
-        for (b = 0; b < last; b++) {
-            if (hi[b] < 300 || lo[b] > 600 || hi[b + 1] < 300 || lo[b + 1] > 600) continue
-            span = hi[b] - lo[b]; if (hi[b + 1] - lo[b + 1] < span) span = hi[b + 1] - lo[b + 1]
-            pct = 100 * (hi[b] - lo[b + 1]) / span
-            if (overlap < 0 || pct < overlap) overlap = pct
-        }
-        best = -1
-        for (b = 0; b <= last; b++) {
-            for (k = 1; k < n[b]; k++) {
-                f0 = f[b, k]; f1 = f[b, k + 1]
-                if ((f0 - 600) * (f1 - 600) > 0) continue
-                slope = (f1 - f0) / (v[b, k + 1] - v[b, k])
-                vc = v[b, k] + (600 - f0) / slope
-                if (best < 0 || (vc - centre) ^ 2 < (best_v - centre) ^ 2) { best = b; best_v = vc; best_k = slope }
-            }
-        }
-        if (overlap < 0 || best < 0 || mid == "") exit 1
-        printf "%.2f %.2f %.2f %.3f %.1f %d %.4f %.2f\n", lo[0], hi[last], overlap, worst, best_k, best, best_v, mid
-    }' <<< "$summary") || fail "no band holds 600 MHz, or no adjacent bands meet 300 to 600 MHz"
+# The drawn block's configuration judges period linearity alone, so that mode stops here, before
+# the supply-pushing run.
+if [[ $mode == linearity ]]; then
+    cpu=$(for name in band*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.0f", s }')
+    echo "ngspice CPU $cpu s over $bands runs" > vco.log
+    echo "period_error_pct = $worst"
+    exit 0
+fi
 
 # SUPPLY PUSHING
 # The 600 MHz band and vctrl with the supply 30 mV below and then 30 mV above its corner value.

@@ -1,9 +1,9 @@
-.subckt divider clk ndiv0 ndiv1 ndiv2 ndiv3 div_sync ref_clk fb_clk vdd vss
+.subckt divider clk ndiv0 ndiv1 ndiv2 ndiv3 div_sync retime_clk fb_clk vdd vss
 
 * START RETIME
 * sync low holds the counter in its reload state and fb_clk low. After sync rises the first
 * fb_clk edge follows the N-th rising edge of clock, then one every N.
-xsync sync sync_n ref_clk div_sync vdd vdd vss sg13g2_dfrbp_1
+xsync sync sync_n retime_clk div_sync vdd vdd vss sg13g2_dfrbp_1
 
 * INPUT BUFFER
 * The counter counts rising edges of clk. The ring taps stage 3 for it, whose first rise after

@@ -1,4 +1,4 @@
-.subckt refbuf ref_in ref_clk vdd vss
+.subckt refbuf ref_in ref_clk retime_clk vdd vss
 
 * SCHMITT INPUT
 * The feedback devices at half the stack width set thresholds near 0.73 V and 0.48 V at
@@ -17,4 +17,18 @@ XMP5 second first vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
 XMN5 second first vss vss sg13_lv_nmos w=1.6u l=0.13u
 XMP6 ref_clk second vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ 55 fF load in under 80 ps at ss_hot
 XMN6 ref_clk second vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+
+* RETIME CLOCK
+* The restart retime flip-flops are clocked about two stage delays ahead of ref_clk, which takes
+* back part of their own clock-to-Q, so the first feedback edge after a restart lands near the
+* reference edge at every corner. A branch from sch would slow ref_clk, so the branch has its own
+* Schmitt at twice the size with the same ratios.
+XMP7 retime_pmid ref_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+XMP8 retime_sch ref_in retime_pmid vdd sg13_lv_pmos w=4u l=0.13u ng=4
+XMP9 retime_pmid retime_sch vss vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XMN7 retime_nmid ref_in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMN8 retime_sch ref_in retime_nmid vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMN9 retime_nmid retime_sch vdd vss sg13_lv_nmos w=1u l=0.13u ng=2
+XMP10 retime_clk retime_sch vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ two flip-flop clocks and 20 fF of wire
+XMN10 retime_clk retime_sch vss vss sg13_lv_nmos w=2u l=0.13u
 .ends refbuf

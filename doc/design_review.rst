@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, and a review of the drawn ring and bias added R16, R17 and R23. "Exists" says whether the covering test or run is in the project now.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, a review of the drawn ring and bias added R16, R17 and R23, and reviews of the landed design added R18 and R27 to R29. "Exists" says whether the covering test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,27 @@ The plan was reviewed against the specification before design work, by reviewers
      - The control range is as wide as the stack holds with 50 mV on every device at every corner, 0.44 to 0.74 V, and the pump range, vmon's thresholds and the filter follow it. I0 runs at about four times the first cut in 10 µm fingers and the output stage at 45 units; vcobias draws 2.4 mW at tt against its 2.5 mW budget.
      - the vcobias bench's headroom and droop rows; the jitter rows at every corner and the model bench's 125 °C runs; the model's print of the bias's five largest devices
      - yes: vcobias and model benches in CI
+   * - R18
+     - ck_ref passed a flip-flop and ck_fb only a buffer, so with the ports aligned the reference reached its detector flip-flop 95 to 189 ps late, up and dn differed by about 0.1 ns, and the lock and static-phase-error rows, read inside the detector, hid that offset.
+     - major
+     - The feedback reaches its detector flip-flop through a copy of the reference's launch flip-flop and its clear, the up gate pair's PMOS is doubled so up and dn pulses match, and every phase error is read at ref_clk and fb_clk.
+     - the pfd_late bench's width_difference_ps with the row pump_width_match (20 ps) at every corner; static_phase_error (pfdcp, 20 samples) and the loop bench's lock rows read at the ports; the restart bench
+     - yes: all in CI
+   * - R27
+     - The feedback's matching flip-flop moves the restart skew by its clock-to-Q, to about +339 ps at ss_hot with a first pulse of about 1.08 ns.
+     - major
+     - ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf that leads ref_clk by 61 to 123 ps over the corners and tracks gate delay; the restart bench at ss, −40 °C, 1.14 V, wcs gets its operating point by noopiter.
+     - the restart bench's restart_skew and restart_first_pulse rows at every corner in CI; the same bench at the four crossings (doc/runs.md)
+     - yes: restart bench in CI; crossings run once outside CI
+   * - R28
+     - clk_en comes from the reference domain straight to the clock gate's latch, and falls while the ring is off frequency, so its edge can meet the latch as it closes.
+     - major
+     - clk_en passes two kit flip-flops clocked by the rising edge of the gate's clock, so it changes only while the latch is shut.
+     - the gate bench, which sweeps clk_en's edge over 20 points of the ring period at 300 and 600 MHz at every corner, with the row gate_pulse (no pulse under 45% of a period)
+     - yes, with a limit: the 20 points lie 83 ps apart at 600 MHz, far wider than the latch's closing window, and the bench also passed on the outbuf before the change (48.37% at tt), so it shows full pulses at every swept phase but cannot show the hazard gone
+   * - R29
+     - The lock rows' settling run was the C++ model, not an ngspice run, and benches/loop_behavioural.sp was stale (a 4-bit band, fixed parameters, every block behavioural).
+     - minor
+     - The settling run is an ngspice run with the ring, vcobias and divider behavioural, fitted by the loop bench's own block runs at its corner, and refbuf, pfd, cp, lpf, biasref and vmon on transistors, 150 reference cycles from a 2.5 ns error; lock_error is read over its last 20 cycles. The transistor phase-step run, started in lock, gives the count, the sign of the correction, the frequency error and the power before its step, and the separate lock run is gone.
+     - the loop bench at every corner, with the row lock_settling (at least 10 cycles under 50 ps at the ports at the run's end); `make loop-behavioural` at tt
+     - yes: loop bench in CI

@@ -50,6 +50,26 @@ std::string count_of_rows(std::size_t count)
     return std::to_string(count) + (count == 1 ? " row" : " rows");
 }
 
+// A column against another, with its failure naming both
+struct ColumnPair {
+    const Table& table;
+    std::size_t x;
+    std::size_t y;
+
+    ColumnPair(const Table& table, const std::string& x_name, const std::string& y_name)
+        : table(table), x(table.find(x_name)), y(table.find(y_name))
+    {
+    }
+
+    const std::string& x_name() const { return table.names[x]; }
+    const std::string& y_name() const { return table.names[y]; }
+
+    [[noreturn]] void fail_rows(const std::string& message) const
+    {
+        throw Error(Failure::measurement, table.file + ": " + y_name() + " over " + x_name() + ": " + message);
+    }
+};
+
 }  // namespace
 
 std::string describe(const Window& window)
@@ -211,28 +231,24 @@ Pulses pulses(const Signal& signal, const Window& window, std::optional<double> 
 
 Linearity linearity(const Table& table, const std::string& x, const std::string& y, double lo, double hi)
 {
-    const std::size_t x_column = table.find(x);
-    const std::size_t y_column = table.find(y);
-    const std::string& x_name = table.names[x_column];
-    const std::string& y_name = table.names[y_column];
+    const ColumnPair pair(table, x, y);
+    const std::string& x_name = pair.x_name();
+    const std::string& y_name = pair.y_name();
 
     std::vector<double> xs;
     std::vector<double> ys;
     for (std::size_t i = 0; i < table.rows(); ++i) {
-        const double value = table.columns[x_column][i];
+        const double value = table.columns[pair.x][i];
         if (value >= lo && value <= hi) {
             xs.push_back(value);
-            ys.push_back(table.columns[y_column][i]);
+            ys.push_back(table.columns[pair.y][i]);
         }
     }
 
-    auto fail_rows = [&](const std::string& message) {
-        throw Error(Failure::measurement, table.file + ": " + y_name + " over " + x_name + ": " + message);
-    };
     const std::string rows = range(lo, x_name, hi);
     const std::size_t count = xs.size();
     if (count < 3)
-        fail_rows(count_of_rows(count) + " with " + rows + ", need 3");
+        pair.fail_rows(count_of_rows(count) + " with " + rows + ", need 3");
 
     double x_mean = 0.0;
     double y_mean = 0.0;
@@ -250,7 +266,7 @@ Linearity linearity(const Table& table, const std::string& x, const std::string&
         sxy += (xs[i] - x_mean) * (ys[i] - y_mean);
     }
     if (!(sxx > 0.0))
-        fail_rows(x_name + " is constant over the rows with " + rows);
+        pair.fail_rows(x_name + " is constant over the rows with " + rows);
 
     Linearity result{};
     result.rows = static_cast<int>(count);
@@ -263,7 +279,7 @@ Linearity linearity(const Table& table, const std::string& x, const std::string&
         worst = std::max(worst, std::fabs(ys[i] - (result.intercept + result.slope * xs[i])));
     const double span = *y_high - *y_low;
     if (!(span > 0.0))
-        fail_rows(y_name + " is constant over the rows with " + rows);
+        pair.fail_rows(y_name + " is constant over the rows with " + rows);
     result.error_pct = 100.0 * worst / span;
     return result;
 }
@@ -306,37 +322,30 @@ Least least(const Table& table, const std::string& x, double lo, double hi)
 
 Spread spread(const Table& table, const std::string& x, const std::string& y, double lo, double hi)
 {
-    const std::size_t x_column = table.find(x);
-    const std::size_t y_column = table.find(y);
-    const std::string& x_name = table.names[x_column];
-    const std::string& y_name = table.names[y_column];
-
-    auto fail_rows = [&](const std::string& message) {
-        throw Error(Failure::measurement, table.file + ": " + y_name + " over " + x_name + ": " + message);
-    };
-    const std::string rows = range(lo, x_name, hi);
+    const ColumnPair pair(table, x, y);
+    const std::string rows = range(lo, pair.x_name(), hi);
 
     Spread result{0.0, 0.0, 0.0, 0.0, 0};
     double sum = 0.0;
     for (std::size_t row = 0; row < table.rows(); ++row) {
-        const double position = table.columns[x_column][row];
+        const double position = table.columns[pair.x][row];
         if (position < lo || position > hi)
             continue;
-        const double value = table.columns[y_column][row];
+        const double value = table.columns[pair.y][row];
         result.low = result.rows ? std::min(result.low, value) : value;
         result.high = result.rows ? std::max(result.high, value) : value;
         sum += value;
         ++result.rows;
     }
     if (result.rows < 2)
-        fail_rows(count_of_rows(result.rows) + " with " + rows + ", need 2");
+        pair.fail_rows(count_of_rows(result.rows) + " with " + rows + ", need 2");
 
     // A mean lost in the rounding of the sum is taken as zero.
     result.mean = sum / result.rows;
     const double rounding = result.rows * std::numeric_limits<double>::epsilon()
                             * std::max(std::fabs(result.low), std::fabs(result.high));
     if (!(std::fabs(result.mean) > rounding))
-        fail_rows(y_name + " has a mean of zero over the rows with " + rows);
+        pair.fail_rows(pair.y_name() + " has a mean of zero over the rows with " + rows);
     result.spread_pct = 100.0 * (result.high - result.low) / std::fabs(result.mean);
     return result;
 }

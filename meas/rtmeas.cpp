@@ -8,8 +8,12 @@
 #include <string>
 #include <vector>
 
+#include "bench_commands.hpp"
+#include "lock.hpp"
 #include "measure.hpp"
+#include "pairing.hpp"
 #include "table.hpp"
+#include "tuning.hpp"
 
 namespace {
 
@@ -22,6 +26,13 @@ const char* const usage =
     "       rtmeas spread FILE X Y [--lo X0] [--hi X1]\n"
     "       rtmeas edges FILE SIGNAL [--fall] [--from T] [--to T] [--level V]\n"
     "       rtmeas pulses FILE SIGNAL [--from T] [--to T] [--level V]\n"
+    "       rtmeas widths FILE FIRST SECOND [--from T] [--to T] [--level V]\n"
+    "       rtmeas spur FILE SIGNAL --freq F --gain K --from T --to T\n"
+    "       rtmeas bandlaw FILE CODE PERIOD --legs N --freq F --lo C0 --hi C1\n"
+    "       rtmeas periodline FILE X PERIOD --freq F\n"
+    "       rtmeas response FILE REF FB VCTRL --ratio N [--from T] [--to T] [--level V]\n"
+    "       rtmeas settle FILE REF FB --limit T [--from T] [--to T] [--level V]\n"
+    "       rtmeas correction FILE REF FB VCTRL --slope S --from T --to T [--level V]\n"
     "Numbers take SPICE scale suffixes (f p n u m k meg g t).\n";
 
 class UsageError : public std::runtime_error {
@@ -43,6 +54,13 @@ const std::map<std::string, Command> commands = {
     {"spread", {2, {"lo", "hi"}}},
     {"edges", {1, {"fall", "from", "to", "level"}}},
     {"pulses", {1, {"from", "to", "level"}}},
+    {"response", {3, {"ratio", "from", "to", "level"}}},
+    {"settle", {2, {"limit", "from", "to", "level"}}},
+    {"correction", {3, {"slope", "from", "to", "level"}}},
+    {"widths", {2, {"from", "to", "level"}}},
+    {"spur", {1, {"freq", "gain", "from", "to"}}},
+    {"bandlaw", {2, {"legs", "freq", "lo", "hi"}}},
+    {"periodline", {2, {"freq"}}},
 };
 
 struct Arguments {
@@ -157,6 +175,13 @@ void print(const std::string& name, const std::string& value)
     std::cout << name << ' ' << value << '\n';
 }
 
+double required(const Arguments& arguments, const std::string& name)
+{
+    if (auto value = arguments.value(name))
+        return *value;
+    throw UsageError("'" + arguments.command + "' needs --" + name);
+}
+
 void run(const Arguments& arguments)
 {
     using namespace rtmeas;
@@ -171,6 +196,24 @@ void run(const Arguments& arguments)
     const double hi = arguments.value("hi").value_or(std::numeric_limits<double>::infinity());
 
     // TABLE MEASURES
+    if (command == "bandlaw") {
+        const auto result = band_law(table, arguments.signals[0], arguments.signals[1], required(arguments, "legs"),
+                                     required(arguments, "freq"), required(arguments, "lo"), required(arguments, "hi"));
+        print("band", result.band);
+        print("band_hz", result.band_hz);
+        print("a_s", result.a_s);
+        print("c_s", result.c_s);
+        print("error_pct", result.error_pct);
+        return;
+    }
+    if (command == "periodline") {
+        const auto result = tuning_line(table, arguments.signals[0], arguments.signals[1], required(arguments, "freq"));
+        print("x_at_freq", result.x_at);
+        print("gain_hz_per_x", result.gain);
+        print("slope", result.slope);
+        print("intercept", result.intercept);
+        return;
+    }
     if (command == "linearity") {
         const auto result = linearity(table, arguments.signals[0], arguments.signals[1], lo, hi);
         print("error_pct", result.error_pct);
@@ -191,6 +234,42 @@ void run(const Arguments& arguments)
         print("min", result.low);
         print("max", result.high);
         print("mean", result.mean);
+        return;
+    }
+
+    // REFERENCE AND FEEDBACK PAIRS
+    const auto option = [&](const std::string& name) {
+        if (auto value = arguments.value(name))
+            return *value;
+        throw UsageError("'" + command + "' needs --" + name);
+    };
+    if (command == "response") {
+        const auto rows = pairs(signal(table, arguments.signals[0]), signal(table, arguments.signals[1]),
+                                signal(table, arguments.signals[2]), option("ratio"), window, level);
+        std::cout << "time_s,phase_error_ps,vctrl_v,frequency_hz\n";
+        for (const auto& row : rows)
+            std::cout << format_number(row.time_s) << ',' << format_number(row.error_s * 1e12) << ','
+                      << format_number(row.control_v) << ',' << format_number(row.frequency_hz) << '\n';
+        return;
+    }
+    if (command == "settle") {
+        const auto result = settling(signal(table, arguments.signals[0]), signal(table, arguments.signals[1]), window,
+                                     option("limit"), level);
+        print("edges", result.edges);
+        print("worst_ps", result.worst_s * 1e12);
+        print("last_over_s", result.last_over_s);
+        print("cycles_under", result.cycles_under);
+        print("count_error", result.count_error);
+        return;
+    }
+    if (command == "correction") {
+        option("from");
+        option("to");
+        const auto result = correction(signal(table, arguments.signals[0]), signal(table, arguments.signals[1]),
+                                       signal(table, arguments.signals[2]), option("slope"), window, level);
+        print("error_ps", result.error_s * 1e12);
+        print("vctrl_change_v", result.control_change_v);
+        print("reduces", result.reduces ? 1 : 0);
         return;
     }
 
@@ -220,6 +299,23 @@ void run(const Arguments& arguments)
                             + " edges " + describe(window) + " at level " + format_number(threshold));
         for (double time : times)
             print("edge", time);
+    } else if (command == "widths") {
+        const auto result = widths(first, signal(table, arguments.signals[1]), window, level);
+        print("first_width_s", result.first_s);
+        print("second_width_s", result.second_s);
+        print("difference_s", result.difference_s);
+        print("first_pulses", result.first_pulses);
+        print("second_pulses", result.second_pulses);
+    } else if (command == "spur") {
+        required(arguments, "from");
+        required(arguments, "to");
+        const double frequency = required(arguments, "freq");
+        const auto result = tone(first, window, frequency);
+        if (!(result.amplitude > 0.0))
+            throw Error(Failure::measurement, first.file + ": " + first.name + ": no tone at " + format_number(frequency));
+        print("amplitude", result.amplitude);
+        print("spur_dbc", spur_dbc(result.amplitude, required(arguments, "gain"), frequency));
+        print("segments", result.samples);
     } else if (command == "pulses") {
         const auto result = pulses(first, window, level);
         print("narrowest_high_s", result.narrowest_high_s);
@@ -234,13 +330,15 @@ int main(int argc, char** argv)
 {
     const std::vector<std::string> words(argv + 1, argv + argc);
     if (words.empty()) {
-        std::cerr << usage;
+        std::cerr << usage << rtmeas::bench_usage;
         return 2;
     }
     if (words.front() == "-h" || words.front() == "--help") {
-        std::cout << usage;
+        std::cout << usage << rtmeas::bench_usage;
         return 0;
     }
+    if (auto status = rtmeas::run_bench_command(words))
+        return *status;
 
     try {
         run(parse_arguments(words));

@@ -734,7 +734,7 @@ def power_run(power_dir, corner, loop_folder):
                              f"(bash benches/power_blocks.sh {loop_folder} {folder})")
 
     # the loop run it repeats
-    deck = folder / "loop_lock.sp"
+    deck = folder / "loop_phase.sp"
     included = [line.split(None, 1)[1].strip() for line in read_lines(deck)
                 if line.lower().startswith(".include ") and len(line.split()) == 2]
     for name in ("header.spice", "cells.spice"):
@@ -743,7 +743,7 @@ def power_run(power_dir, corner, loop_folder):
             raise DatasheetError(f"{deck} does not include {loop_folder / name}: not a repeat of this run's lock run")
 
     # currents through the meters
-    log = folder / "loop_lock.log"
+    log = folder / "loop_phase.log"
     blocks_path = folder / "blocks.txt"
     found = measures(log)
     if "supply_current" not in found:
@@ -787,7 +787,7 @@ def power_part(config, report_dir, power_dir, loop_power, view, revision):
         if abs(run["sum"] / own - 1) > 1e-3:
             raise DatasheetError(f"{run['log']}: the meters carry {100 * (run['sum'] / own - 1):.2f}% off the supply")
         # the loop run's own supply current, since its printed figure is rounded to 1 uW
-        loop_log = loop_folder / "loop_lock.log"
+        loop_log = loop_folder / "loop_phase.log"
         loop_supply = measures(loop_log).get("supply_current")
         if loop_supply is None:
             raise DatasheetError(f"{loop_log}: no supply_current")

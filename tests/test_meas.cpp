@@ -6,7 +6,9 @@
 #include <string>
 #include <vector>
 
+#include "law.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "table.hpp"
 
 using namespace rtmeas;
@@ -559,6 +561,444 @@ void test_ngspice()
     CHECK(delay.edges == 3);
 }
 
+
+// NOISE FITS
+// Densities of white + flicker/f at 5 points a decade, which the fit must return exactly
+Table noise_plot(const std::vector<std::pair<std::string, std::pair<double, double>>>& devices)
+{
+    std::ostringstream text;
+    text.precision(17);
+    text << "frequency";
+    for (const auto& device : devices)
+        text << ' ' << device.first;
+    text << '\n';
+    for (int k = 0; k <= 25; ++k) {
+        const double f = std::pow(10.0, 3 + k / 5.0);
+        text << f;
+        for (const auto& device : devices)
+            text << ' ' << std::sqrt(device.second.first + device.second.second / f);
+        text << '\n';
+    }
+    return parse(text.str());
+}
+
+void test_noise_fit()
+{
+    const Table plot = noise_plot({{"onoise_spectrum", {4e-16, 2e-12}}, {"flicker", {0.0, 3e-12}}});
+    const auto both = fit_noise(plot.columns[0], plot.columns[1], 1e3, 1e6, "both");
+    CHECK_NEAR(both.white / 4e-16, 1.0, 1e-9);
+    CHECK_NEAR(both.flicker / 2e-12, 1.0, 1e-9);
+    CHECK(both.rows == 16);
+
+    // a term that comes out negative is dropped
+    const auto flicker = fit_noise(plot.columns[0], plot.columns[2], 1e3, 1e8, "flicker");
+    CHECK(flicker.white >= 0.0 && flicker.white < 1e-30);
+    CHECK_NEAR(flicker.flicker / 3e-12, 1.0, 1e-9);
+
+    CHECK_FAILS(fit_noise(plot.columns[0], plot.columns[1], 1e3, 1.5e3, "narrow"), Failure::measurement,
+                "narrow: 1 positive points");
+
+    // the generator and the unkept device are left out, the all-zero device gives no line
+    const Table held = noise_plot({{"onoise_n.x1.m", {1e-16, 4e-13}},
+                                   {"onoise_n.x1.m_id", {5e-17, 0.0}},
+                                   {"onoise_n.x2.m", {2e-16, 1e-13}},
+                                   {"onoise_n.x1.z", {0.0, 0.0}},
+                                   {"onoise_n.y.m", {3e-16, 0.0}}});
+    const auto devices = device_noise(held, {"n.x"}, 1e3, 100e6);
+    CHECK(devices.size() == 2);
+    CHECK(devices.size() == 2 && devices[0].name == "n.x1.m" && devices[1].name == "n.x2.m");
+    if (devices.size() == 2) {
+        CHECK_NEAR(devices[0].white / 1e-16, 1.0, 1e-9);
+        CHECK_NEAR(devices[0].flicker / 4e-13, 1.0, 1e-9);
+        CHECK_NEAR(devices[1].white / 2e-16, 1.0, 1e-9);
+        CHECK_NEAR(devices[1].flicker / 1e-13, 1.0, 1e-9);
+    }
+    CHECK_FAILS(device_noise(held, {"p."}, 1e3, 1e6), Failure::input, "no device column");
+
+    CHECK_NEAR(phase_noise_dbc(100, 1e8, 1e6), -100.0, 1e-9);
+    CHECK_NEAR(phase_noise_dbc(200, 0, 1e6), -100.0, 1e-9);
+}
+
+void test_bias_noise()
+{
+    const Table plot = read_noise_table(cases + "/noise_plot.txt");
+    CHECK(plot.names.back() == "onoise_r.xbias.xr1.rrppd_rh 1");
+    const std::vector<std::pair<std::string, std::string>> names{
+        {"xbias.xm1", "xmn"}, {"xbias.xm2", "xmd"}, {"xbias.xr1", "xr"}, {"xring.xs1", "ring.xs1"}};
+    const auto bias = bias_noise(names, plot, "xbias", 1e3, 1e6, 1e-9);
+    CHECK(bias.devices.size() == 4);
+    if (bias.devices.size() == 4) {
+        CHECK(bias.devices[0].name == "xmn" && bias.devices[3].name == "ring.xs1");
+        CHECK_NEAR(bias.devices[0].white, 400, 1e-6);
+        CHECK_NEAR(bias.devices[0].flicker, 2e6, 1e-3);
+        CHECK(bias.devices[1].white == 0.0 && bias.devices[1].flicker == 0.0);
+        CHECK_NEAR(bias.devices[2].white, 100, 1e-6);
+        CHECK_NEAR(bias.devices[3].flicker, 1e6, 1e-3);
+    }
+    CHECK_NEAR(bias.total.white, 750, 1e-6);
+    CHECK_NEAR(bias.total.flicker, 3.3e6, 1e-3);
+
+    // two instances of one name add in power
+    const auto merged = bias_noise({{"xbias.xm1", "pair"}, {"xbias.xm2", "dummy"}, {"xbias.xr1", "pair"}}, plot,
+                                   "xbias", 1e3, 1e6, 1e-9);
+    CHECK(merged.devices.size() == 2 && merged.devices[0].name == "pair");
+    if (!merged.devices.empty())
+        CHECK_NEAR(merged.devices[0].white, 500, 1e-6);
+
+    CHECK_FAILS(bias_noise({{"xbias.xm1", "xmn"}}, plot, "xbias", 1e3, 1e6, 1), Failure::input,
+                "no name for xbias.xm2");
+    CHECK_FAILS(bias_noise(names, read_noise_table(cases + "/noise_total_off.txt"), "xbias", 1e3, 1e6, 1),
+                Failure::measurement, "noise_total_off.txt:9: devices give");
+    CHECK_FAILS(read_noise_table(cases + "/noise_garbled.txt"), Failure::input, "noise_garbled.txt:3: field 2");
+    CHECK_FAILS(read_noise_table(cases + "/linearity.txt"), Failure::input, "begins no noise vector");
+}
+
+// KICKS
+// Clock with a 50% duty cycle and rising edges at the given times (ns)
+Signal edge_clock(const std::string& name, const std::vector<double>& rising_ns, double half_ns)
+{
+    std::vector<double> crossings_ns;
+    for (double rise : rising_ns)
+        crossings_ns.insert(crossings_ns.end(), {rise, rise + half_ns});
+    return clock(name, crossings_ns);
+}
+
+void test_sensitivity()
+{
+    // clean at 2 ns, a step to 1.9 ns, a step to 2.1 ns, clean at 1.98 ns
+    std::vector<double> rising;
+    std::vector<double> bounds;
+    double t = 2.0;
+    for (double period : {2.0, 1.9, 2.1, 1.98}) {
+        bounds.push_back((t - 0.5) * ns);
+        for (int i = 0; i < 8; ++i, t += period)
+            rising.push_back(t);
+        bounds.push_back((t - period + 0.5) * ns);
+    }
+    const Signal wave = edge_clock("v(tap)", rising, 0.8);
+    const auto result = step_sensitivity(wave, bounds, 2e-3, 0.9);
+    CHECK_NEAR(result.period_first_s, 2.0 * ns, 1e-20);
+    CHECK_NEAR(result.period_last_s, 1.98 * ns, 1e-20);
+    CHECK(result.hz_per_v.size() == 2);
+
+    std::vector<double> middle;
+    for (int i = 0; i < 4; ++i)
+        middle.push_back((bounds[2 * i] + bounds[2 * i + 1]) / 2);
+    auto base = [&](int i) {
+        return 1 / (2.0 * ns) + (1 / (1.98 * ns) - 1 / (2.0 * ns)) * (middle[i] - middle[0]) / (middle[3] - middle[0]);
+    };
+    if (result.hz_per_v.size() == 2) {
+        CHECK_NEAR(result.hz_per_v[0], (1 / (1.9 * ns) - base(1)) / 2e-3, 1.0);
+        CHECK_NEAR(result.hz_per_v[1], (1 / (2.1 * ns) - base(2)) / 2e-3, 1.0);
+        CHECK(result.hz_per_v[0] > 1e10 && result.hz_per_v[1] < -1e10);
+    }
+    CHECK_FAILS(step_sensitivity(wave, {0, 1, 2, 3}, 2e-3, 0.9), Failure::input, "need a pair");
+}
+
+// One cycle of 4 ns from 10 ns in 40 samples, a ramp over the whole cycle or flat for its first
+// half and a ramp after. The samples sit exactly on the cycle's ends.
+Signal cycle_wave(bool half)
+{
+    Signal wave{"memory", "v(tap)", {}, {}};
+    for (int i = 0; i <= 40; ++i) {
+        wave.time.push_back(10 * ns + 4 * ns * (i / 40.0));
+        wave.value.push_back(!half ? i / 40.0 : i <= 20 ? 0.0 : (i - 20) / 20.0);
+    }
+    return wave;
+}
+
+void test_kicks()
+{
+    // A ramp over the whole cycle spreads five kicks evenly at phases 0.1 to 0.9, and each next
+    // kick is the one 0.4 of a cycle on, 1.4 periods later.
+    const Signal ramp = cycle_wave(false);
+    const auto even = place_kicks(ramp, 10 * ns, 4 * ns, 1 * ns, 3 * ns, 5);
+    CHECK(even.size() == 5);
+    for (std::size_t k = 0; k < even.size() && k < 5; ++k)
+        CHECK_NEAR(even[k], (5.4 + 5.6 * k) * ns, 1e-17);
+
+    // Half of the density follows the slope, so three of four kicks fall in the ramp, at
+    // phases 0.25, 0.5833, 0.75 and 0.9167, taken in the order 0, 1, 3, 2.
+    const auto placed = place_kicks(cycle_wave(true), 10 * ns, 4 * ns, 10 * ns, 20 * ns, 4);
+    const double period = 4 * ns;
+    const std::vector<double> expected{23 * ns, 23 * ns + 4.0 / 3 * period, 23 * ns + 8.0 / 3 * period,
+                                       23 * ns + (8.0 / 3 + 11.0 / 6) * period};
+    CHECK(placed.size() == 4);
+    for (std::size_t k = 0; k < placed.size() && k < 4; ++k)
+        CHECK_NEAR(placed[k], expected[k], 1e-17);
+
+    CHECK_FAILS(place_kicks(ramp, 10 * ns, 1 * ns, 0, 0, 4), Failure::measurement, "11 samples");
+    Signal flat = ramp;
+    std::fill(flat.value.begin(), flat.value.end(), 0.5);
+    CHECK_FAILS(place_kicks(flat, 10 * ns, 4 * ns, 0, 0, 4), Failure::measurement, "flat");
+}
+
+void test_isf()
+{
+    // Rising edges every 2 ns from 1 ns. Kick k falls at phase[k] of the cycle after edge 3 + 3k
+    // and moves every later edge of the plus run earlier by advance[k], and of the minus run later.
+    const std::vector<double> phase{0.1, 0.4, 0.75};
+    const std::vector<double> advance_ps{3.0, -5.0, 1.0};
+    std::vector<double> kicks;
+    for (std::size_t k = 0; k < phase.size(); ++k)
+        kicks.push_back((1 + 2 * (3 + 3 * k) + 2 * phase[k]) * ns);
+    auto run = [&](const std::string& name, double sign) {
+        std::vector<double> crossings_ns;
+        for (int n = 0; n < 16; ++n) {
+            for (double edge : {1.0 + 2 * n, 2.0 + 2 * n}) {
+                double moved = edge;
+                for (std::size_t k = 0; k < kicks.size(); ++k)
+                    if (edge * ns > kicks[k])
+                        moved -= sign * advance_ps[k] * 1e-3;
+                crossings_ns.push_back(moved);
+            }
+        }
+        return clock(name, crossings_ns);
+    };
+    const std::vector<Signal> plus{run("v(out)", 1.0)};
+    const std::vector<Signal> minus{run("v(out)", -1.0)};
+    const auto result = impulse_sensitivity(kicks, plus, minus, 2 * ns, 30 * ns, 0.9);
+    CHECK(result.size() == 3);
+    for (std::size_t k = 0; k < result.size() && k < 3; ++k) {
+        CHECK_NEAR(result[k].phase, phase[k], 1e-9);
+        CHECK_NEAR(result[k].advance_s, advance_ps[k] * ps, 1e-18);
+        CHECK_NEAR(result[k].spread_s, 0.0, 1e-18);
+    }
+
+    // the runs must hold the same edges
+    std::vector<Signal> short_minus{run("v(out)", -1.0)};
+    short_minus[0].time.resize(short_minus[0].time.size() - 4);
+    short_minus[0].value.resize(short_minus[0].value.size() - 4);
+    CHECK_FAILS(impulse_sensitivity(kicks, plus, short_minus, 2 * ns, 30 * ns, 0.9), Failure::measurement,
+                "the runs differ in their count");
+    CHECK_FAILS(impulse_sensitivity({0.5 * ns}, plus, minus, 2 * ns, 30 * ns, 0.9), Failure::measurement,
+                "holds 0 edges");
+}
+
+void test_held_points()
+{
+    Signal wave{"memory", "v(a)", {}, {}};
+    for (int i = 0; i <= 20; ++i) {
+        wave.time.push_back(i * ns);
+        wave.value.push_back(i % 2 ? 2.0 : 0.0);
+    }
+    CHECK_NEAR(value_at(wave, 0.25 * ns), 0.5, 1e-12);
+    CHECK_NEAR(value_at(wave, 1.25 * ns), 1.5, 1e-12);
+    CHECK_FAILS(value_at(wave, 20.5 * ns), Failure::measurement, "outside the waveform");
+
+    // trapezoids of a triangle wave average to half its swing, and the weights follow the steps
+    CHECK_NEAR(cycle_mean(wave, 2 * ns, 14 * ns), 1.0, 1e-12);
+    Signal uneven{"memory", "v(b)", {0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 20}, {0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 9}};
+    CHECK_NEAR(cycle_mean(uneven, 0.5, 20), 0.5 * 9 * 9 / 20.0, 1e-12);
+    CHECK_FAILS(cycle_mean(wave, 2 * ns, 8 * ns), Failure::measurement, "6 samples");
+}
+
+void test_ring_noise()
+{
+    // weights 0.3, 0.25 and 0.45 from the gaps between the phases 0.1, 0.2 and 0.6
+    const std::vector<Kick> kicks{{0, 0.6, 2 * ps, 0}, {1, 0.1, -1 * ps, 0}, {2, 0.2, 3 * ps, 0}};
+    const std::vector<double> weight{0.45, 0.3, 0.25};
+    const std::vector<double> caps{200e-15, 100e-15, 300e-15};
+    const std::vector<std::vector<DeviceNoise>> devices{
+        {{"m1", 1e-16, 4e-12}, {"m2", 2e-16, 1e-12}}, {{"m1", 3e-16, 4e-12}}, {{"m2", 1e-16, 9e-12}}};
+    const double f0 = 600e6;
+    const double q = 5e-15;
+    const auto result = ring_noise(kicks, caps, devices, f0, q, 5, 1.2);
+
+    double a2 = 0.0;
+    double m1 = 0.0;
+    double m2 = 0.0;
+    double c = 0.0;
+    const std::vector<double> white{3e-16, 3e-16, 1e-16};
+    const std::vector<double> flicker_m1{4e-12, 4e-12, 0.0};
+    const std::vector<double> flicker_m2{1e-12, 0.0, 9e-12};
+    for (int k = 0; k < 3; ++k) {
+        const double r = kicks[k].advance_s / q;
+        a2 += weight[k] * r * r * white[k];
+        m1 += weight[k] * r * std::sqrt(flicker_m1[k]);
+        m2 += weight[k] * r * std::sqrt(flicker_m2[k]);
+        c += weight[k] * caps[k];
+    }
+    const double scale = 5 * f0 * f0;
+    CHECK_NEAR(result.a2 / (a2 * scale), 1.0, 1e-12);
+    CHECK_NEAR(result.a3 / ((m1 * m1 + m2 * m2) * scale), 1.0, 1e-12);
+    CHECK_NEAR(result.q_max, c * 1.2, 1e-27);
+    double dc = 0.0;
+    double rms = 0.0;
+    for (int k = 0; k < 3; ++k) {
+        const double gamma = 2 * 3.14159265358979 * f0 * kicks[k].advance_s * c * 1.2 / q;
+        dc += weight[k] * gamma;
+        rms += weight[k] * gamma * gamma;
+    }
+    CHECK_NEAR(result.gamma_dc, dc, 1e-12);
+    CHECK_NEAR(result.gamma_rms, std::sqrt(rms), 1e-12);
+
+    // flicker of opposite sensitivities cancels before it is squared, white noise does not
+    const auto cancel = ring_noise({{0, 0.25, 1 * ps, 0}, {1, 0.75, -1 * ps, 0}}, {1e-13, 1e-13},
+                                   {{{"m", 1e-16, 1e-12}}, {{"m", 1e-16, 1e-12}}}, f0, q, 5, 1.2);
+    CHECK_NEAR(cancel.a3, 0.0, 1e-30);
+    CHECK(cancel.a2 > 0.0);
+    CHECK_NEAR(cancel.gamma_dc, 0.0, 1e-12);
+
+    CHECK_FAILS(ring_noise(kicks, {1e-13}, devices, f0, q, 5, 1.2), Failure::input, "one of each");
+}
+
+// BAND LAW
+Table band_points(double a_low, double c_low, double a_high, double c_high)
+{
+    std::ostringstream text;
+    text.precision(17);
+    text << "band vctrl period_s\n";
+    for (int band : {0, 4, 12, 8})
+        text << band << " 0.46 " << a_low / (7 + band) + c_low << '\n';
+    for (int band : {16, 20, 28, 24, 31})
+        text << band << " 0.72 " << a_high / (7 + band) + c_high << '\n';
+    text << "3 0.59 1e-9\n";
+    return parse(text.str());
+}
+
+void test_law()
+{
+    const Table points = band_points(4e-8, 2e-10, 2.6e-8, 2.4e-10);
+    const auto low = band_law(points, 0.46, 7);
+    const auto high = band_law(points, 0.72, 7);
+    CHECK_NEAR(low.a, 4e-8, 1e-20);
+    CHECK_NEAR(low.c, 2e-10, 1e-20);
+    CHECK_NEAR(high.a, 2.6e-8, 1e-20);
+    CHECK_NEAR(high.c, 2.4e-10, 1e-20);
+    CHECK(low.points == 4 && high.points == 5);
+
+    // mean law 3.3e-8/(7 + b) + 2.2e-10 gives 1/600 MHz at b = 16.9
+    CHECK(band_for(low, high, 7, 600e6, 32) == 16);
+    CHECK(band_for(high, low, 7, 600e6, 32) == 16);
+    CHECK(band_for(low, high, 7, 100e6, 32) == 0);
+    CHECK(band_for(low, high, 7, 2e9, 32) == 31);
+    CHECK_FAILS(band_law(points, 0.59, 7), Failure::measurement, "1 band points at 0.59 V, need 3");
+
+    const auto lines = band_lines(low, 0.46, high, 0.72, 7, 32);
+    CHECK(lines.size() == 32);
+    const double p_low = 4e-8 / 12 + 2e-10;
+    const double p_high = 2.6e-8 / 12 + 2.4e-10;
+    CHECK_NEAR(lines[5].p1, (p_high - p_low) / 0.26, 1e-18);
+    CHECK_NEAR(lines[5].p0 + 0.46 * lines[5].p1, p_low, 1e-20);
+
+    // a line whose period falls with vctrl has a positive gain
+    const auto rising = line_through(0.54, 560e6, 0.64, 640e6, 600e6);
+    CHECK_NEAR(rising.p1, (1 / 640e6 - 1 / 560e6) / 0.1, 1e-20);
+    CHECK_NEAR(rising.p0 + 0.54 * rising.p1, 1 / 560e6, 1e-22);
+    CHECK_NEAR(rising.vctrl, 0.54 + (1 / 600e6 - 1 / 560e6) / rising.p1, 1e-12);
+    CHECK_NEAR(rising.kvco_hz_per_v, -rising.p1 * 600e6 * 600e6, 1e-3);
+    CHECK(rising.kvco_hz_per_v > 0);
+    CHECK(line_through(0.54, 640e6, 0.64, 560e6, 600e6).kvco_hz_per_v < 0);
+
+    CHECK_NEAR(relative_slope(590e6, 610e6, 0.06), 20.0 / 600 / 0.06, 1e-12);
+    CHECK_NEAR(relative_slope(610e6, 590e6, 0.06), -20.0 / 600 / 0.06, 1e-12);
+}
+
+void test_filter()
+{
+    // Y = j w C2 + 1 / (R + 1 / (j w C1))
+    const double r = 7.5e3;
+    const double c1 = 60e-12;
+    const double c2 = 1.8e-12;
+    auto admittance = [&](double f, double& g, double& b) {
+        const double w = 2 * 3.14159265358979 * f;
+        const double x = -1 / (w * c1);
+        g = r / (r * r + x * x);
+        b = w * c2 - x / (r * r + x * x);
+    };
+    double g_low, b_low, g_high, b_high;
+    admittance(10, g_low, b_low);
+    admittance(10e6, g_high, b_high);
+    const auto fit = filter_fit(g_low, b_low, 10, g_high, b_high, 10e6);
+    CHECK_NEAR(fit.r_ohm / r, 1.0, 1e-6);
+    CHECK_NEAR(fit.c1_f / c1, 1.0, 1e-6);
+    CHECK_NEAR(fit.c2_f / c2, 1.0, 1e-4);
+    CHECK_FAILS(filter_fit(g_low, b_low, 10, -g_high, b_high, 10e6), Failure::measurement, "no positive R");
+}
+
+// TUNING
+std::vector<TuningPoint> staircase(const std::vector<std::vector<double>>& bands)
+{
+    const std::vector<double> volts{0.44, 0.49, 0.54, 0.59, 0.64, 0.69, 0.74};
+    std::vector<TuningPoint> points;
+    for (std::size_t b = 0; b < bands.size(); ++b)
+        for (std::size_t k = 0; k < volts.size(); ++k)
+            points.push_back({static_cast<int>(b), volts[k], bands[b][k], 1e3 / bands[b][k]});
+    return points;
+}
+
+void test_tuning()
+{
+    // Periods on straight lines except one bent point, in band 1 or band 2. 600 MHz falls
+    // between steps in bands 1 and 2, nearer 0.59 V in band 2.
+    auto line = [](double p0, double p1, int bent, double by) {
+        std::vector<double> mhz;
+        for (int k = 0; k < 7; ++k)
+            mhz.push_back(1e3 / (p0 + p1 * (0.44 + 0.05 * k) + (k == bent ? by : 0.0)));
+        return mhz;
+    };
+    const auto first = line(3.0, -2.0, -1, 0);    // 476 to 637 MHz
+    const auto second = line(2.6, -1.6, 3, 0.02);  // 553 to 720 MHz
+    const auto third = line(2.35, -1.4, 5, -0.03); // 611 to 770 MHz
+    auto overlap = [](const std::vector<double>& a, const std::vector<double>& b) {
+        return 100 * (a.back() - b.front()) / std::min(a.back() - a.front(), b.back() - b.front());
+    };
+    const auto result = tuning(staircase({first, second, third}), 300, 600, 600, 0.59, 0.435, 0.745);
+    CHECK_NEAR(result.low_mhz, first.front(), 1e-9);
+    CHECK_NEAR(result.high_mhz, third.back(), 1e-9);
+    CHECK(result.worst_band == 2);
+    CHECK(result.band == 1);
+    CHECK_NEAR(result.overlap_pct, overlap(second, third), 1e-9);  // 72.4%, against 73.0% below
+
+    // the least overlap in the first pair, then in the second
+    const auto wider = tuning(staircase({first, second, line(2.45, -1.4, -1, 0)}), 300, 600, 600, 0.59, 0.435,
+                              0.745);
+    CHECK_NEAR(wider.overlap_pct, overlap(first, second), 1e-9);
+    const auto fast = line(2.2, -1.4, -1, 0);
+    const auto narrower = tuning(staircase({first, second, fast}), 300, 700, 600, 0.59, 0.435, 0.745);
+    CHECK_NEAR(narrower.overlap_pct, overlap(second, fast), 1e-9);  // 41.9%
+
+    // the worst linearity in the middle band, then in the last
+    const auto swapped = tuning(staircase({first, line(2.6, -1.6, 3, 0.04), line(2.35, -1.4, 5, -0.01)}), 300, 600,
+                                600, 0.59, 0.435, 0.745);
+    CHECK(swapped.worst_band == 1);
+    const auto other = tuning(staircase({first, line(2.6, -1.6, 3, 0.01), line(2.35, -1.4, 5, -0.04)}), 300, 600,
+                              600, 0.59, 0.435, 0.745);
+    CHECK(other.worst_band == 2);
+    CHECK(other.worst_linearity_pct > swapped.worst_linearity_pct * 0.5);
+
+    // the crossing nearest the centre, from either side
+    const auto near = tuning(staircase({line(2.2, -1.0, -1, 0), line(2.15, -1.0, -1, 0)}), 300, 700, 600, 0.59,
+                             0.435, 0.745);
+    CHECK(near.band == 0);  // crosses at 0.5333 V, band 1 at 0.4833 V
+    const double f49 = 1e3 / (2.2 - 0.49);
+    const double f54 = 1e3 / (2.2 - 0.54);
+    CHECK_NEAR(near.vctrl, 0.49 + (600 - f49) / ((f54 - f49) / 0.05), 1e-9);
+    const auto far = tuning(staircase({line(2.3, -1.0, -1, 0), line(2.25, -1.0, -1, 0)}), 300, 700, 600, 0.59,
+                            0.435, 0.745);
+    CHECK(far.band == 1);  // band 0 crosses at 0.6333 V, band 1 at 0.5833 V
+    CHECK(far.kvco_mhz_per_v > 0);
+
+    CHECK_FAILS(tuning(staircase({first, second}), 300, 600, 900, 0.59, 0.435, 0.745), Failure::measurement,
+                "no band holds 900 MHz");
+    CHECK_FAILS(tuning(staircase({first, second}), 800, 900, 600, 0.59, 0.435, 0.745), Failure::measurement,
+                "no adjacent bands");
+
+    // the law through two bands gives every band between
+    std::vector<TuningPoint> ends;
+    for (int band : {0, 31})
+        for (double v : {0.44, 0.59, 0.74}) {
+            const double period = (30 - 20 * (v - 0.59)) / (7 + band) + 0.2;
+            ends.push_back({band, v, 1e3 / period, period});
+        }
+    const std::vector<TuningPoint> band0(ends.begin(), ends.begin() + 3);
+    const std::vector<TuningPoint> band31(ends.begin() + 3, ends.end());
+    const auto periods = law_estimate(band0, 0, band31, 31, 7, 9);
+    CHECK(periods.size() == 3);
+    if (periods.size() == 3)
+        CHECK_NEAR(periods[1], 30.0 / 16 + 0.2, 1e-12);
+}
 }  // namespace
 
 int main(int argc, char** argv)
@@ -567,7 +1007,10 @@ int main(int argc, char** argv)
         {"reader", test_reader},       {"crossings", test_crossings}, {"frequency", test_frequency},
         {"duty", test_duty},           {"phase", test_phase},         {"linearity", test_linearity},
         {"least", test_least},         {"spread", test_spread},       {"pulses", test_pulses},
-        {"ngspice", test_ngspice},
+        {"ngspice", test_ngspice},     {"noise_fit", test_noise_fit}, {"bias_noise", test_bias_noise},
+        {"sensitivity", test_sensitivity}, {"kicks", test_kicks},   {"isf", test_isf},
+        {"held_points", test_held_points}, {"ring_noise", test_ring_noise}, {"law", test_law},
+        {"filter", test_filter},       {"tuning", test_tuning},
     };
 
     if (argc != 3 || !groups.count(argv[1])) {

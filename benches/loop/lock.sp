@@ -68,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
-meas tran supply_current avg i(vvdd) from=@WINDOW@ to=@STOP@
+meas tran supply_current avg i(vvdd) from=@POWER_FROM@ to=@POWER_TO@
 wrdata @WAVE@ v(@REF@) v(@FB@) v(clk_out) v(vctrl)
 .endc
 .end

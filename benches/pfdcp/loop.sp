@@ -7,8 +7,8 @@ pfdcp loop closed through a behavioural oscillator at 600 MHz
 vvdd vdd 0 {vdd}
 
 * REFERENCE
-* The reference drives ref_clk through 1 kohm with refbuf's output edge, because refbuf's delay
-* only moves ck_ref, which the loop follows.
+* The reference drives ref_clk through 1 kohm with refbuf's output edge. refbuf's own delay
+* would move both ports alike, since fb_clk follows ref_clk.
 vreference reference_source 0 pulse(0 {vdd} @REF_START@ 0.1n 0.1n 9.9n 20n)
 rreference reference_source ref_clk 1k
 
@@ -57,13 +57,13 @@ rdivider fb_source fb_clk 1k
 * Default tolerances let the detector edges wander by 20 to 40 ps from cycle to cycle.
 .option method=trap reltol=1e-4 noopiter
 .tran 0.1n @STOP@ 0 @MAXSTEP@
-.save v(xpfd.ck_ref) v(xpfd.ck_fb) v(vctrl)
+.save v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata @WAVE@ v(xpfd.ck_ref) v(xpfd.ck_fb) v(vctrl)
+wrdata @WAVE@ v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl)
 .endc
 .end

@@ -37,12 +37,12 @@ rdiv_sync div_sync_in div_sync 1k
 rcp_en cp_en_in cp_en 1k
 
 * BLOCKS
-xrefbuf ref_in ref_clk vdd 0 refbuf
+xrefbuf ref_in ref_clk retime_clk vdd 0 refbuf
 xpfd ref_clk fb_clk cp_en up up_b dn dn_b late vdd 0 pfd
 xbiasref ibias vmid vdd 0 biasref
 xvcobias vctrl vmid vbp vbn vdd 0 vcobias
-xring vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd 0 ring
-xdivider tap_div ndiv0 ndiv1 ndiv2 ndiv3 div_sync ref_clk fb_clk vdd 0 divider
+xring vbp vbn band0 band1 band2 band3 band4 ring_en retime_clk tap_div tap_out vdd 0 ring
+xdivider tap_div ndiv0 ndiv1 ndiv2 ndiv3 div_sync retime_clk fb_clk vdd 0 divider
 
 * LOADS
 * The pump's input diode takes ibias, kit inverters stand for the pump's switch gates, a kit
@@ -57,6 +57,7 @@ xtap_out_load tap_out_load tap_out vdd 0 sg13g2_inv_2
 
 * ESTIMATED WIRE LOADS
 cw_ref_clk ref_clk 0 40f
+cw_retime_clk retime_clk 0 20f
 cw_fb_clk fb_clk 0 20f
 cw_up up 0 10f
 cw_up_b up_b 0 10f
@@ -70,6 +71,9 @@ cw_vbn vbn 0 10f
 cw_tap_div tap_div 0 10f
 cw_tap_out tap_out 0 10f
 
+* The operating point skips its first direct iteration, because at ss, -40 C and 1.14 V that
+* iteration takes ref_in to NaN and no stepping recovers from it.
+.option noopiter
 .ic v(xring.en)=0 v(xring.held)=0 v(xdivider.sync)=0
 
 .control

@@ -5,6 +5,7 @@ Each failure met while building the blocks, the controller and the model, with i
 ## refbuf
 - The bench lost its transient results once the DC sweep for the hysteresis ran, so every figure came out missing. Cause: a later analysis replaces the plot that the measures read. Fix: the transient figures are printed before the sweep.
 - One output inverter gave a 100 ps rise at tt, because the Schmitt stage's output is slow. Fix: a three-stage taper, 76 ps at ss_hot.
+- A retime clock taken from the driver chain's first node slowed ref_clk by about 130 ps, and a branch off the Schmitt output by 15 to 30 ps. Fix: the retime clock comes from a Schmitt copy of its own at twice the size with one inverter, which leads ref_clk by 61 to 123 ps over the corners and leaves ref_clk's delay within 2 ps.
 
 ## biasref
 - A plain NMOS mirror output moved 6% over the 0.4 V range of the pump's diode, and 4.5% even at 12 µm length. Fix: a cascode gated by vmid.
@@ -21,6 +22,7 @@ Each failure met while building the blocks, the controller and the model, with i
 ## outbuf
 - The second tap inverter took 1.1 to 1.9% off the high time at 600 MHz. Fix: the last inverter is skewed.
 - The output ran at 52.5 to 54.1% duty over the corners, from the ring tap's own skew. Fix: the first tap inverter at p/n 4.7 (see crossings).
+- The two flip-flops that retime clk_en add about 5 fF of clock pins to the gate's clock node, which slowed its rise and took 0.27 points off the duty cycle at 600 MHz. Fix: the inverter that drives that node at 1.75 µm of PMOS; doubling both of its devices, or clocking the flip-flops from their own inverter, loaded the first tap inverter and moved the duty cycle further.
 
 ## ring stop bench
 - The first band search only accepted bands with two whole cycles in 7 ns and picked band 8 for 300 MHz at ss_hot, and its reference pulses overlapped, which gave a PWL running backwards in time, so the ring did not start at ss_hot. Fix: 12 ns windows with one cycle accepted, reference edges 20 ns apart, and a band step when the fitted vctrl falls outside 0.36 to 0.84 V.
@@ -76,12 +78,16 @@ Each failure met while building the blocks, the controller and the model, with i
 - Default tolerances moved the measured late threshold by 0.1 ns and the edge times by ±20 ps. Fix: trtol = 1 in the sweep, a separate short delay run at reltol = 1e-4, and each point's error taken as the source offset plus an error calibrated once at zero offset.
 - The first late bench took 16.6 minutes because a 10 ps tstep capped the time step. Fix: a 200 ps maximum step in the sweep and the delays in a short run of their own, about 3.2 minutes.
 - Stretching the reset overlap to the plan's 0.4 ns at ff_cold with more gates took the first pulse after a restart at ss_hot to 1.075 ns, over its 1 ns, because gate delay spreads 1.9:1 between those corners. An RC onto the flip-flops' reset pins spread 1.6:1 or more, since its slow edge meets their own thresholds, and rhigh into the reset buffer, whose resistance falls with temperature, met both by 10 and 15 ps. Not kept; the overlap stays listed (doc/attempts/reset_overlap.md).
+- With the feedback through a copy of the reference's launch flip-flop, up still came out 20 ps narrower than dn at tt (23.6 ps at ss_hot), with both pins driven by the same edge. Cause: the kit flip-flop's Q_N pulse is about 12 ps wider than its Q pulse, and up's gate pair passes a rise about 10 ps more slowly than a fall. Fix: the up gate pair's PMOS (and its dummy on dn's Q) at twice the width, which leaves 8.7 to 14.8 ps.
+- The first width run aligned the pins by shifting the feedback source and left 1.9 ps of misalignment, and the two pins' different edge rates moved the launch clock-to-Q by about 5 ps. Fix: both pins carry the same load and see the same source edge.
 
 ## loop bench
 - The sg13g2_buf_16 load was placed with its output on clk_out, so it fought outbuf and clk_out swung only 0.74 to 1.2 V. Fix: the cell's pin order (X A VDD VSS) in both loop templates.
 - With the behavioural pfd, which has no retime flip-flop on ck_ref, the first compared edges were only 1.74 ns apart. Fix: the bench fails when the first error is under 2 ns; with the real blocks it is −2.7 to −2.8 ns.
 - In the sign-off netlist the clock-root load's kit cell was missing, because only our blocks' kit cells are supplied. Fix: the loop decks include the kit's cell library.
 - Before the phase step the transistor loop sat 200 ps off while the model sat at zero, and the lock window missed 300 ps. Cause: the preset came from fixed-code runs measured from 10 ns, while a ring started from rest runs up to 3% fast for about 20 ns, so the preset vctrl was 2 mV low and the loop was still integrating it when the step came. Fix: the fixed-code runs are measured from 30 ns.
+- The first settling run drove fb_clk from an ideal source, and the detector's launch flip-flop read that steep edge with a shorter clock-to-Q, so the settled error sat at 67 ps at tt. Fix: fb_clk is driven by a copy of the divider's output inverter, 43.6 to 44.7 ps.
+- At a 200 ps maximum step the settling run read edges up to 13 ps off. Fix: a 33 ps maximum step, as in the transistor runs, for about 1.1 times the CPU.
 
 ## controller
 - Lock was first visible during the calibration lock trials and for two cycles while the sequencer handed over to the requested level, which breaks the rule that lock stays low through calibration (R5). Fix: lock is shown only while the sequencer runs the level in force.
@@ -99,6 +105,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Kicks placed at a fixed 600 MHz pitch clustered in phase, because the ring runs about 1% off and drifts in its first 20 ns, which left half the cycle unsampled. Fix: a short settled run measures the period and waveform, and the kicks start at 30 ns.
 - Holding only stage 4 sent every operating point at ss_hot into gmin stepping (57 s). Fix: all five stage outputs are held and the flip-flop and latch outputs get a .nodeset (8 s).
 - Two kicks at the same phase were weighted as a whole cycle, and `rm -f point*.txt` deleted points.txt. Both fixed.
+- fit.awk skipped its first line as a header, but the per-device noise table had none, so every device's fit lost its 1 kHz point and the five largest bias devices' a3 terms read up to 22% off (up to 37% on the smallest). The total bias fit had a header and was right, so no jitter figure moved. Fix: the fits moved into the measurement library, which reads the table's header.
 
 ## model bench
 - The first band runs ramped each band bit over a whole hold, because each PWL point repeated the new level at both ends of the edge. Fix: the old level at the edge's start and the new one 0.1 ns later.
@@ -111,6 +118,8 @@ Each failure met while building the blocks, the controller and the model, with i
 - In the sign-off run, 8 of 60 pfdcp mismatch samples stopped with "timestep too small" on ref_in at a reference edge, and one sample's operating point failed. A 20 fF input wire, reltol = 1e-4 in place of chgtol and gear integration each still left one to three samples stopped there. Driving ref_clk directly through 1 kohm with refbuf's output edge (refbuf's delay only moves ck_ref, which the loop follows) still left 4 of 60 stopped at a reference edge, now on cp_en or ref_clk. Fix: direct drive, noopiter for the operating point, and a run stopped by "timestep too small" repeated with a smaller maximum step (2, then 1.7 and 1.3 ns), which all 60 samples then passed, 4 of them on the second step.
 - The XSPICE integrator and a d_osc with a dac_bridge needed about three times the time points of the B source, and trap with xmu = 0.4 stopped with "timestep too small" on ref_in, so the B source and plain trap were kept.
 - The duty cycle at clk_out sits near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passes it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Mismatch moves it by about ±0.3%.
+- pfdcp's oscillator line stepped vctrl within one run and read Kvco about 5% low, because 20 ns after a 100 mV step the period still moved 0.3% a cycle. Fix: each control voltage in a run of its own, started from rest.
+- With the detector before its matched launch, pfdcp's loop started about 200 ps from its settled phase and closed a fifth of the gap a cycle, so the window's drift read 17.4 ps against its 20 ps check. Fix: 10 settling cycles before the window.
 
 ## crossings
 - biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Lengthening XR1 raised every corner alike and moved tt by 1.9%. Fix: about 2 kΩ of rsil in series with a shorter XR1, which cuts the current's rise with temperature about tt: −22.3% there, +21.7% at ff_cold, tt within 0.1%.
@@ -128,3 +137,6 @@ Each failure met while building the blocks, the controller and the model, with i
 - Magic writes every finger and every leg as its own transistor, so the extracted ring held 812 instances against 197 drawn devices, and a vco band run took about 90 s of CPU against 37 s on the schematic. Fix: `make extracted` merges parallel transistors of one model, gate, bulk, size and drain-source pair into one instance with m (scripts/merge_parallel.py), which keeps every coupling capacitance and the junction totals. A band run then took 26 to 37 s.
 - Painting n-well across the row of kit cells covered N+ active inside sg13g2_dfrbp_1, which gave well errors in DRC and put its NMOS on vdd in LVS. Fix: the kit cells keep their own wells.
 - The first sign-off of the drawn block failed its period_linearity row although the figure was met, because the vco bench held biasref, which has no layout, so the row was not judged on the drawn block alone. Fix: in that configuration the bench holds the ring and vcobias alone and takes vmid from a copy of biasref's divider and capacitor. Period linearity at ss_hot moved from 2.955% to 2.953%.
+
+## restart bench
+- At ss, −40 °C, 1.14 V with wcs passives five of the seven level runs stopped at the operating point with ref_in at NaN, and gmin stepping, source stepping and the transient operating point all failed after it. Fix: noopiter, so ngspice goes straight to dynamic gmin stepping, which completes at every level.

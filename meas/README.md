@@ -44,6 +44,47 @@ For `least` a tie goes to the earliest row, then to the leftmost column. `spread
 
 For `phase` every rising edge of REF inside the window is paired with the nearest rising edge of FB. The FB edges are taken from the whole file, so a reference edge near the window boundary still finds its true neighbour. When the leading and the lagging FB edge are equally near, the lagging one is used.
 
+## Noise, band-law and tuning commands
+
+These commands serve the noise, model and vco benches. They take plain numbers without scale suffixes, read the same tables (and, for the noise plots, the `wrdata all` layout of a `.noise` run, where a vector name may hold spaces), and fail with the same exit statuses.
+
+| command | prints |
+|---|---|
+| `rtmeas sensitivity FILE SIGNAL T0 T1 ... --step V [--level V]` | `period_first_s`, `period_last_s`, `sensitivity_K` for each step window |
+| `rtmeas kicks FILE SIGNAL --start T --period T --reference T --first T --count N` | a table `kick time_s` |
+| `rtmeas isf KICKS PLUS MINUS SIGNAL... --period T --stop T --level V` | a table `kick phase advance_s spread_s` |
+| `rtmeas points ISF FILE SIGNAL... --start T --period T` | a table `kick phase SIGNAL...` |
+| `rtmeas average FILE SIGNAL --from T --to T` | `mean` |
+| `rtmeas noise-fit FILE [COLUMN] [--lo F] [--hi F] [--scale S]` | `white`, `flicker`, `points` |
+| `rtmeas device-noise FILE --kick K --cap C --keep PREFIX... [--lo F] [--hi F]` | `cap K C`, then `device K NAME WHITE FLICKER` lines |
+| `rtmeas ring-noise ISF DEVICES --f0 F --charge Q --stages N --vdd V` | `a2`, `a3`, `gamma_rms`, `gamma_dc`, `q_max` |
+| `rtmeas bias-noise NAMES FILE --top INSTANCE [--lo F] [--hi F] [--scale S]` | `device NAME A2 A3` lines, `devices`, `white_share_pct`, `flicker_share_pct` |
+| `rtmeas phase-noise A2 A3 --offset F` | `l_dbc_hz` |
+| `rtmeas band-law POINTS --legs N --low V --high V --target HZ --bands N` | `a_low`, `c_low`, `a_high`, `c_high`, `band` |
+| `rtmeas plant-bands POINTS --legs N --low V --high V --bands N --preset B --p0 S --p1 S` | `band.B.p0` and `band.B.p1` for every band |
+| `rtmeas line V0 HZ0 V1 HZ1 --target HZ [--min V] [--max V]` | `p0`, `p1`, `vctrl`, `kvco_hz_per_v` |
+| `rtmeas relative LOW HIGH --span S` | `per_unit` |
+| `rtmeas filter-fit --g-low S --b-low S --f-low HZ --g-high S --b-high S --f-high HZ` | `r_ohm`, `c1_f`, `c2_f` |
+| `rtmeas tuning STAIRCASE --floor MHZ --ceiling MHZ --target MHZ --centre V --lo V --hi V [--probe-band B]` | `f_low_mhz`, `f_high_mhz`, `overlap_pct`, `worst_linearity_pct`, `worst_band`, `kvco_mhz_per_v`, `band`, `vctrl`, `probe_mhz` |
+| `rtmeas band-estimate STAIRCASE --legs N --first B --last B --band B` | one `period_ns` line for each voltage of the last band |
+
+The band points hold the columns `band vctrl period_s`, and the staircase `band vctrl freq_mhz period_ns`.
+
+| figure | definition |
+|---|---|
+| `sensitivity_K` | frequency of step window K less the line through the first and last (clean) windows at its middle, over the step |
+| kick times | one cycle of SIGNAL from `--start` is given a density that is half time and half \|slope\|, the kick phases sit at even steps of it, and each next kick takes the unused phase soonest after a quarter cycle |
+| `advance_s` | change of the mean of (plus − minus)/2 over the edges of every signal, both directions, from the window before kick K to the one after it (half a period after the kick up to the next one, less 15 ps), with the sign that makes an earlier edge positive |
+| `phase` | time of the kick after the last rising edge of the first signal, over the period |
+| `white`, `flicker` | least squares of S = white + flicker/f on the positive points with lo ≤ f ≤ hi (0.1% margin), each weighted by 1/S; a term that comes out negative is dropped and the other refitted alone |
+| `a2`, `a3` | ring frequency noise: each kick weighted by half its phase gaps to its neighbours, white noise summed in power, flicker amplitudes summed over the cycle before squaring, both times stages × f0² |
+| `band` (band-law) | the band whose period on the mean of the two laws period = a/(legs + band) + c is nearest 1/target, held to 0 to bands − 1 |
+| `kvco_hz_per_v` | −p1 × target², the gain of the line at the target |
+| `per_unit` | (HIGH − LOW) / mean / span |
+| `r_ohm`, `c1_f`, `c2_f` | C1 + C2 from the susceptance at f_low, then 20 fixed-point steps at f_high that take the branch R + 1/(s C1) out of the admittance |
+| `overlap_pct` | least of 100 × (high of band b − low of band b + 1) / narrower span over the adjacent bands that both reach into floor to ceiling |
+| `band`, `vctrl` (tuning) | the crossing of the target, interpolated between steps, nearest the centre voltage; the lowest band wins a tie |
+
 ## Exit status
 
 | status | meaning |
@@ -65,3 +106,5 @@ ctest --test-dir build/meas --output-on-failure
 The tool is placed in `build/bin` (cache variable `RTMEAS_BIN_DIR`). The tests in `../tests` are registered with ctest. The `library.*` tests call the library directly, and the `tool.*` tests run the tool through `run_tool.cmake`, which checks the exit status, the exact stdout and a fragment of stderr.
 
 The waveforms in `tests/cases` are piecewise linear with every corner on a sample, so each crossing has an exact answer. `clock.txt`, `phase.txt` and `linearity.txt` are written by `make_cases.py`, and `least.txt` and `spread.txt` are small tables written by hand in the wrdata layout. In `linearity.txt` the deviations inside the fitted range are orthogonal to a straight line, so the fit and the error are known in closed form. `ngspice_rc.txt` was written by ngspice-45 from `ngspice -b ngspice_rc.cir`, and it checks that the reader accepts the exact wrdata layout. Its 50 % delay through the RC is 349.9 ps from the closed-form ramp response, and rtmeas reports 349.7 ps.
+
+`make_bench_cases.py` writes the noise plots, band points, staircase and ring-noise tables of the noise, band-law and tuning tests. Each noise plot is built from known white and flicker terms, and the band points lie exactly on two laws.
