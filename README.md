@@ -19,16 +19,16 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 
 | Block | File | Function |
 |---|---|---|
-| refbuf | circuits/refbuf.sp | Schmitt input and a tapered inverter chain, ref_in to ref_clk |
+| refbuf | circuits/refbuf.sp | Schmitt input and a tapered inverter chain, ref_in to ref_clk, and a Schmitt copy with one inverter giving retime_clk, 61 to 123 ps ahead of ref_clk, for the restart retime flip-flops |
 | biasref | circuits/biasref.sp | beta-multiplier reference on rppd and rsil with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
-| pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference passes a matching kit flip-flop; a lock-window flip-flop sets late |
+| pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference and the feedback each pass a copy of one launch flip-flop, so up and dn start with equal delays; a lock-window flip-flop sets late |
 | cp | circuits/cp.sp | pump of 25 µA whose sources always run, cp_en steering both branches to a unity-gain hold buffer while open, and a preset switch to vmid |
 | lpf | circuits/lpf.sp | 7.5 kΩ of rppd in series with 60 pF of cap_cmim, and 0.7 pF across |
 | vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads driving an output stage of at least 250 µA a branch, every device in fingers of at most 10 µm; the converter's current comes from a replica of the output stage, and the ring's bias diodes are made of its own leg units |
-| ring | circuits/ring.sp | five current-starved stages, each with 7 fixed and 31 switched half-unit legs (band[4:0]) and an off dummy at each row's end; one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop and passed to the NAND stage only while its output is high |
+| ring | circuits/ring.sp | five current-starved stages, each with 7 fixed and 31 switched half-unit legs (band[4:0]) and an off dummy at each row's end; one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop on retime_clk and passed to the NAND stage only while its output is high |
 | vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds at 0.40 and 0.583 of vdd (0.48 and 0.70 V at 1.2 V) and about 20 mV of hysteresis, vhi and vlo to the controller |
-| divider | circuits/divider.sp | TSPC counter dividing by ndiv (6 to 12) on stage 3 of the ring, div_sync retimed by a kit flip-flop |
-| outbuf | circuits/outbuf.sp | tap inverters (the first skewed to centre the duty cycle), the kit's clock gate sg13g2_lgcp_1 and the output inverters |
+| divider | circuits/divider.sp | TSPC counter dividing by ndiv (6 to 12) on stage 3 of the ring, div_sync retimed by a kit flip-flop on retime_clk |
+| outbuf | circuits/outbuf.sp | tap inverters (the first skewed to centre the duty cycle), clk_en retimed by two kit flip-flops on the gate's clock so it changes only while the gate's latch is shut, the kit's clock gate sg13g2_lgcp_1 and the output inverters |
 | ctrl | rtl/rintile_ctrl.sv and the modules beside it | start-up sequencer, band search, lock detection, level table, band tracking on vhi and vlo, standby, level change, output gating and registers (doc/controller.md) |
 
 circuits/rintile_analog.sp connects the analog blocks and carries the estimated wire loads between them.
@@ -73,7 +73,7 @@ Every figure below was printed by the CI run of revision e0e9a97, `signoff run s
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
 
-The loop bench measures the blocks at its corner, fits the model, and runs three transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12). Two of them hold the steps that the model is compared on: a 2.5 ns phase step and a 0.5% reference frequency step, each at 0.2 µs, 0.18 µs after the pump closes, and followed for 0.5 µs. The lock rows take the specification's two-run form: the model's step runs settle the loop, and the third transistor run, started in lock from the same presets, gives the lock error and the output frequency over 20 reference cycles (0.1 to 0.5 µs) and the power (the IP's supply, not the clock-root load) over the same cycles. The model runs the same presets and steps. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the CI run of revision e0e9a97.
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the CI run of revision e0e9a97.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -92,7 +92,7 @@ The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic 
 
 The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and leg-unit diodes along the vss rail, the followers and the converter pair (each half in its own n-well) in the middle, the output units in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
 
-`make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 812 transistor instances to 197. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
+`make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 809 transistor instances to 204 and vcobias from 542 to 20. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
 
 ![Ring layout](doc/plots/layout_ring.png)
 
@@ -119,7 +119,7 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt and `make loop-behavioural` the behavioural loop. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's run started in lock with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt, and `make loop-behavioural` the loop bench's settling run at tt (ring, vcobias and divider behavioural) with the block runs that fit it. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's phase-step run, which starts in lock, with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 
@@ -128,9 +128,9 @@ Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` e
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the jitter stretch goal and the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure; the rows of the plan and the specification among them have three recorded attempts in doc/attempts/:
 - vcobias's own 1/I law, 2.03 to 2.20% against the plan's 1% (the ring's period linearity row is met with 1.01 to 1.88%);
 - Kvco at 600 MHz, 538 to 865 MHz/V against the plan's 480 to 680, and the supply pushing, 230 to 259 %/V against about Kvco/2;
-- the detector's reset overlap, 0.33 ns at ff_cold against the plan's 0.4 ns;
-- the crossings outside the sign-off corners: on this design period linearity at ss_hot with bcs passives (2.00%) and the loop at ff, 125 °C, 1.14 V, bcs (2.20 MHz, 61.8°) are met, but vcobias's least vds − vdsat there reads −4.1 mV in its sink diode, and pfd_late, biasref, duty and the divider were not rerun at the crossings;
-- two benches outside CI with known gaps: the restart bench fails four level runs at ss, −40 °C, 1.14 V at the operating point, and outbuf_duty no longer stands for the output's duty cycle since outbuf's first inverter was skewed;
+- the detector's reset overlap, 0.35 ns at ff_cold and 0.68 ns at ss_hot against the plan's 0.4 to 0.6 ns;
+- the crossings outside the sign-off corners: on this design period linearity at ss_hot with bcs passives (2.00%) the loop at ff, 125 °C, 1.14 V, bcs (2.20 MHz, 61.8°) and the restart bench at all four crossings (skew at most 207 ps, first pulse at most 0.85 ns) are met, but vcobias's least vds − vdsat at ff, 125 °C, 1.14 V, bcs reads −4.1 mV in its sink diode, and pfd_late, pfdcp, the gate bench, biasref, duty and the divider were not rerun at the crossings;
+- two gaps in the output gate: the gate bench's 20 points a period are too far apart to land in the clock gate's latch window, so it also passed before clk_en was retimed, and the two retime flip-flops have no reset, so after power-up up to two full clk_out pulses can pass while clk_en is low;
 - CI's time, 50 minutes on 8 cores for revision e0e9a97 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

@@ -10,6 +10,78 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Matched detector, re-centred restart, clock-gate retime and settling run
+
+These runs were made with `signoff sim` at one corner each, on the design of revision cee4e7c or its working copy just before it, with the ring and vcobias extracted and the other blocks schematic, on 8 cores shared with other runs.
+
+The feedback now reaches its detector flip-flop through a copy of the reference's launch flip-flop, and the up gate pair's PMOS is doubled. With ref_clk and fb_clk driven by the same edge, the pfd_late bench gives:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up / dn width | 0.478 / 0.492 ns | 0.683 / 0.698 ns | 0.350 / 0.359 ns |
+| width_difference_ps (pump_width_match, at most 20) | 14.45 | 14.84 | 8.68 |
+| reset pulse | 0.472 ns | 0.676 ns | 0.346 ns |
+| late threshold, lead / lag | 1.097 / 1.003 ns | 1.544 / 1.456 ns | 0.799 / 0.751 ns |
+| CPU | 231 s | 210 s | 234 s |
+
+The lead threshold at ss_hot sits 56 ps under its 1.6 ns limit, within the sweep's 50 ps steps.
+
+ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf at twice the size with one inverter. Run by hand with the refbuf bench's deck (not a sign-off bench), it leads ref_clk by 86.8, 123.3 and 60.9 ps at tt, ss_hot and ff_cold, ref_clk's own delay moves by under 2 ps, hysteresis stays at 254, 232 and 260 mV, and refbuf's power rises from 10.1 to 15.7 µW at tt. The restart bench, levels 0 to 6, with noopiter for the operating point:
+
+| corner | worst skew | widest first pulse | CPU |
+|---|---|---|---|
+| tt | −112.9 ps (level 0) | 0.580 ns | 189 s |
+| ss_hot | 195.0 ps (level 6) | 0.805 ns | 177 s |
+| ff_cold | −142.6 ps (level 0) | 0.509 ns | 203 s |
+| ss, 125 °C, 1.14 V, bcs | 198.1 ps | 0.835 ns | 179 s |
+| ff, 125 °C, 1.14 V, bcs | −126.6 ps | 0.663 ns | 187 s |
+| ss, −40 °C, 1.14 V, wcs | 207.1 ps | 0.851 ns | 194 s |
+| ff, −40 °C, 1.26 V, wcs | −140.4 ps | 0.500 ns | 193 s |
+
+The crossings ran from a scratch configuration that includes signoff/rintile.toml. With the matched launch alone, before retime_clk, the worst skews were +100.2 ps at tt and +308 ps at ss_hot, as R27 reckoned.
+
+clk_en passes two sg13g2_dfrbpq_1 flip-flops clocked by the rising edge of the clock gate's clock, and the inverter that drives that node was widened to 1.75 µm of PMOS. At 600 MHz the gate's enable changes 233 to 244 ps after that edge at ss_hot and 123 to 126 ps at ff_cold, inside the 800 ps high phase while the latch is shut. The duty bench (20 samples) gave 48.31 to 50.69% at tt, 48.00 to 50.49% at ss_hot and 48.49 to 51.01% at ff_cold (676, 611 and 806 s of CPU). The gate bench ran 20 clk_en points a ring period, each 4 cycles low and 4 high, in one transient a frequency:
+
+| corner | 300 MHz shortest high / low | 600 MHz shortest high / low | gate.shortest_pulse_pct | CPU |
+|---|---|---|---|---|
+| tt | 49.92 / 49.81% | 49.15 / 50.52% | 49.15 | 244 s |
+| ss_hot | 49.52 / 50.09% | 48.85 / 50.87% | 48.85 | 215 s |
+| ff_cold | 49.90 / 49.91% | 49.38 / 50.42% | 49.38 | 288 s |
+
+The same bench on the outbuf before the change (clk_en straight to the gate) gave 48.37% at tt, also a pass. Its points lie 83 ps apart at 600 MHz, far wider than the latch's closing window, so the row shows full pulses at every swept phase but cannot show the hazard gone (signoff/pending, gate_sweep). In every stop that rtl/rintile_seq.sv makes, clk_en falls three reference cycles before the ring's enable; after reset or power-up the two flip-flops can hold a stale 1 while the ring is stopped (signoff/pending, outbuf_enable_reset). The outbuf_duty bench, which drove outbuf from an inverter set for 50%, was removed, and the duty bench with the ring covers the output's duty cycle.
+
+pfdcp now takes Kvco and the control voltage of 600 MHz from its own runs of the extracted ring and vcobias at its corner: codes 8, 18 and 28 at vctrl_mid fix the band law and the band nearest 600 MHz, and that band at 0.54 and 0.64 V, each from rest, gives the period's line. The phase is read at ref_clk and fb_clk, and the loop settles for 10 cycles before its 10-cycle window. With 20 samples:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, v600, Kvco (nominal) | 16, 0.596 V, 779 MHz/V | 27, 0.579 V, 873 MHz/V | 8, 0.578 V, 557 MHz/V |
+| static_phase_error, nominal and 20 samples | 50.6 ps, 10.1 to 98.5 ps | 54.3 ps, 2.1 to 117.3 ps | 30.4 ps, 2.5 to 61.3 ps |
+| reference_spur, nominal | −70.0 dBc | −74.5 dBc | −77.0 dBc |
+| up − dn width in lock, nominal | 46.3 ps | 50.7 ps | 29.8 ps |
+| CPU of the corner | 1173 s | 997 s | 1170 s |
+
+The ss_hot and ff_cold runs settled for 6 cycles, not 10. The signoff command runs the command once for each sample, so the oscillator runs (about 27 s) repeat with every sample and the bench's CPU rose from about 22 s a run to about 55 s. The same deck with the detector before its matched launch read 204.6 ps at the ports at tt, nominal.
+
+The loop bench's settling run holds ring, vcobias and divider behavioural: the preset band's period line p0 + p1·vctrl from the bench's own fixed runs, ring_en retimed with the measured clock-to-Q, the divider's N with the level-6 restart skew as its delay and a copy of its output inverter on fb_clk, and vcobias's input as 0.996 pF from a 10 MHz AC run of vcobias alone. refbuf, pfd, cp, lpf, biasref and vmon are on transistors. It starts from the presets with the reference 2.5 ns late and runs 150 reference cycles at a 33 ps maximum step:
+
+| corner | band, vctrl | lock_error_ps, last 20 cycles | last error over 50 ps | cycles under 50 ps at the end | CPU |
+|---|---|---|---|---|---|
+| tt | 16, 0.5948 V | 44.7 | 1.693 µs | 66 | 841 s |
+| ss_hot | 26, 0.5946 V | 50.6 | 2.793 µs | 11 | 819 s |
+| ff_cold | 8, 0.5756 V | 30.2 | 1.173 µs | 92 | 849 s |
+
+These three were the settling run alone, with the band and line from the restart bench's choice. At ss_hot the loop settles to a static error of 49.5 ps, just under the 50 ps of the settling criterion. The whole loop bench at tt on revision cee4e7c (folder build/signoff/lead_loop_tt) chose band 16 at 0.5939 V and gave lock_error 44.6 ps with 63 cycles under 50 ps (last over at 1.753 µs), and from the phase-step run before its step, started in lock, a frequency error of 0.0092%, 4.042 mW, a count error of 0, and a correction of the right sign (vctrl −7.51 mV over five cycles after the 2.5 ns step); model agreement 6.45% (phase) and 14.76% (frequency).
+
+The benches' measurements in awk moved into the measurement library (meas/README.md). The model bench at tt from one tree before and after the move gave the same jitter (7.628 ps, 9.418 ps at 125 °C), the same breakdown and five largest bias devices, the same preset (band 16 at 0.5938 V), and the same bandwidth, phase margin, relock (0.279 µs) and level change (1.4 µs). Band lines agree within 1e-6, the filter fit and drift and pushing figures to their printed digits, and the ring's a2 and a3 within 6e-5. The per-device bias fits moved by up to 22% (37% on the smallest devices), because the old fit dropped every device's 1 kHz point (doc/failures.md); no printed figure moved. The runs took 1272 and 1294 s of CPU.
+
+scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, bulk, unordered drain-source pair and other parameters, compared as numbers, and sums junction areas and perimeters over the merged instances. On the present extraction every instance carries all four junction values and each file holds one subcircuit, so its output is byte for byte the old one (809 to 204 instances in the ring, 542 to 20 in vcobias, junction totals kept on every node), and the drawn block's vco bench at tt gave the same figures (period error 1.010%, 164.69 to 1081.02 MHz, Kvco 772.4 MHz/V at 0.5993 V; 726 s of CPU). The drawn block's configuration runs `benches/vco.sh linearity`, which skips the pushing run, about 8 s of CPU a corner.
+
+The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
+
+## CI run of revision cee4e7c
+
+`.ci/run` on a clean clone of revision cee4e7c took 3937 s (66 min) and exited 2. The unit tests (150 and 27) and the finger test passed, rintile_vco ended SIGNOFF PASS and the faults check caught 3 of 3, but rintile ended SIGNOFF FAIL: the relock row's model bench at tt, 125 °C stopped in its restart sub-bench (level 6: a feedback edge at 2.08 ns came before the detector was released). The settling runs gave lock_error 44.6, 49.9 and 30.2 ps with 63, 24 and 92 cycles under 50 ps at tt, ss_hot and ff_cold. Not mended yet (signoff/pending, restart_tt_125).
+
 ## CI run of revision e0e9a97
 
 `.ci/run` on a clean clone of revision e0e9a97 (8 cores, empty HOME, a read-only copy of the shared files beside it) took 3010 s (50 min) and exited 0. 73 and 27 unit tests passed, and the finger test passed on every circuit and both extractions. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 34 of 35 items, the open one being vcobias_linearity (2.033, 2.131 and 2.197% at tt, ss_hot and ff_cold, listed), and the faults check caught 3 of 3. The stretch rows were met: jitter_stretch 7.592 to 8.748 ps (an estimate from sensitivities and device noise) and reference_spur −76.5 to −70.8 dBc. Its figures are in the README's Results. Wall times of the longest commands, from the first to the last file written in each run folder:
