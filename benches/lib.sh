@@ -32,6 +32,89 @@ vctrl_inner_high=0.72
 # Half-unit legs a stage that no band bit switches, so band b runs on fixed_legs + b.
 fixed_legs=7
 
+# corner_speed TEMP prints the ring's speed at this corner's process and supply and at TEMP,
+# relative to tt, 27 C and 1.2 V. It sizes holds and time steps only.
+corner_speed() {
+    awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$1" -v v="$vdd" 'BEGIN {
+        s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
+        printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }'
+}
+
+# reference_pwl phase|frequency AT STEP STOP prints a reference source with rising edges at 10 ns
+# and every 20 ns up to STOP. After AT, the edges come STEP seconds late (phase) or the period is
+# 20 ns / (1 + STEP) (frequency).
+reference_pwl() {
+    awk -v kind="$1" -v at="$2" -v step="$3" -v stop="$4" -v v="$vdd" 'BEGIN {
+        t = 10e-9; period = 20e-9; printf "pwl(0 0"
+        while (t < stop) {
+            printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
+            next_t = t + period
+            if (t < at && next_t >= at) {
+                if (kind == "phase") next_t += step
+                if (kind == "frequency") { period = 20e-9 / (1 + step); next_t = t + period }
+            }
+            t = next_t
+        }
+        printf ")" }'
+}
+
+# HELD CODES
+# code_plan NAME PERIOD_FUNCTION VCTRL CODE... writes NAME.plan, a 'code start hold settle' row (ns)
+# for each code in turn from 2 ns. vbp and vbn recover from a code change with a time constant of
+# about 5 ns, from an upset that grows with the leg group switched, so the settling time grows with
+# the highest bit that changes. Each code is then held for five periods of the estimate
+# PERIOD_FUNCTION CODE VCTRL, and for at least 5 ns.
+code_plan() {
+    local name=$1 period_function=$2 vctrl=$3 code previous=-1 changed bit t=2 hold settle
+    shift 3
+    : > "$name.plan"
+    for code in "$@"; do
+        settle=25
+        if (( previous >= 0 )); then
+            changed=$(( code ^ previous ))
+            for ((bit = 4; bit > 0 && !((changed >> bit) & 1); bit--)); do :; done
+            settle=$(( 5 + 4 * bit ))
+        fi
+        hold=$(awk -v s="$settle" -v p="$("$period_function" "$code" "$vctrl")" 'BEGIN {
+            h = 5 * p; if (h < 5) h = 5; printf "%.3f", s + h }')
+        echo "$code $t $hold $settle" >> "$name.plan"
+        t=$(calc "$t + $hold")
+        previous=$code
+    done
+}
+
+# plan_fields NAME prints the five band-bit fields of a deck that steps through NAME.plan, a line each.
+plan_fields() {
+    local bit
+    for bit in 0 1 2 3 4; do
+        echo "BAND$bit=$(awk -v bit=$bit -v v="$vdd" '
+            { level = (int($1 / 2^bit) % 2) ? v : 0 }
+            NR == 1 { printf "pwl(0 %.4g", level }
+            NR > 1 { printf " %.4fn %.4g %.4fn %.4g", $2, previous, $2 + 0.1, level }
+            { previous = level }
+            END { printf ")" }' "$1.plan")"
+    done
+}
+
+# plan_stop NAME prints the end of NAME.plan's last hold in ns.
+plan_stop() {
+    awk 'END { printf "%.3f", $2 + $3 }' "$1.plan"
+}
+
+# plan_periods NAME SIGNAL VCTRL prints 'code vctrl period' for every hold of NAME.plan, read on
+# SIGNAL of NAME.txt after the hold's settling time. A hold with fewer than three cycles fails.
+plan_periods() {
+    local name=$1 signal=$2 vctrl=$3 code start hold settle out
+    while read -r code start hold settle; do
+        out=$("$rtmeas" freq "$name.txt" "$signal" --from "$(calc "($start + $settle) * 1e-9")" \
+            --to "$(calc "($start + $hold) * 1e-9")" --level "$(calc "$vdd / 2")") ||
+            fail "$name: band $code at $vctrl V: no frequency"
+        awk -v c="$code" -v v="$vctrl" '$1 == "period_s" { p = $2 } $1 == "cycles" { n = $2 }
+            END { if (n < 3) exit 1; printf "%d %s %.6e\n", c, v, p }' <<< "$out" ||
+            fail "$name: band $code at $vctrl V: fewer than 3 cycles"
+    done < "$name.plan"
+}
+
 fail() {
     echo "${bench_name:-bench}: $*" >&2
     exit 1

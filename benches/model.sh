@@ -61,9 +61,7 @@ value() {
 # about half across the whole control range, of which lib.sh's span is the central 80%.
 range_low=$(calc "$vctrl_mid - 0.625 * ($vctrl_high - $vctrl_low)")
 range_high=$(calc "$vctrl_mid + 0.625 * ($vctrl_high - $vctrl_low)")
-speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$temp" -v v="$vdd" 'BEGIN {
-    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
-    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+speed=$(corner_speed "$temp")
 period_ns() {
     awk -v b="$1" -v v="$2" -v f="$speed" -v low="$range_low" -v high="$range_high" -v n="$fixed_legs" 'BEGIN {
         s = 1.15 - (v - low) / (high - low) * 0.55
@@ -79,49 +77,15 @@ band_fields() {
 }
 
 # bands_deck NAME VCTRL CODE... writes one run that holds each code in turn, and its plan.
-# Every code is held for a settling time and about five periods. vbp and vbn recover from a code
-# change with a time constant of about 5 ns, from an upset that grows with the leg group switched,
-# so the settling time grows with the highest bit that changes.
 bands_deck() {
-    local name=$1 vctrl=$2 code previous=-1 changed bit t=2 hold settle fastest=0 fields=()
+    local name=$1 vctrl=$2 fields fastest
     shift 2
-    : > "$name.plan"
-    for code in "$@"; do
-        settle=25
-        if (( previous >= 0 )); then
-            changed=$(( code ^ previous ))
-            for ((bit = 4; bit > 0 && !((changed >> bit) & 1); bit--)); do :; done
-            settle=$(( 5 + 4 * bit ))
-        fi
-        hold=$(awk -v s="$settle" -v p="$(period_ns "$code" "$vctrl")" 'BEGIN { h = 5 * p; if (h < 5) h = 5; printf "%.3f", s + h }')
-        echo "$code $t $hold $settle" >> "$name.plan"
-        t=$(calc "$t + $hold")
-        (( code > fastest )) && fastest=$code
-        previous=$code
-    done
-    for bit in 0 1 2 3 4; do
-        fields+=("BAND$bit=$(awk -v bit=$bit -v v="$vdd" '
-            { level = (int($1 / 2^bit) % 2) ? v : 0 }
-            NR == 1 { printf "pwl(0 %.4g", level }
-            NR > 1 { printf " %.4fn %.4g %.4fn %.4g", $2, previous, $2 + 0.1, level }
-            { previous = level }
-            END { printf ")" }' "$name.plan")")
-    done
+    code_plan "$name" period_ns "$vctrl" "$@"
+    mapfile -t fields < <(plan_fields "$name")
+    fastest=$(printf '%s\n' "$@" | sort -n | tail -1)
     write_deck "$root/benches/model/bands.sp" "$name.sp" "${fields[@]}" "VCTRL=$vctrl" "VDD=$vdd" "TEMP=" \
         "STEP=$(awk -v p="$(period_ns "$fastest" "$vctrl")" 'BEGIN { printf "%.4fn", p / 50 }')" \
-        "STOP=${t}n" "WAVE=$name.txt"
-}
-
-# bands_points NAME VCTRL appends 'code vctrl period' for every hold of a run to band_points.txt.
-bands_points() {
-    local name=$1 vctrl=$2 code start hold settle out
-    while read -r code start hold settle; do
-        out=$("$rtmeas" freq "$name.txt" "v(clk_out)" --from "$(calc "($start + $settle) * 1e-9")" \
-            --to "$(calc "($start + $hold) * 1e-9")" --level "$level") || fail "band $code at $vctrl V: no frequency"
-        awk -v c="$code" -v v="$vctrl" '$1 == "period_s" { p = $2 } $1 == "cycles" { n = $2 }
-            END { if (n < 3) exit 1; printf "%d %s %.6e\n", c, v, p }' <<< "$out" >> band_points.txt ||
-            fail "band $code at $vctrl V: fewer than 3 cycles"
-    done < "$name.plan"
+        "STOP=$(plan_stop "$name")n" "WAVE=$name.txt"
 }
 
 # fixed_deck NAME CODE VCTRL SUPPLY TEMPERATURE writes a short run at one code.
@@ -182,7 +146,7 @@ tasks_wait
 
 for run in "${bands_runs[@]}"; do
     vctrl=${run#bands_}
-    bands_points "$run" "${vctrl%%_*}"
+    plan_periods "$run" "v(clk_out)" "${vctrl%%_*}" >> band_points.txt
 done
 
 # BAND LAW
@@ -342,29 +306,13 @@ window_s=$(calc "$phase_at_s - 20 * 20e-9")
 phase_step_s=2.5e-9
 freq_step=0.005
 
-# reference_pwl phase|frequency AT STOP: rising edges at 10 ns and every 20 ns, with the step
-# after AT.
-reference_pwl() {
-    awk -v kind="$1" -v v="$vdd" -v at="$2" -v stop="$3" -v shift="$phase_step_s" -v step="$freq_step" 'BEGIN {
-        t = 10e-9; period = 20e-9; printf "pwl(0 0"
-        while (t < stop) {
-            printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
-            next_t = t + period
-            if (t < at && next_t >= at) {
-                if (kind == "phase") next_t += shift
-                if (kind == "frequency") { period = 20e-9 / (1 + step); next_t = t + period }
-            }
-            t = next_t
-        }
-        printf ")" }'
-}
-
 declare -A step_at=([phase]=$phase_at_s [frequency]=$frequency_at_s)
+declare -A step_size=([phase]=$phase_step_s [frequency]=$freq_step)
 declare -A stop_at
 for kind in phase frequency; do
     stop_at[$kind]=$(calc "${step_at[$kind]} + $after_s")
     write_deck "$root/benches/loop/lock.sp" "loop_$kind.sp" $(band_fields "$band_600" "$vdd") "TOP=$top" \
-        "REFERENCE=$(reference_pwl "$kind" "${step_at[$kind]}" "${stop_at[$kind]}")" "VCTRL=$vctrl_600" \
+        "REFERENCE=$(reference_pwl "$kind" "${step_at[$kind]}" "${step_size[$kind]}" "${stop_at[$kind]}")" "VCTRL=$vctrl_600" \
         "STOP=${stop_at[$kind]}" "MAXSTEP=$max_step" "POWER_FROM=$window_s" "POWER_TO=$phase_at_s" \
         "REF=$ref_node" "FB=$fb_node" "WAVE=loop_$kind.txt"
 done

@@ -92,6 +92,23 @@ cw_dn_b dn_b 0 10f
 EOF
 }
 
+# pulse_run prints the transient of both decks below and its measures of the first reference edge
+# and the first up and dn pulse after 35 ns.
+pulse_run() {
+    cat <<EOF
+.option reltol=1e-4
+.tran 10p 55n 0 20p
+.control
+set num_threads=1
+run
+meas tran ref_edge when v(ref_clk)=$half rise=1 td=35n
+meas tran up_rise when v(up)=$half rise=1 td=35n
+meas tran dn_rise when v(dn)=$half rise=1 td=35n
+meas tran up_fall when v(up)=$half fall=1 td=35n
+meas tran dn_fall when v(dn)=$half fall=1 td=35n
+EOF
+}
+
 # DELAYS AT ZERO OFFSET
 # The first two cycles of the plan run with tight tolerances. A plain kit flip-flop on the same
 # reference, loaded by a flip-flop clock and an inverter like ck_ref, gives the clock-to-Q that
@@ -106,19 +123,10 @@ Xrt rt rt_n ref_clk rd cp_en vdd 0 sg13g2_dfrbp_1
 Xrtl rt_l1 rt_l2 rt vdd cp_en vdd 0 sg13g2_dfrbp_1
 Xrti rt_l3 rt vdd 0 sg13g2_inv_1
 
-.option reltol=1e-4
-.tran 10p 55n 0 20p
-.control
-set num_threads=1
-run
-meas tran ref_edge when v(ref_clk)=$half rise=1 td=35n
+$(pulse_run)
 meas tran ckref_edge when v(xpfd.ck_ref)=$half rise=1 td=35n
 meas tran ckfb_edge when v(xpfd.ck_fb)=$half rise=1 td=35n
 meas tran retime_edge when v(rt)=$half rise=1 td=35n
-meas tran up_rise when v(up)=$half rise=1 td=35n
-meas tran dn_rise when v(dn)=$half rise=1 td=35n
-meas tran up_fall when v(up)=$half fall=1 td=35n
-meas tran dn_fall when v(dn)=$half fall=1 td=35n
 let ckref_delay = 1e9*(ckref_edge - ref_edge)
 let retime_delay = 1e9*(retime_edge - ref_edge)
 let skew = 1e9*(ckfb_edge - ckref_edge)
@@ -152,17 +160,8 @@ cat > pfd_widths.sp <<EOF
 $(common 2)
 cw_fb_clk_match fb_clk 0 20f
 
-.option reltol=1e-4
-.tran 10p 55n 0 20p
-.control
-set num_threads=1
-run
-meas tran ref_edge when v(ref_clk)=$half rise=1 td=35n
+$(pulse_run)
 meas tran fb_edge when v(fb_clk)=$half rise=1 td=35n
-meas tran up_rise when v(up)=$half rise=1 td=35n
-meas tran dn_rise when v(dn)=$half rise=1 td=35n
-meas tran up_fall when v(up)=$half fall=1 td=35n
-meas tran dn_fall when v(dn)=$half fall=1 td=35n
 let up_width = 1e9*(up_fall - up_rise)
 let dn_width = 1e9*(dn_fall - dn_rise)
 let difference = 1e3*abs(up_width - dn_width)

@@ -11,91 +11,52 @@ output_hz=600e6
 level=$(calc "$vdd/2")
 
 # PERIOD ESTIMATE
-# The typical band law scaled for the corner sizes the first run's holds and time step only.
-speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
-    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
-    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+# The typical band law scaled for the corner sizes the holds and the first run's time step only.
+speed=$(corner_speed "$SIGNOFF_TEMP")
 estimate_ns() {
     awk -v b="$1" -v s="$speed" -v n="$fixed_legs" 'BEGIN { printf "%.4f", (29.8 / (n + b) + 0.2) / s }'
 }
 
-# oscillator_deck NAME VCTRL PERIOD_NS writes NAME.sp, which holds each 'code start hold settle'
-# row of NAME.plan in turn at VCTRL, with a time step of a fiftieth of PERIOD_NS.
+# oscillator_deck NAME VCTRL PERIOD_NS writes NAME.sp, which holds each code of NAME.plan in turn
+# at VCTRL, with a time step of a fiftieth of PERIOD_NS.
 oscillator_deck() {
-    local name=$1 vctrl=$2 step_period=$3 plan=$1.plan bit fields=() stop
-    for bit in 0 1 2 3 4; do
-        fields+=("BAND$bit=$(awk -v bit=$bit -v v="$vdd" '
-            { level = (int($1 / 2^bit) % 2) ? v : 0 }
-            NR == 1 { printf "pwl(0 %.4g", level }
-            NR > 1 { printf " %.4fn %.4g %.4fn %.4g", $2 - 0.1, previous, $2, level }
-            { previous = level }
-            END { printf ")" }' "$plan")")
-    done
-    stop=$(awk 'END { printf "%.3f", $2 + $3 }' "$plan")
+    local name=$1 vctrl=$2 step_period=$3 fields
+    mapfile -t fields < <(plan_fields "$name")
     write_deck "$staircase" "$name.sp" "BIAS=$bias" "BAND=$name" "SUPPLY={vdd}" "VCTRL=$vctrl" "${fields[@]}" \
-        "STOP=${stop}n" "MAXSTEP=$(calc "$step_period / 50")n" "WAVE=$name.txt"
-}
-
-# hold_periods NAME POINTS appends 'X period' for every hold of NAME.plan to POINTS, X being the
-# hold's code or the value in its fifth column where there is one.
-hold_periods() {
-    local name=$1 points=$2 code start hold settle x output
-    while read -r code start hold settle x; do
-        output=$("$rtmeas" freq "$name.txt" "v(tap_out)" --from "$(calc "$start + $settle")n" \
-            --to "$(calc "$start + $hold")n") || fail "$name: code $code from $start ns: no frequency"
-        awk -v x="${x:-$code}" '$1 == "period_s" { p = $2 } $1 == "cycles" { c = $2 }
-            END { if (c < 3) exit 1; print x, p }' <<< "$output" >> "$points" ||
-            fail "$name: code $code from $start ns: fewer than 3 cycles"
-    done < "$name.plan"
+        "STOP=$(plan_stop "$name")n" "MAXSTEP=$(calc "$step_period / 50")n" "WAVE=$name.txt"
 }
 
 # OSCILLATOR AT 600 MHZ
 # The ring and vcobias run at this corner, with biasref for vmid. Three codes at the middle of the
 # control range fit the band law, which names the band nearest 600 MHz there. That band then runs
-# 50 mV either side of the middle, and the period's line gives v600 and Kvco. The ring starts about
-# 4 ns into each run and is fast for some 15 ns while vbp and vbn take up its current. vbp and vbn
-# settle to 0.1% from a code change in about 5 + 3k ns, k the highest bit changed, which is close
-# enough to choose a band.
-start=6
-: > bands.plan
-previous=-1
+# 50 mV either side of the middle, and the period's line gives v600 and Kvco. The ring is fast
+# for some 15 ns after it starts, while vbp and vbn take up its current.
 codes=(8 18 28)
-for code in "${codes[@]}"; do
-    settle=14
-    if (( previous >= 0 )); then
-        changed=$((code ^ previous))
-        for ((bit = 4; bit > 0 && !((changed >> bit) & 1); bit--)); do :; done
-        settle=$((5 + 3 * bit))
-    fi
-    hold=$(calc "$settle + 5.5 * $(estimate_ns "$code")")
-    echo "$code $start $hold $settle" >> bands.plan
-    start=$(calc "$start + $hold")
-    previous=$code
-done
+code_plan bands estimate_ns "$vctrl_mid" "${codes[@]}"
 oscillator_deck bands "$vctrl_mid" "$(estimate_ns "${codes[-1]}")"
 run_spice bands bands.txt
-echo "code period_s" > bands.points
-hold_periods bands bands.points
-"$rtmeas" bandlaw bands.points code period_s --legs "$fixed_legs" --freq "$output_hz" --lo 0 --hi 31 > bands.law ||
-    fail "no band law from $PWD/bands.points"
+{ echo "band vctrl period_s"; plan_periods bands "v(tap_out)" "$vctrl_mid"; } > bands.points
+"$rtmeas" band-law bands.points --legs "$fixed_legs" --low "$vctrl_mid" --high "$vctrl_mid" --target "$output_hz" \
+    --bands 32 > bands.law || fail "no band law from $PWD/bands.points"
 band=$(awk '$1 == "band" { print $2 }' bands.law)
-band_ns=$(awk '$1 == "band_hz" { printf "%.4f", 1e9 / $2 }' bands.law)
+band_ns=$(awk -v b="$band" -v n="$fixed_legs" '$1 == "a_low" { a = $2 } $1 == "c_low" { c = $2 }
+    END { printf "%.4f", (a / (n + b) + c) * 1e9 }' bands.law)
 
 # A step of vctrl leaves the period moving by 0.3% a cycle 20 ns later, so each voltage has a run
 # of its own from rest.
-echo "vctrl period_s" > line.points
+: > line.points
 for vctrl in $(calc "$vctrl_mid - 0.05") $(calc "$vctrl_mid + 0.05"); do
     name=line_$(vctrl_tag "$vctrl")
-    echo "$band 6 $(calc "20 + 6 * $band_ns") 20 $vctrl" > "$name.plan"
+    code_plan "$name" estimate_ns "$vctrl" "$band"
     oscillator_deck "$name" "$vctrl" "$band_ns"
     run_spice "$name" "$name.txt"
-    hold_periods "$name" line.points
+    plan_periods "$name" "v(tap_out)" "$vctrl" >> line.points
 done
-"$rtmeas" periodline line.points vctrl period_s --freq "$output_hz" > line.fit || fail "no period line from $PWD/line.points"
-v600=$(awk '$1 == "x_at_freq" { printf "%.4f", $2 }' line.fit)
-kvco=$(awk '$1 == "gain_hz_per_x" { print $2 }' line.fit)
-awk -v v="$v600" -v lo="$vctrl_low" -v hi="$vctrl_high" -v k="$kvco" 'BEGIN { exit !(v >= lo && v <= hi && k > 0) }' ||
-    fail "band $band gives 600 MHz at $v600 V with a gain of $kvco Hz/V"
+"$rtmeas" line $(awk '{ printf "%s %.10g ", $2, 1 / $3 }' line.points) --target "$output_hz" \
+    --min "$vctrl_low" --max "$vctrl_high" > line.fit || fail "no period line from $PWD/line.points"
+v600=$(awk '$1 == "vctrl" { printf "%.4f", $2 }' line.fit)
+kvco=$(awk '$1 == "kvco_hz_per_v" { print $2 }' line.fit)
+awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "band $band gives a gain of $kvco Hz/V at 600 MHz"
 
 # CLOSED LOOP
 # The first feedback edge crosses mid-supply with the reference's at the ports, and vctrl starts

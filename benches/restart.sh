@@ -27,9 +27,7 @@ band_fields() {
 # Two bands, near 300 and 600 MHz by the typical law, each at two control voltages. The four
 # periods fix P (n + b) = a + a' v + (c + c' v)(n + b), n the fixed legs, which holds the ring's
 # fixed delay as well.
-speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
-    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
-    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+speed=$(corner_speed "$SIGNOFF_TEMP")
 typical_band() {
     awk -v t="$1" -v s="$speed" -v n="$fixed_legs" 'BEGIN {
         for (b = 0; b < 32; b++) { p = (29.8 / (n + b) + 0.2) / s; d = (p - 1e3 / t) ^ 2; if (b == 0 || d < best) { best = d; band = b } }

@@ -71,9 +71,7 @@ measure_band() {
 # Their periods come from the typical law scaled for process, temperature and supply, with nine
 # periods a step for margin. The two bands then fix the law a(v)/(n + b) + c(v) at every step,
 # n the fixed legs, which sets the steps of the other bands.
-speed=$(awk -v p="${SIGNOFF_PROCESS:-tt}" -v t="$SIGNOFF_TEMP" -v v="$vdd" 'BEGIN {
-    s = (p == "ss") ? 0.8 : (p == "ff") ? 1.2 : 1
-    printf "%.4f", s * (1 - 0.0025 * (t - 27)) * (1 + 1.2 * (v - 1.2)) }')
+speed=$(corner_speed "$SIGNOFF_TEMP")
 typical() {
     awk -v b="$1" -v s="$speed" -v list="${points[*]}" -v mid="$vctrl_mid" -v n="$fixed_legs" 'BEGIN {
         split(list, v, " "); for (k = 1; k <= 7; k++) printf "%.4f ", (29.8 * (1 - 0.77 * (v[k] - mid)) / (n + b) + 0.2) / s }'

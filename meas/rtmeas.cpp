@@ -13,7 +13,6 @@
 #include "measure.hpp"
 #include "pairing.hpp"
 #include "table.hpp"
-#include "tuning.hpp"
 
 namespace {
 
@@ -28,8 +27,6 @@ const char* const usage =
     "       rtmeas pulses FILE SIGNAL [--from T] [--to T] [--level V]\n"
     "       rtmeas widths FILE FIRST SECOND [--from T] [--to T] [--level V]\n"
     "       rtmeas spur FILE SIGNAL --freq F --gain K --from T --to T\n"
-    "       rtmeas bandlaw FILE CODE PERIOD --legs N --freq F --lo C0 --hi C1\n"
-    "       rtmeas periodline FILE X PERIOD --freq F\n"
     "       rtmeas response FILE REF FB VCTRL --ratio N [--from T] [--to T] [--level V]\n"
     "       rtmeas settle FILE REF FB --limit T [--from T] [--to T] [--level V]\n"
     "       rtmeas correction FILE REF FB VCTRL --slope S --from T --to T [--level V]\n"
@@ -59,8 +56,6 @@ const std::map<std::string, Command> commands = {
     {"correction", {3, {"slope", "from", "to", "level"}}},
     {"widths", {2, {"from", "to", "level"}}},
     {"spur", {1, {"freq", "gain", "from", "to"}}},
-    {"bandlaw", {2, {"legs", "freq", "lo", "hi"}}},
-    {"periodline", {2, {"freq"}}},
 };
 
 struct Arguments {
@@ -196,24 +191,6 @@ void run(const Arguments& arguments)
     const double hi = arguments.value("hi").value_or(std::numeric_limits<double>::infinity());
 
     // TABLE MEASURES
-    if (command == "bandlaw") {
-        const auto result = band_law(table, arguments.signals[0], arguments.signals[1], required(arguments, "legs"),
-                                     required(arguments, "freq"), required(arguments, "lo"), required(arguments, "hi"));
-        print("band", result.band);
-        print("band_hz", result.band_hz);
-        print("a_s", result.a_s);
-        print("c_s", result.c_s);
-        print("error_pct", result.error_pct);
-        return;
-    }
-    if (command == "periodline") {
-        const auto result = tuning_line(table, arguments.signals[0], arguments.signals[1], required(arguments, "freq"));
-        print("x_at_freq", result.x_at);
-        print("gain_hz_per_x", result.gain);
-        print("slope", result.slope);
-        print("intercept", result.intercept);
-        return;
-    }
     if (command == "linearity") {
         const auto result = linearity(table, arguments.signals[0], arguments.signals[1], lo, hi);
         print("error_pct", result.error_pct);

@@ -34,13 +34,7 @@ sed -e 's/^\.subckt rintile_analog /.subckt rintile_settle /' -e 's/^\.ends rint
 # REFERENCE
 # Edges every 20 ns from 10 ns, and every edge after the first comes phase_error_s late.
 stop_s=$(calc "$first_edge_s + $phase_error_s + $cycles * $period_s + 5e-9")
-reference=$(awk -v v="$vdd" -v t="$first_edge_s" -v period="$period_s" -v shift="$phase_error_s" -v stop="$stop_s" 'BEGIN {
-    printf "pwl(0 0"
-    for (k = 0; t < stop; k++) {
-        printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 0.5e-9, v, t + period / 2, v, t + period / 2 + 0.5e-9
-        t += period + (k == 0 ? shift : 0)
-    }
-    printf ")" }')
+reference=$(reference_pwl phase 20e-9 "$phase_error_s" "$stop_s")
 
 # SETTLING RUN
 # A restart's first fb_clk edge comes N - 0.2 ring periods after the enable, so the divider's delay

@@ -74,7 +74,9 @@ cw_tap_out tap_out 0 10f
 * The operating point skips its first direct iteration, because at ss, -40 C and 1.14 V that
 * iteration takes ref_in to NaN and no stepping recovers from it.
 .option noopiter
-.ic v(xring.en)=0 v(xring.held)=0 v(xdivider.sync)=0
+* The detector's launch flip-flops start cleared, as after a pulse. At tt and 125 C the operating
+* point leaves the feedback one's slave latch balanced, and it resolves into a pulse 1 ns later.
+.ic v(xring.en)=0 v(xring.held)=0 v(xdivider.sync)=0 v(xpfd.xfr.net5)=0 v(xpfd.xff.net5)=0
 
 .control
 set num_threads=1

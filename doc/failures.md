@@ -140,3 +140,4 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## restart bench
 - At ss, −40 °C, 1.14 V with wcs passives five of the seven level runs stopped at the operating point with ref_in at NaN, and gmin stepping, source stepping and the transient operating point all failed after it. Fix: noopiter, so ngspice goes straight to dynamic gmin stepping, which completes at every level.
+- In CI at tt and 125 °C the level 6 run failed with a feedback edge at 2.08 ns, before the detector's release. Cause: the operating point left the slave latch of the detector's feedback launch flip-flop balanced, with ck_fb at 10 mV, and it resolved into one self-clearing pulse 1 ns later. fb_clk stayed low throughout. Fix: the deck starts both launch flip-flops cleared (.ic on their slave latch), as they are after any pulse. The skews at the other corners and crossings moved by at most 1.4 ps.

@@ -25,8 +25,6 @@ Every malformed input stops the tool with a message that names the file and, whe
 | `rtmeas response FILE REF FB VCTRL --ratio N [--from T] [--to T] [--level V]` | a CSV table `time_s,phase_error_ps,vctrl_v,frequency_hz`, one row per REF edge |
 | `rtmeas settle FILE REF FB --limit T [--from T] [--to T] [--level V]` | `edges`, `worst_ps`, `last_over_s`, `cycles_under`, `count_error` |
 | `rtmeas correction FILE REF FB VCTRL --slope S --from T --to T [--level V]` | `error_ps`, `vctrl_change_v`, `reduces` |
-| `rtmeas bandlaw FILE CODE PERIOD --legs N --freq F --lo C0 --hi C1` | `band`, `band_hz`, `a_s`, `c_s`, `error_pct` |
-| `rtmeas periodline FILE X PERIOD --freq F` | `x_at_freq`, `gain_hz_per_x`, `slope`, `intercept` |
 
 Each figure is printed as `name value` on stdout with ten significant digits. Option values can be written as `--from 200n` or `--from=2e-7`, and the SPICE scale suffixes f, p, n, u, m, k, meg, g and t are understood.
 
@@ -51,8 +49,6 @@ A crossing is found by linear interpolation between the two samples that bracket
 | `phase_error_ps` (response) | FB edge less REF edge for each REF edge, FB paired as in `phase`; `frequency_hz` is N over the FB period that ends at the paired edge, and `vctrl_v` is VCTRL at the REF edge |
 | `last_over_s`, `cycles_under` | the last REF edge whose error exceeds the limit, and the REF edges since it; `count_error` is FB edges less REF edges in the window |
 | `reduces` | 1 when the change of VCTRL over the window moves the period (slope S in s/V) the way that shrinks the error at the window's first edge |
-| `band` (bandlaw) | the code whose period on the least-squares law period = a/(legs + code) + c is nearest 1/F, held to C0 to C1 |
-| `x_at_freq`, `gain_hz_per_x` | where the least-squares line of PERIOD on X reaches 1/F, and −slope × F² there |
 
 For `least` a tie goes to the earliest row, then to the leftmost column. `spread` fails when the mean is zero or lost in the rounding of the sum.
 
