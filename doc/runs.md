@@ -78,9 +78,26 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI run of revision f89a341
+
+`.ci/run` on a clean clone of revision f89a341 (8 cores, empty HOME, a read-only copy of the shared files beside it) took 5750 s (96 min) and exited 0. 144 and 27 unit tests passed, and the finger test passed on every circuit and both extractions. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 37 of 38 items, the open one being vcobias_linearity (listed), and the faults check caught 3 of 3. The stretch rows were met: jitter_stretch 7.597 to 8.705 ps (an estimate from sensitivities and device noise) and reference_spur −72.2 to −70.1 dBc. Its figures are in the README's Results. This revision differs from cee4e7c by the restart deck's cleared launch flip-flops, the bench library's shared functions and pfdcp's band-law and line commands, and its restart run at tt and 125 °C passed (skew 141.9 ps at level 6 in the model bench's sub-bench).
+
+During the run a second OpenROAD flow, the model's Verilator builds and the logic bench ran beside it for about 40 minutes, so the machine carried 15 or more processes on 8 cores for much of it and the wall times below are longer than CI alone would give. Wall times from the first to the last file written in each run folder:
+
+| command | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 43.0 min | 42.4 min | 34.3 min |
+| vco (rintile) | 20.0 min | 18.2 min | 22.7 min |
+| vco (drawn block) | 18.9 min | 17.0 min | 21.7 min |
+| model (plain corner and at 125 °C) | 17.1 and 16.9 min | 16.2 min | 19.5 and 17.7 min |
+| gate | 11.4 min | 9.6 min | 13.6 min |
+| flow (no corner) | 21.3 min | | |
+
+The ngspice CPU read from the .cpu files of the run folders was 29 669 s in rintile's spec runs (loop 9814, model with its block runs 5980, pfdcp 4558, vco 3281, duty 3046, gate 1137, pfd_late 919, restart 792), 3096 s in the drawn block's vco runs and 3615 s in the faults, 36 380 s in all against 19 540 s for e0e9a97. The settling run takes 1148 s at tt, and pfdcp's own ring runs repeat for every mismatch sample. Spread perfectly, that is 76 minutes on 8 cores and about 5 hours on 2, past CI's 120-minute limit there (doc/attempts/ci_time.md).
+
 ## CI run of revision cee4e7c
 
-`.ci/run` on a clean clone of revision cee4e7c took 3937 s (66 min) and exited 2. The unit tests (150 and 27) and the finger test passed, rintile_vco ended SIGNOFF PASS and the faults check caught 3 of 3, but rintile ended SIGNOFF FAIL: the relock row's model bench at tt, 125 °C stopped in its restart sub-bench (level 6: a feedback edge at 2.08 ns came before the detector was released). The settling runs gave lock_error 44.6, 49.9 and 30.2 ps with 63, 24 and 92 cycles under 50 ps at tt, ss_hot and ff_cold. Not mended yet (signoff/pending, restart_tt_125).
+`.ci/run` on a clean clone of revision cee4e7c took 3937 s (66 min) and exited 2. The unit tests (150 and 27) and the finger test passed, rintile_vco ended SIGNOFF PASS and the faults check caught 3 of 3, but rintile ended SIGNOFF FAIL: the relock row's model bench at tt, 125 °C stopped in its restart sub-bench (level 6: a feedback edge at 2.08 ns came before the detector was released). The settling runs gave lock_error 44.6, 49.9 and 30.2 ps with 63, 24 and 92 cycles under 50 ps at tt, ss_hot and ff_cold. The restart deck now starts the detector's launch flip-flops cleared (doc/failures.md), and the run of f89a341 above passed.
 
 ## CI run of revision e0e9a97
 
