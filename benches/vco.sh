@@ -18,9 +18,8 @@ grep -qi '^\.subckt biasref ' "$SIGNOFF_NETLIST" || bias=$root/benches/vco/bias_
 # and a number of estimated periods, and the time step is a fiftieth of the estimated period at
 # the middle step. A step that holds fewer than five whole cycles stops the bench.
 # The frequency lags a vctrl step by several ns, most at ss_hot and high vctrl, where vb1 in
-# vcobias runs on the least current, and the ring adds a tail of about 10 ns. 12 ns of settling
-# read 2.79% period error at ss_hot for band 16, against 2.56% with 40 ns, 3.04% with 8 ns and
-# much more with the 2.5 ns first tried.
+# vcobias runs on the least current, and the ring adds a tail of about 10 ns, so each step
+# settles for 12 ns before it is measured.
 points=("${vctrl_steps[@]}")
 start_ns=6
 settle_ns=12

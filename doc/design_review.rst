@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, a review of the drawn ring and bias added R16, R17 and R23, and reviews of the landed design added R18 and R27 to R29. "Exists" says whether the covering test or run is in the project now.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, a review of the drawn ring and bias added R16, R17 and R23, and reviews of the landed design added R18 to R22 and R24 to R29. "Exists" says whether the covering test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,48 @@ The plan was reviewed against the specification before design work, by reviewers
      - The feedback reaches its detector flip-flop through a copy of the reference's launch flip-flop and its clear, the up gate pair's PMOS is doubled so up and dn pulses match, and every phase error is read at ref_clk and fb_clk.
      - the pfd_late bench's width_difference_ps with the row pump_width_match (20 ps) at every corner; static_phase_error (pfdcp, 20 samples) and the loop bench's lock rows read at the ports; the restart bench
      - yes: all in CI
+   * - R19
+     - Band tracking rescaled the other levels from their already rounded codes, so a level with 7 + c under half of 7 + b never moved and others overshot, and the warm-up case used the typical drift, which never raised a flag.
+     - major
+     - Each level holds the logarithm of its leg count in fixed point, and every move of the active level adds the log of its exact ratio from one table; the steps telescope, so each level carries its calibrated count times the cumulative ratio since its own search; a level searched again starts from its new code; no move passes band 0 or 31, which sets the level's bit in the ENDS register.
+     - rtl.rescale (a table of moves up and down with codes worked by hand, codes 0 and 31, a low level under a high active level, a level searched again midway); the logic bench's warm_up at 0.2%/K, which checks every moved code against the cumulative ratio
+     - yes: both in CI
+   * - R20
+     - A standby exit with a band move pending moved the band, and relocked in about 1.5 µs against 1 µs.
+     - major
+     - A standby exit to the same level restarts on the kept band and vctrl, and the move waits for the next level change or lost lock.
+     - the relock row, whose model run now includes every level with vhi and with vlo up; the logic bench's standby_pending, which also checks that the band is kept
+     - yes: both in CI
+   * - R21
+     - The request-timing case never sampled a mixed code and passed with the two-equal-samples rule removed.
+     - major
+     - The case changes 3 to 4, 4 to 3 (high bit first) and 1 to 6, whose midway codes are valid and distinct, with the first bit 0.1 to 1.3 ns before a reference edge in 0.1 ns steps, and fails if no edge samples a mixed code.
+     - the logic bench's request_timing; tests/faults/request_single_sample.patch, a copy without the rule, run once (doc/runs.md)
+     - yes: the case in CI; the planted copy run once outside CI
+   * - R22
+     - A supply step of a few mV drops lock through the ring's supply pushing, and clk_en, which followed lock, stopped the tile's clock.
+     - major
+     - Once lock is asserted clk_en stays high while the 16-cycle divider count stays inside 15 to 17 and no search, restart or standby runs, so a phase excursion lowers lock but not the clock.
+     - the model bench's supply-step case (10, 30 and 60 mV down and up at every level, with and without vhi up, at every corner), whose largest step without an interruption is printed; the logic bench's phase_excursion
+     - yes: both in CI
+   * - R24
+     - With a flag up a lost lock moved the band at once with the clock stopped for about 1.5 µs, and at band 0 or 31 the restart repeated on the same band.
+     - major
+     - With a flag up the clock keeps running after a lost lock while the count stays in its window; the move is made, with clk_en low, when the count leaves the window or lock stays away for 64 reference cycles, once a lost lock; a level at band 0 or 31 is held there with its ENDS bit set and no restart.
+     - the supply-step case with vhi up; the logic bench's end_band_held (level 6 on band 31 with vhi up, a reference hit and a level change)
+     - yes: both in CI
+   * - R25
+     - A gate that follows the count chatters when the count alternates 17 and 18, and a window taken from the lock tolerance register widens with it.
+     - major
+     - The window is fixed at 15 to 17; clk_en falls when the count leaves it and rises only on the edge that asserts lock again, which needs 16 cycles in a row with late low and the count in range. A late limit of 0, which would drop lock on every cycle, is stored as 1.
+     - the logic bench's count_alternating (clk_en falls once and stays low), late_limit_zero, and the check in every case that clk_en rises only with lock; the supply-step case's single-period overspeed both ways
+     - yes: all in CI
+   * - R26
+     - The level-change row never ran with a band move pending, where the new level starts one band step off on the kept vctrl.
+     - major
+     - The level-change row is run for every adjacent step with a move pending each way. The pump is not steered to the new vctrl during the stop, since with the ring stopped the detector can only pump up; the row is met without it where the model bench's figures show (README).
+     - the level-change row at every corner, whose model run now includes every step with vhi and with vlo up; the logic bench's level_change_pending
+     - yes: both in CI; the steering is not built and is listed in signoff/pending
    * - R27
      - The feedback's matching flip-flop moves the restart skew by its clock-to-Q, to about +339 ps at ss_hot with a first pulse of about 1.08 ns.
      - major

@@ -96,7 +96,8 @@ int Controller::read_register(int address) {
 
 Status Controller::status() {
     int bits = read_register(1);
-    return {bool(bits & 1), bool(bits & 2), bool(bits & 4), bool(bits & 16), bool(bits & 8), bool(bits & 128)};
+    return {bool(bits & 1), bool(bits & 2), bool(bits & 4), bool(bits & 16), bool(bits & 8), bool(bits & 128),
+            bool(bits & 32), bool(bits & 64)};
 }
 
 }  // namespace rintile

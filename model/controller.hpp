@@ -10,7 +10,7 @@ class VerilatedContext;
 namespace rintile {
 
 struct Status {
-    bool lock, ready, cal_err, searching, parked, refused;
+    bool lock, ready, cal_err, searching, parked, refused, vhi, vlo;
 };
 
 class Controller : public Driver {
@@ -43,6 +43,7 @@ public:
     bool table_valid(int level) { return read_register(8 + level) & 0x80; }
     int active_level() { return read_register(2) & 7; }
     bool idle() { return read_register(2) & 8; }
+    bool at_end(int level) { return read_register(4) & (1 << level); }
 
 private:
     void set_sensed(const Sensed &sensed);

@@ -204,17 +204,22 @@ std::string output_gating(const Plant &nominal) {
     return first_violation(bench);
 }
 
-// Requests from a 31.3 MHz always-on clock, each bit 0.7 ns after the one below. Reference
-// edges meet mixed codes at many phases.
+// Requests whose bits change one at a time, 0.7 ns apart, with the first 0.1 to 1.3 ns before a
+// reference edge. The codes met midway are valid levels other than both ends (3 -> 4 passes 2
+// and 0, 4 -> 3 with the high bit first passes 0 and 2, 1 -> 6 passes 0 and 2), so a mixed code
+// taken as a request would put a third level in force.
+struct RequestPair {
+    int from, to;
+    bool high_first;
+};
+
 std::string request_timing(const Plant &plant) {
     Bench bench(plant);
     if (std::string problem = calibrate(bench); !problem.empty()) return problem;
-    bench.request(3, false);
-    if (!bench.wait_lock(3, 20e-6)) return "level 3 did not lock";
-
-    std::mt19937 random(7);
-    double requester = 1 / 31.3e6, skew = 0.7e-9;
     int current = 3;
+    bench.request(current, false);
+    if (!bench.wait_lock(current, 20e-6)) return "level 3 did not lock";
+
     std::set<int> allowed = {current};
     bench.loop.probes.ck_ref = [&](double time) {
         int level = bench.loop.applied().ndiv - lowest_ndiv;
@@ -223,39 +228,42 @@ std::string request_timing(const Plant &plant) {
             allowed.insert(level);
         }
     };
-    std::vector<int> phases(8, 0);
-    for (int trial = 0; trial < 48; ++trial) {
-        int next = trial % 12 == 11 ? 7 : int(random() % level_count);
-        bool standby = trial % 6 == 5;
-        // Next requester edge
-        double edge = std::ceil(bench.loop.now() / requester) * requester;
-        bench.run_for(edge - bench.loop.now());
-        double phase = std::fmod(edge - 0.5 * bench.period(), bench.period()) / bench.period();
-        ++phases[std::min(7, int(phase * 8))];
-        allowed = {current, next};
-        bench.loop.run_until(edge);
-        for (int bit = 0; bit < 3; ++bit) {
-            bench.loop.run_until(edge + bit * skew);
-            int bits = (next >> bit) & 1 ? 1 << bit : 0;
-            int kept = current & ~((1 << (bit + 1)) - 1);
-            bench.controller.set_level_bits(kept | bits | (next & ((1 << bit) - 1)));
-        }
-        bench.request(next, standby);
-        int expected = next == 7 ? current : next;
-        if (standby) {
-            if (!bench.run_until([&] { return bench.controller.status().parked; }, 5e-6)) {
-                return format("no standby after request %.0f", trial);
+    const double skew = 0.7e-9;
+    int mixed = 0, trials = 0;
+    for (const RequestPair &pair : {RequestPair{3, 4, false}, RequestPair{4, 3, true}, RequestPair{1, 6, false}}) {
+        for (int step = 1; step <= 13; ++step) {
+            if (current != pair.from) {
+                allowed = {current, pair.from};
+                bench.request(pair.from, false);
+                if (!bench.wait_lock(pair.from, 20e-6)) return format("level %.0f did not lock", pair.from);
+                current = pair.from;
+                bench.run_for(1e-6);
             }
-            bench.run_for(2e-6 + trial * 0.13e-9);
-            bench.request(next, false);
+            allowed = {pair.from, pair.to};
+            double lead = step * 0.1e-9;
+            bench.run_for(2 * bench.period());
+            double edge = bench.loop.next_reference_rise_s();
+            int bits = pair.from, sampled = pair.from;
+            for (int k = 0; k < 3; ++k) {
+                int bit = pair.high_first ? 2 - k : k;
+                bench.loop.run_until(edge - lead + k * skew);
+                bits = (bits & ~(1 << bit)) | (pair.to & (1 << bit));
+                bench.controller.set_level_bits(bits);
+                // The edge samples every bit set clearly before it
+                if (k * skew < lead - 1e-12) sampled = bits;
+            }
+            if (sampled != pair.from && sampled != pair.to) ++mixed;
+            bench.request(pair.to, false);
+            ++trials;
+            if (!bench.wait_lock(pair.to, 20e-6)) {
+                return format("%.0f to %.0f, first bit %.1f ns before the edge: no lock", pair.from, pair.to, lead * 1e9);
+            }
+            current = pair.to;
+            bench.run_for(1e-6);
         }
-        if (!bench.wait_lock(expected, 20e-6)) return format("request %.0f for level %.0f: no lock", trial, next);
-        if (next != 7) current = next;
-        bench.run_for(0.5e-6);
     }
-    for (int bin = 0; bin < 8; ++bin) {
-        if (phases[bin] == 0) return format("no request in phase eighth %.0f", bin);
-    }
+    std::printf("request timing: %d changes, %d reference edges sampled a mixed code\n", trials, mixed);
+    if (mixed == 0) return "no reference edge sampled a mixed code";
     return first_violation(bench);
 }
 
@@ -314,29 +322,201 @@ std::string first_pulse(const Plant &plant) {
     return first_violation(bench);
 }
 
-// Calibrated at -40 C, warmed to 125 C in 600 us at level 6, then every level at 125 C
-std::string warm_up(const Plant &plant) {
+// A level calibrated at band 31 that locks with vhi up: no restart while it holds, and a lost
+// lock or a level change leaves it on band 31 with its end bit set
+std::string end_band_held(const Plant &nominal) {
+    Plant plant = nominal;
+    double target = 0.5 * (plant.vmon_high_v + Plant::vctrl_max);
+    scale_frequency(plant, plant.level_hz(6) / plant.frequency(band_count - 1, target));
+    Bench bench(plant);
+    if (!bench.cold_start()) return "calibration did not end within 400 us";
+    if (bench.controller.table_code(6) != band_count - 1) {
+        return format("level 6 calibrated to band %.0f, not 31", bench.controller.table_code(6));
+    }
+    if (!bench.controller.table_valid(6)) return "level 6 not valid";
+    bench.request(6, false);
+    if (!bench.wait_lock(6, 20e-6)) return "level 6 did not lock";
+    bench.run_for(5e-6);
+    if (!bench.controller.status().vhi) return format("vhi low at vctrl %.3f V", bench.loop.vctrl());
+    bench.interruptions.clear();
+
+    // A 3 ns hit on the reference drops lock with vhi up
+    bench.loop.reference_phase_step(bench.loop.now() + 1e-6, 3e-9);
+    bench.run_for(20e-6);
+    if (!bench.locked_at(6)) return "no lock after the phase hit";
+    if (bench.controller.table_code(6) != band_count - 1) return "level 6 left band 31";
+    if (!bench.interruptions.empty()) return format("%.0f interruptions of clk_out", bench.interruptions.size());
+
+    bench.request(5, false);
+    if (!bench.wait_lock(5, 20e-6)) return "level 5 did not lock";
+    bench.request(6, false);
+    if (!bench.wait_lock(6, 20e-6)) return "level 6 did not lock again";
+    bench.run_for(5e-6);
+    if (bench.controller.table_code(6) != band_count - 1) return "level 6 left band 31";
+    if (!bench.controller.at_end(6)) return "level 6's end bit is low";
+    if (bench.controller.status().searching) return "a search ran";
+    return first_violation(bench);
+}
+
+// A phase hit with the count in its window: lock drops, clk_en stays high
+std::string phase_excursion(const Plant &plant) {
+    Bench bench(plant);
+    if (std::string problem = calibrate(bench); !problem.empty()) return problem;
+    bench.request(3, false);
+    if (!bench.wait_lock(3, 20e-6)) return "level 3 did not lock";
+    bench.run_for(5e-6);
+    bench.interruptions.clear();
+    bool dropped = false, gated = false;
+    bench.loop.probes.ck_ref = [&](double) {
+        dropped |= !bench.controller.lock();
+        gated |= !bench.loop.applied().clk_en;
+    };
+    bench.loop.reference_phase_step(bench.loop.now() + 1e-6, 3e-9);
+    bench.run_for(20e-6);
+    bench.loop.probes.ck_ref = nullptr;
+    if (!dropped) return "lock never dropped";
+    if (gated) return "clk_en fell";
+    if (!bench.locked_at(3)) return "no lock after the phase hit";
+    return first_violation(bench);
+}
+
+// With the pump held off, the ring 17.5/16 of the level: the count of 16 cycles alternates 17 and
+// 18, clk_en falls once and stays low
+std::string count_alternating(const Plant &plant) {
+    Bench bench(plant);
+    if (std::string problem = calibrate(bench); !problem.empty()) return problem;
+    bench.request(3, false);
+    if (!bench.wait_lock(3, 20e-6)) return "level 3 did not lock";
+    bench.run_for(5e-6);
+    int falls = 0, rises = 0;
+    bool was = bench.loop.applied().clk_en;
+    bench.loop.probes.ck_ref = [&](double) {
+        bool now = bench.loop.applied().clk_en;
+        falls += was && !now;
+        rises += !was && now;
+        was = now;
+    };
+    bench.loop.set_pump_scale(0);
+    bench.check_periods = false;
+    scale_frequency(bench.loop.plant(), 17.5 / 16);
+    bench.run_for(6e-6);
+    bench.loop.probes.ck_ref = nullptr;
+    std::printf("count alternating: clk_en fell %d times and rose %d times in 6 us\n", falls, rises);
+    if (falls != 1 || rises != 0) return format("clk_en fell %.0f times and rose %.0f times", falls, rises);
+    scale_frequency(bench.loop.plant(), 16 / 17.5);
+    bench.loop.set_pump_scale(1);
+    bench.check_periods = true;
+    if (!bench.wait_lock(3, 20e-6)) return "no lock when the ring came back";
+    return first_violation(bench);
+}
+
+// A late limit of 0 is stored as 1, and lock and clk_out hold at every level
+std::string late_limit_zero(const Plant &plant) {
+    Bench bench(plant);
+    if (std::string problem = calibrate(bench); !problem.empty()) return problem;
+    bench.controller.write_register(3, 0x10);
+    bench.run_for(2 * bench.period());
+    int stored = bench.controller.read_register(3);
+    if (stored != 0x11) return format("LOCKCFG reads 0x%02.0f after a write of 0x10", stored);
+    for (int level : {0, 6}) {
+        bench.request(level, false);
+        if (!bench.wait_lock(level, 20e-6)) return format("level %.0f did not lock", level);
+        // The bench records the level change's gap at the edge after clk_en rises
+        bench.run_for(2 * bench.period());
+        bench.interruptions.clear();
+        bench.run_for(10e-6);
+        if (!bench.interruptions.empty()) return format("clk_out stopped at level %.0f", level);
+    }
+    return first_violation(bench);
+}
+
+// Standby with a move pending at every level, both flags: the exit keeps the band
+std::string standby_pending(const Plant &plant) {
+    for (Flag flag : {Flag::high, Flag::low}) {
+        std::vector<std::string> notes;
+        std::vector<double> times = relock_times_pending(plant, flag, notes);
+        double worst = 0;
+        for (double time : times) worst = std::max(worst, time);
+        std::printf("standby with %s up: relock at most %.3f us\n", flag == Flag::high ? "vhi" : "vlo", worst * 1e6);
+        if (!notes.empty()) return notes.front();
+    }
+    return "";
+}
+
+// Every adjacent level change with a move pending each way: the band of the first level moves
+std::string level_change_pending(const Plant &plant) {
+    for (Flag flag : {Flag::high, Flag::low}) {
+        std::vector<std::string> notes;
+        std::vector<LevelStep> steps = level_changes_pending(plant, flag, notes);
+        double worst = 0;
+        for (const LevelStep &step : steps) worst = std::max(worst, step.time_s);
+        std::printf("level change with %s up: at most %.3f us\n", flag == Flag::high ? "vhi" : "vlo", worst * 1e6);
+        if (!notes.empty()) return notes.front();
+        if (steps.size() != 2 * (level_count - 1)) return "not every step ran";
+    }
+    return "";
+}
+
+// Calibrated at -40 C, warmed to 125 C in 600 us at level 6, then every level at 125 C. The drift
+// at a fixed code is 0.2%/K with the sign the plant measured, larger than the model bench measures
+// at any corner, so vctrl leaves its central range and band moves are made.
+constexpr double warm_up_drift_per_k = 2e-3;
+
+// Code of a level after its calibrated code is scaled by the active level's moves, held to 0 to 31
+int rescaled_code(int calibrated, int active_calibrated, int active_now) {
+    double legs = (fixed_legs + calibrated) * double(fixed_legs + active_now) / (fixed_legs + active_calibrated);
+    return std::clamp(int(std::floor(legs + 0.5)) - fixed_legs, 0, band_count - 1);
+}
+
+std::string warm_up(const Plant &nominal) {
+    Plant plant = nominal;
+    plant.drift_per_k = std::copysign(std::max(std::abs(nominal.drift_per_k), warm_up_drift_per_k), nominal.drift_per_k);
     Bench bench(plant);
     bench.loop.set_temperature(-40);
     if (std::string problem = calibrate(bench); !problem.empty()) return problem;
+    std::vector<int> calibrated;
+    for (int level = 0; level < level_count; ++level) calibrated.push_back(bench.controller.table_code(level));
     bench.request(6, false);
     if (!bench.wait_lock(6, 20e-6)) return "level 6 did not lock at -40 C";
     bench.run_for(2e-6);
     bench.interruptions.clear();
 
-    bool searched = false;
+    bool searched = false, flagged = false;
+    int moves = 0, code = bench.controller.table_code(6);
     double start = bench.loop.now(), ramp = 600e-6;
     while (bench.loop.now() < start + ramp) {
         bench.run_for(bench.period());
         bench.loop.set_temperature(-40 + 165 * (bench.loop.now() - start) / ramp);
-        searched |= bench.controller.status().searching;
+        Status status = bench.controller.status();
+        searched |= status.searching;
+        flagged |= status.vhi || status.vlo;
+        int now = bench.controller.table_code(6);
+        if (now != code) {
+            ++moves;
+            // Every other level must hold its calibrated code scaled by level 6's moves so far,
+            // once the sequencer has passed over the table, one level a cycle
+            bench.run_for(8 * bench.period());
+            for (int level = 0; level < 6; ++level) {
+                int expected = rescaled_code(calibrated[level], calibrated[6], now);
+                if (bench.controller.table_code(level) != expected) {
+                    return format("after level 6 moved to band %.0f, level %.0f holds band %.0f, expected %.0f", now,
+                                  level, bench.controller.table_code(level), expected);
+                }
+            }
+            code = now;
+        }
     }
     bench.loop.set_temperature(125);
     bench.run_for(10e-6);
 
     double longest = 0;
     for (const Interruption &gap : bench.interruptions) longest = std::max(longest, gap.length_s);
-    std::printf("warm-up: %zu clock interruptions, longest %.2f us\n", bench.interruptions.size(), longest * 1e6);
+    std::printf("warm-up: drift %.2f%%/K, flags %s, %d band moves of level 6 (band %d to %d), %zu clock "
+                "interruptions, longest %.2f us\n",
+                100 * plant.drift_per_k, flagged ? "raised" : "never raised", moves, calibrated[6],
+                bench.controller.table_code(6), bench.interruptions.size(), longest * 1e6);
+    if (!flagged) return "vhi and vlo never rose";
+    if (moves == 0) return "no band move";
     if (searched) return "a band search ran during the warm-up";
     if (!bench.locked_at(6)) return "level 6 not locked at 125 C";
     if (longest > 5e-6) return format("an interruption lasted %.2f us", longest * 1e6);
@@ -363,11 +543,13 @@ std::string reset_mid_run(const Plant &plant) {
     if (!bench.wait_lock(6, 20e-6)) return "level 6 did not lock";
     bench.run_for(1e-6 + 7.3e-9);
     bench.controller.set_reset(true);
-    bench.run_for(10 * bench.period());
-    if (bench.controller.outputs() != reset_state) return "outputs differ from their reset state";
+    bench.loop.run_until(bench.loop.next_reference_rise_s() + 1e-12);
+    if (bench.controller.outputs() != reset_state) return "outputs differ from their reset state at the first edge";
     if (bench.controller.lock() || bench.controller.ready() || bench.controller.cal_err()) {
         return "lock, ready or cal_err high in reset";
     }
+    // The ring halts on its first gated-stage edge after the retimed stop
+    bench.run_for(3 * bench.period());
     if (bench.loop.ring_running()) return "the ring still runs in reset";
     bench.controller.set_reset(false);
     if (!bench.run_until([&] { return bench.controller.ready(); }, 400e-6)) return "no calibration after reset";
@@ -405,6 +587,12 @@ int main(int argc, char **argv) {
         {"standby_every_level", standby_every_level},
         {"level_steps", level_steps},
         {"first_pulse", first_pulse},
+        {"end_band_held", end_band_held},
+        {"phase_excursion", phase_excursion},
+        {"count_alternating", count_alternating},
+        {"late_limit_zero", late_limit_zero},
+        {"standby_pending", standby_pending},
+        {"level_change_pending", level_change_pending},
         {"warm_up", warm_up},
         {"reset_mid_run", reset_mid_run},
     };

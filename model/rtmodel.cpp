@@ -15,6 +15,7 @@
 #include "plant.hpp"
 #include "runs.hpp"
 #include "scenario.hpp"
+#include "supply.hpp"
 
 using namespace rintile;
 
@@ -24,6 +25,7 @@ const char *usage =
     "usage: rtmodel summary PLANT [--csv FILE]\n"
     "       rtmodel relock PLANT\n"
     "       rtmodel level PLANT\n"
+    "       rtmodel supply PLANT\n"
     "       rtmodel step PLANT --band B --vctrl V --ndiv N --stop T --csv FILE\n"
     "                    [--phase-step S --at T] [--freq-step F --at T]\n"
     "       rtmodel compare MODEL.csv TRANSISTOR.csv --column phase|frequency [--from T] [--target HZ]\n";
@@ -170,20 +172,29 @@ int calibrated(Bench &bench) {
     return 0;
 }
 
+const char *flag_name(Flag flag) { return flag == Flag::high ? "vhi up" : flag == Flag::low ? "vlo up" : "no flag"; }
+
+// The relock and level-change figures are the worst of runs with no flag and with a band move
+// pending each way.
 int relock(const Arguments &arguments) {
     expect_positional(arguments, 1, "relock");
-    Bench bench(read_plant(arguments.positional[0]));
+    Plant plant = read_plant(arguments.positional[0]);
+    Bench bench(plant);
     if (int status = calibrated(bench)) return status;
-    std::vector<std::string> notes;
-    std::vector<double> times = relock_times(bench, notes);
     double worst = 0;
-    bool failed = !notes.empty();
-    for (int level = 0; level < int(times.size()); ++level) {
-        if (times[level] < 0) continue;
-        std::printf("level %d: relock %.3f us\n", level, times[level] * 1e6);
-        worst = std::max(worst, times[level]);
+    bool failed = false;
+    for (Flag flag : {Flag::none, Flag::high, Flag::low}) {
+        std::vector<std::string> notes;
+        std::vector<double> times =
+            flag == Flag::none ? relock_times(bench, notes) : relock_times_pending(plant, flag, notes);
+        failed |= !notes.empty() || times.size() != level_count;
+        for (int level = 0; level < int(times.size()); ++level) {
+            if (times[level] < 0) continue;
+            std::printf("level %d, %s: relock %.3f us\n", level, flag_name(flag), times[level] * 1e6);
+            worst = std::max(worst, times[level]);
+        }
+        for (const std::string &note : notes) std::fprintf(stderr, "rtmodel: %s: %s\n", flag_name(flag), note.c_str());
     }
-    for (const std::string &note : notes) std::fprintf(stderr, "rtmodel: %s\n", note.c_str());
     if (failed) return 1;
     std::printf("relock_us = %.3f\n", worst * 1e6);
     return 0;
@@ -191,19 +202,52 @@ int relock(const Arguments &arguments) {
 
 int level(const Arguments &arguments) {
     expect_positional(arguments, 1, "level");
-    Bench bench(read_plant(arguments.positional[0]));
+    Plant plant = read_plant(arguments.positional[0]);
+    Bench bench(plant);
     if (int status = calibrated(bench)) return status;
-    std::vector<std::string> notes;
-    std::vector<LevelStep> steps = level_changes(bench, notes);
     double worst = 0;
-    for (const LevelStep &step : steps) {
-        if (step.time_s < 0) continue;
-        std::printf("level %d to %d: %.3f us\n", step.from, step.to, step.time_s * 1e6);
-        worst = std::max(worst, step.time_s);
+    bool failed = false;
+    for (Flag flag : {Flag::none, Flag::high, Flag::low}) {
+        std::vector<std::string> notes;
+        std::vector<LevelStep> steps =
+            flag == Flag::none ? level_changes(bench, notes) : level_changes_pending(plant, flag, notes);
+        failed |= !notes.empty() || steps.size() != 2 * (level_count - 1);
+        for (const LevelStep &step : steps) {
+            if (step.time_s < 0) continue;
+            std::printf("level %d to %d, %s: %.3f us\n", step.from, step.to, flag_name(flag), step.time_s * 1e6);
+            worst = std::max(worst, step.time_s);
+        }
+        for (const std::string &note : notes) std::fprintf(stderr, "rtmodel: %s: %s\n", flag_name(flag), note.c_str());
+    }
+    if (failed) return 1;
+    std::printf("level_change_us = %.3f\n", worst * 1e6);
+    return 0;
+}
+
+// SUPPLY STEPS
+
+int supply(const Arguments &arguments) {
+    expect_positional(arguments, 1, "supply");
+    Plant plant = read_plant(arguments.positional[0]);
+    if (plant.push_per_v == 0) {
+        throw std::runtime_error(arguments.positional[0] + ": push_per_v is 0, so a supply step would not move the ring");
+    }
+    std::vector<std::string> notes;
+    std::vector<SupplyStep> steps = supply_steps(plant, notes);
+    for (const SupplyStep &step : steps) {
+        std::string flag = step.flag == Flag::none ? "" : std::string(", ") + flag_name(step.flag);
+        std::printf("level %d, step %+.0f mV%s: peak error %.1f ps, lock %s, clk_en %s, overspeed %.3f%%\n", step.level,
+                    step.step_v * 1e3, flag.c_str(), step.peak_error_s * 1e12, step.lock_dropped ? "dropped" : "held",
+                    step.clk_out_interrupted ? "dropped" : "held", step.overspeed * 100);
     }
     for (const std::string &note : notes) std::fprintf(stderr, "rtmodel: %s\n", note.c_str());
-    if (!notes.empty() || steps.size() != 2 * (level_count - 1)) return 1;
-    std::printf("level_change_us = %.3f\n", worst * 1e6);
+    size_t expected = 2 * level_count * 2 * std::size(supply_step_sizes_v);
+    if (!notes.empty() || steps.size() != expected) return 1;
+    SupplyFigures figures = supply_figures(steps);
+    std::printf("supply_step_max_uninterrupted_mv = %.0f\n", figures.max_uninterrupted_v * 1e3);
+    std::printf("supply_step_flag_max_uninterrupted_mv = %.0f\n", figures.flag_max_uninterrupted_v * 1e3);
+    std::printf("supply_step_peak_ps = %.1f\n", figures.peak_error_s * 1e12);
+    std::printf("supply_step_overspeed_pct = %.3f\n", figures.overspeed * 100);
     return 0;
 }
 
@@ -288,6 +332,7 @@ int main(int argc, char **argv) {
         if (command == "summary") return summary(parse(argc, argv, 2, {"--csv"}));
         if (command == "relock") return relock(parse(argc, argv, 2, {}));
         if (command == "level") return level(parse(argc, argv, 2, {}));
+        if (command == "supply") return supply(parse(argc, argv, 2, {}));
         if (command == "step") {
             return step(parse(argc, argv, 2,
                               {"--band", "--vctrl", "--ndiv", "--stop", "--csv", "--phase-step", "--freq-step", "--at"}));

@@ -104,8 +104,15 @@ void Bench::reference_edge(double time, bool rising) {
     if (check_lock_open && lock && !outputs.cp_en) {
         violation(format("lock asserted with the pump open at %.3f us", time * 1e6));
     }
+    bool lock_rose = lock && !gate_lock_was_;
     if (lock && !lock_was_ && time > request_time_) new_level_locked_ = true;
     lock_was_ = lock;
+    gate_lock_was_ = lock;
+    // clk_en rises on the edge that asserts lock, and on no other
+    if (outputs.clk_en && !clk_en_was_ && !lock_rose) {
+        violation(format("clk_en rose without lock rising at %.3f us", time * 1e6));
+    }
+    if (lock_rose && !outputs.clk_en) violation(format("lock rose with clk_en low at %.3f us", time * 1e6));
     if (!outputs.clk_en && clk_en_was_) clk_en_fell_ = time;
     if (outputs.clk_en && !clk_en_was_ && controller.ready()) {
         interruptions.push_back({clk_en_fell_, time - clk_en_fell_});
@@ -142,7 +149,71 @@ bool Bench::wait_lock(int level, double timeout_s) {
     return run_until([this, level] { return locked_at(level); }, timeout_s);
 }
 
+// PENDING MOVES
+// The ring's bands are scaled in 200 small steps over 40 us, slowly enough that lock holds, until
+// the level in force locks halfway between vmon's threshold and the end of the control range.
+bool raise_flag(Bench &bench, int level, Flag flag) {
+    if (flag == Flag::none) return true;
+    Plant &ring = bench.loop.plant();
+    const Plant &plant = bench.plant;
+    double target = flag == Flag::high ? 0.5 * (plant.vmon_high_v + Plant::vctrl_max)
+                                       : 0.5 * (plant.vmon_low_v + Plant::vctrl_min);
+    int band = bench.loop.applied().band;
+    double scale = ring.frequency(band, bench.loop.vctrl()) / ring.frequency(band, target);
+    double step = std::pow(scale, 1.0 / 200);
+    for (int k = 0; k < 200; ++k) {
+        for (PeriodLine &line : ring.band) {
+            line.p0 /= step;
+            line.p1 /= step;
+        }
+        bench.run_for(0.2e-6);
+    }
+    bench.run_for(5e-6);
+    Status status = bench.controller.status();
+    return bench.locked_at(level) && (flag == Flag::high ? status.vhi : status.vlo);
+}
+
 // RELOCK AFTER STANDBY
+
+namespace {
+
+// Standby of 20 us at the level in force, then the time from the exit to a phase error within
+// 100 ps of its settled value, or a negative time when it failed
+double relock_time(Bench &bench, int level, std::vector<std::string> &notes) {
+    bench.request(level, true);
+    if (!bench.run_until([&] { return bench.controller.status().parked; }, 5e-6)) {
+        notes.push_back(format("level %.0f did not enter standby", level));
+        return -1;
+    }
+    bench.run_for(20e-6);
+
+    // Exit 1 ns after a reference edge, the longest wait for the request synchroniser
+    std::vector<std::pair<double, double>> errors;
+    bench.on_compare = [&](double time, double error) { errors.push_back({time, error}); };
+    bench.loop.run_until(bench.loop.next_reference_rise_s() + 1e-9);
+    double exit = bench.loop.now();
+    bench.request(level, false);
+    bench.run_for(12e-6);
+    bench.on_compare = nullptr;
+
+    double settled = 0;
+    int tail = 0;
+    for (const auto &[time, error] : errors) {
+        if (time > exit + 10e-6) settled += error, ++tail;
+    }
+    if (errors.empty() || tail == 0) {
+        notes.push_back(format("level %.0f compared no edges after standby", level));
+        return -1;
+    }
+    settled /= tail;
+    double relocked = errors.front().first;
+    for (const auto &[time, error] : errors) {
+        if (std::abs(error - settled) > 100e-12) relocked = time + bench.period();
+    }
+    return relocked - exit;
+}
+
+}  // namespace
 
 std::vector<double> relock_times(Bench &bench, std::vector<std::string> &notes) {
     std::vector<double> times;
@@ -154,73 +225,102 @@ std::vector<double> relock_times(Bench &bench, std::vector<std::string> &notes) 
             continue;
         }
         bench.run_for(5e-6);
-        bench.request(level, true);
-        if (!bench.run_until([&] { return bench.controller.status().parked; }, 5e-6)) {
-            notes.push_back(format("level %.0f did not enter standby", level));
-            times.push_back(-1);
-            continue;
-        }
-        bench.run_for(20e-6);
+        times.push_back(relock_time(bench, level, notes));
+    }
+    return times;
+}
 
-        // Exit 1 ns after a reference edge, the longest wait for the request synchroniser
-        std::vector<std::pair<double, double>> errors;
-        bench.on_compare = [&](double time, double error) { errors.push_back({time, error}); };
-        bench.loop.run_until(bench.loop.next_reference_rise_s() + 1e-9);
-        double exit = bench.loop.now();
+std::vector<double> relock_times_pending(const Plant &plant, Flag flag, std::vector<std::string> &notes) {
+    std::vector<double> times;
+    for (int level = 0; level < level_count; ++level) {
+        Bench bench(plant);
+        if (!bench.cold_start() || bench.controller.cal_err()) {
+            notes.push_back("calibration failed");
+            return times;
+        }
         bench.request(level, false);
-        bench.run_for(12e-6);
-        bench.on_compare = nullptr;
-
-        double settled = 0;
-        int tail = 0;
-        for (const auto &[time, error] : errors) {
-            if (time > exit + 10e-6) settled += error, ++tail;
-        }
-        if (errors.empty() || tail == 0) {
-            notes.push_back(format("level %.0f compared no edges after standby", level));
+        if (!bench.wait_lock(level, 100e-6) || !raise_flag(bench, level, flag)) {
+            notes.push_back(format("level %.0f did not lock with its flag up before standby", level));
             times.push_back(-1);
             continue;
         }
-        settled /= tail;
-        double relocked = errors.front().first;
-        for (const auto &[time, error] : errors) {
-            if (std::abs(error - settled) > 100e-12) relocked = time + bench.period();
+        int band = bench.controller.table_code(level);
+        times.push_back(relock_time(bench, level, notes));
+        if (bench.controller.table_code(level) != band) {
+            notes.push_back(format("level %.0f left standby on band %.0f, not its kept band %.0f", level,
+                                   bench.controller.table_code(level), band));
         }
-        times.push_back(relocked - exit);
     }
     return times;
 }
 
 // LEVEL CHANGES
 
-std::vector<LevelStep> level_changes(Bench &bench, std::vector<std::string> &notes) {
-    std::vector<LevelStep> steps;
+namespace {
+
+// Time from a request for the level to the frequency within 1% of its target with lock asserted
+double step_time(Bench &bench, int from, int to, std::vector<std::string> &notes) {
+    double start = bench.loop.now(), target = bench.plant.level_hz(to);
+    double last_cycles = bench.loop.ring_cycles(), last_time = start;
+    double settled = -1;
+    bench.request(to, false);
+    while (bench.loop.now() < start + 10e-6) {
+        bench.run_for(bench.period());
+        double hz = (bench.loop.ring_cycles() - last_cycles) / (bench.loop.now() - last_time);
+        last_cycles = bench.loop.ring_cycles();
+        last_time = bench.loop.now();
+        bool good = bench.locked_at(to) && std::abs(hz / target - 1) <= 0.01;
+        if (!good) settled = -1;
+        else if (settled < 0) settled = bench.loop.now() - bench.period();
+    }
+    if (settled < 0) notes.push_back(format("level %.0f to %.0f did not settle in 10 us", from, to));
+    return settled < 0 ? -1 : settled - start;
+}
+
+std::vector<std::pair<int, int>> adjacent_steps() {
     std::vector<std::pair<int, int>> order;
     for (int level = 0; level + 1 < level_count; ++level) order.push_back({level, level + 1});
     for (int level = level_count - 1; level > 0; --level) order.push_back({level, level - 1});
+    return order;
+}
 
+}  // namespace
+
+std::vector<LevelStep> level_changes(Bench &bench, std::vector<std::string> &notes) {
+    std::vector<LevelStep> steps;
     bench.request(0, false);
     if (!bench.wait_lock(0, 100e-6)) {
         notes.push_back("level 0 did not lock");
         return steps;
     }
-    for (const auto &[from, to] : order) {
+    for (const auto &[from, to] : adjacent_steps()) {
         bench.run_for(3e-6 + 0.37 * bench.period());
-        double start = bench.loop.now(), target = bench.plant.level_hz(to);
-        double last_cycles = bench.loop.ring_cycles(), last_time = start;
-        double settled = -1;
-        bench.request(to, false);
-        while (bench.loop.now() < start + 10e-6) {
-            bench.run_for(bench.period());
-            double hz = (bench.loop.ring_cycles() - last_cycles) / (bench.loop.now() - last_time);
-            last_cycles = bench.loop.ring_cycles();
-            last_time = bench.loop.now();
-            bool good = bench.locked_at(to) && std::abs(hz / target - 1) <= 0.01;
-            if (!good) settled = -1;
-            else if (settled < 0) settled = bench.loop.now() - bench.period();
+        steps.push_back({from, to, step_time(bench, from, to, notes)});
+    }
+    return steps;
+}
+
+std::vector<LevelStep> level_changes_pending(const Plant &plant, Flag flag, std::vector<std::string> &notes) {
+    std::vector<LevelStep> steps;
+    for (const auto &[from, to] : adjacent_steps()) {
+        Bench bench(plant);
+        if (!bench.cold_start() || bench.controller.cal_err()) {
+            notes.push_back("calibration failed");
+            return steps;
         }
-        if (settled < 0) notes.push_back(format("level %.0f to %.0f did not settle in 10 us", from, to));
-        steps.push_back({from, to, settled < 0 ? -1 : settled - start});
+        bench.request(from, false);
+        if (!bench.wait_lock(from, 100e-6) || !raise_flag(bench, from, flag)) {
+            notes.push_back(format("level %.0f did not lock with its flag up", from));
+            steps.push_back({from, to, -1});
+            continue;
+        }
+        int band = bench.controller.table_code(from);
+        bench.run_for(0.37 * bench.period());
+        steps.push_back({from, to, step_time(bench, from, to, notes)});
+        int moved = bench.controller.table_code(from) - band;
+        if (moved != (flag == Flag::high ? 1 : -1) && !bench.controller.at_end(from)) {
+            notes.push_back(format("level %.0f moved by %.0f bands on its change to %.0f", from, moved, to));
+        }
     }
     return steps;
 }

@@ -59,14 +59,23 @@ private:
     bool clk_en_was_ = false;
     double clk_en_fell_ = 0;
     bool lock_was_ = false;
+    bool gate_lock_was_ = false;  // lock at the last edge, for the order of lock and clk_en
     double ring_start_s_ = 0;
     double first_feedback_s_ = -1;
     bool on_frequency_ = false;
 };
 
+// A flag raised before a standby or a level change: vctrl held past vmon's high or low threshold
+// with lock asserted, so that a band move is pending.
+enum class Flag { none, high, low };
+bool raise_flag(Bench &bench, int level, Flag flag);
+
 // Standby of 20 us at every level, then the time from the exit to a phase error within
 // 100 ps of its settled value. Returns the time per level, or a negative time when it failed.
 std::vector<double> relock_times(Bench &bench, std::vector<std::string> &notes);
+// The same from a fresh calibration a level, with the flag raised before standby. The exit must
+// keep the band.
+std::vector<double> relock_times_pending(const Plant &plant, Flag flag, std::vector<std::string> &notes);
 
 // Every adjacent change up and down: time from the request to the frequency within 1% of the
 // target with lock asserted.
@@ -75,5 +84,8 @@ struct LevelStep {
     double time_s;
 };
 std::vector<LevelStep> level_changes(Bench &bench, std::vector<std::string> &notes);
+// The same from a fresh calibration a step, with the flag raised at the first level, so that its
+// band moves one code on the change.
+std::vector<LevelStep> level_changes_pending(const Plant &plant, Flag flag, std::vector<std::string> &notes);
 
 }  // namespace rintile

@@ -38,6 +38,7 @@ module rintile_ctrl (
     logic [1:0]  tolerance;
     logic        lock_held;
     logic        lock_next;
+    logic        in_window;
     logic        ring_on;
     logic        pump_close;
     logic        searching;
@@ -47,6 +48,7 @@ module rintile_ctrl (
     logic [2:0]  active_level;
     logic [34:0] codes;
     logic [6:0]  valid;
+    logic [6:0]  ends;
 
     // RESET AND SYNCHRONISERS
     rintile_reset_sync reset_sync (
@@ -95,7 +97,8 @@ module rintile_ctrl (
         .late_limit (late_limit),
         .tolerance  (tolerance),
         .lock       (lock_held),
-        .lock_next  (lock_next)
+        .lock_next  (lock_next),
+        .in_window  (in_window)
     );
 
     // SEQUENCER
@@ -105,6 +108,7 @@ module rintile_ctrl (
         .edges        (edges),
         .lock         (lock_held),
         .lock_next    (lock_next),
+        .in_window    (in_window),
         .vhi          (vhi_sync),
         .vlo          (vlo_sync),
         .req_level    (req_level),
@@ -124,7 +128,8 @@ module rintile_ctrl (
         .idle         (idle),
         .active_level (active_level),
         .codes        (codes),
-        .valid        (valid)
+        .valid        (valid),
+        .ends         (ends)
     );
 
     // The pump closes on the falling edge, half a cycle after the retimed ring start
@@ -157,6 +162,7 @@ module rintile_ctrl (
         .level      ({1'b0, req_level, idle, active_level}),
         .codes      (codes),
         .valid      (valid),
+        .ends       (ends),
         .recal      (recal),
         .sw_standby (sw_standby),
         .late_limit (late_limit),

@@ -12,6 +12,7 @@ module rintile_regs (
     input  logic [7:0]  level,
     input  logic [34:0] codes,
     input  logic [6:0]  valid,
+    input  logic [6:0]  ends,
     output logic        recal,          // one cycle after a write of 1 to CONTROL bit 0
     output logic        sw_standby,
     output logic [3:0]  late_limit,
@@ -22,6 +23,7 @@ module rintile_regs (
     localparam logic [3:0] STATUS  = 4'h1;
     localparam logic [3:0] LEVEL   = 4'h2;
     localparam logic [3:0] LOCKCFG = 4'h3;
+    localparam logic [3:0] ENDS    = 4'h4;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -35,8 +37,9 @@ module rintile_regs (
             if (we && addr == CONTROL) begin
                 sw_standby <= wdata[1];
             end
+            // A late limit of 0 would drop lock on every cycle, so it is stored as 1
             if (we && addr == LOCKCFG) begin
-                late_limit <= wdata[3:0];
+                late_limit <= (wdata[3:0] == 4'd0) ? 4'd1 : wdata[3:0];
                 tolerance  <= wdata[5:4];
             end
         end
@@ -61,6 +64,7 @@ module rintile_regs (
                 STATUS:  rdata = status;
                 LEVEL:   rdata = level;
                 LOCKCFG: rdata = {2'd0, tolerance, late_limit};
+                ENDS:    rdata = {1'b0, ends};
                 default: rdata = '0;
             endcase
         end

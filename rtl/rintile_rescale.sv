@@ -1,36 +1,61 @@
-// New band code of another level after the active level moves by one code.
+// Leg count of another level scaled by the ratio of one move of the active level.
 module rintile_rescale (
-    input  logic [4:0] code,
-    input  logic [4:0] active,        // active level's code before the move
-    input  logic       up,
-    output logic [4:0] code_new
+    input  logic [14:0] log_legs,      // log2(n + c), 3.12 fixed point
+    input  logic [4:0]  active,        // active level's code before the move
+    input  logic        up,
+    output logic [14:0] log_legs_new,
+    output logic [4:0]  code_new,      // the leg count rounded, less n, held to 0 to 31
+    output logic        clamped        // code_new is held at an end
 );
 
-    // c' = round((n + c)(n + b')/(n + b)) - n, with n the ring's fixed half-unit legs, reduces to a
-    // step of round((n + c)/(n + b)), at most 5. Halves round up, which for a move down drops the
-    // half step, hence the strict compare there.
-    localparam logic [9:0] FixedLegs = 10'd7;
+    // A move from b to b' multiplies every leg count by (n + b')/(n + b), which in the log
+    // domain adds log2(n + b') - log2(n + b) from one table. The steps of a run of moves
+    // telescope, so a level holds log2(n + c) plus the log of the cumulative ratio to within
+    // the rounding of two table entries.
+    localparam int FixedLegs = 7;
 
-    logic [9:0] twice_legs;
-    logic [9:0] active_legs;
-    logic [2:0] step;
-    logic [5:0] raised;
+    // step_up[k] = log2(k + 1) - log2(k), each term rounded as rintile_leg_log rounds it, so that
+    // a move and its return cancel exactly
+    logic [14:0] step_up [64];
 
-    assign twice_legs  = 10'd2 * (FixedLegs + {5'd0, code});
-    assign active_legs = FixedLegs + {5'd0, active};
+    for (genvar k = 0; k < 64; k++) begin : g_step
+        localparam int Low  = $rtoi($ln(real'(k)) / $ln(2.0) * 4096.0 + 0.5);
+        localparam int High = $rtoi($ln(real'(k + 1)) / $ln(2.0) * 4096.0 + 0.5);
+        localparam logic [14:0] Entry = (k < 6 || k > 38) ? 15'd0 : 15'(High - Low);
+        assign step_up[k] = Entry;
+    end
+
+    logic [5:0]  legs;
+    logic [14:0] step;
+    logic [16:0] sum;
+
+    assign legs = 6'(FixedLegs) + {1'b0, active};
+    assign step = up ? step_up[legs] : step_up[legs - 6'd1];
+
+    // Held at 0 and at the top of the range, far outside any leg count the ring can hold
+    assign sum          = up ? {2'b00, log_legs} + {2'b00, step} : {2'b00, log_legs} - {2'b00, step};
+    assign log_legs_new = sum[16] ? '0 : (sum[15] ? '1 : sum[14:0]);
+
+    // ROUNDED CODE
+    // The count rounds to n + c where log2(n + c - 0.5) <= x < log2(n + c + 0.5).
+    logic [14:0] threshold [33];       // log2(n + c + 0.5) for c = -1 to 31
+    logic [4:0]  count;
+
+    for (genvar c = 0; c < 33; c++) begin : g_threshold
+        localparam logic [14:0] Entry = 15'($rtoi($ln(real'(FixedLegs + c) - 0.5) / $ln(2.0) * 4096.0 + 0.5));
+        assign threshold[c] = Entry;
+    end
 
     always_comb begin
-        step = '0;
-        for (int k = 1; k <= 5; k++) begin
-            if (up ? (twice_legs >= 10'(2 * k - 1) * active_legs)
-                   : (twice_legs >  10'(2 * k - 1) * active_legs)) begin
-                step = step + 3'd1;
+        count = '0;
+        for (int c = 1; c < 32; c++) begin
+            if (log_legs_new >= threshold[c]) begin
+                count = count + 5'd1;
             end
         end
     end
 
-    assign raised   = {1'b0, code} + {3'd0, step};
-    assign code_new = up ? ((raised > 6'd31) ? 5'd31 : raised[4:0])
-                         : (({2'd0, step} > code) ? 5'd0 : code - {2'd0, step});
+    assign code_new = count;
+    assign clamped  = log_legs_new < threshold[0] || log_legs_new >= threshold[32];
 
 endmodule

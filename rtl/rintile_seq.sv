@@ -5,6 +5,7 @@ module rintile_seq (
     input  logic [5:0]  edges,
     input  logic        lock,
     input  logic        lock_next,
+    input  logic        in_window,      // edges of the last 16 cycles number 15 to 17
     input  logic        vhi,
     input  logic        vlo,
     input  logic [2:0]  req_level,
@@ -24,7 +25,8 @@ module rintile_seq (
     output logic        idle,
     output logic [2:0]  active_level,
     output logic [34:0] codes,          // band code of level L in bits 5L+4..5L
-    output logic [6:0]  valid
+    output logic [6:0]  valid,
+    output logic [6:0]  ends            // level held at band 0 or 31 by band tracking
 );
 
     localparam logic [8:0]  BIAS_CYCLES   = 9'd500;
@@ -32,7 +34,9 @@ module rintile_seq (
     localparam logic [8:0]  SETTLE_CYCLES = 9'd7;
     localparam logic [8:0]  COUNT_CYCLES  = 9'd64;
     localparam logic [8:0]  LOCK_CYCLES   = 9'd400;
+    localparam logic [8:0]  MOVE_CYCLES   = 9'd64;
     localparam logic [11:0] TARGET        = 12'd64;
+    localparam logic [5:0]  FIXED_LEGS    = 6'd7;
 
     typedef enum logic [4:0] {
         S_BIAS, S_SEARCH_PRESET, S_SETTLE, S_COUNT, S_DECIDE,
@@ -69,25 +73,51 @@ module rintile_seq (
     logic        moved;
     logic [4:0]  move_from;
     logic [2:0]  index;
+    logic [8:0]  lost;             // cycles since lock was lost, held at MOVE_CYCLES
+    logic        held;             // lock seen since the last restart
+    logic [14:0] legs [7];         // log2(n + code) of each level, 3.12 fixed point, moved by every move
 
     // TABLE ACCESS
     logic [4:0] active_code;
     logic [4:0] target_code;
     logic [4:0] cal_code;
-    logic [4:0] index_code;
-    logic [4:0] rescaled;
+    logic [4:0]  rescaled;
+    logic [14:0] rescaled_legs;
+    logic        rescaled_clamped;
+    logic [4:0]  new_code;
+    logic [14:0] new_log;
 
     assign active_code = codes[5 * active_level +: 5];
     assign target_code = codes[5 * target_level +: 5];
     assign cal_code    = codes[5 * cal_level +: 5];
-    assign index_code  = codes[5 * index +: 5];
 
     rintile_rescale rescale (
-        .code     (index_code),
-        .active   (move_from),
-        .up       (move_up),
-        .code_new (rescaled)
+        .log_legs     (legs[index]),
+        .active       (move_from),
+        .up           (move_up),
+        .log_legs_new (rescaled_legs),
+        .code_new     (rescaled),
+        .clamped      (rescaled_clamped)
     );
+
+    // BAND MOVE
+    logic       flag_up;
+    logic       toward_top;
+    logic       can_move;
+    logic [4:0] moved_code;
+
+    assign flag_up    = vhi | vlo | pending_up | pending_down;
+    assign toward_top = vhi | (!vlo & pending_up);
+    assign can_move   = toward_top ? (active_code != 5'd31) : (active_code != 5'd0);
+    assign moved_code = move_up ? active_code + 5'd1 : active_code - 5'd1;
+
+    // A level change takes a pending move with it. A lost lock with a flag up moves the band once,
+    // when the count leaves its window or lock has stayed away for MOVE_CYCLES.
+    logic change_level;
+    logic flag_move;
+
+    assign change_level = req_level != active_level && valid[req_level];
+    assign flag_move    = held && !lock && !moved && flag_up && (!in_window || lost == MOVE_CYCLES);
 
     // LEVEL SELECTION
     // Highest valid level at or below the request, so the clock never runs faster than asked.
@@ -161,6 +191,21 @@ module rintile_seq (
     assign neighbour_ok = toward_up ? (cal_code != 5'd31) : (cal_code != 5'd0);
     assign neighbour    = toward_up ? cal_code + 5'd1 : cal_code - 5'd1;
 
+    // LEG COUNT OF A NEW CODE
+    // A code is written by a search, a lock trial's retry or a move, each in its own state.
+    always_comb begin
+        case (state)
+            S_DECIDE: new_code = best;
+            S_CHECK:  new_code = neighbour;
+            default:  new_code = moved_code;
+        endcase
+    end
+
+    rintile_leg_log new_leg_log (
+        .legs  (FIXED_LEGS + {1'b0, new_code}),
+        .value (new_log)
+    );
+
     // STATUS
     assign searching = checking || state == S_SEARCH_PRESET || state == S_SETTLE
                        || state == S_COUNT || state == S_DECIDE;
@@ -196,6 +241,12 @@ module rintile_seq (
             moved         <= 1'b0;
             move_from     <= '0;
             index         <= '0;
+            lost          <= '0;
+            held          <= 1'b0;
+            for (int level = 0; level < 7; level++) begin
+                legs[level] <= '0;
+            end
+            ends          <= '0;
             band          <= '0;
             ndiv          <= 4'd6;
             ring_on       <= 1'b0;
@@ -212,7 +263,24 @@ module rintile_seq (
                 recal_pending <= 1'b1;
             end
 
-            case (state)
+            // RECALIBRATION
+            // Taken from the level in force, standby or no level, never during a sequence.
+            if (recal_pending && (state == S_RUN || state == S_PARK || state == S_IDLE)) begin
+                recal_pending <= 1'b0;
+                cal_all       <= 1'b1;
+                cal_level     <= '0;
+                valid         <= '0;
+                ends          <= '0;
+                ready         <= 1'b0;
+                cal_err       <= 1'b0;
+                pending_up    <= 1'b0;
+                pending_down  <= 1'b0;
+                need_preset   <= 1'b0;
+                clk_en        <= 1'b0;
+                action        <= A_SEARCH;
+                step          <= '0;
+                state         <= S_STOP;
+            end else case (state)
                 // BIAS SETTLING
                 S_BIAS: begin
                     if (timer == '0) begin
@@ -273,6 +341,8 @@ module rintile_seq (
                         state <= S_SETTLE;
                     end else begin
                         codes[5 * cal_level +: 5] <= best;
+                        legs[cal_level]           <= new_log;
+                        ends[cal_level]           <= 1'b0;
                         slow[cal_level]           <= best_slow;
                         phase                     <= P_LOW;
                         if (cal_all && cal_level != 3'd6) begin
@@ -330,21 +400,29 @@ module rintile_seq (
                 end
 
                 // BAND MOVE AND RESCALE
+                // The active level moves one code. Every other valid level's leg count is scaled
+                // by the move's ratio (n + b')/(n + b), held as a logarithm, and rounded again, so
+                // each holds its calibrated count times the cumulative ratio since its own search.
                 S_MOVE: begin
                     moved <= target_level == active_level;
                     if (move_up ? (active_code != 5'd31) : (active_code != 5'd0)) begin
                         move_from                    <= active_code;
-                        codes[5 * active_level +: 5] <= move_up ? active_code + 5'd1 : active_code - 5'd1;
+                        codes[5 * active_level +: 5] <= moved_code;
+                        legs[active_level]           <= new_log;
+                        ends[active_level]           <= 1'b0;
                         index                        <= '0;
                         state                        <= S_RESCALE;
                     end else begin
-                        state <= S_APPLY;
+                        ends[active_level] <= 1'b1;
+                        state              <= S_APPLY;
                     end
                 end
 
                 S_RESCALE: begin
                     if (index != active_level && valid[index]) begin
                         codes[5 * index +: 5] <= rescaled;
+                        legs[index]           <= rescaled_legs;
+                        ends[index]           <= rescaled_clamped;
                     end
                     if (index == 3'd6) begin
                         state <= S_APPLY;
@@ -389,6 +467,8 @@ module rintile_seq (
                 S_CLOSE: begin
                     pump_close <= 1'b1;
                     timer      <= LOCK_CYCLES - 9'd1;
+                    lost       <= '0;
+                    held       <= 1'b0;
                     if (checking) begin
                         state <= S_CHECK;
                     end else begin
@@ -401,6 +481,7 @@ module rintile_seq (
                     if (lock || timer == '0) begin
                         if (!lock && !retried && neighbour_ok) begin
                             codes[5 * cal_level +: 5] <= neighbour;
+                            legs[cal_level]           <= new_log;
                             retried                   <= 1'b1;
                             need_preset               <= 1'b1;
                             target_level              <= cal_level;
@@ -443,7 +524,8 @@ module rintile_seq (
                         step   <= '0;
                         state  <= S_STOP;
                     end else if (select_level == active_level && lock) begin
-                        state <= S_RUN;
+                        clk_en <= in_window;
+                        state  <= S_RUN;
                     end else begin
                         target_level <= select_level;
                         action       <= A_RESTART;
@@ -453,115 +535,83 @@ module rintile_seq (
                 end
 
                 // RUNNING
+                // clk_en rises with lock and then stays high while the count stays in its
+                // window, so a phase excursion that drops lock does not stop the clock.
                 S_RUN: begin
-                    clk_en <= lock_next;
+                    if (clk_en) begin
+                        clk_en <= in_window;
+                    end else begin
+                        clk_en <= lock_next && !lock && in_window;
+                    end
                     if (lock) begin
                         pending_up   <= vhi;
                         pending_down <= vlo;
                         moved        <= 1'b0;
+                        held         <= 1'b1;
+                        lost         <= '0;
                         timer        <= LOCK_CYCLES - 9'd1;
-                    end else if (timer != '0) begin
-                        timer <= timer - 9'd1;
+                    end else begin
+                        if (timer != '0) begin
+                            timer <= timer - 9'd1;
+                        end
+                        if (lost != MOVE_CYCLES) begin
+                            lost <= lost + 9'd1;
+                        end
                     end
 
-                    if (recal_pending) begin
-                        recal_pending <= 1'b0;
-                        cal_all       <= 1'b1;
-                        cal_level     <= '0;
-                        valid         <= '0;
-                        ready         <= 1'b0;
-                        cal_err       <= 1'b0;
-                        pending_up    <= 1'b0;
-                        pending_down  <= 1'b0;
-                        need_preset   <= 1'b0;
-                        clk_en        <= 1'b0;
-                        action        <= A_SEARCH;
-                        step          <= '0;
-                        state         <= S_STOP;
-                    end else if (standby) begin
+                    if (standby) begin
                         clk_en <= 1'b0;
                         action <= A_PARK;
                         step   <= '0;
                         state  <= S_STOP;
-                    end else if (req_level != active_level && valid[req_level]) begin
-                        target_level <= req_level;
-                        move_up      <= pending_up;
-                        move_down    <= pending_down;
+                    end else if (change_level || (flag_move && can_move)) begin
+                        target_level <= change_level ? req_level : active_level;
+                        move_up      <= change_level ? pending_up : toward_top;
+                        move_down    <= change_level ? pending_down : !toward_top;
                         pending_up   <= 1'b0;
                         pending_down <= 1'b0;
                         clk_en       <= 1'b0;
                         action       <= A_RESTART;
                         step         <= '0;
                         state        <= S_STOP;
-                    end else if (lock && !lock_next && (vhi | vlo | pending_up | pending_down)) begin
-                        target_level <= active_level;
-                        move_up      <= vhi | (!vlo & pending_up);
-                        move_down    <= vlo | (!vhi & pending_down);
-                        pending_up   <= 1'b0;
-                        pending_down <= 1'b0;
-                        clk_en       <= 1'b0;
-                        action       <= A_RESTART;
-                        step         <= '0;
-                        state        <= S_STOP;
+                    end else if (flag_move) begin
+                        // At band 0 or 31 the level is held where it is, and the wait below decides
+                        ends[active_level] <= 1'b1;
+                        moved              <= 1'b1;
                     end else if (!lock && timer == '0) begin
                         clk_en       <= 1'b0;
                         pending_up   <= 1'b0;
                         pending_down <= 1'b0;
+                        cal_level    <= active_level;
+                        action       <= A_SEARCH;
                         step         <= '0;
                         state        <= S_STOP;
-                        if ((vhi | vlo) && !moved) begin
-                            target_level <= active_level;
-                            move_up      <= vhi;
-                            move_down    <= vlo & !vhi;
-                            action       <= A_RESTART;
-                        end else begin
-                            cal_level <= active_level;
-                            action    <= A_SEARCH;
-                        end
                     end
                 end
 
                 // STANDBY
+                // The exit restarts the kept band on the kept vctrl. A move still pending waits for
+                // the next level change or lost lock, unless the exit itself changes the level.
                 S_PARK: begin
-                    if (recal_pending) begin
-                        recal_pending <= 1'b0;
-                        cal_all       <= 1'b1;
-                        cal_level     <= '0;
-                        valid         <= '0;
-                        ready         <= 1'b0;
-                        cal_err       <= 1'b0;
-                        pending_up    <= 1'b0;
-                        pending_down  <= 1'b0;
-                        need_preset   <= 1'b0;
-                        action        <= A_SEARCH;
-                        step          <= '0;
-                        state         <= S_STOP;
-                    end else if (!standby) begin
-                        target_level <= valid[req_level] ? req_level : active_level;
-                        move_up      <= pending_up;
-                        move_down    <= pending_down;
-                        pending_up   <= 1'b0;
-                        pending_down <= 1'b0;
-                        action       <= A_RESTART;
-                        step         <= '0;
-                        state        <= S_STOP;
+                    if (!standby) begin
+                        if (valid[req_level] && req_level != active_level) begin
+                            target_level <= req_level;
+                            move_up      <= pending_up;
+                            move_down    <= pending_down;
+                            pending_up   <= 1'b0;
+                            pending_down <= 1'b0;
+                        end else begin
+                            target_level <= active_level;
+                        end
+                        action <= A_RESTART;
+                        step   <= '0;
+                        state  <= S_STOP;
                     end
                 end
 
                 // NO LEVEL IN FORCE
                 default: begin
-                    if (recal_pending) begin
-                        recal_pending <= 1'b0;
-                        cal_all       <= 1'b1;
-                        cal_level     <= '0;
-                        valid         <= '0;
-                        ready         <= 1'b0;
-                        cal_err       <= 1'b0;
-                        need_preset   <= 1'b0;
-                        action        <= A_SEARCH;
-                        step          <= '0;
-                        state         <= S_STOP;
-                    end else if (valid[req_level]) begin
+                    if (valid[req_level]) begin
                         target_level <= req_level;
                         action       <= A_RESTART;
                         step         <= '0;

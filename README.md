@@ -74,6 +74,8 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
 | vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
 
+The controller was repaired after that run: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. Run through the model on that CI run's plant files (doc/runs.md, outside CI), the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner, no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
+
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. In the CI run of revision e0e9a97 the bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
 
 The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the CI run of revision e0e9a97, before the detector's feedback launch was matched.
@@ -101,7 +103,7 @@ The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 
 
 ![vcobias layout](doc/plots/layout_vcobias.png)
 
-The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 10 minutes), which is also the sign-off's flow bench. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI runs of revisions e0e9a97 and f89a341 (the same RTL) the routed controller holds 2892 standard cells, 337 of them flip-flops, and 16 820 fill cells in a core of 322.56 × 321.30 µm (103 639 µm²) and a die of 357.83 µm square, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. The picture below is of the release run of revision 0eef26b.
+The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 23 minutes), which is also the sign-off's flow bench, run there on two threads. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision f89a341, before the controller's repairs, the routed controller held 2892 standard cells, 337 of them flip-flops, in a core of 322.56 × 321.30 µm, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. With the repairs, a `signoff sim` run of the flow bench on one thread gave 4890 standard cells, 459 of them flip-flops, and 27 681 fill cells in a core of 409.44 × 408.24 µm (167 150 µm²) and a die of 444.92 µm square, with 2.758 ns of setup and 0.087 ns of hold slack and no routing violations; the rescale's thresholds and the levels' leg counts are most of the growth. The picture below is of the release run of revision 0eef26b.
 
 ![Routed controller](doc/plots/layout_ctrl.png)
 

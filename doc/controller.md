@@ -64,7 +64,7 @@ When the last level has been tried, the level in force is chosen as the highest 
 ## Lock detector
 
 The detector runs only while the pump is closed. All its history is cleared while the pump is open. Its rules, with the settings of the LOCKCFG register at their reset values, are these:
-- lock is asserted after 16 consecutive cycles with late low, when the edges of the last 16 cycles number 15 to 17;
+- lock is asserted after 16 consecutive cycles in which late was low and the edges of the last 16 cycles numbered 15 to 17;
 - lock is dropped when late was high in 4 of the last 16 cycles, or when the edges of the last 16 cycles fall outside 15 to 17.
 
 late and the edge count are taken from registered history, so lock follows a late sample by one cycle after its synchroniser. The lock output is shown only for the level in force while the sequencer runs it, so it is low during calibration, every restart and standby. Note that the edge window resolves only one edge in 16. A closed loop that runs 0.5% off frequency is therefore seen through late alone. While the pump is open, lock is low whatever late and the count say.
@@ -85,23 +85,27 @@ ring_en and div_sync are retimed beside the ring on the next rising edge of ref_
 
 The ring stays stopped for three cycles, and band and ndiv change one cycle before it starts, while the ring is stopped.
 
-Standby entry follows the sequence up to e + 3 and parks with band, ndiv and vctrl held. Exit restarts the level in force, or the requested level if it is valid and has changed in the meantime. A level change restarts at the new level with its band and keeps vctrl. Neither presets vctrl. A request that changes between edges j − 1 and j is accepted at edge j + 3 (j + 4 when the first synchroniser stage misses it at j), and the sequencer acts at e = j + 4. The pump then closes at j + 10.5 when no band move is due.
+Standby entry follows the sequence up to e + 3 and parks with band, ndiv and vctrl held. Exit restarts the level in force on its kept band, or the requested level if it is valid and has changed in the meantime. A level change restarts at the new level with its band and keeps vctrl. Neither presets vctrl. A request that changes between edges j − 1 and j is accepted at edge j + 3 (j + 4 when the first synchroniser stage misses it at j), and the sequencer acts at e = j + 4. The pump then closes at j + 10.5 when no band move is due.
 
 Requests wait while a calibration or a search runs, and are taken when it has ended. Standby has priority over a level change, and a recalibration (CONTROL bit 0) over both.
 
 ## Band tracking
 
-While the level in force is locked, the controller keeps the state of vhi and vlo of the last locked cycle. vhi means that vctrl is high, so the band is too slow and moves one code up. vlo moves it one code down. The move is made at the next restart of that level:
-- at a level change or a standby exit, before the new band is applied;
-- at once if lock is lost while a flag is up, or was up in the last locked cycle. The level is then restarted at the moved band, keeping vctrl, with clk_en low.
+While the level in force is locked, the controller keeps the state of vhi and vlo of the last locked cycle. vhi means that vctrl is high, so the band is too slow and moves one code up. vlo moves it one code down. The move is made:
+- at the next level change, before the new band is applied, including a standby exit to another level;
+- after a lost lock, when a flag is up or was up in the last locked cycle, and either the edge count of the last 16 cycles leaves 15 to 17 or lock has stayed away for 64 cycles. The level is then restarted at the moved band, keeping vctrl, with clk_en low. One move is made a lost lock.
 
-When the active level moves from code b to b', every other valid level's code c is rescaled as c' = round((7 + c)(7 + b') / (7 + b)) − 7, with 7 the ring's fixed half-unit legs, clamped to 0 to 31. A half rounds up. The rescale walks the seven entries one a cycle. A code at 0 or 31 cannot move further, so the level counts as moved and nothing is rescaled.
+A standby exit to the same level restarts on the kept band and vctrl, and a move still pending waits, because a moved band costs the relock. A level whose move would pass band 0 or 31 stays where it is and its bit in ENDS is set. A lost lock then makes no restart for the move.
 
-A lost lock with both flags down waits for the loop to pull in again, and lock re-asserts by itself. If lock has not returned 400 cycles (8 µs) after it was lost or after the restart, the controller looks at the flags. With a flag up and no move since the last lock, it moves the band. Otherwise, that is when a moved band still fails or when the loop fails with both flags down, the level is searched again. That search presets vctrl for 256 cycles, runs the trials and the lock trial with its one retry, and marks the level invalid when both fail. The level in force is then chosen again as at the end of calibration.
+Each level holds the base-2 logarithm of its leg count 7 + c, 7 being the ring's fixed half-unit legs, in 15 bits with 12 fraction bits. When the active level moves from code b to b', log2(7 + b') − log2(7 + b) is added to every other valid level, both terms from one table built at elaboration, and the level's code becomes the count that its logarithm rounds to, less 7, held to 0 to 31: the code c for which log2(7 + c − 0.5) ≤ x < log2(7 + c + 0.5). A code held at an end sets that level's ENDS bit. The steps of a run of moves telescope, so each level holds log2 of its calibrated count times the cumulative ratio of the active level's moves since its own search, to within the rounding of three table entries (about 3e-4 of a leg count). A low level under a high active level therefore moves as often as the ratio asks, and a level searched again starts from its new code. The rescale walks the seven entries one a cycle.
+
+A lost lock with both flags down waits for the loop to pull in again, and lock re-asserts by itself. If lock has not returned 400 cycles (8 µs) after it was lost or after the restart, that is when a moved band still fails, when a level at an end fails or when the loop fails with both flags down, the level is searched again. That search presets vctrl for 256 cycles, runs the trials and the lock trial with its one retry, and marks the level invalid when both fail. The level in force is then chosen again as at the end of calibration.
+
+A level change with a move pending starts one band step off on the kept vctrl. The pump is not steered toward the new vctrl during the stop, so the loop takes that step out after the restart (see the level-change figures in the README).
 
 ## Output gating
 
-clk_en is high only while the level in force is locked. It falls on the same edge as lock, and rises on the same edge as lock. It therefore stays low from every loss of lock, search or ring stop until lock is asserted again. Because a level change stops the clock before the new level starts, clk_out never runs faster than the faster of the level in force and the requested one, and never faster than the requested level once lock is asserted.
+clk_en rises on the edge that asserts lock, when the edge count of the last 16 cycles is 15 to 17, and on no other edge. Once high, it stays high while that count stays inside 15 to 17 and no search, restart or standby runs. The window is fixed and does not follow the LOCKCFG tolerance. clk_en falls when the count leaves it, and rises again only when lock is asserted again, which needs 16 cycles in a row with late low and the count in range, so it cannot chatter. A phase excursion that drops lock, as from a supply step, therefore does not stop the tile's clock while the count holds. Because a level change stops the clock before the new level starts, clk_out never runs faster than the faster of the level in force and the requested one by more than 1 in 16 over any 16 reference cycles. Within those cycles a supply step moves single periods by the ring's supply pushing, which the model's supply-step case prints.
 
 A request for an invalid level is refused, and the level in force stays (status bit refused). A refused request is therefore not a requested level in the sense of the rule above. When no level at or below a request is valid and no level is in force, no clock is given.
 
@@ -114,10 +118,11 @@ Writes take effect on the rising edge of ref_clk with reg_we high. Reads are com
 | 0x0 | CONTROL | read and write | 0: recalibrate (write 1 to start, reads 0). 1: software standby, ORed with standby_req. | 0x00 |
 | 0x1 | STATUS | read | 0: lock. 1: ready. 2: cal_err. 3: standby (parked). 4: searching (band search or lock trial). 5: vhi. 6: vlo (both synchronised). 7: refused (the accepted level request names an invalid level, after calibration). | 0x00 |
 | 0x2 | LEVEL | read | 2..0: level in force. 3: no level in force. 6..4: accepted level request. | 0x00 |
-| 0x3 | LOCKCFG | read and write | 3..0: late cycles in 16 that drop lock (0 keeps lock low). 5..4: edge tolerance t, so the window is 16 − t to 16 + t. | 0x14 |
+| 0x3 | LOCKCFG | read and write | 3..0: late cycles in 16 that drop lock. A write of 0 is stored as 1, since 0 would drop lock on every cycle. 5..4: edge tolerance t, so the window is 16 − t to 16 + t. | 0x14 |
+| 0x4 | ENDS | read | 6..0: level L is held at band 0 or 31 by band tracking. Cleared by a search of that level or a recalibration. | 0x00 |
 | 0x8 + L | BAND L (L = 0 to 6) | read | 7: valid. 4..0: band code. | 0x00 |
 
-A recalibration clears the band table, ready and cal_err, and runs the search and the lock trials of every level again, with vctrl preset to vmid for 256 cycles first.
+A recalibration clears the band table, ENDS, ready and cal_err, and runs the search and the lock trials of every level again, with vctrl preset to vmid for 256 cycles first.
 
 ## Timing constants
 
@@ -128,6 +133,7 @@ A recalibration clears the band table, ready and cal_err, and runs the search an
 | count window | 64 | 1.28 µs |
 | preset of vctrl before a search or a retry | 256 | 5.12 µs |
 | lock trial, and the wait for a lost lock | 400 | 8 µs |
+| wait before a lost lock with a flag up moves the band | 64 | 1.28 µs |
 | lock detector window | 16 | 320 ns |
 
 ## Checks
@@ -136,7 +142,7 @@ A recalibration clears the band table, ready and cal_err, and runs the search an
 |---|---|---|
 | lint | `verilator --lint-only -Wall rtl/*.sv --top-module rintile_ctrl` | clean, one waiver for the unused bits 7..6 of reg_wdata |
 | Icarus | `iverilog -g2012 rtl/*.sv` | compiles without warnings |
-| synthesis | `yosys -p "read_slang rtl/*.sv --top rintile_ctrl; synth -top rintile_ctrl; stat"` | 2813 generic cells, 337 flip-flops, no latches |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top rintile_ctrl; synth -top rintile_ctrl; stat"` | 4933 generic cells, 459 flip-flops, no latches; the rescale thresholds and the levels' leg counts are most of the growth from 2813 |
 | reset test | `signoff sim signoff/rintile.toml reset` | unknown_outputs = 0 (limit 0) |
 
 The reset test (benches/reset.sh) runs the RTL in Icarus with every input defined and fb_clk running. It samples all outputs, reg_rdata at every address, after rst_n has been low for five cycles and five cycles after its release, once from power-up and once with rst_n pulsed well into the band search. The behaviour above is checked by the logic bench, which closes the RTL around the loop model.

@@ -141,3 +141,15 @@ Each failure met while building the blocks, the controller and the model, with i
 ## restart bench
 - At ss, −40 °C, 1.14 V with wcs passives five of the seven level runs stopped at the operating point with ref_in at NaN, and gmin stepping, source stepping and the transient operating point all failed after it. Fix: noopiter, so ngspice goes straight to dynamic gmin stepping, which completes at every level.
 - In CI at tt and 125 °C the level 6 run failed with a feedback edge at 2.08 ns, before the detector's release. Cause: the operating point left the slave latch of the detector's feedback launch flip-flop balanced, with ck_fb at 10 mV, and it resolved into one self-clearing pulse 1 ns later. fb_clk stayed low throughout. Fix: the deck starts both launch flip-flops cleared (.ic on their slave latch), as they are after any pulse. The skews at the other corners and crossings moved by at most 1.4 ps.
+
+## oscillator and bias settings
+- The vco bench's staircase first settled each vctrl step for 2.5 ns, which left large period errors. At ss_hot for band 16, 8 ns of settling read 3.04% period error, 12 ns 2.79% and 40 ns 2.56%, because the frequency lags a vctrl step by several ns through vcobias's least-current node and the ring's own tail. Fix: 12 ns of settling a step.
+- biasref's current fell 25.6% low at ss, −40 °C, 1.14 V with wcs passives, with the triode PMOS alone in its source resistance. Fix: about 2 kohm of rsil (+3100 ppm/K) in series, which gives −22.3 to +21.7% over the corners and crossings. 2.5 kohm lifted ff_cold to +24.0%.
+
+## controller band tracking and gating
+- The rescale of the other levels worked from their already rounded codes, so a level whose 7 + c was under half of the active level's 7 + b never moved and others overshot; at 0.2%/K of drift level 0 had no lock within 10 µs at 125 °C. Fix: each level keeps the logarithm of its leg count, to which each move adds the log of its exact ratio (design review R19).
+- A standby exit with a band move pending moved the band and relocked in 2.06 µs (model, tt, vhi up), and a lost lock with a flag up moved the band at once with the clock stopped. Fix: the exit keeps the band, and a lost lock waits for the count to leave its window or 64 cycles before the move (R20, R24).
+- clk_en followed lock, so any phase excursion, such as a supply step of a few mV, stopped clk_out; a late limit of 0 dropped lock on every cycle and chopped clk_out. Fix: clk_en follows the 16-cycle count window once lock is asserted, and a late limit of 0 is stored as 1 (R22, R25).
+- The first fixed-point rescale multiplied each leg count by 1 ± 1/(7 + b) from a table of reciprocals. Its 22 by 18 bit multiplier grew the controller from 2813 to 6899 generic cells, and the routed flow's detailed routing ran past 25 minutes. Fix: the leg counts are held as logarithms, so a move is one addition and the code comes from constant thresholds.
+- The model build failed at the link once a constant table was in the RTL, because Verilator's CMake file list left out the constant pool that its table optimisation writes. Fix: the model's Verilator run turns that optimisation off (-fno-table).
+- The logic bench's new check that clk_en rises only with lock first fired in every case at the end of calibration. Cause: the bench's record of the last lock state was reset by a request between two edges, so a lock that rose just before the request was not seen as rising. Fix: the check keeps its own record of lock at each edge.

@@ -10,6 +10,26 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Controller band tracking, output gating and moves pending
+
+These runs are of the working tree after revision edc0adb, with the repaired controller (doc/controller.md) and the model's new cases. They were made outside CI.
+
+model/plant_tt.txt was written again by `make plant` (the model bench at tt through `signoff sim`, 8.3 minutes, with the ring and vcobias extracted), and its third line now names the view of each block. The logic bench on it (`build/bin/rtlogic model/plant_tt.txt`, 48 s of CPU) passed all 21 cases. warm_up, at 0.2%/K with the plant's sign (+2.4e-4/K measured at tt), raised the flags and moved level 6 four times, from band 20 to 16, with every other level at its calibrated code times the cumulative ratio after each move, four interruptions of clk_out of at most 1.78 µs, and no search. standby_pending relocked within 0.259 µs and level_change_pending within 1.86 µs. request_timing made 39 changes, and the edge nearest each change sampled a mixed code every time. With the same model, the earlier plant file and the controller of revision edc0adb, 8 of the cases failed: request_timing and count_alternating and reset_mid_run because lock rose one cycle before clk_en at the end of calibration, end_band_held with a clk_out interruption in the reference hit, phase_excursion because clk_en fell, late_limit_zero because LOCKCFG read 0x16 after a write of 0x10 (a late limit of 0 held), standby_pending because level 0 left standby on band 5, not its kept band 4 (relock 2.06 µs with vhi up), and warm_up because level 0 held band 5 where the cumulative ratio gives 4.
+
+tests/faults/request_single_sample.patch, a copy of the controller that takes a level request from a single synchronised sample, was applied to a copy of the tree and its request_timing case run once: it failed with "level 2 in force at 88.930 us (and 19 more)", a mixed code of 3 to 4 taken as a request. The patch is not in CI.
+
+`rtmodel relock`, `level` and `supply` were run on the plant files that the model bench wrote in the CI run of revision f89a341 (the ring and vcobias extracted, the other blocks schematic, fitted at each corner), so the figures are the model's. The worst of each set:
+
+| plant | relock: no flag, vhi, vlo | level change: no flag, vhi, vlo | supply steps: largest with no interruption, no flag and vhi up | supply: peak phase error, single-period overspeed |
+|---|---|---|---|---|
+| tt | 0.259, 0.259, 0.259 µs | 1.42, 1.80, 1.86 µs | 60 mV, 30 mV | 7319 ps, 10.53% |
+| tt, 125 °C | 0.279, 0.279, 0.279 µs | 0.92, 1.48, 1.74 µs | 60 mV, 30 mV | 4712 ps, 6.85% |
+| ss_hot | 0.299, 0.299, 0.319 µs | 0.92, 1.24, 1.64 µs | 60 mV, 30 mV | 6915 ps, 9.56% |
+| ff_cold | 0.279, 0.279, 0.279 µs | 1.36, 1.68, 1.76 µs | 60 mV, 10 mV | 7716 ps, 9.74% |
+| ff_cold, 125 °C | 0.299, 0.299, 0.299 µs | 1.22, 1.60, 1.72 µs | 60 mV, 30 mV | 3241 ps, 4.82% |
+
+The relock row (1 µs) and the level-change row (2 µs) hold with a band move pending both ways at every corner, without steering the pump during the stop. The level change with vlo up is the slowest, 1.86 µs at tt. With no flag, no supply step of up to 60 mV stops clk_out at any level or corner, though lock drops from 10 mV on and single periods run up to 10.5% fast on a +60 mV step, the ring's supply pushing times the step. With vhi up a step that holds the count outside 15 to 17, −60 mV at every corner and −30 mV at ff_cold, moves the band and stops clk_out for the restart. The supply runs took about 60 s of CPU a plant.
+
 ## Matched detector, re-centred restart, clock-gate retime and settling run
 
 These runs were made with `signoff sim` at one corner each, on the design of revision cee4e7c or its working copy just before it, with the ring and vcobias extracted and the other blocks schematic, on 8 cores shared with other runs.

@@ -52,8 +52,9 @@ Both programs are built by `make model` into build/bin. Verilator is taken from 
 | Command | Prints |
 |---|---|
 | `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; jitter per source and of the five largest bias devices; the seeded time-domain jitter; `jitter_ps = X` |
-| `rtmodel relock PLANT` | per level the relock time after 20 us of standby, `relock_us = X` |
-| `rtmodel level PLANT` | every adjacent level change, `level_change_us = X` |
+| `rtmodel relock PLANT` | per level the relock time after 20 us of standby, with no flag and with vhi or vlo up, `relock_us = X` (the worst) |
+| `rtmodel level PLANT` | every adjacent level change, with no flag and with a band move pending each way, `level_change_us = X` (the worst) |
+| `rtmodel supply PLANT` | per level a supply step of 10, 30 and 60 mV down and up, with no flag and with vhi up, `supply_step_max_uninterrupted_mv`, `supply_step_flag_max_uninterrupted_mv`, `supply_step_peak_ps`, `supply_step_overspeed_pct` |
 | `rtmodel step PLANT --band B --vctrl V --ndiv N --stop T --csv FILE [--phase-step S --at T] [--freq-step F --at T]` | one line; the CSV of the step response |
 | `rtmodel compare MODEL.csv TRANSISTOR.csv --column phase\|frequency [--from T] [--target HZ]` | `error_pct`, `peak_ps` or `peak_hz` and `target_hz`, `edges` |
 | `rtlogic PLANT [CASE...]` | one line a case, `failures = N`, `cases = M` |
@@ -61,6 +62,10 @@ Both programs are built by `make model` into build/bin. Verilator is taken from 
 Lines without ` = ` are notes and are not judged. The exit status is 0 on success, 1 when a sequence failed (calibration, a lock that never came), and 2 on a usage or input error. No figure is printed after a failure.
 
 Relock is measured at every level after calibration. The level is locked and held 5 us, standby is requested, and after 20 us in standby the request is dropped 1 ns after a reference edge, which gives the request synchroniser its longest wait. The time runs from that drop to the last reference edge whose phase error lies more than 100 ps from the mean error 10 to 12 us after the exit. Level change is measured from the request to the first reference cycle after which the ring's frequency stays within 1% of the target with lock asserted, over 10 us.
+
+Both are also run with a band move pending. A fresh bench is calibrated for each level (relock) or each step (level change), and once the level is locked its bands are scaled in 200 steps over 40 us, slowly enough that lock holds, until it locks halfway between vmon's high threshold and 0.7775 V (vhi up) or between the low threshold and 0.4025 V (vlo up). The standby exit must keep the band, and the level change must move the first level's band by one code toward the flag.
+
+The supply step is applied with the plant's supply pushing to a fresh bench locked at each level, 5 us after lock, and held for 20 us. Each line gives the peak phase error after the step, whether lock and clk_en dropped, and the largest single-period overspeed of clk_out over the level's period. `supply_step_max_uninterrupted_mv` is the largest step, of 10, 30 and 60 mV, at which no step of that size or smaller stopped clk_out at any level (0 if 10 mV already does). Every step is then run again with vhi raised after the 5 us hold, as for relock, and `supply_step_flag_max_uninterrupted_mv` is the same figure for those runs (the peak error and overspeed figures come from the runs with no flag alone). The model moves only the ring's frequency with the supply, and the step is instantaneous.
 
 ### Step run and comparison
 
@@ -96,6 +101,7 @@ Every case builds its own bench from the plant and changes the plant as listed. 
 
 - clk_out is never shorter than the period of the faster of the level in force (ndiv) and the requested level, and after lock rises following a request, never shorter than the requested level's. A period may come short by the ripple of one pump pulse as long as the lock window on C2 (`Kvco Icp window / C2`, at each level's operating point) plus 0.5% of frequency, which is about 2.2% with the schematic figures.
 - lock is never asserted while cp_en is low.
+- clk_en rises on the reference edge that asserts lock and on no other, and lock never rises with clk_en low.
 - The first comparison after every restart pairs the first feedback edge with the reference edge one period after the retiming edge (R15). When the ring restarts within 0.5% of its level's frequency (a standby exit), that first up or dn pulse, reset overlap included, is at most 1 ns. After a band change or a preset the pulse also carries the ring's frequency error, so only the pairing is held there.
 
 | Case | Plant change | Passes when |
@@ -107,15 +113,21 @@ Every case builds its own bench from the plant and changes the plant as listed. 
 | reach_level0_inside, reach_level0_outside | band 0 at 0.3 V 1% under or over 300 MHz | valid bits 1111111 or 1111110, cal_err to match |
 | lock_held_low | band 0 at vmid 0.5% over 300 MHz, late stuck low | lock low through the search and 20 us of standby at levels 0 and 6 |
 | output_gating | bands scaled so that band 31 at vmid runs 1200 MHz | periods hold through level changes, standby and a 5 ns reference hit, over at least 10,000 edges |
-| request_timing | none | 48 requests from a 31.3 MHz clock with 0.7 ns between bits, level 7 and standby among them, in every eighth of the reference period: only the old and new levels are ever in force and each request locks |
+| request_timing | none | 3 to 4, 4 to 3 (high bit first) and 1 to 6, with 0.7 ns between bits and the first bit 0.1 to 1.3 ns before a reference edge in 0.1 ns steps: at least one edge samples a mixed code, only the old and new levels are ever in force, and each request locks |
 | standby_every_level | none | every level relocks after 20 us of standby, with clk_en, cp_en and the ring off while parked |
 | level_steps | none | every adjacent change up and down settles within 10 us |
 | first_pulse | none | a standby exit at every level, 14 or more restarts checked |
-| warm_up | calibrated at -40 C, warmed to 125 C over 600 us at level 6 | no band search, every clock interruption under 5 us, level 6 locked at 125 C, then every other level locks within 10 us |
-| reset_mid_run | none | rst_n mid-run returns the outputs to their reset state and stops the ring, then a clean calibration and lock |
+| end_band_held | bands scaled so that level 6 locks on band 31 halfway between vmon's high threshold and 0.7775 V | vhi up, a 3 ns reference hit and a change to level 5 and back leave level 6 on band 31 with its ENDS bit set, with no search and no interruption of clk_out in the hit |
+| phase_excursion | none | a 3 ns reference hit at level 3 drops lock, clk_en stays high, and lock returns |
+| count_alternating | at level 3, the pump held off and the ring 17.5/16 of the level | the 16-cycle count alternates 17 and 18: clk_en falls once and does not rise in 6 us, then the loop relocks |
+| late_limit_zero | none | a LOCKCFG write of 0x10 reads back 0x11, and levels 0 and 6 hold clk_out for 10 us |
+| standby_pending | bands scaled to raise vhi, then vlo, before standby (fresh bench a level) | every level relocks on its kept band |
+| level_change_pending | bands scaled to raise vhi, then vlo, at the first level (fresh bench a step) | every adjacent step settles within 10 us and moves the first level's band one code |
+| warm_up | drift at a fixed code 0.2%/K with the plant's sign, calibrated at -40 C, warmed to 125 C over 600 us at level 6 | vhi or vlo rises and level 6 moves, and after each move every other level holds its calibrated code scaled by level 6's cumulative ratio; no band search, every clock interruption under 5 us, level 6 locked at 125 C, then every other level locks within 10 us |
+| reset_mid_run | none | rst_n mid-run returns the outputs to their reset state at the first reference edge and stops the ring within three, then a clean calibration and lock |
 
-The reach cases print the band's end frequency and the same figure for each half-unit leg (the band's frequency over 7 + code, 7 the fixed legs), and warm_up prints how many interruptions it counted and the longest.
+The reach cases print the band's end frequency and the same figure for each half-unit leg (the band's frequency over 7 + code, 7 the fixed legs), and warm_up prints the drift, whether the flags rose, level 6's moves, how many interruptions it counted and the longest.
 
 ## Tests
 
-`make test` runs the unit tests with ctest. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
+`make test` runs the unit tests with ctest. rtl.rescale runs the controller's rescale module in Icarus over a sequence of moves of an active level from code 24, with four other levels at 0, 2, 10 and 31 and one searched again midway, against codes worked by hand in model/tests/rescale_tb.sv. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
