@@ -58,9 +58,9 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | power at 600 MHz, same cycles | at most 14 mW at tt | 4.042 mW | 2.987 mW | 5.903 mW | loop | extracted ring and vcobias, other blocks schematic |
 | model_phase_step | at most 20% | 6.45% | 8.95% | 4.50% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | model_frequency_step | at most 20% | 14.76% | 13.67% | 16.02% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 15 |  |  | logic | RTL and model |
+| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 (revision 3b191da) |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
-| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.782 ns, 0.104 ns |  |  | flow | routed controller |
+| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.720 ns, 0.111 ns (revision 3b191da) |  |  | flow | routed controller |
 | logic_derate, logic_routing (no corner) | at least 5%, 0 violations | 5.00%, 0 |  |  | flow | routed controller |
 | lock_window_lead (project) | 0.7 to 1.6 ns | 1.097 ns | 1.544 ns | 0.799 ns | pfd_late | schematic |
 | lock_window_lag (project) | 0.7 to 1.6 ns | 1.003 ns | 1.456 ns | 0.751 ns | pfd_late | schematic |
@@ -74,7 +74,7 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
 | vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
 
-The controller was repaired after that run: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. Run through the model on that CI run's plant files (doc/runs.md, outside CI), the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner, no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
+The controller was repaired after that run, and the CI run of revision 3b191da (doc/runs.md) gave the same figures for every other row, with the logic and flow rows as marked: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. In that run the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner (the model), no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. In the CI run of revision e0e9a97 the bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
 
@@ -103,7 +103,7 @@ The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 
 
 ![vcobias layout](doc/plots/layout_vcobias.png)
 
-The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 23 minutes), which is also the sign-off's flow bench, run there on two threads. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision f89a341, before the controller's repairs, the routed controller held 2892 standard cells, 337 of them flip-flops, in a core of 322.56 × 321.30 µm, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. With the repairs, a `signoff sim` run of the flow bench on one thread gave 4890 standard cells, 459 of them flip-flops, and 27 681 fill cells in a core of 409.44 × 408.24 µm (167 150 µm²) and a die of 444.92 µm square, with 2.758 ns of setup and 0.087 ns of hold slack and no routing violations; the rescale's thresholds and the levels' leg counts are most of the growth. The picture below is of the release run of revision 0eef26b.
+The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 23 minutes), which is also the sign-off's flow bench, run there on two threads. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision f89a341, before the controller's repairs, the routed controller held 2892 standard cells, 337 of them flip-flops, in a core of 322.56 × 321.30 µm, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. With the repairs, the CI run of revision 3b191da (two threads) gave 4691 standard cells, 459 of them flip-flops, and 26 488 fill cells in a core of 403.20 × 400.68 µm (161 554 µm²) and a die of 438.74 µm square, with 2.720 ns of setup and 0.111 ns of hold slack and no routing violations; the rescale's thresholds and the levels' leg counts are most of the growth. The picture below is of the release run of revision 0eef26b.
 
 ![Routed controller](doc/plots/layout_ctrl.png)
 
@@ -136,6 +136,7 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - the detector's reset overlap, 0.35 ns at ff_cold and 0.68 ns at ss_hot against the plan's 0.4 to 0.6 ns;
 - the crossings outside the sign-off corners: on this design period linearity at ss_hot with bcs passives (2.00%) the loop at ff, 125 °C, 1.14 V, bcs (2.20 MHz, 61.8°) and the restart bench at all four crossings (skew at most 207 ps, first pulse at most 0.85 ns) are met, but vcobias's least vds − vdsat at ff, 125 °C, 1.14 V, bcs reads −4.1 mV in its sink diode, and pfd_late, pfdcp, the gate bench, biasref, duty and the divider were not rerun at the crossings;
 - two gaps in the output gate: the gate bench's 20 points a period are too far apart to land in the clock gate's latch window, so it also passed before clk_en was retimed, and the two retime flip-flops have no reset, so after power-up up to two full clk_out pulses can pass while clk_en is low;
-- CI's time, 96 minutes on 8 cores for revision f89a341 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower.
+- CI's time, 84 minutes on 8 cores for revision 3b191da and 96 for f89a341 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower;
+- of the controller's repairs, the pump is not steered during a level change with a band move pending (the row is met without it), the model's jitter lacks the edge paths, the pump's duty-scaled flicker, every device's hold leakage and vcobias's pole, and figures are still repeated outside the README and the datasheet.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

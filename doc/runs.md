@@ -12,7 +12,7 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 ## Controller band tracking, output gating and moves pending
 
-These runs are of the working tree after revision edc0adb, with the repaired controller (doc/controller.md) and the model's new cases. They were made outside CI.
+These runs are of the working tree after revision edc0adb, with the repaired controller (doc/controller.md) and the model's new cases, committed as revision 3b191da. They were made outside CI, and the CI run of 3b191da above repeated the model and logic figures.
 
 model/plant_tt.txt was written again by `make plant` (the model bench at tt through `signoff sim`, 8.3 minutes, with the ring and vcobias extracted), and its third line now names the view of each block. The logic bench on it (`build/bin/rtlogic model/plant_tt.txt`, 48 s of CPU) passed all 21 cases. warm_up, at 0.2%/K with the plant's sign (+2.4e-4/K measured at tt), raised the flags and moved level 6 four times, from band 20 to 16, with every other level at its calibrated code times the cumulative ratio after each move, four interruptions of clk_out of at most 1.78 µs, and no search. standby_pending relocked within 0.259 µs and level_change_pending within 1.86 µs. request_timing made 39 changes, and the edge nearest each change sampled a mixed code every time. With the same model, the earlier plant file and the controller of revision edc0adb, 8 of the cases failed: request_timing and count_alternating and reset_mid_run because lock rose one cycle before clk_en at the end of calibration, end_band_held with a clk_out interruption in the reference hit, phase_excursion because clk_en fell, late_limit_zero because LOCKCFG read 0x16 after a write of 0x10 (a late limit of 0 held), standby_pending because level 0 left standby on band 5, not its kept band 4 (relock 2.06 µs with vhi up), and warm_up because level 0 held band 5 where the cumulative ratio gives 4.
 
@@ -97,6 +97,10 @@ The benches' measurements in awk moved into the measurement library (meas/README
 scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, bulk, unordered drain-source pair and other parameters, compared as numbers, and sums junction areas and perimeters over the merged instances. On the present extraction every instance carries all four junction values and each file holds one subcircuit, so its output is byte for byte the old one (809 to 204 instances in the ring, 542 to 20 in vcobias, junction totals kept on every node), and the drawn block's vco bench at tt gave the same figures (period error 1.010%, 164.69 to 1081.02 MHz, Kvco 772.4 MHz/V at 0.5993 V; 726 s of CPU). The drawn block's configuration runs `benches/vco.sh linearity`, which skips the pushing run, about 8 s of CPU a corner.
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
+
+## CI run of revision 3b191da
+
+`.ci/run` on a clean clone of revision 3b191da, with the controller's repairs, took 5068 s (84 min) on 8 cores, with one model build and logic run beside it for about 3 minutes, and exited 0. 144 and 32 unit tests passed (rtl.rescale and the supply-step shape test among them). rintile_vco ended SIGNOFF PASS. rintile ended SIGNOFF OPEN: spec passed 37 of 38 items (vcobias_linearity open and listed) and the faults check caught 3 of 3, pump_release_early among them on the new logic bench. The logic bench passed 21 cases. The model bench gave relock_us 0.259, 0.319 and 0.279 µs and level_change_us 1.86, 1.64 and 1.76 µs at tt, ss_hot and ff_cold (1.74 and 1.72 µs at 125 °C), each the worst of runs with no flag and with vhi or vlo up. The largest supply step with no interruption of clk_out was 60 mV everywhere with both flags down, and 30 mV with vhi up (10 mV at ff_cold). The flow bench, on two threads, took 17.7 minutes and gave 2.720 ns of setup and 0.111 ns of hold slack with 4691 standard cells. The loop took 35.5, 34.3 and 26.9 minutes, and every other figure matched the run of f89a341.
 
 ## CI run of revision f89a341
 
