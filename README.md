@@ -74,7 +74,7 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
 | vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
 
-The controller was repaired after that run, and the CI run of revision 3b191da (doc/runs.md) gave the same figures for every other row, with the logic and flow rows as marked: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. In that run the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner (the model), no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
+The controller was repaired after that run, and the CI run of revision 3b191da (doc/runs.md) gave the same figures in every row except the logic and flow rows, marked in the table, and relock and level change, given below: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. In that run the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner (the model), no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. In the CI run of revision e0e9a97 the bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
 
