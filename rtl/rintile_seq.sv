@@ -594,7 +594,7 @@ module rintile_seq (
                 // the next level change or lost lock, unless the exit itself changes the level.
                 S_PARK: begin
                     if (!standby) begin
-                        if (valid[req_level] && req_level != active_level) begin
+                        if (change_level) begin
                             target_level <= req_level;
                             move_up      <= pending_up;
                             move_down    <= pending_down;
