@@ -11,7 +11,7 @@ module rintile_rescale (
     // A move from b to b' multiplies every leg count by (n + b')/(n + b), which in the log
     // domain adds log2(n + b') - log2(n + b) from one table. The steps of a run of moves
     // telescope, so a level holds log2(n + c) plus the log of the cumulative ratio to within
-    // the rounding of two table entries.
+    // the rounding of three table entries.
     localparam int FixedLegs = 7;
 
     // step_up[k] = log2(k + 1) - log2(k), each term rounded as rintile_leg_log rounds it, so that
