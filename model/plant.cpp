@@ -228,4 +228,11 @@ Plant read_plant(const std::string &path, bool with_noise) {
     return plant;
 }
 
+void scale_frequency(Plant &plant, double factor) {
+    for (PeriodLine &line : plant.band) {
+        line.p0 /= factor;
+        line.p1 /= factor;
+    }
+}
+
 }  // namespace rintile

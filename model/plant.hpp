@@ -76,4 +76,7 @@ struct Plant {
 // (noise.bias.device.NAME.a2 and .a3).
 Plant read_plant(const std::string &path, bool with_noise = true);
 
+// Scales every band's frequency by factor, as a drift or a changed die would
+void scale_frequency(Plant &plant, double factor);
+
 }  // namespace rintile

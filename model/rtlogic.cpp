@@ -27,13 +27,6 @@ std::string format(const char *pattern, double a = 0, double b = 0, double c = 0
 
 // PLANT CHANGES
 
-void scale_frequency(Plant &plant, double factor) {
-    for (PeriodLine &line : plant.band) {
-        line.p0 /= factor;
-        line.p1 /= factor;
-    }
-}
-
 // Every band a copy of the level's band, tuned so that the divider gives edges per 64 cycles at vmid
 void flat_bands(Plant &plant, int ndiv, double edges) {
     double hz = ndiv * plant.reference_hz * edges / 64;

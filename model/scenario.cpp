@@ -162,10 +162,7 @@ bool raise_flag(Bench &bench, int level, Flag flag) {
     double scale = ring.frequency(band, bench.loop.vctrl()) / ring.frequency(band, target);
     double step = std::pow(scale, 1.0 / 200);
     for (int k = 0; k < 200; ++k) {
-        for (PeriodLine &line : ring.band) {
-            line.p0 /= step;
-            line.p1 /= step;
-        }
+        scale_frequency(ring, step);
         bench.run_for(0.2e-6);
     }
     bench.run_for(5e-6);
