@@ -4,8 +4,8 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## refbuf
 - The bench lost its transient results once the DC sweep for the hysteresis ran, so every figure came out missing. Cause: a later analysis replaces the plot that the measures read. Fix: the transient figures are printed before the sweep.
-- One output inverter gave a 100 ps rise at tt, because the Schmitt stage's output is slow. Fix: a three-stage taper, 76 ps at ss_hot.
-- A retime clock taken from the driver chain's first node slowed ref_clk by about 130 ps, and a branch off the Schmitt output by 15 to 30 ps. Fix: the retime clock comes from a Schmitt copy of its own at twice the size with one inverter, which leads ref_clk by 61 to 123 ps over the corners and leaves ref_clk's delay within 2 ps.
+- One output inverter gave a 100 ps rise at tt, because the Schmitt stage's output is slow. Fix: a three-stage taper (its rise at each corner is in doc/runs.md, section 'Block benches at the corners, first loop').
+- A retime clock taken from the driver chain's first node slowed ref_clk by about 130 ps, and a branch off the Schmitt output by 15 to 30 ps. Fix: the retime clock comes from a Schmitt copy of its own at twice the size with one inverter, which leads ref_clk and leaves ref_clk's delay almost as it was (doc/runs.md, section 'Matched detector, re-centred restart, clock-gate retime and settling run').
 
 ## biasref
 - A plain NMOS mirror output moved 6% over the 0.4 V range of the pump's diode, and 4.5% even at 12 µm length. Fix: a cascode gated by vmid.
@@ -36,17 +36,17 @@ Each failure met while building the blocks, the controller and the model, with i
 - The clean stop had only 26 ps of margin at band 15, ff_cold, because an or2_1 driving the wide NAND enable devices took 260 ps. Fix: the OR folded into the NAND, en and held buffered, and the latch window closed on the fall of the divider tap, three stage delays before out5 rises.
 - ngspice stopped with "timestep too small" at a ring_en breakpoint in the stop check at ff_cold. Fix: the enable breakpoints moved by 13.7 ps.
 - The vco bench used `$0` where `BASH_SOURCE` was needed, and `1 * {vdd}` did not parse. Both fixed.
-- The restart skew reached −454 ps at ff_cold and 300 MHz, because the divider counted stage 2, whose first counted edge came seven stage delays after the enable. Fix: the divider taps stage 3 through a second input inverter (eight stage delays), now −169 to +77 ps over every level and corner.
+- The restart skew reached −454 ps at ff_cold and 300 MHz, because the divider counted stage 2, whose first counted edge came seven stage delays after the enable. Fix: the divider taps stage 3 through a second input inverter (eight stage delays). restart_skew in the README's Results gives the skew now.
 - With 2.5 ns of settling a step, the vco staircase read 2.0% period error on a band whose settled error is 0.76%, and lagged 2.5% at 0.84 V, because vb1 in vcobias settles over several ns and the ring adds a tail of about 10 ns. With 8 ns, ss_hot read 3.17%. Fix: 12 ns of settling a step.
 - Doubling the follower sinks (XMKO and XMKR) to speed up vcobias moved its operating point and worsened the settled linearity at ss_hot (2.78% against 2.56%), so it was not kept.
-- The output branches carried 179 µA at ss_hot and 0.36 V, under the 250 µA that the noise budget needs. Fix: 18 output units in place of 12 with the reference diodes scaled alike, 275 µA there and 557 µA at tt, at 1.67 mW for vcobias against its 1.2 mW budget.
+- The output branches carried 179 µA at ss_hot and 0.36 V, under the 250 µA that the noise budget needs. Fix: 18 output units in place of 12 with the reference diodes scaled alike, which brought the branches over 250 µA at ss_hot but took vcobias over its 1.2 mW budget (doc/runs.md, section 'Oscillator').
 - The I0 diode and sources (XMBD, XMB1, XMB2) were single 40 µm fingers and XMRS, XMKD, XMKR and XMKO single 20 µm fingers. The kit's PSP card gives a 40 µm finger 3.5 µA where four 10 µm fingers give 41.8 µA, so every figure that passed through vcobias came from devices outside the model's fitted range. Fix: every device in fingers of at most 10 µm, ratioed devices in equal fingers, checked on every circuit and both extractions by tests/finger_width.py.
-- In fingers, with the I0 sources at 1 µm and a follower between the square-law load and the output units, every device stayed 50 mV out of triode only from 0.41 to 0.555 V of vctrl over the three corners, and I0 fell 9 to 18% across 0.36 to 0.84 V at ss_hot. The input follower's gate-source voltage falls by about 0.1 V from −40 to 125 °C, which moves each corner's window, and XMB1, XMB2 and the output follower's sink ran out at the top at ss_hot. Fix: I0 sources at 3 µm (droop 0.9 to 1.2%), a wider pair at 1.5 µm, the output follower removed and the control range set to 0.44 to 0.74 V, where every device holds at least 57 mV at every corner.
+- In fingers, with the I0 sources at 1 µm and a follower between the square-law load and the output units, every device stayed 50 mV out of triode only from 0.41 to 0.555 V of vctrl over the three corners, and I0 fell 9 to 18% across 0.36 to 0.84 V at ss_hot. The input follower's gate-source voltage falls by about 0.1 V from −40 to 125 °C, which moves each corner's window, and XMB1, XMB2 and the output follower's sink ran out at the top at ss_hot. Fix: I0 sources at 3 µm, a wider pair at 1.5 µm, the output follower removed and the control range set to 0.44 to 0.74 V, over which the rows vcobias_i0_droop and vcobias_headroom are met at every corner (the README's Results).
 - With the ring's bias diodes made of leg units, as a mirror needs, the output branch's spread over corners reached the legs whole: 2.8:1 in current from ss_hot to ff_cold with the output follower, so that 600 MHz at ss_hot needed band 31 while band 0 at ff_cold already ran at 298.8 MHz (schematic vcobias, extracted ring). The follower's gate-source voltage falls with temperature and the output overdrive V0 with it. Fix: the load drives the output units directly, so V0 = vdd − Vtn − |Vtp| rises at ss_hot against ff_cold. The spread fell to 2.4:1, band 0 at ff_cold to 260 MHz, and 600 MHz at ss_hot moved to band 27 at 0.63 V.
 - Period linearity at ss_hot read 2.53% with x centred at V0/4 at tt, because the ring adds a convex bow of its own at ss_hot about as large as the bias's. Fix: fewer replica units put x a little under V0/4, which bends 1/I the other way at tt and ff_cold and straightens ss_hot: 2.04%, 1.01% and 1.43% at ss_hot, tt and ff_cold (schematic vcobias with 28 output units, extracted ring).
 - With the bias diodes in 16 leg units at 0.26 µm, the model put vcobias at 8.06 ps of the 9.28 ps jitter estimate at tt and 10.05 of 11.23 ps at tt run at 125 °C, led by XMND (21 to 27% of the bias's variance) and the I0 reference chain (XMBD, XMRM, XMOR, XMAR, 32%). Fix: the converter, its replica and references at twice the current in twice the fingers, and the output stage at 1.5 times (45 units, 24 leg units per diode).
 - XMBD, XMB1 and XMB2 were written and drawn as single 40 µm fingers of sg13_lv_pmos at l = 1 µm. The kit's model gives such a finger less current than one of 20 µm (3.5 against 16.3 µA at |vgs| 0.5 V and |vds| 0.8 V, tt), and four fingers of 10 µm 41.8 µA, so the simulated converter current and sink ratios are not those of the drawn sizes. A fingered copy draws 1.39 mW at tt against 1.74 mW and runs the ring 7 to 11% slower at tt. First listed as vcobias_fingers, then mended with the redesigned converter above, redrawn and extracted.
-- With the redesigned converter drawn and extracted, 600 MHz at ss_hot needed band 30 at 0.588 V, which left band tracking a single band upwards, while band 0 at ff_cold already ran at 261.5 MHz, 3% under the 270 MHz that the range's margin allows. A faster unit leg alone would take ff_cold past 270 MHz. Fix: 7 fixed half-unit legs in place of 8, with an off dummy at each row's end, and the bias diodes in 21 leg units in place of 24, so every leg carries 14% more current and band 0 keeps its frequency while the upper bands run faster. 600 MHz then sits in band 27 at 0.590 V at ss_hot, band 16 at 0.599 V at tt and band 8 at 0.577 V at ff_cold, with band 0 at ff_cold at 257.7 MHz (vco bench, extracted ring and vcobias).
+- With the redesigned converter drawn and extracted, 600 MHz at ss_hot needed band 30 at 0.588 V, which left band tracking a single band upwards, while band 0 at ff_cold already ran at 261.5 MHz, 3% under the 270 MHz that the range's margin allows. A faster unit leg alone would take ff_cold past 270 MHz. Fix: 7 fixed half-unit legs in place of 8, with an off dummy at each row's end, and the bias diodes in 21 leg units in place of 24, so every leg carries 14% more current and band 0 keeps its frequency while the upper bands run faster. The band and vctrl of 600 MHz at each corner, and band 0 at ff_cold, are in the README's Results (the Kvco row and range_low).
 - In the fingered vcobias layout the I0 sources, four rows of 10 µm fingers, failed the kit's LU.a rule (every part of a P+ diffusion in an n-well within 20 µm of an n-well tie) in their middle rows, because their only ties lay under the block and in the vdd rail. Fix: a tie row between the second and third rows, 0.9 µm more height.
 
 ## cp
@@ -54,18 +54,18 @@ Each failure met while building the blocks, the controller and the model, with i
 - The first cascode bias put the cascode in triode at vctrl = 0.36 V at ss_hot, and the reference cascode had no room under a 0.33 V mirror gate. Fix: a lower cascode bias and a mirror unit at higher overdrive (2/4 µm) with a wider cascode.
 - The PMOS feed to the NMOS side saw 0.8 V across it against about 0.47 V for the up source, which gave a ratio offset. Fix: a replica of the up switch in the feed's drain.
 - A five-transistor hold buffer fell 80 mV off when it had to carry 25 µA, and even with both branches idle it sat −20 to +28 mV off vctrl, which moved the locked phase by −90 to +54 ps over vctrl. Fix: a two-stage Miller buffer whose second stage runs at the load's current density, now within 2 mV.
-- PMOS drains on vctrl leak about 50 pA/µm at 125 °C, so a 4 µm preset PMOS alone gave 0.21 nA. Fix: a 1 µm preset PMOS and a 2 µm vctrl switch, 0.15 nA in total at ss_hot.
-- With 1/2 µm NMOS mirror units one mismatch seed reached 5.4% between up and dn. Fix: 2/4 µm units, 3.8% worst of 8 seeds.
-- With cp_en switching the current sources off, the first pulse after a close delivered only 25 to 33% of its steady charge at every corner (cp_pulse bench), because the pump was still starting. In the ss_hot loop the first dn pulse drew about 7 µA. Fix: the sources always run and cp_en only steers both branches to the hold buffer, 98.8 to 98.9% now.
+- PMOS drains on vctrl leak about 50 pA/µm at 125 °C, so a 4 µm preset PMOS alone gave 0.21 nA. Fix: a 1 µm preset PMOS and a 2 µm vctrl switch (leak in doc/runs.md, section 'Block benches at the corners, first loop').
+- With 1/2 µm NMOS mirror units one mismatch seed reached 5.4% between up and dn. Fix: 2/4 µm units (eight seeds in doc/runs.md, section 'Block benches at the corners, first loop').
+- With cp_en switching the current sources off, the first pulse after a close delivered only 25 to 33% of its steady charge at every corner (cp_pulse bench), because the pump was still starting. In the ss_hot loop the first dn pulse drew about 7 µA. Fix: the sources always run and cp_en only steers both branches to the hold buffer (pump_first_pulse in the README's Results).
 - With the enables behind the switches and nothing else, the node between them floated to 1.04 V while open at ss_hot and the leak rose from 0.15 to 0.18 nA. Fix: small keepers hold that node at the hold node.
 - Enables placed on vctrl either added drain leakage (0.26 nA with a 4 µm PMOS) or injected −0.6 fC at each close (91% first pulse at ss_hot). Fix: the enables stay behind the switches.
-- The series enable raised up_node by about 75 mV, so the replica in the NMOS feed no longer matched and the mismatch reached 2.59% at ss_hot. Fix: XMPFS narrowed to 0.25 µm, 1.29, 1.78 and 1.53% at tt, ss_hot and ff_cold.
+- The series enable raised up_node by about 75 mV, so the replica in the NMOS feed no longer matched and the mismatch reached 2.59% at ss_hot. Fix: XMPFS narrowed to 0.25 µm (pump_match in the README's Results).
 - The first cp_pulse bench read the currents 6% low, because vctrl had not settled within its 10 ns windows and the rest of the vctrl node took charge. Fix: isolated pulses 100 ns apart, windows that end 2 ns before the next edge, and the node's fitted capacitance added back.
 
 ## lpf
-- With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, at least 63.0° and 1.53 to 2.51 MHz over the corners.
-- With the extracted ring, Kvco at ss_hot rose to 609 MHz/V, and the model bench at ss_hot gave 59.9° at level 0 (2.49 MHz), with the blocks on vctrl adding 0.37 pF to the filter's 0.9 pF. Fix: C2 = 0.7 pF, which the model puts at 62.0° and 2.52 MHz there, from the same fitted plant with C2 changed.
-- With the control range at 0.44 to 0.74 V and the ring re-centred on the new bias, the 7.5 kΩ, 50 pF and 0.7 pF filter gave 59.8° at ff_cold, levels 4 to 6 (1.57 MHz), because its zero at 424 kHz gives too little lead at ff_cold's low bandwidth. Fix: C1 = 60 pF in eight plates, with the zero at 354 kHz. The model then gives at least 61.8° and 1.56 to 2.27 MHz at every level, corner and 125 °C run and at ff, 125 °C, 1.14 V, bcs.
+- With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, inside the bandwidth window with at least 60° at every corner (doc/runs.md, section 'Filter and phase margin').
+- With the extracted ring, Kvco at ss_hot rose to 609 MHz/V, and the model bench at ss_hot gave 59.9° at level 0 (2.49 MHz), with the blocks on vctrl adding 0.37 pF to the filter's 0.9 pF. Fix: C2 = 0.7 pF, which the model puts back over 60° there, from the same fitted plant with C2 changed (doc/runs.md, section 'Drawn ring and bias').
+- With the control range at 0.44 to 0.74 V and the ring re-centred on the new bias, the 7.5 kΩ, 50 pF and 0.7 pF filter gave 59.8° at ff_cold, levels 4 to 6 (1.57 MHz), because its zero at 424 kHz gives too little lead at ff_cold's low bandwidth. Fix: C1 = 60 pF in eight plates, with the zero at 354 kHz. The model then holds the plan's bandwidth and phase margin at every level, corner and 125 °C run and at ff, 125 °C, 1.14 V, bcs (the README's Results; doc/runs.md, section 'Redesigned converter and re-centred ring').
 
 ## vmon
 - A 10 mV/µs ramp added about 2.5 mV of comparator delay to each threshold, so the hysteresis read 24.5 mV. Fix: the bench ramps at 2.5 mV/µs.
@@ -73,12 +73,12 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## pfd
 - The locked phase sat 140 ps off, because up started its charge on a transmission gate and dn on an inverter. Fix: dn's phases come from Q_N, so both branches start on a transmission gate and end on an inverter, leaving 10 to 25 ps.
-- The late threshold was asymmetric (1.16 ns leading, 0.93 ns lagging at tt), because up's Q carried the output-phase load and ck_fb was lighter than ck_ref. Fix: a dummy transmission gate and inverter on dn's Q and a dummy inverter on ck_fb, now 1.057 and 1.043 ns.
+- The late threshold was asymmetric (1.16 ns leading, 0.93 ns lagging at tt), because up's Q carried the output-phase load and ck_fb was lighter than ck_ref. Fix: a dummy transmission gate and inverter on dn's Q and a dummy inverter on ck_fb (lock_window_lead and lock_window_lag in the README's Results).
 - The first lock-window chain set late at 0.3 ns, because the delay cells ran at 0.35 ns under their light load instead of the 0.42 ns assumed. Fix: buf_1, four dlygate4sd3 and one dlygate4sd2, about 1.6 ns at tt, which is the reset overlap plus 1 ns.
 - Default tolerances moved the measured late threshold by 0.1 ns and the edge times by ±20 ps. Fix: trtol = 1 in the sweep, a separate short delay run at reltol = 1e-4, and each point's error taken as the source offset plus an error calibrated once at zero offset.
 - The first late bench took 16.6 minutes because a 10 ps tstep capped the time step. Fix: a 200 ps maximum step in the sweep and the delays in a short run of their own, about 3.2 minutes.
 - Stretching the reset overlap to the plan's 0.4 ns at ff_cold with more gates took the first pulse after a restart at ss_hot to 1.075 ns, over its 1 ns, because gate delay spreads 1.9:1 between those corners. An RC onto the flip-flops' reset pins spread 1.6:1 or more, since its slow edge meets their own thresholds, and rhigh into the reset buffer, whose resistance falls with temperature, met both by 10 and 15 ps. Not kept; the overlap stays listed (doc/attempts/reset_overlap.md).
-- With the feedback through a copy of the reference's launch flip-flop, up still came out 20 ps narrower than dn at tt (23.6 ps at ss_hot), with both pins driven by the same edge. Cause: the kit flip-flop's Q_N pulse is about 12 ps wider than its Q pulse, and up's gate pair passes a rise about 10 ps more slowly than a fall. Fix: the up gate pair's PMOS (and its dummy on dn's Q) at twice the width, which leaves 8.7 to 14.8 ps.
+- With the feedback through a copy of the reference's launch flip-flop, up still came out 20 ps narrower than dn at tt (23.6 ps at ss_hot), with both pins driven by the same edge. Cause: the kit flip-flop's Q_N pulse is about 12 ps wider than its Q pulse, and up's gate pair passes a rise about 10 ps more slowly than a fall. Fix: the up gate pair's PMOS (and its dummy on dn's Q) at twice the width (pump_width_match in the README's Results).
 - The first width run aligned the pins by shifting the feedback source and left 1.9 ps of misalignment, and the two pins' different edge rates moved the launch clock-to-Q by about 5 ps. Fix: both pins carry the same load and see the same source edge.
 
 ## loop bench
@@ -86,7 +86,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - With the behavioural pfd, which has no retime flip-flop on ck_ref, the first compared edges were only 1.74 ns apart. Fix: the bench fails when the first error is under 2 ns; with the real blocks it is −2.7 to −2.8 ns.
 - In the sign-off netlist the clock-root load's kit cell was missing, because only our blocks' kit cells are supplied. Fix: the loop decks include the kit's cell library.
 - Before the phase step the transistor loop sat 200 ps off while the model sat at zero, and the lock window missed 300 ps. Cause: the preset came from fixed-code runs measured from 10 ns, while a ring started from rest runs up to 3% fast for about 20 ns, so the preset vctrl was 2 mV low and the loop was still integrating it when the step came. Fix: the fixed-code runs are measured from 30 ns.
-- The first settling run drove fb_clk from an ideal source, and the detector's launch flip-flop read that steep edge with a shorter clock-to-Q, so the settled error sat at 67 ps at tt. Fix: fb_clk is driven by a copy of the divider's output inverter, 43.6 to 44.7 ps.
+- The first settling run drove fb_clk from an ideal source, and the detector's launch flip-flop read that steep edge with a shorter clock-to-Q, so the settled error sat at 67 ps at tt. Fix: fb_clk is driven by a copy of the divider's output inverter (lock in the README's Results).
 - At a 200 ps maximum step the settling run read edges up to 13 ps off. Fix: a 33 ps maximum step, as in the transistor runs, for about 1.1 times the CPU.
 
 ## controller
@@ -117,15 +117,15 @@ Each failure met while building the blocks, the controller and the model, with i
 - With a fixed reference, ck_ref moved 20 to 40 ps from cycle to cycle at default tolerances, and the settled offset read about 17 ps low. Fix: reltol = 1e-4 in the pfdcp deck.
 - In the sign-off run, 8 of 60 pfdcp mismatch samples stopped with "timestep too small" on ref_in at a reference edge, and one sample's operating point failed. A 20 fF input wire, reltol = 1e-4 in place of chgtol and gear integration each still left one to three samples stopped there. Driving ref_clk directly through 1 kohm with refbuf's output edge (refbuf's delay only moves ck_ref, which the loop follows) still left 4 of 60 stopped at a reference edge, now on cp_en or ref_clk. Fix: direct drive, noopiter for the operating point, and a run stopped by "timestep too small" repeated with a smaller maximum step (2, then 1.7 and 1.3 ns), which all 60 samples then passed, 4 of them on the second step.
 - The XSPICE integrator and a d_osc with a dac_bridge needed about three times the time points of the B source, and trap with xmu = 0.4 stopped with "timestep too small" on ref_in, so the B source and plain trap were kept.
-- The duty cycle at clk_out sits near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passes it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Mismatch moves it by about ±0.3%.
+- The duty cycle at clk_out sat near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passed it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Fix: the first tap inverter skewed (see outbuf above).
 - pfdcp's oscillator line stepped vctrl within one run and read Kvco about 5% low, because 20 ns after a 100 mV step the period still moved 0.3% a cycle. Fix: each control voltage in a run of its own, started from rest.
 - With the detector before its matched launch, pfdcp's loop started about 200 ps from its settled phase and closed a fifth of the gap a cycle, so the window's drift read 17.4 ps against its 20 ps check. Fix: 10 settling cycles before the window.
 
 ## crossings
-- biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Lengthening XR1 raised every corner alike and moved tt by 1.9%. Fix: about 2 kΩ of rsil in series with a shorter XR1, which cuts the current's rise with temperature about tt: −22.3% there, +21.7% at ff_cold, tt within 0.1%.
-- The loop bandwidth reached 2.70 MHz at ff, 125 °C, 1.14 V and bcs (calculated), because Icp·Kvco·R moves 2.07:1 over the crossings. Listed, with a pump current that tracks 1/R of the filter's rppd as the mend.
-- Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed, with XRD at 10 µm as the mend found on vcobias alone.
-- The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz: 47.9 to 52.4% over the corners and crossings.
+- biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Lengthening XR1 raised every corner alike and moved tt by 1.9%. Fix: about 2 kΩ of rsil in series with a shorter XR1, which cuts the current's rise with temperature about tt and leaves tt in place (doc/runs.md, section 'Crossings', and doc/attempts/crossing_biasref.md, section 'Outcome').
+- The loop bandwidth reached 2.70 MHz at ff, 125 °C, 1.14 V and bcs (calculated), because Icp·Kvco·R moves 2.07:1 over the crossings. Listed then, with a pump current that tracks 1/R of the filter's rppd as the mend. With the redesigned ring and vcobias and the present filter the model meets it there (doc/runs.md, section 'Redesigned converter and re-centred ring').
+- Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed then, with XRD at 10 µm as the mend found on vcobias alone. The redesigned ring and vcobias meet it there (doc/runs.md, section 'Redesigned converter and re-centred ring').
+- The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz (duty_cycle in the README's Results, and doc/runs.md, section 'Crossings').
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
 - The restart bench has no noopiter yet: at the same crossing four of its seven level runs stopped at the operating point with "timestep too small" on ref_in. Listed; the restart bench does not run at the crossings.
 
@@ -144,7 +144,7 @@ Each failure met while building the blocks, the controller and the model, with i
 
 ## oscillator and bias settings
 - The vco bench's staircase first settled each vctrl step for 2.5 ns, which left large period errors. At ss_hot for band 16, 8 ns of settling read 3.04% period error, 12 ns 2.79% and 40 ns 2.56%, because the frequency lags a vctrl step by several ns through vcobias's least-current node and the ring's own tail. Fix: 12 ns of settling a step.
-- biasref's current fell 25.6% low at ss, −40 °C, 1.14 V with wcs passives, with the triode PMOS alone in its source resistance. Fix: about 2 kohm of rsil (+3100 ppm/K) in series, which gives −22.3 to +21.7% over the corners and crossings. 2.5 kohm lifted ff_cold to +24.0%.
+- biasref's current fell 25.6% low at ss, −40 °C, 1.14 V with wcs passives, with the triode PMOS alone in its source resistance. Fix: about 2 kohm of rsil (+3100 ppm/K) in series, which holds the corners and crossings inside ±25% (doc/attempts/crossing_biasref.md, section 'Outcome'). 2.5 kohm lifted ff_cold to +24.0%.
 
 ## controller band tracking and gating
 - The rescale of the other levels worked from their already rounded codes, so a level whose 7 + c was under half of the active level's 7 + b never moved and others overshot; at 0.2%/K of drift level 0 had no lock within 10 µs at 125 °C. Fix: each level keeps the logarithm of its leg count, to which each move adds the log of its exact ratio (design review R19).

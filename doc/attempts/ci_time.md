@@ -33,9 +33,9 @@ So the aim is out of reach with the rows that the specification holds on transis
 
 ## The run of e0e9a97
 
-With vcobias redesigned and the ring re-centred, `.ci/run` on a clean clone of revision e0e9a97 took 3010 s (50 min) on 8 cores. The ngspice CPU was 19 540 s (14 923 s in rintile's spec runs, 2260 s in the drawn block's vco runs and 2357 s in the faults). The loop at tt took 19.0 minutes and the vco command at ff_cold 15.4 minutes of its 30, about 23 on a machine 1.5 times slower. No bench was shortened for it, and the cause of the lower CPU against 9af37f7's 21 240 s was not looked into. The aim of 30 minutes on the slower machine is still missed.
+With vcobias redesigned and the ring re-centred, `.ci/run` on a clean clone of revision e0e9a97 took less wall time and less ngspice CPU than the run of 9af37f7, and its longest commands stayed inside their time-outs on a machine 1.5 times slower (doc/runs.md, section 'CI run of revision e0e9a97'). No bench was shortened for it, and the cause of the lower CPU was not looked into. The aim of 30 minutes on the slower machine is still missed.
 
 
 ## The run of f89a341
 
-With the matched detector, the settling run on ngspice and pfdcp's own ring runs, `.ci/run` on a clean clone of revision f89a341 took 5750 s (96 min) on 8 cores, with other work beside it for about 40 minutes (doc/runs.md). The ngspice CPU was 36 380 s, up from 19 540 s: the loop's settling run adds about 1150 s a corner, and pfdcp's ring runs, repeated for each of its 20 mismatch samples, raised that bench from 1326 to 4558 s. Cutting the separate lock run saved less than the settling run costs. The loop at tt took 43.0 of its 60 minutes and the vco command at ff_cold 22.7 of its 30 under that load. The aim of 30 minutes on a slower machine is still missed, and a 2-core machine would need about 5 hours of ngspice CPU time.
+With the matched detector, the settling run on ngspice and pfdcp's own ring runs, `.ci/run` on a clean clone of revision f89a341 took far longer, with other work beside it for part of the run, and its ngspice CPU nearly doubled against e0e9a97's (doc/runs.md, section 'CI run of revision f89a341'). The loop's settling run adds a long run at every corner, and pfdcp's ring runs repeat for each of its 20 mismatch samples. Cutting the separate lock run saved less than the settling run costs. Under that load the loop and vco commands still ended inside their time-outs. The aim of 30 minutes on a slower machine is still missed, and a 2-core machine would need hours of ngspice CPU time (the same section).

@@ -80,4 +80,4 @@ With the pump and filter of revision 9af37f7, the model's bandwidth over the sig
 
 ## The redesigned converter and filter
 
-With vcobias redesigned, the ring re-centred and the filter at 7.5 kΩ, 60 pF and 0.7 pF, the model bench at ff_hot_low (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics, the crossing added as a corner) gives 1.88 to 2.20 MHz and at least 61.8°, and the jitter estimate there is 9.435 ps. The crossing is met.
+With vcobias redesigned, the ring re-centred and the filter at 7.5 kΩ, 60 pF and 0.7 pF, the model bench at ff_hot_low (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics, the crossing added as a corner) holds the plan's bandwidth and phase margin at every level there (doc/runs.md, section 'Redesigned converter and re-centred ring'). The crossing is met.

@@ -67,4 +67,4 @@ So the goal is out of reach with this bias within the vcobias power budget. Reac
 
 ## The redesigned converter: met
 
-The converter, its replica and references now run at about four times their first current in 10 µm fingers, vcobias draws 2.368 mW at tt against the plan's new budget of 2.5 mW, and the output diodes are made of the ring's own leg units. The model bench (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) gives 7.628 ps at tt, 8.748 ps at ss_hot and 7.592 ps at ff_cold, and 9.418 and 8.851 ps at tt and ff_cold run at 125 °C. The bias gives 6.18, 6.96 and 6.56 ps of it, led by XMND (23 to 32% of the bias's variance), XMBD and XMO, and at tt and ff_cold by the band-4 and band-3 switches. The stretch goal is met at every corner, and the item leaves signoff/pending.
+The converter, its replica and references now run at about four times their first current in 10 µm fingers, vcobias stays inside the plan's new budget of 2.5 mW at tt, and the output diodes are made of the ring's own leg units. The model bench (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) meets the stretch goal at every corner. Its estimates and the bias's part of them are in doc/runs.md, section 'Redesigned converter and re-centred ring', and the CI run's in the README's Results. The bias is led by XMND (23 to 32% of the bias's variance), XMBD and XMO, and at tt and ff_cold by the band-4 and band-3 switches. The item leaves signoff/pending.

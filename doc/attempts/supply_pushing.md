@@ -52,4 +52,4 @@ The pushing is the supply term of the reciprocal-current law: the output current
 
 ## The redesigned converter
 
-The redesign keeps the output stage's square law, with the load driving the output units directly, so the supply term stays: 259, 259 and 230 %/V at tt, ss_hot and ff_cold (vco bench, `signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics), against Kvco/2 of 64, 72 and 45 %/V at the new Kvco. Relative to Kvco the pushing fell, from about five to about four times Kvco/2, because the narrower control range raised Kvco. The mend named in the analysis, a regulated rail for the output stage, was not tried.
+The redesign keeps the output stage's square law, with the load driving the output units directly, so the supply term stays (vco bench, `signoff sim` at each corner on the working design before its sign-off run, in doc/runs.md, section 'Redesigned converter and re-centred ring'; the CI run's pushing is in the README's Results). Relative to Kvco the pushing fell, from about five to about four times Kvco/2, because the narrower control range raised Kvco. The mend named in the analysis, a regulated rail for the output stage, was not tried.

@@ -31,18 +31,6 @@ Every row that the vco bench judges still holds in fingers, but 600 MHz at ss_ho
 
 ## Mend: the converter redesigned in fingers
 
-The mend was made. Every MOSFET of vcobias has fingers of at most 10 µm, ratioed devices share one finger width and length, and tests/finger_width.py checks every circuit and both extracted netlists in CI. The I0 diode and sources are 64 fingers of 10 by 3 µm, the converter runs at about four times its first current, the output follower is gone, and the control range is the 0.44 to 0.74 V that the stack holds. vcobias was redrawn and extracted, and the ring was re-centred on it (7 fixed half-unit legs, bias diodes of 21 leg units). Figures from `signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics:
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vcobias power at 0.59 V | 2.368 mW | 1.578 mW | 3.982 mW |
-| least vds − vdsat over 0.44 to 0.74 V | 122.8 mV (XMD1) | 57.2 mV (XMKD) | 96.5 mV (XMD1) |
-| I0 droop over the same span | 1.061% | 0.907% | 1.152% |
-| output branch at 0.44 V | 580 µA | 388 µA | 981 µA |
-| range, band 0 low to band 31 high | 164.7 to 1081.0 MHz | 117.2 to 807.0 MHz | 257.7 to 1540.8 MHz |
-| period linearity | 1.010% | 1.870% | 1.282% |
-| 600 MHz: band, vctrl, Kvco (vco bench) | 16, 0.599 V, 772 MHz/V | 27, 0.590 V, 865 MHz/V | 8, 0.577 V, 538 MHz/V |
-| jitter estimate at the corner, and run at 125 °C | 7.628 and 9.418 ps | 8.748 ps | 7.592 and 8.851 ps |
-| bandwidth and least phase margin over the levels | 1.86 to 2.09 MHz, 63.1° | 1.87 to 2.25 MHz, 62.0° | 1.56 to 1.69 MHz, 62.7° |
+The mend was made. Every MOSFET of vcobias has fingers of at most 10 µm, ratioed devices share one finger width and length, and tests/finger_width.py checks every circuit and both extracted netlists in CI. The I0 diode and sources are 64 fingers of 10 by 3 µm, the converter runs at about four times its first current, the output follower is gone, and the control range is the 0.44 to 0.74 V that the stack holds. vcobias was redrawn and extracted, and the ring was re-centred on it (7 fixed half-unit legs, bias diodes of 21 leg units). The figures of the redesigned vcobias and ring at each corner (power, headroom, I0 droop, output branch, range, period linearity, the 600 MHz band and Kvco, the jitter estimate, bandwidth and phase margin) are in doc/runs.md, section 'Redesigned converter and re-centred ring', from `signoff sim` on the working design before its sign-off run, and the CI run's in the README's Results.
 
 The item leaves signoff/pending. Its figures are rerun in CI by the vcobias, vco and model benches.

@@ -61,4 +61,4 @@ The converter was redesigned for the span that its stack holds (0.44 to 0.74 V),
 | ss_hot | 2.131% | 1.562% | 0.907% |
 | ff_cold | 2.197% | 1.740% | 1.152% |
 
-At the crossings the same bench gives 3.094% at ss, −40 °C, 1.14 V, wcs, 1.594% at ff_hot_low, 2.423% at ss_hot_bcs and 1.738% at ff_cold_wcs. The ring's period_linearity is 1.010, 1.870 and 1.282% at the three corners and 2.004% at ss_hot_bcs, inside the margins of 2.5% and 3%, where it was 2.953% and 3.425% before. So the droop set the ring's bow, but not vcobias's own law, which stays near 2% because x/V0 still moves over the corners as the analysis above says. Best figure: 2.18% at the worst corner (attempt 1), and 2.197% as built.
+At the crossings the same bench gives 3.094% at ss, −40 °C, 1.14 V, wcs, 1.594% at ff_hot_low, 2.423% at ss_hot_bcs and 1.738% at ff_cold_wcs. The ring's period_linearity now lies inside 2.5% at the three corners and 3% at ss_hot_bcs (the README's Results; doc/runs.md, section 'Redesigned converter and re-centred ring'), where it was 2.953% and 3.425% before. So the droop set the ring's bow, but not vcobias's own law, which stays near 2% because x/V0 still moves over the corners as the analysis above says. Best figure: 2.18% at the worst corner (attempt 1), and 2.197% as built.

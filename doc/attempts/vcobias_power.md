@@ -38,4 +38,4 @@ The output branches alone set the floor. Their current rises with vctrl and move
 
 ## The redesigned converter against the new budget
 
-The plan now budgets vcobias at 2.5 mW of a 7.4 mW total, since the jitter needs the converter at about three times its first current. The redesigned vcobias (I0 about four times the first cut, in 10 µm fingers, 45 output units) draws 2.368 mW at tt at vctrl 0.59 V, 1.578 mW at ss_hot and 3.982 mW at ff_cold, with its output branches at 388 µA or more at ss_hot (vcobias bench, `signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics). That meets the new budget at tt with 5% to spare, so the item leaves signoff/pending. The jitter stretch goal is met with it at every corner (doc/attempts/jitter_stretch.md).
+The plan now budgets vcobias at 2.5 mW of a 7.4 mW total, since the jitter needs the converter at about three times its first current. The redesigned vcobias (I0 about four times the first cut, in 10 µm fingers, 45 output units) meets the new budget at tt with 5% to spare and keeps its output branches over the 250 µA floor at ss_hot (vcobias bench, `signoff sim` at each corner on the working design before its sign-off run, figures in doc/runs.md, section 'Redesigned converter and re-centred ring'), so the item leaves signoff/pending. The jitter stretch goal is met with it at every corner (doc/attempts/jitter_stretch.md).
