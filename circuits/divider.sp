@@ -9,7 +9,7 @@ xsync sync sync_n retime_clk div_sync vdd vdd vss sg13g2_dfrbp_1
 * The counter counts rising edges of clk. The ring taps stage 3 for it, whose first rise after
 * a restart comes eight stage delays after the enable, which holds the restart skew near zero.
 XMIP clk_n clk vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ sg13g2_inv_2 size, the load the ring tap expects
-XMIN clk_n clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sg13g2_inv_2 size
+XMIN clk_n clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sg13g2_inv_2 size, with XMIP the load the ring tap expects
 XMBP clock clk_n vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ drives the counter's clock loads
 XMBN clock clk_n vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
 
@@ -35,7 +35,7 @@ XM0L d0 y0 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same as XM0K
 XM0M q0 reload vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds q0 low while the clock is low
 
 * stage 1, forced to q1 = 1, half rate, so small devices except the output
-XM1A a1 q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ two-high pull-up of x1
+XM1A a1 q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ two-high pull-up of x1, small at half rate
 XM1B x1 q0 a1 vdd sg13_lv_pmos w=0.6u l=0.13u $ same as XM1A
 XM1D x1 q1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ a whole phase to fall
 XM1F e1 reload vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ blocks the precharge while forced

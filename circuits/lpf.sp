@@ -18,7 +18,7 @@
 XR vctrl mid vss rppd w={rw} l={rl} b={rb} $ 1 um wide, one bend, two 13.8 um legs at 7.5 kohm
 
 * INTEGRATING CAPACITOR
-XC1a mid vss cap_cmim w={c1side} l={c1side} $ eight plates of 70.7 um at 60 pF
+XC1a mid vss cap_cmim w={c1side} l={c1side} $ eight plates of 70.7 um at 60 pF, each under the 5625 um2 plate limit
 XC1b mid vss cap_cmim w={c1side} l={c1side} $ same
 XC1c mid vss cap_cmim w={c1side} l={c1side} $ same
 XC1d mid vss cap_cmim w={c1side} l={c1side} $ same

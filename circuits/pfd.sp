@@ -28,7 +28,7 @@ XMDN dn_b vdd dn_qn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ gate pair about a
 XMDP dn_b vss dn_qn vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 $ same
 Xdni dn dn_qn vdd vss sg13g2_inv_1
 * Dummy load on dn Q, so the reset and lock-window logic see up and dn rise with the same delay.
-XMXN dn_q_load vdd dn_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ copy of the up gate pair
+XMXN dn_q_load vdd dn_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ copy of the up gate pair, so dn_q carries the load of up_q
 XMXP dn_q_load vss dn_q vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 m=1 $ same
 Xdqi dn_q_inv dn_q vdd vss sg13g2_inv_1
 
@@ -45,7 +45,7 @@ cw_rst_b rst_b vss 5f $ estimated wire, rst_b runs to both detector flip-flops
 * overlap and the sampling offset of the flip-flop, so late rises when the phase error alone
 * exceeds 1 ns at tt. The threshold follows the gate delay over corners.
 Xany any up_q dn_q vdd vss sg13g2_or2_1
-Xlw1 any_d1 any vdd vss sg13g2_buf_1 $ copy of the reset buffer
+Xlw1 any_d1 any vdd vss sg13g2_buf_1 $ copy of the reset buffer, so the clock follows the reset overlap
 Xlw2 any_d2 any_d1 vdd vss sg13g2_dlygate4sd3_1
 Xlw3 any_d3 any_d2 vdd vss sg13g2_dlygate4sd3_1
 Xlw4 any_d4 any_d3 vdd vss sg13g2_dlygate4sd3_1

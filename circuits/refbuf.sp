@@ -5,10 +5,10 @@
 * tt, about 250 mV of hysteresis.
 XMP1 pmid ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ twice the NMOS for mobility
 XMP2 sch ref_in pmid vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same as XMP1
-XMP3 pmid sch vss vdd sg13_lv_pmos w=1u l=0.13u $ half of XMP1
+XMP3 pmid sch vss vdd sg13_lv_pmos w=1u l=0.13u $ half of XMP1, for about 250 mV of hysteresis
 XMN1 nmid ref_in vss vss sg13_lv_nmos w=1u l=0.13u $ light load on the 1 kohm source
 XMN2 sch ref_in nmid vss sg13_lv_nmos w=1u l=0.13u $ same as XMN1
-XMN3 nmid sch vdd vss sg13_lv_nmos w=0.5u l=0.13u $ half of XMN1
+XMN3 nmid sch vdd vss sg13_lv_nmos w=0.5u l=0.13u $ half of XMN1, for about 250 mV of hysteresis
 
 * DRIVER CHAIN
 XMP4 first sch vdd vdd sg13_lv_pmos w=1u l=0.13u $ fanout of about 3 per stage

@@ -7,8 +7,8 @@
 * the ladder while its flag is up, which moves its threshold back toward vmid by about 20 mV.
 XRT vdd top vss rppd w=0.5u l=35.2u $ 18 kohm of hysteresis for vhi
 XR1 top tap_hi vss rppd w=0.5u l=492u $ 250 kohm, 2 uA through the ladder
-XR2 tap_hi tap_lo vss rppd w=0.5u l=216.4u $ 110 kohm
-XR3 tap_lo bottom vss rppd w=0.5u l=472.4u $ 240 kohm
+XR2 tap_hi tap_lo vss rppd w=0.5u l=216.4u $ 110 kohm, with XR3 puts tap_hi at 0.583 of vdd
+XR3 tap_lo bottom vss rppd w=0.5u l=472.4u $ 240 kohm, puts tap_lo at 0.40 of vdd
 XRB bottom vss vss rppd w=0.5u l=35.2u $ same as XRT, for vlo
 XMST top vhi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ shorts XRT while vhi is low
 XMSB bottom low_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ shorts XRB while vlo is low
@@ -27,7 +27,7 @@ XMHB high_x tap_hi high_tail vss sg13_lv_nmos w=4u l=1u ng=2 m=1 $ same as XMHA
 XMHLA high_d high_d vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMHLB high_x high_d vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMHO high_b high_x vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1 $ twice a load at the tail current
-XMHS high_b nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 $ tail current
+XMHS high_b nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 $ copy of XMHT, so XMHO at twice a load runs at the loads' density
 Xinvhi vhi high_b vdd vss sg13g2_inv_1
 
 * LOW COMPARATOR
@@ -39,6 +39,6 @@ XMLB low_d tap_lo low_tail vdd sg13_lv_pmos w=4u l=1u ng=2 m=1 $ same as XMLA
 XMLLA low_x low_d vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XMLLB low_d low_d vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XMLO low_b low_x vss vss sg13_lv_nmos w=4u l=2u ng=2 m=1 $ twice a load at the tail current
-XMLS low_b pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 $ tail current
+XMLS low_b pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 $ copy of XMLT, so XMLO at twice a load runs at the loads' density
 Xinvlo vlo low_b vdd vss sg13g2_inv_1
 .ends vmon
