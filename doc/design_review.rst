@@ -190,9 +190,9 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R26
      - The level-change row never ran with a band move pending, where the new level starts one band step off on the kept vctrl.
      - major
-     - The level-change row is run for every adjacent step with a move pending each way. The pump is not steered to the new vctrl during the stop, since with the ring stopped the detector can only pump up; the row is met without it where the model bench's figures show (README).
-     - the level-change row at every corner, whose model run now includes every step with vhi and with vlo up; the logic bench's level_change_pending
-     - yes: both in CI; the steering is not built and is listed in signoff/pending
+     - The level-change row is run for every adjacent step with a move pending each way. After a move down the pump is steered up during the stop, by cp_en with the ring stopped, for a count of cycles taken from the level's leg counts before and after the rescale. A move up is not steered, since with the ring stopped the detector can only pump up and the preset switch pulls vctrl down no faster than the loop (Controller notes, Band tracking).
+     - the level-change row at every corner, whose model run includes every step with vhi and with vlo up; the logic bench's level_change_pending, which also counts the steering cycles
+     - yes: both in CI; steering after a move up is not built and is listed in signoff/pending
    * - R27
      - The feedback's matching flip-flop moves the restart skew by its clock-to-Q, to about +339 ps at ss_hot with a first pulse of about 1.08 ns.
      - major

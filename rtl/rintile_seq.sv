@@ -37,10 +37,11 @@ module rintile_seq (
     localparam logic [8:0]  MOVE_CYCLES   = 9'd64;
     localparam logic [11:0] TARGET        = 12'd64;
     localparam logic [5:0]  FIXED_LEGS    = 6'd7;
+    localparam int          STEER_OCTAVE  = 62;     // up-pump cycles per octave of the level's frequency
 
     typedef enum logic [4:0] {
         S_BIAS, S_SEARCH_PRESET, S_SETTLE, S_COUNT, S_DECIDE,
-        S_STOP, S_MOVE, S_RESCALE, S_APPLY, S_PRESET, S_START, S_CLOSE,
+        S_STOP, S_MOVE, S_RESCALE, S_STEER, S_APPLY, S_PRESET, S_START, S_CLOSE,
         S_CHECK, S_SELECT, S_RUN, S_PARK, S_IDLE
     } state_t;
 
@@ -76,6 +77,11 @@ module rintile_seq (
     logic [8:0]  lost;             // cycles since lock was lost, held at MOVE_CYCLES
     logic        held;             // lock seen since the last restart
     logic [14:0] legs [7];         // log2(n + code) of each level, 3.12 fixed point, moved by every move
+    logic [3:0]  steer;            // cycles left with the pump pushing vctrl up during a stop
+
+    function automatic logic can_step(input logic [4:0] code, input logic up);
+        return up ? code != 5'd31 : code != 5'd0;
+    endfunction
 
     // TABLE ACCESS
     logic [4:0] active_code;
@@ -108,7 +114,7 @@ module rintile_seq (
 
     assign flag_up    = vhi | vlo | pending_up | pending_down;
     assign toward_top = vhi | (!vlo & pending_up);
-    assign can_move   = toward_top ? (active_code != 5'd31) : (active_code != 5'd0);
+    assign can_move   = can_step(active_code, toward_top);
     assign moved_code = move_up ? active_code + 5'd1 : active_code - 5'd1;
 
     // A level change takes a pending move with it. A lost lock with a flag up moves the band once,
@@ -118,6 +124,29 @@ module rintile_seq (
 
     assign change_level = req_level != active_level && valid[req_level];
     assign flag_move    = held && !lock && !moved && flag_up && (!in_window || lost == MOVE_CYCLES);
+
+    // STEERING
+    // A move down leaves the level to be started slow on the kept vctrl by the ratio of its leg
+    // counts before and after the rescale. With the ring stopped the detector pumps up from each
+    // reference edge, so k cycles of cp_en give k - 0.5 cycles of up current, sized to most of that
+    // ratio at the Kvco, pump current and filter of the tt plant. Nothing pumps down with the ring
+    // stopped, so a move up is left to the loop.
+    logic [4:0]  steer_from;
+    logic [4:0]  steer_to;
+    logic [14:0] steer_from_log;
+    logic [9:0]  steer_whole;
+    logic [3:0]  steer_cycles;
+
+    assign steer_from = target_level == active_level ? move_from : target_code;
+    assign steer_to   = target_level == active_level ? target_code : rescaled;
+
+    rintile_leg_log steer_leg_log (
+        .legs  (FIXED_LEGS + {1'b0, steer_from}),
+        .value (steer_from_log)
+    );
+
+    assign steer_whole  = 10'((22'(STEER_OCTAVE) * 22'(steer_from_log - new_log)) >> 12);
+    assign steer_cycles = steer_whole > 10'd14 ? 4'd15 : steer_whole[3:0] + 4'd1;
 
     // LEVEL SELECTION
     // Highest valid level at or below the request, so the clock never runs faster than asked.
@@ -188,7 +217,7 @@ module rintile_seq (
     logic [4:0] neighbour;
 
     assign toward_up    = vhi | (!vlo & slow[cal_level]);
-    assign neighbour_ok = toward_up ? (cal_code != 5'd31) : (cal_code != 5'd0);
+    assign neighbour_ok = can_step(cal_code, toward_up);
     assign neighbour    = toward_up ? cal_code + 5'd1 : cal_code - 5'd1;
 
     // LEG COUNT OF A NEW CODE
@@ -197,6 +226,7 @@ module rintile_seq (
         case (state)
             S_DECIDE: new_code = best;
             S_CHECK:  new_code = neighbour;
+            S_RESCALE: new_code = steer_to;
             default:  new_code = moved_code;
         endcase
     end
@@ -243,6 +273,7 @@ module rintile_seq (
             index         <= '0;
             lost          <= '0;
             held          <= 1'b0;
+            steer         <= '0;
             for (int level = 0; level < 7; level++) begin
                 legs[level] <= '0;
             end
@@ -261,6 +292,13 @@ module rintile_seq (
         end else begin
             if (recal) begin
                 recal_pending <= 1'b1;
+            end
+
+            if (steer != '0) begin
+                steer <= steer - 4'd1;
+                if (steer == 4'd1) begin
+                    pump_close <= 1'b0;
+                end
             end
 
             // RECALIBRATION
@@ -405,12 +443,13 @@ module rintile_seq (
                 // each holds its calibrated count times the cumulative ratio since its own search.
                 S_MOVE: begin
                     moved <= target_level == active_level;
-                    if (move_up ? (active_code != 5'd31) : (active_code != 5'd0)) begin
+                    if (can_step(active_code, move_up)) begin
                         move_from                    <= active_code;
                         codes[5 * active_level +: 5] <= moved_code;
                         legs[active_level]           <= new_log;
                         ends[active_level]           <= 1'b0;
-                        index                        <= '0;
+                        index                        <= target_level;
+                        timer                        <= 9'd6;
                         state                        <= S_RESCALE;
                     end else begin
                         ends[active_level] <= 1'b1;
@@ -418,16 +457,31 @@ module rintile_seq (
                     end
                 end
 
+                // The walk starts at the level to be started, so the pump can be steered from the
+                // first cycle.
                 S_RESCALE: begin
                     if (index != active_level && valid[index]) begin
                         codes[5 * index +: 5] <= rescaled;
                         legs[index]           <= rescaled_legs;
                         ends[index]           <= rescaled_clamped;
                     end
-                    if (index == 3'd6) begin
-                        state <= S_APPLY;
+                    if (index == target_level && move_down && steer_to < steer_from) begin
+                        pump_close <= 1'b1;
+                        steer      <= steer_cycles;
+                    end
+                    index <= index == 3'd6 ? '0 : index + 3'd1;
+                    if (timer != '0) begin
+                        timer <= timer - 9'd1;
+                    end else if (steer > 4'd1) begin
+                        state <= S_STEER;
                     end else begin
-                        index <= index + 3'd1;
+                        state <= S_APPLY;
+                    end
+                end
+
+                S_STEER: begin
+                    if (steer <= 4'd1) begin
+                        state <= S_APPLY;
                     end
                 end
 

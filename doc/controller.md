@@ -22,7 +22,7 @@ The controller (rtl/, top module rintile_ctrl) calibrates the oscillator bands a
 | rst_n | in | asynchronous reset, released through a reset synchroniser (two flip-flops) |
 | fb_clk | in | divider output, clocks the Gray counter |
 | late | in | lock-window flag of the pfd, asynchronous |
-| vhi, vlo | in | vmon flags, vctrl above about 0.80 V or below about 0.40 V, asynchronous |
+| vhi, vlo | in | vmon flags, vctrl above 0.583 or below 0.40 of vdd (0.70 and 0.48 V at 1.2 V), asynchronous |
 | level_req[2:0], standby_req | in | requests from a clock that runs in standby. Level 7 is ignored. |
 | reg_addr[3:0], reg_wdata[7:0], reg_we | in | register writes |
 | reg_rdata[7:0] | out | register reads, a combinational function of reg_addr and the registers |
@@ -78,7 +78,7 @@ ring_en and div_sync are retimed beside the ring on the next rising edge of ref_
 | e | clk_en and lock low |
 | e + 1 | pump opens, cp_en falls at e + 1.5 |
 | e + 2 | ring_en and div_sync low |
-| e + 3 | standby parks here. A band move, when due, adds 8 cycles from here (1 when the code is already at 0 or 31). |
+| e + 3 | standby parks here. A band move, when due, adds 8 cycles from here, or k + 2 when the pump is steered for k cycles and that is longer (1 when the code is already at 0 or 31). |
 | e + 4 | band, ndiv and preset applied, level in force updated |
 | e + 5 | ring_en and div_sync high (edge k), or 256 cycles later when vctrl is preset first |
 | e + 6 | cp_en rises at e + 6.5 (k + 1.5) |
@@ -97,11 +97,16 @@ While the level in force is locked, the controller keeps the state of vhi and vl
 
 A standby exit to the same level restarts on the kept band and vctrl, and a move still pending waits, because a moved band costs the relock. A level whose move would pass band 0 or 31 stays where it is and its bit in ENDS is set. A lost lock then makes no restart for the move.
 
-Each level holds the base-2 logarithm of its leg count 7 + c, 7 being the ring's fixed half-unit legs, in 15 bits with 12 fraction bits. When the active level moves from code b to b', log2(7 + b') − log2(7 + b) is added to every other valid level, both terms from one table built at elaboration, and the level's code becomes the count that its logarithm rounds to, less 7, held to 0 to 31: the code c for which log2(7 + c − 0.5) ≤ x < log2(7 + c + 0.5). A code held at an end sets that level's ENDS bit. The steps of a run of moves telescope, so each level holds log2 of its calibrated count times the cumulative ratio of the active level's moves since its own search, to within the rounding of three table entries (about 3e-4 of a leg count). A low level under a high active level therefore moves as often as the ratio asks, and a level searched again starts from its new code. The rescale walks the seven entries one a cycle.
+Each level holds the base-2 logarithm of its leg count 7 + c, 7 being the ring's fixed half-unit legs, in 15 bits with 12 fraction bits. When the active level moves from code b to b', log2(7 + b') − log2(7 + b) is added to every other valid level, both terms from one table built at elaboration, and the level's code becomes the count that its logarithm rounds to, less 7, held to 0 to 31: the code c for which log2(7 + c − 0.5) ≤ x < log2(7 + c + 0.5). A code held at an end sets that level's ENDS bit. The steps of a run of moves telescope, so each level holds log2 of its calibrated count times the cumulative ratio of the active level's moves since its own search, to within the rounding of three table entries (about 3e-4 of a leg count). A low level under a high active level therefore moves as often as the ratio asks, and a level searched again starts from its new code. The rescale walks the seven entries one a cycle, starting with the level to be started.
 
 A lost lock with both flags down waits for the loop to pull in again, and lock re-asserts by itself. If lock has not returned 400 cycles (8 µs) after it was lost or after the restart, that is when a moved band still fails, when a level at an end fails or when the loop fails with both flags down, the level is searched again. That search presets vctrl for 256 cycles, runs the trials and the lock trial with its one retry, and marks the level invalid when both fail. The level in force is then chosen again as at the end of calibration.
 
-A level change with a move pending starts one band step off on the kept vctrl. The pump is not steered toward the new vctrl during the stop, so the loop takes that step out after the restart (see the level-change figures in the README).
+A move restarts on the kept vctrl, so the level to be started is off by the ratio of its leg counts before and after the rescale, about one band step (5.6% at code 10) when its code changed by one, and not at all when its rounded code stayed. After a move down (vlo, vctrl low) its code is smaller and the new vctrl must be higher. The pump is then steered up during the stop:
+- In the first cycle of the rescale walk, the steps k = ⌊62 (log2(7 + c) − log2(7 + c'))⌋ + 1, held to 15, are taken from the level's codes c before and c' after the rescale.
+- cp_en is raised for k cycles while the ring and divider are stopped. The detector sees only reference edges, so it pumps up from the first of them for k − 0.5 cycles, and it is reset when cp_en falls.
+- The constant 62 is about 0.8 of the pump cycles per octave of frequency on the tt plant (Kvco, the up current and C1 + C2 at vctrl 0.44 V), and under the full figure on each corner plant of the CI run of revision 3b191da (0.6 to 1.0 of it), so the steering takes out most of the step without passing it there.
+
+After a move up (vhi) the new vctrl is lower, and nothing can pull it down during the stop: the detector needs feedback edges to pump down, and the preset switch, through its own 3 kΩ and the 7.8 kΩ zero resistor from 0.70 V toward vmid, removes only about 3 mV a cycle, so one band step would take 10 to 25 cycles, about what the loop takes to remove it. A move up is therefore left to the loop. The level-change figures with moves pending both ways are in the README and doc/runs.md.
 
 ## Output gating
 
@@ -135,6 +140,7 @@ A recalibration clears the band table, ENDS, ready and cal_err, and runs the sea
 | lock trial, and the wait for a lost lock | 400 | 8 µs |
 | wait before a lost lock with a flag up moves the band | 64 | 1.28 µs |
 | lock detector window | 16 | 320 ns |
+| pump steered up after a move down | 1 to 15 | 20 to 300 ns |
 
 ## Checks
 
