@@ -4,11 +4,12 @@ module rintile_leg_log (
     output logic [14:0] value          // log2(legs), 3.12 fixed point, 0 outside 6 to 39
 );
 
+    import rintile_fixed_pkg::log2_fixed;
+
     logic [14:0] table_ [64];
 
     for (genvar k = 0; k < 64; k++) begin : g_entry
-        localparam logic [14:0] Entry = (k < 6 || k > 39) ? 15'd0
-                                      : 15'($rtoi($ln(real'(k)) / $ln(2.0) * 4096.0 + 0.5));
+        localparam logic [14:0] Entry = (k < 6 || k > 39) ? 15'd0 : log2_fixed(real'(k));
         assign table_[k] = Entry;
     end
 

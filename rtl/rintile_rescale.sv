@@ -8,20 +8,21 @@ module rintile_rescale (
     output logic        clamped        // code_new is held at an end
 );
 
+    import rintile_fixed_pkg::log2_fixed;
+
     // A move from b to b' multiplies every leg count by (n + b')/(n + b), which in the log
     // domain adds log2(n + b') - log2(n + b) from one table. The steps of a run of moves
     // telescope, so a level holds log2(n + c) plus the log of the cumulative ratio to within
     // the rounding of three table entries.
     localparam int FixedLegs = 7;
 
-    // step_up[k] = log2(k + 1) - log2(k), each term rounded as rintile_leg_log rounds it, so that
-    // a move and its return cancel exactly
+    // step_up[k] = log2(k + 1) - log2(k), both terms rounded by log2_fixed as in rintile_leg_log,
+    // so that a move and its return cancel exactly
     logic [14:0] step_up [64];
 
     for (genvar k = 0; k < 64; k++) begin : g_step
-        localparam int Low  = $rtoi($ln(real'(k)) / $ln(2.0) * 4096.0 + 0.5);
-        localparam int High = $rtoi($ln(real'(k + 1)) / $ln(2.0) * 4096.0 + 0.5);
-        localparam logic [14:0] Entry = (k < 6 || k > 38) ? 15'd0 : 15'(High - Low);
+        localparam logic [14:0] Entry = (k < 6 || k > 38) ? 15'd0
+                                      : log2_fixed(real'(k + 1)) - log2_fixed(real'(k));
         assign step_up[k] = Entry;
     end
 
@@ -42,7 +43,7 @@ module rintile_rescale (
     logic [4:0]  count;
 
     for (genvar c = 0; c < 33; c++) begin : g_threshold
-        localparam logic [14:0] Entry = 15'($rtoi($ln(real'(FixedLegs + c) - 0.5) / $ln(2.0) * 4096.0 + 0.5));
+        localparam logic [14:0] Entry = log2_fixed(real'(FixedLegs + c) - 0.5);
         assign threshold[c] = Entry;
     end
 

@@ -1,6 +1,8 @@
 // Rescaling of the other levels' codes over a sequence of band moves, against codes worked by hand.
 module rescale_tb;
 
+    import rintile_fixed_pkg::log2_fixed;
+
     localparam int N = 7;  // fixed half-unit legs
 
     logic [14:0] legs;
@@ -30,7 +32,7 @@ module rescale_tb;
     int          failures = 0;
 
     task automatic search(input int slot, input int c);
-        held[slot]   = 15'($rtoi($ln(real'(N + c)) / $ln(2.0) * 4096.0 + 0.5));
+        held[slot]   = log2_fixed(real'(N + c));
         code[slot]   = 5'(c);
         at_end[slot] = 1'b0;
     endtask

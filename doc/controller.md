@@ -11,8 +11,11 @@ The controller (rtl/, top module rintile_ctrl) calibrates the oscillator bands a
 | rintile_edge_counter.sv | rintile_edge_counter | Gray count synchronised into ref_clk, divider edges per reference cycle |
 | rintile_request.sv | rintile_request | level_req and standby_req synchronised and accepted |
 | rintile_rescale.sv | rintile_rescale | band code of another level after a band move |
+| rintile_fixed_pkg.sv | rintile_fixed_pkg (package) | base-2 logarithm rounded to 3.12 fixed point, for the tables of the leg-count logarithm and the rescale |
 | rintile_regs.sv | rintile_regs | register block |
 | rintile_sync.sv, rintile_reset_sync.sv | | two-stage synchroniser, reset synchroniser |
+
+Every tool reads rtl/*.sv in name order. The package's name sorts ahead of rintile_leg_log.sv and rintile_rescale.sv, which import it, so it is read before them.
 
 ## Ports
 
