@@ -170,6 +170,27 @@ bool raise_flag(Bench &bench, int level, Flag flag) {
     return bench.locked_at(level) && (flag == Flag::high ? status.vhi : status.vlo);
 }
 
+namespace {
+
+enum class Start { locked, calibration_failed, lock_failed };
+
+// A fresh bench calibrated, locked at the level and its flag raised. A failed calibration ends the
+// caller's run, and a failed lock only its part at this level.
+Start start_flagged(Bench &bench, int level, Flag flag, const char *lock_failure, std::vector<std::string> &notes) {
+    if (!bench.cold_start() || bench.controller.cal_err()) {
+        notes.push_back("calibration failed");
+        return Start::calibration_failed;
+    }
+    bench.request(level, false);
+    if (!bench.wait_lock(level, 100e-6) || !raise_flag(bench, level, flag)) {
+        notes.push_back(format(lock_failure, level));
+        return Start::lock_failed;
+    }
+    return Start::locked;
+}
+
+}  // namespace
+
 // RELOCK AFTER STANDBY
 
 namespace {
@@ -231,13 +252,10 @@ std::vector<double> relock_times_pending(const Plant &plant, Flag flag, std::vec
     std::vector<double> times;
     for (int level = 0; level < level_count; ++level) {
         Bench bench(plant);
-        if (!bench.cold_start() || bench.controller.cal_err()) {
-            notes.push_back("calibration failed");
-            return times;
-        }
-        bench.request(level, false);
-        if (!bench.wait_lock(level, 100e-6) || !raise_flag(bench, level, flag)) {
-            notes.push_back(format("level %.0f did not lock with its flag up before standby", level));
+        Start start =
+            start_flagged(bench, level, flag, "level %.0f did not lock with its flag up before standby", notes);
+        if (start == Start::calibration_failed) return times;
+        if (start == Start::lock_failed) {
             times.push_back(-1);
             continue;
         }
@@ -301,13 +319,9 @@ std::vector<LevelStep> level_changes_pending(const Plant &plant, Flag flag, std:
     std::vector<LevelStep> steps;
     for (const auto &[from, to] : adjacent_steps()) {
         Bench bench(plant);
-        if (!bench.cold_start() || bench.controller.cal_err()) {
-            notes.push_back("calibration failed");
-            return steps;
-        }
-        bench.request(from, false);
-        if (!bench.wait_lock(from, 100e-6) || !raise_flag(bench, from, flag)) {
-            notes.push_back(format("level %.0f did not lock with its flag up", from));
+        Start start = start_flagged(bench, from, flag, "level %.0f did not lock with its flag up", notes);
+        if (start == Start::calibration_failed) return steps;
+        if (start == Start::lock_failed) {
             steps.push_back({from, to, -1});
             continue;
         }
