@@ -423,31 +423,38 @@ std::string late_limit_zero(const Plant &plant) {
     return first_violation(bench);
 }
 
-// Standby with a move pending at every level, both flags: the exit keeps the band
-std::string standby_pending(const Plant &plant) {
+// A pending-move run with vhi up, then with vlo up. The pattern takes the flag's name and the
+// worst time in us, and is printed before the run's first note fails the case.
+using FlagRun = std::function<std::vector<double>(Flag, std::vector<std::string> &)>;
+
+std::string each_flag(const char *pattern, const FlagRun &run) {
     for (Flag flag : {Flag::high, Flag::low}) {
         std::vector<std::string> notes;
-        std::vector<double> times = relock_times_pending(plant, flag, notes);
+        std::vector<double> times = run(flag, notes);
         double worst = 0;
         for (double time : times) worst = std::max(worst, time);
-        std::printf("standby with %s up: relock at most %.3f us\n", flag == Flag::high ? "vhi" : "vlo", worst * 1e6);
+        std::printf(pattern, flag == Flag::high ? "vhi" : "vlo", worst * 1e6);
         if (!notes.empty()) return notes.front();
     }
     return "";
 }
 
+// Standby with a move pending at every level, both flags: the exit keeps the band
+std::string standby_pending(const Plant &plant) {
+    return each_flag("standby with %s up: relock at most %.3f us\n", [&](Flag flag, std::vector<std::string> &notes) {
+        return relock_times_pending(plant, flag, notes);
+    });
+}
+
 // Every adjacent level change with a move pending each way: the band of the first level moves
 std::string level_change_pending(const Plant &plant) {
-    for (Flag flag : {Flag::high, Flag::low}) {
-        std::vector<std::string> notes;
+    return each_flag("level change with %s up: at most %.3f us\n", [&](Flag flag, std::vector<std::string> &notes) {
         std::vector<LevelStep> steps = level_changes_pending(plant, flag, notes);
-        double worst = 0;
-        for (const LevelStep &step : steps) worst = std::max(worst, step.time_s);
-        std::printf("level change with %s up: at most %.3f us\n", flag == Flag::high ? "vhi" : "vlo", worst * 1e6);
-        if (!notes.empty()) return notes.front();
-        if (steps.size() != 2 * (level_count - 1)) return "not every step ran";
-    }
-    return "";
+        if (steps.size() != 2 * (level_count - 1)) notes.push_back("not every step ran");
+        std::vector<double> times;
+        for (const LevelStep &step : steps) times.push_back(step.time_s);
+        return times;
+    });
 }
 
 // Calibrated at -40 C, warmed to 125 C in 600 us at level 6, then every level at 125 C. The drift
