@@ -446,13 +446,35 @@ std::string standby_pending(const Plant &plant) {
     });
 }
 
-// Every adjacent level change with a move pending each way: the band of the first level moves
+// Pump cycles of the stop's steering, as the controller notes give them: after a move down, 62
+// cycles an octave of the started level's leg count, rounded as the controller rounds log2
+int steer_cycles(int before, int after, bool down) {
+    if (!down || after >= before) return 0;
+    auto log2_fixed = [](int legs) { return int(std::log2(double(legs)) * 4096 + 0.5); };
+    int whole = 62 * (log2_fixed(fixed_legs + before) - log2_fixed(fixed_legs + after)) >> 12;
+    return std::min(whole + 1, 15);
+}
+
+// Every adjacent level change with a move pending each way: the band of the first level moves, and
+// the pump is steered up during the stop after a move down
 std::string level_change_pending(const Plant &plant) {
     return each_flag("level change with %s up: at most %.3f us\n", [&](Flag flag, std::vector<std::string> &notes) {
         std::vector<LevelStep> steps = level_changes_pending(plant, flag, notes);
         if (steps.size() != 2 * (level_count - 1)) notes.push_back("not every step ran");
         std::vector<double> times;
-        for (const LevelStep &step : steps) times.push_back(step.time_s);
+        int steered = 0, most = 0;
+        for (const LevelStep &step : steps) {
+            times.push_back(step.time_s);
+            int expected = steer_cycles(step.code_before, step.code_after, flag == Flag::low);
+            if (step.steer_cycles != expected) {
+                notes.push_back(format("level %.0f to %.0f steered the pump %.0f cycles, not %.0f", step.from, step.to,
+                                       step.steer_cycles, expected));
+            }
+            steered += step.steer_cycles > 0;
+            most = std::max(most, step.steer_cycles);
+        }
+        std::printf("level change with %s up: %d of %zu steps steered, at most %d cycles\n",
+                    flag == Flag::high ? "vhi" : "vlo", steered, steps.size(), most);
         return times;
     });
 }

@@ -274,13 +274,17 @@ std::vector<double> relock_times_pending(const Plant &plant, Flag flag, std::vec
 namespace {
 
 // Time from a request for the level to the frequency within 1% of its target with lock asserted
-double step_time(Bench &bench, int from, int to, std::vector<std::string> &notes) {
+LevelStep step_time(Bench &bench, int from, int to, std::vector<std::string> &notes) {
+    LevelStep step{from, to, -1};
+    step.code_before = bench.controller.table_code(to);
     double start = bench.loop.now(), target = bench.plant.level_hz(to);
     double last_cycles = bench.loop.ring_cycles(), last_time = start;
     double settled = -1;
     bench.request(to, false);
     while (bench.loop.now() < start + 10e-6) {
         bench.run_for(bench.period());
+        const Controls &controls = bench.loop.applied();
+        if (controls.cp_en && !controls.ring_en) ++step.steer_cycles;
         double hz = (bench.loop.ring_cycles() - last_cycles) / (bench.loop.now() - last_time);
         last_cycles = bench.loop.ring_cycles();
         last_time = bench.loop.now();
@@ -288,8 +292,10 @@ double step_time(Bench &bench, int from, int to, std::vector<std::string> &notes
         if (!good) settled = -1;
         else if (settled < 0) settled = bench.loop.now() - bench.period();
     }
+    step.code_after = bench.controller.table_code(to);
     if (settled < 0) notes.push_back(format("level %.0f to %.0f did not settle in 10 us", from, to));
-    return settled < 0 ? -1 : settled - start;
+    else step.time_s = settled - start;
+    return step;
 }
 
 std::vector<std::pair<int, int>> adjacent_steps() {
@@ -310,7 +316,7 @@ std::vector<LevelStep> level_changes(Bench &bench, std::vector<std::string> &not
     }
     for (const auto &[from, to] : adjacent_steps()) {
         bench.run_for(3e-6 + 0.37 * bench.period());
-        steps.push_back({from, to, step_time(bench, from, to, notes)});
+        steps.push_back(step_time(bench, from, to, notes));
     }
     return steps;
 }
@@ -327,7 +333,7 @@ std::vector<LevelStep> level_changes_pending(const Plant &plant, Flag flag, std:
         }
         int band = bench.controller.table_code(from);
         bench.run_for(0.37 * bench.period());
-        steps.push_back({from, to, step_time(bench, from, to, notes)});
+        steps.push_back(step_time(bench, from, to, notes));
         int moved = bench.controller.table_code(from) - band;
         if (moved != (flag == Flag::high ? 1 : -1) && !bench.controller.at_end(from)) {
             notes.push_back(format("level %.0f moved by %.0f bands on its change to %.0f", from, moved, to));

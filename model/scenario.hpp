@@ -82,6 +82,8 @@ std::vector<double> relock_times_pending(const Plant &plant, Flag flag, std::vec
 struct LevelStep {
     int from, to;
     double time_s;
+    int code_before = 0, code_after = 0;  // the started level's band code
+    int steer_cycles = 0;                 // reference periods with cp_en high and ring_en low
 };
 std::vector<LevelStep> level_changes(Bench &bench, std::vector<std::string> &notes);
 // The same from a fresh calibration a step, with the flag raised at the first level, so that its

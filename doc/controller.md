@@ -11,6 +11,7 @@ The controller (rtl/, top module rintile_ctrl) calibrates the oscillator bands a
 | rintile_edge_counter.sv | rintile_edge_counter | Gray count synchronised into ref_clk, divider edges per reference cycle |
 | rintile_request.sv | rintile_request | level_req and standby_req synchronised and accepted |
 | rintile_rescale.sv | rintile_rescale | band code of another level after a band move |
+| rintile_leg_log.sv | rintile_leg_log | base-2 logarithm of a leg count, from a table |
 | rintile_fixed_pkg.sv | rintile_fixed_pkg (package) | base-2 logarithm rounded to 3.12 fixed point, for the tables of the leg-count logarithm and the rescale |
 | rintile_regs.sv | rintile_regs | register block |
 | rintile_sync.sv, rintile_reset_sync.sv | | two-stage synchroniser, reset synchroniser |
@@ -151,7 +152,7 @@ A recalibration clears the band table, ENDS, ready and cal_err, and runs the sea
 |---|---|---|
 | lint | `verilator --lint-only -Wall rtl/*.sv --top-module rintile_ctrl` | clean, one waiver for the unused bits 7..6 of reg_wdata |
 | Icarus | `iverilog -g2012 rtl/*.sv` | compiles without warnings |
-| synthesis | `yosys -p "read_slang rtl/*.sv --top rintile_ctrl; synth -top rintile_ctrl; stat"` | 4933 generic cells, 459 flip-flops, no latches; the rescale thresholds and the levels' leg counts are most of the growth from 2813 |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top rintile_ctrl; synth -top rintile_ctrl; stat"` | 5485 generic cells, 464 flip-flops, no latches; the rescale thresholds and the levels' leg counts are most of the growth from 2813, and the steering about 550 cells |
 | reset test | `signoff sim signoff/rintile.toml reset` | unknown_outputs = 0 (limit 0) |
 
 The reset test (benches/reset.sh) runs the RTL in Icarus with every input defined and fb_clk running. It samples all outputs, reg_rdata at every address, after rst_n has been low for five cycles and five cycles after its release, once from power-up and once with rst_n pulsed well into the band search. The behaviour above is checked by the logic bench, which closes the RTL around the loop model.
