@@ -153,3 +153,4 @@ Each failure met while building the blocks, the controller and the model, with i
 - The first fixed-point rescale multiplied each leg count by 1 ± 1/(7 + b) from a table of reciprocals. Its 22 by 18 bit multiplier grew the controller from 2813 to 6899 generic cells, and the routed flow's detailed routing ran past 25 minutes. Fix: the leg counts are held as logarithms, so a move is one addition and the code comes from constant thresholds.
 - The model build failed at the link once a constant table was in the RTL, because Verilator's CMake file list left out the constant pool that its table optimisation writes. Fix: the model's Verilator run turns that optimisation off (-fno-table).
 - The logic bench's new check that clk_en rises only with lock first fired in every case at the end of calibration. Cause: the bench's record of the last lock state was reset by a request between two edges, so a lock that rose just before the request was not seen as rising. Fix: the check keeps its own record of lock at each edge.
+- The first steering of the pump after a band move down took its cycles from the active level's move alone, 90/(7 + b). At ff_cold the change from level 1 to level 0 then took 2.08 µs (model) against 2 µs: level 0 sat at band 0, its rescaled code stayed there, and the pump raised vctrl by about 120 mV for a band step that was never made. Fix: the cycles come from the started level's own codes before and after the rescale, none when its code stays (doc/runs.md, section 'Pump steering after a band move down').

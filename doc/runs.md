@@ -10,6 +10,20 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Pump steering after a band move down
+
+These runs are of revision e0995ed, whose controller steers the pump up during the stop after a band move down (the Controller notes, Band tracking). `rtmodel level` was run on the plant files that the model bench wrote in the CI run of revision 3b191da (the ring and vcobias extracted, the other blocks schematic, fitted at each corner), so the figures are the model's. The worst adjacent step of each set:
+
+| plant | no flag | vhi up | vlo up, steered | vlo up, revision 3b191da |
+|---|---|---|---|---|
+| tt | 1.42 µs | 1.80 µs | 1.66 µs | 1.86 µs |
+| tt, 125 °C | 0.92 µs | 1.48 µs | 1.28 µs | 1.74 µs |
+| ss_hot | 0.92 µs | 1.24 µs | 1.36 µs | 1.64 µs |
+| ff_cold | 1.36 µs | 1.68 µs | 1.64 µs | 1.76 µs |
+| ff_cold, 125 °C | 1.22 µs | 1.60 µs | 1.50 µs | 1.72 µs |
+
+A first version took the steering from the active level's move alone, 90/(7 + b) cycles. It gave 1.62 µs at tt but 2.08 µs at ff_cold, on the change from level 1 to level 0: level 0 sat at band 0, its rescaled code stayed at 0, and the pump was steered up by about 120 mV for a band step that was never made. The steering is now taken from the started level's own codes before and after the rescale. On the tt plant the logic bench (`build/bin/rtlogic model/plant_tt.txt`, 21 cases) passed every case, level_change_pending steered all 12 steps with vlo up, at most 9 cycles, each the count that the rule gives, and warm_up's longest clk_out interruption fell from 1.78 to 1.64 µs. With the count in the check raised from 62 to 70 cycles an octave, level_change_pending failed on the change from level 0 to 1 (8 cycles against 9).
+
 ## Controller band tracking, output gating and moves pending
 
 These runs are of the working tree after revision edc0adb, with the repaired controller (doc/controller.md) and the model's new cases, committed as revision 3b191da. They were made outside CI, and the CI run of 3b191da above repeated the model and logic figures.
