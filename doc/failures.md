@@ -127,7 +127,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Period linearity reached 3.45% at ss_hot with bcs passives, because the lower rppd of XRD raises the converter's curvature. Listed then, with XRD at 10 µm as the mend found on vcobias alone. The redesigned ring and vcobias meet it there (doc/runs.md, section 'Redesigned converter and re-centred ring').
 - The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz (duty_cycle in the README's Results, and doc/runs.md, section 'Crossings').
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
-- The restart bench has no noopiter yet: at the same crossing four of its seven level runs stopped at the operating point with "timestep too small" on ref_in. Listed; the restart bench does not run at the crossings.
+- The restart bench stopped at the same crossing in four of its seven level runs at the operating point, with "timestep too small" on ref_in. Fix: noopiter in the restart deck too (restart bench, below), after which it runs at every crossing.
 
 ## power by block bench
 - benches/power_blocks.sh wrote its metered top into a work folder given as a relative path and then ran ngspice from inside it, so the deck's include of that path failed. Fix: the work folder is made absolute before the bench starts.

@@ -1,6 +1,6 @@
 # Whole CI run within 30 minutes
 
-The specification aims CI at 30 minutes. The aim is read here as 30 minutes on a machine that runs ngspice 1.5 times slower than this one, that is about 20 minutes on this one with 8 cores. Best figure: 3238 s (54 min) here, about 81 minutes on the slower machine, in the `.ci/run` of revision 9af37f7 (doc/runs.md, Loop bench and run times).
+The specification aims CI at 30 minutes. The aim is read here as 30 minutes on a machine that runs ngspice 1.5 times slower than this one, that is about 20 minutes on this one with 8 cores. Best figure: 3010 s (50 min) here, about 75 minutes on the slower machine, in the `.ci/run` of revision e0e9a97 (doc/runs.md, section 'CI run of revision e0e9a97'). The three attempts below were made before it, and their best was 3238 s (54 min) in the `.ci/run` of revision 9af37f7 (doc/runs.md, Loop bench and run times).
 
 ## Attempt 1: the lock rows in the two-run form
 

@@ -66,5 +66,5 @@ At ss_hot the overlap is over the plan's 0.6 ns, as it was before (0.632 ns). Th
 
 Not kept: circuits/pfd.sp stays as in revision b3ada8f, with 0.449, 0.632 and 0.329 ns at tt, ss_hot and ff_cold. The third attempt meets 0.4 ns at ff_cold by 10 ps, but it moves ss_hot further over the plan's 0.6 ns (0.726 ns) and leaves the restart_first_pulse row, which gates CI, 15 ps under its 1 ns at ss_hot, against 107 ps now; it would also need the loop and model benches and the logic bench's plant renewed.
 
-The plan's window of 0.4 to 0.6 ns is 1.5:1 from its floor to its ceiling, and it must hold from ff_cold to ss_hot. Kit gates spread 1.9:1 over those corners (attempt 1), an RC of rppd and cap_cmim 1.6:1 or more at the flip-flops' pins, and rppd into the buffer's gate 1.83:1 (0.402 to 0.737 ns, attempt 2), and rhigh into a gate 1.77:1 (0.410 to 0.726 ns, attempt 3). No construction tried here reaches 1.5:1 at the detector's pins, and at ss_hot the restart row bounds the overlap from above before the plan's ceiling does. A window that holds at every corner would need a reset delay that tracks the flip-flops' own reset time rather than a fixed delay, such as a reset taken from the flip-flops' outputs once both have cleared, which is a new detector, not a trim. Best figure: 0.329 ns at ff_cold as built; 0.410 ns in the third attempt.
+The plan's window of 0.4 to 0.6 ns is 1.5:1 from its floor to its ceiling, and it must hold from ff_cold to ss_hot. Kit gates spread 1.9:1 over those corners (attempt 1), an RC of rppd and cap_cmim 1.6:1 or more at the flip-flops' pins, and rppd into the buffer's gate 1.83:1 (0.402 to 0.737 ns, attempt 2), and rhigh into a gate 1.77:1 (0.410 to 0.726 ns, attempt 3). No construction tried here reaches 1.5:1 at the detector's pins, and at ss_hot the restart row bounds the overlap from above before the plan's ceiling does. A window that holds at every corner would need a reset delay that tracks the flip-flops' own reset time rather than a fixed delay, such as a reset taken from the flip-flops' outputs once both have cleared, which is a new detector, not a trim. Best figure: 0.410 ns at ff_cold in the third attempt, which was not kept. The detector as built, with its matched feedback launch, gives 0.346 ns at ff_cold (doc/runs.md, section 'Matched detector, re-centred restart, clock-gate retime and settling run'), and 0.329 ns before that launch.
 
