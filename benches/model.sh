@@ -128,9 +128,11 @@ restart_levels=(0 1 2 3 4 5 6)
 [[ $mode == model ]] || restart_levels=(6)
 node_deck node_ac "$vdd" 0 "$vctrl_mid"
 node_deck node_preset 0 "$vdd" "$(calc "$vdd / 2 + 0.05")"
+write_deck "$root/benches/model/leak.sp" node_leak.sp "VDD=$vdd" "VCTRL=$vctrl_mid"
 
-# The restart runs, the longest task, start first.
+# The restart runs and the model's edge noise runs, the longest tasks, start first.
 task restart sub_bench restart restart.sh "${restart_levels[@]}"
+[[ $mode != model ]] || task edges sub_bench edges edges.sh
 for run in "${bands_runs[@]}"; do
     task "$run" run_spice "$run" "$run.txt"
 done
@@ -138,6 +140,7 @@ task pfd_late sub_bench pfd_late pfd_late.sh coarse
 if (( ! settle_only )); then
     task node_ac run_spice node_ac
     task node_preset run_spice node_preset
+    task node_leak run_spice node_leak
     task cp_current sub_bench cp_current cp_current.sh
     task cp_pulse sub_bench cp_pulse cp_pulse.sh
     task vmon sub_bench vmon vmon.sh
@@ -159,7 +162,8 @@ band_600=$(figure band band-law band_points.txt --legs "$fixed_legs" --low "$law
 # Admittance at 10 Hz gives C1 + C2. At 10 MHz the branch R + 1/(s C1) is taken out of the
 # admittance by a few fixed-point steps, which give R and C2 (the capacitance of every block on
 # vctrl counts with C2). Higher up, the vcobias follower's input adds a negative conductance that
-# reads R 9% high at 100 MHz. The preset switch is taken from a 50 mV offset from vmid.
+# reads R 9% high at 100 MHz. The preset switch is taken from a 50 mV offset from vmid. Each
+# block's leakage into vctrl is read at vctrl_mid with the pump open.
 if (( ! settle_only )); then
     vmid=$(measured "v(vmid)" node_ac.log)
     "$rtmeas" filter-fit --g-low "$(measured "real(y_low)" node_ac.log)" --b-low "$(measured "imag(y_low)" node_ac.log)" \
@@ -253,7 +257,10 @@ extracted=$(awk '/^\* [a-z_]+, extracted/ { sub(/,$/, "", $2); printf "%s%s", (n
     pump_line dn
     echo "pump.width_offset_s $(calc "0.5 * ($(value up_width_offset_ps cp_pulse.out) + $(value dn_width_offset_ps cp_pulse.out)) * 1e-12")"
     echo "pump.first_ratio $(calc "$(value first_ratio_pct cp_pulse.out) / 100")"
-    echo "leak_a $(calc "$(value leak_na cp_current.out) * 1e-9")"
+    echo "leak_a $(measured leak_pump_a node_leak.log)"
+    echo "leak.filter_a $(measured leak_filter_a node_leak.log)"
+    echo "leak.vmon_a $(measured leak_vmon_a node_leak.log)"
+    echo "leak.vcobias_a $(measured leak_vcobias_a node_leak.log)"
     echo "filter.r_ohm $r_filter"
     echo "filter.c1_f $c1_filter"
     echo "filter.c2_f $c2_filter"
@@ -272,7 +279,8 @@ extracted=$(awk '/^\* [a-z_]+, extracted/ { sub(/,$/, "", $2); printf "%s%s", (n
     echo "vmon.hysteresis_v $(calc "$(value hysteresis_mv vmon.out) * 1e-3")"
     if [[ $mode == model ]]; then
         [[ -s noise/plant_noise.txt ]] || fail "the noise run wrote no plant_noise.txt"
-        cat noise/plant_noise.txt
+        [[ -s edges/plant_edges.txt ]] || fail "the edge run wrote no plant_edges.txt"
+        cat noise/plant_noise.txt edges/plant_edges.txt
     fi
 } > plant.txt
 

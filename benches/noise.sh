@@ -172,11 +172,13 @@ for side in n p; do
     done
 done
 write_deck "$root/benches/noise/sources.sp" sources.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
-rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt bias_devices.txt
-run_side_by_side 2 stage sources
+write_deck "$root/benches/noise/bias_pole.sp" bias_pole.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
+rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt bias_devices.txt bias_pole.txt
+run_side_by_side 2 stage sources bias_pole
 for wave in pump vmid ibias bias bias_devices; do
     [[ -s $wave.txt ]] || fail "sources.sp wrote no $wave.txt"
 done
+[[ -s bias_pole.txt ]] || fail "bias_pole.sp wrote no bias_pole.txt"
 
 # RING DEVICES
 # Only the held stage's own devices count here. The band switches also show at its output, but
@@ -217,6 +219,13 @@ for value in a2_bias a3_bias vmid_white vmid_flicker pump_white pump_flicker ibi
     [[ -n ${!value:-} ]] || fail "$value is missing"
 done
 
+# VCOBIAS POLE
+# The phase of vctrl to the ring's frequency from 0.1 to 10 MHz, around the loop's bandwidth,
+# fitted as one pole.
+"$rtmeas" pole-fit bias_pole.txt phase --lo 1e5 --hi 1e7 > pole.txt || fail "no pole fits bias_pole.txt"
+pole_hz=$(read_figure pole_hz pole.txt)
+pole_worst_deg=$(read_figure worst_deg pole.txt)
+
 # BIAS DEVICES
 # Every device of vcobias, and the ring's band switches (the devices on a group net), under
 # their schematic names, fitted as the bias total is.
@@ -252,6 +261,8 @@ awk '$1 == "device" { print $2, $3, $4 }' bias_split.txt > bias_fits.txt
     echo "noise.pump.flicker_a2 $pump_flicker"
     echo "noise.ibias.rel_white_1hz $ibias_white"
     echo "noise.ibias.rel_flicker $ibias_flicker"
+    echo "# vcobias from vctrl to the ring's frequency as one pole, the ring stopped as its load"
+    echo "vcobias.pole_hz $pole_hz"
 } > plant_noise.txt
 
 # SUMMARY
@@ -269,4 +280,6 @@ awk '$1 == "devices" { n = $2 } $1 == "white_share_pct" { white = $2 } $1 == "fl
         if (white != "") printf " %.1f%% of the white term", white
         if (flicker != "") printf "%s %.1f%% of the flicker term", (white != "" ? " and" : ""), flicker
         printf "\n" }' bias_split.txt
-echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s of CPU"
+printf "  vcobias to the ring: one pole at %.1f MHz, within %.2f degrees of the phase from 0.1 to 10 MHz\n" \
+    "$(calc "$pole_hz/1e6")" "$pole_worst_deg"
+echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"

@@ -27,6 +27,10 @@ const char* const bench_usage =
     "       rtmeas ring-noise ISF DEVICES --f0 F --charge Q --stages N --vdd V\n"
     "       rtmeas bias-noise NAMES FILE --top INSTANCE [--lo F] [--hi F] [--scale S]\n"
     "       rtmeas phase-noise A2 A3 --offset F\n"
+    "       rtmeas edge-kicks FILE NODE... --from T --to T --count N --edge T --period T\n"
+    "       rtmeas edge-shifts KICKS FILE PLUS MINUS --charge Q --level V\n"
+    "       rtmeas edge-noise SHIFTS DEVICES --rate F\n"
+    "       rtmeas pole-fit FILE PHASE [--lo F] [--hi F]\n"
     "       rtmeas band-law POINTS --legs N --low V --high V --target HZ --bands N\n"
     "       rtmeas plant-bands POINTS --legs N --low V --high V --bands N --preset B --p0 S --p1 S\n"
     "       rtmeas line V0 HZ0 V1 HZ1 --target HZ [--min V] [--max V]\n"
@@ -295,6 +299,71 @@ const std::map<std::string, Command> commands = {
          print("gamma_rms", result.gamma_rms);
          print("gamma_dc", result.gamma_dc);
          print("q_max", result.q_max);
+     }}},
+    {"edge-kicks", {2, 64, {"from", "to", "count", "edge", "period"}, [](const Arguments& a) {
+         const Table table = read_table(a.positional[0]);
+         std::vector<Signal> nodes;
+         for (std::size_t i = 1; i < a.positional.size(); ++i)
+             nodes.push_back(signal(table, a.positional[i]));
+         const auto kicks = place_edge_kicks(nodes, a.number("from"), a.number("to"), a.whole("count"));
+         std::vector<std::string> names{"kick", "node", "tau_s", "weight_s", "time_s", "edge_s"};
+         std::vector<Signal> columns;
+         for (std::size_t column = 1; column < table.names.size(); ++column) {
+             names.push_back(table.names[column]);
+             columns.push_back(signal(table, table.names[column]));
+         }
+         std::vector<std::vector<double>> rows;
+         for (std::size_t k = 0; k < kicks.size(); ++k) {
+             const double cycles = static_cast<double>(k + 1) * a.number("period");
+             std::vector<double> row{static_cast<double>(k), static_cast<double>(kicks[k].node), kicks[k].tau_s,
+                                     kicks[k].weight_s, kicks[k].tau_s + cycles, a.number("edge") + cycles};
+             for (const auto& column : columns)
+                 row.push_back(value_at(column, kicks[k].tau_s));
+             rows.push_back(row);
+         }
+         print_table(names, rows);
+     }}},
+    {"edge-shifts", {4, 4, {"charge", "level"}, [](const Arguments& a) {
+         const Table kicks = read_table(a.positional[0]);
+         const Table wave = read_table(a.positional[1]);
+         const auto& node = kicks.columns[kicks.find("node")];
+         const auto& weight = kicks.columns[kicks.find("weight_s")];
+         const auto delays = edge_delays(kicks.columns[kicks.find("edge_s")], signal(wave, a.positional[2]),
+                                         signal(wave, a.positional[3]), a.number("charge"), a.number("level"));
+         std::vector<std::vector<double>> rows;
+         for (std::size_t k = 0; k < delays.size(); ++k)
+             rows.push_back({static_cast<double>(k), node[k], weight[k], delays[k]});
+         print_table({"kick", "node", "weight_s", "delay_s_per_c"}, rows);
+     }}},
+    {"edge-noise", {2, 2, {"rate"}, [](const Arguments& a) {
+         const Table table = read_table(a.positional[0]);
+         const auto& index = table.columns[table.find("kick")];
+         const auto& node = table.columns[table.find("node")];
+         const auto& weight = table.columns[table.find("weight_s")];
+         const auto& delay = table.columns[table.find("delay_s_per_c")];
+         std::vector<EdgeShift> shifts;
+         for (std::size_t k = 0; k < table.rows(); ++k) {
+             if (index[k] != static_cast<double>(k))
+                 throw Error(Failure::input, location(a.positional[0], table.lines[k]) + ": kick "
+                                                 + format_number(index[k]) + " out of order, expected "
+                                                 + std::to_string(k));
+             shifts.push_back({static_cast<int>(node[k]), weight[k], delay[k]});
+         }
+         std::vector<double> caps;
+         std::vector<std::vector<DeviceNoise>> devices;
+         read_devices(a.positional[1], shifts.size(), caps, devices);
+         const auto result = edge_noise(shifts, devices, a.number("rate"));
+         print("white_s2hz", result.white_s2hz);
+         print("flicker_s2", result.flicker_s2);
+         print("kicks", static_cast<int>(shifts.size()));
+     }}},
+    {"pole-fit", {2, 2, {"lo", "hi"}, [](const Arguments& a) {
+         const Table table = read_table(a.positional[0]);
+         const auto result = pole_fit(table.columns.front(), table.columns[table.find(a.positional[1])],
+                                      a.number_or("lo", 1e5), a.number_or("hi", 1e7));
+         print("pole_hz", result.pole_hz);
+         print("worst_deg", std::round(result.worst_deg * 1e6) / 1e6);  // to a microdegree
+         print("points", result.points);
      }}},
     {"bias-noise", {2, 2, {"top", "lo", "hi", "scale"}, [](const Arguments& a) {
          std::ifstream in(a.positional[0]);

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -568,6 +569,149 @@ double phase_noise_dbc(double a2, double a3, double offset)
     if (!(level > 0.0) || !(offset > 0.0))
         throw Error(Failure::measurement, "phase noise: no positive noise at " + format_number(offset) + " Hz");
     return 10 * std::log10(level);
+}
+
+// EDGE KICKS
+// Each node's kicks sit at equal steps of a density over [from, to] that is half time and half
+// |slope| of that node, so most land where the node moves. A kick stands for the stretch of
+// window between the steps on either side of it.
+std::vector<EdgeKick> place_edge_kicks(const std::vector<Signal>& nodes, double from, double to, int count)
+{
+    if (!(to > from) || count < 1)
+        throw Error(Failure::input, "edge kicks: need to > from and at least one kick");
+    std::vector<EdgeKick> result;
+    for (std::size_t n = 0; n < nodes.size(); ++n) {
+        const Signal& node = nodes[n];
+        std::vector<double> time{from};
+        std::vector<double> value{value_at(node, from)};
+        for (std::size_t i = 0; i < node.time.size(); ++i)
+            if (node.time[i] > from && node.time[i] < to) {
+                time.push_back(node.time[i]);
+                value.push_back(node.value[i]);
+            }
+        time.push_back(to);
+        value.push_back(value_at(node, to));
+
+        std::vector<double> travel(time.size(), 0.0);
+        for (std::size_t i = 1; i < time.size(); ++i)
+            travel[i] = travel[i - 1] + std::abs(value[i] - value[i - 1]);
+        const double span = to - from;
+        const double moved = travel.back();
+        auto density = [&](std::size_t i) {
+            const double share = (time[i] - from) / span;
+            return moved > 0.0 ? 0.5 * share + 0.5 * travel[i] / moved : share;
+        };
+        auto time_at = [&](double target) {
+            std::size_t i = 1;
+            while (i + 1 < time.size() && density(i) < target)
+                ++i;
+            const double d0 = density(i - 1);
+            const double d1 = density(i);
+            return d1 > d0 ? time[i - 1] + (target - d0) / (d1 - d0) * (time[i] - time[i - 1]) : time[i];
+        };
+        for (int k = 0; k < count; ++k) {
+            const double start = time_at(static_cast<double>(k) / count);
+            const double end = time_at(static_cast<double>(k + 1) / count);
+            result.push_back({static_cast<int>(n), time_at((k + 0.5) / count), end - start});
+        }
+    }
+    return result;
+}
+
+// EDGE DELAYS
+// For each expected edge, the rising crossings of plus and minus nearest it, which must lie
+// within half the least spacing of the expected edges. Half their difference, over the charge,
+// is the delay a coulomb into the node gives.
+std::vector<double> edge_delays(const std::vector<double>& expected, const Signal& plus, const Signal& minus,
+                                double charge, double level)
+{
+    if (expected.size() < 2 || !(charge > 0.0))
+        throw Error(Failure::input, "edge delays: need two expected edges and a positive charge");
+    double spacing = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 1; i < expected.size(); ++i)
+        spacing = std::min(spacing, std::abs(expected[i] - expected[i - 1]));
+    auto rising = [&](const Signal& wave) {
+        std::vector<double> times;
+        for (const auto& crossing : crossings(wave, level))
+            if (crossing.edge == Edge::rising)
+                times.push_back(crossing.time);
+        return times;
+    };
+    const std::vector<double> plus_edges = rising(plus);
+    const std::vector<double> minus_edges = rising(minus);
+    auto nearest = [&](const Signal& wave, const std::vector<double>& times, double at) {
+        bool found = false;
+        double best = 0.0;
+        for (double time : times)
+            if (!found || std::abs(time - at) < std::abs(best - at)) {
+                best = time;
+                found = true;
+            }
+        if (!found || !(std::abs(best - at) < spacing / 2))
+            fail(wave.file + ": " + wave.name, "no rising edge within " + format_number(spacing / 2) + " s of "
+                                                   + format_number(at));
+        return best;
+    };
+    std::vector<double> result;
+    for (double at : expected)
+        result.push_back((nearest(plus, plus_edges, at) - nearest(minus, minus_edges, at)) / 2 / charge);
+    return result;
+}
+
+// EDGE NOISE
+// White noise of every device adds in power over the window, one sample an edge. Flicker noise
+// is slow against the edge, so each device's amplitude at a node is weighted by the delay and
+// summed over the window before it is squared. Different nodes add in power.
+EdgeNoise edge_noise(const std::vector<EdgeShift>& shifts, const std::vector<std::vector<DeviceNoise>>& devices,
+                     double rate)
+{
+    if (shifts.empty() || devices.size() != shifts.size() || !(rate > 0.0))
+        throw Error(Failure::input, "edge noise: " + std::to_string(shifts.size()) + " kicks and "
+                                        + std::to_string(devices.size())
+                                        + " device lists, need one list a kick and a positive rate");
+    double variance = 0.0;
+    std::map<std::pair<int, std::string>, double> amplitude;
+    for (std::size_t k = 0; k < shifts.size(); ++k) {
+        const EdgeShift& shift = shifts[k];
+        const double h = shift.delay_s_per_c;
+        for (const auto& device : devices[k]) {
+            variance += shift.weight_s * h * h * device.white / 2;
+            amplitude[{shift.node, device.name}] += shift.weight_s * h * std::sqrt(device.flicker);
+        }
+    }
+    EdgeNoise result{2 * variance / rate, 0.0};
+    for (const auto& [key, value] : amplitude)
+        result.flicker_s2 += value * value;
+    return result;
+}
+
+// POLE FIT
+// A single pole lags by atan(f/fp), so tan(-phase) is f/fp, fitted by least squares through
+// the origin over the points from lo to hi.
+PoleFit pole_fit(const std::vector<double>& frequency, const std::vector<double>& phase, double lo, double hi)
+{
+    double ff = 0.0;
+    double ft = 0.0;
+    int points = 0;
+    for (std::size_t i = 0; i < frequency.size() && i < phase.size(); ++i) {
+        if (!in_band(frequency[i], lo, hi))
+            continue;
+        if (!(phase[i] < 0.0 && phase[i] > -pi / 2))
+            fail("pole fit", "phase " + format_number(phase[i]) + " rad at " + format_number(frequency[i])
+                                 + " Hz is not a lag under 90 degrees");
+        ff += frequency[i] * frequency[i];
+        ft += frequency[i] * std::tan(-phase[i]);
+        ++points;
+    }
+    if (points < 2)
+        fail("pole fit", std::to_string(points) + " points from " + format_number(lo) + " to " + format_number(hi)
+                             + " Hz, need 2");
+    PoleFit result{ff / ft, 0.0, points};
+    for (std::size_t i = 0; i < frequency.size() && i < phase.size(); ++i)
+        if (in_band(frequency[i], lo, hi))
+            result.worst_deg = std::max(result.worst_deg,
+                                        std::abs(phase[i] + std::atan(frequency[i] / result.pole_hz)) * 180 / pi);
+    return result;
 }
 
 }  // namespace rtmeas

@@ -47,6 +47,30 @@ struct BiasNoise {
     NoiseFit total;
 };
 
+struct EdgeKick {
+    int node;         // index into the node list
+    double tau_s;     // time in the settled run
+    double weight_s;  // stretch of the window that the kick stands for
+};
+
+struct EdgeShift {
+    int node;
+    double weight_s;
+    double delay_s_per_c;  // later edge per coulomb into the node
+};
+
+// Edge time noise, S(f) = white + flicker / f, single-sided
+struct EdgeNoise {
+    double white_s2hz;
+    double flicker_s2;
+};
+
+struct PoleFit {
+    double pole_hz;
+    double worst_deg;  // largest phase distance of the points from the fitted pole
+    int points;
+};
+
 Table read_noise_table(const std::string& path);
 
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density, double lo, double hi,
@@ -67,5 +91,11 @@ RingNoise ring_noise(const std::vector<Kick>& kicks, const std::vector<double>& 
 BiasNoise bias_noise(const std::vector<std::pair<std::string, std::string>>& names, const Table& plot,
                      const std::string& top, double lo, double hi, double scale);
 double phase_noise_dbc(double a2, double a3, double offset);
+std::vector<EdgeKick> place_edge_kicks(const std::vector<Signal>& nodes, double from, double to, int count);
+std::vector<double> edge_delays(const std::vector<double>& expected, const Signal& plus, const Signal& minus,
+                                double charge, double level);
+EdgeNoise edge_noise(const std::vector<EdgeShift>& shifts, const std::vector<std::vector<DeviceNoise>>& devices,
+                     double rate);
+PoleFit pole_fit(const std::vector<double>& frequency, const std::vector<double>& phase, double lo, double hi);
 
 }  // namespace rtmeas

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <stdexcept>
 
 namespace rintile {
@@ -15,6 +16,14 @@ constexpr double boltzmann = 1.380649e-23;
 std::complex<double> filter_impedance(const Plant &plant, std::complex<double> s) {
     std::complex<double> branch = plant.r_ohm + 1.0 / (s * plant.c1_f);
     return branch / (1.0 + s * plant.c2_f * branch);
+}
+
+// vcobias from vctrl to the ring's frequency
+std::complex<double> bias_response(const Plant &plant, std::complex<double> s) {
+    if (!(plant.bias_pole_hz > 0)) {
+        throw std::runtime_error("the plant has no vcobias.pole_hz, which the loop gain needs");
+    }
+    return 1.0 / (1.0 + s / (2 * pi * plant.bias_pole_hz));
 }
 
 }  // namespace
@@ -48,19 +57,22 @@ OperatingPoint operating_point(const Plant &plant, int level) {
     return point;
 }
 
-// L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s), phase in rad at the reference
+// L(s) = Icp Kvco B(s) Z(s) exp(-s T/2) / (N s), phase in rad at the reference, B the vcobias pole
 std::complex<double> loop_gain(const Plant &plant, const OperatingPoint &point, double hz) {
     std::complex<double> s(0, 2 * pi * hz);
     double half_period = 0.5 / plant.reference_hz;
-    return point.icp * point.kvco * filter_impedance(plant, s) * std::exp(-s * half_period) / (double(point.ndiv) * s);
+    return point.icp * point.kvco * bias_response(plant, s) * filter_impedance(plant, s) * std::exp(-s * half_period) /
+           (double(point.ndiv) * s);
 }
 
 // The up pulse lasts reset + error and the dn pulse reset alone (or the reverse), each
-// lengthened by the width offset.
+// lengthened by the width offset, and the longer one also makes up the charge that the hold
+// leakage takes in a reference period.
 double static_phase_error(const Plant &plant, double vctrl) {
     double up = plant.icp_up.at(vctrl), dn = plant.icp_dn.at(vctrl);
     double base = plant.reset_s + plant.width_offset_s;
-    return up < dn ? base * (dn / up - 1) : -base * (up / dn - 1);
+    double net = (up - dn) * base + plant.hold_leak_a() / plant.reference_hz;
+    return net < 0 ? -net / up : -net / dn;
 }
 
 double integrate_jitter(const std::vector<double> &frequencies, const std::vector<double> &psd, double carrier_hz) {
@@ -79,9 +91,11 @@ double integrate_jitter(const std::vector<double> &frequencies, const std::vecto
 
 // Each source is taken to the output phase at 600 MHz:
 //   ring, bias              S |1/(1 + L)|^2
-//   vmid                    S_v Kvco^2 / f^2 |1/(1 + L)|^2
+//   vmid                    S_v Kvco^2 |B|^2 / f^2 |1/(1 + L)|^2
 //   resistor                4kTR, divided onto vctrl by C1/(C1 + C2 + s R C1 C2), then as vmid
 //   pump, ibias             (2 pi N / Icp)^2 S_i |L/(1 + L)|^2
+//   refbuf, launch, divider (2 pi f_out)^2 S_t |L/(1 + L)|^2, the launch flip-flop twice
+//   outbuf                  (2 pi f_out)^2 S_t
 JitterEstimate estimate_jitter(const Plant &plant) {
     JitterEstimate estimate;
     estimate.point = operating_point(plant, level_count - 1);
@@ -89,16 +103,17 @@ JitterEstimate estimate_jitter(const Plant &plant) {
     double carrier = point.ndiv * plant.reference_hz;
     double period = 1.0 / plant.reference_hz;
 
-    // Pump conducts for the reset overlap and the static error
+    // The pump conducts for the reset overlap and the static error. Its white noise passes in
+    // proportion to that duty, and its flicker, slow against the period, as the square of it.
     double error = static_phase_error(plant, point.vctrl);
     double duty = (plant.reset_s + std::abs(error)) / period;
     // ibias scales up and dn alike, so only their net current carries its noise. In lock the
     // net current is what the hold leakage takes, the only net charge left.
-    double net_current = std::abs(plant.leak_a);
+    double net_current = std::abs(plant.hold_leak_a());
     double kelvin = plant.temp + 273.15;
+    double edge_gain = std::pow(2 * pi * carrier, 2);
 
-    const char *names[] = {"ring", "bias", "vmid", "pump", "ibias", "resistor"};
-    for (const char *name : names) estimate.sources.push_back({name, 0, {}});
+    for (const char *name : source_names) estimate.sources.push_back({name, 0, {}});
     for (const BiasDevice &device : plant.bias_devices) estimate.bias_devices.push_back({device.name, 0, 0, {}});
 
     int points_per_decade = 200;
@@ -110,21 +125,27 @@ JitterEstimate estimate_jitter(const Plant &plant) {
         std::complex<double> s(0, 2 * pi * f);
         double high_pass = std::norm(1.0 / (1.0 + gain));
         double low_pass = std::norm(gain / (1.0 + gain));
-        double vco = point.kvco * point.kvco / (f * f) * high_pass;
+        double vco = point.kvco * point.kvco * std::norm(bias_response(plant, s)) / (f * f) * high_pass;
         double detector = std::pow(2 * pi * point.ndiv / point.icp, 2) * low_pass;
         double divider = std::norm(plant.c1_f / (plant.c1_f + plant.c2_f + s * plant.r_ohm * plant.c1_f * plant.c2_f));
+        auto edge = [&](const NoiseLaw &law) { return (law.first + law.second / f) * edge_gain; };
 
         double psd[] = {
             (plant.ring_noise.first / (f * f) + plant.ring_noise.second / (f * f * f)) * high_pass,
             (plant.bias_noise.first / (f * f) + plant.bias_noise.second / (f * f * f)) * high_pass,
             (plant.vmid_noise.first + plant.vmid_noise.second / f) * vco,
-            duty * (plant.pump_noise.first + plant.pump_noise.second / f) * detector,
+            (duty * plant.pump_noise.first + duty * duty * plant.pump_noise.second / f) * detector,
             (plant.ibias_noise.first + plant.ibias_noise.second / f) * net_current * net_current * detector,
             4 * boltzmann * kelvin * plant.r_ohm * divider * vco,
+            edge(plant.refbuf_noise) * low_pass,
+            2 * edge(plant.launch_noise) * low_pass,
+            edge(plant.divider_noise) * low_pass,
+            edge(plant.outbuf_noise),
         };
+        static_assert(std::size(psd) == std::size(source_names));
         estimate.frequencies.push_back(f);
         double total = 0;
-        for (int source = 0; source < 6; ++source) {
+        for (size_t source = 0; source < std::size(psd); ++source) {
             estimate.sources[source].phase_psd.push_back(psd[source]);
             total += psd[source];
         }

@@ -24,7 +24,7 @@ OperatingPoint operating_point(const Plant &plant, int level);
 // Open-loop gain at the detector, with the half-period sampling delay
 std::complex<double> loop_gain(const Plant &plant, const OperatingPoint &point, double hz);
 
-// Static phase error (fb minus ref) at which the up and dn charges balance
+// Static phase error (fb minus ref) at which the up and dn charges and the hold leakage balance
 double static_phase_error(const Plant &plant, double vctrl);
 
 struct NoiseSource {
@@ -41,10 +41,14 @@ struct DeviceNoise {
     std::vector<double> phase_psd;
 };
 
+// The launch source holds both of the detector's launch flip-flops.
+constexpr const char *source_names[] = {"ring",     "bias",   "vmid",   "pump",    "ibias",
+                                        "resistor", "refbuf", "launch", "divider", "outbuf"};
+
 struct JitterEstimate {
     OperatingPoint point;
     std::vector<double> frequencies;
-    std::vector<NoiseSource> sources;  // ring, bias, vmid, pump, ibias, resistor
+    std::vector<NoiseSource> sources;  // as source_names
     std::vector<DeviceNoise> bias_devices;  // largest first
     double total_s = 0;
     std::vector<double> total_psd;

@@ -96,15 +96,16 @@ void Loop::run_until(double stop) {
 }
 
 FilterInput Loop::filter_input() const {
+    // The blocks on vctrl leak into it whether the pump is open or closed.
     FilterInput input;
-    if (!applied_.cp_en) {
-        input.source_a = plant_.leak_a;
-    } else {
+    input.source_a = plant_.hold_leak_a();
+    if (applied_.cp_en) {
         // The sources can drive vctrl no further than the rails
         double scale = pump_scale_ * (pump_first_ ? plant_.first_ratio : 1.0);
         double up = pump_up_ && filter_state_.vctrl < supply_ ? scale : 0.0;
         double dn = pump_dn_ && filter_state_.vctrl > 0 ? scale : 0.0;
-        input.source_a = up * (plant_.icp_up.a - 0.6 * plant_.icp_up.b) - dn * (plant_.icp_dn.a - 0.6 * plant_.icp_dn.b);
+        input.source_a +=
+            up * (plant_.icp_up.a - 0.6 * plant_.icp_up.b) - dn * (plant_.icp_dn.a - 0.6 * plant_.icp_dn.b);
         input.slope_s = up * plant_.icp_up.b - dn * plant_.icp_dn.b;
     }
     // A noise voltage in series with the zero resistor moves charge from C1 to vctrl.

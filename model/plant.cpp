@@ -184,6 +184,9 @@ Plant read_plant(const std::string &path, bool with_noise) {
     plant.width_offset_s = reader.number("pump.width_offset_s");
     plant.first_ratio = reader.number("pump.first_ratio", not_negative);
     plant.leak_a = reader.number("leak_a");
+    plant.leak_filter_a = reader.number("leak.filter_a");
+    plant.leak_vmon_a = reader.number("leak.vmon_a");
+    plant.leak_vcobias_a = reader.number("leak.vcobias_a");
     plant.r_ohm = reader.number("filter.r_ohm", positive);
     plant.c1_f = reader.number("filter.c1_f", positive);
     plant.c2_f = reader.number("filter.c2_f", positive);
@@ -223,6 +226,15 @@ Plant read_plant(const std::string &path, bool with_noise) {
                         reader.number("noise.pump.flicker_a2", not_negative)};
     plant.ibias_noise = {reader.number("noise.ibias.rel_white_1hz", not_negative),
                          reader.number("noise.ibias.rel_flicker", not_negative)};
+    auto edge = [&](const std::string &block) {
+        return NoiseLaw{reader.number("noise." + block + ".white_s2hz", not_negative),
+                        reader.number("noise." + block + ".flicker_s2", not_negative)};
+    };
+    plant.refbuf_noise = edge("refbuf");
+    plant.launch_noise = edge("launch");
+    plant.divider_noise = edge("divider");
+    plant.outbuf_noise = edge("outbuf");
+    plant.bias_pole_hz = reader.number("vcobias.pole_hz", positive);
 
     reader.refuse_unused();
     return plant;

@@ -43,7 +43,8 @@ struct Plant {
     CurrentLine icp_up, icp_dn;
     double width_offset_s = 0;
     double first_ratio = 0;
-    double leak_a = 0;
+    double leak_a = 0;                                           // the pump, open
+    double leak_filter_a = 0, leak_vmon_a = 0, leak_vcobias_a = 0;  // the other blocks on vctrl
     double r_ohm = 0, c1_f = 0, c2_f = 0;
     double reset_s = 0;
     double late_lead_s = 0, late_lag_s = 0;
@@ -57,6 +58,10 @@ struct Plant {
     NoiseLaw vmid_noise;              // V^2/Hz, V^2
     NoiseLaw pump_noise;              // A^2/Hz, A^2
     NoiseLaw ibias_noise;             // 1/Hz, 1
+    // Edge time of the reference buffer, one launch flip-flop of the detector, the divider and
+    // the output buffer
+    NoiseLaw refbuf_noise, launch_noise, divider_noise, outbuf_noise;  // s^2/Hz, s^2
+    double bias_pole_hz = 0;  // vcobias from vctrl to the ring, as one pole; 0 in a plant without noise
     std::vector<BiasDevice> bias_devices;  // parts of bias_noise, in file order; may be empty
 
     // Control range of the period lines, whose central 80% is 0.44 to 0.74 V
@@ -68,12 +73,13 @@ struct Plant {
     double kvco(int band_code, double vctrl) const;  // Hz/V
     double vctrl_for(int band_code, double hz) const;
     int nearest_band(double hz) const;  // band nearest hz at vmid
+    double hold_leak_a() const { return leak_a + leak_filter_a + leak_vmon_a + leak_vcobias_a; }  // into vctrl
     double level_hz(int level) const { return (lowest_ndiv + level) * reference_hz; }
 };
 
 // Throws std::runtime_error naming the file, the line or the missing key. Runs without noise
-// (the step run) may leave the noise keys out, and every plant may leave out the bias devices
-// (noise.bias.device.NAME.a2 and .a3).
+// (the step run) may leave the noise keys and vcobias.pole_hz out, and every plant may leave out
+// the bias devices (noise.bias.device.NAME.a2 and .a3).
 Plant read_plant(const std::string &path, bool with_noise = true);
 
 // Scales every band's frequency by factor, as a drift or a changed die would

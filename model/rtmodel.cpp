@@ -111,6 +111,11 @@ int summary(const Arguments &arguments) {
                      estimate.point.ndiv, estimate.point.phase_margin_deg);
         return 1;
     }
+    std::printf("hold leakage into vctrl %.2f pA: pump %.2f, filter %.2f, vmon %.2f, vcobias %.2f pA\n",
+                plant.hold_leak_a() * 1e12, plant.leak_a * 1e12, plant.leak_filter_a * 1e12, plant.leak_vmon_a * 1e12,
+                plant.leak_vcobias_a * 1e12);
+    std::printf("vcobias pole %.1f MHz, static phase error %.2f ps at level %d\n", plant.bias_pole_hz / 1e6,
+                static_phase_error(plant, estimate.point.vctrl) * 1e12, estimate.point.level);
     std::printf("jitter at %.0f MHz, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise, "
                 "not a measurement\n",
                 estimate.point.ndiv * plant.reference_hz / 1e6);
@@ -139,7 +144,8 @@ int summary(const Arguments &arguments) {
     if (!csv.empty()) {
         std::ofstream file(csv);
         if (!file) throw std::runtime_error(csv + ": cannot write");
-        file << "freq_hz,total,ring,bias,vmid,pump,ibias,resistor";
+        file << "freq_hz,total";
+        for (const NoiseSource &source : estimate.sources) file << ',' << source.name;
         for (const DeviceNoise &device : largest) file << ",bias." << device.name;
         file << '\n';
         auto dbc = [](double psd) { return 10 * std::log10(std::max(psd, 1e-30) / 2); };

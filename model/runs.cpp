@@ -149,7 +149,7 @@ double run_noise(const Plant &plant, const NoiseRun &settings) {
     Noise ring((plant.ring_noise.first + plant.bias_noise.first) / (carrier * carrier),
                (plant.ring_noise.second + plant.bias_noise.second) / (carrier * carrier), step, random);
     Noise vmid(plant.vmid_noise.first, plant.vmid_noise.second, step, random);
-    Noise pump(duty * plant.pump_noise.first, duty * plant.pump_noise.second, step, random);
+    Noise pump(duty * plant.pump_noise.first, duty * duty * plant.pump_noise.second, step, random);
     Noise ibias(plant.ibias_noise.first, plant.ibias_noise.second, step, random);
     Noise resistor(4 * boltzmann * kelvin * plant.r_ohm, 0, step, random);
 

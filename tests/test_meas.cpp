@@ -843,6 +843,71 @@ void test_ring_noise()
     CHECK_FAILS(ring_noise(kicks, {1e-13}, devices, f0, q, 5, 1.2), Failure::input, "one of each");
 }
 
+// EDGE NOISE
+void test_edges()
+{
+    // A flat node spreads its kicks evenly. A ramp from 4 to 6 ns takes half the density, so
+    // the steps land at 0, 4.167, 5, 5.833 and 10 ns.
+    Signal flat{"memory", "v(a)", {0, 10 * ns}, {0.6, 0.6}};
+    Signal ramp{"memory", "v(b)", {0, 4 * ns, 6 * ns, 10 * ns}, {0, 0, 1.2, 1.2}};
+    const auto kicks = place_edge_kicks({flat, ramp}, 0, 10 * ns, 4);
+    CHECK(kicks.size() == 8);
+    if (kicks.size() == 8) {
+        const double flat_tau[] = {1.25, 3.75, 6.25, 8.75};
+        const double ramp_tau[] = {2.5, 4.5 + 1.0 / 12, 5.5 - 1.0 / 12, 7.5};
+        const double ramp_weight[] = {4 + 1.0 / 6, 5.0 / 6, 5.0 / 6, 4 + 1.0 / 6};
+        for (int k = 0; k < 4; ++k) {
+            CHECK(kicks[k].node == 0 && kicks[k + 4].node == 1);
+            CHECK_NEAR(kicks[k].tau_s, flat_tau[k] * ns, 1e-21);
+            CHECK_NEAR(kicks[k].weight_s, 2.5 * ns, 1e-21);
+            CHECK_NEAR(kicks[k + 4].tau_s, ramp_tau[k] * ns, 1e-21);
+            CHECK_NEAR(kicks[k + 4].weight_s, ramp_weight[k] * ns, 1e-21);
+        }
+    }
+    CHECK_FAILS(place_edge_kicks({flat}, 2 * ns, 1 * ns, 4), Failure::input, "to > from");
+
+    // Half the difference of the nearest rising edges, over the charge
+    const Table wave = read_table(cases + "/edge_wave.txt");
+    const auto delays = edge_delays({10 * ns, 20 * ns}, signal(wave, "v(out_plus)"), signal(wave, "v(out_minus)"),
+                                    1e-15, 0.6);
+    CHECK(delays.size() == 2);
+    if (delays.size() == 2) {
+        CHECK_NEAR(delays[0], 2 * ps / 1e-15, 1e-3);
+        CHECK_NEAR(delays[1], -1 * ps / 1e-15, 1e-3);
+    }
+    CHECK_FAILS(edge_delays({10 * ns, 15 * ns}, signal(wave, "v(out_plus)"), signal(wave, "v(out_minus)"), 1e-15, 0.6),
+                Failure::measurement, "no rising edge within 2.5e-09 s of 1.5e-08");
+
+    // White: (1e-12 1e6 1e-24 + 2e-12 2.5e5 2e-24 + 1e-12 4e6 1e-24) / 2 = 3e-30 s^2 an edge. Flicker:
+    // m1 at node 0 sums to 2e-18 - 1e-18, m2 at node 1 gives 6e-18.
+    const std::vector<EdgeShift> shifts{{0, 1 * ps, 1000}, {0, 2 * ps, -500}, {1, 1 * ps, 2000}};
+    const std::vector<std::vector<DeviceNoise>> devices{
+        {{"m1", 1e-24, 4e-18}}, {{"m1", 2e-24, 1e-18}}, {{"m2", 1e-24, 9e-18}}};
+    const auto noise = edge_noise(shifts, devices, 50e6);
+    CHECK_NEAR(noise.white_s2hz / (2 * 3e-30 / 50e6), 1.0, 1e-12);
+    CHECK_NEAR(noise.flicker_s2 / (1e-36 + 36e-36), 1.0, 1e-12);
+
+    // the same device at another node adds in power
+    const auto apart = edge_noise({{0, 1 * ps, 1000}, {1, 1 * ps, 1000}}, {{{"m", 0, 1e-18}}, {{"m", 0, 1e-18}}}, 50e6);
+    CHECK_NEAR(apart.flicker_s2 / 2e-36, 1.0, 1e-12);
+    CHECK_FAILS(edge_noise(shifts, {devices[0]}, 50e6), Failure::input, "one list a kick");
+
+    // A single pole at 20 MHz, read from its phase alone
+    std::vector<double> frequency;
+    std::vector<double> phase;
+    for (double f : {1e5, 1e6, 2e6, 5e6, 1e7, 1e9}) {
+        frequency.push_back(f);
+        phase.push_back(-std::atan(f / 20e6));
+    }
+    const auto pole = pole_fit(frequency, phase, 1e5, 1e7);
+    CHECK_NEAR(pole.pole_hz, 20e6, 1e-3);
+    CHECK_NEAR(pole.worst_deg, 0.0, 1e-9);
+    CHECK(pole.points == 5);
+    phase[2] = 0.01;
+    CHECK_FAILS(pole_fit(frequency, phase, 1e5, 1e7), Failure::measurement, "is not a lag");
+    CHECK_FAILS(pole_fit(frequency, phase, 3e8, 1e10), Failure::measurement, "1 points");
+}
+
 // BAND LAW
 Table band_points(double a_low, double c_low, double a_high, double c_high)
 {
@@ -1010,7 +1075,7 @@ int main(int argc, char** argv)
         {"ngspice", test_ngspice},     {"noise_fit", test_noise_fit}, {"bias_noise", test_bias_noise},
         {"sensitivity", test_sensitivity}, {"kicks", test_kicks},   {"isf", test_isf},
         {"held_points", test_held_points}, {"ring_noise", test_ring_noise}, {"law", test_law},
-        {"filter", test_filter},       {"tuning", test_tuning},
+        {"filter", test_filter},       {"tuning", test_tuning},       {"edges", test_edges},
     };
 
     if (argc != 3 || !groups.count(argv[1])) {

@@ -30,6 +30,25 @@ void near(double value, double expected, double tolerance, const std::string &wh
            what + ": " + std::to_string(value) + ", expected " + std::to_string(expected));
 }
 
+// The fixture with each named key set to its value, or left out where the value is empty,
+// written beside the test
+std::string plant_edited(const std::string &cases, const std::string &name,
+                         const std::map<std::string, std::string> &changes) {
+    std::ifstream source(cases + "/plant_test.txt");
+    std::ofstream target(name);
+    std::string line;
+    while (std::getline(source, line)) {
+        auto change = changes.find(line.substr(0, line.find(' ')));
+        if (change == changes.end()) {
+            target << line << '\n';
+        } else if (!change->second.empty()) {
+            target << change->first << ' ' << change->second << '\n';
+        }
+    }
+    if (!target) throw std::runtime_error(name + ": cannot write");
+    return name;
+}
+
 // FILTER
 
 // Fourth-order Runge-Kutta with a fine step, as the reference for the closed form
@@ -91,18 +110,43 @@ void test_plant(const std::string &cases) {
     near(plant.period(0, 0.1), plant.period(0, Plant::vctrl_min), 1e-18, "period clamped below the control range");
     expect(plant.restart_skew_s[0] < 0 && plant.restart_skew_s[6] < 0, "restart skews read");
 
-    auto refused = [&](const std::string &name, const std::string &fragment) {
+    auto refused = [&](const std::string &path, const std::string &fragment) {
         try {
-            read_plant(cases + "/" + name);
-            expect(false, name + " was accepted");
+            read_plant(path);
+            expect(false, path + " was accepted");
         } catch (const std::runtime_error &error) {
             expect(std::string(error.what()).find(fragment) != std::string::npos,
-                   name + ": '" + error.what() + "' lacks '" + fragment + "'");
+                   path + ": '" + error.what() + "' lacks '" + fragment + "'");
         }
     };
-    refused("plant_missing_key.txt", "missing key 'filter.c2_f'");
-    refused("plant_malformed.txt", "leak_a '2.5pA' is not a finite number");
-    refused("no_plant.txt", "cannot open");
+    refused(cases + "/plant_missing_key.txt", "missing key 'filter.c2_f'");
+    refused(cases + "/plant_malformed.txt", "leak_a '2.5pA' is not a finite number");
+    refused(cases + "/no_plant.txt", "cannot open");
+
+    // Every leakage, edge and pole key is required, and the leakages add up
+    near(plant.hold_leak_a(), 2.5e-12 - 1e-14 - 4e-13 + 1.5e-11, 1e-24, "hold leakage");
+    near(plant.bias_pole_hz, 21e6, 1e-6, "vcobias pole");
+    for (const char *key : {"leak.filter_a", "leak.vmon_a", "leak.vcobias_a", "noise.refbuf.white_s2hz",
+                            "noise.launch.flicker_s2", "noise.divider.white_s2hz", "noise.outbuf.flicker_s2",
+                            "vcobias.pole_hz"}) {
+        refused(plant_edited(cases, "plant_edited.txt", {{key, ""}}), std::string("missing key '") + key + "'");
+    }
+    refused(plant_edited(cases, "plant_edited.txt", {{"vcobias.pole_hz", "0"}}), "vcobias.pole_hz 0 must be positive");
+
+    // Without noise the pole may be left out, and then the loop gain is refused.
+    std::map<std::string, std::string> quiet;
+    std::ifstream fixture(cases + "/plant_test.txt");
+    for (std::string line; std::getline(fixture, line);) {
+        std::string key = line.substr(0, line.find(' '));
+        if (key.rfind("noise.", 0) == 0 || key == "vcobias.pole_hz") quiet[key] = "";
+    }
+    Plant without = read_plant(plant_edited(cases, "plant_quiet.txt", quiet), false);
+    try {
+        operating_point(without, 6);
+        expect(false, "a plant without vcobias.pole_hz gave an operating point");
+    } catch (const std::runtime_error &error) {
+        expect(std::string(error.what()).find("vcobias.pole_hz") != std::string::npos, "loop gain names the pole key");
+    }
 }
 
 // LOOP
@@ -155,8 +199,64 @@ void test_analysis(const std::string &cases) {
     double expected = std::sqrt(1e3 * (1 / jitter_low_hz - 1 / jitter_high_hz)) / (2 * M_PI * 600e6);
     near(integrate_jitter(frequencies, psd, 600e6) / expected, 1, 1e-4, "integrated 1/f^2 noise");
 
-    // Static error: up weaker than dn needs the reference to lead.
+    // Static error: up weaker than dn needs the reference to lead. The hold leakage moves it by
+    // the charge it takes in a period over the up current.
     expect(static_phase_error(plant, 0.6) > 0, "static error sign");
+    Plant tight = read_plant(plant_edited(
+        cases, "plant_tight.txt", {{"leak_a", "0"}, {"leak.filter_a", "0"}, {"leak.vmon_a", "0"}, {"leak.vcobias_a", "0"}}));
+    near(static_phase_error(tight, 0.6) - static_phase_error(plant, 0.6),
+         plant.hold_leak_a() / plant.reference_hz / plant.icp_up.at(0.6), 1e-18, "static error from the leakage");
+
+    // The vcobias pole takes atan(f/fp) off the margin at the bandwidth.
+    Plant far = read_plant(plant_edited(cases, "plant_far_pole.txt", {{"vcobias.pole_hz", "1e15"}}));
+    OperatingPoint without = operating_point(far, 6);
+    near(without.phase_margin_deg - point.phase_margin_deg,
+         std::atan(point.bandwidth_hz / plant.bias_pole_hz) * 180 / M_PI, 0.3, "margin the vcobias pole takes");
+
+    // One source alone in each of these plants
+    std::map<std::string, std::string> silent;
+    std::ifstream fixture(cases + "/plant_test.txt");
+    for (std::string line; std::getline(fixture, line);) {
+        std::string key = line.substr(0, line.find(' '));
+        if (key.rfind("noise.", 0) == 0) silent[key] = "0";
+    }
+    auto alone = [&](const std::string &key, const std::string &value, const std::map<std::string, std::string> &more) {
+        std::map<std::string, std::string> changes = silent;
+        changes[key] = value;
+        for (const auto &[name, setting] : more) changes[name] = setting;
+        return estimate_jitter(read_plant(plant_edited(cases, "plant_alone.txt", changes)));
+    };
+    auto jitter_of = [](const JitterEstimate &estimate, const std::string &name) {
+        for (const NoiseSource &source : estimate.sources) {
+            if (source.name == name) return source.jitter_s;
+        }
+        throw std::runtime_error("no source " + name);
+    };
+
+    // White edge noise at the output adds unshaped: S_t over the band.
+    JitterEstimate outbuf = alone("noise.outbuf.white_s2hz", "1e-30", {});
+    near(jitter_of(outbuf, "outbuf") / std::sqrt(1e-30 * (jitter_high_hz - jitter_low_hz)), 1, 1e-4,
+         "outbuf white noise");
+    // The detector's two launch flip-flops count twice a reference edge path.
+    JitterEstimate refbuf = alone("noise.refbuf.flicker_s2", "1e-26", {});
+    JitterEstimate launch = alone("noise.launch.flicker_s2", "1e-26", {});
+    near(jitter_of(launch, "launch") / jitter_of(refbuf, "refbuf"), std::sqrt(2.0), 1e-9, "launch flip-flops twice");
+    near(jitter_of(refbuf, "refbuf") / jitter_of(alone("noise.divider.flicker_s2", "1e-26", {}), "divider"), 1, 1e-9,
+         "refbuf and divider shaped alike");
+
+    // Pump flicker follows the square of the duty, its white noise the duty.
+    auto duty_of = [&](const std::string &reset) {
+        Plant changed = read_plant(plant_edited(cases, "plant_duty.txt", {{"pfd.reset_s", reset}}));
+        OperatingPoint at = operating_point(changed, 6);
+        return (changed.reset_s + std::abs(static_phase_error(changed, at.vctrl))) * changed.reference_hz;
+    };
+    double ratio = duty_of("0.9e-9") / duty_of("0.45e-9");
+    near(jitter_of(alone("noise.pump.flicker_a2", "1e-17", {{"pfd.reset_s", "0.9e-9"}}), "pump") /
+             jitter_of(alone("noise.pump.flicker_a2", "1e-17", {}), "pump"),
+         ratio, 1e-6, "pump flicker over the duty squared");
+    near(jitter_of(alone("noise.pump.white_a2hz", "1e-23", {{"pfd.reset_s", "0.9e-9"}}), "pump") /
+             jitter_of(alone("noise.pump.white_a2hz", "1e-23", {}), "pump"),
+         std::sqrt(ratio), 1e-6, "pump white noise over the duty");
 }
 
 // BIAS DEVICES

@@ -72,3 +72,41 @@ for band, (p0, p1, bent, by) in enumerate([(3.0, -2.0, -1, 0), (2.6, -1.6, 3, 0.
     "cap 1 1e-13\ndevice 1 m1 3e-16 4e-12\n"
     "cap 2 3e-13\ndevice 2 m2 1e-16 9e-12\n")
 (HERE / "ring_no_cap.txt").write_text("cap 0 2e-13\ndevice 0 m1 1e-16 4e-12\ncap 2 3e-13\n")
+
+# EDGE NOISE
+# plus and minus cross the middle level at 10.002 and 9.998 ns, then at 19.999 and 20.001 ns,
+# each on a 0.2 ns ramp
+def ramps(rises):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - 0.1e-9, 0.0), (rise + 0.1e-9, 1.2), (rise + 3e-9, 1.2), (rise + 3.2e-9, 0.0)]
+    return points
+
+
+plus = ramps([10.002e-9, 19.999e-9])
+minus = ramps([9.998e-9, 20.001e-9])
+times = sorted({t for t, _ in plus + minus} | {25e-9})
+
+
+def level(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+(HERE / "edge_wave.txt").write_text(
+    "time v(out_plus) v(out_minus)\n"
+    + "".join(f"{t:.6e} {level(plus, t):.9f} {level(minus, t):.9f}\n" for t in times))
+(HERE / "edge_kicks.txt").write_text(
+    "kick node tau_s weight_s time_s edge_s\n0 0 1e-9 1e-12 9.9e-09 1e-08\n1 1 1e-9 2e-12 1.99e-08 2e-08\n")
+# three kicks on two nodes, weights 1, 2 and 1 ps
+(HERE / "edge_shifts.txt").write_text(
+    "kick node weight_s delay_s_per_c\n0 0 1e-12 1000\n1 0 2e-12 -500\n2 1 1e-12 2000\n")
+(HERE / "edge_devices.txt").write_text(
+    "cap 0 0\ndevice 0 m1 1e-24 4e-18\ncap 1 0\ndevice 1 m1 2e-24 1e-18\ncap 2 0\ndevice 2 m2 1e-24 9e-18\n")
+# phase of a single pole at 20 MHz, and one point that leads
+(HERE / "pole.txt").write_text(
+    "frequency phase\n"
+    + "".join(f"{f:.6e} {-math.atan(f / 20e6):.17e}\n" for f in [1e5, 1e6, 2e6, 5e6, 1e7])
+    + "1.000000e+09 1.000000e-01\n")

@@ -70,6 +70,10 @@ These commands serve the noise, model and vco benches. They take plain numbers w
 | `rtmeas ring-noise ISF DEVICES --f0 F --charge Q --stages N --vdd V` | `a2`, `a3`, `gamma_rms`, `gamma_dc`, `q_max` |
 | `rtmeas bias-noise NAMES FILE --top INSTANCE [--lo F] [--hi F] [--scale S]` | `device NAME A2 A3` lines, `devices`, `white_share_pct`, `flicker_share_pct` |
 | `rtmeas phase-noise A2 A3 --offset F` | `l_dbc_hz` |
+| `rtmeas edge-kicks FILE NODE... --from T --to T --count N --edge T --period T` | a table `kick node tau_s weight_s time_s edge_s` followed by every column of FILE at `tau_s` |
+| `rtmeas edge-shifts KICKS FILE PLUS MINUS --charge Q --level V` | a table `kick node weight_s delay_s_per_c` |
+| `rtmeas edge-noise SHIFTS DEVICES --rate F` | `white_s2hz`, `flicker_s2`, `kicks` |
+| `rtmeas pole-fit FILE PHASE [--lo F] [--hi F]` | `pole_hz`, `worst_deg`, `points` |
 | `rtmeas band-law POINTS --legs N --low V --high V --target HZ --bands N` | `a_low`, `c_low`, `a_high`, `c_high`, `band` |
 | `rtmeas plant-bands POINTS --legs N --low V --high V --bands N --preset B --p0 S --p1 S` | `band.B.p0` and `band.B.p1` for every band |
 | `rtmeas line V0 HZ0 V1 HZ1 --target HZ [--min V] [--max V]` | `p0`, `p1`, `vctrl`, `kvco_hz_per_v` |
@@ -90,6 +94,10 @@ The band points hold the columns `band vctrl period_s`, and the staircase `band 
 | `a2`, `a3` | ring frequency noise: each kick weighted by half its phase gaps to its neighbours, white noise summed in power, flicker amplitudes summed over the cycle before squaring, both times stages × f0² |
 | `band` (band-law) | the band whose period on the mean of the two laws period = a/(legs + band) + c is nearest 1/target, held to 0 to bands − 1 |
 | `kvco_hz_per_v` | −p1 × target², the gain of the line at the target |
+| edge kicks | for each NODE in turn, `--count` kicks at the middles of equal steps of a density over [from, to] that is half time and half \|slope\| of that node; `weight_s` is the time between the steps on either side, and kick k goes `(k + 1) × period` after its place in FILE (`time_s`), where its edge is expected (`edge_s`) |
+| `delay_s_per_c` | half the difference of the rising crossings of PLUS and MINUS nearest `edge_s`, over the charge; each must lie within half the least spacing of the expected edges |
+| `white_s2hz`, `flicker_s2` | edge time noise `white + flicker/f`, single-sided: white is the sum of weight × delay² × device white noise over every kick, over the rate; flicker sums weight × delay × √(device flicker) over the kicks of each device at each node before it squares it, and adds the squares |
+| `pole_hz` | fp of a single pole, from the least squares through the origin of tan(−phase) on f over the points from lo to hi (0.1 to 10 MHz by default), each a lag under 90 degrees; `worst_deg` is the largest distance of their phase from it, to a microdegree |
 | `per_unit` | (HIGH − LOW) / mean / span |
 | `r_ohm`, `c1_f`, `c2_f` | C1 + C2 from the susceptance at f_low, then 20 fixed-point steps at f_high that take the branch R + 1/(s C1) out of the admittance |
 | `overlap_pct` | least of 100 × (high of band b − low of band b + 1) / narrower span over the adjacent bands that both reach into floor to ceiling |
@@ -117,4 +125,4 @@ The tool is placed in `build/bin` (cache variable `RTMEAS_BIN_DIR`). The tests i
 
 The waveforms in `tests/cases` are piecewise linear with every corner on a sample, so each crossing has an exact answer. `clock.txt`, `phase.txt` and `linearity.txt` are written by `make_cases.py`, and `least.txt` and `spread.txt` are small tables written by hand in the wrdata layout. In `linearity.txt` the deviations inside the fitted range are orthogonal to a straight line, so the fit and the error are known in closed form. `ngspice_rc.txt` was written by ngspice-45 from `ngspice -b ngspice_rc.cir`, and it checks that the reader accepts the exact wrdata layout. Its 50 % delay through the RC is 349.9 ps from the closed-form ramp response, and rtmeas reports 349.7 ps.
 
-`make_bench_cases.py` writes the noise plots, band points, staircase and ring-noise tables of the noise, band-law and tuning tests. Each noise plot is built from known white and flicker terms, and the band points lie exactly on two laws.
+`make_bench_cases.py` writes the noise plots, band points, staircase, ring-noise and edge-noise tables of the noise, band-law and tuning tests. Each noise plot is built from known white and flicker terms, and the band points lie exactly on two laws. The edge waveforms cross their level on ramps with corners on samples, so each delay is exact, and the pole table is the phase of a single pole at 20 MHz.

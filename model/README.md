@@ -22,13 +22,13 @@ We use these events:
 | late sample | first edge + reset_s + threshold | late set when the second edge came later than late_lead_s (up first) or late_lag_s (dn first) |
 | pump | pulse end + width_offset_s | the pump stops conducting |
 
-A ring start sets the ring phase ahead by `-restart.L.skew_s` (L from ndiv). The first feedback edge after a restart on target frequency comes exactly skew_s from the reference edge that follows the retiming edge. A stop lets the ring finish its cycle and halt on its next edge. While cp_en is low the detector is held, late is cleared and vctrl takes leak_a. The first comparison after cp_en rises scales both pump currents by first_ratio. The pump sources cannot drive vctrl past the supply or ground.
+A ring start sets the ring phase ahead by `-restart.L.skew_s` (L from ndiv). The first feedback edge after a restart on target frequency comes exactly skew_s from the reference edge that follows the retiming edge. A stop lets the ring finish its cycle and halt on its next edge. While cp_en is low the detector is held and late is cleared. The hold leakage, the sum of leak_a and the three leak keys, flows into vctrl whether the pump is open or closed. The first comparison after cp_en rises scales both pump currents by first_ratio. The pump sources cannot drive vctrl past the supply or ground.
 
 The controller's outputs all pass clk_to_q before they reach the blocks, as kit flip-flops do. A controller that writes cp_en on the rising edge therefore ties with ck_ref, and the model lets ck_ref win (the edge is lost while the detector is still held). That is why the logic fault releases the pump half a cycle early rather than on the rising edge.
 
 ## Plant file
 
-One `key value` pair a line, `#` starts a comment, SI units. The reader stops on a missing key, a value that is not a finite number or has the wrong sign, a key given twice and an unknown key, and names the file and line. `rtmodel step` accepts a plant without the `noise.*` keys, since it runs without noise.
+One `key value` pair a line, `#` starts a comment, SI units. The reader stops on a missing key, a value that is not a finite number or has the wrong sign, a key given twice and an unknown key, and names the file and line. `rtmodel step` accepts a plant without the `noise.*` keys and vcobias.pole_hz, since it runs without noise and without the loop gain. Every other key is required, and a plant with noise must hold all of them.
 
 | Key | Use |
 |---|---|
@@ -36,13 +36,16 @@ One `key value` pair a line, `#` starts a comment, SI units. The reader stops on
 | band.B.p0, band.B.p1 (B = 0 to 31) | period line of the ring at clk_out |
 | drift_per_k, push_per_v | frequency factor at a fixed code |
 | icp_up.a, icp_up.b, icp_dn.a, icp_dn.b | pump currents, linear in vctrl about 0.6 V |
-| pump.width_offset_s, pump.first_ratio, leak_a | pulse charge, first pulse, hold leakage |
+| pump.width_offset_s, pump.first_ratio | pulse charge, first pulse |
+| leak_a, leak.filter_a, leak.vmon_a, leak.vcobias_a | leakage into vctrl of the pump (its switches, hold buffer input and preset switch), the filter (R, C1 and C2), vmon's comparator inputs and vcobias's follower gate, at vctrl_mid with the pump open |
 | filter.r_ohm, filter.c1_f, filter.c2_f | loop filter |
 | pfd.reset_s, pfd.late_lead_s, pfd.late_lag_s | reset overlap and lock window |
 | retime.clk_to_q_s, restart.L.skew_s (L = 0 to 6) | restart timing |
 | preset.r_ohm, vmid_v | preset switch |
 | vmon.high_v, vmon.low_v, vmon.hysteresis_v | vhi and vlo thresholds |
 | noise.ring.a2/a3, noise.bias.a2/a3, noise.vmid.*, noise.pump.*, noise.ibias.* | jitter sources |
+| noise.B.white_s2hz, noise.B.flicker_s2 (B = refbuf, launch, divider, outbuf) | edge time noise of an edge path, `white + flicker/f` in s²/Hz |
+| vcobias.pole_hz | vcobias from vctrl to the ring's frequency, as one pole |
 | noise.bias.device.NAME.a2/a3 | part of the bias source from one device, optional |
 
 ## Programs
@@ -51,7 +54,7 @@ Both programs are built by `make model` into build/bin. Verilator is taken from 
 
 | Command | Prints |
 |---|---|
-| `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; jitter per source and of the five largest bias devices; the seeded time-domain jitter; `jitter_ps = X` |
+| `rtmodel summary PLANT [--csv FILE]` | per level: band nearest the level at vmid, vctrl, Kvco, bandwidth, phase margin; the hold leakage by block, the vcobias pole and the static phase error at level 6; jitter per source and of the five largest bias devices; the seeded time-domain jitter; `jitter_ps = X` |
 | `rtmodel relock PLANT` | per level the relock time after 20 us of standby, with no flag and with vhi or vlo up, `relock_us = X` (the worst) |
 | `rtmodel level PLANT` | every adjacent level change, with no flag and with a band move pending each way, `level_change_us = X` (the worst) |
 | `rtmodel supply PLANT` | per level a supply step of 10, 30 and 60 mV down and up, with no flag and with vhi up, `supply_step_max_uninterrupted_mv`, `supply_step_flag_max_uninterrupted_mv`, `supply_step_peak_ps`, `supply_step_overspeed_pct` |
@@ -77,21 +80,29 @@ The CSV has the columns `time_s,phase_error_ps,vctrl_v,frequency_hz`, one row fo
 
 ### Jitter
 
-The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` prints, with the loop gain `L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s)`. Each source is taken to the output phase and integrated from 10 kHz to 25 MHz:
+The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` prints, with the loop gain `L(s) = Icp Kvco B(s) Z(s) exp(-s T/2) / (N s)`, where `B(s) = 1/(1 + s/(2 pi vcobias.pole_hz))` is vcobias with its ring load. The noise bench fits that pole to the phase from vctrl to the ring's frequency in an AC run of vcobias loaded by the stopped ring, with the ring's measured sensitivities to vbn, vbp and the band groups' gates, from 0.1 to 10 MHz. The bandwidth and phase margin of every level use the same gain. Each source is taken to the output phase and integrated from 10 kHz to 25 MHz:
 
 | Source | Shaping |
 |---|---|
 | ring, bias | `S(f) |1/(1 + L)|^2` |
-| vmid | `S_v (Kvco/f)^2 |1/(1 + L)|^2` |
+| vmid | `S_v (Kvco/f)^2 |B|^2 |1/(1 + L)|^2` |
 | resistor | 4kTR onto vctrl through `C1/(C1 + C2 + s R C1 C2)`, then as vmid |
-| pump | duty `(reset_s + |static error|)/T` times S_i, `(2 pi N/Icp)^2 |L/(1 + L)|^2` |
+| pump | `(d S_white + d^2 S_flicker/f) (2 pi N/Icp)^2 |L/(1 + L)|^2`, d the duty |
 | ibias | `S_rel` times the net pump current squared, as the pump |
+| refbuf, launch, divider | `S_t(f) (2 pi f_out)^2 |L/(1 + L)|^2`, launch twice |
+| outbuf | `S_t(f) (2 pi f_out)^2` |
 
-ibias scales the up and dn currents alike, so its noise reaches vctrl only through their net current. In lock that is the current the hold leakage takes, and we use |leak_a| for it. This source therefore prints near zero. The output says that the figure is an estimate from simulated sensitivities and device noise.
+The pump conducts for the duty `d = (reset_s + |static error|)/T` of each reference period. Its white noise passes in proportion to d, and its flicker noise, slow against the period, as d squared. The static error is the one at which the up and dn charges and the charge the hold leakage takes in a period balance, so the leakage also moves the duty.
+
+ibias scales the up and dn currents alike, so its noise reaches vctrl only through their net current. In lock that is the current the hold leakage takes, and we use the magnitude of the hold leakage for it. This source therefore prints near zero.
+
+The edge paths add the noise of an edge's time. refbuf, the detector's launch flip-flop and the divider move the reference or feedback edge that the detector compares, so they are shaped by the loop's low-pass as the reference is, and outbuf adds to the output directly. The reference and the feedback each pass a launch flip-flop, and the two are copies, so the launch source counts one flip-flop twice. benches/edges.sh measures each path as the ring bench measures the ring: charge kicks into the nodes of one copy of the block give each node's delay per coulomb through the edge, and .noise with the block held at each kick's point of the cycle gives every device's noise current into the kicked node. White noise adds in power over the edge, and each device's flicker amplitude is summed over the edge before it is squared. The white part is then spread over the edge rate, 50 MHz for the reference and feedback paths and 600 MHz at the output. The retime flip-flops of ring_en and div_sync hold a steady output in lock, so they move no edge and are not a source.
+
+The output says that the figure is an estimate from simulated sensitivities and device noise.
 
 The bias source is also split by device. benches/noise.sh takes each device's output noise from the same .noise run and fits it as it fits the total, for every device of vcobias and for the ring's band switches (`ring.NAME`). A device carries its schematic name even when the extracted netlist is simulated, because benches/device_names.awk matches the extracted devices to the schematic by model and nets. A device missing from the schematic is named by its model and nets, and several schematic devices on the same nets by their names joined with `+`. Any number of devices may be given, each with both keys, and a plant without them loads as before. NAME is made of dot-separated words of a to z, 0 to 9, `_` and `+`, and any other key under noise.bias.device is refused. `summary` shapes each device as the bias source and prints the five largest with their share of the bias variance, and the CSV gets a `bias.NAME` column for each of them.
 
-The second estimate runs the loop with every source drawn once a reference cycle (seed 1, 1500 cycles to settle, then 16384 cycles recorded). Flicker noise is a sum of first-order processes two a decade from 100 Hz. The ring phase at each reference edge, less its mean and slope, gives a Hann-windowed periodogram that is integrated over the same band.
+The second estimate runs the loop with every source drawn once a reference cycle (seed 1, 1500 cycles to settle, then 16384 cycles recorded). Flicker noise is a sum of first-order processes two a decade from 100 Hz. The ring phase at each reference edge, less its mean and slope, gives a Hann-windowed periodogram that is integrated over the same band. This run holds the ring, bias, vmid, pump, ibias and resistor sources, with the pump scaled by its duty as above, but not the edge paths, and its ring follows vctrl without the vcobias pole.
 
 ## Logic bench
 
@@ -130,4 +141,4 @@ The reach cases print the band's end frequency and the same figure for each half
 
 ## Tests
 
-`make test` runs the unit tests with ctest. rtl.rescale runs the controller's rescale module in Icarus over a sequence of moves of an active level from code 24, with four other levels at 0, 2, 10 and 31 and one searched again midway, against codes worked by hand in model/tests/rescale_tb.sv. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
+`make test` runs the unit tests with ctest. rtl.rescale runs the controller's rescale module in Icarus over a sequence of moves of an active level from code 24, with four other levels at 0, 2, 10 and 31 and one searched again midway, against codes worked by hand in model/tests/rescale_tb.sv. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. Further analysis tests check the static error's shift by the hold leakage, the margin the vcobias pole takes, white outbuf noise added unshaped, the launch source counted twice, and the pump's flicker and white noise against its duty squared and its duty. The plant tests refuse a plant without any one of the leakage, edge and pole keys, and a plant read without noise has no loop gain. The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
