@@ -50,9 +50,10 @@ XMNU dn_mid nbias dn_rail vss sg13_lv_nmos w=2u l=4u ng=1 m=10 $ 10 units of 2.5
 XMNE dn_rail vdd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=5 $ always on, 8 um at the density of XMNR, about 2 mV at 25 uA
 
 * HOLD BUFFER
-* Two stages, so the idle nodes stay within 2 mV of vctrl from 0.30 to 0.90 V. The second stage
-* runs at three times the current of a load device in three times its width, so ota_y sits at
-* ota_x and the buffer has no built-in offset.
+* Two stages, so at ss_hot over 0.44 to 0.74 V hold stays within 0.9 mV of vctrl with both
+* branches idle, and within 3.5 mV while one branch pulses and the other's current passes through
+* hold. The second stage runs at three times the current of a load device in three times its
+* width, so ota_y sits at ota_x and the buffer's own offset stays under 1 mV.
 XMT tail tbias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 $ 8 units, 20 uA, so XMO at 3x XMLA carries 30 uA
 XMA ota_x hold tail vss sg13_lv_nmos w=16u l=1u ng=4 m=1 $ weak inversion, 0.25 V gate drive at 0.30 V input
 XMB ota_y vctrl tail vss sg13_lv_nmos w=16u l=1u ng=4 m=1 $ same as XMA

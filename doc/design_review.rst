@@ -211,3 +211,77 @@ The plan was reviewed against the specification before design work, by reviewers
      - The settling run is an ngspice run with the ring, vcobias and divider behavioural, fitted by the loop bench's own block runs at its corner, and refbuf, pfd, cp, lpf, biasref and vmon on transistors, 150 reference cycles from a 2.5 ns error; lock_error is read over its last 20 cycles. The transistor phase-step run, started in lock, gives the count, the sign of the correction, the frequency error and the power before its step, and the separate lock run is gone.
      - the loop bench at every corner, with the row lock_settling (at least 10 cycles under 50 ps at the ports at the run's end); `make loop-behavioural` at tt
      - yes: loop bench in CI
+
+Lesser notes of the third round
+-------------------------------
+
+The third review of the landed design also left five lesser notes for the designers, without item numbers. Each of their points is listed here with its state in the tree. The model's jitter terms are not yet in the model, and the Loop model and logic bench notes, section Jitter, list the sources that it holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 24 12
+
+   * - Note
+     - Fix or state
+     - Covered by
+     - Exists
+   * - The model's jitter omits the divider, the retime flip-flops, refbuf and outbuf (about 1 ps).
+     - Not mended. The estimate (model/analysis.cpp, estimate_jitter) adds the ring, the bias, vmid, the pump, ibias and the filter resistor, and no edge path.
+     - model_jitter_terms in signoff/pending
+     - no
+   * - The model scales the pump's flicker by its duty, not by the duty squared.
+     - Not mended. The pump's white and flicker densities are both multiplied by the duty, (reset overlap + static error)/T.
+     - model_jitter_terms in signoff/pending
+     - no
+   * - The model takes the hold leakage from the pump and the filter alone.
+     - Not mended. leak_a is the current of the cp_current bench's operating point with the pump open, whose deck holds cp, lpf and biasref, so vmon's and vcobias's inputs on vctrl are left out. The model uses it for vctrl's drift with the pump open and, in the estimate, as the net pump current of the ibias source.
+     - model_jitter_terms in signoff/pending
+     - no
+   * - The model leaves out vcobias's pole near 80 MHz, worth 1.2 to 1.8° of margin.
+     - Not mended. The loop gain (model/analysis.cpp, loop_gain) holds the pump, the filter, Kvco and the half-period delay, so the printed margins of 62.0° to 64.1° (the README's Results) do not take off this pole. Less 1.8°, the lowest still meets 60°.
+     - model_jitter_terms in signoff/pending
+     - no
+   * - The plant file is always labelled schematic.
+     - Mended in revision 3b191da. benches/model.sh names the extracted blocks, read from the netlist's comment lines that mark them, in a comment at the head of the plant, and model/plant_tt.txt reads "vcobias and ring extracted, the other blocks schematic".
+     - every plant that the model and loop benches write
+     - yes
+   * - The committed tt plant of the logic bench predates the last block changes.
+     - Mended in revision 3b191da, which wrote model/plant_tt.txt again by `make plant` with the ring and vcobias extracted. The circuits have changed since only in their comments, and the plant's restart skews and vmon thresholds equal the tt figures of the CI run of revision f89a341. Nothing checks the file against the blocks, so it must be remade by `make plant` after a block change.
+     - the logic bench on that plant (21 cases, Runs outside CI, section 'Controller band tracking, output gating and moves pending')
+     - yes
+   * - The pfdcp bench holds Kvco and vctrl from the old schematic as constants.
+     - Mended in revision cee4e7c. benches/pfdcp.sh runs the extracted ring and vcobias at its own corner, fits the band law at codes 8, 18 and 28 and the 600 MHz band's line at 50 mV either side of 0.59 V, and takes Kvco and the 600 MHz vctrl from that line. The first feedback edge no longer comes from a table of corners.
+     - the pfdcp bench at every corner, which prints kvco_mhz_per_v and vctrl_600_v with static_phase_error and reference_spur
+     - yes
+   * - The ring-stop bench predates the drawn ring and uses an ideal vmid.
+     - Mended in revision e0e9a97. benches/ring_stop.toml includes signoff/rintile.toml, so the bench runs the merged extraction of the ring and vcobias, and vmid comes from biasref loaded by the pump's input diode (benches/vco/bias_biasref.sp).
+     - `make ring-stop`, run at revision e0e9a97 at the three corners, narrowest pulse 737.3 to 797.2 ps (Runs outside CI, section 'Ring stop (R6)')
+     - yes, outside CI; not run since outbuf gained its clk_en retime flip-flops and a wider XMBP in revision cee4e7c
+   * - `make loop-behavioural` fails.
+     - Partly mended. Revision cee4e7c removed the stale deck and made the target the loop bench's settling run at tt (LOOP_SETTLE_ONLY=1). The target still lacks the model prerequisite, and benches/model.sh stops when build/bin/rtmodel is missing though the settling run does not use it, so it fails on a clean tree.
+     - the settling run inside the loop bench (lock_settling); loop_behavioural_target in signoff/pending
+     - the loop bench in CI; no run of the target is recorded
+   * - Writing 0 to the late limit chops clk_out.
+     - Mended in revision 3b191da. A LOCKCFG write of 0 is stored as 1 (rtl/rintile_regs.sv), and once lock is asserted clk_en follows the count window, not lock (R25).
+     - the logic bench's late_limit_zero, which reads 0x11 back after a write of 0x10 and holds clk_out at levels 0 and 6 for 10 µs
+     - yes: in CI
+   * - reset_mid_run compares ten periods after reset, so it can't see that reset acts at once.
+     - Mended in revision 3b191da. The case compares the controller's outputs with their reset state at the first reference edge after rst_n falls, with lock, ready and cal_err low there, and then checks that the ring has stopped three periods later (model/rtlogic.cpp).
+     - the logic bench's reset_mid_run
+     - yes: in CI
+   * - lock rises one cycle before clk_en on the direct path to the run state.
+     - Mended in revision 3b191da. On the direct path from the level choice to the running state, clk_en is set from the count window on the edge that enters that state, the first edge on which lock is shown (rtl/rintile_seq.sv, rtl/rintile_ctrl.sv).
+     - the check in every logic bench case that lock never rises with clk_en low and clk_en rises only on the edge that asserts lock (model/scenario.cpp); request_timing, count_alternating and reset_mid_run failed it before the fix
+     - yes: in CI
+   * - merge_parallel.py keys devices without their subcircuit.
+     - Mended in revision cee4e7c. scripts/merge_parallel.py keys a device by its enclosing subcircuits, model, gate, bulk, unordered drain and source and its other parameters.
+     - the test merge.subcircuits (tests/merge_parallel_test.py), part of `make test`
+     - yes
+   * - merge_parallel.py averages junction values over the instances that carry them.
+     - Mended in revision cee4e7c. Each of ad, as, pd and ps is summed over the merged fingers, with drain and source swapped for a finger drawn the other way, and divided by m, a finger without the value counting as zero, so m times the value gives the total.
+     - the tests merge.no_junction and merge.known, which compare the totals before and after the merge
+     - yes
+   * - The hold buffer tracks vctrl within 2.6 to 2.9 mV at ss_hot, against the 2 mV of its comment.
+     - Mended in the comment, which circuits/cp.sp now gives from a run at ss_hot over 0.44 to 0.74 V: hold within 0.9 mV of vctrl with both branches idle and within 3.5 mV while one branch pulses. The devices are unchanged.
+     - the cp_current bench's deck at ss_hot with the hold node saved (Runs outside CI, section 'Hold buffer tracking')
+     - run once outside CI; no bench prints the tracking

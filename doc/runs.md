@@ -10,6 +10,10 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Hold buffer tracking
+
+`signoff sim signoff/rintile.toml cp_current --corner ss_hot` at revision 32abff3 (cp, lpf and biasref on their schematics) gave up and dn currents of 21.207 and 21.202 µA at 0.59 V, pump_match 0.567% and 0.157 nA of leakage with the pump open. A copy of its deck with the hold node saved swept vctrl from 0.30 to 0.90 V with up on, with dn on, with both branches idle and with the pump open. Over the control range, 0.44 to 0.74 V, hold sat 2.62 to 3.48 mV below vctrl with up on, where the idle dn branch draws its current from hold, 2.94 to 3.05 mV above it with dn on, and 0.56 to 0.88 mV below it with both branches idle or the pump open. From 0.30 to 0.90 V the largest offsets were −7.3, +3.4 and −1.8 mV. The hold buffer's comment in circuits/cp.sp gives the figures over the control range, where it gave 2 mV from 0.30 to 0.90 V. No bench prints this figure.
+
 ## Pump steering after a band move down
 
 These runs are of revision e0995ed, whose controller steers the pump up during the stop after a band move down (the Controller notes, Band tracking). `rtmodel level` was run on the plant files that the model bench wrote in the CI run of revision 3b191da (the ring and vcobias extracted, the other blocks schematic, fitted at each corner), so the figures are the model's. The worst adjacent step of each set:
