@@ -128,6 +128,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz (duty_cycle in the README's Results, and doc/runs.md, section 'Crossings').
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
 - The restart bench has no noopiter yet: at the same crossing four of its seven level runs stopped at the operating point with "timestep too small" on ref_in. Listed; the restart bench does not run at the crossings.
+- On the redesigned ring and vcobias, pfdcp, duty and gate failed at ss, −40 °C, 1.14 V and wcs while setting up their oscillator, at every sample. Cause: the extracted ring runs band 28 at about 400 MHz at vdd/2 there, so pfdcp's first hold, sized by corner_speed (which takes −40 °C as faster), held fewer than 3 cycles, and the period law of duty and gate set 300 MHz 7 to 15% fast. The same law puts band 31 near 455 MHz at 0.74 V, so 600 MHz looks out of reach at that crossing. Listed (signoff/pending, crossings). The vco bench has not been run at that crossing on this design, and the cause within the ring and vcobias is not yet known (doc/runs.md, section 'Crossings').
 
 ## power by block bench
 - benches/power_blocks.sh wrote its metered top into a work folder given as a relative path and then ran ngspice from inside it, so the deck's include of that path failed. Fix: the work folder is made absolute before the bench starts.

@@ -402,7 +402,7 @@ With the measured Icp, Kvco and an AC fit of the filter, the phase margin with t
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, from a scratch configuration with these corners. None of them is in CI.
+The specification's ranges allow four crossings outside the three sign-off corners. They are run as corners of a scratch configuration, and none of them is in CI.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -410,6 +410,50 @@ Each block's shortest bench was run once at the crossings that the specification
 | ff_hot_low | ff | 1.14 V | 125 °C | bcs |
 | ss_hot_bcs | ss | 1.14 V | 125 °C | bcs |
 | ff_cold_wcs | ff | 1.26 V | −40 °C | wcs |
+
+### Current design
+
+These runs were made at revision c322b05 with `signoff sim CONFIG BENCH --corner CROSSING`, one bench and crossing a command. CONFIG was a scratch configuration that includes signoff/rintile.toml and adds the four crossings as corners, with command benches for benches/biasref.sh and benches/divider.sh, which have no entry of their own. pfdcp, duty and gate ran the ring and vcobias from their merged extraction and the other blocks on their schematics. pfd_late, biasref and the divider ran on their schematics. pfdcp and duty ran the 20 mismatch samples of their rows with the fixed seeds, and pfdcp its nominal run as well. At most three ngspice ran at once, on 8 cores shared with other work.
+
+| bench: figure (row, limit) | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| pfd_late: late threshold, lead / lag (lock_window_lead and lock_window_lag, 0.7 to 1.6 ns) | 1.092 / 1.008 ns | 1.249 / 1.201 ns | 1.544 / 1.456 ns | 0.799 / 0.751 ns |
+| pfd_late: up − dn width at aligned pins (pump_width_match, at most 20 ps) | 14.43 ps | 8.45 ps | 14.84 ps | 8.76 ps |
+| pfd_late: reset pulse | 0.658 ns | 0.449 ns | 0.676 ns | 0.346 ns |
+| pfdcp: static phase error, nominal and 20 samples (static_phase_error, at most 300 ps) | **not run** | 37.2 ps, 1.9 to 82.6 ps | 46.5 ps, 7.2 to 112.3 ps | 35.3 ps, 5.7 to 68.4 ps |
+| pfdcp: reference spur, nominal (reference_spur, stretch, at most −35 dBc) | **not run** | −71.3 dBc | −70.3 dBc | −75.7 dBc |
+| pfdcp: band, v600 and Kvco, nominal | | 12, 0.574 V, 749 MHz/V | 26, 0.590 V, 937 MHz/V | 8, 0.581 V, 514 MHz/V |
+| gate: shortest pulse at 300 / 600 MHz (gate_pulse, at least 45%) | **not run** | 49.09 / 48.86% | 49.53 / 48.74% | 49.87 / 49.31% |
+| duty: 20 samples at 300 / 600 MHz (duty_cycle, 45 to 55%) | **not run** | 48.36 to 50.09 / 48.25 to 49.58% | 48.80 to 50.48 / 48.03 to 49.60% | 49.29 to 51.01 / 48.63 to 50.18% |
+| biasref: ibias, vmid, start-up | 7.766 µA (−22.3%), 0.570 V, 0.78 µs | 11.32 µA, 0.570 V, 0.63 µs | 9.61 µA, 0.570 V, 0.74 µs | 10.35 µA, 0.630 V, 0.64 µs |
+| divider: count errors, f_max, power | 0, 1353 MHz, 44.5 µW | 0, 2227 MHz, 48.4 µW | 0, 1390 MHz, 45.0 µW | 0, 2641 MHz, 57.8 µW |
+
+Wall time of each command:
+
+| bench | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| pfd_late | 275 s | 290 s | 275 s | 315 s |
+| pfdcp, two samples at once | 195 s (failed) | 710 s | 715 s | 915 s |
+| gate | 220 s (failed) | 325 s | 260 s | 360 s |
+| duty | 545 s (failed) | 830 s | 780 s | 1050 s |
+| biasref | 3 s | 5 s | 5 s | 5 s |
+| divider | 240 s | 285 s | 220 s | 290 s |
+
+At ff_hot_low, ss_hot_bcs and ff_cold_wcs every row with a limit is met. biasref and the divider give the same figures as on the earlier design, as neither block has changed.
+
+At ss_cold pfdcp, duty and gate did not run, so static_phase_error, reference_spur, duty_cycle and gate_pulse have no figure there. Each failed at every sample while setting up its oscillator, because the extracted ring runs far slower there than the benches allow for:
+- pfdcp's first band run at 0.59 V found band 8 at 249 MHz (4.02 ns), where its hold was sized from corner_speed for 2.52 ns, which takes −40 °C as faster, so the hold held fewer than 3 cycles.
+- The period law of duty and gate put band 28 at vdd/2 (0.57 V) at 390 to 412 MHz over duty's 20 samples and at 401 MHz in gate's run, and their 300 MHz settings then ran at 322 to 345 MHz and 331 MHz, more than 5% off.
+
+From gate's law, band 31 runs at about 420 MHz at vdd/2 and, extrapolated past the law's 0.45 to 0.57 V, at about 455 MHz at 0.74 V. So 600 MHz looks out of the ring's reach at ss_cold, where band 31 reached 731 MHz on the earlier design. The vco bench, which holds range_high, has been run on this design at ss_hot_bcs alone among the crossings (section 'Redesigned converter and re-centred ring'), so this is not yet shown by its own bench.
+
+The reset pulse has no row. At ss_cold and ss_hot_bcs it lies above the plan's 0.4 to 0.6 ns, and at ff_cold_wcs below it, as at ss_hot and ff_cold (signoff/pending, reset_overlap).
+
+On this design, vmon, cp_current and vcobias ran at the four crossings and the vco bench at ss_hot_bcs (section 'Redesigned converter and re-centred ring'), the model bench at ff_hot_low, and restart at the four crossings (section 'Matched detector, re-centred restart, clock-gate retime and settling run'). refbuf, cp_pulse, ring_stop, noise and the loop bench were not run at the crossings, nor the vco bench at ss_cold, ff_hot_low and ff_cold_wcs.
+
+### Earlier design
+
+The runs below are of the design before vcobias, the ring, the detector and the pump were redesigned. Each block's shortest bench was run once at each crossing.
 
 | block, bench | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
