@@ -87,8 +87,14 @@ vco: meas extracted
 	signoff sim signoff/rintile.toml vco --corner tt
 
 # The settling run at tt, with ring, vcobias and divider behavioural and the block runs that fit them.
-loop-behavioural: meas extracted
-	LOOP_SETTLE_ONLY=1 signoff sim signoff/rintile.toml loop --corner tt --out $(BUILD)/signoff/loop_behavioural
+# The step runs' rows are not measured without the transistor loops, so signoff sim ends with an
+# error and the target is judged by the lock and lock_settling rows alone.
+loop-behavioural: meas model extracted
+	LOOP_SETTLE_ONLY=1 signoff sim signoff/rintile.toml loop --corner tt --out $(BUILD)/signoff/loop_behavioural \
+		> $(BUILD)/loop_behavioural.txt 2>&1 || true
+	cat $(BUILD)/loop_behavioural.txt
+	grep -q '^row lock, met' $(BUILD)/loop_behavioural.txt
+	grep -q '^row lock_settling, met' $(BUILD)/loop_behavioural.txt
 
 # PLOTS
 $(PLOT_PYTHON):

@@ -57,10 +57,16 @@ edge_noise() {
     run_spice "${block}_nodes" "${block}_nodes.txt"
     mapfile -t held < <(head -1 "${block}_nodes.txt" | tr -s ' \t' '\n' |
         awk '!/#/ && (/^xplus\./ || /_plus$/)')
-    for node in "${nodes[@]}" "$output"; do
-        printf '%s\n' "${held[@]}" | grep -qxF "$node" || fail "$block: no node $node in the plus copy"
+    # A lookup table, since grep -q stops reading at its first match, which can kill the printf
+    # that feeds it, and pipefail then reports the node missing.
+    local -A is_held=()
+    for node in "${held[@]}"; do
+        is_held[$node]=1
     done
-    printf '%s\n' "${held[@]}" | grep -qxF "$input" || saved+=("v($input)")
+    for node in "${nodes[@]}" "$output"; do
+        [[ -n ${is_held[$node]:-} ]] || fail "$block: no node $node in the plus copy"
+    done
+    [[ -n ${is_held[$input]:-} ]] || saved+=("v($input)")
     for node in "${held[@]}"; do
         saved+=("v($node)")
     done

@@ -215,7 +215,7 @@ The plan was reviewed against the specification before design work, by reviewers
 Lesser notes of the third round
 -------------------------------
 
-The third review of the landed design also left five lesser notes for the designers, without item numbers. Each of their points is listed here with its state in the tree. The model's jitter terms are not yet in the model, and the Loop model and logic bench notes, section Jitter, list the sources that it holds.
+The third review of the landed design also left five lesser notes for the designers, without item numbers. Each of their points is listed here with its state in the tree. The Loop model and logic bench notes, section Jitter, list the sources that the model's jitter holds.
 
 .. list-table::
    :header-rows: 1
@@ -226,27 +226,27 @@ The third review of the landed design also left five lesser notes for the design
      - Covered by
      - Exists
    * - The model's jitter omits the divider, the retime flip-flops, refbuf and outbuf (about 1 ps).
-     - Not mended. The estimate (model/analysis.cpp, estimate_jitter) adds the ring, the bias, vmid, the pump, ibias and the filter resistor, and no edge path.
-     - model_jitter_terms in signoff/pending
-     - no
+     - Mended in revision 9dac193. benches/edges.sh measures the edge time noise of refbuf, one launch flip-flop of the detector, the divider and outbuf by charge kicks and held .noise, as the ring is measured, and the estimate adds the first three through the loop's low-pass (the launch flip-flop twice, once for each input) and outbuf directly. The retime flip-flops of ring_en and div_sync hold a steady output in lock, so they move no edge and are not a source.
+     - the model bench's edge run at every corner, its summary's print of each source, and the analysis tests of the outbuf and launch terms
+     - yes
    * - The model scales the pump's flicker by its duty, not by the duty squared.
-     - Not mended. The pump's white and flicker densities are both multiplied by the duty, (reset overlap + static error)/T.
-     - model_jitter_terms in signoff/pending
-     - no
+     - Mended in revision 9dac193. The pump's white density is multiplied by the duty and its flicker density by the duty squared, in the estimate and in the seeded time-domain run.
+     - the analysis test of the pump's two terms against the duty
+     - yes
    * - The model takes the hold leakage from the pump and the filter alone.
-     - Not mended. leak_a is the current of the cp_current bench's operating point with the pump open, whose deck holds cp, lpf and biasref, so vmon's and vcobias's inputs on vctrl are left out. The model uses it for vctrl's drift with the pump open and, in the estimate, as the net pump current of the ibias source.
-     - model_jitter_terms in signoff/pending
-     - no
+     - Mended in revision 9dac193. The model bench's leakage deck gives vctrl to the pump (its switches, hold buffer input and preset switch), the filter, vmon and vcobias's follower gate through a probe each, with the pump open, and the plant holds the four currents. The model takes their sum into vctrl with the pump open or closed, the static phase error balances it, and the ibias source uses it as the net pump current.
+     - the model bench's leakage deck at every corner, the summary's print of the four currents, the plant tests that refuse a plant without any of them, and the analysis test of the static error's shift
+     - yes
    * - The model leaves out vcobias's pole near 80 MHz, worth 1.2 to 1.8° of margin.
-     - Not mended. The loop gain (model/analysis.cpp, loop_gain) holds the pump, the filter, Kvco and the half-period delay, so the printed margins of 62.0° to 64.1° (the README's Results) do not take off this pole. Less 1.8°, the lowest still meets 60°.
-     - model_jitter_terms in signoff/pending
-     - no
+     - Mended in revision 9dac193. The noise bench fits one pole to the phase from vctrl to the ring's frequency in an AC run of vcobias loaded by the stopped ring, and the loop gain, the bandwidth, the phase margin and the jitter estimate hold it. The fitted pole lies far lower than the note's estimate (21.0 MHz at tt and 12.7 MHz at ss_hot in the model bench at revision 9dac193), and with it the plan's 60° of phase margin is missed at tt and ss_hot.
+     - the model bench's noise run at every corner and the summary's print of the pole; the analysis test of the margin the pole takes; phase_margin in signoff/pending
+     - yes
    * - The plant file is always labelled schematic.
      - Mended in revision 3b191da. benches/model.sh names the extracted blocks, read from the netlist's comment lines that mark them, in a comment at the head of the plant, and model/plant_tt.txt reads "vcobias and ring extracted, the other blocks schematic".
      - every plant that the model and loop benches write
      - yes
    * - The committed tt plant of the logic bench predates the last block changes.
-     - Mended in revision 3b191da, which wrote model/plant_tt.txt again by `make plant` with the ring and vcobias extracted. The circuits have changed since only in their comments, and the plant's restart skews and vmon thresholds equal the tt figures of the CI run of revision f89a341. Nothing checks the file against the blocks, so it must be remade by `make plant` after a block change.
+     - Mended in revision 3b191da, which wrote model/plant_tt.txt again by `make plant` with the ring and vcobias extracted, and written again from the model bench at tt once the plant gained its leakage, edge and pole keys. Nothing checks the file against the blocks, so it must be remade by `make plant` after a block change.
      - the logic bench on that plant (21 cases, Runs outside CI, section 'Controller band tracking, output gating and moves pending')
      - yes
    * - The pfdcp bench holds Kvco and vctrl from the old schematic as constants.
@@ -258,9 +258,9 @@ The third review of the landed design also left five lesser notes for the design
      - `make ring-stop`, run at revision e0e9a97 at the three corners, narrowest pulse 737.3 to 797.2 ps (Runs outside CI, section 'Ring stop (R6)')
      - yes, outside CI; not run since outbuf gained its clk_en retime flip-flops and a wider XMBP in revision cee4e7c
    * - `make loop-behavioural` fails.
-     - Partly mended. Revision cee4e7c removed the stale deck and made the target the loop bench's settling run at tt (LOOP_SETTLE_ONLY=1). The target still lacks the model prerequisite, and benches/model.sh stops when build/bin/rtmodel is missing though the settling run does not use it, so it fails on a clean tree.
-     - the settling run inside the loop bench (lock_settling); loop_behavioural_target in signoff/pending
-     - the loop bench in CI; no run of the target is recorded
+     - Mended. Revision cee4e7c removed the stale deck and made the target the loop bench's settling run at tt (LOOP_SETTLE_ONLY=1). The target now builds the model first, and since signoff sim ends with an error when the step runs' rows are not measured, it is judged by the lock and lock_settling rows that the settling run prints.
+     - the settling run inside the loop bench (lock_settling); a run of the target (Runs outside CI, section 'Settling run target')
+     - yes
    * - Writing 0 to the late limit chops clk_out.
      - Mended in revision 3b191da. A LOCKCFG write of 0 is stored as 1 (rtl/rintile_regs.sv), and once lock is asserted clk_en follows the count window, not lock (R25).
      - the logic bench's late_limit_zero, which reads 0x11 back after a write of 0x10 and holds clk_out at levels 0 and 6 for 10 µs

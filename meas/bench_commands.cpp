@@ -123,6 +123,14 @@ void print_table(const std::vector<std::string>& names, const std::vector<std::v
     }
 }
 
+// Kick tables number their rows from 0 in order.
+void expect_kick(const std::string& path, const Table& table, const std::vector<double>& index, std::size_t i)
+{
+    if (index[i] != static_cast<double>(i))
+        throw Error(Failure::input, location(path, table.lines[i]) + ": kick " + format_number(index[i])
+                                        + " out of order, expected " + std::to_string(i));
+}
+
 std::vector<Kick> read_kicks(const std::string& path)
 {
     const Table table = read_table(path);
@@ -132,9 +140,7 @@ std::vector<Kick> read_kicks(const std::string& path)
     const auto& spread = table.columns[table.find("spread_s")];
     std::vector<Kick> kicks;
     for (std::size_t i = 0; i < table.rows(); ++i) {
-        if (index[i] != static_cast<double>(i))
-            throw Error(Failure::input, location(path, table.lines[i]) + ": kick " + format_number(index[i])
-                                            + " out of order, expected " + std::to_string(i));
+        expect_kick(path, table, index, i);
         kicks.push_back({static_cast<int>(i), phase[i], advance[i], spread[i]});
     }
     return kicks;
@@ -343,10 +349,7 @@ const std::map<std::string, Command> commands = {
          const auto& delay = table.columns[table.find("delay_s_per_c")];
          std::vector<EdgeShift> shifts;
          for (std::size_t k = 0; k < table.rows(); ++k) {
-             if (index[k] != static_cast<double>(k))
-                 throw Error(Failure::input, location(a.positional[0], table.lines[k]) + ": kick "
-                                                 + format_number(index[k]) + " out of order, expected "
-                                                 + std::to_string(k));
+             expect_kick(a.positional[0], table, index, k);
              shifts.push_back({static_cast<int>(node[k]), weight[k], delay[k]});
          }
          std::vector<double> caps;

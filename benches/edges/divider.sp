@@ -10,6 +10,8 @@ vvdd vdd 0 {vdd}
 * RING TAP
 * Linear ramps of 0.4 ns, about the 0.3 ns from 10 to 90% of the ring's taps at 600 MHz. clk sits
 * high until the clock starts, as tap_div does while the ring is stopped.
+* Each copy takes the tap through 1 kohm, near a ring tap's own drive. A stiffer tap node, of
+* about 1 ps, stops the kick run with a time step too small.
 vtap tap_src 0 pulse({vdd} 0 3n 0.4n 0.4n @WIDTH@ @PERIOD@)
 
 * CONTROLS
@@ -25,13 +27,13 @@ vref ref_src 0 pwl(0 0 0.2n 0 0.5n {vdd} 0.9n {vdd} 1.2n 0 1.4n 0 1.7n {vdd})
 * TWO COPIES
 * Each copy has inputs of its own, which the noise runs hold, and the kicks go into the same
 * node of each copy with opposite signs.
-rtap_plus tap_src tap_plus 100
+rtap_plus tap_src tap_plus 1k
 rsync_plus sync_src div_sync_plus 1k
 rref_plus ref_src retime_clk_plus 1k
 cw_tap_div_plus tap_plus 0 10f
 cw_retime_clk_plus retime_clk_plus 0 20f
 xplus tap_plus ndiv0 ndiv1 ndiv2 ndiv3 div_sync_plus retime_clk_plus fb_clk_plus vdd 0 divider
-rtap_minus tap_src tap_minus 100
+rtap_minus tap_src tap_minus 1k
 rsync_minus sync_src div_sync_minus 1k
 rref_minus ref_src retime_clk_minus 1k
 cw_tap_div_minus tap_minus 0 10f

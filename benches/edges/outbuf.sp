@@ -10,15 +10,17 @@ vclk_en clk_en 0 {vdd}
 
 * RING TAP
 * Linear ramps of 0.4 ns, about the 0.3 ns from 10 to 90% of the ring's taps at 600 MHz
+* Each copy takes the tap through 1 kohm, near a ring tap's own drive. A stiffer tap node, of
+* about 1 ps, stops the kick run with a time step too small.
 vtap tap_src 0 pulse(0 {vdd} 1n 0.4n 0.4n @WIDTH@ @PERIOD@)
 
 * TWO COPIES
 * Each copy has a tap of its own, which the noise runs hold, and the kicks go into the same
 * node of each copy with opposite signs.
-rtap_plus tap_src tap_plus 100
+rtap_plus tap_src tap_plus 1k
 cw_tap_out_plus tap_plus 0 10f
 xplus tap_plus clk_en clk_out_plus vdd 0 outbuf
-rtap_minus tap_src tap_minus 100
+rtap_minus tap_src tap_minus 1k
 cw_tap_out_minus tap_minus 0 10f
 xminus tap_minus clk_en clk_out_minus vdd 0 outbuf
 

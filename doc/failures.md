@@ -53,7 +53,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - A plain NMOS dn mirror rose 7% over vctrl 0.36 to 0.84 V, because the lv NMOS has poor output resistance even at 8 µm length (about 2% per 100 mV). Fix: a wide-swing cascode mirror with a matching cascode on the reference side.
 - The first cascode bias put the cascode in triode at vctrl = 0.36 V at ss_hot, and the reference cascode had no room under a 0.33 V mirror gate. Fix: a lower cascode bias and a mirror unit at higher overdrive (2/4 µm) with a wider cascode.
 - The PMOS feed to the NMOS side saw 0.8 V across it against about 0.47 V for the up source, which gave a ratio offset. Fix: a replica of the up switch in the feed's drain.
-- A five-transistor hold buffer fell 80 mV off when it had to carry 25 µA, and even with both branches idle it sat −20 to +28 mV off vctrl, which moved the locked phase by −90 to +54 ps over vctrl. Fix: a two-stage Miller buffer whose second stage runs at the load's current density, now within 2 mV.
+- A five-transistor hold buffer fell 80 mV off when it had to carry 25 µA, and even with both branches idle it sat −20 to +28 mV off vctrl, which moved the locked phase by −90 to +54 ps over vctrl. Fix: a two-stage Miller buffer whose second stage runs at the load's current density, which tracks vctrl within 0.9 mV with both branches idle and 3.5 mV while one branch pulses at ss_hot over 0.44 to 0.74 V (doc/runs.md, section 'Hold buffer tracking').
 - PMOS drains on vctrl leak about 50 pA/µm at 125 °C, so a 4 µm preset PMOS alone gave 0.21 nA. Fix: a 1 µm preset PMOS and a 2 µm vctrl switch (leak in doc/runs.md, section 'Block benches at the corners, first loop').
 - With 1/2 µm NMOS mirror units one mismatch seed reached 5.4% between up and dn. Fix: 2/4 µm units (eight seeds in doc/runs.md, section 'Block benches at the corners, first loop').
 - With cp_en switching the current sources off, the first pulse after a close delivered only 25 to 33% of its steady charge at every corner (cp_pulse bench), because the pump was still starting. In the ss_hot loop the first dn pulse drew about 7 µA. Fix: the sources always run and cp_en only steers both branches to the hold buffer (pump_first_pulse in the README's Results).
@@ -66,6 +66,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - With biasref's pump current and the wcs resistor, the 14 kΩ, 40 pF and 1.2 pF filter gave 56.6° of phase margin at ss_hot (calculated with the half-period sampling delay), and C2 = 0.8 pF alone gave 2.80 MHz of bandwidth, outside 1.3 to 2.6 MHz. Fix: 12.5 kΩ and 0.9 pF, inside the bandwidth window with at least 60° at every corner (doc/runs.md, section 'Filter and phase margin').
 - With the extracted ring, Kvco at ss_hot rose to 609 MHz/V, and the model bench at ss_hot gave 59.9° at level 0 (2.49 MHz), with the blocks on vctrl adding 0.37 pF to the filter's 0.9 pF. Fix: C2 = 0.7 pF, which the model puts back over 60° there, from the same fitted plant with C2 changed (doc/runs.md, section 'Drawn ring and bias').
 - With the control range at 0.44 to 0.74 V and the ring re-centred on the new bias, the 7.5 kΩ, 50 pF and 0.7 pF filter gave 59.8° at ff_cold, levels 4 to 6 (1.57 MHz), because its zero at 424 kHz gives too little lead at ff_cold's low bandwidth. Fix: C1 = 60 pF in eight plates, with the zero at 354 kHz. The model then holds the plan's bandwidth and phase margin at every level, corner and 125 °C run and at ff, 125 °C, 1.14 V, bcs (the README's Results; doc/runs.md, section 'Redesigned converter and re-centred ring').
+- With vcobias's pole from vctrl to the ring in the loop gain (21.0 MHz at tt and 12.7 MHz at ss_hot, fitted by the noise bench), the model's phase margin fell to 57.5° at tt and 52.3° at ss_hot, level 0, under the plan's 60°, because the 0.7 pF ripple capacitor and the blocks on vctrl put the filter's high pole near 12 MHz as well. Removing the ripple capacitor gave 61.4° at tt and 57.5° at ss_hot in the model bench, but the cp_pulse bench then read the first pulse at 94.28% at tt against its row's 95%, so it was not kept. Listed (signoff/pending, phase_margin; doc/attempts/phase_margin.md).
 
 ## vmon
 - A 10 mV/µs ramp added about 2.5 mV of comparator delay to each threshold, so the hysteresis read 24.5 mV. Fix: the bench ramps at 2.5 mV/µs.
@@ -111,6 +112,8 @@ Each failure met while building the blocks, the controller and the model, with i
 - The first band runs ramped each band bit over a whole hold, because each PWL point repeated the new level at both ends of the edge. Fix: the old level at the edge's start and the new one 0.1 ns later.
 - The cp_pulse bench summed the currents of six named C1 plates, so with C1 in eight plates it read the pump at 18.1 µA instead of 24.1 µA at tt, and the model put the bandwidth 25% low and the jitter estimate at 8.92 ps instead of 7.63 ps. Fix: the bench sums every cap_cmim plate that it finds in lpf.
 - Codes held in counting order read up to 2.5% off after a carry, because vbp and vbn recover from a leg-group switch with a time constant of about 5 ns. Fix: Gray order, and a settling time that grows with the group switched.
+- The edge run's divider kick deck stopped at ff_cold with "timestep too small" on the ring tap's node, which 100 Ω and 10 fF made a node of about 1 ps. Fix: the divider and outbuf edge decks take the tap through 1 kΩ.
+- The edge run's check that each kicked node is in the plus copy failed at random under load, because grep -q stopped reading at its first match and pipefail then took the killed printf for a miss. Fix: a lookup table.
 
 ## duty and pfdcp benches
 - A phase integrator on 1 F carried currents up to 1e5 A and its node stayed at zero. Fix: 1 pF with a current 1e-12 times smaller.
@@ -128,7 +131,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - The duty cycle reached 55.2% at ss, −40 °C, 1.14 V without mismatch, because the ring's tap is high for 52.5 to 53.6% of a period at vdd/2 and the first tap inverter added 1.5 points there. Fix: that inverter at p/n 4.7 with inv_2's gate width, whose higher threshold takes the same share of the period at 300 and 600 MHz (duty_cycle in the README's Results, and doc/runs.md, section 'Crossings').
 - pfd_late found no operating point at ss, −40 °C, 1.14 V, because the first direct iteration took biasref to NaN. Fix: noopiter in the bench.
 - The restart bench stopped at the same crossing in four of its seven level runs at the operating point, with "timestep too small" on ref_in. Fix: noopiter in the restart deck too (restart bench, below), after which it runs at every crossing.
-- On the redesigned ring and vcobias, pfdcp, duty and gate failed at ss, −40 °C, 1.14 V and wcs while setting up their oscillator, at every sample. Cause: the extracted ring runs band 28 at about 400 MHz at vdd/2 there, so pfdcp's first hold, sized by corner_speed (which takes −40 °C as faster), held fewer than 3 cycles, and the period law of duty and gate set 300 MHz 7 to 15% fast. The same law puts band 31 near 455 MHz at 0.74 V, so 600 MHz looks out of reach at that crossing. Listed (signoff/pending, crossings). The vco bench has not been run at that crossing on this design, and the cause within the ring and vcobias is not yet known (doc/runs.md, section 'Crossings').
+- On the redesigned ring and vcobias, pfdcp, duty and gate failed at ss, −40 °C, 1.14 V and wcs while setting up their oscillator, at every sample. Cause: the extracted ring runs band 28 at about 400 MHz at vdd/2 there, so pfdcp's first hold, sized by corner_speed (which takes −40 °C as faster), held fewer than 3 cycles, and the period law of duty and gate set 300 MHz 7 to 15% fast. The same law puts band 31 near 455 MHz at 0.74 V, so 600 MHz looks out of reach at that crossing. Listed (signoff/pending, crossings). The vco bench at that crossing then stopped on band 0, whose 0.44 V step gave fewer than 5 cycles (about 93 MHz) in a window sized by corner_speed, and its band 31 run read about 438 MHz at 0.44 V and 603 MHz at 0.74 V, so 600 MHz over the central 80% of the span is missed there. The cause within the ring and vcobias at ss and −40 °C is not yet known (doc/runs.md, section 'Crossings').
 
 ## power by block bench
 - benches/power_blocks.sh wrote its metered top into a work folder given as a relative path and then ran ngspice from inside it, so the deck's include of that path failed. Fix: the work folder is made absolute before the bench starts.

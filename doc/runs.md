@@ -10,6 +10,10 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Settling run target
+
+`make loop-behavioural` on the working tree before the CI run of the jitter terms (the loop bench's settling run at tt, ring, vcobias and divider behavioural, fitted by the bench's own block runs, and the other blocks on their schematics) exited 0 and printed lock_error 44.7 ps and 65 cycles under 50 ps at the run's end, the rows lock and lock_settling met. An earlier run of the same target, before the rows were checked in the Makefile, printed 44.6 ps and 63 cycles and ended with the error of signoff sim for the step runs' rows, which this run alone does not measure.
+
 ## Hold buffer tracking
 
 `signoff sim signoff/rintile.toml cp_current --corner ss_hot` at revision 32abff3 (cp, lpf and biasref on their schematics) gave up and dn currents of 21.207 and 21.202 µA at 0.59 V, pump_match 0.567% and 0.157 nA of leakage with the pump open. A copy of its deck with the hold node saved swept vctrl from 0.30 to 0.90 V with up on, with dn on, with both branches idle and with the pump open. Over the control range, 0.44 to 0.74 V, hold sat 2.62 to 3.48 mV below vctrl with up on, where the idle dn branch draws its current from hold, 2.94 to 3.05 mV above it with dn on, and 0.56 to 0.88 mV below it with both branches idle or the pump open. From 0.30 to 0.90 V the largest offsets were −7.3, +3.4 and −1.8 mV. The hold buffer's comment in circuits/cp.sp gives the figures over the control range, where it gave 2 mV from 0.30 to 0.90 V. No bench prints this figure.
@@ -449,11 +453,11 @@ At ss_cold pfdcp, duty and gate did not run, so static_phase_error, reference_sp
 - pfdcp's first band run at 0.59 V found band 8 at 249 MHz (4.02 ns), where its hold was sized from corner_speed for 2.52 ns, which takes −40 °C as faster, so the hold held fewer than 3 cycles.
 - The period law of duty and gate put band 28 at vdd/2 (0.57 V) at 390 to 412 MHz over duty's 20 samples and at 401 MHz in gate's run, and their 300 MHz settings then ran at 322 to 345 MHz and 331 MHz, more than 5% off.
 
-From gate's law, band 31 runs at about 420 MHz at vdd/2 and, extrapolated past the law's 0.45 to 0.57 V, at about 455 MHz at 0.74 V. So 600 MHz looks out of the ring's reach at ss_cold, where band 31 reached 731 MHz on the earlier design. The vco bench, which holds range_high, has been run on this design at ss_hot_bcs alone among the crossings (section 'Redesigned converter and re-centred ring'), so this is not yet shown by its own bench.
+From gate's law, band 31 runs at about 420 MHz at vdd/2 and, extrapolated past the law's 0.45 to 0.57 V, at about 455 MHz at 0.74 V. So 600 MHz looks out of the ring's reach at ss_cold, where band 31 reached 731 MHz on the earlier design. The vco bench, which holds range_high, was then run at ss_cold from the same configuration (revision c322b05, `signoff sim CONFIG vco --corner ss_cold -j 3`, ring and vcobias extracted). It stopped on band 0, whose 0.44 V step gave fewer than 5 cycles (about 93 MHz) in a window sized by corner_speed. Its band 31 staircase, read from the run's waveform, gave about 438 MHz at 0.44 V and 603 MHz at 0.74 V, still settling at the end of the span. So range_high's 600 MHz over the central 80% of the span is missed at ss_cold, and the bench needs its windows sized for that crossing before it gives the row's figure.
 
 The reset pulse has no row. At ss_cold and ss_hot_bcs it lies above the plan's 0.4 to 0.6 ns, and at ff_cold_wcs below it, as at ss_hot and ff_cold (signoff/pending, reset_overlap).
 
-On this design, vmon, cp_current and vcobias ran at the four crossings and the vco bench at ss_hot_bcs (section 'Redesigned converter and re-centred ring'), the model bench at ff_hot_low, and restart at the four crossings (section 'Matched detector, re-centred restart, clock-gate retime and settling run'). refbuf, cp_pulse, ring_stop, noise and the loop bench were not run at the crossings, nor the vco bench at ss_cold, ff_hot_low and ff_cold_wcs.
+On this design, vmon, cp_current and vcobias ran at the four crossings and the vco bench at ss_hot_bcs (section 'Redesigned converter and re-centred ring'), the model bench at ff_hot_low, and restart at the four crossings (section 'Matched detector, re-centred restart, clock-gate retime and settling run'). refbuf, cp_pulse, ring_stop, noise and the loop bench were not run at the crossings, nor the vco bench at ff_hot_low and ff_cold_wcs.
 
 ### Earlier design
 

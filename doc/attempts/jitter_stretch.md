@@ -68,3 +68,7 @@ So the goal is out of reach with this bias within the vcobias power budget. Reac
 ## The redesigned converter: met
 
 The converter, its replica and references now run at about four times their first current in 10 µm fingers, vcobias stays inside the plan's new budget of 2.5 mW at tt, and the output diodes are made of the ring's own leg units. The model bench (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) meets the stretch goal at every corner. Its estimates and the bias's part of them are in doc/runs.md, section 'Redesigned converter and re-centred ring', and the CI run's in the README's Results. The bias is led by XMND (23 to 32% of the bias's variance), XMBD and XMO, and at tt and ff_cold by the band-4 and band-3 switches. The item leaves signoff/pending.
+
+## The model's added terms: missed at ss_hot
+
+The model now adds the edge paths, the pump's flicker by the square of its duty, the hold leakage of every block on vctrl and vcobias's pole from vctrl to the ring (Loop model and logic bench notes, section Jitter). The model bench at ss_hot on revision 9dac193 (`signoff sim signoff/rintile.toml model --corner ss_hot`, the ring and vcobias from their merged extraction, the other blocks on their schematics) gives 9.368 ps, over the 9 ps goal, and tt and ff_cold still meet it; the CI run's figures are in the README's Results. The edge paths add little (0.2 to 0.4 ps each at ss_hot, summed in power). Most of the rise comes from the pole, which at 12.7 MHz at ss_hot takes phase at the crossover, so the loop peaks and passes more of the ring and bias noise near its bandwidth. The same bench with the filter's 0.7 pF ripple capacitor removed gave 9.158 ps at ss_hot (doc/attempts/phase_margin.md, attempt 1), the best figure, and that change was not kept. The item is back in signoff/pending.
