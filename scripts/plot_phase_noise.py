@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-SOURCES = ["ring", "bias", "vmid", "pump", "ibias", "resistor"]
+SOURCES = ["ring", "bias", "vmid", "pump", "ibias", "resistor", "refbuf", "launch", "divider", "outbuf"]
 
 
 def main(source, target):

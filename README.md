@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision f89a341, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision d49bb20, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -48,19 +48,23 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 48.31 to 50.69% | 48.00 to 50.49% | 48.49 to 51.01% | duty | extracted ring and vcobias, other blocks schematic |
 | static_phase_error at ref_clk and fb_clk, 20 samples | at most 300 ps | 10.3 to 98.3 ps | 2.4 to 121.4 ps | 3.9 to 68.5 ps | pfdcp | schematic pfd, cp and lpf, with Kvco and the vctrl of 600 MHz from its own extracted ring and vcobias runs |
 | reference_spur (stretch) | at most −35 dBc | −70.1 dBc | −72.1 dBc | −72.2 dBc | pfdcp | as static_phase_error |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 7.65 ps | 8.71 ps | 7.60 ps | model | model |
-| jitter_stretch (estimate) | at most 9 ps | 7.65 ps, met | 8.71 ps, met | 7.60 ps, met | model | model |
-| relock after 20 µs of standby at 125 °C, worst level | at most 1 µs | 0.279 µs | 0.299 µs | 0.299 µs | model | model |
-| level_change, worst adjacent step | at most 2 µs | 1.42 µs | 0.88 µs | 1.36 µs | model | model |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 8.01 ps | 9.37 ps | 7.76 ps | model | model |
+| jitter_stretch (estimate) | at most 9 ps | 8.01 ps, met | 9.37 ps, missed | 7.76 ps, met | model | model |
+| jitter in the 125 °C runs (estimate), no row | | 9.93 ps | as ss_hot | 9.21 ps | model | model |
+| relock after 20 µs of standby at 125 °C, worst level, with no flag and with a band move pending | at most 1 µs | 0.279 µs | 0.319 µs | 0.319 µs | model | model |
+| level_change, worst adjacent step, with no flag and with a band move pending each way | at most 2 µs | 1.80 µs | 1.36 µs | 1.68 µs | model | model |
+| loop bandwidth over the levels, no row | plan 1.3 to 2.6 MHz | 1.85 to 2.08 MHz | 1.85 to 2.22 MHz | 1.56 to 1.69 MHz | model | model |
+| phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 57.5° | 52.3° | 60.3° | model | model |
+| largest supply step, down or up, with no interruption of clk_out, both flags down and vhi up, no row | none | 60 mV (the largest run), 30 mV | 60 mV, 30 mV | 60 mV, 10 mV | model | model |
 | lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 44.6 ps | 49.9 ps | 30.2 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
 | lock_settling (project), cycles under 50 ps at the end of the settling run | at least 10 | 63 | 24 | 92 | loop | as lock |
 | lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0092% | 0.0165% | 0.0115% | loop | extracted ring and vcobias, other blocks schematic |
 | power at 600 MHz, same cycles | at most 14 mW at tt | 4.042 mW | 2.987 mW | 5.903 mW | loop | extracted ring and vcobias, other blocks schematic |
 | model_phase_step | at most 20% | 6.45% | 8.95% | 4.50% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | model_frequency_step | at most 20% | 14.76% | 13.67% | 16.02% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 (revision 3b191da) |  |  | logic | RTL and model |
+| logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
-| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.720 ns, 0.111 ns (revision 3b191da) |  |  | flow | routed controller |
+| logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.732 ns, 0.089 ns |  |  | flow | routed controller |
 | logic_derate, logic_routing (no corner) | at least 5%, 0 violations | 5.00%, 0 |  |  | flow | routed controller |
 | lock_window_lead (project) | 0.7 to 1.6 ns | 1.097 ns | 1.544 ns | 0.799 ns | pfd_late | schematic |
 | lock_window_lag (project) | 0.7 to 1.6 ns | 1.003 ns | 1.456 ns | 0.751 ns | pfd_late | schematic |
@@ -74,11 +78,9 @@ Every figure below was printed by the CI run of revision f89a341, `signoff run s
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
 | vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
 
-The controller was repaired after that run, and the CI run of revision 3b191da (doc/runs.md) gave the same figures in every row except the logic and flow rows, marked in the table, and relock and level change, given below: band tracking holds each level's leg count as a logarithm and scales it by the exact ratio of every move, a standby exit keeps its band, and once lock is asserted clk_en follows a fixed 15 to 17 window of the divider count, so a phase excursion drops lock but not the clock. In that run the relock row gives at most 0.319 µs and the level-change row at most 1.86 µs with a band move pending both ways at every corner (the model), no supply step of up to 60 mV stops clk_out with both flags down (30 mV with vhi up, 10 mV at ff_cold), and the logic bench passes its 21 cases.
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the output units XMO, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices and each source at each corner (doc/runs.md, section 'Model jitter terms and vcobias's pole'), and the plot below shows them.
 
-The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump and the filter resistor, shaped by the loop and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. In the CI run of revision e0e9a97 the bias source (vcobias with the band switches) gives 6.2 to 7.0 ps of each figure at the three corners, led at every corner by the NMOS output diode XMND, with the output units XMO, the I0 diode XMBD, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices at each corner, and the plot below shows them. The model also prints, per level and corner, a bandwidth of 1.56 to 2.25 MHz and a phase margin of 62.0° to 64.1° with the half-period sampling delay (1.91 to 2.27 MHz and at least 62.1° in the runs at 125 °C that the relock row adds, where the jitter estimate is 9.42 ps at tt and 8.85 ps at ff_cold).
-
-The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by `make plots-from-run` from the tt runs of the CI run of revision e0e9a97, before the detector's feedback launch was matched.
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision d49bb20.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -103,7 +105,7 @@ The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 
 
 ![vcobias layout](doc/plots/layout_vcobias.png)
 
-The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 23 minutes), which is also the sign-off's flow bench, run there on two threads. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision f89a341, before the controller's repairs, the routed controller held 2892 standard cells, 337 of them flip-flops, in a core of 322.56 × 321.30 µm, with 2.782 ns of setup and 0.104 ns of hold slack and no routing violations. With the repairs, the CI run of revision 3b191da (two threads) gave 4691 standard cells, 459 of them flip-flops, and 26 488 fill cells in a core of 403.20 × 400.68 µm (161 554 µm²) and a die of 438.74 µm square, with 2.720 ns of setup and 0.111 ns of hold slack and no routing violations; the rescale's thresholds and the levels' leg counts are most of the growth. The picture below is of the release run of revision 0eef26b.
+The controller goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`, one thread, about 23 minutes), which is also the sign-off's flow bench, run there on two threads. It repairs and times the design at the slow and fast Liberty corners with a 5% derate early and late and prints the worst of both. In the CI run of revision d49bb20 the routed controller holds 5410 standard cells, 464 of them flip-flops, and 29 679 fill cells in a core of 424.32 × 423.36 µm (179 640 µm²) and a die of 460 µm square; its timing and routing rows are in the table above. The rescale's thresholds, the levels' leg counts and the steering count are most of the growth over the 2892 cells of revision f89a341, before the controller's repairs. The picture below is of that run's routed layout.
 
 ![Routed controller](doc/plots/layout_ctrl.png)
 
@@ -128,15 +130,17 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in the CI runs of revisions e0e9a97 and f89a341 (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught), and `--release` at revision e0e9a97 also ends SIGNOFF PASS (doc/runs.md).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
 
-Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open rows. Every row of the specification passes at every corner, the jitter stretch goal and the controller's flow rows among them, and the three faults are caught; the one failed item in the run is the project row vcobias_linearity. signoff/pending, which CI prints, holds these, each with its figure; the rows of the plan and the specification among them have three recorded attempts in doc/attempts/:
-- vcobias's own 1/I law, 2.03 to 2.20% against the plan's 1% (the ring's period linearity row is met with 1.01 to 1.88%);
-- Kvco at 600 MHz, 538 to 865 MHz/V against the plan's 480 to 680, and the supply pushing, 230 to 259 %/V against about Kvco/2;
-- the detector's reset overlap, 0.35 ns at ff_cold and 0.68 ns at ss_hot against the plan's 0.4 to 0.6 ns;
-- the crossings outside the sign-off corners: on this design period linearity at ss_hot with bcs passives (2.00%) the loop at ff, 125 °C, 1.14 V, bcs (2.20 MHz, 61.8°) and the restart bench at all four crossings (skew at most 207 ps, first pulse at most 0.85 ns) are met, but vcobias's least vds − vdsat at ff, 125 °C, 1.14 V, bcs reads −4.1 mV in its sink diode, and pfd_late, pfdcp, the gate bench, biasref, duty and the divider were not rerun at the crossings;
-- two gaps in the output gate: the gate bench's 20 points a period are too far apart to land in the clock gate's latch window, so it also passed before clk_en was retimed, and the two retime flip-flops have no reset, so after power-up up to two full clk_out pulses can pass while clk_en is low;
-- CI's time, 84 minutes on 8 cores for revision 3b191da and 96 for f89a341 (doc/runs.md), against an aim of 30 on a machine 1.5 times slower;
-- of the controller's repairs, the pump is not steered during a level change with a band move pending (the row is met without it), the model's jitter lacks the edge paths, the pump's duty-scaled flicker, every device's hold leakage and vcobias's pole, and figures are still repeated outside the README and the datasheet.
+Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
+- vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
+- the jitter stretch goal at ss_hot, and the plan's 60° of phase margin, both missed once vcobias's pole is in the loop gain;
+- Kvco's spread and the supply pushing against the plan;
+- the detector's reset overlap against the plan's 0.4 to 0.6 ns;
+- the crossings outside the sign-off corners, where range_high is missed at ss, −40 °C, 1.14 V and several benches have not yet run;
+- two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
+- CI's time against the aim of 30 minutes on a slower machine;
+- pump steering after a band move up, which needs a new control of the pump (the row is met without it);
+- the datasheet, which still holds the release run of revision 0eef26b.
 
 More notes: doc/controller.md (the controller), model/README.md (the model and the logic bench), doc/design_review.rst (the reviews of the plan and what covers each case), doc/failures.md (design failures met, with cause and fix) and doc/runs.md (runs made outside the sign-off run, the crossings among them).

@@ -10,6 +10,21 @@ These runs were made with the benches in benches/ outside CI's sign-off run, and
 
 `signoff run signoff/rintile.toml --release` at revision 0eef26b ended SIGNOFF FAIL, since a release run admits no open row. lock passed, faults caught 3 of 3, and spec passed 32 of 33 items: the one failed is the project row vcobias_linearity (1.446, 2.033 and 2.252% at tt, ss_hot and ff_cold against 1%), listed in signoff/pending with three attempts. The stretch row jitter_stretch was printed missed at tt (9.205 ps) and ss_hot (10.661 ps), an estimate from sensitivities and device noise. The other rows of signoff/pending have no item in the run and stay open. It took 50 min 34 s of wall time and 330 minutes of CPU on 8 cores, with nothing else running. Its figures are in the README's Results and in the datasheet, whose tables scripts/datasheet.py writes from this run's reports.
 
+## Model jitter terms and vcobias's pole
+
+The model's jitter adds the edge paths, the pump's flicker by the square of its duty, the hold leakage of every block on vctrl and vcobias's pole (Loop model and logic bench notes, section Jitter). The model bench's figures in the CI run of revision d49bb20 (the ring and vcobias from their merged extraction, the other blocks on their schematics; every jitter figure an estimate from sensitivities and device noise):
+
+| figure | tt | ss_hot | ff_cold | tt, 125 °C | ff_cold, 125 °C |
+|---|---|---|---|---|---|
+| vcobias pole | 21.0 MHz | 12.7 MHz | 38.8 MHz | 19.1 MHz | 26.4 MHz |
+| hold leakage: pump, vcobias, vmon, filter | −2.37, 15.43, −0.36, 0.01 pA | 156.68, 6.49, −0.26, 0.01 pA | −5.04, 38.85, −0.46, 0.01 pA | 184.77, 43.62, −0.83, 0.01 pA | 214.15, 269.59, −2.21, 0.01 pA |
+| static phase error at level 6 | −3.43 ps | 0.76 ps | −2.96 ps | −0.09 ps | 0.44 ps |
+| edge sources: refbuf, launch (both), divider, outbuf | 0.21, 0.27, 0.18, 0.12 ps | 0.28, 0.43, 0.28, 0.20 ps | 0.15, 0.14, 0.11, 0.08 ps | 0.23, 0.29, 0.21, 0.14 ps | 0.20, 0.20, 0.14, 0.11 ps |
+| pump source | 1.68 ps | 2.28 ps | 1.13 ps | 1.76 ps | 1.41 ps |
+| least phase margin over the levels | 57.5° | 52.3° | 60.3° | 55.4° | 57.5° |
+
+The jitter rows, bandwidth and margin are in the README's Results. The edge paths add under 0.6 ps in power at every run, so the jitter estimate moved mostly through the pole: the loop now peaks near its crossover and passes more ring and bias noise there. Before these terms the model gave 7.65, 8.71 and 7.60 ps in the CI run of revision f89a341, and a least margin of 62.0° in that of revision e0e9a97. The pole lies far under the design review's estimate of 80 MHz, and with it the plan's 60° is missed at tt, ss_hot and in the 125 °C runs (signoff/pending, phase_margin; doc/attempts/phase_margin.md). The hold leakage stays under the plan's 1 nA at 125 °C.
+
 ## Settling run target
 
 `make loop-behavioural` on the working tree before the CI run of the jitter terms (the loop bench's settling run at tt, ring, vcobias and divider behavioural, fitted by the bench's own block runs, and the other blocks on their schematics) exited 0 and printed lock_error 44.7 ps and 65 cycles under 50 ps at the run's end, the rows lock and lock_settling met. An earlier run of the same target, before the rows were checked in the Makefile, printed 44.6 ps and 63 cycles and ended with the error of signoff sim for the step runs' rows, which this run alone does not measure.
@@ -119,6 +134,20 @@ The benches' measurements in awk moved into the measurement library (meas/README
 scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, bulk, unordered drain-source pair and other parameters, compared as numbers, and sums junction areas and perimeters over the merged instances. On the present extraction every instance carries all four junction values and each file holds one subcircuit, so its output is byte for byte the old one (809 to 204 instances in the ring, 542 to 20 in vcobias, junction totals kept on every node), and the drawn block's vco bench at tt gave the same figures (period error 1.010%, 164.69 to 1081.02 MHz, Kvco 772.4 MHz/V at 0.5993 V; 726 s of CPU). The drawn block's configuration runs `benches/vco.sh linearity`, which skips the pushing run, about 8 s of CPU a corner.
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
+
+## CI run of revision d49bb20
+
+`.ci/run` on a clean clone of revision d49bb20 (8 cores, empty HOME, a read-only copy of the shared files beside it, nothing else running after its first minutes) took 7169 s (119 min) and exited 0. 152 and 32 unit tests passed, and the finger test passed on every circuit and both extractions. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 37 of 38 items, the open one being vcobias_linearity (listed), the stretch row jitter_stretch was missed at ss_hot (it gates nothing, listed), and the faults check caught 3 of 3. The logic bench passed its 21 cases. Its figures are in the README's Results. Wall times of the longest commands, from the first to the last file written in each run folder:
+
+| command | tt | ss_hot | ff_cold | time-out |
+|---|---|---|---|---|
+| loop | 50.6 min | 48.4 min | 34.7 min | 60 min |
+| model (plain corner and at 125 °C) | 29.9 and 28.3 min | 28.1 min | 31.8 and 29.9 min | 40 min |
+| vco (rintile) | 20.5 min | 18.4 min | 23.4 min | |
+| gate | 11.3 min | 9.8 min | 12.9 min | |
+| flow (no corner, two threads) | 24.7 min | | | |
+
+The ngspice CPU read from the .cpu files of the run folders was 36 328 s in rintile's spec runs (loop 11 010, model with its block runs 9256, pfdcp 5779, vco 3604, duty 3350, gate 1246), 3393 s in the drawn block's vco runs and 4141 s in the faults. The model bench's edge runs, new in this revision, add about 5300 s of CPU over the three corners and their 125 °C runs, and with every bench at its three corners at once the loop at tt came within 10 minutes of its time-out and the model at ff_cold within 8 minutes of its own. Neither is well inside its time-out under this load (signoff/pending, ci_time).
 
 ## CI run of revision 3b191da
 

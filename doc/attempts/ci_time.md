@@ -39,3 +39,7 @@ With vcobias redesigned and the ring re-centred, `.ci/run` on a clean clone of r
 ## The run of f89a341
 
 With the matched detector, the settling run on ngspice and pfdcp's own ring runs, `.ci/run` on a clean clone of revision f89a341 took far longer, with other work beside it for part of the run, and its ngspice CPU nearly doubled against e0e9a97's (doc/runs.md, section 'CI run of revision f89a341'). The loop's settling run adds a long run at every corner, and pfdcp's ring runs repeat for each of its 20 mismatch samples. Cutting the separate lock run saved less than the settling run costs. Under that load the loop and vco commands still ended inside their time-outs. The aim of 30 minutes on a slower machine is still missed, and a 2-core machine would need hours of ngspice CPU time (the same section).
+
+## Later runs
+
+The CI runs after the best figure grew with the work they check: the settling run of the lock rows, the controller's cases and the model bench's edge runs. The run of revision d49bb20 took 7169 s (119 min), and its loop at tt and model at ff_cold came within 10 and 8 minutes of their time-outs (doc/runs.md, section 'CI run of revision d49bb20'). No fourth attempt was made on this design.
