@@ -9,6 +9,7 @@ amplitude=$(calc "$charge/15e-12")
 level=$(calc "$vdd/2")
 ring_period=$(calc "1/600e6")
 reference_period=20e-9
+declare -A rate=([refbuf]=50e6 [launch]=50e6 [divider]=50e6 [outbuf]=600e6)  # edges a second
 : > none.sp
 : > cpu.txt
 
@@ -32,19 +33,12 @@ minus_of() {
     sed -e 's/^xplus\./xminus./' -e 's/_plus$/_minus/' <<< "$1"
 }
 
-# kick_pwl NODE AMPLITUDE KICKS prints the PWL points of one node's kicks, 15 ps of AMPLITUDE
-# each at its time in the kick table.
-kick_pwl() {
-    awk -v n="$1" -v a="$2" 'NR > 1 && $2 == n {
-        printf "+ %.6e 0 %.6e %s %.6e %s %.6e 0\n", $5 - 10e-12, $5 - 5e-12, a, $5 + 5e-12, a, $5 + 10e-12 }' "$3"
-}
-
 # edge_noise BLOCK DECK INPUT OUTPUT PERIOD EDGE RATE NODE... measures the edge of OUTPUT that
 # follows a rising INPUT, at its EDGE-th rising crossing with edges every PERIOD. The kicks go
 # into the NODEs of the copy xplus, and the edge time's noise is written to BLOCK.txt as seen
 # at RATE edges a second.
 edge_noise() {
-    local block=$1 deck=$2 input=$3 output=$4 period=$5 edge=$6 rate=$7
+    local block=$1 deck=$2 input=$3 output=$4 period=$5 edge=$6 edge_rate=$7
     shift 7
     local nodes=("$@") fields held=() saved=() node t_out t_in from stop count
     fields=("PERIOD=$ring_period" "WIDTH=$(calc "$ring_period/2 - 0.4e-9")")
@@ -96,12 +90,8 @@ edge_noise() {
         --edge "$t_out" --period "$period" > "${block}_kicks.txt" || fail "$block: the kicks could not be placed"
     count=$(( ${#nodes[@]} * kicks ))
     for index in "${!nodes[@]}"; do
-        echo "ikick_plus_$index 0 ${nodes[index]} pwl(0 0"
-        kick_pwl "$index" "$amplitude" "${block}_kicks.txt"
-        echo "+ )"
-        echo "ikick_minus_$index 0 $(minus_of "${nodes[index]}") pwl(0 0"
-        kick_pwl "$index" "-$amplitude" "${block}_kicks.txt"
-        echo "+ )"
+        echo "ikick_plus_$index 0 ${nodes[index]} pwl(0 0$(kick_pwl "$amplitude" "${block}_kicks.txt" 5 "$index"))"
+        echo "ikick_minus_$index 0 $(minus_of "${nodes[index]}") pwl(0 0$(kick_pwl "-$amplitude" "${block}_kicks.txt" 5 "$index"))"
     done > "${block}_kick_sources.sp"
     stop=$(calc "$t_out + ($count + 0.25) * $period")
     write_deck "$root/benches/edges/$deck.sp" "${block}_kick.sp" "${fields[@]}" "PARTS=${block}_kick_sources.sp"
@@ -145,7 +135,7 @@ edge_noise() {
             >> "${block}_devices.txt" || fail "$block: the device noise of kick $k could not be fitted"
         rm -f "${block}_held$k.txt"
     done
-    "$rtmeas" edge-noise "${block}_shifts.txt" "${block}_devices.txt" --rate "$rate" > "$block.txt" ||
+    "$rtmeas" edge-noise "${block}_shifts.txt" "${block}_devices.txt" --rate "$edge_rate" > "$block.txt" ||
         fail "$block: the edge noise could not be summed"
     echo "$block $(cpu_seconds "${block}_settled") $(cpu_seconds "${block}_kick") $(cpu_seconds "${block}_held")" \
         >> cpu.txt
@@ -164,13 +154,13 @@ xrcd ref_clear ref_clear_n vdd vss sg13g2_dlygate4sd1_1" ]] ||
 # BLOCKS
 # The reference and feedback paths carry one edge a reference period, the output one a ring
 # period. The detector's feedback launch flip-flop is a copy of the reference's, so one is run.
-edge_noise refbuf refbuf ref_in_plus ref_clk_plus "$reference_period" 3 50e6 \
+edge_noise refbuf refbuf ref_in_plus ref_clk_plus "$reference_period" 3 "${rate[refbuf]}" \
     xplus.pmid xplus.nmid xplus.sch xplus.first xplus.second ref_clk_plus
-edge_noise launch launch ref_clk_plus ck_ref_plus "$reference_period" 3 50e6 \
+edge_noise launch launch ref_clk_plus ck_ref_plus "$reference_period" 3 "${rate[launch]}" \
     xplus.clkneg xplus.clkpos xplus.net4 xplus.net5 xplus.net1 ck_ref_plus
-edge_noise divider divider tap_plus fb_clk_plus "$(calc "6 * $ring_period")" 3 50e6 \
+edge_noise divider divider tap_plus fb_clk_plus "$(calc "6 * $ring_period")" 3 "${rate[divider]}" \
     xplus.clk_n xplus.clock xplus.match xplus.pulse_n xplus.t0 fb_clk_plus
-edge_noise outbuf outbuf tap_plus clk_out_plus "$ring_period" 6 600e6 \
+edge_noise outbuf outbuf tap_plus clk_out_plus "$ring_period" 6 "${rate[outbuf]}" \
     xplus.tap_n xplus.tap_p xplus.xgate.net5 xplus.xgate.net3 xplus.gated xplus.gated_n clk_out_plus
 
 # PLANT KEYS
@@ -186,7 +176,6 @@ awk '!/^#/ && !(NF == 2 && $2 + 0 == $2) { exit 1 }' plant_edges.txt ||
 
 # SUMMARY
 # The white part as rms an edge, and the flicker part as rms over 10 kHz to 25 MHz.
-declare -A rate=([refbuf]=50e6 [launch]=50e6 [divider]=50e6 [outbuf]=600e6)
 echo "edge noise estimate from kicks and held .noise (no noisy run):"
 for block in refbuf launch divider outbuf; do
     awk -v b="$block" -v r="${rate[$block]}" '$1 == "white_s2hz" { w = $2 } $1 == "flicker_s2" { f = $2 }

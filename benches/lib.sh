@@ -169,6 +169,16 @@ pwl_steps() {
         printf ")"; ARGC = 1 }' "$@"
 }
 
+# kick_pwl AMPLITUDE FILE COLUMN [NODE] gives the PWL points of 15 ps kicks of AMPLITUDE, one at
+# the time in COLUMN of each row of FILE after its header, or of each row whose second column is
+# NODE, all on one line.
+kick_pwl() {
+    awk -v a="$1" -v c="$3" -v n="${4:-}" 'NR > 1 && (n == "" || $2 == n) {
+        t = $c
+        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t - 5e-12, a, t + 5e-12, a, t + 10e-12 }
+        END { print "" }' "$2"
+}
+
 # RUNS
 # run_spice NAME [WAVE] runs NAME.sp in the current folder, keeps NAME.log and the CPU seconds
 # in NAME.cpu, and fails on an ngspice error or when WAVE was not written.

@@ -97,17 +97,11 @@ reference=$(awk 'END { print $2 }' clean_edges.txt)
 "$rtmeas" kicks settled.txt "v(tap_out)" --start "$clean_edge" --period "$period_a" --reference "$reference" \
     --first $first --count $kicks > kick_times.txt || fail "the kicks could not be placed"
 stop=$(awk -v p="$period" 'END { printf "%.6e", $2 + 1.5*p }' kick_times.txt)
-kick_pwl() {
-    awk -v a="$1" 'NR > 1 {
-        t = $2
-        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t - 5e-12, a, t + 5e-12, a, t + 10e-12 }
-        END { print "" }' kick_times.txt
-}
 for run in plus minus; do
     sign=""
     [[ $run == minus ]] && sign="-"
     write_deck "$root/benches/noise/kicks.sp" $run.sp "${bits[@]}" "VCTRL=$vctrl" \
-        "KICKS=0 0$(kick_pwl "$sign$amplitude")" "STEP_N=0 0 1e-9 0" "STEP_P=0 0 1e-9 0" \
+        "KICKS=0 0$(kick_pwl "$sign$amplitude" kick_times.txt 2)" "STEP_N=0 0 1e-9 0" "STEP_P=0 0 1e-9 0" \
         "MAXSTEP=$max_step" "STOP=$stop" "WAVE=$run.txt"
 done
 run_side_by_side 2 plus minus

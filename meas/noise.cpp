@@ -630,15 +630,8 @@ std::vector<double> edge_delays(const std::vector<double>& expected, const Signa
     double spacing = std::numeric_limits<double>::infinity();
     for (std::size_t i = 1; i < expected.size(); ++i)
         spacing = std::min(spacing, std::abs(expected[i] - expected[i - 1]));
-    auto rising = [&](const Signal& wave) {
-        std::vector<double> times;
-        for (const auto& crossing : crossings(wave, level))
-            if (crossing.edge == Edge::rising)
-                times.push_back(crossing.time);
-        return times;
-    };
-    const std::vector<double> plus_edges = rising(plus);
-    const std::vector<double> minus_edges = rising(minus);
+    const std::vector<double> plus_edges = edges(plus, Edge::rising, Window{}, level);
+    const std::vector<double> minus_edges = edges(minus, Edge::rising, Window{}, level);
     auto nearest = [&](const Signal& wave, const std::vector<double>& times, double at) {
         bool found = false;
         double best = 0.0;
