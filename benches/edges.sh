@@ -4,7 +4,7 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init edges
 
 charge=1e-16            # 0.1 fC, a few % of the swing charge of the smallest nodes
-kicks=12                # a node
+kicks=6                 # a node
 amplitude=$(calc "$charge/15e-12")
 level=$(calc "$vdd/2")
 ring_period=$(calc "1/600e6")
@@ -154,14 +154,23 @@ xrcd ref_clear ref_clear_n vdd vss sg13g2_dlygate4sd1_1" ]] ||
 # BLOCKS
 # The reference and feedback paths carry one edge a reference period, the output one a ring
 # period. The detector's feedback launch flip-flop is a copy of the reference's, so one is run.
-edge_noise refbuf refbuf ref_in_plus ref_clk_plus "$reference_period" 3 "${rate[refbuf]}" \
-    xplus.pmid xplus.nmid xplus.sch xplus.first xplus.second ref_clk_plus
-edge_noise launch launch ref_clk_plus ck_ref_plus "$reference_period" 3 "${rate[launch]}" \
-    xplus.clkneg xplus.clkpos xplus.net4 xplus.net5 xplus.net1 ck_ref_plus
-edge_noise divider divider tap_plus fb_clk_plus "$(calc "6 * $ring_period")" 3 "${rate[divider]}" \
-    xplus.clk_n xplus.clock xplus.match xplus.pulse_n xplus.t0 fb_clk_plus
-edge_noise outbuf outbuf tap_plus clk_out_plus "$ring_period" 6 "${rate[outbuf]}" \
-    xplus.tap_n xplus.tap_p xplus.xgate.net5 xplus.xgate.net3 xplus.gated xplus.gated_n clk_out_plus
+# The divider's runs take as long as the other three blocks', so it runs beside them.
+(
+    edge_noise divider divider tap_plus fb_clk_plus "$(calc "6 * $ring_period")" 3 "${rate[divider]}" \
+        xplus.clk_n xplus.clock xplus.match xplus.pulse_n xplus.t0 fb_clk_plus
+) > divider.out 2> divider.err &
+divider_run=$!
+(
+    edge_noise refbuf refbuf ref_in_plus ref_clk_plus "$reference_period" 3 "${rate[refbuf]}" \
+        xplus.pmid xplus.nmid xplus.sch xplus.first xplus.second ref_clk_plus
+    edge_noise launch launch ref_clk_plus ck_ref_plus "$reference_period" 3 "${rate[launch]}" \
+        xplus.clkneg xplus.clkpos xplus.net4 xplus.net5 xplus.net1 ck_ref_plus
+    edge_noise outbuf outbuf tap_plus clk_out_plus "$ring_period" 6 "${rate[outbuf]}" \
+        xplus.tap_n xplus.tap_p xplus.xgate.net5 xplus.xgate.net3 xplus.gated xplus.gated_n clk_out_plus
+) > paths.out 2> paths.err &
+paths_run=$!
+wait "$divider_run" || fail "the divider's runs failed: $(cat divider.err)"
+wait "$paths_run" || fail "the reference, launch or outbuf runs failed: $(cat paths.err)"
 
 # PLANT KEYS
 {

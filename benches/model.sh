@@ -13,6 +13,8 @@ rtmodel=${RTMODEL:-$root/build/bin/rtmodel}
 [[ -x $rtmodel ]] || fail "$rtmodel is missing (make model)"
 temp=${SIGNOFF_TEMP:?}
 jobs=${BENCH_JOBS:-2}
+# The loop holds the sign-off's longest chain of runs, so it takes three at once from the start.
+[[ $mode == model ]] || jobs=${BENCH_JOBS:-3}
 reference_hz=50e6
 level=$(calc "$vdd / 2")
 
@@ -327,7 +329,6 @@ for kind in phase frequency; do
         "STOP=${stop_at[$kind]}" "MAXSTEP=$max_step" "POWER_FROM=$window_s" "POWER_TO=$phase_at_s" \
         "REF=$ref_node" "FB=$fb_node" "WAVE=loop_$kind.txt"
 done
-jobs=3
 for kind in phase frequency; do
     task "loop_$kind" run_spice "loop_$kind" "loop_$kind.txt"
 done

@@ -23,6 +23,8 @@ awindow [window] [open] div_drive
 * fb_clk, because the detector's launch flip-flop's clock-to-Q follows the edge rate at its pin:
 * an ideal source there read 24 ps more static phase error at tt.
 bgated gated vss v = v(open,vss)*v(clk,vss)/v(vdd,vss)
+* The load holds the time step fine through the gated edge alone, which the delay line samples.
+cgated gated vss 10f
 tdelay gated vss delayed vss z0=1k td={divider_delay}
 rdelay delayed vss 1k
 boutput pulse_n vss v = v(vdd,vss)*0.5*(1 - tanh(20*(v(delayed,vss) - 0.5)))

@@ -24,12 +24,16 @@ vcobias_c=$(awk -v b="$(measured "imag(y_input)" vcobias_load.log)" 'BEGIN {
 
 # TOP WITH BEHAVIOURAL BLOCKS
 # The analog top is copied with ring, vcobias and divider swapped for their behavioural forms.
-# outbuf is left out, since nothing in the run reads clk_out.
+# outbuf is left out, since nothing in the run reads clk_out. The taps' wire loads are dropped:
+# on the behavioural ring's ideal sources they change nothing, and their truncation error held
+# the time step to a few ps at every ring edge, which doubled the run's CPU.
 sed -e 's/^\.subckt rintile_analog /.subckt rintile_settle /' -e 's/^\.ends rintile_analog/.ends rintile_settle/' \
+    -e '/^cw_tap_\(div\|out\) /d' \
     -e 's/^\(x[a-z_]* .* \)\(vcobias\|ring\|divider\)\( *\$.*\)\{0,1\}$/\1\2_behavioural\3/' \
     -e 's/^x[a-z_]* .* outbuf\( *\$.*\)\{0,1\}$/rclk_out clk_out vss 1meg/' "$root/circuits/rintile_analog.sp" > settle_top.sp
-(( $(grep -c '^x.* [a-z]*_behavioural\b' settle_top.sp) == 3 )) && grep -q '^rclk_out ' settle_top.sp ||
-    fail "circuits/rintile_analog.sp no longer places ring, vcobias, divider and outbuf as expected"
+(( $(grep -c '^x.* [a-z]*_behavioural\b' settle_top.sp) == 3 )) && grep -q '^rclk_out ' settle_top.sp &&
+    ! grep -q '^cw_tap_' settle_top.sp ||
+    fail "circuits/rintile_analog.sp no longer places ring, vcobias, divider, outbuf and the tap loads as expected"
 
 # REFERENCE
 # Edges every 20 ns from 10 ns, and every edge after the first comes phase_error_s late.
