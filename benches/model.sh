@@ -12,8 +12,10 @@ settle_only=0
 rtmodel=${RTMODEL:-$root/build/bin/rtmodel}
 [[ -x $rtmodel ]] || fail "$rtmodel is missing (make model)"
 temp=${SIGNOFF_TEMP:?}
-jobs=${BENCH_JOBS:-2}
-# The loop holds the sign-off's longest chain of runs, so it takes three at once from the start.
+# The sign-off starts the loop at its last corner only once a model run has ended, and runs the
+# filter fault's three model runs two at a time after every other run, so the model takes four at
+# once and the loop three.
+jobs=${BENCH_JOBS:-4}
 [[ $mode == model ]] || jobs=${BENCH_JOBS:-3}
 reference_hz=50e6
 level=$(calc "$vdd / 2")

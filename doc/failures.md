@@ -114,6 +114,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Codes held in counting order read up to 2.5% off after a carry, because vbp and vbn recover from a leg-group switch with a time constant of about 5 ns. Fix: Gray order, and a settling time that grows with the group switched.
 - The edge run's divider kick deck stopped at ff_cold with "timestep too small" on the ring tap's node, which 100 Ω and 10 fF made a node of about 1 ps. Fix: the divider and outbuf edge decks take the tap through 1 kΩ.
 - The edge run's check that each kicked node is in the plus copy failed at random under load, because grep -q stopped reading at its first match and pipefail then took the killed printf for a miss. Fix: a lookup table.
+- The CI run of revision 8f20b34 did not finish within CI's 120 minutes, and our own `.ci/run` of revision d49bb20 had taken 7169 s. Cause: the edge runs, new in that revision, added about 5300 s of ngspice CPU in the spec runs and more in the filter fault's three model runs, and the settling run was the longest single ngspice run of the sign-off. Its copy of the top kept the 10 fF wire loads on the ring's taps, which the behavioural ring drives from ideal sources, and their truncation error held the time step to a few ps at every ring edge. Fix: the settling run drops the tap loads and loads the behavioural divider's gated edge alone, which cut its time points by about a third, the edge runs take six kicks a node in place of twelve, the divider's edge runs go beside the other blocks', and the loop runs three at once from its start (doc/runs.md, section 'CI run of revision fa2a3cf').
 
 ## duty and pfdcp benches
 - A phase integrator on 1 F carried currents up to 1e5 A and its node stayed at zero. Fix: 1 pF with a current 1e-12 times smaller.

@@ -135,6 +135,14 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI run of revision fa2a3cf
+
+`.ci/run` on a clean clone of revision fa2a3cf (8 cores, empty HOME, a read-only copy of the shared files beside it) took 7113 s (119 min) and exited 0. A model bench at tt from the working tree ran beside it for its first 5 minutes and its last 10. 152 and 32 unit tests passed. rintile_vco ended SIGNOFF PASS. rintile ended SIGNOFF OPEN: spec passed 37 of 38 items in 5489 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 1506 s. The revision drops the tap loads from the settling run's copy of the top, takes six edge kicks a node in place of twelve and runs the divider's edge runs beside the other blocks'. Every figure of the README's Results is the same as in the run of d49bb20 except the settling run's: lock_error 45.2, 49.9 and 29.7 ps and 63, 21 and 92 cycles under 50 ps at tt, ss_hot and ff_cold, against 44.6, 49.9 and 30.2 ps and 63, 24 and 92. The jitter estimate was 8.011, 9.370 and 7.762 ps (9.927 and 9.207 ps in the 125 °C runs), within 0.002 ps of the twelve-kick figures.
+
+The settling run took 926 s of CPU at tt and 881 s at ss_hot under CI's load, against 1187 s at tt for the old form on a quiet machine. A 0.6 µs copy of the tt deck took 21 619 accepted time points against 31 291 with the tap loads, and its feedback edges lay within 4.4 ps of the old form's, the spread that other time-step settings gave. With six kicks a node the edge terms of the model bench at tt moved by 6 to 15% (white) and up to 30% (flicker), and the edge runs took 183 s of CPU against 383 s.
+
+The whole run barely moved. The spec runs' ngspice CPU fell (loop 9952 s, model 8023 s), but the sign-off starts the loop at ff_cold only once a model run has ended, at 71 minutes into this run, and it runs the filter fault's three model runs two at a time after every other run, which took 25 minutes here with the machine mostly idle. The model bench now takes four runs at once, so that both tails shorten. That change was run once with `signoff sim signoff/rintile.toml model --corner tt` (exit 0, the same figures), not through a whole `.ci/run`.
+
 ## CI run of revision d49bb20
 
 `.ci/run` on a clean clone of revision d49bb20 (8 cores, empty HOME, a read-only copy of the shared files beside it, nothing else running after its first minutes) took 7169 s (119 min) and exited 0. 152 and 32 unit tests passed, and the finger test passed on every circuit and both extractions. `signoff run signoff/rintile_vco.toml` ended SIGNOFF PASS. `signoff run signoff/rintile.toml` ended SIGNOFF OPEN: spec passed 37 of 38 items, the open one being vcobias_linearity (listed), the stretch row jitter_stretch was missed at ss_hot (it gates nothing, listed), and the faults check caught 3 of 3. The logic bench passed its 21 cases. Its figures are in the README's Results. Wall times of the longest commands, from the first to the last file written in each run folder:

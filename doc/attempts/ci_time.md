@@ -43,3 +43,7 @@ With the matched detector, the settling run on ngspice and pfdcp's own ring runs
 ## Later runs
 
 The CI runs after the best figure grew with the work they check: the settling run of the lock rows, the controller's cases and the model bench's edge runs. The run of revision d49bb20 took 7169 s (119 min), and its loop at tt and model at ff_cold came within 10 and 8 minutes of their time-outs (doc/runs.md, section 'CI run of revision d49bb20'). No fourth attempt was made on this design.
+
+## The run of fa2a3cf
+
+The CI run of revision 8f20b34 passed 120 minutes on CI's machine. The settling run lost its tap loads, which cut its time points by a third, and the edge runs' kicks were halved. `.ci/run` of revision fa2a3cf still took 7113 s (doc/runs.md, section 'CI run of revision fa2a3cf'), since the loop at ff_cold waits for a model run to end and the filter fault's model runs come two at a time at the end. The model bench then took four runs at once, which was not run through a whole `.ci/run`.
