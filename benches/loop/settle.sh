@@ -26,7 +26,7 @@ vcobias_c=$(awk -v b="$(measured "imag(y_input)" vcobias_load.log)" 'BEGIN {
 # The analog top is copied with ring, vcobias and divider swapped for their behavioural forms.
 # outbuf is left out, since nothing in the run reads clk_out. The taps' wire loads are dropped:
 # on the behavioural ring's ideal sources they change nothing, and their truncation error held
-# the time step to a few ps at every ring edge, which doubled the run's CPU.
+# the time step to a few ps at every ring edge.
 sed -e 's/^\.subckt rintile_analog /.subckt rintile_settle /' -e 's/^\.ends rintile_analog/.ends rintile_settle/' \
     -e '/^cw_tap_\(div\|out\) /d' \
     -e 's/^\(x[a-z_]* .* \)\(vcobias\|ring\|divider\)\( *\$.*\)\{0,1\}$/\1\2_behavioural\3/' \

@@ -137,7 +137,7 @@ The fault that moves a model row, filter_resistor_decade, is caught by the jitte
 
 ## CI run of revision fa2a3cf
 
-`.ci/run` on a clean clone of revision fa2a3cf (8 cores, empty HOME, a read-only copy of the shared files beside it) took 7113 s (119 min) and exited 0. A model bench at tt from the working tree ran beside it for its first 5 minutes and its last 10. 152 and 32 unit tests passed. rintile_vco ended SIGNOFF PASS. rintile ended SIGNOFF OPEN: spec passed 37 of 38 items in 5489 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 1506 s. The revision drops the tap loads from the settling run's copy of the top, takes six edge kicks a node in place of twelve and runs the divider's edge runs beside the other blocks'. Every figure of the README's Results is the same as in the run of d49bb20 except the settling run's: lock_error 45.2, 49.9 and 29.7 ps and 63, 21 and 92 cycles under 50 ps at tt, ss_hot and ff_cold, against 44.6, 49.9 and 30.2 ps and 63, 24 and 92. The jitter estimate was 8.011, 9.370 and 7.762 ps (9.927 and 9.207 ps in the 125 °C runs), within 0.002 ps of the twelve-kick figures.
+`.ci/run` on a clean clone of revision fa2a3cf (8 cores, empty HOME, a read-only copy of the shared files beside it) took 7113 s (119 min) and exited 0. A model bench at tt from the working tree ran beside it for its first 5 minutes and its last 10. 152 and 32 unit tests passed. rintile_vco ended SIGNOFF PASS. rintile ended SIGNOFF OPEN: spec passed 37 of 38 items in 5489 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 1506 s. The revision drops the tap loads from the settling run's copy of the top, takes six edge kicks a node in place of twelve and runs the divider's edge runs beside the other blocks'. Of the loop and model figures, which were compared with the run of d49bb20, only the settling run's moved: lock_error 45.2, 49.9 and 29.7 ps and 63, 21 and 92 cycles under 50 ps at tt, ss_hot and ff_cold, against 44.6, 49.9 and 30.2 ps and 63, 24 and 92. The jitter estimate was 8.011, 9.370 and 7.762 ps (9.927 and 9.207 ps in the 125 °C runs), within 0.002 ps of the twelve-kick figures, and the transistor runs' rows were unchanged. The other benches' figures were not compared.
 
 The settling run took 926 s of CPU at tt and 881 s at ss_hot under CI's load, against 1187 s at tt for the old form on a quiet machine. A 0.6 µs copy of the tt deck took 21 619 accepted time points against 31 291 with the tap loads, and its feedback edges lay within 4.4 ps of the old form's, the spread that other time-step settings gave. With six kicks a node the edge terms of the model bench at tt moved by 6 to 15% (white) and up to 30% (flicker), and the edge runs took 183 s of CPU against 383 s.
 
