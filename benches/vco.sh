@@ -2,11 +2,11 @@
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 mode=${1:-all}
-[[ $mode == all || $mode == linearity ]] || { echo "vco.sh: all or linearity, not $mode" >&2; exit 2; }
+[[ $mode == all || $mode == range ]] || { echo "vco.sh: all or range, not $mode" >&2; exit 2; }
 bench_init vco
 template=$root/benches/vco/staircase.sp
 bands=32
-jobs=2
+jobs=4
 
 # vmid comes from biasref, as in the IP. The drawn block's own configuration holds the ring and
 # vcobias alone, and there a copy of biasref's divider gives vmid.
@@ -84,6 +84,17 @@ run_side_by_side $jobs band0 band$((bands - 1))
 measure_band 0
 measure_band $((bands - 1))
 
+# The drawn block's configuration holds the range's ends alone, which bands 0 and 31 set.
+if [[ $mode == range ]]; then
+    cpu=$(for name in band*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.0f", s }')
+    echo "ngspice CPU $cpu s over 2 runs" > vco.log
+    awk -v last=$((bands - 1)) 'NR > 1 && $1 == 0 && (low == "" || $3 < low) { low = $3 }
+        NR > 1 && $1 == last && (high == "" || $3 > high) { high = $3 }
+        END { if (low == "" || high == "") exit 1; printf "f_low_mhz = %.2f\nf_high_mhz = %.2f\n", low, high }' \
+        staircase.txt || fail "no points of band 0 or band $((bands - 1))"
+    exit 0
+fi
+
 names=()
 for ((band = 1; band < bands - 1; band++)); do
     periods=$("$rtmeas" band-estimate staircase.txt --legs "$fixed_legs" --first 0 --last $((bands - 1)) \
@@ -117,15 +128,6 @@ kvco=$(summary_value kvco_mhz_per_v %.1f)
 band_600=$(summary_value band %d)
 vctrl_600=$(summary_value vctrl %.4f)
 f_mid=$(summary_value probe_mhz %.2f)
-
-# The drawn block's configuration judges period linearity alone, so that mode stops here, before
-# the supply-pushing run.
-if [[ $mode == linearity ]]; then
-    cpu=$(for name in band*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.0f", s }')
-    echo "ngspice CPU $cpu s over $bands runs" > vco.log
-    echo "period_error_pct = $worst"
-    exit 0
-fi
 
 # SUPPLY PUSHING
 # The 600 MHz band and vctrl with the supply 30 mV below and then 30 mV above its corner value.
