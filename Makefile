@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check fingers lock vco layout extracted layout-plots plots plots-from-run flow power-blocks ring-stop loop-steps plant loop-behavioural clean
+.PHONY: all deps meas model test check fingers lock vco layout extracted layout-plots plots plots-from-run flow power-blocks ring-stop loop-steps plant loop-behavioural cpu-table clean
 
 all: meas
 
@@ -46,6 +46,11 @@ check: test extracted fingers
 	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
 	  cat $(BUILD)/check-$$(basename $$config .toml).log; \
 	done; exit $$status
+
+# CPU RECORD
+# ngspice CPU by bench and corner, and each command's wall time, from the last sign-off runs.
+cpu-table:
+	python3 scripts/cpu_table.py $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config))))
 
 # LAYOUT
 # Each script draws one block from the kit's device generators and writes its GDS in the
