@@ -5,41 +5,39 @@ bench_init pfd_late
 half=$(calc "$vdd / 2")
 
 # STIMULUS PLAN
-# 50 MHz reference with its first rising edge at 20 ns. Two cycles run at zero offset, then two
-# cycles per offset with ref leading, two at zero phase error at the detector, and fb leading.
-# Offsets run from 0.1 to 2.0 ns, in 50 ps steps from 0.5 to 1.6 ns where the threshold lies at
-# every corner. The steps of 100 ps below 0.5 ns keep a window that is far too short measurable.
-# The zero-error point follows 2.0 ns of lead, so late must clear on the narrowest pulse. Its
-# offset is known after the delay run, and the delay run uses only the first two cycles.
-# With the argument coarse (the loop model's fit) each offset runs one cycle, from 0.5 ns in
-# 100 ps steps, which finds the threshold within 50 ps at a quarter of the CPU.
+# 50 MHz reference with its first rising edge at 20 ns. Each run starts with two cycles at zero
+# offset, then steps the offset with ref leading and then with fb leading, each side from its
+# smallest offset up. A sweep run takes one cycle per offset, from 0.1 to 2.0 ns in 100 ps steps
+# (wider above 1.6 ns), and finds where late switches on each side. The steps below 0.5 ns keep
+# a window that is far too short measurable. The zero-error point follows 2.0 ns of lead, so late
+# must clear on the narrowest pulse. A second run then takes two cycles at each 50 ps step from
+# 50 ps below to 50 ps above the sweep's bracket, and its last cycle of each offset gives the
+# threshold. Two cycles there keep the first cycle after an offset change out of the figure.
+# With the argument coarse (the loop model's fit) the sweep starts at 0.5 ns and its bracket
+# gives the threshold within 50 ps, with no second run.
 resolution=${1:-fine}
 [[ $resolution == fine || $resolution == coarse ]] || fail "fine or coarse, not $resolution"
 period=20
 first=20
 edge=0.1
-cycles=2
-[[ $resolution == fine ]] || cycles=1
+sweep_steps=$(awk -v coarse=$([[ $resolution == coarse ]] && echo 1 || echo 0) 'BEGIN {
+  for (i = 2; i <= 40; i += 2) if (!(coarse && i < 10) && !(i > 32 && i % 4 != 0)) printf "%d ", i }')
+
+# make_plan CYCLES ZERO offset|kind LEAD LAG prints the plan of one run, with CYCLES cycles at
+# each offset of LEAD and of LAG (counts of 50 ps), and at ZERO between them unless it is empty.
 make_plan() {
-  # make_plan ZERO_OFFSET offset|kind
-  awk -v n=$cycles -v zero="$1" -v what="$2" -v coarse=$([[ $resolution == coarse ]] && echo 1 || echo 0) '
+  awk -v n="$1" -v zero="$2" -v what="$3" -v lead="$4" -v lag="$5" '
     function emit(value, kind,   c) { for (c = 1; c <= n; c++) printf " %s", (what == "kind" ? kind : value) }
     BEGIN {
       printf (what == "kind" ? "start start" : "0 0")
-      for (sign = 1; sign >= -1; sign -= 2) {
-        if (sign < 0) emit(sprintf("%.4f", zero), "zero")
-        for (i = 2; i <= 40; i++) {
-          if (coarse && (i < 10 || i % 2 != 0)) continue
-          if (i < 10 && i % 2 != 0) continue
-          if (i > 32 && i % 4 != 0) continue
-          emit(sprintf("%.2f", sign * i / 20), sign > 0 ? "lead" : "lag")
-        }
-      }
+      count = split(lead, steps, " ")
+      for (k = 1; k <= count; k++) emit(sprintf("%.2f", steps[k] / 20), "lead")
+      if (zero != "") emit(sprintf("%.4f", zero), "zero")
+      count = split(lag, steps, " ")
+      for (k = 1; k <= count; k++) emit(sprintf("%.2f", -steps[k] / 20), "lag")
     }'
 }
-plan=$(make_plan 0 offset)
-kinds=$(make_plan 0 kind)
-ncycles=$(wc -w <<< "$plan")
+plan=$(make_plan 1 0 offset "$sweep_steps" "$sweep_steps")
 
 pwl() {
   # rising edge at every reference edge, moved by the cycle offset for fb
@@ -178,14 +176,21 @@ awk '$1 == "figure" { print $2, $3 }' pfd_widths.log >> pfd_late.figures
 awk '$1 == "pin_residual_ps" { found = 1; aligned = ($2 < 0.5) } END { exit !(found && aligned) }' pfd_late.figures ||
   fail "ref_clk and fb_clk were not aligned (see $PWD/pfd_widths.log)"
 
-# OFFSET SWEEP
+# OFFSET RUNS
 # The detector phase error of each point is its source offset plus the error measured at zero
 # offset, because the paths from the sources to ck_ref and ck_fb do not change with the offset.
-plan=$(make_plan "$(awk -v s="$skew" 'BEGIN { print -s }')" offset)
-stop=$(awk -v f=$first -v p=$period -v n="$ncycles" 'BEGIN { print f + n * p }')
-cat > pfd_late.sp <<EOF
+# offset_run NAME CYCLES ZERO LEAD LAG writes NAME.sp on the plan of make_plan, runs it and keeps
+# that plan in NAME.plan and NAME.kinds.
+offset_run() {
+  local name=$1 cycles=$2 zero=$3 lead=$4 lag=$5 count stop
+  plan=$(make_plan "$cycles" "$zero" offset "$lead" "$lag")
+  make_plan "$cycles" "$zero" kind "$lead" "$lag" > "$name.kinds"
+  echo "$plan" > "$name.plan"
+  count=$(wc -w <<< "$plan")
+  stop=$(awk -v f=$first -v p=$period -v n="$count" 'BEGIN { print f + n * p }')
+  cat > "$name.sp" <<EOD
 * pfd lock window
-$(common "$ncycles")
+$(common "$count")
 
 .save v(late)
 * A tight truncation error is needed here, because the default moves the threshold by 0.1 ns.
@@ -194,19 +199,22 @@ $(common "$ncycles")
 .control
 set num_threads=1
 run
-wrdata pfd_late.txt v(late)
+wrdata $name.txt v(late)
 .endc
 .end
-EOF
-run_spice pfd_late pfd_late.txt
-echo "pfd_late: $(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths) and $(cpu_seconds pfd_late) s of CPU in ngspice" >&2
+EOD
+  run_spice "$name" "$name.txt"
+}
 
 # THRESHOLDS
-# late of each point is read 14 ns after the reference edge of its last cycle. The threshold is
-# the midpoint between the largest error that leaves late low and the smallest that sets it, and
-# the bench fails unless late switches exactly once on each side and clears at zero error.
-awk -v f=$first -v p=$period -v n="$ncycles" -v h="$half" -v plan="$plan" -v kinds="$kinds" -v cyc=$cycles -v skew="$skew" '
-  BEGIN { split(plan, shift, " "); split(kinds, kind, " "); k = 1 }
+# thresholds NAME CYCLES prints 'SIDE LOW HIGH LOW_STEP HIGH_STEP' for each side of run NAME: the
+# largest error that leaves late low and the smallest that sets it, in ns, and their offsets in
+# counts of 50 ps. late of each point is read 14 ns after the reference edge of its last cycle. A
+# side where late does not switch exactly once is left out, and late must clear at zero error.
+thresholds() {
+  awk -v f=$first -v p=$period -v h="$half" -v plan="$(cat "$1.plan")" -v kinds="$(cat "$1.kinds")" -v cyc="$2" \
+    -v skew="$skew" '
+  BEGIN { n = split(plan, shift, " "); split(kinds, kind, " "); k = 1 }
   {
     t = $1 * 1e9
     while (k <= n && t >= f + (k - 1) * p + 14) { late_at[k] = ($2 > h); k++ }
@@ -222,13 +230,36 @@ awk -v f=$first -v p=$period -v n="$ncycles" -v h="$half" -v plan="$plan" -v kin
       }
       err = shift[j] + skew
       mag = err < 0 ? -err : err
+      step = int((shift[j] < 0 ? -shift[j] : shift[j]) * 20 + 0.5)
       if (kind[j - cyc] == x && late_at[j] != late_at[j - cyc]) flips[x]++
-      if (!late_at[j] && mag > lo[x]) lo[x] = mag
-      if (late_at[j] && (hi[x] < 0 || mag < hi[x])) hi[x] = mag
+      if (!late_at[j] && mag > lo[x]) { lo[x] = mag; lo_step[x] = step }
+      if (late_at[j] && (hi[x] < 0 || mag < hi[x])) { hi[x] = mag; hi_step[x] = step }
     }
     for (x in lo)
-      if (flips[x] == 1 && lo[x] >= 0 && hi[x] > lo[x]) print "late_threshold_" x "_ns", (lo[x] + hi[x]) / 2
-  }' pfd_late.txt >> pfd_late.figures
+      if (flips[x] == 1 && lo[x] >= 0 && hi[x] > lo[x]) print x, lo[x], hi[x], lo_step[x], hi_step[x]
+  }' "$1.txt"
+}
+
+negative_skew=$(awk -v s="$skew" 'BEGIN { print -s }')
+offset_run pfd_late 1 "$negative_skew" "$sweep_steps" "$sweep_steps"
+thresholds pfd_late 1 > sweep.txt || fail "the sweep could not be read (see $PWD/pfd_late.txt)"
+final=pfd_late
+final_cycles=1
+if [[ $resolution == fine ]]; then
+  for side in lead lag; do
+    read -r low_step high_step < <(awk -v x=$side '$1 == x { print $4, $5 }' sweep.txt) ||
+      fail "late does not switch exactly once with $side in the sweep (see $PWD/pfd_late.txt)"
+    declare "${side}_steps=$(seq -s ' ' $(( low_step > 1 ? low_step - 1 : 1 )) $(( high_step + 1 )))"
+  done
+  offset_run pfd_refine 2 "" "$lead_steps" "$lag_steps"
+  final=pfd_refine
+  final_cycles=2
+fi
+thresholds "$final" "$final_cycles" | awk '{ print "late_threshold_" $1 "_ns", ($2 + $3) / 2 }' >> pfd_late.figures ||
+  fail "the thresholds could not be read (see $PWD/$final.txt)"
+cpu="$(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths) and $(cpu_seconds pfd_late)"
+[[ $resolution == coarse ]] || cpu="$cpu, $(cpu_seconds pfd_refine)"
+echo "pfd_late: $cpu s of CPU in ngspice" >&2
 
 # Every figure must be present and numeric, or the bench fails.
 status=0
