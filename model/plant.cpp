@@ -138,7 +138,7 @@ std::vector<BiasDevice> read_bias_devices(Reader &reader, const std::string &pat
 
 }  // namespace
 
-Plant read_plant(const std::string &path, bool with_noise) {
+Plant read_plant(const std::string &path, PlantKeys keys) {
     std::ifstream file(path);
     if (!file) throw std::runtime_error(path + ": cannot open the plant file");
 
@@ -160,6 +160,10 @@ Plant read_plant(const std::string &path, bool with_noise) {
     if (entries.empty()) throw std::runtime_error(path + ": the plant file holds no keys");
 
     Reader reader(path, std::move(entries));
+    // A group that the loop analysis does not use is read in full once its first key is given.
+    bool loop_only = keys == PlantKeys::loop;
+    auto group = [&](const std::string &first_key) { return !loop_only || reader.has(first_key); };
+
     Plant plant;
     plant.corner = reader.text("corner");
     plant.vdd = reader.number("vdd", positive);
@@ -175,27 +179,33 @@ Plant read_plant(const std::string &path, bool with_noise) {
             throw std::runtime_error(path + ": " + prefix + " gives no positive period at the top of the control range");
         }
     }
-    plant.drift_per_k = reader.number("drift_per_k", below_one);
-    plant.push_per_v = reader.number("push_per_v");
+    if (group("drift_per_k")) plant.drift_per_k = reader.number("drift_per_k", below_one);
+    if (group("push_per_v")) plant.push_per_v = reader.number("push_per_v");
 
     // PUMP AND FILTER
     plant.icp_up = {reader.number("icp_up.a", positive), reader.number("icp_up.b")};
     plant.icp_dn = {reader.number("icp_dn.a", positive), reader.number("icp_dn.b")};
-    plant.width_offset_s = reader.number("pump.width_offset_s");
-    plant.first_ratio = reader.number("pump.first_ratio", not_negative);
-    plant.leak_a = reader.number("leak_a");
-    plant.leak_filter_a = reader.number("leak.filter_a");
-    plant.leak_vmon_a = reader.number("leak.vmon_a");
-    plant.leak_vcobias_a = reader.number("leak.vcobias_a");
+    if (group("pump.width_offset_s")) {
+        plant.width_offset_s = reader.number("pump.width_offset_s");
+        plant.first_ratio = reader.number("pump.first_ratio", not_negative);
+    }
+    if (group("leak_a")) {
+        plant.leak_a = reader.number("leak_a");
+        plant.leak_filter_a = reader.number("leak.filter_a");
+        plant.leak_vmon_a = reader.number("leak.vmon_a");
+        plant.leak_vcobias_a = reader.number("leak.vcobias_a");
+    }
     plant.r_ohm = reader.number("filter.r_ohm", positive);
     plant.c1_f = reader.number("filter.c1_f", positive);
     plant.c2_f = reader.number("filter.c2_f", positive);
 
     // DETECTOR, RETIME AND RESTART
-    plant.reset_s = reader.number("pfd.reset_s", positive);
-    plant.late_lead_s = reader.number("pfd.late_lead_s", positive);
-    plant.late_lag_s = reader.number("pfd.late_lag_s", positive);
-    plant.clk_to_q_s = reader.number("retime.clk_to_q_s", not_negative);
+    if (group("pfd.reset_s")) {
+        plant.reset_s = reader.number("pfd.reset_s", positive);
+        plant.late_lead_s = reader.number("pfd.late_lead_s", positive);
+        plant.late_lag_s = reader.number("pfd.late_lag_s", positive);
+        plant.clk_to_q_s = reader.number("retime.clk_to_q_s", not_negative);
+    }
     int measured_levels = 0;
     for (int level = 0; level < level_count; ++level) {
         std::string key = "restart." + std::to_string(level) + ".skew_s";
@@ -204,16 +214,21 @@ Plant read_plant(const std::string &path, bool with_noise) {
         plant.restart_skew_s[level] = reader.number(key);
         ++measured_levels;
     }
-    if (measured_levels == 0) throw std::runtime_error(path + ": no restart.LEVEL.skew_s");
-    plant.preset_r_ohm = reader.number("preset.r_ohm", positive);
+    if (measured_levels == 0 && !loop_only) throw std::runtime_error(path + ": no restart.LEVEL.skew_s");
+    if (group("preset.r_ohm")) plant.preset_r_ohm = reader.number("preset.r_ohm", positive);
     plant.vmid_v = reader.number("vmid_v", positive);
-    plant.vmon_high_v = reader.number("vmon.high_v", positive);
-    plant.vmon_low_v = reader.number("vmon.low_v", positive);
-    plant.vmon_hysteresis_v = reader.number("vmon.hysteresis_v", not_negative);
-    if (plant.vmon_low_v >= plant.vmon_high_v) throw std::runtime_error(path + ": vmon.low_v must be under vmon.high_v");
+    if (group("vmon.high_v")) {
+        plant.vmon_high_v = reader.number("vmon.high_v", positive);
+        plant.vmon_low_v = reader.number("vmon.low_v", positive);
+        plant.vmon_hysteresis_v = reader.number("vmon.hysteresis_v", not_negative);
+        if (plant.vmon_low_v >= plant.vmon_high_v) {
+            throw std::runtime_error(path + ": vmon.low_v must be under vmon.high_v");
+        }
+    }
 
     // NOISE
-    if (!with_noise && !reader.has("noise.ring.a2")) {
+    if (keys != PlantKeys::all && !reader.has("noise.ring.a2")) {
+        if (loop_only) plant.bias_pole_hz = reader.number("vcobias.pole_hz", positive);
         reader.refuse_unused();
         return plant;
     }

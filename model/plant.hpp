@@ -61,7 +61,7 @@ struct Plant {
     // Edge time of the reference buffer, one launch flip-flop of the detector, the divider and
     // the output buffer
     NoiseLaw refbuf_noise, launch_noise, divider_noise, outbuf_noise;  // s^2/Hz, s^2
-    double bias_pole_hz = 0;  // vcobias from vctrl to the ring, as one pole; 0 in a plant without noise
+    double bias_pole_hz = 0;  // vcobias from vctrl to the ring, as one pole; 0 in a step run's plant
     std::vector<BiasDevice> bias_devices;  // parts of bias_noise, in file order; may be empty
 
     // Control range of the period lines, whose central 80% is 0.44 to 0.74 V
@@ -77,10 +77,17 @@ struct Plant {
     double level_hz(int level) const { return (lowest_ndiv + level) * reference_hz; }
 };
 
-// Throws std::runtime_error naming the file, the line or the missing key. Runs without noise
-// (the step run) may leave the noise keys and vcobias.pole_hz out, and every plant may leave out
-// the bias devices (noise.bias.device.NAME.a2 and .a3).
-Plant read_plant(const std::string &path, bool with_noise = true);
+// Keys a plant must hold. Runs without noise (the step run) may leave the noise keys and
+// vcobias.pole_hz out. The loop analysis needs the band lines, the pump lines, the filter, vmid_v
+// and vcobias.pole_hz, and reads every other group of keys only where the file gives it.
+enum class PlantKeys { all, without_noise, loop };
+
+// Throws std::runtime_error naming the file, the line or the missing key. Every plant may leave
+// out the bias devices (noise.bias.device.NAME.a2 and .a3).
+Plant read_plant(const std::string &path, PlantKeys keys);
+inline Plant read_plant(const std::string &path, bool with_noise = true) {
+    return read_plant(path, with_noise ? PlantKeys::all : PlantKeys::without_noise);
+}
 
 // Scales every band's frequency by factor, as a drift or a changed die would
 void scale_frequency(Plant &plant, double factor);

@@ -23,6 +23,7 @@ namespace {
 
 const char *usage =
     "usage: rtmodel summary PLANT [--csv FILE]\n"
+    "       rtmodel loop PLANT\n"
     "       rtmodel relock PLANT\n"
     "       rtmodel level PLANT\n"
     "       rtmodel supply PLANT\n"
@@ -88,6 +89,41 @@ void expect_positional(const Arguments &arguments, size_t count, const std::stri
     }
 }
 
+// LOOP ANALYSIS
+
+std::vector<OperatingPoint> print_levels(const Plant &plant) {
+    std::printf("plant %s, %.3f V, %.0f C\n", plant.corner.c_str(), plant.vdd, plant.temp);
+    std::vector<OperatingPoint> points;
+    for (int level = 0; level < level_count; ++level) {
+        OperatingPoint point = operating_point(plant, level);
+        std::printf("level %d: N %d, band %d, vctrl %.3f V, kvco %.0f MHz/V, bandwidth %.2f MHz, phase margin %.1f deg\n",
+                    level, point.ndiv, point.band, point.vctrl, point.kvco / 1e6, point.bandwidth_hz / 1e6,
+                    point.phase_margin_deg);
+        points.push_back(point);
+    }
+    return points;
+}
+
+// Reads a plant without noise keys, so a short bench of the loop's blocks can print these.
+int loop(const Arguments &arguments) {
+    expect_positional(arguments, 1, "loop");
+    Plant plant = read_plant(arguments.positional[0], PlantKeys::loop);
+    std::vector<OperatingPoint> points = print_levels(plant);
+    auto by_bandwidth = [](const OperatingPoint &a, const OperatingPoint &b) { return a.bandwidth_hz < b.bandwidth_hz; };
+    auto by_margin = [](const OperatingPoint &a, const OperatingPoint &b) {
+        return a.phase_margin_deg < b.phase_margin_deg;
+    };
+    const OperatingPoint &narrowest = *std::min_element(points.begin(), points.end(), by_bandwidth);
+    const OperatingPoint &widest = *std::max_element(points.begin(), points.end(), by_bandwidth);
+    const OperatingPoint &least_margin = *std::min_element(points.begin(), points.end(), by_margin);
+    std::printf("narrowest at level %d, widest at level %d, least margin at level %d\n", narrowest.level,
+                widest.level, least_margin.level);
+    std::printf("loop_bandwidth_min_mhz = %.4f\n", narrowest.bandwidth_hz / 1e6);
+    std::printf("loop_bandwidth_max_mhz = %.4f\n", widest.bandwidth_hz / 1e6);
+    std::printf("phase_margin_min_deg = %.2f\n", least_margin.phase_margin_deg);
+    return 0;
+}
+
 // SUMMARY AND JITTER
 
 int summary(const Arguments &arguments) {
@@ -95,14 +131,7 @@ int summary(const Arguments &arguments) {
     std::string csv;
     for (const auto &[name, value] : arguments.options) csv = value;
     Plant plant = read_plant(arguments.positional[0]);
-
-    std::printf("plant %s, %.3f V, %.0f C\n", plant.corner.c_str(), plant.vdd, plant.temp);
-    for (int level = 0; level < level_count; ++level) {
-        OperatingPoint point = operating_point(plant, level);
-        std::printf("level %d: N %d, band %d, vctrl %.3f V, kvco %.0f MHz/V, bandwidth %.2f MHz, phase margin %.1f deg\n",
-                    level, point.ndiv, point.band, point.vctrl, point.kvco / 1e6, point.bandwidth_hz / 1e6,
-                    point.phase_margin_deg);
-    }
+    print_levels(plant);
 
     JitterEstimate estimate = estimate_jitter(plant);
     // A loop past -180 degrees at crossover does not settle, so its noise has no finite integral.
@@ -336,6 +365,7 @@ int main(int argc, char **argv) {
         if (argc < 2) throw UsageError("");
         std::string command = argv[1];
         if (command == "summary") return summary(parse(argc, argv, 2, {"--csv"}));
+        if (command == "loop") return loop(parse(argc, argv, 2, {}));
         if (command == "relock") return relock(parse(argc, argv, 2, {}));
         if (command == "level") return level(parse(argc, argv, 2, {}));
         if (command == "supply") return supply(parse(argc, argv, 2, {}));

@@ -259,6 +259,82 @@ void test_analysis(const std::string &cases) {
          std::sqrt(ratio), 1e-6, "pump white noise over the duty");
 }
 
+// LOOP PLANT
+
+void test_loop_plant(const std::string &cases) {
+    Plant full = read_plant(cases + "/plant_test.txt");
+    Plant plant = read_plant(cases + "/plant_loop.txt", PlantKeys::loop);
+    near(plant.bias_pole_hz, 21e6, 1e-6, "vcobias pole of the loop plant");
+    expect(std::isnan(plant.restart_skew_s[6]), "no restart skew in the loop plant");
+
+    // Closed form at the crossover: |L| = Icp Kvco |Z| |B| / (N w), and the margin is
+    // atan(w R C1) - atan(w R Cs) - atan(f / fp) - w T / 2, Cs the series C1 C2.
+    for (int level = 0; level < level_count; ++level) {
+        OperatingPoint point = operating_point(plant, level);
+        OperatingPoint same = operating_point(full, level);
+        std::string name = "level " + std::to_string(level);
+        near(point.bandwidth_hz, same.bandwidth_hz, 1e-6, name + " bandwidth as from the full plant");
+        double w = 2 * M_PI * point.bandwidth_hz;
+        double series = plant.c1_f * plant.c2_f / (plant.c1_f + plant.c2_f);
+        double zero = w * plant.r_ohm * plant.c1_f, pole = w * plant.r_ohm * series;
+        double bias = point.bandwidth_hz / plant.bias_pole_hz;
+        double gain = point.icp * point.kvco / (point.ndiv * w * w * (plant.c1_f + plant.c2_f)) *
+                      std::sqrt((1 + zero * zero) / (1 + pole * pole) / (1 + bias * bias));
+        near(gain, 1, 1e-6, name + " loop gain at its bandwidth");
+        double margin = std::atan(zero) - std::atan(pole) - std::atan(bias) - w * 0.5 / plant.reference_hz;
+        near(point.phase_margin_deg, margin * 180 / M_PI, 1e-6, name + " phase margin");
+    }
+
+    auto refused = [&](const std::string &path, PlantKeys keys, const std::string &fragment) {
+        try {
+            read_plant(path, keys);
+            expect(false, path + " was accepted");
+        } catch (const std::runtime_error &error) {
+            expect(std::string(error.what()).find(fragment) != std::string::npos,
+                   path + ": '" + error.what() + "' lacks '" + fragment + "'");
+        }
+    };
+    // Every other use needs the keys that the loop plant leaves out.
+    refused(cases + "/plant_loop.txt", PlantKeys::all, "missing key 'drift_per_k'");
+    refused(cases + "/plant_loop.txt", PlantKeys::without_noise, "missing key 'drift_per_k'");
+    refused(cases + "/plant_loop_garbled.txt", PlantKeys::loop, "filter.r_ohm '14kohm' is not a finite number");
+    refused(cases + "/no_plant.txt", PlantKeys::loop, "cannot open");
+
+    // The loop keys are required, and a group given in part is refused.
+    for (const char *key : {"vcobias.pole_hz", "vmid_v", "icp_dn.b", "filter.c1_f", "band.31.p1"}) {
+        std::ifstream source(cases + "/plant_loop.txt");
+        std::ofstream target("plant_loop_edited.txt");
+        for (std::string line; std::getline(source, line);) {
+            if (line.substr(0, line.find(' ')) != key) target << line << '\n';
+        }
+        target.close();
+        refused("plant_loop_edited.txt", PlantKeys::loop, std::string("missing key '") + key + "'");
+    }
+    {
+        std::ifstream source(cases + "/plant_loop.txt");
+        std::ofstream target("plant_loop_edited.txt");
+        target << source.rdbuf() << "leak_a 2.5e-12\nvmon.high_v 0.7\n";
+    }
+    refused("plant_loop_edited.txt", PlantKeys::loop, "missing key 'leak.filter_a'");
+    {
+        std::ifstream source(cases + "/plant_loop.txt");
+        std::ofstream target("plant_loop_edited.txt");
+        target << source.rdbuf() << "noise.ring.a2 1\n";
+    }
+    refused("plant_loop_edited.txt", PlantKeys::loop, "missing key 'noise.ring.a3'");
+    {
+        std::ifstream source(cases + "/plant_loop.txt");
+        std::ofstream target("plant_loop_edited.txt");
+        target << source.rdbuf() << "loop.bandwidth_hz 2e6\n";
+    }
+    refused("plant_loop_edited.txt", PlantKeys::loop, "unknown key 'loop.bandwidth_hz'");
+
+    // A full plant reads as a loop plant.
+    Plant again = read_plant(cases + "/plant_test.txt", PlantKeys::loop);
+    near(again.leak_a, full.leak_a, 1e-24, "leakage of a full plant read for the loop");
+    near(again.ring_noise.first, full.ring_noise.first, 1e-12, "ring noise of a full plant read for the loop");
+}
+
 // BIAS DEVICES
 
 // The fixture with lines added, written beside the test
@@ -319,6 +395,7 @@ int main(int argc, char **argv) {
         {"plant", [&] { test_plant(argv[2]); }},
         {"loop", [&] { test_loop(argv[2]); }},
         {"analysis", [&] { test_analysis(argv[2]); }},
+        {"loop_plant", [&] { test_loop_plant(argv[2]); }},
         {"bias_devices", [&] { test_bias_devices(argv[2]); }},
     };
     auto group = groups.find(argv[1]);
