@@ -2,8 +2,8 @@
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 
-mode=${1:?model or loop}
-[[ $mode == model || $mode == loop ]] || { echo "model.sh: model or loop, not $mode" >&2; exit 2; }
+mode=${1:?model, loop or plant}
+[[ $mode == model || $mode == loop || $mode == plant ]] || { echo "model.sh: model, loop or plant, not $mode" >&2; exit 2; }
 bench_init "$mode"
 # make loop-behavioural sets LOOP_SETTLE_ONLY for the settling run alone, with the block runs
 # that fit it.
@@ -16,7 +16,9 @@ temp=${SIGNOFF_TEMP:?}
 # filter fault's three model runs two at a time after every other run, so the model takes four at
 # once and the loop three.
 jobs=${BENCH_JOBS:-4}
-[[ $mode == model ]] || jobs=${BENCH_JOBS:-3}
+[[ $mode != loop ]] || jobs=${BENCH_JOBS:-3}
+# The plant bench serves the filter fault, which runs two at a time on two cores each.
+[[ $mode != plant ]] || jobs=${BENCH_JOBS:-2}
 reference_hz=50e6
 level=$(calc "$vdd / 2")
 
@@ -122,9 +124,16 @@ law_low=$vctrl_inner_low
 law_high=$vctrl_inner_high
 echo "band vctrl period_s" > band_points.txt
 bands_runs=()
+# The plant bench fits the law on four of these codes at each voltage. On the nine points of tt
+# the four pick the same band at every level and move its bandwidths by under 0.6%.
 for vctrl in "$law_low" "$law_high"; do
-    bands_deck "bands_${vctrl}_slow" "$vctrl" 0 4 12 8
-    bands_deck "bands_${vctrl}_fast" "$vctrl" 16 20 28 24 31
+    if [[ $mode == plant ]]; then
+        bands_deck "bands_${vctrl}_slow" "$vctrl" 0 8
+        bands_deck "bands_${vctrl}_fast" "$vctrl" 16 31
+    else
+        bands_deck "bands_${vctrl}_slow" "$vctrl" 0 4 12 8
+        bands_deck "bands_${vctrl}_fast" "$vctrl" 16 20 28 24 31
+    fi
     bands_runs+=("bands_${vctrl}_slow" "bands_${vctrl}_fast")
 done
 # The model restarts at every level. The loop's runs restart at level 6 alone, N = 12.
@@ -135,19 +144,19 @@ node_deck node_preset 0 "$vdd" "$(calc "$vdd / 2 + 0.05")"
 write_deck "$root/benches/model/leak.sp" node_leak.sp "VDD=$vdd" "VCTRL=$vctrl_mid"
 
 # The restart runs and the model's edge noise runs, the longest tasks, start first.
-task restart sub_bench restart restart.sh "${restart_levels[@]}"
+[[ $mode == plant ]] || task restart sub_bench restart restart.sh "${restart_levels[@]}"
 [[ $mode != model ]] || task edges sub_bench edges edges.sh
 for run in "${bands_runs[@]}"; do
     task "$run" run_spice "$run" "$run.txt"
 done
-task pfd_late sub_bench pfd_late pfd_late.sh coarse
+[[ $mode == plant ]] || task pfd_late sub_bench pfd_late pfd_late.sh coarse
 if (( ! settle_only )); then
     task node_ac run_spice node_ac
     task node_preset run_spice node_preset
-    task node_leak run_spice node_leak
+    [[ $mode == plant ]] || task node_leak run_spice node_leak
     task cp_current sub_bench cp_current cp_current.sh
     task cp_pulse sub_bench cp_pulse cp_pulse.sh
-    task vmon sub_bench vmon vmon.sh
+    [[ $mode == plant ]] || task vmon sub_bench vmon vmon.sh
 fi
 tasks_wait
 
@@ -227,6 +236,13 @@ if [[ $mode == model ]]; then
         "$(fixed_hz fixed_high "$(calc "$vdd + 0.03")")" --span 0.06)
 fi
 
+# VCOBIAS POLE
+# The plant bench takes the loop gain's vcobias pole from the noise bench's first runs alone.
+if [[ $mode == plant ]]; then
+    task pole sub_bench pole noise.sh "$band_600" "$vctrl_600" pole
+    tasks_wait
+fi
+
 # PLANT
 # pump_line up|dn: the pump current in pulses at 0.60 V, the model's reference point, with the
 # slope of its DC values 20 mV inside the ends of the control range, scaled by pulses over DC at
@@ -252,39 +268,49 @@ extracted=$(awk '/^\* [a-z_]+, extracted/ { sub(/,$/, "", $2); printf "%s%s", (n
     echo "# bands other than $band_600 follow the band law fitted at $law_low and $law_high V"
     "$rtmeas" plant-bands band_points.txt --legs "$fixed_legs" --low "$law_low" --high "$law_high" --bands 32 \
         --preset "$band_600" --p0 "$p0_600" --p1 "$p1_600" || fail "the band lines could not be written"
-    [[ $mode == loop ]] || echo "drift_per_k $drift"
-    [[ $mode == loop ]] || echo "push_per_v $push"
-    [[ $mode == model ]] || echo "# drift and pushing are not measured for the loop runs, which hold temperature and supply"
-    [[ $mode == model ]] || echo "drift_per_k 0"
-    [[ $mode == model ]] || echo "push_per_v 0"
+    [[ $mode != model ]] || echo "drift_per_k $drift"
+    [[ $mode != model ]] || echo "push_per_v $push"
+    [[ $mode != loop ]] || echo "# drift and pushing are not measured for the loop runs, which hold temperature and supply"
+    [[ $mode != loop ]] || echo "drift_per_k 0"
+    [[ $mode != loop ]] || echo "push_per_v 0"
     pump_line up
     pump_line dn
     echo "pump.width_offset_s $(calc "0.5 * ($(value up_width_offset_ps cp_pulse.out) + $(value dn_width_offset_ps cp_pulse.out)) * 1e-12")"
     echo "pump.first_ratio $(calc "$(value first_ratio_pct cp_pulse.out) / 100")"
-    echo "leak_a $(measured leak_pump_a node_leak.log)"
-    echo "leak.filter_a $(measured leak_filter_a node_leak.log)"
-    echo "leak.vmon_a $(measured leak_vmon_a node_leak.log)"
-    echo "leak.vcobias_a $(measured leak_vcobias_a node_leak.log)"
+    if [[ $mode != plant ]]; then
+        echo "leak_a $(measured leak_pump_a node_leak.log)"
+        echo "leak.filter_a $(measured leak_filter_a node_leak.log)"
+        echo "leak.vmon_a $(measured leak_vmon_a node_leak.log)"
+        echo "leak.vcobias_a $(measured leak_vcobias_a node_leak.log)"
+    fi
     echo "filter.r_ohm $r_filter"
     echo "filter.c1_f $c1_filter"
     echo "filter.c2_f $c2_filter"
-    echo "pfd.reset_s $(calc "$(value reset_pulse_ns pfd_late.out) * 1e-9")"
-    echo "pfd.late_lead_s $(calc "$(value late_threshold_lead_ns pfd_late.out) * 1e-9")"
-    echo "pfd.late_lag_s $(calc "$(value late_threshold_lag_ns pfd_late.out) * 1e-9")"
-    echo "retime.clk_to_q_s $(calc "$(value retime_ckq_ns pfd_late.out) * 1e-9")"
-    [[ $mode == model ]] || echo "# the loop runs restart at level 6 alone, so the other levels are not measured"
-    for index in "${restart_levels[@]}"; do
-        echo "restart.$index.skew_s $(calc "$(value "skew_level${index}_ps" restart.out) * 1e-12")"
-    done
+    if [[ $mode != plant ]]; then
+        echo "pfd.reset_s $(calc "$(value reset_pulse_ns pfd_late.out) * 1e-9")"
+        echo "pfd.late_lead_s $(calc "$(value late_threshold_lead_ns pfd_late.out) * 1e-9")"
+        echo "pfd.late_lag_s $(calc "$(value late_threshold_lag_ns pfd_late.out) * 1e-9")"
+        echo "retime.clk_to_q_s $(calc "$(value retime_ckq_ns pfd_late.out) * 1e-9")"
+        [[ $mode == model ]] || echo "# the loop runs restart at level 6 alone, so the other levels are not measured"
+        for index in "${restart_levels[@]}"; do
+            echo "restart.$index.skew_s $(calc "$(value "skew_level${index}_ps" restart.out) * 1e-12")"
+        done
+    fi
     echo "preset.r_ohm $r_preset"
     echo "vmid_v $vmid"
-    echo "vmon.high_v $(value high_rise_v vmon.out)"
-    echo "vmon.low_v $(value low_fall_v vmon.out)"
-    echo "vmon.hysteresis_v $(calc "$(value hysteresis_mv vmon.out) * 1e-3")"
+    if [[ $mode != plant ]]; then
+        echo "vmon.high_v $(value high_rise_v vmon.out)"
+        echo "vmon.low_v $(value low_fall_v vmon.out)"
+        echo "vmon.hysteresis_v $(calc "$(value hysteresis_mv vmon.out) * 1e-3")"
+    fi
     if [[ $mode == model ]]; then
         [[ -s noise/plant_noise.txt ]] || fail "the noise run wrote no plant_noise.txt"
         [[ -s edges/plant_edges.txt ]] || fail "the edge run wrote no plant_edges.txt"
         cat noise/plant_noise.txt edges/plant_edges.txt
+    fi
+    if [[ $mode == plant ]]; then
+        [[ -s pole/plant_pole.txt ]] || fail "the pole run wrote no plant_pole.txt"
+        cat pole/plant_pole.txt
     fi
 } > plant.txt
 
@@ -293,6 +319,13 @@ echo "preset_vctrl_v = $vctrl_600"
 echo "preset line: band $band_600 reaches 600 MHz at $vctrl_600 V with Kvco $kvco_600 MHz/V"
 
 # LOOP MODEL
+# The plant bench reads no leakage, detector, restart, vmon or noise keys, which the loop's gain
+# and phase do not use.
+if [[ $mode == plant ]]; then
+    "$rtmodel" loop plant.txt > loop.out || fail "rtmodel loop failed"
+    cat loop.out
+    exit 0
+fi
 if [[ $mode == model ]]; then
     "$rtmodel" summary plant.txt --csv phase_noise.csv > summary.out || fail "rtmodel summary failed"
     "$rtmodel" relock plant.txt > relock.out || fail "rtmodel relock failed"

@@ -7,6 +7,9 @@ band=${1:?usage: noise.sh BAND VCTRL}
 vctrl=${2:?usage: noise.sh BAND VCTRL}
 [[ $band =~ ^[0-9]+$ ]] && (( band <= 31 )) || fail "band $band is not a code from 0 to 31"
 awk -v v="$vctrl" 'BEGIN { exit !(v + 0 == v && v >= 0.3 && v <= 0.9) }' || fail "vctrl $vctrl is outside 0.30 to 0.90 V"
+# With the argument pole the bench ends once vcobias's pole is fitted.
+part=${3:-all}
+[[ $part == all || $part == pole ]] || fail "all or pole, not $part"
 
 ring_port="vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd vss"
 port=$(awk 'tolower($1) == ".subckt" && tolower($2) == "ring" { $1 = ""; $2 = ""; print tolower($0) }' "$SIGNOFF_NETLIST" | xargs)
@@ -86,6 +89,43 @@ f0=$(calc "1/$period")
 awk -v f="$f0" 'BEGIN { exit !(f > 450e6 && f < 750e6) }' ||
     fail "the ring runs at $f0 Hz, not near 600 MHz, at band $band and vctrl $vctrl V"
 
+# FREQUENCY GAINS
+# Frequency gains of the fixed legs and of each enabled leg group (GHz/V)
+gains=()
+for side in n p; do
+    sense=sense_$side
+    active=${legs[vb$side]}
+    for bit in 0 1 2 3 4; do
+        (( (band >> bit) & 1 )) && active=$(( active + ${legs[g$side$bit]} ))
+    done
+    gains+=("GAIN_${side^^}=$(calc "${!sense}*1e-9*${legs[vb$side]}/$active")")
+    for bit in 0 1 2 3 4; do
+        gains+=("GAIN_${side^^}$bit=$(calc "${!sense}*1e-9*$(( (band >> bit) & 1 ))*${legs[g$side$bit]}/$active")")
+    done
+done
+write_deck "$root/benches/noise/bias_pole.sp" bias_pole.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
+
+# VCOBIAS POLE
+# The phase of vctrl to the ring's frequency from 0.1 to 10 MHz, around the loop's bandwidth,
+# fitted as one pole.
+fit_pole() {
+    "$rtmeas" pole-fit bias_pole.txt phase --lo 1e5 --hi 1e7 > pole.txt || fail "no pole fits bias_pole.txt"
+    pole_hz=$(read_figure pole_hz pole.txt)
+    pole_worst_deg=$(read_figure worst_deg pole.txt)
+}
+if [[ $part == pole ]]; then
+    run_spice bias_pole bias_pole.txt
+    fit_pole
+    {
+        echo "# vcobias from vctrl to the ring's frequency as one pole, the ring stopped as its load, band $band at $vctrl V"
+        echo "vcobias.pole_hz $pole_hz"
+    } > plant_pole.txt
+    printf "vcobias to the ring: one pole at %.1f MHz, within %.2f degrees of the phase from 0.1 to 10 MHz\n" \
+        "$(calc "$pole_hz/1e6")" "$pole_worst_deg"
+    echo "pole runs: settled $(cpu_seconds settled) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"
+    exit 0
+fi
+
 # KICK RUNS
 # Both runs kick tap_out at the same times with opposite charges. Half their difference is the
 # response to one kick with the even-order part removed, so no unkicked run is needed. The shift
@@ -152,21 +192,7 @@ write_deck "$root/benches/noise/stage.sp" stage.sp "${bits[@]}" "VBP=$vbp" "VBN=
 } >> stage.sp
 
 # SOURCES
-# Frequency gains of the fixed legs and of each enabled leg group (GHz/V)
-gains=()
-for side in n p; do
-    sense=sense_$side
-    active=${legs[vb$side]}
-    for bit in 0 1 2 3 4; do
-        (( (band >> bit) & 1 )) && active=$(( active + ${legs[g$side$bit]} ))
-    done
-    gains+=("GAIN_${side^^}=$(calc "${!sense}*1e-9*${legs[vb$side]}/$active")")
-    for bit in 0 1 2 3 4; do
-        gains+=("GAIN_${side^^}$bit=$(calc "${!sense}*1e-9*$(( (band >> bit) & 1 ))*${legs[g$side$bit]}/$active")")
-    done
-done
 write_deck "$root/benches/noise/sources.sp" sources.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
-write_deck "$root/benches/noise/bias_pole.sp" bias_pole.sp "${bits[@]}" "VCTRL=$vctrl" "${gains[@]}"
 rm -f held*.txt pump.txt vmid.txt ibias.txt bias.txt bias_devices.txt bias_pole.txt
 run_side_by_side 2 stage sources bias_pole
 for wave in pump vmid ibias bias bias_devices; do
@@ -213,12 +239,7 @@ for value in a2_bias a3_bias vmid_white vmid_flicker pump_white pump_flicker ibi
     [[ -n ${!value:-} ]] || fail "$value is missing"
 done
 
-# VCOBIAS POLE
-# The phase of vctrl to the ring's frequency from 0.1 to 10 MHz, around the loop's bandwidth,
-# fitted as one pole.
-"$rtmeas" pole-fit bias_pole.txt phase --lo 1e5 --hi 1e7 > pole.txt || fail "no pole fits bias_pole.txt"
-pole_hz=$(read_figure pole_hz pole.txt)
-pole_worst_deg=$(read_figure worst_deg pole.txt)
+fit_pole
 
 # BIAS DEVICES
 # Every device of vcobias, and the ring's band switches (the devices on a group net), under
