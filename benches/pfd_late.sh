@@ -10,9 +10,9 @@ half=$(calc "$vdd / 2")
 # smallest offset up. A sweep run takes one cycle per offset, from 0.1 to 2.0 ns in 100 ps steps
 # (wider above 1.6 ns), and finds where late switches on each side. The steps below 0.5 ns keep
 # a window that is far too short measurable. The zero-error point follows 2.0 ns of lead, so late
-# must clear on the narrowest pulse. A second run then takes two cycles at each 50 ps step from
-# 50 ps below to 50 ps above the sweep's bracket, and its last cycle of each offset gives the
-# threshold. Two cycles there keep the first cycle after an offset change out of the figure.
+# must clear on the narrowest pulse. A second run then takes one cycle at each 50 ps step across
+# the sweep's bracket, ends included, and gives the threshold. late is sampled afresh on every
+# pulse, so one cycle an offset is enough (at tt a second cycle matched the first at every point).
 # With the argument coarse (the loop model's fit) the sweep starts at 0.5 ns and its bracket
 # gives the threshold within 50 ps, with no second run.
 resolution=${1:-fine}
@@ -244,18 +244,16 @@ negative_skew=$(awk -v s="$skew" 'BEGIN { print -s }')
 offset_run pfd_late 1 "$negative_skew" "$sweep_steps" "$sweep_steps"
 thresholds pfd_late 1 > sweep.txt || fail "the sweep could not be read (see $PWD/pfd_late.txt)"
 final=pfd_late
-final_cycles=1
 if [[ $resolution == fine ]]; then
   for side in lead lag; do
     read -r low_step high_step < <(awk -v x=$side '$1 == x { print $4, $5 }' sweep.txt) ||
       fail "late does not switch exactly once with $side in the sweep (see $PWD/pfd_late.txt)"
-    declare "${side}_steps=$(seq -s ' ' $(( low_step > 1 ? low_step - 1 : 1 )) $(( high_step + 1 )))"
+    declare "${side}_steps=$(seq -s ' ' "$low_step" "$high_step")"
   done
-  offset_run pfd_refine 2 "" "$lead_steps" "$lag_steps"
+  offset_run pfd_refine 1 "" "$lead_steps" "$lag_steps"
   final=pfd_refine
-  final_cycles=2
 fi
-thresholds "$final" "$final_cycles" | awk '{ print "late_threshold_" $1 "_ns", ($2 + $3) / 2 }' >> pfd_late.figures ||
+thresholds "$final" 1 | awk '{ print "late_threshold_" $1 "_ns", ($2 + $3) / 2 }' >> pfd_late.figures ||
   fail "the thresholds could not be read (see $PWD/$final.txt)"
 cpu="$(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths) and $(cpu_seconds pfd_late)"
 [[ $resolution == coarse ]] || cpu="$cpu, $(cpu_seconds pfd_refine)"
