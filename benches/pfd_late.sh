@@ -7,21 +7,23 @@ half=$(calc "$vdd / 2")
 # STIMULUS PLAN
 # 50 MHz reference with its first rising edge at 20 ns. Each run starts with two cycles at zero
 # offset, then steps the offset with ref leading and then with fb leading, each side from its
-# smallest offset up. A sweep run takes one cycle per offset, from 0.1 to 2.0 ns in 100 ps steps
-# (wider above 1.6 ns), and finds where late switches on each side. The steps below 0.5 ns keep
-# a window that is far too short measurable. The zero-error point follows 2.0 ns of lead, so late
+# smallest offset up. A sweep run takes one cycle per offset, from 0.1 to 1.9 ns in 200 ps steps
+# and then 2.0 ns, and finds where late switches on each side. The steps below 0.5 ns keep a
+# window that is far too short measurable. The zero-error point follows 2.0 ns of lead, so late
 # must clear on the narrowest pulse. A second run then takes one cycle at each 50 ps step across
-# the sweep's bracket, ends included, and gives the threshold. late is sampled afresh on every
-# pulse, so one cycle an offset is enough (at tt a second cycle matched the first at every point).
-# With the argument coarse (the loop model's fit) the sweep starts at 0.5 ns and its bracket
-# gives the threshold within 50 ps, with no second run.
+# the sweep's bracket, ends included, with the zero-error point between its sides, and gives the
+# threshold. Each side must start with late low, as in the sweep, because late can stay high on
+# a pulse just under the threshold: at ff_cold a lag side that followed the lead side's last point
+# kept late high 25 ps under it.
+# With the argument coarse (the loop model's fit) the sweep runs from 0.5 to 1.6 ns in 100 ps
+# steps, then 1.8 and 2.0 ns, and its bracket gives the threshold within 50 ps, with no second run.
 resolution=${1:-fine}
 [[ $resolution == fine || $resolution == coarse ]] || fail "fine or coarse, not $resolution"
 period=20
 first=20
 edge=0.1
-sweep_steps=$(awk -v coarse=$([[ $resolution == coarse ]] && echo 1 || echo 0) 'BEGIN {
-  for (i = 2; i <= 40; i += 2) if (!(coarse && i < 10) && !(i > 32 && i % 4 != 0)) printf "%d ", i }')
+sweep_steps="$(seq -s ' ' 2 4 38) 40"
+[[ $resolution == fine ]] || sweep_steps="$(seq -s ' ' 10 2 32) 36 40"
 
 # make_plan CYCLES ZERO offset|kind LEAD LAG prints the plan of one run, with CYCLES cycles at
 # each offset of LEAD and of LAG (counts of 50 ps), and at ZERO between them unless it is empty.
@@ -250,7 +252,7 @@ if [[ $resolution == fine ]]; then
       fail "late does not switch exactly once with $side in the sweep (see $PWD/pfd_late.txt)"
     declare "${side}_steps=$(seq -s ' ' "$low_step" "$high_step")"
   done
-  offset_run pfd_refine 1 "" "$lead_steps" "$lag_steps"
+  offset_run pfd_refine 1 "$negative_skew" "$lead_steps" "$lag_steps"
   final=pfd_refine
 fi
 thresholds "$final" 1 | awk '{ print "late_threshold_" $1 "_ns", ($2 + $3) / 2 }' >> pfd_late.figures ||
