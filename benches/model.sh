@@ -12,9 +12,8 @@ settle_only=0
 rtmodel=${RTMODEL:-$root/build/bin/rtmodel}
 [[ -x $rtmodel ]] || fail "$rtmodel is missing (make model)"
 temp=${SIGNOFF_TEMP:?}
-# The sign-off starts the loop at its last corner only once a model run has ended, and runs the
-# filter fault's three model runs two at a time after every other run, so the model takes four at
-# once and the loop three.
+# The sign-off starts the loop at its last corner only once a model run has ended, so the model
+# takes four at once and the loop three.
 jobs=${BENCH_JOBS:-4}
 [[ $mode != loop ]] || jobs=${BENCH_JOBS:-3}
 # The plant bench serves the filter fault, which runs two at a time on two cores each.
@@ -124,8 +123,10 @@ law_low=$vctrl_inner_low
 law_high=$vctrl_inner_high
 echo "band vctrl period_s" > band_points.txt
 bands_runs=()
-# The plant bench fits the law on four of these codes at each voltage. On the nine points of tt
-# the four pick the same band at every level and move its bandwidths by under 0.6%.
+# The plant bench fits the law on four of these codes at each voltage, whose runs take about half
+# the CPU of the nine codes' runs. Its bandwidths stay within 0.7% of the nine codes' at tt and
+# ff_cold. At ss_hot the least falls 1.7% (level 6, band 28). The fit on four codes takes 1.3% of
+# it, and band 31 at 0.72 V the rest, since it reads 0.5% slow after the longer step from band 16.
 for vctrl in "$law_low" "$law_high"; do
     if [[ $mode == plant ]]; then
         bands_deck "bands_${vctrl}_slow" "$vctrl" 0 8
