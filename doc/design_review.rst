@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, a review of the drawn ring and bias added R16, R17 and R23, and reviews of the landed design added R18 to R22 and R24 to R29. "Exists" says whether the covering test or run is in the project now.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it, working concrete cases by hand calculation. Every fault found is listed here with its fix and the test or run that covers it. A second review of the plan added the cases S1 to S4, a review of the plan against the first loop's figures added R11 to R15, a review of the drawn ring and bias added R16, R17 and R23, reviews of the landed design added R18 to R22 and R24 to R29, and a review of the sign-off's cost added R30 to R34, of which R33 was withdrawn. "Exists" says whether the covering test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +211,36 @@ The plan was reviewed against the specification before design work, by reviewers
      - The settling run is an ngspice run with the ring, vcobias and divider behavioural, fitted by the loop bench's own block runs at its corner, and refbuf, pfd, cp, lpf, biasref and vmon on transistors, 150 reference cycles from a 2.5 ns error; lock_error is read over its last 20 cycles. The transistor phase-step run, started in lock, gives the count, the sign of the correction, the frequency error and the power before its step, and the separate lock run is gone.
      - the loop bench at every corner, with the row lock_settling (at least 10 cycles under 50 ps at the ports at the run's end); `make loop-behavioural` at tt
      - yes: loop bench in CI
+   * - R30
+     - The first sign-off budgets lay under what the kept runs cost: pfdcp's 63 closed loops alone took 2,763 s against 1,600 s, and the whole run about 27,700 s against 16,800 s.
+     - blocker
+     - Budgets set from those floors with a named cut for each, about 25,000 s of ngspice CPU and 60 minutes in all with every command under half its time-out; relock holds ss_hot on its plain model run and relock_125 holds tt and ff_cold at 125 °C, so no model run is made twice.
+     - the CPU table by bench and corner and the wall time of each CI run (`make cpu-table`, printed by .ci/run), recorded in doc/runs.md
+     - @R30@
+   * - R31
+     - The wall-time target left out the flow, which holds two threads for 18 to 25 minutes, and the fault phase, which runs after every row two at a time.
+     - major
+     - The loop, the flow and the model lead the limits file, the project's own rows follow longest first, the wall time counts the flow and the faults, and each fault is aimed at a short row.
+     - the same CI record, with the longest chain named
+     - @R31@
+   * - R32
+     - Bands 0 and 31 alone can't stand for the worst band's linearity (the worst band is 29, 3 and 29 at tt, ss_hot and ff_cold), so a row named for it would print up to 0.30 points low.
+     - major
+     - The drawn block's configuration holds range_low and range_high, which depend on bands 0 and 31 alone; rintile holds every band's linearity and overlap on the same extraction.
+     - rintile_vco's range rows from `benches/vco.sh range`, and rintile's period_linearity and band_overlap at every corner
+     - @R32@
+   * - R33
+     - Withdrawn. A cure that lifts every band at cold would take band 0 at ff_cold past 270 MHz, but the range miss at ss_cold that it answered came from an unsettled tuning curve (R35), and a held run gives band 31 about 782 MHz there.
+     - withdrawn
+     - None needed. The margins of 660 and 270 MHz, and 30 mV under vhi at ss_cold, stay in the plan for any later change that lifts every band at cold.
+     - the crossings' record from settled points
+     - no: the crossings are not yet run from settled points
+   * - R34
+     - vcobias.pole_hz is written only by the noise bench, and the loop gain can't be formed without it, so a short bench can't print a loop row; a 60° phase-margin row would fail with no fault (57.5° at tt, 52.3° at ss_hot).
+     - minor
+     - The plant bench keeps the bias-pole AC run of the noise bench, reads the plant without noise terms (`rtmodel loop`), and holds loop_bandwidth to 1.3 to 2.6 MHz over every level, with the phase margin printed and not held. The filter fault is aimed at loop_bandwidth.
+     - the plant bench at every corner, and tests/faults/filter_resistor_decade.patch caught by loop_bandwidth
+     - @R34@
 
 Lesser notes of the third round
 -------------------------------
