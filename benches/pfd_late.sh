@@ -152,7 +152,9 @@ skew=$(awk '$1 == "zero_offset_error_ns" { print $2 }' pfd_late.figures)
 # PULSE WIDTHS AT ZERO PHASE ERROR
 # fb_clk gets the wire load of ref_clk here, so both pins see the same edge at the same time and
 # up and dn differ only by the detector's own paths. The launch flip-flops' clock-to-Q moves with
-# the edge rate at the pin, so aligning the crossings of two different edges would not do.
+# the edge rate at the pin, so aligning the crossings of two different edges would not do. The
+# loop model's fit reads no width, so the coarse bench leaves this run out.
+if [[ $resolution == fine ]]; then
 cat > pfd_widths.sp <<EOF
 * detector pulse widths with aligned clocks
 $(common 2)
@@ -175,6 +177,7 @@ run_spice pfd_widths
 awk '$1 == "figure" { print $2, $3 }' pfd_widths.log >> pfd_late.figures
 awk '$1 == "pin_residual_ps" { found = 1; aligned = ($2 < 0.5) } END { exit !(found && aligned) }' pfd_late.figures ||
   fail "ref_clk and fb_clk were not aligned (see $PWD/pfd_widths.log)"
+fi
 
 # OFFSET RUNS
 # The detector phase error of each point is its source offset plus the error measured at zero
@@ -257,14 +260,15 @@ if [[ $resolution == fine ]]; then
 fi
 thresholds "$final" "$final_cycles" | awk '{ print "late_threshold_" $1 "_ns", ($2 + $3) / 2 }' >> pfd_late.figures ||
   fail "the thresholds could not be read (see $PWD/$final.txt)"
-cpu="$(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths) and $(cpu_seconds pfd_late)"
-[[ $resolution == coarse ]] || cpu="$cpu, $(cpu_seconds pfd_refine)"
+cpu="$(cpu_seconds pfd_delay) and $(cpu_seconds pfd_late)"
+[[ $resolution == coarse ]] || cpu="$(cpu_seconds pfd_delay), $(cpu_seconds pfd_widths), $(cpu_seconds pfd_late) and $(cpu_seconds pfd_refine)"
 echo "pfd_late: $cpu s of CPU in ngspice" >&2
 
 # Every figure must be present and numeric, or the bench fails.
+names="late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_delay_ns retime_ckq_ns"
+[[ $resolution == coarse ]] || names="$names up_width_ns dn_width_ns width_difference_ps"
 status=0
-for name in late_threshold_lead_ns late_threshold_lag_ns reset_pulse_ns ck_ref_delay_ns retime_ckq_ns \
-  up_width_ns dn_width_ns width_difference_ps; do
+for name in $names; do
   value=$(awk -v n="$name" '$1 == n { print $2 }' pfd_late.figures)
   if [[ "$value" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
     printf '%s = %.3f\n' "$name" "$value"
