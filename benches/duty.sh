@@ -8,29 +8,73 @@ level=$(calc "$vdd/2")
 targets=(300e6 600e6)
 : > duty_points.txt
 
-period_law
+# FIRST MEASUREMENT
+# Code 16 at vdd/2, read from 3 to 8 ns after the ring starts with a fixed step. The ring still
+# runs a few % fast then, which is close enough to name a band for each frequency, because every
+# band is checked by its own settled run before its duty cycle is taken.
+probe_code=16
+mapfile -t bands < <(band_sources 0 1 "$probe_code")
+write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=12e-9" "MAXSTEP=40p" "WAVE=probe.txt"
+run_spice probe probe.txt
+probe_s=$(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 12e-9 --level "$level")
 
-# DUTY CYCLE
-# Each frequency runs from the ring's start at 4 ns, with 16 ns to settle and 10 cycles measured.
-for target in "${targets[@]}"; do
-    read -r band vctrl < <(choose_setting "$target")
-    check_setting "$target" "$band" "$vctrl"
-    name=duty_$(calc "$target/1e6")
-    settle=20e-9
-    stop=$(calc "$settle + 10.5/$target")
-    mapfile -t bands < <(band_sources 0 1 "$band")
-    write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$vctrl" "STOP=$stop" \
+# nearest_band HZ PERIOD_S CODE prints the band nearest HZ at vdd/2, from a period measured on CODE
+# and the typical band law's shape
+nearest_band() {
+    awk -v f="$1" -v p="$2" -v c="$3" -v n="$fixed_legs" 'BEGIN {
+        for (b = 0; b < 32; b++) {
+            d = f * p * (29.8 / (n + b) + 0.2) / (29.8 / (n + c) + 0.2) - 1
+            if (d < 0) d = -d
+            if (b == 0 || d < best) { best = d; band = b }
+        }
+        print band }'
+}
+
+# duty_run NAME BAND HZ runs BAND at vdd/2 from the ring's start at 4 ns, with 16 ns to settle and
+# 5 cycles of HZ measured, and sets hz to its frequency
+duty_run() {
+    local name=$1 run_band=$2 target=$3 stop bands
+    stop=$(calc "$settle + 5.5/$target")
+    mapfile -t bands < <(band_sources 0 1 "$run_band")
+    write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$level" "STOP=$stop" \
         "MAXSTEP=$(calc "1/$target/50")" "WAVE=$name.txt"
     run_spice "$name" "$name.txt"
-
     hz=$(figure frequency_hz freq "$name.txt" "v(clk_out)" --from "$settle" --to "$stop" --level "$level")
-    awk -v f="$hz" -v t="$target" 'BEGIN { e = f/t - 1; exit !(e*e <= 0.05*0.05) }' ||
-        fail "band $band at $vctrl V runs at $hz Hz, more than 5% off $target Hz"
-    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$stop" --level "$level")
-    echo "$target $band $vctrl $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
+}
+
+off_target() {
+    awk -v f="$1" -v t="$2" 'BEGIN { e = f/t - 1; exit !(e*e > 0.05*0.05) }'
+}
+
+# DUTY CYCLE
+# Each frequency runs on the band named by the last settled period, the first run's for 300 MHz.
+# A band that lands more than 5% off its frequency names its neighbour from its own period, which
+# then runs in its place.
+reference_code=$probe_code
+reference_s=$probe_s
+settle=20e-9
+for target in "${targets[@]}"; do
+    band=$(nearest_band "$target" "$reference_s" "$reference_code")
+    name=duty_$(calc "$target/1e6")
+    duty_run "$name" "$band" "$target"
+    if off_target "$hz" "$target"; then
+        next_band=$(nearest_band "$target" "$(calc "1/$hz")" "$band")
+        (( next_band != band )) || fail "band $band runs at $hz Hz, more than 5% off $target Hz"
+        echo "band $band runs at $hz Hz, so band $next_band runs in its place"
+        band=$next_band
+        name=${name}_band$band
+        duty_run "$name" "$band" "$target"
+        ! off_target "$hz" "$target" || fail "band $band runs at $hz Hz, more than 5% off $target Hz"
+    fi
+    reference_code=$band
+    reference_s=$(calc "1/$hz")
+
+    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$(calc "$settle + 5.5/$target")" \
+        --level "$level")
+    echo "$target $band $level $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
 done
 
 # FIGURES
 awk '{ printf "duty at %d MHz: %.2f %% (band %d, vctrl %s V, %.1f MHz)\n", $1/1e6, $5, $2, $3, $4/1e6 }' duty_points.txt
-echo "CPU: law $(cpu_seconds law) s, duty runs $(awk '{ printf "%s s ", $6 }' duty_points.txt)"
+echo "CPU: first run $(cpu_seconds probe) s, duty runs $(for run in duty_*.cpu; do cpu_seconds "${run%.cpu}"; echo -n " s "; done)"
 awk '{ d = $5 - 50; if (d*d >= worst) { worst = d*d; value = $5 } } END { printf "duty_pct = %.2f\n", value }' duty_points.txt
