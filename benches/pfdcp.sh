@@ -10,11 +10,40 @@ reference_period=20e-9
 output_hz=600e6
 level=$(calc "$vdd/2")
 
-# PERIOD ESTIMATE
-# The typical band law scaled for the corner sizes the holds and the first run's time step only.
-speed=$(corner_speed "$SIGNOFF_TEMP")
+# FIRST MEASUREMENT
+# A short run of code 28 at the middle of the control range, with a fixed step, gives the ring's
+# period at this corner. It is read while vbp and vbn still take up the ring's current, so it
+# comes out a few % short, which only makes the steps and holds sized from it safe. The band it
+# names is checked against a settled run before it is used.
+probe_code=28
+probe_step_ns=0.025
+echo "$probe_code 2 10 0" > probe.plan
+mapfile -t fields < <(plan_fields probe)
+write_deck "$staircase" probe.sp "BIAS=$bias" "BAND=probe" "SUPPLY={vdd}" "VCTRL=$vctrl_mid" "${fields[@]}" \
+    "STOP=$(plan_stop probe)n" "MAXSTEP=${probe_step_ns}n" "WAVE=probe.txt"
+run_spice probe probe.txt
+probe_output=$("$rtmeas" freq probe.txt "v(tap_out)" --from 6e-9 --to "$(plan_stop probe)e-9" --level "$level") ||
+    fail "no ring frequency in the first run (see $PWD/probe.txt)"
+probe_ns=$(awk '$1 == "period_s" { p = $2 } $1 == "cycles" { n = $2 }
+    END { if (n < 2 || p <= 0) exit 1; printf "%.4f", p * 1e9 }' <<< "$probe_output") ||
+    fail "fewer than 2 ring cycles in the first run (see $PWD/probe.txt)"
+
+# The typical band law's shape through a measured period gives the others.
+shape_ns() {
+    awk -v b="$1" -v p="$2" -v c="$3" -v n="$fixed_legs" 'BEGIN {
+        printf "%.4f", p * (29.8 / (n + b) + 0.2) / (29.8 / (n + c) + 0.2) }'
+}
 estimate_ns() {
-    awk -v b="$1" -v s="$speed" -v n="$fixed_legs" 'BEGIN { printf "%.4f", (29.8 / (n + b) + 0.2) / s }'
+    shape_ns "$1" "$probe_ns" "$probe_code"
+}
+
+# nearest_band PERIOD_FUNCTION prints the band whose period by PERIOD_FUNCTION lies nearest 600 MHz
+nearest_band() {
+    local code
+    for ((code = 0; code < 32; code++)); do
+        echo "$code $("$1" "$code")"
+    done | awk -v t="$(calc "1e9 / $output_hz")" '
+        { d = $2 - t; if (d < 0) d = -d } NR == 1 || d < best { best = d; band = $1 } END { print band }'
 }
 
 # oscillator_deck NAME VCTRL PERIOD_NS writes NAME.sp, which holds each code of NAME.plan in turn
@@ -26,46 +55,62 @@ oscillator_deck() {
         "STOP=$(plan_stop "$name")n" "MAXSTEP=$(calc "$step_period / 50")n" "WAVE=$name.txt"
 }
 
-# OSCILLATOR AT 600 MHZ
-# The ring and vcobias run at this corner, with biasref for vmid. Three codes at the middle of the
-# control range fit the band law, which names the band nearest 600 MHz there. That band then runs
-# 50 mV either side of the middle, and the period's line gives v600 and Kvco. The ring is fast
-# for some 15 ns after it starts, while vbp and vbn take up its current.
-codes=(8 18 28)
-code_plan bands estimate_ns "$vctrl_mid" "${codes[@]}"
-oscillator_deck bands "$vctrl_mid" "$(estimate_ns "${codes[-1]}")"
-run_spice bands bands.txt
-{ echo "band vctrl period_s"; plan_periods bands "v(tap_out)" "$vctrl_mid"; } > bands.points
-"$rtmeas" band-law bands.points --legs "$fixed_legs" --low "$vctrl_mid" --high "$vctrl_mid" --target "$output_hz" \
-    --bands 32 > bands.law || fail "no band law from $PWD/bands.points"
-band=$(awk '$1 == "band" { print $2 }' bands.law)
-band_ns=$(awk -v b="$band" -v n="$fixed_legs" '$1 == "a_low" { a = $2 } $1 == "c_low" { c = $2 }
-    END { printf "%.4f", (a / (n + b) + c) * 1e9 }' bands.law)
+# band_line BAND runs BAND from rest 50 mV either side of the middle of the control range, each
+# voltage in a run of its own, and writes the period's line to line.fit. Five periods are read
+# from 22 ns, 18 ns after the ring starts, when its period moves by less than 0.05% over ten
+# cycles.
+line_settle_ns=20
+band_line() {
+    local line_band=$1 vctrl name
+    : > line.points
+    for vctrl in $(calc "$vctrl_mid - 0.05") $(calc "$vctrl_mid + 0.05"); do
+        name=line_$(vctrl_tag "$vctrl")_$line_band
+        awk -v b="$line_band" -v p="$(estimate_ns "$line_band")" -v s="$line_settle_ns" 'BEGIN {
+            h = 5 * p; if (h < 5) h = 5; printf "%d 2 %.3f %d\n", b, s + h, s }' > "$name.plan"
+        oscillator_deck "$name" "$vctrl" "$(estimate_ns "$line_band")"
+        run_spice "$name" "$name.txt"
+        plan_periods "$name" "v(tap_out)" "$vctrl" >> line.points
+    done
+    "$rtmeas" line $(awk '{ printf "%s %.10g ", $2, 1 / $3 }' line.points) --target "$output_hz" \
+        --min "$vctrl_low" --max "$vctrl_high" > line.fit || fail "no period line from $PWD/line.points"
+}
 
-# A step of vctrl leaves the period moving by 0.3% a cycle 20 ns later, so each voltage has a run
-# of its own from rest.
-: > line.points
-for vctrl in $(calc "$vctrl_mid - 0.05") $(calc "$vctrl_mid + 0.05"); do
-    name=line_$(vctrl_tag "$vctrl")
-    code_plan "$name" estimate_ns "$vctrl" "$band"
-    oscillator_deck "$name" "$vctrl" "$band_ns"
-    run_spice "$name" "$name.txt"
-    plan_periods "$name" "v(tap_out)" "$vctrl" >> line.points
-done
-"$rtmeas" line $(awk '{ printf "%s %.10g ", $2, 1 / $3 }' line.points) --target "$output_hz" \
-    --min "$vctrl_low" --max "$vctrl_high" > line.fit || fail "no period line from $PWD/line.points"
+# OSCILLATOR AT 600 MHZ
+# The ring and vcobias run at this corner, with biasref for vmid. The first run names a band, and
+# that band's line, read from rest at this corner, gives v600 and Kvco. The line is kept when v600
+# lies inside the 100 mV that it spans. Otherwise its period at the middle of the range, with the
+# band law's shape, names the band nearest 600 MHz there, whose line is run in its place. The ring
+# is fast for some 15 ns after it starts, while vbp and vbn take up its current.
+line_middle_ns() {
+    awk -v v="$vctrl_mid" '$1 == "p0" { p0 = $2 } $1 == "p1" { p1 = $2 } END { printf "%.4f", (p0 + p1 * v) * 1e9 }' line.fit
+}
+line_ns() {
+    shape_ns "$1" "$middle_ns" "$band"
+}
+band=$(nearest_band estimate_ns)
+band_line "$band"
+middle_ns=$(line_middle_ns)
+nearest=$(nearest_band line_ns)
+if (( nearest != band )) &&
+    ! awk -v m="$vctrl_mid" '$1 == "vctrl" { v = $2 } END { exit !(v > m - 0.05 && v < m + 0.05) }' line.fit; then
+    echo "band $band reaches 600 MHz outside its line at $middle_ns ns at $vctrl_mid V, so band $nearest runs"
+    band=$nearest
+    band_line "$band"
+    middle_ns=$(line_middle_ns)
+fi
 v600=$(awk '$1 == "vctrl" { printf "%.4f", $2 }' line.fit)
 kvco=$(awk '$1 == "kvco_hz_per_v" { print $2 }' line.fit)
 awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "band $band gives a gain of $kvco Hz/V at 600 MHz"
 
 # CLOSED LOOP
-# The first feedback edge crosses mid-supply with the reference's at the ports, and vctrl starts
-# at v600. A detector whose two paths differ settles some 200 ps away from there, closing about a
-# fifth of the gap each cycle, so the window starts after 10 cycles.
+# vctrl starts at v600, and the first feedback edge lags the reference's by about 55 ps at the
+# ports, near where the detector settles at tt. From there the loop closes most of a sample's own
+# offset within 6 cycles. From a start with fb_clk 15 ps ahead it overshoots, and is still 5 ps
+# off its final phase after 16 cycles.
 ref_start=5e-9
-fb_start=$(calc "$ref_start + 0.05e-9")
-settle_cycles=10
-window_cycles=10
+fb_start=$(calc "$ref_start + 0.12e-9")
+settle_cycles=6
+window_cycles=6
 stop=$(calc "$ref_start + ($settle_cycles + $window_cycles)*$reference_period")
 window=$(calc "$stop - $window_cycles*$reference_period")
 middle=$(calc "$window + $window_cycles/2*$reference_period")
@@ -87,7 +132,7 @@ last=$(awk 'END { print $1 }' loop.txt)
 awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the loop run stopped at $last s"
 
 # STATIC PHASE ERROR
-# Read at the detector's ports. The means of the first and the last five cycles of the window must
+# Read at the detector's ports. The means of the first and the last three cycles of the window must
 # agree within 20 ps, or the loop has not settled.
 ports=("v(ref_clk)" "v(fb_clk)")
 edges=$(figure edges phase loop.txt "${ports[@]}" --from "$window" --to "$stop" --level "$level")
@@ -111,8 +156,8 @@ width_difference=$(awk '$1 == "difference_s" { printf "%.1f", $2 * 1e12 }' width
 ripple=$(awk '$1 == "amplitude" { printf "%.3f", $2 * 1e6 }' spur.txt)
 spur=$(awk '$1 == "spur_dbc" { printf "%.1f", $2 }' spur.txt)
 
-oscillator_cpu=$(for name in bands line_*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.1f", s }')
-echo "oscillator: band $band (band law within $(awk '$1 == "error_pct" { printf "%.2f", $2 }' bands.law)% at codes ${codes[*]}), 600 MHz at $v600 V, Kvco $(calc "$kvco/1e6") MHz/V"
+oscillator_cpu=$(for name in probe line_*.cpu; do cpu_seconds "${name%.cpu}"; echo; done | awk '{ s += $1 } END { printf "%.1f", s }')
+echo "oscillator: band $band ($middle_ns ns at $vctrl_mid V), 600 MHz at $v600 V, Kvco $(calc "$kvco/1e6") MHz/V"
 echo "settled phase at the ports: $mean ps (fb lagging is positive), drift $drift ps over the window"
 echo "vctrl ripple at 50 MHz: $ripple uV"
 echo "oscillator runs: $oscillator_cpu s of CPU, loop run: $(cpu_seconds loop) s of CPU"

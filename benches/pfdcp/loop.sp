@@ -54,8 +54,10 @@ rdivider fb_source fb_clk 1k
 * vctrl and the node between the zero resistor and C1 start at the 600 MHz control voltage.
 .ic v(vctrl)=@V600@ v(xlpf.mid)=@V600@ v(excess)=0
 
-* Default tolerances let the detector edges wander by 20 to 40 ps from cycle to cycle.
-.option method=trap reltol=1e-4 noopiter
+* Default tolerances let the detector edges wander by 20 to 40 ps from cycle to cycle. At 2e-4
+* the phase over cycles 9 to 16 of a tt run came within 3 ps of a run at 1e-4, for about two
+* thirds of its CPU.
+.option method=trap reltol=2e-4 noopiter
 .tran 0.1n @STOP@ 0 @MAXSTEP@
 .save v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl)
 
