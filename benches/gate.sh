@@ -7,7 +7,7 @@ template=$root/benches/gate/ring.sp
 level=$(calc "$vdd/2")
 targets=(300e6 600e6)
 points=20
-hold_cycles=4
+hold_cycles=2
 : > gate_points.txt
 
 # sweep_sources PERIOD START FILE writes the clk_en stimulus of one frequency. Point k holds
@@ -78,7 +78,7 @@ done
 # FIGURES
 awk '{ printf "gate at %d MHz: shortest high %.2f %%, shortest low %.2f %% of %.1f ps, %d pulses (band %d, vctrl %s V)\n",
     $1/1e6, $5, $6, $4*1e12, $7, $2, $3 }' gate_points.txt
-echo "CPU: law $(cpu_seconds law) s, sweeps $(awk '{ printf "%s s ", $8 }' gate_points.txt)"
+echo "CPU: law $(law_cpu) s, sweeps $(awk '{ printf "%s s ", $8 }' gate_points.txt)"
 awk 'NR == 1 || $5 < high { high = $5 } NR == 1 || $6 < low { low = $6 }
     END { printf "shortest_high_pct = %.2f\nshortest_low_pct = %.2f\nshortest_pulse_pct = %.2f\n",
         high, low, (high < low ? high : low) }' gate_points.txt

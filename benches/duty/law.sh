@@ -19,25 +19,25 @@ band_sources() {
 
 # PERIOD LAW AT THE CORNER
 # Band b holds n + b half-unit legs, n the fixed legs, so its period is close to
-# d0 + K(vctrl)/(n + b). Codes 4 and 28 at vdd/2 give d0 and K, and code 28 at 0.45 V gives the slope of K. A step across
-# several bits upsets vbp and vbn for about 15 ns, so each step holds 22 ns and the last 10 ns
-# are measured. period_law runs law.sp on the duty bench's deck and sets d0, k0 and slope.
+# d0 + K(vctrl)/(n + b). Codes 28 and 4 at vdd/2 give d0 and K, and code 28 at 0.45 V gives the
+# slope of K. Each code runs from the ring's start at 4 ns and is read from 20 ns. The ring settles
+# faster from a start than after a step of vctrl (30 to 50 ns) or of the band (over 20 ns, with a
+# slow tail), so each code has a run of its own. period_law runs law_28.sp, law_4.sp and
+# law_low.sp on the duty bench's deck and sets d0, k0 and slope.
+law_runs=(law_28 law_4 law_low)
 period_law() {
-    local template=$root/benches/duty/ring.sp mid start=10e-9 hold=22e-9 k from to period
-    local codes=(4 28 28) volts bands
+    local template=$root/benches/duty/ring.sp mid codes=(28 4 28) volts stops=(25e-9 33e-9 25e-9) k bands
     mid=$(calc "$vdd/2")
     volts=("$mid" "$mid" 0.45)
-    mapfile -t bands < <(band_sources "$start" "$hold" "${codes[@]}")
-    write_deck "$template" law.sp "${bands[@]}" "VCTRL=$(pwl_steps "$start" "$hold" "${volts[@]}")" \
-        "STOP=$(calc "$start + ${#codes[@]}*$hold")" "MAXSTEP=40p" "WAVE=law.txt"
-    run_spice law law.txt
 
     echo "code vctrl period" > law_points.txt
-    for k in "${!codes[@]}"; do
-        from=$(calc "$start + $k*$hold + 12e-9")
-        to=$(calc "$start + ($k + 1)*$hold")
-        period=$(figure period_s freq law.txt "v(clk_out)" --from "$from" --to "$to" --level "$mid")
-        echo "${codes[k]} ${volts[k]} $period" >> law_points.txt
+    for k in "${!law_runs[@]}"; do
+        mapfile -t bands < <(band_sources 0 1 "${codes[k]}")
+        write_deck "$template" "${law_runs[k]}.sp" "${bands[@]}" "VCTRL=${volts[k]}" "STOP=${stops[k]}" "MAXSTEP=40p" \
+            "WAVE=${law_runs[k]}.txt"
+        run_spice "${law_runs[k]}" "${law_runs[k]}.txt"
+        echo "${codes[k]} ${volts[k]} $(figure period_s freq "${law_runs[k]}.txt" "v(clk_out)" --from 20e-9 \
+            --to "${stops[k]}" --level "$mid")" >> law_points.txt
     done
 
     # d0 and K0 from the codes at vdd/2, and the slope of K relative to K0
@@ -51,6 +51,10 @@ period_law() {
         }' law_points.txt)
     awk -v k="$k0" -v s="$slope" 'BEGIN { exit !(k > 0 && s < 0) }' ||
         fail "the period law did not fit (see $PWD/law_points.txt)"
+}
+
+law_cpu() {
+    awk '{ s += $1 + $2 } END { printf "%.1f", s }' "${law_runs[@]/%/.cpu}"
 }
 
 # choose_setting HZ prints the band and vctrl for one frequency
