@@ -30,13 +30,13 @@ nearest_band() {
         print band }'
 }
 
-# duty_run NAME BAND HZ runs BAND at vdd/2 from the ring's start at 4 ns, with 16 ns to settle and
-# 5 cycles of HZ measured, and sets hz to its frequency
+# duty_run NAME BAND VCTRL HZ runs BAND at VCTRL from the ring's start at 4 ns, with 16 ns to settle
+# and 5 cycles of HZ measured, and sets hz to its frequency
 duty_run() {
-    local name=$1 run_band=$2 target=$3 stop bands
+    local name=$1 run_band=$2 run_vctrl=$3 target=$4 stop bands
     stop=$(calc "$settle + 5.5/$target")
     mapfile -t bands < <(band_sources 0 1 "$run_band")
-    write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$level" "STOP=$stop" \
+    write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$run_vctrl" "STOP=$stop" \
         "MAXSTEP=$(calc "1/$target/50")" "WAVE=$name.txt"
     run_spice "$name" "$name.txt"
     hz=$(figure frequency_hz freq "$name.txt" "v(clk_out)" --from "$settle" --to "$stop" --level "$level")
@@ -47,31 +47,48 @@ off_target() {
 }
 
 # DUTY CYCLE
-# Each frequency runs on the band named by the last settled period, the first run's for 300 MHz.
-# A band that lands more than 5% off its frequency names its neighbour from its own period, which
-# then runs in its place.
+# Each frequency runs at vdd/2 on the band named by the last settled period, the first run's for
+# 300 MHz. A band that lands more than 5% off its frequency names its neighbour from its own
+# period, which then runs in its place. An end band that still lands off runs 0.1 V towards its
+# frequency, and then at the control voltage that the two runs' period line gives.
 reference_code=$probe_code
 reference_s=$probe_s
 settle=20e-9
 for target in "${targets[@]}"; do
     band=$(nearest_band "$target" "$reference_s" "$reference_code")
+    vctrl=$level
     name=duty_$(calc "$target/1e6")
-    duty_run "$name" "$band" "$target"
-    if off_target "$hz" "$target"; then
-        next_band=$(nearest_band "$target" "$(calc "1/$hz")" "$band")
-        (( next_band != band )) || fail "band $band runs at $hz Hz, more than 5% off $target Hz"
+    duty_run "$name" "$band" "$vctrl" "$target"
+    next_band=$(nearest_band "$target" "$(calc "1/$hz")" "$band")
+    if off_target "$hz" "$target" && (( next_band != band )); then
         echo "band $band runs at $hz Hz, so band $next_band runs in its place"
         band=$next_band
         name=${name}_band$band
-        duty_run "$name" "$band" "$target"
-        ! off_target "$hz" "$target" || fail "band $band runs at $hz Hz, more than 5% off $target Hz"
+        duty_run "$name" "$band" "$vctrl" "$target"
     fi
-    reference_code=$band
-    reference_s=$(calc "1/$hz")
+    if off_target "$hz" "$target"; then
+        first_hz=$hz
+        vctrl=$(calc "$level + ($hz > $target ? -0.1 : 0.1)")
+        for step in line target; do
+            awk -v v="$vctrl" -v low="$vctrl_low" -v high="$vctrl_high" 'BEGIN { exit !(v >= low && v <= high) }' ||
+                fail "band $band needs vctrl = $vctrl V for $target Hz"
+            echo "band $band runs at $hz Hz, so it runs at $vctrl V"
+            name=duty_$(calc "$target/1e6")_$(vctrl_tag "$vctrl")
+            duty_run "$name" "$band" "$vctrl" "$target"
+            [[ $step == line ]] || break
+            vctrl=$(awk -v f0="$first_hz" -v v0="$level" -v f1="$hz" -v v1="$vctrl" -v t="$target" \
+                'BEGIN { p0 = 1/f0; p1 = 1/f1; printf "%.4f", v0 + (1/t - p0) * (v1 - v0) / (p1 - p0) }')
+        done
+    fi
+    ! off_target "$hz" "$target" || fail "band $band at $vctrl V runs at $hz Hz, more than 5% off $target Hz"
+    if [[ $vctrl == "$level" ]]; then
+        reference_code=$band
+        reference_s=$(calc "1/$hz")
+    fi
 
     duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$(calc "$settle + 5.5/$target")" \
         --level "$level")
-    echo "$target $band $level $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
+    echo "$target $band $vctrl $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
 done
 
 # FIGURES
