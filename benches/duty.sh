@@ -14,7 +14,7 @@ targets=(300e6 600e6)
 # band is checked by its own settled run before its duty cycle is taken.
 probe_code=16
 mapfile -t bands < <(band_sources 0 1 "$probe_code")
-write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=12e-9" "MAXSTEP=40p" "WAVE=probe.txt"
+write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=12e-9" "MAXSTEP=50p" "WAVE=probe.txt"
 run_spice probe probe.txt
 probe_s=$(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 12e-9 --level "$level")
 
@@ -31,10 +31,11 @@ nearest_band() {
 }
 
 # duty_run NAME BAND VCTRL HZ runs BAND at VCTRL from the ring's start at 4 ns, with 16 ns to settle
-# and 5 cycles of HZ measured, and sets hz to its frequency
+# and 4 cycles of HZ measured, and sets hz to its frequency. At tt single cycles from 13 ns after
+# the start read within 0.15 points of each other.
 duty_run() {
     local name=$1 run_band=$2 run_vctrl=$3 target=$4 stop bands
-    stop=$(calc "$settle + 5.5/$target")
+    stop=$(calc "$settle + 4.5/$target")
     mapfile -t bands < <(band_sources 0 1 "$run_band")
     write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$run_vctrl" "STOP=$stop" \
         "MAXSTEP=$(calc "1/$target/50")" "WAVE=$name.txt"
@@ -86,7 +87,7 @@ for target in "${targets[@]}"; do
         reference_s=$(calc "1/$hz")
     fi
 
-    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$(calc "$settle + 5.5/$target")" \
+    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$(calc "$settle + 4.5/$target")" \
         --level "$level")
     echo "$target $band $vctrl $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
 done
