@@ -57,9 +57,9 @@ oscillator_deck() {
 
 # band_line BAND runs BAND from rest 50 mV either side of the middle of the control range, each
 # voltage in a run of its own, and writes the period's line to line.fit. Five periods are read
-# from 22 ns, 18 ns after the ring starts, when its period moves by less than 0.05% over ten
-# cycles.
-line_settle_ns=20
+# from 27 ns, 23 ns after the ring starts. The two periods differ by only 12%, so a read 5 ns
+# earlier, still 0.1% off, moves Kvco by 0.8%.
+line_settle_ns=25
 band_line() {
     local line_band=$1 vctrl name
     : > line.points
