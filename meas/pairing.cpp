@@ -79,21 +79,37 @@ std::vector<Pair> pairs(const Signal& reference, const Signal& feedback, const S
 }
 
 Settling settling(const Signal& reference, const Signal& feedback, const Window& window, double limit_s,
-                  std::optional<double> level)
+                  std::optional<double> level, int settled)
 {
     if (!(limit_s > 0))
         throw Error(Failure::input, "the phase limit must be positive");
+    if (settled < 0)
+        throw Error(Failure::input, "the settled edge count must not be negative");
     const auto reference_edges = rising(reference, window, level, 2);
     const auto feedback_all = rising(feedback, Window{}, level, 1);
 
-    Settling result{static_cast<int>(reference_edges.size()), 0.0, window.from, 0, 0};
-    for (std::size_t i = 0; i < reference_edges.size(); ++i) {
-        const double time = reference_edges[i];
-        const double error = feedback_all[nearest(feedback_all, time)] - time;
-        if (i == 0 || std::fabs(error) > std::fabs(result.worst_s))
-            result.worst_s = error;
-        if (std::fabs(error) > limit_s) {
-            result.last_over_s = time;
+    std::vector<double> errors;
+    for (double time : reference_edges)
+        errors.push_back(feedback_all[nearest(feedback_all, time)] - time);
+
+    // SETTLED MEAN
+    double mean = 0.0;
+    if (settled > 0) {
+        if (static_cast<std::size_t>(settled) > errors.size())
+            throw Error(Failure::measurement, reference.file + ": " + std::to_string(errors.size())
+                                                  + " reference edges " + describe(window) + ", need "
+                                                  + std::to_string(settled) + " for the settled mean");
+        for (auto error = errors.end() - settled; error != errors.end(); ++error)
+            mean += *error;
+        mean /= settled;
+    }
+
+    Settling result{static_cast<int>(reference_edges.size()), 0.0, mean, window.from, 0, 0};
+    for (std::size_t i = 0; i < errors.size(); ++i) {
+        if (i == 0 || std::fabs(errors[i]) > std::fabs(result.worst_s))
+            result.worst_s = errors[i];
+        if (std::fabs(errors[i] - mean) > limit_s) {
+            result.last_over_s = reference_edges[i];
             result.cycles_under = 0;
         } else {
             ++result.cycles_under;

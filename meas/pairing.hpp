@@ -18,7 +18,8 @@ struct Pair {
 struct Settling {
     int edges;              // reference edges in the window
     double worst_s;         // signed, largest magnitude
-    double last_over_s;     // last reference edge whose error exceeds the limit, or the window's start
+    double settled_mean_s;  // mean error over the last edges named by settled, or 0
+    double last_over_s;     // last reference edge whose error is off by more than the limit, or the window's start
     int cycles_under;       // trailing reference edges within the limit
     int count_error;        // feedback edges minus reference edges over the window's cycles
 };
@@ -31,8 +32,10 @@ struct Correction {
 
 std::vector<Pair> pairs(const Signal& reference, const Signal& feedback, const Signal& control, double ratio,
                         const Window& window, std::optional<double> level = std::nullopt);
+// With settled above 0 the limit holds the error's distance from its mean over the window's last
+// settled reference edges, and otherwise the error itself.
 Settling settling(const Signal& reference, const Signal& feedback, const Window& window, double limit_s,
-                  std::optional<double> level = std::nullopt);
+                  std::optional<double> level = std::nullopt, int settled = 0);
 Correction correction(const Signal& reference, const Signal& feedback, const Signal& control, double period_slope,
                       const Window& window, std::optional<double> level = std::nullopt);
 

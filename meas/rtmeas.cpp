@@ -1,4 +1,5 @@
 #include <cctype>
+#include <cmath>
 #include <iostream>
 #include <limits>
 #include <map>
@@ -28,7 +29,7 @@ const char* const usage =
     "       rtmeas widths FILE FIRST SECOND [--from T] [--to T] [--level V]\n"
     "       rtmeas spur FILE SIGNAL --freq F --gain K --from T --to T\n"
     "       rtmeas response FILE REF FB VCTRL --ratio N [--from T] [--to T] [--level V]\n"
-    "       rtmeas settle FILE REF FB --limit T [--from T] [--to T] [--level V]\n"
+    "       rtmeas settle FILE REF FB --limit T [--settled N] [--from T] [--to T] [--level V]\n"
     "       rtmeas correction FILE REF FB VCTRL --slope S --from T --to T [--level V]\n"
     "Numbers take SPICE scale suffixes (f p n u m k meg g t).\n";
 
@@ -52,7 +53,7 @@ const std::map<std::string, Command> commands = {
     {"edges", {1, {"fall", "from", "to", "level"}}},
     {"pulses", {1, {"from", "to", "level"}}},
     {"response", {3, {"ratio", "from", "to", "level"}}},
-    {"settle", {2, {"limit", "from", "to", "level"}}},
+    {"settle", {2, {"limit", "settled", "from", "to", "level"}}},
     {"correction", {3, {"slope", "from", "to", "level"}}},
     {"widths", {2, {"from", "to", "level"}}},
     {"spur", {1, {"freq", "gain", "from", "to"}}},
@@ -230,10 +231,15 @@ void run(const Arguments& arguments)
         return;
     }
     if (command == "settle") {
+        const auto settled = arguments.value("settled");
+        if (settled && !(*settled >= 1.0 && *settled <= 1e6 && *settled == std::floor(*settled)))
+            throw UsageError("--settled must be a whole number of edges, at least 1");
         const auto result = settling(signal(table, arguments.signals[0]), signal(table, arguments.signals[1]), window,
-                                     option("limit"), level);
+                                     option("limit"), level, settled ? static_cast<int>(*settled) : 0);
         print("edges", result.edges);
         print("worst_ps", result.worst_s * 1e12);
+        if (settled)
+            print("settled_mean_ps", result.settled_mean_s * 1e12);
         print("last_over_s", result.last_over_s);
         print("cycles_under", result.cycles_under);
         print("count_error", result.count_error);

@@ -23,7 +23,7 @@ Every malformed input stops the tool with a message that names the file and, whe
 | `rtmeas widths FILE FIRST SECOND [--from T] [--to T] [--level V]` | `first_width_s`, `second_width_s`, `difference_s`, `first_pulses`, `second_pulses` |
 | `rtmeas spur FILE SIGNAL --freq F --gain K --from T --to T` | `amplitude`, `spur_dbc`, `segments` |
 | `rtmeas response FILE REF FB VCTRL --ratio N [--from T] [--to T] [--level V]` | a CSV table `time_s,phase_error_ps,vctrl_v,frequency_hz`, one row per REF edge |
-| `rtmeas settle FILE REF FB --limit T [--from T] [--to T] [--level V]` | `edges`, `worst_ps`, `last_over_s`, `cycles_under`, `count_error` |
+| `rtmeas settle FILE REF FB --limit T [--settled N] [--from T] [--to T] [--level V]` | `edges`, `worst_ps`, `settled_mean_ps` (with `--settled`), `last_over_s`, `cycles_under`, `count_error` |
 | `rtmeas correction FILE REF FB VCTRL --slope S --from T --to T [--level V]` | `error_ps`, `vctrl_change_v`, `reduces` |
 
 Each figure is printed as `name value` on stdout with ten significant digits. Option values can be written as `--from 200n` or `--from=2e-7`, and the SPICE scale suffixes f, p, n, u, m, k, meg, g and t are understood.
@@ -48,6 +48,7 @@ A crossing is found by linear interpolation between the two samples that bracket
 | `spur_dbc` | the tone of SIGNAL at F from the exact Fourier integral of its piecewise-linear samples over [from, to], as the sideband of an oscillator of gain K (Hz/V) at the target: 20 log10(K × amplitude / (2 F)) |
 | `phase_error_ps` (response) | FB edge less REF edge for each REF edge, FB paired as in `phase`; `frequency_hz` is N over the FB period that ends at the paired edge, and `vctrl_v` is VCTRL at the REF edge |
 | `last_over_s`, `cycles_under` | the last REF edge whose error exceeds the limit, and the REF edges since it; `count_error` is FB edges less REF edges in the window |
+| `settled_mean_ps` | mean error over the last N REF edges of the window; with `--settled` the limit holds each error's distance from this mean instead of the error itself, and `worst_ps` stays the largest error |
 | `reduces` | 1 when the change of VCTRL over the window moves the period (slope S in s/V) the way that shrinks the error at the window's first edge |
 
 For `least` a tie goes to the earliest row, then to the leftmost column. `spread` fails when the mean is zero or lost in the rounding of the sum.
