@@ -3,6 +3,7 @@ rintile settling run at 600 MHz, N = 12, behavioural ring, vcobias and divider
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
+.include @ROOT@/benches/behavioural/retime.sp
 .include @ROOT@/benches/behavioural/ring.sp
 .include @ROOT@/benches/behavioural/vcobias.sp
 .include @ROOT@/benches/behavioural/divider.sp
@@ -61,7 +62,9 @@ cw_late late 0 5f
 * PRESET FILTER VOLTAGE
 .ic v(vctrl)=@VCTRL@ v(xtop.xlpf.mid)=@VCTRL@
 
-.option method=trap
+* Gear, because trap's truncation error check lets a long step pass over the divider's time step
+* guide, and with it over the feedback edge.
+.option method=gear
 .tran 0.1n @STOP@ 0 @MAXSTEP@
 .save v(ref_clk) v(fb_clk) v(vctrl)
 
