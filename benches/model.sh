@@ -306,8 +306,9 @@ fi
 # Two transistor runs side by side from the same presets, each followed for 0.5 us after its step,
 # where the model's distance from the transistors peaks. The phase-step run starts in lock and
 # holds 0.5 us before its 2.5 ns step, and its last 20 reference cycles before the step give the
-# output frequency, the power and the edge count. The frequency-step run keeps its 0.5% step at
-# 0.2 us. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
+# output frequency, the power and the edge count. The loop has settled from its presets by
+# 0.1 us, where that window starts, so the frequency-step run takes its 0.5% step there and ends
+# 0.5 us later. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
 # transistors, so the settling run beside them holds ring, vcobias and divider behavioural and
 # gives the lock error. Every phase error is read at the ports, ref_clk against fb_clk.
 top=$root/circuits/rintile_analog.sp
@@ -315,7 +316,7 @@ ref_node=ref_clk
 fb_node=fb_clk
 max_step=33p
 phase_at_s=0.5e-6
-frequency_at_s=0.2e-6
+frequency_at_s=0.1e-6
 after_s=0.5e-6
 window_s=$(calc "$phase_at_s - 20 * 20e-9")
 phase_step_s=2.5e-9
@@ -379,7 +380,7 @@ freq_error=$("$rtmodel" compare model_frequency.csv loop_frequency.csv --column 
 
 echo "freq_error_pct, power_mw, lock_count_error: phase-step run on transistors, started in lock, $(calc "$window_s * 1e6") to $(calc "$phase_at_s * 1e6") us, before its step"
 echo "correction_sign_ok: phase-step run, vctrl over the five reference cycles after its step"
-echo "step responses: transistors and model, $(calc "$after_s * 1e6") us after each step"
+echo "step responses: transistors and model, phase step $(calc "$phase_at_s * 1e6") to $(calc "${stop_at[phase]} * 1e6") us, frequency step $(calc "$frequency_at_s * 1e6") to $(calc "${stop_at[frequency]} * 1e6") us"
 awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
 echo "lock_count_error = $(awk '$1 == "count_error" { print $2 }' <<< "$count")"
