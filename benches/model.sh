@@ -309,9 +309,8 @@ fi
 # output frequency, the power and the edge count. The frequency-step run keeps its 0.5% step at
 # 0.2 us: taken at 0.1 us, the model's distance from the transistors was 22.7% at tt, against
 # 14.8%. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
-# transistors, so the settling run beside them holds ring, vcobias and divider behavioural in the
-# phase domain and gives the lock error. Every phase error is read at the ports, ref_clk against
-# fb_clk.
+# transistors, so the settling run beside them holds ring, vcobias and divider behavioural and
+# gives the lock error. Every phase error is read at the ports, ref_clk against fb_clk.
 top=$root/circuits/rintile_analog.sp
 ref_node=ref_clk
 fb_node=fb_clk

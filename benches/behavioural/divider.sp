@@ -1,45 +1,33 @@
 .subckt divider_behavioural clk ndiv0 ndiv1 ndiv2 ndiv3 div_sync ref_clk fb_clk vdd vss
 
 * START RETIME
-xretime div_sync ref_clk counting vdd vss retime_behavioural
+ainputs [clk div_sync ref_clk] [clock sync clock_ref] div_sense
+.model div_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+asyncff sync clock_ref null null started null div_ff
+.model div_ff d_dff(clk_delay={retime_ckq} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 
-* PHASE
-* clk carries the ring's frequency in GHz. The phase in output cycles is
-* ring_f0/divide_ratio*(time - held) + excess, so that neither integrator grows with the cycle
-* count and the relative tolerance never acts on hundreds of cycles. held counts the ns before
-* the start. divide_ratio comes from the deck, and ndiv is not read.
-bheld vss held i = (1 - v(counting,vss))*u(time - 1e-15)
-cheld held vss 1e-9
-rheld held vss 1e12
-bexcess vss excess i = 1e-6*v(counting,vss)*(1e9*v(clk,vss) - ring_f0)/divide_ratio
-cexcess excess vss 1u
-rexcess excess vss 1e12
+* COUNTER
+* divide_ratio comes from the deck, and ndiv is not read. The counter takes falling edges of
+* clk, which a stopped ring holds high, and opens a window from the N-th fall to the next, so
+* that the N-th rise of clk passes while the window is open.
+agate [~clock started] falls div_and
+.model div_and d_and(rise_delay=1p fall_delay=1p)
+acount falls window div_count
+.model div_count d_fdiv(div_factor={divide_ratio} high_cycles=1 i_count=1 rise_delay=1p fall_delay=1p)
+awindow [window] [open] div_drive
+.model div_drive dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 
 * OUTPUT
-* The phase is taken divider_delay back at the ring's present frequency. A restart's first edge
-* comes N - 0.2 ring periods after the enable, and fb_clk rises on every later N-th ring period.
-* The sine keeps the node small, since the phase itself grows to hundreds of cycles. Output is
-* held low until 15 ns after the start, inside the square wave's first low half, so the start
-* makes no edge. pulse_n edges last about 2.6 ps from 10 to 90%, as the gated ring edge's did.
-bwave wave vss v = sin(2*pi*(ring_f0/divide_ratio*1e-9*(1e9*time - v(held,vss)) + v(excess,vss)
-+ - 1e9*v(clk,vss)/divide_ratio*divider_delay + 0.2/divide_ratio))
-bpulse pulse_n vss v = v(vdd,vss)*(1 - 0.25*(1 + tanh(2*(1e9*time - v(held,vss) - 15)))
-+ *(1 + tanh(v(wave,vss)*divide_ratio/(2*pi*ring_f0*1.2e-12))))
-
-* TIME STEP GUIDE
-* The edge is computed rather than integrated, so no device sees it coming, and a long time step
-* would step over it. distance is the square of the time to the next rising edge in units of
-* (10 ps)^2, and the guide's bumps of 1 ns down to 10 ps about each edge hold the time step
-* to a fraction of their widths through their truncation error.
-bdistance distance vss v = 2.0264e5*(1 - cos(2*pi*(ring_f0/divide_ratio*1e-9*(1e9*time - v(held,vss))
-+ + v(excess,vss) - 1e9*v(clk,vss)/divide_ratio*divider_delay + 0.2/divide_ratio)))
-bguide guide vss v = exp(-v(distance,vss)/1e4) + exp(-v(distance,vss)/900) + exp(-v(distance,vss)/100)
-+ + exp(-v(distance,vss)/9) + exp(-v(distance,vss))
-cguide guide vss 1n
-
-* A copy of the divider's output inverter drives fb_clk, because the detector's launch
-* flip-flop's clock-to-Q follows the edge rate at its pin: an ideal source there read 24 ps
-* more static phase error at tt.
+* fb_clk takes its rising edge from clk itself, since a digital edge would move by up to a time
+* step. The line delays it by divider_delay. A copy of the divider's output inverter drives
+* fb_clk, because the detector's launch flip-flop's clock-to-Q follows the edge rate at its pin:
+* an ideal source there read 24 ps more static phase error at tt.
+bgated gated vss v = v(open,vss)*v(clk,vss)/v(vdd,vss)
+* The load holds the time step fine through the gated edge alone, which the delay line samples.
+cgated gated vss 10f
+tdelay gated vss delayed vss z0=1k td={divider_delay}
+rdelay delayed vss 1k
+boutput pulse_n vss v = v(vdd,vss)*0.5*(1 - tanh(20*(v(delayed,vss) - 0.5)))
 XMFP fb_clk pulse_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMFN fb_clk pulse_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends divider_behavioural

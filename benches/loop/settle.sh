@@ -14,7 +14,6 @@ limit_ps=50
 phase_error_s=2.5e-9
 first_edge_s=10e-9
 period_s=20e-9
-max_step=0.5n
 
 # VCOBIAS INPUT LOAD
 write_deck "$root/benches/loop/vcobias_load.sp" vcobias_load.sp "VCTRL=$vctrl"
@@ -25,8 +24,9 @@ vcobias_c=$(awk -v b="$(measured "imag(y_input)" vcobias_load.log)" 'BEGIN {
 
 # TOP WITH BEHAVIOURAL BLOCKS
 # The analog top is copied with ring, vcobias and divider swapped for their behavioural forms.
-# outbuf is left out, since nothing in the run reads clk_out. The taps' wire loads are dropped,
-# because tap_div carries the ring's frequency rather than its edges.
+# outbuf is left out, since nothing in the run reads clk_out. The taps' wire loads are dropped:
+# on the behavioural ring's ideal sources they change nothing, and their truncation error held
+# the time step to a few ps at every ring edge.
 sed -e 's/^\.subckt rintile_analog /.subckt rintile_settle /' -e 's/^\.ends rintile_analog/.ends rintile_settle/' \
     -e '/^cw_tap_\(div\|out\) /d' \
     -e 's/^\(x[a-z_]* .* \)\(vcobias\|ring\|divider\)\( *\$.*\)\{0,1\}$/\1\2_behavioural\3/' \
@@ -49,7 +49,7 @@ for bit in 0 1 2 3 4; do
 done
 write_deck "$root/benches/loop/settle.sp" settle.sp "${fields[@]/%=1/=$vdd}" "TOP=$PWD/settle_top.sp" \
     "RING_P0=$p0" "RING_P1=$p1" "RETIME_CKQ=${ckq_ns}n" "DIVIDER_DELAY=$(calc "$skew_ps * 1e-12 + 0.2 / 600e6")" \
-    "VCOBIAS_C=$vcobias_c" "REFERENCE=$reference" "VCTRL=$vctrl" "STOP=$stop_s" "MAXSTEP=$max_step" "WAVE=settle.txt"
+    "VCOBIAS_C=$vcobias_c" "REFERENCE=$reference" "VCTRL=$vctrl" "STOP=$stop_s" "MAXSTEP=33p" "WAVE=settle.txt"
 run_spice settle settle.txt
 last=$(awk 'END { print $1 }' settle.txt)
 awk -v t="$last" -v s="$stop_s" 'BEGIN { exit !(t >= 0.999 * s) }' || fail "the settling run stopped at $last s"
@@ -69,7 +69,7 @@ last20=$("$rtmeas" settle settle.txt "v(ref_clk)" "v(fb_clk)" --limit "${limit_p
 edges=$(awk '$1 == "edges" { print $2 }' <<< "$last20")
 [[ $edges == 20 ]] || fail "the last window holds $edges reference edges, not 20"
 
-echo "lock_error_ps and settle_*: settling run, ring, vcobias and divider behavioural in the phase domain, $cycles reference cycles from $(calc "$phase_error_s * 1e9") ns off"
+echo "lock_error_ps and settle_*: settling run, ring, vcobias and divider behavioural, $cycles reference cycles from $(calc "$phase_error_s * 1e9") ns off"
 echo "settle_cycles_under: reference cycles at the end with the phase error within ${limit_ps} ps of its mean over the last 20 cycles"
 awk '$1 == "worst_ps" { printf "lock_error_ps = %.1f\n", ($2 < 0 ? -$2 : $2) }' <<< "$last20"
 awk '$1 == "settled_mean_ps" { printf "settle_mean_ps = %.1f\n", $2 }' <<< "$settled"

@@ -3,7 +3,6 @@ rintile settling run at 600 MHz, N = 12, behavioural ring, vcobias and divider
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
-.include @ROOT@/benches/behavioural/retime.sp
 .include @ROOT@/benches/behavioural/ring.sp
 .include @ROOT@/benches/behavioural/vcobias.sp
 .include @ROOT@/benches/behavioural/divider.sp
@@ -62,11 +61,7 @@ cw_late late 0 5f
 * PRESET FILTER VOLTAGE
 .ic v(vctrl)=@VCTRL@ v(xtop.xlpf.mid)=@VCTRL@
 
-* Gear, because trap's truncation error check lets a long step pass over the divider's time step
-* guide, and with it over the feedback edge. trtol=2 resolves the pump's pulses well enough
-* that the settled error at tt matches the 600 MHz form's within 2 ps. The default trtol left
-* a dead band of about 10 ps, where the error stalled at 55 ps.
-.option method=gear trtol=2
+.option method=trap
 .tran 0.1n @STOP@ 0 @MAXSTEP@
 .save v(ref_clk) v(fb_clk) v(vctrl)
 
