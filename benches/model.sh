@@ -341,7 +341,8 @@ fi
 # where the model's distance from the transistors peaks. The phase-step run starts in lock and
 # holds 0.5 us before its 2.5 ns step, and its last 20 reference cycles before the step give the
 # output frequency, the power and the edge count. The frequency-step run keeps its 0.5% step at
-# 0.2 us. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
+# 0.2 us: taken at 0.1 us, the model's distance from the transistors was 22.7% at tt, against
+# 14.8%. A loop settled from a phase error takes about 2 us, over 30 minutes a corner on
 # transistors, so the settling run beside them holds ring, vcobias and divider behavioural and
 # gives the lock error. Every phase error is read at the ports, ref_clk against fb_clk.
 top=$root/circuits/rintile_analog.sp
@@ -413,7 +414,7 @@ freq_error=$("$rtmodel" compare model_frequency.csv loop_frequency.csv --column 
 
 echo "freq_error_pct, power_mw, lock_count_error: phase-step run on transistors, started in lock, $(calc "$window_s * 1e6") to $(calc "$phase_at_s * 1e6") us, before its step"
 echo "correction_sign_ok: phase-step run, vctrl over the five reference cycles after its step"
-echo "step responses: transistors and model, $(calc "$after_s * 1e6") us after each step"
+echo "step responses: transistors and model, phase step $(calc "$phase_at_s * 1e6") to $(calc "${stop_at[phase]} * 1e6") us, frequency step $(calc "$frequency_at_s * 1e6") to $(calc "${stop_at[frequency]} * 1e6") us"
 awk -v f="$hz" 'BEGIN { e = 100 * (f / 600e6 - 1); printf "freq_error_pct = %.4f\n", (e < 0 ? -e : e) }'
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.3f\n", -i * v * 1e3 }'
 echo "lock_count_error = $(awk '$1 == "count_error" { print $2 }' <<< "$count")"
