@@ -9,14 +9,15 @@ targets=(300e6 600e6)
 : > duty_points.txt
 
 # FIRST MEASUREMENT
-# Code 16 at vdd/2, read from 3 to 8 ns after the ring starts with a fixed step. The ring still
-# runs a few % fast then, which is close enough to name a band for each frequency, because every
-# band is checked by its own settled run before its duty cycle is taken.
+# Code 16 at vdd/2, read from 3 to 16 ns after the ring starts with a fixed step. A window of 5 ns
+# held a single edge at ss_hot. The ring still runs a few % fast then, which is close enough to
+# name a band for each frequency, because every band is checked by its own settled run before its
+# duty cycle is taken.
 probe_code=16
 mapfile -t bands < <(band_sources 0 1 "$probe_code")
-write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=12e-9" "MAXSTEP=50p" "WAVE=probe.txt"
+write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=20e-9" "MAXSTEP=50p" "WAVE=probe.txt"
 run_spice probe probe.txt
-probe_s=$(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 12e-9 --level "$level")
+probe_s=$(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 20e-9 --level "$level")
 
 # nearest_band HZ PERIOD_S CODE prints the band nearest HZ at vdd/2, from a period measured on CODE
 # and the typical band law's shape

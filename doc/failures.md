@@ -81,6 +81,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Stretching the reset overlap to the plan's 0.4 ns at ff_cold with more gates took the first pulse after a restart at ss_hot to 1.075 ns, over its 1 ns, because gate delay spreads 1.9:1 between those corners. An RC onto the flip-flops' reset pins spread 1.6:1 or more, since its slow edge meets their own thresholds, and rhigh into the reset buffer, whose resistance falls with temperature, met both by 10 and 15 ps. Not kept; the overlap stays listed (doc/attempts/reset_overlap.md).
 - With the feedback through a copy of the reference's launch flip-flop, up still came out 20 ps narrower than dn at tt (23.6 ps at ss_hot), with both pins driven by the same edge. Cause: the kit flip-flop's Q_N pulse is about 12 ps wider than its Q pulse, and up's gate pair passes a rise about 10 ps more slowly than a fall. Fix: the up gate pair's PMOS (and its dummy on dn's Q) at twice the width (pump_width_match in the README's Results).
 - The first width run aligned the pins by shifting the feedback source and left 1.9 ps of misalignment, and the two pins' different edge rates moved the launch clock-to-Q by about 5 ps. Fix: both pins carry the same load and see the same source edge.
+- A late-threshold sweep in 200 ps steps, refined by one cycle at each 50 ps step of its bracket, failed at ff_cold with no lag figure: the lag side's first point came straight after the lead side's last, and late stayed high 25 ps under the threshold. Fix: a point at zero phase error between the two sides of the refining run.
 
 ## loop bench
 - The sg13g2_buf_16 load was placed with its output on clk_out, so it fought outbuf and clk_out swung only 0.74 to 1.2 V. Fix: the cell's pin order (X A VDD VSS) in both loop templates.
@@ -89,6 +90,8 @@ Each failure met while building the blocks, the controller and the model, with i
 - Before the phase step the transistor loop sat 200 ps off while the model sat at zero, and the lock window missed 300 ps. Cause: the preset came from fixed-code runs measured from 10 ns, while a ring started from rest runs up to 3% fast for about 20 ns, so the preset vctrl was 2 mV low and the loop was still integrating it when the step came. Fix: the fixed-code runs are measured from 30 ns.
 - The first settling run drove fb_clk from an ideal source, and the detector's launch flip-flop read that steep edge with a shorter clock-to-Q, so the settled error sat at 67 ps at tt. Fix: fb_clk is driven by a copy of the divider's output inverter (lock in the README's Results).
 - At a 200 ps maximum step the settling run read edges up to 13 ps off. Fix: a 33 ps maximum step, as in the transistor runs, for about 1.1 times the CPU.
+- A settling run in the phase domain, whose divider integrates the fitted frequency of vctrl and makes fb_clk's edge through its output inverter, never ran cheaply and safely. With trap integration long steps jumped over the computed feedback edge, gear at the default truncation tolerance stalled the settled error at 55 ps for about a microsecond (lock error 65.7 ps against 45.2 ps), and gear with trtol = 2 read 44.5 ps at tt for about 20% less CPU but stopped with "timestep too small" on ref_in at 1.39 µs at ff_cold. Not kept: the settling run keeps its behavioural ring at 600 MHz (doc/attempts/ci_time.md, section 'The run of revision 0a0a0a0').
+- With the frequency step moved from 0.2 to 0.1 µs, to shorten that run, model_frequency_step read 22.65% at tt against its 20%, because the loop had not settled from its presets by then. Fix: the step stays at 0.2 µs.
 
 ## controller
 - Lock was first visible during the calibration lock trials and for two cycles while the sequencer handed over to the requested level, which breaks the rule that lock stays low through calibration (R5). Fix: lock is shown only while the sequencer runs the level in force.
@@ -116,6 +119,8 @@ Each failure met while building the blocks, the controller and the model, with i
 - The edge run's check that each kicked node is in the plus copy failed at random under load, because grep -q stopped reading at its first match and pipefail then took the killed printf for a miss. Fix: a lookup table.
 - The CI run of revision 8f20b34 did not finish within CI's 120 minutes, and our own `.ci/run` of revision d49bb20 had taken 7169 s. Cause: the edge runs, new in that revision, added about 5300 s of ngspice CPU in the spec runs and more in the filter fault's three model runs, and the settling run was the longest single ngspice run of the sign-off. Its copy of the top kept the 10 fF wire loads on the ring's taps, which the behavioural ring drives from ideal sources, and their truncation error held the time step to a few ps at every ring edge. Fix: the settling run drops the tap loads and loads the behavioural divider's gated edge alone, which cut its time points by about a third, the edge runs take six kicks a node in place of twelve, the divider's edge runs go beside the other blocks', and the loop runs three at once from its start (doc/runs.md, section 'CI run of revision fa2a3cf').
 
+- Cheaper sizings of the model bench's block runs moved the plant past its rounding, so none was kept. A code held first in a band-law deck is read 25 ns after the ring starts and is still fast at 0.72 V (band 8 read 2.0% short of its figure held after three other codes), fixed-code runs at 55 time steps a cycle in place of about 74 moved the 600 MHz preset by 0.7 mV and the jitter estimate at tt from 8.011 to 8.421 ps through the noise bench's vbp sensitivity, and restart runs without their idle reference cycle moved level 0's skew at tt and 125 °C from −68.0 to −14.9 ps, since that skew depends on how long the deck has run before the launch. These readings are listed (signoff/pending, model_settled_reads).
+
 ## duty and pfdcp benches
 - A phase integrator on 1 F carried currents up to 1e5 A and its node stayed at zero. Fix: 1 pF with a current 1e-12 times smaller.
 - With a fixed reference, ck_ref moved 20 to 40 ps from cycle to cycle at default tolerances, and the settled offset read about 17 ps low. Fix: reltol = 1e-4 in the pfdcp deck.
@@ -124,6 +129,9 @@ Each failure met while building the blocks, the controller and the model, with i
 - The duty cycle at clk_out sat near 53%, because the ring's own tap_out runs at 53.2% at vdd/2 and outbuf passed it on. The outbuf_duty bench's 49.9 to 50.4% came from an inverter-driven tap. Fix: the first tap inverter skewed (see outbuf above).
 - pfdcp's oscillator line stepped vctrl within one run and read Kvco about 5% low, because 20 ns after a 100 mV step the period still moved 0.3% a cycle. Fix: each control voltage in a run of its own, started from rest.
 - With the detector before its matched launch, pfdcp's loop started about 200 ps from its settled phase and closed a fifth of the gap a cycle, so the window's drift read 17.4 ps against its 20 ps check. Fix: 10 settling cycles before the window.
+- From its old start, fb_clk 15 ps ahead at the ports, pfdcp's loop overshot to 53.9 ps at cycle 16 and settled at 49.1 ps only by cycle 35, so the window of cycles 11 to 20 read the overshoot and a 50 MHz ripple growing from 26 to 41 µV. Fix: fb_clk starts about 55 ps late, near the settled phase, and the window of 6 cycles follows 6 settling cycles (45.8 ps from cycle 9 at tt, plain run).
+- The duty bench, with each sample's band named from a short first run at vdd/2, failed 2 of 20 samples at ff_cold, whose band 0 ran at 317.6 MHz, more than 5% over 300 MHz. Fix: an end band that lands more than 5% off also runs 0.1 V toward its target, and the duty is read at the vctrl interpolated between the two.
+- The gate bench's period law read code 28 at 0.45 V 12 ns after a step of vctrl, 1.4% short at tt. Fix: each code of the law runs from the ring's own start.
 
 ## crossings
 - biasref gave 7.44 µA at ss, −40 °C, 1.14 V and res_wcs, 25.6% low, because the supply (through XMR's gate at vss), the cold, ss and res_wcs each take 6 to 7%. Lengthening XR1 raised every corner alike and moved tt by 1.9%. Fix: about 2 kΩ of rsil in series with a shorter XR1, which cuts the current's rise with temperature about tt and leaves tt in place (doc/runs.md, section 'Crossings', and doc/attempts/crossing_biasref.md, section 'Outcome').
