@@ -54,6 +54,12 @@ def group(name):
     return parts[0], "/".join(parts[1:])
 
 
+# A mismatch sample's runs count with their corner's other samples, tt_sample_7 as tt samples.
+def sample_group(corner):
+    head, separator, tail = corner.rpartition("_sample_")
+    return f"{head} samples" if separator and tail.isdigit() else corner
+
+
 def table(config_folder):
     found = runs(config_folder)
     origin = min(run["start"] for run in found)
@@ -73,7 +79,7 @@ def table(config_folder):
         entry["cpu"] += run["cpu"]
         entry["runs"] += 1
         entry["longest"] = max(entry["longest"], (run["end"] - run["start"]) / 60)
-        entry["corners"][corner.split("/")[0] or "-"] += run["cpu"]
+        entry["corners"][sample_group(corner.split("/")[0]) or "-"] += run["cpu"]
     print("| bench | commands | ngspice CPU (s) | by corner or fault (s) | longest command (min) |")
     print("|---|---|---|---|---|")
     for bench, entry in sorted(by_bench.items(), key=lambda item: -item[1]["cpu"]):
