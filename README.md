@@ -80,7 +80,7 @@ Every figure below was printed by the CI run of revision d49bb20, `signoff run s
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the output units XMO, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices and each source at each corner (doc/runs.md, section 'Model jitter terms and vcobias's pole'), and the plot below shows them.
 
-The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts from the fitted presets and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (the cycles at its end within 50 ps of the error's mean over those 20 cycles, since the static error alone comes near 50 ps at ss_hot). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision d49bb20.
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision d49bb20.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -126,7 +126,7 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt (`benches/vco.sh range` runs bands 0 and 31 alone, for the drawn block's range rows), and `make loop-behavioural` the loop bench's settling run at tt (ring, vcobias and divider behavioural) with the block runs that fit it. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. The plant bench (`benches/model.sh plant`) measures the control node, the pump, the band law, the preset band's line and vcobias's pole at its corner and prints the model's loop bandwidth and phase margin at every level, for the rows loop_bandwidth and loop_bandwidth_high. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's phase-step run, which starts in lock, with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check`, then `make cpu-table`, which prints the ngspice CPU by bench and corner and each command's wall time from the last sign-off runs, and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt, and `make loop-behavioural` the loop bench's settling run at tt (ring, vcobias and divider behavioural) with the block runs that fit it. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's phase-step run, which starts in lock, with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 
