@@ -216,19 +216,19 @@ The plan was reviewed against the specification before design work, by reviewers
      - blocker
      - Budgets set from those floors with a named cut for each, about 25,000 s of ngspice CPU and 60 minutes in all with every command under half its time-out; relock holds ss_hot on its plain model run and relock_125 holds tt and ff_cold at 125 °C, so no model run is made twice.
      - the CPU table by bench and corner and the wall time of each CI run (`make cpu-table`, printed by .ci/run), recorded in doc/runs.md
-     - @R30@
+     - yes, with misses: the CI run of revision cbaa9ff (doc/runs.md) took 66.0 minutes and 26 851 s of ngspice CPU, with the loop and model benches over their budgets (signoff/pending, ci_time)
    * - R31
      - The wall-time target left out the flow, which holds two threads for 18 to 25 minutes, and the fault phase, which runs after every row two at a time.
      - major
      - The loop, the flow and the model lead the limits file, the project's own rows follow longest first, the wall time counts the flow and the faults, and each fault is aimed at a short row.
      - the same CI record, with the longest chain named
-     - @R31@
+     - yes: the same record, with the longest chain
    * - R32
      - Bands 0 and 31 alone can't stand for the worst band's linearity (the worst band is 29, 3 and 29 at tt, ss_hot and ff_cold), so a row named for it would print up to 0.30 points low.
      - major
      - The drawn block's configuration holds range_low and range_high, which depend on bands 0 and 31 alone; rintile holds every band's linearity and overlap on the same extraction.
      - rintile_vco's range rows from `benches/vco.sh range`, and rintile's period_linearity and band_overlap at every corner
-     - @R32@
+     - yes: both in CI
    * - R33
      - Withdrawn. A cure that lifts every band at cold would take band 0 at ff_cold past 270 MHz, but the range miss at ss_cold that it answered came from an unsettled tuning curve (R35), and a held run gives band 31 about 782 MHz there.
      - withdrawn
@@ -240,7 +240,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - minor
      - The plant bench keeps the bias-pole AC run of the noise bench, reads the plant without noise terms (`rtmodel loop`), and holds loop_bandwidth to 1.3 to 2.6 MHz over every level, with the phase margin printed and not held. The filter fault is aimed at loop_bandwidth.
      - the plant bench at every corner, and tests/faults/filter_resistor_decade.patch caught by loop_bandwidth
-     - @R34@
+     - yes: the plant bench at every corner in CI, and the filter fault caught by loop_bandwidth there
 
 Lesser notes of the third round
 -------------------------------

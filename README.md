@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision d49bb20, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision cbaa9ff, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -45,22 +45,22 @@ Every figure below was printed by the CI run of revision d49bb20, `signoff run s
 | period_linearity, worst band | at most 3% | 1.010% | 1.877% | 1.282% | vco | extracted ring and vcobias, other blocks schematic |
 | Kvco at 600 MHz (band, vctrl), no row | plan 480 to 680 MHz/V | 772 (16, 0.599 V) | 865 (27, 0.590 V) | 538 (8, 0.577 V) | vco | extracted ring and vcobias, other blocks schematic |
 | supply pushing at 600 MHz, no row | none | 259 %/V | 259 %/V | 230 %/V | vco | extracted ring and vcobias, other blocks schematic |
-| duty_cycle, 20 samples, 300 and 600 MHz | 45 to 55% | 48.31 to 50.69% | 48.00 to 50.49% | 48.49 to 51.01% | duty | extracted ring and vcobias, other blocks schematic |
-| static_phase_error at ref_clk and fb_clk, 20 samples | at most 300 ps | 10.3 to 98.3 ps | 2.4 to 121.4 ps | 3.9 to 68.5 ps | pfdcp | schematic pfd, cp and lpf, with Kvco and the vctrl of 600 MHz from its own extracted ring and vcobias runs |
-| reference_spur (stretch) | at most −35 dBc | −70.1 dBc | −72.1 dBc | −72.2 dBc | pfdcp | as static_phase_error |
+| duty_cycle, 20 samples, near 300 and 600 MHz (within 4.2%) | 45 to 55% | 48.41 to 50.88% | 48.14 to 50.65% | 48.64 to 51.13% | duty | extracted ring and vcobias, other blocks schematic |
+| static_phase_error at ref_clk and fb_clk, 20 samples | at most 300 ps | 10.8 to 90.7 ps | 2.0 to 113.2 ps | 2.7 to 59.1 ps | pfdcp | schematic pfd, cp and lpf, with Kvco and the vctrl of 600 MHz from its own extracted ring and vcobias runs |
+| reference_spur (stretch) | at most −35 dBc | −74.7 dBc | −77.3 dBc | −77.5 dBc | pfdcp | as static_phase_error |
 | jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 8.01 ps | 9.37 ps | 7.76 ps | model | model |
 | jitter_stretch (estimate) | at most 9 ps | 8.01 ps, met | 9.37 ps, missed | 7.76 ps, met | model | model |
 | jitter in the 125 °C runs (estimate), no row | | 9.93 ps | as ss_hot | 9.21 ps | model | model |
 | relock after 20 µs of standby at 125 °C, worst level, with no flag and with a band move pending | at most 1 µs | 0.279 µs | 0.319 µs | 0.319 µs | model | model |
 | level_change, worst adjacent step, with no flag and with a band move pending each way | at most 2 µs | 1.80 µs | 1.36 µs | 1.68 µs | model | model |
-| loop bandwidth over the levels, no row | plan 1.3 to 2.6 MHz | 1.85 to 2.08 MHz | 1.85 to 2.22 MHz | 1.56 to 1.69 MHz | model | model |
+| loop_bandwidth and loop_bandwidth_high (project), least and greatest over the levels | 1.3 to 2.6 MHz | 1.847 to 2.096 MHz | 1.816 to 2.225 MHz | 1.570 to 1.697 MHz | plant | model, on the plant measured at the corner with a four-code band law |
 | phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 57.5° | 52.3° | 60.3° | model | model |
 | largest supply step, down or up, with no interruption of clk_out, both flags down and vhi up, no row | none | 60 mV (the largest run), 30 mV | 60 mV, 30 mV | 60 mV, 10 mV | model | model |
-| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 44.6 ps | 49.9 ps | 30.2 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
-| lock_settling (project), cycles under 50 ps at the end of the settling run | at least 10 | 63 | 24 | 92 | loop | as lock |
+| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 45.2 ps | 49.9 ps | 29.7 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
+| lock_settling (project), cycles at the end of the settling run within 50 ps of the mean of its last 20 | at least 10 | 99 | 99 | 101 | loop | as lock |
 | lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0092% | 0.0165% | 0.0115% | loop | extracted ring and vcobias, other blocks schematic |
 | power at 600 MHz, same cycles | at most 14 mW at tt | 4.042 mW | 2.987 mW | 5.903 mW | loop | extracted ring and vcobias, other blocks schematic |
-| model_phase_step | at most 20% | 6.45% | 8.95% | 4.50% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_phase_step | at most 20% | 6.45% | 8.94% | 4.50% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | model_frequency_step | at most 20% | 14.76% | 13.67% | 16.02% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
@@ -73,7 +73,7 @@ Every figure below was printed by the CI run of revision d49bb20, `signoff run s
 | pump_first_pulse (project) | 95 to 105% | 99.02% | 98.92% | 99.18% | cp_pulse | schematic |
 | vmon_high, vmon_low, vmon_hysteresis (project) | 0.65 to 0.74 V, 0.44 to 0.53 V, 10 to 40 mV | 0.701 V, 0.480 V, 21.5 mV | 0.666 V, 0.456 V, 20.6 mV | 0.735 V, 0.504 V, 22.2 mV | vmon | schematic |
 | restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −112.9 ps, 0.580 ns | 195.0 ps, 0.805 ns | −142.6 ps, 0.509 ns | restart | extracted ring and vcobias, other blocks schematic |
-| gate_pulse (project), shortest clk_out pulse over 20 clk_en phases at 300 and 600 MHz | at least 45% | 49.15% | 48.85% | 49.38% | gate | extracted ring and vcobias, other blocks schematic |
+| gate_pulse (project), shortest clk_out pulse over 20 clk_en phases at 300 and 600 MHz | at least 45% | 49.16% | 48.79% | 49.33% | gate | extracted ring and vcobias, other blocks schematic |
 | vcobias_headroom (project), least vds − vdsat over 0.44 to 0.74 V | at least 50 mV | 122.8 mV (XMD1) | 57.2 mV (XMKD) | 96.5 mV (XMD1) | vcobias | extracted vcobias with the ring as load |
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
 | vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
@@ -139,7 +139,8 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - the detector's reset overlap against the plan's 0.4 to 0.6 ns;
 - the crossings outside the sign-off corners, where range_high is missed at ss, −40 °C, 1.14 V and several benches have not yet run;
 - two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
-- CI's time against the aim of 30 minutes on a slower machine;
+- CI's time: the whole run takes about 66 minutes here against the plan's 60 and the aim of 30 minutes on a slower machine, and the loop and model benches stay over their CPU budgets;
+- the model bench's block runs, some of which read the ring before it settles;
 - pump steering after a band move up, which needs a new control of the pump (the row is met without it);
 - the datasheet, which still holds the release run of revision 0eef26b.
 

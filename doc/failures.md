@@ -90,7 +90,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Before the phase step the transistor loop sat 200 ps off while the model sat at zero, and the lock window missed 300 ps. Cause: the preset came from fixed-code runs measured from 10 ns, while a ring started from rest runs up to 3% fast for about 20 ns, so the preset vctrl was 2 mV low and the loop was still integrating it when the step came. Fix: the fixed-code runs are measured from 30 ns.
 - The first settling run drove fb_clk from an ideal source, and the detector's launch flip-flop read that steep edge with a shorter clock-to-Q, so the settled error sat at 67 ps at tt. Fix: fb_clk is driven by a copy of the divider's output inverter (lock in the README's Results).
 - At a 200 ps maximum step the settling run read edges up to 13 ps off. Fix: a 33 ps maximum step, as in the transistor runs, for about 1.1 times the CPU.
-- A settling run in the phase domain, whose divider integrates the fitted frequency of vctrl and makes fb_clk's edge through its output inverter, never ran cheaply and safely. With trap integration long steps jumped over the computed feedback edge, gear at the default truncation tolerance stalled the settled error at 55 ps for about a microsecond (lock error 65.7 ps against 45.2 ps), and gear with trtol = 2 read 44.5 ps at tt for about 20% less CPU but stopped with "timestep too small" on ref_in at 1.39 µs at ff_cold. Not kept: the settling run keeps its behavioural ring at 600 MHz (doc/attempts/ci_time.md, section 'The run of revision 0a0a0a0').
+- A settling run in the phase domain, whose divider integrates the fitted frequency of vctrl and makes fb_clk's edge through its output inverter, never ran cheaply and safely. With trap integration long steps jumped over the computed feedback edge, gear at the default truncation tolerance stalled the settled error at 55 ps for about a microsecond (lock error 65.7 ps against 45.2 ps), and gear with trtol = 2 read 44.5 ps at tt for about 20% less CPU but stopped with "timestep too small" on ref_in at 1.39 µs at ff_cold. Not kept: the settling run keeps its behavioural ring at 600 MHz (doc/attempts/ci_time.md, section 'Sign-off cost cuts').
 - With the frequency step moved from 0.2 to 0.1 µs, to shorten that run, model_frequency_step read 22.65% at tt against its 20%, because the loop had not settled from its presets by then. Fix: the step stays at 0.2 µs.
 
 ## controller

@@ -135,6 +135,104 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI run of revision cbaa9ff
+
+`.ci/run` on a clean clone of revision cbaa9ff (8 cores, empty HOME, nothing else running) took 3962 s (66.0 min) and exited 0. 160 and 40 unit tests passed. rintile_vco ended SIGNOFF PASS with range_low and range_high alone on the drawn block (164.69 and 1081.02 MHz at tt). rintile ended SIGNOFF OPEN: spec passed 40 of 41 items in 3588 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 268 s, the lock-window fault on lock_window_lead, the filter fault on loop_bandwidth and the logic fault on logic_bench. The ngspice CPU was 26 851 s, against 41 615 s in the run of c45a604 and the plan's 25 000 s. The loop, the flow and the model's three plain runs started together, with every bench but the loop and the flow niced (the model by 5, the rest by 10).
+
+| bench | runs | ngspice CPU (s) | by corner or fault (s) | longest command (min) | budget (s) |
+|---|---|---|---|---|---|
+| loop | 3 | 9320 | tt 3081, ss_hot 2892, ff_cold 3347 | 37.6 | 7000 |
+| model | 5 | 6383 | tt 1332, ss_hot 1223, ff_cold 1445, tt at 125 °C 1194, ff_cold at 125 °C 1188 | 37.2 | 5500 |
+| vco | 3 | 3235 | tt 1047, ss_hot 908, ff_cold 1279 | 13.5 | 3500 |
+| vco, drawn block | 3 | 257 | tt 83, ss_hot 74, ff_cold 99 | 19.7 | 250 |
+| pfdcp | 63 | 2276 | tt 36 and samples 744, ss_hot 36 and 691, ff_cold 40 and 730 | 0.8 | 2700 |
+| duty | 60 | 1549 | samples at tt 499, ss_hot 466, ff_cold 584 | 1.4 | 1800 |
+| gate | 3 | 643 | tt 213, ss_hot 184, ff_cold 246 | 5.6 | 900 |
+| restart, plant, pfd_late, cp_pulse, logic, vmon, vcobias, cp_current, reset | 25 | 2199 | restart 857, plant 814, pfd_late 345, cp_pulse 112, logic 55, the rest 16 | 16.8 (logic) | 1750 |
+| faults | 7 | 989 | filter_resistor_decade 675, short_lock_window 271, pump_release_early 43 | 2.3 | 1500 |
+| flow | 1 | | | 32.8 | |
+
+The longest commands against their time-outs: loop 37.6 of 60 minutes, model 37.2 of 40, flow 32.8 of 45, and the drawn block's vco 19.7 and logic 16.8 of 30, both niced under the first phase's load with under 100 s of CPU. The run had two phases. For its first 37 minutes the three loop commands, the four first model commands and the flow held seven of the eight places, with about 27 threads on the 8 cores, and every one of them ended between 33 and 38 minutes. The rows that follow in the limits file (vco, duty, pfdcp) then ran from 34 to 54 minutes, the project's rows from 53 to 60, and the fault phase from 60 to 64. The longest chain is thus the first phase's CPU, about 17 700 s of loop, model and flow on 8 cores, and behind it the rest of the rows and the faults; no single command sets it.
+
+`.ci/run` on a clean clone of revision d09fafa, which niced the model by 3 in place of 5 and ran the logic, reset and drawn block's range benches unniced, took 4331 s (72.2 min) and exited 0 with the same verdicts and every row's figure the same. The logic bench then ended at 3.2 minutes and the model's second 125 °C run started there, so five model runs shared the first phase: the model ended at 33.4 to 37.9 minutes, the loop at 42.5 to 45.8 and the flow at 40.9 of its 45, and the ngspice CPU rose to 29 257 s (loop 10 283, model 7540) under the heavier load. The next revision went back to the niceness of cbaa9ff.
+
+Every row's figure was compared with the CI run of d49bb20, whose figures the README held before. These moved by more than their rounding:
+- lock_settling: 99, 99 and 101 cycles at tt, ss_hot and ff_cold, against 63, 24 and 92, since the cycles are now counted within 50 ps of the error's mean over the last 20 cycles;
+- lock: 45.2 and 29.7 ps at tt and ff_cold, against 44.6 and 30.2 ps, as in the run of fa2a3cf, whose settling run dropped the tap loads;
+- static_phase_error: 10.8 to 90.7, 2.0 to 113.2 and 2.7 to 59.1 ps, against 10.3 to 98.3, 2.4 to 121.4 and 3.9 to 68.5 ps, and reference_spur −74.7, −77.3 and −77.5 dBc against −70.1, −72.1 and −72.2 dBc, since pfdcp's loop now starts near its settled phase and its window no longer holds the overshoot;
+- duty_cycle: 48.41 to 50.88, 48.14 to 50.65 and 48.64 to 51.13%, against 48.31 to 50.69, 48.00 to 50.49 and 48.49 to 51.01%, since each sample now runs at vdd/2 on its nearest band, within 4.2% of 300 and 600 MHz, with 4 measured cycles;
+- gate_pulse: 49.16, 48.79 and 49.33%, against 49.15, 48.85 and 49.38%, with the period law read from each code's own start and 2-cycle holds;
+- the loop bandwidth, now the rows loop_bandwidth and loop_bandwidth_high of the plant bench: 1.847 to 2.096, 1.816 to 2.225 and 1.570 to 1.697 MHz, against the model bench's 1.85 to 2.08, 1.85 to 2.22 and 1.56 to 1.69 MHz, from the plant's four-code band law.
+
+The model bench's figures, the transistor step runs' rows (model_phase_step at ss_hot read 8.94% against 8.95%), the vco rows, pfd_late, restart, cp_pulse, cp_current, vmon, vcobias and the flow's rows were the same.
+
+## Bench runs for the sign-off's cost
+
+These runs were made with `signoff sim signoff/rintile.toml BENCH --corner C` on working trees of the revisions named, each bench at one corner, with up to four such runs sharing the 8 cores. The same run's ngspice CPU moved by up to 30% with the load, and up to 60% for the short pfdcp and duty runs, so the CPU figures here compare only runs made side by side. The ring and vcobias come from their merged extraction and the other blocks are schematics, except where a run is named behavioural.
+
+### Loop bench
+
+The settling run's settling is now judged from the error's own mean: lock_settling counts the cycles at the run's end whose phase error at the ports lies within 50 ps of its mean over the last 20 cycles (`rtmeas settle --settled 20`), and the bench prints that mean. The lock row still reads the largest error over the last 20 cycles. At tt, on the deck that the bench wrote:
+
+| Settling run at tt | lock error | mean of the last 20 cycles | cycles under 50 ps, from zero / from the mean | CPU |
+|---|---|---|---|---|
+| 600 MHz behavioural ring, as in CI (by hand) | 45.2 ps | 44.0 ps | 63 / 99 | 903 s |
+| the same, through `signoff sim` with the new judgement | 45.2 ps | 44.0 ps | – / 99 | 638 s |
+| phase domain, gear, default truncation tolerance | 65.7 ps | 51.8 ps | – / 99 | 447 s |
+| phase domain, gear, trtol = 2 (by hand) | 44.5 ps | 42.7 ps | – / 100 | 661 s |
+
+At ss_hot the settling run gave 48.7 ps with a mean of 47.2 ps and 99 cycles (lock_settling read 21 cycles there in the CI run of revision fa2a3cf, from zero). The phase-domain form, in which the divider integrates the fitted frequency of vctrl and makes fb_clk's edge through its output inverter, was not kept: with trap its long steps jumped over the feedback edge, and with gear at trtol = 2 it stopped with "timestep too small" on ref_in at 1.39 µs at ff_cold, and at trtol = 4 at 0.2 µs at tt. Where it ran it saved about 20%, far from the 150 s a corner aimed at.
+
+The transistor step runs keep their holds. The compared windows, unchanged:
+
+| Run | Preset settling | Lock window (frequency, power, edge count) | Correction sign | Compared with the model |
+|---|---|---|---|---|
+| phase step, 0 to 1.0 µs | 0 to 0.1 µs | 0.1 to 0.5 µs | 0.511 to 0.611 µs | phase, 0.5 to 1.0 µs |
+| frequency step, 0 to 0.7 µs | | | | frequency, 0.2 to 0.7 µs |
+
+With the frequency step at 0.1 µs (a 0.6 µs run, 710 s of CPU at tt against about 800 s) model_frequency_step read 22.65% against its 20% at tt, so the step stays at 0.2 µs. In the phase-step run at tt the phase error at the ports reads 142 ps at 0.11 µs, peaks at 171 ps at 0.17 µs and falls to 104 ps at 0.49 µs, while each cycle's output frequency lies within 599.6 to 600.3 MHz; the run starts near lock in frequency, not in phase, and no row reads its phase before the step. One run carrying both steps would take about 1.5 µs of loop, some 29 minutes at tt, and was not tried. The whole loop bench at tt took 3000 s of CPU and 26.4 minutes (blocks 683 s, phase-step run 1161 s, frequency-step run 710 s at 0.6 µs, settling run 447 s in the phase-domain form).
+
+### Model bench
+
+Each run of the model bench took 1380 to 1520 s of CPU (BENCH_JOBS = 2): at tt 1518 s and 1404 s at 125 °C, at ff_cold 1453 s and 1379 s. By group, at tt: band law 362 s, restart at seven levels and its fit runs 344 s, edge runs 245 s, pfd_late 146 s, fixed-code runs for drift and pushing 162 s and for the preset line 79 s, noise 132 s, cp_pulse 41 s. The coarse pfd_late of the model and loop benches no longer makes the pulse-width run, which the model never reads (22 s); every figure it prints was the same. Three cheaper sizings were tried and not kept, because each moved the plant past its rounding (doc/failures.md, model bench): band-law codes regrouped and sized from measured periods, fixed-code runs at 55 time steps a cycle, and restart runs without their idle reference cycle. At tt the second moved the jitter estimate from 8.011 to 8.421 ps.
+
+### pfd_late and the faults
+
+pfd_late sweeps in 200 ps steps and refines with one cycle at each 50 ps step of its bracket, with a point at zero phase error between the two sides. Its figures were the same at every corner (lead, lag and width 1.097 ns, 1.003 ns, 14.45 ps at tt, 1.544, 1.456, 14.84 at ss_hot, 0.799, 0.751, 8.68 at ff_cold), for 141, 137 and 174 s of CPU against about 350 s a corner before.
+
+The plant bench, at one job (bandwidth over the levels, least margin):
+
+| Corner | model bench, CI run of d49bb20 | plant bench | plant bench, nine band-law codes | plant bench, filter fault |
+|---|---|---|---|---|
+| tt | 1.85 to 2.08 MHz, 57.5° | 1.847 to 2.096 MHz, 57.41° | 1.852 to 2.084 MHz, 57.49° | 0.878 to 0.941 MHz, 8.01° |
+| ss_hot | 1.85 to 2.22 MHz, 52.3° | 1.816 to 2.225 MHz, 52.20° | 1.847 to 2.218 MHz, 52.28° | 0.828 to 0.928 MHz, 8.76° |
+| ff_cold | 1.56 to 1.69 MHz, 60.3° | 1.570 to 1.697 MHz, 60.29° | 1.561 to 1.686 MHz, 60.30° | 0.868 to 0.906 MHz, 6.60° |
+
+It fits the band law on four codes at each voltage, for 262, 268 and 350 s of CPU against 488, 387 and 545 s with nine. With nine codes it gives the model bench's figures, so the moves (up to 1.7%, the least bandwidth at ss_hot) come from the four-code law, and 0.4 points of that from band 31 at 0.72 V read 0.5% slow after the step from band 16. The faults, each run at three corners as the fault check runs them: short_lock_window failed lock_window_lead (0.299 to 0.544 ns) for 366 s of CPU, and filter_resistor_decade failed loop_bandwidth (0.828 to 0.941 MHz) for 939 s, against 3861 s for its three model runs in the CI run of c45a604.
+
+### pfdcp, duty and gate
+
+Each pfdcp sample now measures its own ring: a first run of code 28 sizes the ring runs and names a band, and that band's two line runs from rest give v600 and Kvco, in place of the three-code band law. The closed loop of pfd, cp and lpf starts with fb_clk about 55 ps late at the ports, near its settled phase, and runs 6 settling cycles and a 6-cycle window at reltol = 2e-4, in place of 10 and 10 at 1e-4 (doc/failures.md, duty and pfdcp benches). Most of that loop's CPU goes to device evaluation in the 3 ns after each reference edge, in the detector and its delay chain (20.4 of 22.3 s). The follower copy and biasref's start cost under 1%. On one tt deck:
+
+| reltol | CPU | settled phase |
+|---|---|---|
+| 1e-4 | 36.2 s | reference |
+| 2e-4 | 23.0 s | within 2.7 ps over cycles 9 to 16 |
+| 5e-4 | 21.2 s | about 10 ps off |
+| 1e-3 | 17.6 s | jumps of 15 to 40 ps between cycles |
+
+The duty bench names each sample's band from a short first run of code 16 at vdd/2 and runs each frequency on its band at vdd/2 from rest, with 4 measured cycles. An end band that lands more than 5% off also runs 0.1 V toward its frequency and then at the interpolated vctrl. The runs land within 4.2% of 300 and 600 MHz (about 1% before), where the duty moves by about 0.1 point per 50 mV of vctrl. The gate bench runs each code of its period law from the ring's start and holds clk_en 2 cycles low and 2 high at each of its 20 points.
+
+| Bench at tt | CPU before / after, run side by side | figures before → after |
+|---|---|---|
+| pfdcp, plain run | 82.0 / 35.0 s | static phase error 50.7 → 46.1 ps, spur −70.1 → −74.7 dBc |
+| pfdcp, 20 samples | | 10.3 to 98.3 → 10.8 to 90.7 ps |
+| duty, plain run | 51.3 / 22.1 s | |
+| duty, 20 samples | | 48.31 to 50.69 → 48.41 to 50.88% (ff_cold 48.49 to 51.01 → 48.64 to 51.13%) |
+| gate | 394.6 / 257.8 s | 49.15 → 49.16% |
+
+At revision cbaa9ff, `signoff sim` of pfdcp, gate and duty at ss_hot and ff_cold together (8 cores, 8.7 minutes) met static_phase_error (2.0 to 113.2 ps, worst ss_hot sample 8), reference_spur (−77.5 to −77.3 dBc) and gate_pulse (48.79 to 49.33%), and duty stopped at ss_hot: its first run, read over 5 ns, held a single edge of a slow sample. Read over 13 ns, duty at ss_hot gave 48.14 to 50.65%.
+
 ## CI run of revision fa2a3cf
 
 `.ci/run` on a clean clone of revision fa2a3cf (8 cores, empty HOME, a read-only copy of the shared files beside it) took 7113 s (119 min) and exited 0. A model bench at tt from the working tree ran beside it for its first 5 minutes and its last 10. 152 and 32 unit tests passed. rintile_vco ended SIGNOFF PASS. rintile ended SIGNOFF OPEN: spec passed 37 of 38 items in 5489 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 1506 s. The revision drops the tap loads from the settling run's copy of the top, takes six edge kicks a node in place of twelve and runs the divider's edge runs beside the other blocks'. Of the loop and model figures, which were compared with the run of d49bb20, only the settling run's moved: lock_error 45.2, 49.9 and 29.7 ps and 63, 21 and 92 cycles under 50 ps at tt, ss_hot and ff_cold, against 44.6, 49.9 and 30.2 ps and 63, 24 and 92. The jitter estimate was 8.011, 9.370 and 7.762 ps (9.927 and 9.207 ps in the 125 °C runs), within 0.002 ps of the twelve-kick figures, and the transistor runs' rows were unchanged. The other benches' figures were not compared.

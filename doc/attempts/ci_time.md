@@ -47,3 +47,33 @@ The CI runs after the best figure grew with the work they check: the settling ru
 ## The run of fa2a3cf
 
 The CI run of revision 8f20b34 passed 120 minutes on CI's machine. The settling run lost its tap loads, which cut its time points by a third, and the edge runs' kicks were halved. `.ci/run` of revision fa2a3cf still took 7113 s (doc/runs.md, section 'CI run of revision fa2a3cf'), since the loop at ff_cold waits for a model run to end and the filter fault's model runs come two at a time at the end. The model bench then took four runs at once, which was not run through a whole `.ci/run`.
+
+## Sign-off cost cuts
+
+The sign-off's cost was cut with every row, corner, mismatch sample and transistor run kept (design review R30 and R31):
+- relock holds ss_hot on its plain model run and relock_125 holds tt and ff_cold at 125 °C, so the model bench runs five times, not six;
+- the drawn block's configuration holds range_low and range_high from bands 0 and 31 alone (`benches/vco.sh range`, about 73 s of CPU a corner against about 1100 s), and the vco bench runs four bands at a time;
+- the filter fault is caught by loop_bandwidth on the plant bench, about 940 s of CPU at three corners against 3861 s for the model bench;
+- pfd_late's sweep takes 200 ps steps and a one-cycle refining run, about 150 s a corner against 350 s;
+- pfdcp, duty and gate size each sample's ring runs from a first run at its corner, and pfdcp's closed loop starts near its settled phase at reltol = 2e-4;
+- the loop and the flow lead, the project's rows follow longest first, and every other bench runs niced.
+
+`.ci/run` on a clean clone of revision cbaa9ff took 66.0 minutes and 26 851 s of ngspice CPU on 8 cores, against 107 minutes and 41 615 s for c45a604 (doc/runs.md, section 'CI run of revision cbaa9ff'). pfdcp (2276 s), duty (1549 s), gate (643 s), the vco bench (3235 s) and the faults (989 s) came inside their budgets. The loop (9320 s against 7000), the model (6383 s against 5500, 1188 to 1445 s a run), the drawn block's vco (257 s against 250) and the other benches (2199 s against 1750, of which the plant bench, new in this round, took 814 s) did not. The loop, model and flow commands ended at 33 to 38 minutes, over half their time-outs (the model 37.2 of 40 minutes). A run with the model niced less (revision d09fafa) took 72.2 minutes, since five model runs then shared the first phase.
+
+### Loop bench: three attempts
+
+The loop bench stays at about 3000 to 3300 s of CPU a corner against the plan's 7000 s for three (doc/runs.md, section 'Bench runs for the sign-off's cost'):
+1. The settling run in the phase domain, with trap integration: the divider integrates the fitted frequency of vctrl and makes fb_clk's edge through its output inverter, so no 600 MHz edge is simulated. Trap's long steps jumped over the computed feedback edge, and guide pulses around each edge did not hold the step. Not kept.
+2. The same with gear integration: at the default truncation tolerance the settled error stalled at 55 ps for about 1 µs (lock error 65.7 ps against 45.2 ps); at trtol = 2 it read 44.5 ps at tt for about 20% less CPU than the 600 MHz form, and stopped with "timestep too small" on ref_in at 1.39 µs at ff_cold (at 0.2 µs at tt with trtol = 4). Not kept.
+3. The frequency step at 0.1 µs, a 0.6 µs run in place of 0.7 µs: model_frequency_step read 22.65% at tt against its 20%, since the loop had not settled from its presets. Not kept.
+
+Analysis: the two transistor step runs hold 1.7 µs of loop at about 1.1 s of CPU a ns, some 1900 s a corner, which the model agreement rows and the lock window need, and the block fits take about 650 s. The settling run in its 600 MHz form takes 600 to 900 s. The plan's 2300 s a corner needs the settling run at about 150 s, which needs a feedback-edge source that sets the simulator's breakpoints, so that trap can be kept, and the cause of ref_in's time step collapsing under gear found.
+
+### Model bench: three attempts
+
+Each model run took 1380 to 1520 s of CPU against 1100 s, 7000 to 7500 s for five:
+1. Band-law codes regrouped, the slowest alone first and the later groups sized from the periods measured before them: a code held first is read 25 ns after the ring starts and is still fast at 0.72 V (band 8 2.0% short), which moved every level's Kvco and at tt and 125 °C moved level 0 from band 3 to band 4. Not kept.
+2. Fixed-code runs sized from the measured law at 55 time steps a cycle in place of about 74: the preset moved by 0.7 mV and, through the noise bench's vbp sensitivity, the jitter estimate at tt from 8.011 to 8.421 ps. Not kept.
+3. Restart runs without their idle reference cycle (73 to 53 ns a level): level 0's skew at tt and 125 °C moved from −68.0 to −14.9 ps, since the skews depend on how long each deck runs before its launch. Not kept.
+
+Analysis: the cuts that hold (the coarse pfd_late without its width run) save about 20 s a run. The rest needs the model bench's readings to settle first (signoff/pending, model_settled_reads): with a throwaway first hold in each band deck, a settled start for the restart runs and a longer read of the noise bench's sensitivity steps, the cheaper sizings could save 200 to 230 s a run.
