@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision cbaa9ff, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, gives period linearity of 1.010%, 1.870% and 1.282% at tt, ss_hot and ff_cold on the ring and vcobias alone. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision cbaa9ff, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias and gives range_low and range_high of 164.69 and 1081.02 MHz at tt, 117.21 and 807.04 MHz at ss_hot and 257.67 and 1540.79 MHz at ff_cold, the same as rintile's. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, period linearity at every corner on the extracted netlist, and the layout fault caught), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
 
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
 - vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
