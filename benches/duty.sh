@@ -17,25 +17,13 @@ probe_code=16
 mapfile -t bands < <(band_sources 0 1 "$probe_code")
 write_deck "$template" probe.sp "${bands[@]}" "VCTRL=$level" "STOP=20e-9" "MAXSTEP=50p" "WAVE=probe.txt"
 run_spice probe probe.txt
-probe_s=$(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 20e-9 --level "$level")
-
-# nearest_band HZ PERIOD_S CODE prints the band nearest HZ at vdd/2, from a period measured on CODE
-# and the typical band law's shape
-nearest_band() {
-    awk -v f="$1" -v p="$2" -v c="$3" -v n="$fixed_legs" 'BEGIN {
-        for (b = 0; b < 32; b++) {
-            d = f * p * (29.8 / (n + b) + 0.2) / (29.8 / (n + c) + 0.2) - 1
-            if (d < 0) d = -d
-            if (b == 0 || d < best) { best = d; band = b }
-        }
-        print band }'
-}
+probe_ns=$(calc "1e9 * $(figure period_s freq probe.txt "v(clk_out)" --from 7e-9 --to 20e-9 --level "$level")")
 
 # duty_run NAME BAND VCTRL HZ runs BAND at VCTRL from the ring's start at 4 ns, with 16 ns to settle
-# and 4 cycles of HZ measured, and sets hz to its frequency. At tt single cycles from 13 ns after
-# the start read within 0.15 points of each other.
+# and 4 cycles of HZ measured, and sets stop and hz. At tt single cycles from 13 ns after the start
+# read within 0.15 points of each other.
 duty_run() {
-    local name=$1 run_band=$2 run_vctrl=$3 target=$4 stop bands
+    local name=$1 run_band=$2 run_vctrl=$3 target=$4 bands
     stop=$(calc "$settle + 4.5/$target")
     mapfile -t bands < <(band_sources 0 1 "$run_band")
     write_deck "$template" "$name.sp" "${bands[@]}" "VCTRL=$run_vctrl" "STOP=$stop" \
@@ -54,14 +42,14 @@ off_target() {
 # period, which then runs in its place. An end band that still lands off runs 0.1 V towards its
 # frequency, and then at the control voltage that the two runs' period line gives.
 reference_code=$probe_code
-reference_s=$probe_s
+reference_ns=$probe_ns
 settle=20e-9
 for target in "${targets[@]}"; do
-    band=$(nearest_band "$target" "$reference_s" "$reference_code")
+    band=$(nearest_band "$target" "$reference_ns" "$reference_code")
     vctrl=$level
     name=duty_$(calc "$target/1e6")
     duty_run "$name" "$band" "$vctrl" "$target"
-    next_band=$(nearest_band "$target" "$(calc "1/$hz")" "$band")
+    next_band=$(nearest_band "$target" "$(calc "1e9/$hz")" "$band")
     if off_target "$hz" "$target" && (( next_band != band )); then
         echo "band $band runs at $hz Hz, so band $next_band runs in its place"
         band=$next_band
@@ -85,11 +73,10 @@ for target in "${targets[@]}"; do
     ! off_target "$hz" "$target" || fail "band $band at $vctrl V runs at $hz Hz, more than 5% off $target Hz"
     if [[ $vctrl == "$level" ]]; then
         reference_code=$band
-        reference_s=$(calc "1/$hz")
+        reference_ns=$(calc "1e9/$hz")
     fi
 
-    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$(calc "$settle + 4.5/$target")" \
-        --level "$level")
+    duty=$(figure duty_pct duty "$name.txt" "v(clk_out)" --from "$settle" --to "$stop" --level "$level")
     echo "$target $band $vctrl $hz $duty $(cpu_seconds "$name")" >> duty_points.txt
 done
 

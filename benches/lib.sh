@@ -218,6 +218,22 @@ cpu_seconds() {
     awk '{ printf "%.1f", $1 + $2 }' "$1.cpu"
 }
 
+# BAND LAW SHAPE
+# shape_ns BAND PERIOD_NS CODE scales a period measured on CODE to BAND by the typical band law's
+# shape, and nearest_band HZ PERIOD_NS CODE prints the band whose scaled period lies nearest HZ.
+shape_ns() {
+    awk -v b="$1" -v p="$2" -v c="$3" -v n="$fixed_legs" 'BEGIN {
+        printf "%.4f", p * (29.8 / (n + b) + 0.2) / (29.8 / (n + c) + 0.2) }'
+}
+
+nearest_band() {
+    local code
+    for ((code = 0; code < 32; code++)); do
+        echo "$code $(shape_ns "$code" "$2" "$3")"
+    done | awk -v t="$(calc "1e9 / $1")" '
+        { d = $2 - t; if (d < 0) d = -d } NR == 1 || d < best { best = d; band = $1 } END { print band }'
+}
+
 # FIGURES
 # figure FIGURE ARGS... runs rtmeas and prints the value of FIGURE.
 figure() {

@@ -28,22 +28,9 @@ probe_ns=$(awk '$1 == "period_s" { p = $2 } $1 == "cycles" { n = $2 }
     END { if (n < 2 || p <= 0) exit 1; printf "%.4f", p * 1e9 }' <<< "$probe_output") ||
     fail "fewer than 2 ring cycles in the first run (see $PWD/probe.txt)"
 
-# The typical band law's shape through a measured period gives the others.
-shape_ns() {
-    awk -v b="$1" -v p="$2" -v c="$3" -v n="$fixed_legs" 'BEGIN {
-        printf "%.4f", p * (29.8 / (n + b) + 0.2) / (29.8 / (n + c) + 0.2) }'
-}
+# The typical band law's shape through the measured period gives the others.
 estimate_ns() {
     shape_ns "$1" "$probe_ns" "$probe_code"
-}
-
-# nearest_band PERIOD_FUNCTION prints the band whose period by PERIOD_FUNCTION lies nearest 600 MHz
-nearest_band() {
-    local code
-    for ((code = 0; code < 32; code++)); do
-        echo "$code $("$1" "$code")"
-    done | awk -v t="$(calc "1e9 / $output_hz")" '
-        { d = $2 - t; if (d < 0) d = -d } NR == 1 || d < best { best = d; band = $1 } END { print band }'
 }
 
 # oscillator_deck NAME VCTRL PERIOD_NS writes NAME.sp, which holds each code of NAME.plan in turn
@@ -84,13 +71,10 @@ band_line() {
 line_middle_ns() {
     awk -v v="$vctrl_mid" '$1 == "p0" { p0 = $2 } $1 == "p1" { p1 = $2 } END { printf "%.4f", (p0 + p1 * v) * 1e9 }' line.fit
 }
-line_ns() {
-    shape_ns "$1" "$middle_ns" "$band"
-}
-band=$(nearest_band estimate_ns)
+band=$(nearest_band "$output_hz" "$probe_ns" "$probe_code")
 band_line "$band"
 middle_ns=$(line_middle_ns)
-nearest=$(nearest_band line_ns)
+nearest=$(nearest_band "$output_hz" "$middle_ns" "$band")
 if (( nearest != band )) &&
     ! awk -v m="$vctrl_mid" '$1 == "vctrl" { v = $2 } END { exit !(v > m - 0.05 && v < m + 0.05) }' line.fit; then
     echo "band $band reaches 600 MHz outside its line at $middle_ns ns at $vctrl_mid V, so band $nearest runs"
