@@ -210,6 +210,7 @@ p0_600=$(awk '$1 == "p0" { print $2 }' line_600.txt)
 p1_600=$(awk '$1 == "p1" { print $2 }' line_600.txt)
 vctrl_600=$(awk '$1 == "vctrl" { printf "%.4f", $2 }' line_600.txt)
 kvco_600=$(awk '$1 == "kvco_hz_per_v" { printf "%.0f", $2 / 1e6 }' line_600.txt)
+kvco_600_hz=$(awk '$1 == "kvco_hz_per_v" { print $2 }' line_600.txt)
 
 settle_run() {
     sub_bench settle loop/settle.sh "$band_600" "$vctrl_600" "$p0_600" "$p1_600" \
@@ -223,7 +224,7 @@ if (( settle_only )); then
 fi
 
 if [[ $mode == model ]]; then
-    task noise sub_bench noise noise.sh "$band_600" "$vctrl_600"
+    task noise sub_bench noise noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz"
     fixed_deck fixed_cold "$band_600" "$vctrl_mid" "$vdd" -40
     fixed_deck fixed_hot "$band_600" "$vctrl_mid" "$vdd" 125
     fixed_deck fixed_low "$band_600" "$vctrl_mid" "$(calc "$vdd - 0.03")" "$temp"
@@ -240,7 +241,7 @@ fi
 # VCOBIAS POLE
 # The plant bench takes the loop gain's vcobias pole from the noise bench's first runs alone.
 if [[ $mode == plant ]]; then
-    task pole sub_bench pole noise.sh "$band_600" "$vctrl_600" pole
+    task pole sub_bench pole noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz" pole
     tasks_wait
 fi
 
@@ -318,6 +319,17 @@ extracted=$(awk '/^\* [a-z_]+, extracted/ { sub(/,$/, "", $2); printf "%s%s", (n
 echo "preset_band = $band_600"
 echo "preset_vctrl_v = $vctrl_600"
 echo "preset line: band $band_600 reaches 600 MHz at $vctrl_600 V with Kvco $kvco_600 MHz/V"
+
+# NOISE GAINS
+# The noise and pole runs weight vcobias's small-signal gains by the ring's sensitivities to vbp,
+# vbn and the group nets. Their sum from vctrl is held to the line's Kvco.
+if [[ $mode != loop ]]; then
+    gain_out=noise.out
+    [[ $mode != plant ]] || gain_out=pole.out
+    gain_error=$(value gain_error_pct "$gain_out")
+    echo "noise gains: summed from vctrl $(value vctrl_gain_mhz_per_v "$gain_out") MHz/V against Kvco $(value kvco_mhz_per_v "$gain_out") MHz/V, ${gain_error}%"
+    awk -v e="$gain_error" 'BEGIN { printf "noise_gain_error_pct = %.2f\n", (e < 0 ? -e : e) }'
+fi
 
 # LOOP MODEL
 # The plant bench reads no leakage, detector, restart, vmon or noise keys, which the loop's gain

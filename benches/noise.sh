@@ -3,12 +3,14 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init noise
 
-band=${1:?usage: noise.sh BAND VCTRL}
-vctrl=${2:?usage: noise.sh BAND VCTRL}
+band=${1:?usage: noise.sh BAND VCTRL KVCO}
+vctrl=${2:?usage: noise.sh BAND VCTRL KVCO}
+kvco=${3:?usage: noise.sh BAND VCTRL KVCO}
 [[ $band =~ ^[0-9]+$ ]] && (( band <= 31 )) || fail "band $band is not a code from 0 to 31"
 awk -v v="$vctrl" 'BEGIN { exit !(v + 0 == v && v >= 0.3 && v <= 0.9) }' || fail "vctrl $vctrl is outside 0.30 to 0.90 V"
+awk -v k="$kvco" 'BEGIN { exit !(k + 0 == k && k > 1e8 && k < 5e9) }' || fail "Kvco $kvco Hz/V is outside 0.1 to 5 GHz/V"
 # With the argument pole the bench ends once vcobias's pole is fitted.
-part=${3:-all}
+part=${4:-all}
 [[ $part == all || $part == pole ]] || fail "all or pole, not $part"
 
 ring_port="vbp vbn band0 band1 band2 band3 band4 ring_en ref_clk tap_div tap_out vdd vss"
@@ -63,31 +65,38 @@ read_figure() {
     awk -v n="$1" '$1 == n { print $2 }' "$2"
 }
 
-# SETTLED RUN
+# SETTLED RUNS
 # The period drifts by almost 1% over the first 20 ns after the start, so the kicks begin at
-# 30 ns and are placed from this run. It also steps vbn and then vbp by 2 mV, with clean
-# stretches before and after to take out the remaining drift.
-segments=(23.5e-9 29e-9 30.7e-9 35.5e-9 37.2e-9 42e-9 43.7e-9 48.5e-9)  # clean, vbn, vbp, clean
-step_n=$(calc "${segments[1]} + 0.2e-9")
-step_p=$(calc "${segments[3]} + 0.2e-9")
-step_off=$(calc "${segments[5]} + 0.2e-9")
-write_deck "$root/benches/noise/kicks.sp" settled.sp "${bits[@]}" "VCTRL=$vctrl" "KICKS=0 0 1e-9 0" \
-    "STEP_N=0 0 $step_n 0 $(calc "$step_n + 20e-12") $step_volts $step_p $step_volts $(calc "$step_p + 20e-12") 0" \
-    "STEP_P=0 0 $step_p 0 $(calc "$step_p + 20e-12") $step_volts $step_off $step_volts $(calc "$step_off + 20e-12") 0" \
-    "MAXSTEP=$max_step" "STOP=${segments[7]}" "WAVE=settled.txt"
-run_spice settled settled.txt
-end=$(awk 'END { print $1 }' settled.txt)
-awk -v t="$end" -v s="${segments[7]}" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the settled run stopped at $end s"
+# 30 ns and are placed from the clean stretch before them. Two more runs start from their own
+# operating point with vbn or vbp raised by 2 mV, so the group nets behind the band switches
+# have settled there too, since a step made during the run reads about half the vbp gain
+# 5 ns later. All three are read over the same window.
+clean=(23.5e-9 29e-9)
+window=(30e-9 50e-9)
+declare -A step_fields=([settled]="0 0|0 0" [step_n]="0 $step_volts|0 0" [step_p]="0 0|0 $step_volts")
+for run in settled step_n step_p; do
+    write_deck "$root/benches/noise/kicks.sp" $run.sp "${bits[@]}" "VCTRL=$vctrl" "KICKS=0 0 1e-9 0" \
+        "STEP_N=${step_fields[$run]%|*}" "STEP_P=${step_fields[$run]#*|}" "MAXSTEP=$max_step" "STOP=${window[1]}" \
+        "WAVE=$run.txt"
+done
+run_side_by_side 3 settled step_n step_p
+for run in settled step_n step_p; do
+    end=$(awk 'END { print $1 }' $run.txt)
+    awk -v t="$end" -v s="${window[1]}" 'BEGIN { exit !(t >= 0.999*s) }' || fail "the $run run stopped at $end s"
+done
 
-"$rtmeas" sensitivity settled.txt "v(tap_div)" "${segments[@]}" --step $step_volts --level "$level" > steps.txt ||
-    fail "the frequency sensitivities could not be read from the settled run"
-period_a=$(read_figure period_first_s steps.txt)
-period=$(read_figure period_last_s steps.txt)
+"$rtmeas" sensitivity "v(tap_div)" settled.txt step_n.txt step_p.txt --from "${window[0]}" --to "${window[1]}" \
+    --step $step_volts --level "$level" > steps.txt || fail "the frequency sensitivities could not be read"
+period_a=$(figure period_s freq settled.txt "v(tap_div)" --from "${clean[0]}" --to "${clean[1]}" --level "$level")
+period=$(read_figure period_s steps.txt)
+drift=$(read_figure drift_pct steps.txt)
 sense_n=$(read_figure sensitivity_1 steps.txt)
 sense_p=$(read_figure sensitivity_2 steps.txt)
 f0=$(calc "1/$period")
 awk -v f="$f0" 'BEGIN { exit !(f > 450e6 && f < 750e6) }' ||
     fail "the ring runs at $f0 Hz, not near 600 MHz, at band $band and vctrl $vctrl V"
+awk -v d="$drift" 'BEGIN { exit !(d < 0.1 && d > -0.1) }' ||
+    fail "the ring moves by $drift% over ${window[0]} to ${window[1]} s, so it has not settled"
 
 # FREQUENCY GAINS
 # Frequency gains of the fixed legs and of each enabled leg group (GHz/V)
@@ -108,10 +117,21 @@ write_deck "$root/benches/noise/bias_pole.sp" bias_pole.sp "${bits[@]}" "VCTRL=$
 # VCOBIAS POLE
 # The phase of vctrl to the ring's frequency from 0.1 to 10 MHz, around the loop's bandwidth,
 # fitted as one pole.
+# The same deck sums the sensitivities through vcobias's small-signal gains at 10 kHz, which must
+# give Kvco, the line's slope at this band and vctrl.
 fit_pole() {
     "$rtmeas" pole-fit bias_pole.txt phase --lo 1e5 --hi 1e7 > pole.txt || fail "no pole fits bias_pole.txt"
     pole_hz=$(read_figure pole_hz pole.txt)
     pole_worst_deg=$(read_figure worst_deg pole.txt)
+    vctrl_gain=$(measured vctrl_gain bias_pole.log)
+    gain_error=$(calc "100 * ($vctrl_gain / $kvco - 1)")
+}
+
+# gain_figures prints the summed gain against Kvco.
+gain_figures() {
+    printf "vctrl_gain_mhz_per_v = %.1f\n" "$(calc "$vctrl_gain / 1e6")"
+    printf "kvco_mhz_per_v = %.1f\n" "$(calc "$kvco / 1e6")"
+    printf "gain_error_pct = %.2f\n" "$gain_error"
 }
 if [[ $part == pole ]]; then
     run_spice bias_pole bias_pole.txt
@@ -122,7 +142,8 @@ if [[ $part == pole ]]; then
     } > plant_pole.txt
     printf "vcobias to the ring: one pole at %.1f MHz, within %.2f degrees of the phase from 0.1 to 10 MHz\n" \
         "$(calc "$pole_hz/1e6")" "$pole_worst_deg"
-    echo "pole runs: settled $(cpu_seconds settled) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"
+    gain_figures
+    echo "pole runs: settled $(cpu_seconds settled) + $(cpu_seconds step_n) + $(cpu_seconds step_p) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"
     exit 0
 fi
 
@@ -130,7 +151,7 @@ fi
 # Both runs kick tap_out at the same times with opposite charges. Half their difference is the
 # response to one kick with the even-order part removed, so no unkicked run is needed. The shift
 # of each kick is read from the edges between half a period after it and the next kick.
-"$rtmeas" edges settled.txt "v(tap_out)" --from "${segments[0]}" --to "${segments[1]}" --level "$level" > clean_edges.txt ||
+"$rtmeas" edges settled.txt "v(tap_out)" --from "${clean[0]}" --to "${clean[1]}" --level "$level" > clean_edges.txt ||
     fail "no rising edges of tap_out in the first clean stretch"
 clean_edge=$(awk 'NR == 1 { print $2 }' clean_edges.txt)
 reference=$(awk 'END { print $2 }' clean_edges.txt)
@@ -297,4 +318,5 @@ awk '$1 == "devices" { n = $2 } $1 == "white_share_pct" { white = $2 } $1 == "fl
         printf "\n" }' bias_split.txt
 printf "  vcobias to the ring: one pole at %.1f MHz, within %.2f degrees of the phase from 0.1 to 10 MHz\n" \
     "$(calc "$pole_hz/1e6")" "$pole_worst_deg"
-echo "  noise runs: settled $(cpu_seconds settled) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"
+gain_figures
+echo "  noise runs: settled $(cpu_seconds settled) + $(cpu_seconds step_n) + $(cpu_seconds step_p) s, kicks $(cpu_seconds plus) + $(cpu_seconds minus) s, held stage $(cpu_seconds stage) s, sources $(cpu_seconds sources) s, vcobias pole $(cpu_seconds bias_pole) s of CPU"

@@ -17,7 +17,7 @@
 namespace rtmeas {
 
 const char* const bench_usage =
-    "       rtmeas sensitivity FILE SIGNAL T0 T1 T2 T3 ... --step V [--level V]\n"
+    "       rtmeas sensitivity SIGNAL BASE STEPPED... --from T --to T --step V [--level V]\n"
     "       rtmeas kicks FILE SIGNAL --start T --period T --reference T --first T --count N\n"
     "       rtmeas isf KICKS PLUS MINUS SIGNAL... --period T --stop T --level V\n"
     "       rtmeas points ISF FILE SIGNAL... --start T --period T\n"
@@ -208,15 +208,15 @@ void read_devices(const std::string& path, std::size_t kicks, std::vector<double
 
 // COMMANDS
 const std::map<std::string, Command> commands = {
-    {"sensitivity", {4, 64, {"step", "level"}, [](const Arguments& a) {
-         const Table table = read_table(a.positional[0]);
-         std::vector<double> bounds;
+    {"sensitivity", {3, 16, {"from", "to", "step", "level"}, [](const Arguments& a) {
+         const Table base = read_table(a.positional[1]);
+         std::vector<Signal> stepped;
          for (std::size_t i = 2; i < a.positional.size(); ++i)
-             bounds.push_back(Arguments::parse(a.positional[i], "window time"));
-         const auto result =
-             step_sensitivity(signal(table, a.positional[1]), bounds, a.number("step"), a.optional("level"));
-         print("period_first_s", result.period_first_s);
-         print("period_last_s", result.period_last_s);
+             stepped.push_back(signal(read_table(a.positional[i]), a.positional[0]));
+         const auto result = step_sensitivity(signal(base, a.positional[0]), stepped,
+                                              {a.number("from"), a.number("to")}, a.number("step"), a.optional("level"));
+         print("period_s", result.period_s);
+         print("drift_pct", result.drift_pct);
          for (std::size_t i = 0; i < result.hz_per_v.size(); ++i)
              print("sensitivity_" + std::to_string(i + 1), result.hz_per_v[i]);
      }}},

@@ -146,34 +146,24 @@ NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<doubl
 }
 
 // STEP SENSITIVITY
-// The first and last windows are clean and the ones between hold a step. The frequency that
-// the clean windows give, drawn as a line through their middles, is taken out of each step's.
-Sensitivity step_sensitivity(const Signal& signal, const std::vector<double>& bounds, double step,
-                             std::optional<double> level)
+// Each stepped run starts from its own operating point with one input raised by step, and is
+// read over the same window as the base run, so the start-up drift that they share drops out.
+Sensitivity step_sensitivity(const Signal& base, const std::vector<Signal>& stepped, const Window& window,
+                             double step, std::optional<double> level)
 {
-    if (bounds.size() < 6 || bounds.size() % 2)
-        throw Error(Failure::input, "step windows: " + std::to_string(bounds.size())
-                                        + " times given, need a pair for each of at least 3 windows");
-    const std::size_t windows = bounds.size() / 2;
-    std::vector<double> middle(windows);
-    std::vector<double> hz(windows);
-    Sensitivity result{};
-    for (std::size_t i = 0; i < windows; ++i) {
-        Window window{bounds[2 * i], bounds[2 * i + 1]};
-        if (!(window.from < window.to))
-            throw Error(Failure::input, "step window " + std::to_string(i + 1) + " ends before it starts");
-        const double period = frequency(signal, window, level).period_s;
-        middle[i] = (window.from + window.to) / 2;
-        hz[i] = 1 / period;
-        if (i == 0)
-            result.period_first_s = period;
-        result.period_last_s = period;
-    }
-    const std::size_t last = windows - 1;
-    for (std::size_t i = 1; i < last; ++i) {
-        const double base = hz[0] + (hz[last] - hz[0]) * (middle[i] - middle[0]) / (middle[last] - middle[0]);
-        result.hz_per_v.push_back((hz[i] - base) / step);
-    }
+    if (stepped.empty())
+        throw Error(Failure::input, "step sensitivity: no stepped run");
+    if (!(step != 0))
+        throw Error(Failure::input, "step sensitivity: the step is zero");
+    if (!(window.from < window.to))
+        throw Error(Failure::input, "step sensitivity: the window ends before it starts");
+    const Frequency whole = frequency(base, window, level);
+    const double middle = (window.from + window.to) / 2;
+    const double first = frequency(base, {window.from, middle}, level).frequency_hz;
+    const double second = frequency(base, {middle, window.to}, level).frequency_hz;
+    Sensitivity result{whole.period_s, 100 * (second - first) / whole.frequency_hz, {}};
+    for (const auto& run : stepped)
+        result.hz_per_v.push_back((frequency(run, window, level).frequency_hz - whole.frequency_hz) / step);
     return result;
 }
 

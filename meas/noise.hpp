@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "measure.hpp"
 #include "table.hpp"
 
 namespace rtmeas {
@@ -16,9 +17,9 @@ struct NoiseFit {
 };
 
 struct Sensitivity {
-    double period_first_s;
-    double period_last_s;
-    std::vector<double> hz_per_v;  // one for each step window
+    double period_s;               // of the base run
+    double drift_pct;              // base frequency, second half of the window against the first
+    std::vector<double> hz_per_v;  // one for each stepped run
 };
 
 struct Kick {
@@ -75,8 +76,8 @@ Table read_noise_table(const std::string& path);
 
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density, double lo, double hi,
                    const std::string& what);
-Sensitivity step_sensitivity(const Signal& signal, const std::vector<double>& bounds, double step,
-                             std::optional<double> level = std::nullopt);
+Sensitivity step_sensitivity(const Signal& base, const std::vector<Signal>& stepped, const Window& window,
+                             double step, std::optional<double> level = std::nullopt);
 std::vector<double> place_kicks(const Signal& signal, double start, double period, double reference, double first,
                                 int count);
 std::vector<Kick> impulse_sensitivity(const std::vector<double>& kicks, const std::vector<Signal>& plus,

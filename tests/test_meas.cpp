@@ -665,34 +665,38 @@ Signal edge_clock(const std::string& name, const std::vector<double>& rising_ns,
 
 void test_sensitivity()
 {
-    // clean at 2 ns, a step to 1.9 ns, a step to 2.1 ns, clean at 1.98 ns
-    std::vector<double> rising;
-    std::vector<double> bounds;
-    double t = 2.0;
-    for (double period : {2.0, 1.9, 2.1, 1.98}) {
-        bounds.push_back((t - 0.5) * ns);
-        for (int i = 0; i < 8; ++i, t += period)
+    // base at 2 ns, runs stepped to 1.9 and 2.1 ns, and a base that speeds up to 1.98 ns halfway
+    auto run = [](double first_ns, double second_ns) {
+        std::vector<double> rising;
+        double t = 1.0;
+        for (int i = 0; i < 40; ++i, t += (t < 40 ? first_ns : second_ns))
             rising.push_back(t);
-        bounds.push_back((t - period + 0.5) * ns);
-    }
-    const Signal wave = edge_clock("v(tap)", rising, 0.8);
-    const auto result = step_sensitivity(wave, bounds, 2e-3, 0.9);
-    CHECK_NEAR(result.period_first_s, 2.0 * ns, 1e-20);
-    CHECK_NEAR(result.period_last_s, 1.98 * ns, 1e-20);
-    CHECK(result.hz_per_v.size() == 2);
-
-    std::vector<double> middle;
-    for (int i = 0; i < 4; ++i)
-        middle.push_back((bounds[2 * i] + bounds[2 * i + 1]) / 2);
-    auto base = [&](int i) {
-        return 1 / (2.0 * ns) + (1 / (1.98 * ns) - 1 / (2.0 * ns)) * (middle[i] - middle[0]) / (middle[3] - middle[0]);
+        return edge_clock("v(tap)", rising, 0.8);
     };
+    const Signal base = run(2.0, 2.0);
+    const Window window{2.5 * ns, 36.5 * ns};
+    const auto result = step_sensitivity(base, {run(1.9, 1.9), run(2.1, 2.1)}, window, 2e-3, 0.9);
+    CHECK_NEAR(result.period_s, 2.0 * ns, 1e-20);
+    CHECK_NEAR(result.drift_pct, 0, 1e-9);
+    CHECK(result.hz_per_v.size() == 2);
     if (result.hz_per_v.size() == 2) {
-        CHECK_NEAR(result.hz_per_v[0], (1 / (1.9 * ns) - base(1)) / 2e-3, 1.0);
-        CHECK_NEAR(result.hz_per_v[1], (1 / (2.1 * ns) - base(2)) / 2e-3, 1.0);
-        CHECK(result.hz_per_v[0] > 1e10 && result.hz_per_v[1] < -1e10);
+        CHECK_NEAR(result.hz_per_v[0], (1 / (1.9 * ns) - 1 / (2.0 * ns)) / 2e-3, 1.0);
+        CHECK_NEAR(result.hz_per_v[1], (1 / (2.1 * ns) - 1 / (2.0 * ns)) / 2e-3, 1.0);
     }
-    CHECK_FAILS(step_sensitivity(wave, {0, 1, 2, 3}, 2e-3, 0.9), Failure::input, "need a pair");
+
+    // the base and a stepped run swapped give the opposite sign
+    const auto swapped = step_sensitivity(run(1.9, 1.9), {base}, window, 2e-3, 0.9);
+    CHECK_NEAR(swapped.hz_per_v.at(0), -(1 / (1.9 * ns) - 1 / (2.0 * ns)) / 2e-3, 1.0);
+
+    // a base still moving shows its drift
+    const auto moving = step_sensitivity(run(2.0, 1.98), {base}, {20.5 * ns, 60.5 * ns}, 2e-3, 0.9);
+    CHECK(moving.drift_pct > 0.5 && moving.drift_pct < 1.5);
+
+    CHECK_FAILS(step_sensitivity(base, {}, window, 2e-3, 0.9), Failure::input, "no stepped run");
+    CHECK_FAILS(step_sensitivity(base, {base}, window, 0, 0.9), Failure::input, "the step is zero");
+    CHECK_FAILS(step_sensitivity(base, {base}, {36.5 * ns, 2.5 * ns}, 2e-3, 0.9), Failure::input,
+                "ends before it starts");
+    CHECK_FAILS(step_sensitivity(base, {base}, {2.5 * ns, 3.5 * ns}, 2e-3, 0.9), Failure::measurement, "");
 }
 
 // One cycle of 4 ns from 10 ns in 40 samples, a ramp over the whole cycle or flat for its first

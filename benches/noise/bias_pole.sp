@@ -53,6 +53,8 @@ ac dec 10 10k 100meg
 let phase = ph(v(ring_hz))
 let gain = mag(v(ring_hz))/mag(v(ring_hz)[0])
 wrdata bias_pole.txt phase gain
+let vctrl_gain = real(v(ring_hz)[0])*1e9
+print vctrl_gain
 quit 0
 .endc
 .end

@@ -17,8 +17,8 @@ cw_vbp vbp_bias 0 10f
 cw_vbn vbn_bias 0 10f
 
 * SENSITIVITY STEPS
-* Both sources stay at zero while the kicks run. Afterwards one of them steps by a few mV, so
-* the frequency can be read against vbp or vbn alone.
+* Both sources stay at zero in the kick runs. In a step run one of them holds a few mV from the
+* start, so the frequency can be read against vbp or vbn alone, with every bias net settled.
 vstep_p vbp vbp_bias pwl(@STEP_P@)
 vstep_n vbn vbn_bias pwl(@STEP_N@)
 

@@ -109,6 +109,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - Kicks placed at a fixed 600 MHz pitch clustered in phase, because the ring runs about 1% off and drifts in its first 20 ns, which left half the cycle unsampled. Fix: a short settled run measures the period and waveform, and the kicks start at 30 ns.
 - Holding only stage 4 sent every operating point at ss_hot into gmin stepping (57 s). Fix: all five stage outputs are held and the flip-flop and latch outputs get a .nodeset (8 s).
 - Two kicks at the same phase were weighted as a whole cycle, and `rm -f point*.txt` deleted points.txt. Both fixed.
+- The ring's sensitivities to vbn and vbp were read 1.5 to 6.3 ns after 2 mV steps made during one run. vbp and the group nets behind the band switches had not settled by then, so the vbp gain read 41% of its settled figure at ss_hot and 52% at tt. The bias term counted less than half of vbp's noise, the gain summed from vctrl came 23% under Kvco at tt and 30% under at ss_hot, and vcobias's pole was fitted on the same weights. Fix: each sensitivity comes from its own run, started from its operating point with the 2 mV in place and read over the base run's window, and the row noise_gain_match holds the summed gain within 5% of Kvco. The model's jitter estimate at ss_hot rose from 9.37 to 13.54 ps, over the 12 ps of the jitter row.
 - fit.awk skipped its first line as a header, but the per-device noise table had none, so every device's fit lost its 1 kHz point and the five largest bias devices' a3 terms read up to 22% off (up to 37% on the smallest). The total bias fit had a header and was right, so no jitter figure moved. Fix: the fits moved into the measurement library, which reads the table's header.
 
 ## model bench

@@ -61,7 +61,7 @@ These commands serve the noise, model and vco benches. They take plain numbers w
 
 | command | prints |
 |---|---|
-| `rtmeas sensitivity FILE SIGNAL T0 T1 ... --step V [--level V]` | `period_first_s`, `period_last_s`, `sensitivity_K` for each step window |
+| `rtmeas sensitivity SIGNAL BASE STEPPED... --from T --to T --step V [--level V]` | `period_s`, `drift_pct`, `sensitivity_K` for each stepped run |
 | `rtmeas kicks FILE SIGNAL --start T --period T --reference T --first T --count N` | a table `kick time_s` |
 | `rtmeas isf KICKS PLUS MINUS SIGNAL... --period T --stop T --level V` | a table `kick phase advance_s spread_s` |
 | `rtmeas points ISF FILE SIGNAL... --start T --period T` | a table `kick phase SIGNAL...` |
@@ -87,7 +87,8 @@ The band points hold the columns `band vctrl period_s`, and the staircase `band 
 
 | figure | definition |
 |---|---|
-| `sensitivity_K` | frequency of step window K less the line through the first and last (clean) windows at its middle, over the step |
+| `sensitivity_K` | frequency of stepped run K less that of the base run, both over the window, over the step |
+| `drift_pct` | frequency of the base run over the second half of the window less that over the first half, in % of its frequency over the whole window |
 | kick times | one cycle of SIGNAL from `--start` is given a density that is half time and half \|slope\|, the kick phases sit at even steps of it, and each next kick takes the unused phase soonest after a quarter cycle |
 | `advance_s` | change of the mean of (plus − minus)/2 over the edges of every signal, both directions, from the window before kick K to the one after it (half a period after the kick up to the next one, less 15 ps), with the sign that makes an earlier edge positive |
 | `phase` | time of the kick after the last rising edge of the first signal, over the period |

@@ -81,7 +81,7 @@ The CSV has the columns `time_s,phase_error_ps,vctrl_v,frequency_hz`, one row fo
 
 ### Jitter
 
-The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` prints, with the loop gain `L(s) = Icp Kvco B(s) Z(s) exp(-s T/2) / (N s)`, where `B(s) = 1/(1 + s/(2 pi vcobias.pole_hz))` is vcobias with its ring load. The noise bench fits that pole to the phase from vctrl to the ring's frequency in an AC run of vcobias loaded by the stopped ring, with the ring's measured sensitivities to vbn, vbp and the band groups' gates, from 0.1 to 10 MHz. The bandwidth and phase margin of every level use the same gain. Each source is taken to the output phase and integrated from 10 kHz to 25 MHz:
+The estimate is made at level 6 (N = 12), on the band and vctrl that `summary` prints, with the loop gain `L(s) = Icp Kvco B(s) Z(s) exp(-s T/2) / (N s)`, where `B(s) = 1/(1 + s/(2 pi vcobias.pole_hz))` is vcobias with its ring load. The noise bench fits that pole to the phase from vctrl to the ring's frequency in an AC run of vcobias loaded by the stopped ring, with the ring's measured sensitivities to vbn, vbp and the band groups' gates, from 0.1 to 10 MHz. Each sensitivity comes from a run started from its own operating point with vbn or vbp raised by 2 mV, so the group nets behind the band switches have settled, and the same AC run's gain from vctrl at 10 kHz is held to the Kvco of the preset band's line (noise_gain_match). The bandwidth and phase margin of every level use the same gain. Each source is taken to the output phase and integrated from 10 kHz to 25 MHz:
 
 | Source | Shaping |
 |---|---|
