@@ -69,8 +69,8 @@ read_figure() {
 # The period drifts by almost 1% over the first 20 ns after the start, so the kicks begin at
 # 30 ns and are placed from the clean stretch before them. Two more runs start from their own
 # operating point with vbn or vbp raised by 2 mV, so the group nets behind the band switches
-# have settled there too, since a step made during the run reads about half the vbp gain
-# 5 ns later. All three are read over the same window.
+# have settled there too. They lag a step made during the run. All three are read over the same
+# window.
 clean=(23.5e-9 29e-9)
 window=(30e-9 50e-9)
 declare -A step_fields=([settled]="0 0|0 0" [step_n]="0 $step_volts|0 0" [step_p]="0 0|0 $step_volts")

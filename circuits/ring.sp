@@ -43,6 +43,14 @@ XMNS4 gn4 band4 vbn vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMNO4 gn4 band4_n vss vss sg13_lv_nmos w=1u l=0.13u
 XMPS4 gp4 band4_n vbp vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMPO4 gp4 band4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* vbp sits only 0.45 to 0.6 V above vss, where a PMOS switch alone is barely on at ss, so its
+* channel noise on the group gates would lead the bias noise and its group net would take tens of
+* ns to follow vbp. Each p-group switch has an NMOS on band beside it, sized as the n-group switch.
+XMPT0 gp0 band0 vbp vss sg13_lv_nmos w=0.5u l=0.13u
+XMPT1 gp1 band1 vbp vss sg13_lv_nmos w=1u l=0.13u
+XMPT2 gp2 band2 vbp vss sg13_lv_nmos w=2u l=0.13u
+XMPT3 gp3 band3 vbp vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMPT4 gp4 band4 vbp vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * STAGE 1, NAND
 * The series NMOS pair of the NAND is twice as wide as a stage's NMOS to keep the stages equal.

@@ -36,14 +36,15 @@ XMA2 vb2 vb2 vss vss sg13_lv_nmos w=43.2u l=2u ng=8 $ matches XMA1
 * OUTPUT STAGE
 * The load drives the output units directly, so the output overdrive is V0 - sqrt(I1/kA) and
 * the output current rises with vctrl. A follower between them would add a vgs that falls with
-* temperature, which widens the current's spread over corners. 45 units keep each branch above
-* 250 uA at ss_hot, because the branches' noise moves every ring stage at once.
-XMO vbn vb1 vdd vdd sg13_lv_pmos w=1.8u l=1u m=45
-* The diodes are made of the ring's own leg units, so every leg carries a 21st of the branch
+* temperature, which widens the current's spread over corners. The branches' noise moves every
+* ring stage at once, and the diodes' flicker noise leads it at 1 to 3 MHz, so the branches run
+* at 32 leg units' current, 580 uA or more at ss_hot.
+XMO vbn vb1 vdd vdd sg13_lv_pmos w=1.8u l=1u m=68
+* The diodes are made of the ring's own leg units, so every leg carries a 32nd of the branch
 * current at every corner.
-XMND vbn vbn vss vss sg13_lv_nmos w=37.8u l=0.26u ng=21 $ 21 NMOS leg units, so each leg carries a 21st of the branch
-XMNM vbp vbn vss vss sg13_lv_nmos w=37.8u l=0.26u ng=21 $ matches XMND
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=39.9u l=0.26u ng=21 $ 21 PMOS leg units, so each leg carries a 21st of the branch
+XMND vbn vbn vss vss sg13_lv_nmos w=57.6u l=0.26u ng=32 $ 32 NMOS leg units, so each leg carries a 32nd of the branch
+XMNM vbp vbn vss vss sg13_lv_nmos w=57.6u l=0.26u ng=32 $ matches XMND
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=60.8u l=0.26u ng=32 $ 32 PMOS leg units, so each leg carries a 32nd of the branch
 
 * DECOUPLING
 * About 1 pF on each bias net keeps the ring's switching kicks off the starving gates.

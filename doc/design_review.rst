@@ -241,6 +241,12 @@ The plan was reviewed against the specification before design work, by reviewers
      - The plant bench keeps the bias-pole AC run of the noise bench, reads the plant without noise terms (`rtmodel loop`), and holds loop_bandwidth to 1.3 to 2.6 MHz over every level, with the phase margin printed and not held. The filter fault is aimed at loop_bandwidth.
      - the plant bench at every corner, and tests/faults/filter_resistor_decade.patch caught by loop_bandwidth
      - yes: the plant bench at every corner in CI, and the filter fault caught by loop_bandwidth there
+   * - noise
+     - vbp's gain was read unsettled, at 41%; settled, jitter reached 13.5 ps at ss_hot.
+     - major
+     - Settled step runs; transmission-gate p-switches; 32-unit output stage.
+     - noise_gain_match and jitter, every corner
+     - yes: in CI
 
 Lesser notes of the third round
 -------------------------------

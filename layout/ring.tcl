@@ -327,14 +327,38 @@ for {set k 0} {$k < 5} {incr k} {
     set x0 [expr {$x0 + $slice}]
 }
 
+# P-GROUP NMOS SWITCHES
+# vbp sits only 0.45 to 0.6 V above vss, where the PMOS switch is barely on at ss, so each
+# p-group net also gets an NMOS switch on band, which makes a transmission gate. They sit in a
+# column of their own west of the band column, on the NMOS side, and band reaches each from its
+# slice's metal4 line through metal5 under the switches.
+set pass_widths {0.5 1 2 4 8}
+set span 0.9
+foreach width $pass_widths {
+    set span [expr {$span + [diff_width $width] + 0.8}]
+}
+set west_edge [expr {-($span + 0.1)}]
+set x [expr {$west_edge + 0.9}]
+for {set k 0} {$k < 5} {incr k} {
+    set width [lindex $pass_widths $k]
+    set pass_width [diff_width $width]
+    lassign [band_switch n $width [expr {$x + $pass_width / 2}] 7.6 [dict get $bus_y b$k]] gx gy
+    set y5 [expr {-17.4 - 0.6 * $k}]
+    rect m4 [expr {$gx - 0.15}] [expr {$y5 - 0.15}] [expr {$gx + 0.15}] $gy
+    via 4 $gx $y5
+    rect m5 [expr {$gx - 0.15}] [expr {$y5 - 0.15}] [expr {$band_x($k) + 0.15}] [expr {$y5 + 0.15}]
+    via 4 $band_x($k) $y5
+    set x [expr {$x + $pass_width + 0.8}]
+}
+
 # column taps, tied down the west edge to the rails
 rect nwell 0.6 12.6 [expr {$column_width - 0.3}] 17.1
 rect nsd 1.2 16.4 [expr {$column_width - 0.6}] 16.8
 rect nsc 1.27 16.52 [expr {$column_width - 0.67}] 16.68
 rect m1 1.2 16.45 [expr {$column_width - 0.6}] 16.75
-rect psd 1.2 -16.8 [expr {$column_width - 0.6}] -16.4
-rect psc 1.27 -16.68 [expr {$column_width - 0.67}] -16.52
-rect m1 1.2 -16.75 [expr {$column_width - 0.6}] -16.45
+rect psd [expr {$west_edge + 0.6}] -16.8 [expr {$column_width - 0.6}] -16.4
+rect psc [expr {$west_edge + 0.67}] -16.68 [expr {$column_width - 0.67}] -16.52
+rect m1 [expr {$west_edge + 0.6}] -16.75 [expr {$column_width - 0.6}] -16.45
 foreach sign {1 -1} {
     via 1 1.5 [expr {$sign * 16.6}]
     rect m2 1.35 [expr {min($sign * 16.6, $sign * 5.4)}] 1.65 [expr {max($sign * 16.6, $sign * 5.4)}]
@@ -360,12 +384,12 @@ set in_x(1) [expr {$nand_x + $nand_in_x}]
 # Rails and buses run the whole length in metal3. The rails, over the leg sources and taps,
 # are over 2 um wide. vbp and vbn enter at the west end, where vcobias sits, and are 1 um
 # wide, next to the rails, to hold them against the band buses switching beside them.
-rect m3 0 4.35 $row_end 6.5
-rect m3 0 -6.5 $row_end -4.25
+rect m3 $west_edge 4.35 $row_end 6.5
+rect m3 $west_edge -6.5 $row_end -4.25
 foreach {group y} $bus_y {
     set half [expr {$group eq "vb" ? 0.5 : 0.2}]
-    rect m3 0 [expr {$y - $half}] $row_end [expr {$y + $half}]
-    rect m3 0 [expr {-$y - $half}] $row_end [expr {-$y + $half}]
+    rect m3 $west_edge [expr {$y - $half}] $row_end [expr {$y + $half}]
+    rect m3 $west_edge [expr {-$y - $half}] $row_end [expr {-$y + $half}]
 }
 
 # one metal4 track per output over the inverter rows, all of the longest hop's length

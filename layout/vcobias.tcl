@@ -6,8 +6,8 @@ load vcobias
 # XMO's units and the fingers of XMND, XMNM and XMPD follow the ring's legs. The other counts
 # are fingers of each group, split evenly over its rows. Every device east of a group is placed
 # from these counts.
-set units 45
-set legs 21
+set units 68
+set legs 32
 set replica 6                 ;# XMOR units
 set loads 8                   ;# XMAR, XMRM, XMA1, XMA2 in two rows
 set sources 64                ;# XMBD, XMB1, XMB2 in eight rows
@@ -265,7 +265,7 @@ foreach name {XMAR XMRM XMA1 XMA2} {
     set x [expr {[right $name] + 0.8}]
 }
 fet XMND sg13_lv_nmos [expr {[right XMA2] + 1.6}] 3.4 1.8 0.26 $legs top
-fet XMNM sg13_lv_nmos [expr {[right XMND] + 0.8}] 3.4 1.8 0.26 $legs top
+fet XMNM sg13_lv_nmos [expr {[right XMA2] + 1.6}] 5.93 1.8 0.26 $legs top
 
 # N2: followers and converter pair, four rows each
 # XMD1 and XMD2 sit in their own wells, tied on both sides, with XRD between them.
@@ -308,7 +308,7 @@ place XCN $capcell $capx $vbny
 place XCP $capcell $capx $vbpy
 
 load vcobias
-set east [expr {$capx + 17.4}]
+set east [expr {max($capx + 17.4, [right XMPD] + 0.9)}]
 
 # RAILS AND TAPS
 # vss along the south edge, vdd along the north edge, Metal1 to Metal3
@@ -325,7 +325,7 @@ tap p 0.4 0.5 [expr {$east - 0.4}] 1.9
 # P well, ties along the rail, under the output row and over the tie rows
 rect nwell 0 61.29 $east $ytop
 tap n 0.4 [expr {$ytop - 2.0}] [expr {$east - 0.4}] [expr {$ytop - 0.4}]
-tap n 0.3 61.59 [right XMB2] 61.99
+tap n 0.3 61.59 [expr {max([right XMB2], [right XMPD])}] 61.99
 foreach index $tierows {
     set y [expr {[rowtop XMB2 $index] + 0.6}]
     tap n 0.3 $y [right XMB2] [expr {$y + 0.4}]
@@ -356,7 +356,7 @@ foreach {name west} [list XMD1 $well1 XMD2 $well2] {
 }
 
 # SUPPLY CONNECTIONS
-foreach name {XMKD XMK1 XMK2 XMAR XMRM XMA1 XMA2 XMND XMNM} {
+foreach name {XMKD XMK1 XMK2 XMAR XMRM XMA1 XMA2 XMND} {
     supply $name 2.3
 }
 foreach name {XMRS XMBD XMB1 XMB2} {
@@ -472,22 +472,31 @@ gate XMF1 30.0 0.15
 gate XMF2 30.6 0.15
 
 # vbn and vbp
-# The straps of N1 and of the output row run east of N1 and N2 to one Metal4 line for each net,
-# which rises to its cap.
-set vbnx [expr {max([right XMD2] + 1.3, [right XMNM]) + 0.8}]
+# The straps of N1 and of the output row run east of N1, N2 and the output units to one Metal4
+# line for each net, which rises to its cap.
+set vbnx [expr {max([right XMD2] + 1.3, [right XMO]) + 0.8}]
 set vbpx [expr {$vbnx + 1.4}]
 strap XMND 0 3.9 $vbnx
 strap XMO 0 64.0 $vbnx
 hwire m3 $vbny $vbnx [expr {$east - 0.75}] 1.5
 jump $vbnx 3.9 64.0 $vbny
-strap XMNM 0 4.7 $vbpx
+strap XMNM 0 6.33 $vbpx
 strap XMPD 0 63.2 $vbpx
 hwire m3 $vbpy $vbpx [expr {$east - 0.75}] 1.5
-jump $vbpx 4.7 63.2 $vbpy
+jump $vbpx 6.33 63.2 $vbpy
 
-# XMNM's gates hang off XMND's strap
-set row [lindex [param XMND rows] 0]
-rect m1 [column XMND $legs] [expr {[dict get $row yg] - 0.08}] [column XMNM 0] [expr {[dict get $row yg] + 0.08}]
+# XMNM sits over XMND. Its sources reach the rail in Metal4 east of the rows, and its gate strap
+# joins XMND's on a Metal1 spine at the west end.
+set x [expr {[right XMNM] + 0.8}]
+strap XMNM 1 7.23 $x
+jump $x 1.2 7.23
+set spine [expr {[column XMND 0] - 0.6}]
+set low [dict get [lindex [param XMND rows] 0] yg]
+set high [dict get [lindex [param XMNM rows] 0] yg]
+vwire m1 $spine $low $high 0.25
+foreach name {XMND XMNM} y [list $low $high] {
+    rect m1 [expr {$spine - 0.125}] [expr {$y - 0.08}] [gatecenter $name 0] [expr {$y + 0.08}]
+}
 
 # CAPS
 # XCN bottom plate to the vss rail

@@ -19,13 +19,13 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices and st
 
 | Block | File | Function |
 |---|---|---|
-| refbuf | circuits/refbuf.sp | Schmitt input and a tapered inverter chain, ref_in to ref_clk, and a Schmitt copy with one inverter giving retime_clk, 61 to 123 ps ahead of ref_clk, for the restart retime flip-flops |
+| refbuf | circuits/refbuf.sp | Schmitt input and a tapered inverter chain, ref_in to ref_clk, and a Schmitt copy with one inverter giving retime_clk, 137 to 266 ps ahead of ref_clk, for the restart retime flip-flops |
 | biasref | circuits/biasref.sp | beta-multiplier reference on rppd and rsil with start-up; 10 µA sunk from the pump, vmid = vdd/2 from an rppd divider |
 | pfd | circuits/pfd.sp | tri-state detector of two kit flip-flops with a delayed reset, held in reset while cp_en is low; the reference and the feedback each pass a copy of one launch flip-flop, so up and dn start with equal delays; a lock-window flip-flop sets late |
 | cp | circuits/cp.sp | pump of 25 µA whose sources always run, cp_en steering both branches to a unity-gain hold buffer while open, and a preset switch to vmid |
 | lpf | circuits/lpf.sp | 7.5 kΩ of rppd in series with 60 pF of cap_cmim, and 0.7 pF across |
-| vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads driving an output stage of at least 250 µA a branch, every device in fingers of at most 10 µm; the converter's current comes from a replica of the output stage, and the ring's bias diodes are made of its own leg units |
-| ring | circuits/ring.sp | five current-starved stages, each with 7 fixed and 31 switched half-unit legs (band[4:0]) and an off dummy at each row's end; one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop on retime_clk and passed to the NAND stage only while its output is high |
+| vcobias | circuits/vcobias.sp | follower, degenerated V-to-I converter on rppd, square-law loads driving an output stage of at least 580 µA a branch, every device in fingers of at most 10 µm; the converter's current comes from a replica of the output stage, and the ring's bias diodes are made of 32 of its own leg units |
+| ring | circuits/ring.sp | five current-starved stages, each with 7 fixed and 31 switched half-unit legs (band[4:0]) and an off dummy at each row's end, the PMOS legs' group nets switched by transmission gates; one stage subcircuit placed four times beside the NAND stage; ring_en retimed by a kit flip-flop on retime_clk and passed to the NAND stage only while its output is high |
 | vmon | circuits/vmon.sp | two comparators on vctrl with rppd-ladder thresholds at 0.40 and 0.583 of vdd (0.48 and 0.70 V at 1.2 V) and about 20 mV of hysteresis, vhi and vlo to the controller |
 | divider | circuits/divider.sp | TSPC counter dividing by ndiv (6 to 12) on stage 3 of the ring, div_sync retimed by a kit flip-flop on retime_clk |
 | outbuf | circuits/outbuf.sp | tap inverters (the first skewed to centre the duty cycle), clk_en retimed by two kit flip-flops on the gate's clock so it changes only while the gate's latch is shut, the kit's clock gate sg13g2_lgcp_1 and the output inverters |
@@ -94,12 +94,12 @@ The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic 
 
 | Cell | Size | Area |
 |---|---|---|
-| ring | 178.5 × 42.2 µm | 7531 µm² |
-| vcobias | 124.1 × 155.2 µm | 19 258 µm² |
+| ring | 189.6 × 42.2 µm | 7999 µm² |
+| vcobias | 126.6 × 155.2 µm | 19 650 µm² |
 
-The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and leg-unit diodes along the vss rail, the followers and the converter pair (each half in its own n-well) in the middle, the output units in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
+The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, with the NMOS halves of the p-group transmission gates in a column of their own west of them, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and NMOS leg-unit diodes along the vss rail (XMNM in a second row over XMND), the followers and the converter pair (each half in its own n-well) in the middle, the output units, their replica and the PMOS leg-unit diode in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
 
-`make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 809 transistor instances to 204 and vcobias from 542 to 20. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
+`make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 818 transistor instances to 209 and vcobias from 598 to 20. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
 
 ![Ring layout](doc/plots/layout_ring.png)
 
