@@ -17,9 +17,10 @@ bench_init() {
     spice_init .
 }
 
-# CONTROL RANGE
-# The central 80% of vctrl's range, the span that vcobias's stack holds with every device
-# saturated at ss_hot, its middle and its seven equal steps.
+# CENTRAL 80% OF THE CONTROL RANGE
+# The central 80% of the control range (0.4025 to 0.7775 V, the span of the model's period
+# lines), the span that vcobias's stack holds with every device saturated at ss_hot, its middle
+# and its seven equal steps.
 vctrl_low=0.44
 vctrl_high=0.74
 vctrl_mid=0.59

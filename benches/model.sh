@@ -116,9 +116,9 @@ node_deck() {
 }
 
 # FIRST ROUND
-# Nine codes at 20 mV inside each end of the control range fit the band law
-# period = a/(n + b) + c at each voltage, n the fixed legs. Slow and fast codes run apart, each
-# at its own time step.
+# Nine codes at 20 mV inside each end of the central 80% of the control range fit the band
+# law period = a/(n + b) + c at each voltage, n the fixed legs. Slow and fast codes run apart,
+# each at its own time step.
 law_low=$vctrl_inner_low
 law_high=$vctrl_inner_high
 echo "band vctrl period_s" > band_points.txt
@@ -247,9 +247,9 @@ fi
 
 # PLANT
 # pump_line up|dn: the pump current in pulses at 0.60 V, the model's reference point, with the
-# slope of its DC values 20 mV inside the ends of the control range, scaled by pulses over DC at
-# vctrl_mid. Pulses deliver 3 to 4% less than DC, because part of the current follows vctrl's ramp
-# into the pump's own nodes.
+# slope of its DC values 20 mV inside the ends of the central 80% of the control range, scaled
+# by pulses over DC at vctrl_mid. Pulses deliver 3 to 4% less than DC, because part of the
+# current follows vctrl's ramp into the pump's own nodes.
 pump_line() {
     awk -v a="$(value "icp_${1}_$(vctrl_tag "$law_low")_ua" cp_current.out)" \
         -v b="$(value "icp_${1}_$(vctrl_tag "$law_high")_ua" cp_current.out)" \

@@ -3,7 +3,7 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 bench_init ring_stop
 grep -qi '^\.subckt biasref ' "$SIGNOFF_NETLIST" || fail "the netlist holds no biasref for vmid"
-(( ${#vctrl_steps[@]} >= 3 )) || fail "the control range has fewer than three steps"
+(( ${#vctrl_steps[@]} >= 3 )) || fail "the central 80% of the control range has fewer than three steps"
 
 # a piecewise-linear logic level: pwl_logic INITIAL "t1 t2 ..." toggles at each time (ns)
 pwl_logic() {

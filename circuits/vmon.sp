@@ -2,9 +2,10 @@
 
 * THRESHOLD LADDER
 * The taps are fixed fractions of vdd, 0.583 and 0.40 (0.700 and 0.480 V at 1.2 V), about 40 mV
-* inside each end of the control range (0.44 to 0.74 V) at tt. The stack's own range moves with
-* vdd over corners, and so do the taps. Each comparator opens a short segment at its own end of
-* the ladder while its flag is up, which moves its threshold back toward vmid by about 20 mV.
+* inside each end of the central 80% of the control range (0.44 to 0.74 V) at tt. The stack's
+* own range moves with vdd over corners, and so do the taps. Each comparator opens a short
+* segment at its own end of the ladder while its flag is up, which moves its threshold back
+* toward vmid by about 20 mV.
 XRT vdd top vss rppd w=0.5u l=35.2u $ 18 kohm of hysteresis for vhi
 XR1 top tap_hi vss rppd w=0.5u l=492u $ 250 kohm, 2 uA through the ladder
 XR2 tap_hi tap_lo vss rppd w=0.5u l=216.4u $ 110 kohm, with XR3 puts tap_hi at 0.583 of vdd

@@ -136,13 +136,13 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R17
      - At ss_hot and vctrl 0.84 V the I0 sources sat at 0.107 to 0.133 V of vsd, so I0 fell 9 to 14% across 0.36 to 0.84 V and period linearity at ss_hot reached 2.953%, and 3.425% with bcs passives.
      - major
-     - I0 sources at 3 µm in 64 fingers, the output follower removed, and the control range set to 0.44 to 0.74 V, where every device of vcobias stays at least 57 mV out of triode and I0 moves at most 1.2% at every corner.
+     - I0 sources at 3 µm in 64 fingers, the output follower removed, and the central 80% of the control range set to 0.44 to 0.74 V, where every device of vcobias stays at least 57 mV out of triode and I0 moves at most 1.2% at every corner.
      - the vcobias bench's headroom_mv and i0_droop_pct with the rows vcobias_headroom and vcobias_i0_droop at every corner; period_linearity at ss_hot and at its bcs crossing (doc/runs.md)
      - yes: vcobias bench and rows in CI; the crossing run outside CI
    * - R23
      - With the I0 sources fingered the stack of sink, follower, pair and I0 source leaves about 0.36 V of input at one corner, less over the corners, and the bias gave 7.8 to 9.5 ps of the jitter estimate, which only a converter at three times its current brought under 9 ps.
      - blocker
-     - The control range is as wide as the stack holds with 50 mV on every device at every corner, 0.44 to 0.74 V, and the pump range, vmon's thresholds and the filter follow it. I0 runs at about four times the first cut in 10 µm fingers and the output stage at 45 units; vcobias draws 2.4 mW at tt against its 2.5 mW budget.
+     - The central 80% of the control range is as wide as the stack holds with 50 mV on every device at every corner, 0.44 to 0.74 V, and the pump range, vmon's thresholds and the filter follow it. I0 runs at about four times the first cut in 10 µm fingers and the output stage at 68 units; vcobias draws 3.25 mW at tt against its 2.5 mW budget (signoff/pending, vcobias_power).
      - the vcobias bench's headroom and droop rows; the jitter rows at every corner and the model bench's 125 °C runs; the model's print of the bias's five largest devices
      - yes: vcobias and model benches in CI
    * - R18
@@ -196,7 +196,7 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R27
      - The feedback's matching flip-flop moves the restart skew by its clock-to-Q, to about +339 ps at ss_hot with a first pulse of about 1.08 ns.
      - major
-     - ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf that leads ref_clk by 61 to 123 ps over the corners and tracks gate delay; the restart bench at ss, −40 °C, 1.14 V, wcs gets its operating point by noopiter.
+     - ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf that leads ref_clk by 137 to 266 ps over the corners and tracks gate delay; the restart bench at ss, −40 °C, 1.14 V, wcs gets its operating point by noopiter.
      - the restart bench's restart_skew and restart_first_pulse rows at every corner in CI; the same bench at the four crossings (doc/runs.md)
      - yes: restart bench in CI; crossings run once outside CI
    * - R28

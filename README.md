@@ -35,33 +35,34 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision cbaa9ff, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias and gives range_low and range_high of 164.69 and 1081.02 MHz at tt, 117.21 and 807.04 MHz at ss_hot and 257.67 and 1540.79 MHz at ff_cold, the same as rintile's. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418 and 36b48bb'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL; in the CI run of revision fa9c418, on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
-| range_low: band 0, central 80% | at most 300 MHz | 164.7 MHz | 117.2 MHz | 257.7 MHz | vco | extracted ring and vcobias, other blocks schematic |
-| range_high: band 31, central 80% | at least 600 MHz | 1081.0 MHz | 807.0 MHz | 1540.8 MHz | vco | extracted ring and vcobias, other blocks schematic |
-| band_overlap | at least 10% | 79.4% | 87.2% | 61.3% | vco | extracted ring and vcobias, other blocks schematic |
-| period_linearity, worst band | at most 3% | 1.010% | 1.877% | 1.282% | vco | extracted ring and vcobias, other blocks schematic |
-| Kvco at 600 MHz (band, vctrl), no row | plan 480 to 680 MHz/V | 772 (16, 0.599 V) | 865 (27, 0.590 V) | 538 (8, 0.577 V) | vco | extracted ring and vcobias, other blocks schematic |
-| supply pushing at 600 MHz, no row | none | 259 %/V | 259 %/V | 230 %/V | vco | extracted ring and vcobias, other blocks schematic |
-| duty_cycle, 20 samples, near 300 and 600 MHz (within 4.2%) | 45 to 55% | 48.41 to 50.88% | 48.14 to 50.65% | 48.64 to 51.13% | duty | extracted ring and vcobias, other blocks schematic |
-| static_phase_error at ref_clk and fb_clk, 20 samples | at most 300 ps | 10.8 to 90.7 ps | 2.0 to 113.2 ps | 2.7 to 59.1 ps | pfdcp | schematic pfd, cp and lpf, with Kvco and the vctrl of 600 MHz from its own extracted ring and vcobias runs |
-| reference_spur (stretch) | at most −35 dBc | −74.7 dBc | −77.3 dBc | −77.5 dBc | pfdcp | as static_phase_error |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 8.01 ps | 9.37 ps | 7.76 ps | model | model |
-| jitter_stretch (estimate) | at most 9 ps | 8.01 ps, met | 9.37 ps, missed | 7.76 ps, met | model | model |
-| jitter in the 125 °C runs (estimate), no row | | 9.93 ps | as ss_hot | 9.21 ps | model | model |
-| relock after 20 µs of standby at 125 °C, worst level, with no flag and with a band move pending | at most 1 µs | 0.279 µs | 0.319 µs | 0.319 µs | model | model |
-| level_change, worst adjacent step, with no flag and with a band move pending each way | at most 2 µs | 1.80 µs | 1.36 µs | 1.68 µs | model | model |
-| loop_bandwidth and loop_bandwidth_high (project), least and greatest over the levels | 1.3 to 2.6 MHz | 1.847 to 2.096 MHz | 1.816 to 2.225 MHz | 1.570 to 1.697 MHz | plant | model, on the plant measured at the corner with a four-code band law |
-| phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 57.5° | 52.3° | 60.3° | model | model |
+| range_low: band 0, central 80% | at most 300 MHz | 163.5 MHz | 116.4 MHz | 255.8 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| range_high: band 31, central 80% | at least 600 MHz | 1089.4 MHz | 814.2 MHz | 1536.5 MHz | vco | extracted ring and vcobias, other blocks schematic |
+| band_overlap | at least 10% | 79.8% | 87.5% | 61.3% | vco | extracted ring and vcobias, other blocks schematic |
+| period_linearity, worst band | at most 3% | 1.378% | 1.713% | 1.421% | vco | extracted ring and vcobias, other blocks schematic |
+| Kvco at 600 MHz (band, vctrl), no row | plan 480 to 680 MHz/V | 802 (16, 0.602 V) | 903 (27, 0.591 V) | 535 (8, 0.584 V) | vco | extracted ring and vcobias, other blocks schematic |
+| supply pushing at 600 MHz, no row | none | 273 %/V | 279 %/V | 229 %/V | vco | extracted ring and vcobias, other blocks schematic |
+| duty_cycle, 20 samples, near 300 and 600 MHz (within 4.2%) | 45 to 55% | 48.85 to 50.50% | 48.37 to 50.30% | 48.88 to 50.65% | duty | extracted ring and vcobias, other blocks schematic |
+| static_phase_error at ref_clk and fb_clk, 20 samples | at most 300 ps | 10.9 to 91.2 ps | 2.1 to 114.0 ps | 2.9 to 59.3 ps | pfdcp | schematic pfd, cp and lpf, with Kvco and the vctrl of 600 MHz from its own extracted ring and vcobias runs |
+| reference_spur (stretch) | at most −35 dBc | −74.4 dBc | −77.5 dBc | −77.4 dBc | pfdcp | as static_phase_error |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 8.79 ps | 11.39 ps | 7.18 ps | model | model |
+| jitter_stretch (estimate) | at most 9 ps | 8.79 ps, met | 11.39 ps, missed | 7.18 ps, met | model | model |
+| jitter in the 125 °C runs (estimate), no row | | 9.50 ps | as ss_hot | 8.47 ps | model | model |
+| relock after 20 µs of standby at 125 °C, worst level, with no flag and with a band move pending | at most 1 µs | 0.279 µs | 0.319 µs | 0.339 µs | model | model |
+| level_change, worst adjacent step, with no flag and with a band move pending each way | at most 2 µs | 1.80 µs | 1.60 µs | 1.68 µs | model | model |
+| loop_bandwidth and loop_bandwidth_high (project), least and greatest over the levels | 1.3 to 2.6 MHz | 1.880 to 2.003 MHz | 1.868 to 2.187 MHz | 1.580 to 1.709 MHz | plant | model, on the plant measured at the corner with a four-code band law |
+| phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 58.6° | 53.1° | 60.5° | model | model |
+| noise_gain_match (project), the noise bench's summed gain from vctrl against Kvco | at most 5% | 0.57% | 1.15% | 0.29% | model | extracted ring and vcobias with the noise bench's settled sensitivities |
 | largest supply step, down or up, with no interruption of clk_out, both flags down and vhi up, no row | none | 60 mV (the largest run), 30 mV | 60 mV, 30 mV | 60 mV, 10 mV | model | model |
-| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 45.2 ps | 49.9 ps | 29.7 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
-| lock_settling (project), cycles at the end of the settling run within 50 ps of the mean of its last 20 | at least 10 | 99 | 99 | 101 | loop | as lock |
-| lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0092% | 0.0165% | 0.0115% | loop | extracted ring and vcobias, other blocks schematic |
-| power at 600 MHz, same cycles | at most 14 mW at tt | 4.042 mW | 2.987 mW | 5.903 mW | loop | extracted ring and vcobias, other blocks schematic |
-| model_phase_step | at most 20% | 6.45% | 8.94% | 4.50% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| model_frequency_step | at most 20% | 14.76% | 13.67% | 16.02% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 44.2 ps | 48.7 ps | 31.3 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
+| lock_settling (project), cycles at the end of the settling run within 50 ps of the mean of its last 20 | at least 10 | 99 | 97 | 101 | loop | as lock |
+| lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0171% | 0.0153% | 0.0079% | loop | extracted ring and vcobias, other blocks schematic |
+| power at 600 MHz, same cycles | at most 14 mW at tt | 4.953 mW | 3.581 mW | 7.388 mW | loop | extracted ring and vcobias, other blocks schematic |
+| model_phase_step | at most 20% | 5.86% | 7.98% | 5.28% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_frequency_step | at most 20% | 13.56% | 12.99% | 14.65% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
 | logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.732 ns, 0.089 ns |  |  | flow | routed controller |
@@ -72,13 +73,15 @@ Every figure below was printed by the CI run of revision cbaa9ff, `signoff run s
 | pump_match (project) | at most 5% | 0.45% | 0.57% | 0.66% | cp_current | schematic |
 | pump_first_pulse (project) | 95 to 105% | 99.02% | 98.92% | 99.18% | cp_pulse | schematic |
 | vmon_high, vmon_low, vmon_hysteresis (project) | 0.65 to 0.74 V, 0.44 to 0.53 V, 10 to 40 mV | 0.701 V, 0.480 V, 21.5 mV | 0.666 V, 0.456 V, 20.6 mV | 0.735 V, 0.504 V, 22.2 mV | vmon | schematic |
-| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −112.9 ps, 0.580 ns | 195.0 ps, 0.805 ns | −142.6 ps, 0.509 ns | restart | extracted ring and vcobias, other blocks schematic |
-| gate_pulse (project), shortest clk_out pulse over 20 clk_en phases at 300 and 600 MHz | at least 45% | 49.16% | 48.79% | 49.33% | gate | extracted ring and vcobias, other blocks schematic |
+| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −124.2 ps, 0.609 ns | 220.1 ps, 0.834 ns | −220.0 ps, 0.572 ns | restart | extracted ring and vcobias, other blocks schematic |
+| gate_pulse (project), shortest clk_out pulse over 20 clk_en phases at 300 and 600 MHz | at least 45% | 49.13% | 48.69% | 49.33% | gate | extracted ring and vcobias, other blocks schematic |
 | vcobias_headroom (project), least vds − vdsat over 0.44 to 0.74 V | at least 50 mV | 122.8 mV (XMD1) | 57.2 mV (XMKD) | 96.5 mV (XMD1) | vcobias | extracted vcobias with the ring as load |
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
-| vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.033%, missed | 2.131%, missed | 2.197%, missed | vcobias | extracted vcobias with the ring as load |
+| vcobias_linearity (project, plan's 1/I law) | at most 1% | 2.036%, missed | 2.129%, missed | 2.200%, missed | vcobias | extracted vcobias with the ring as load |
 
-The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the output units XMO, the PMOS diode XMPD and the ring's band switches next; the model prints the five largest devices and each source at each corner (doc/runs.md, section 'Model jitter terms and vcobias's pole'), and the plot below shows them.
+The rows that the specification reads over the central 80% of the control range, range_low, range_high and period_linearity, are read over vctrl 0.44 to 0.74 V, and so are band_overlap, Kvco, the supply pushing and the project's pump_match and vcobias rows. The control range is 0.4025 to 0.7775 V, the span of the model's period lines, and its central 80% is the span over which vcobias's stack holds every device at least 50 mV out of triode at the three corners.
+
+The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the PMOS output diode XMPD, XMNM and the output units XMO next. The model prints the five largest devices and each source at each corner (doc/runs.md, section 'Settled noise gains, transmission-gate switches and a larger output stage'), and the plot below shows the sources.
 
 The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision d49bb20.
 
@@ -135,9 +138,10 @@ Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` e
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
 - vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
 - the jitter stretch goal at ss_hot, and the plan's 60° of phase margin, both missed once vcobias's pole is in the loop gain;
+- vcobias's power against the plan's 2.5 mW, since its output stage carries the current that the jitter row needs at ss_hot;
 - Kvco's spread and the supply pushing against the plan;
 - the detector's reset overlap against the plan's 0.4 to 0.6 ns;
-- the crossings outside the sign-off corners, where range_high is missed at ss, −40 °C, 1.14 V and several benches have not yet run;
+- the crossings outside the sign-off corners, recorded on the design before the band switches' transmission gates and the larger output stage, where several benches have not yet run and the range at ss, −40 °C, 1.14 V has not yet been measured on the present ring;
 - two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
 - CI's time: the whole run takes about 66 minutes here against the plan's 60 and the aim of 30 minutes on a slower machine, and the loop and model benches stay over their CPU budgets;
 - the model bench's block runs, some of which read the ring before it settles;

@@ -37,10 +37,10 @@ standby_req ►│                                                              
 | biasref | beta-multiplier reference, 10 µA to the pump, and vmid = vdd/2 |
 | pfd | tri-state phase-frequency detector of kit flip-flops, held in reset while cp_en is low, with a lock-window flip-flop that sets late |
 | cp | 25 µA charge pump with a hold buffer and a preset switch to vmid |
-| lpf | 12.5 kΩ in series with 40 pF, and 0.7 pF across, on rppd and cap_cmim |
+| lpf | 7.5 kΩ of rppd in series with 60 pF of cap_cmim, and 0.7 pF across |
 | vcobias | reciprocal-current bias, vctrl to vbp and vbn |
 | ring | five current-starved stages, 7 fixed and 31 switched half-unit legs each (band[4:0]), stopped and started by ring_en |
-| vmon | two comparators on vctrl, vhi above about 0.80 V and vlo below about 0.40 V |
+| vmon | two comparators on vctrl, vhi above 0.583 of vdd and vlo below 0.40 of vdd (0.70 and 0.48 V at 1.2 V), with about 20 mV of hysteresis |
 | divider | TSPC counter dividing the ring by ndiv (6 to 12), started by div_sync |
 | outbuf | tap inverters, the kit's clock gate sg13g2_lgcp_1 and the output driver |
 | rintile_ctrl | controller (doc/controller.md) |
@@ -125,10 +125,11 @@ Writes take effect on the rising edge of ref_clk with reg_we high. Reads are com
 | 0x0 | CONTROL | read and write | 0: recalibrate (write 1 to start, reads 0). 1: standby, ORed with standby_req. | 0x00 |
 | 0x1 | STATUS | read | 0: lock. 1: ready. 2: cal_err. 3: parked in standby. 4: searching (band search or lock trial). 5: vhi. 6: vlo. 7: refused, the accepted request names an invalid level. | 0x00 |
 | 0x2 | LEVEL | read | 2..0: level in force. 3: no level in force. 6..4: accepted level request. | 0x00 |
-| 0x3 | LOCKCFG | read and write | 3..0: late cycles in 16 that drop lock (0 keeps lock low). 5..4: edge tolerance t, lock needs 16 − t to 16 + t divider edges in 16 cycles. | 0x14 |
+| 0x3 | LOCKCFG | read and write | 3..0: late cycles in 16 that drop lock. A write of 0 is stored as 1, since 0 would drop lock on every cycle. 5..4: edge tolerance t, lock needs 16 − t to 16 + t divider edges in 16 cycles. | 0x14 |
+| 0x4 | ENDS | read | 6..0: level L is held at band 0 or 31 by band tracking. Cleared by a search of that level or a recalibration. | 0x00 |
 | 0x8 + L | BAND L, L = 0 to 6 | read | 7: level valid. 4..0: band code. | 0x00 |
 
-vhi and vlo in STATUS are the synchronised flags. A recalibration clears the band table, ready and cal_err, and presets vctrl to vmid for 256 cycles before the search.
+vhi and vlo in STATUS are the synchronised flags. A recalibration clears the band table, ENDS, ready and cal_err, and presets vctrl to vmid for 256 cycles before the search.
 
 ## Electrical characteristics
 

@@ -32,4 +32,4 @@ Attempt 2, with the output stage at 1.5 times its current: XMO at 68 units, XMND
 
 Drawn and extracted, attempt 3 moved the restart skew at tt and ss_hot by 105 to 200 ps late (the restart bench at ss_hot with each change alone put 140 to 190 ps of it on the switches and about 10 ps on the output stage). Most likely the group nets, now held firmly, no longer move as the ring starts, so its first cycles no longer run fast. No run saved the nets to show it. The model's first pulse after a restart at ss_hot then lasted 1.041 ns, over its 1 ns. Two inverters at 0.2 µm in refbuf's ref_clk chain move the retime clock's lead over ref_clk from 87, 123 and 61 ps to 190, 266 and 137 ps at tt, ss_hot and ff_cold, which centres the skew again.
 
-Its figures on the drawn and extracted ring and vcobias are in doc/runs.md, section 'Transmission-gate switches and a larger output stage', and the CI run's in the README's Results.
+Its figures on the drawn and extracted ring and vcobias are in doc/runs.md, section 'Settled noise gains, transmission-gate switches and a larger output stage', and the CI run's in the README's Results.

@@ -28,7 +28,7 @@ A copy of vcobias with the replica's output device XMOR at 3.6 µm in place of 1
 | ss_hot | 31, 0.599 V, 194 %/V, 591 MHz/V | 31, 0.703 V, 157 %/V, 763 MHz/V |
 | ff_cold | 9, 0.643 V, 151 %/V, 332 MHz/V | 11, 0.658 V, 151 %/V, 343 MHz/V |
 
-The pushing falls by 17 to 19% at tt and ss_hot and not at all at ff_cold. The output current drops with the smaller headroom, so 600 MHz moves to 0.70 to 0.73 V on the same band, and Kvco rises to 534 and 763 MHz/V, further from the plan's window; at ss_hot, band 31 would leave little of the control range above 600 MHz. A replica that tracks the supply harder buys its pushing with the output stage's headroom, and so with Kvco and range, because x and V0 − x share the same supply.
+The pushing falls by 17 to 19% at tt and ss_hot and not at all at ff_cold. The output current drops with the smaller headroom, so 600 MHz moves to 0.70 to 0.73 V on the same band, and Kvco rises to 534 and 763 MHz/V, further from the plan's window; at ss_hot, band 31 would leave little of the central 80% of the control range above 600 MHz. A replica that tracks the supply harder buys its pushing with the output stage's headroom, and so with Kvco and range, because x and V0 − x share the same supply.
 
 ## Attempt 3: converter current from the beta multiplier
 
