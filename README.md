@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418 and 36b48bb'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL; in the CI run of revision fa9c418, on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk, and the CI run of revision 44eea62, which changes only time-outs, a bench's niceness and documents, printed the same figure for every row. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL. Unniced since, in the CI run of revision 44eea62 on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, as in the CI run of revision fa9c418. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The rows that the specification reads over the central 80% of the control range,
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the PMOS output diode XMPD, XMNM and the output units XMO next. The model prints the five largest devices and each source at each corner (doc/runs.md, section 'Settled noise gains, transmission-gate switches and a larger output stage'), and the plot below shows the sources.
 
-The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision d49bb20.
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision 36b48bb.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -133,7 +133,7 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught; in the CI run of revision 36b48bb its range bench, then niced, was stopped at its time-out at two corners), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
 
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
 - vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
@@ -143,8 +143,9 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - the detector's reset overlap against the plan's 0.4 to 0.6 ns;
 - the crossings outside the sign-off corners, recorded on the design before the band switches' transmission gates and the larger output stage, where several benches have not yet run and the range at ss, −40 °C, 1.14 V has not yet been measured on the present ring;
 - two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
-- CI's time: the whole run takes about 66 minutes here against the plan's 60 and the aim of 30 minutes on a slower machine, and the loop and model benches stay over their CPU budgets;
-- the model bench's block runs, some of which read the ring before it settles;
+- CI's time: on the present design the whole run took 85 to 131 minutes here (117 in the last, of revision 44eea62), on a host whose speed varies up to twice from run to run, against the plan's 60 and the aim of 30 minutes on a slower machine, and the loop and model benches stay over their CPU budgets;
+- the model bench's block runs, some of which read the ring before it settles, and the vco bench's staircase, read before the ring and its bias settle;
+- the band group nets at cold, whose transmission gates have not yet been run at ss, −40 °C, 1.14 V;
 - pump steering after a band move up, which needs a new control of the pump (the row is met without it);
 - the datasheet, which still holds the release run of revision 0eef26b.
 

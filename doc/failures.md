@@ -171,3 +171,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - The model build failed at the link once a constant table was in the RTL, because Verilator's CMake file list left out the constant pool that its table optimisation writes. Fix: the model's Verilator run turns that optimisation off (-fno-table).
 - The logic bench's new check that clk_en rises only with lock first fired in every case at the end of calibration. Cause: the bench's record of the last lock state was reset by a request between two edges, so a lock that rose just before the request was not seen as rising. Fix: the check keeps its own record of lock at each edge.
 - The first steering of the pump after a band move down took its cycles from the active level's move alone, 90/(7 + b). At ff_cold the change from level 1 to level 0 then took 2.08 µs (model) against 2 µs: level 0 sat at band 0, its rescaled code stayed there, and the pump raised vctrl by about 120 mV for a band step that was never made. Fix: the cycles come from the started level's own codes before and after the rescale, none when its code stays (doc/runs.md, section 'Pump steering after a band move down').
+
+## sign-off time-outs
+
+- In the CI run of revision 36b48bb, on a host where the same decks cost up to twice their CPU of an earlier run, the drawn block's range bench was stopped at its 30-minute time-out at tt and ff_cold, and rintile_vco ended SIGNOFF FAIL. Cause: the bench ran niced by 10 beside rintile's loop, model and flow commands, which hold the 8 cores for their first 70 minutes, and got about 70 s of CPU a band in 21 to 23 minutes. Fix: the bench runs unniced; rintile's vco and logic benches, which ended at 29.1 and 28.3 of their 30 minutes, have 60, the model and loop 100 and the flow 90 (signoff/pending, ci_time).

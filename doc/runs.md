@@ -188,6 +188,34 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62
+
+Each run was `.ci/run` on a clean clone beside the project's shared folder, with an empty HOME, on 8 cores with nothing else running but, where a line says so, a small job niced by 19. fa9c418 is the present design: the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. ddb2159 and 36b48bb change only the time-outs of signoff/rintile.toml, and 44eea62 the time-outs and the niceness of the drawn block's range bench, besides documents and comments. The same deck costs up to twice as much CPU from one run to the next on this host: the loop's three runs took 11 657 s in the run of fa9c418 and 17 265 s in that of 36b48bb.
+
+The run of fa9c418 took 5111 s (85 min) and exited 2. rintile_vco ended SIGNOFF PASS (range_low and range_high 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot, 255.78 and 1536.46 MHz at ff_cold). rintile ended SIGNOFF FAIL only because the model's three plain runs were stopped at their 40-minute time-out, so jitter, jitter_stretch, relock, level_change and noise_gain_match had no figure; every other row had the figure that the run of 36b48bb gives below, vcobias_linearity open and listed, and the faults were caught 3 of 3. The loop ended at 42 to 47 minutes and the flow at 40.7 of its 45. ngspice CPU: loop 3899, 3535 and 4223 s at tt, ss_hot and ff_cold; vco 1405, 1231 and 1711 s; the model's 125 °C runs 1540 and 1493 s.
+
+The run of ddb2159, with 55 minutes for the model and the flow, was stopped by hand at about 86 minutes, after the model's plain runs at tt and ff_cold had been stopped at 55 minutes (ss_hot ended at 53.7); the loop ended at 51 to 57 minutes and the flow at 46.
+
+36b48bb gave the model and loop 80 minutes and the flow 70. Its landing run passed in 4340 s; no figure of that run is kept here. Its run here, with the plots' virtual environment being installed beside it, niced by 19, for about its first hour, took 7827 s (130.5 min) and exited 2. 162 and 40 unit tests passed. rintile ended SIGNOFF OPEN: spec passed 41 of 42 items in 7015 s, vcobias_linearity open and listed, and the faults check caught 3 of 3 in 585 s, the lock-window fault on lock_window_lead, the filter fault on loop_bandwidth and the logic fault on logic_bench. rintile_vco ended SIGNOFF FAIL: its range bench, niced by 10 beside rintile's first phase, took 21 to 23 minutes for band 0 at each corner on about 70 s of CPU, and was stopped at its 30-minute time-out at tt and ff_cold; ss_hot gave 116.38 and 814.15 MHz. Every figure of rintile's rows is in the README's Results. The figures kept from the run of fa9c418, every row's but those of pfd_late, the pump and vmon, are the same in both runs. ngspice CPU was 52 465 s for rintile:
+
+| bench | commands | ngspice CPU (s) | by corner or fault (s) | longest command (min) | time-out (min) |
+|---|---|---|---|---|---|
+| loop | 3 | 17 265 | tt 5807, ss_hot 5299, ff_cold 6159 | 69.8 | 80 |
+| model | 5 | 12 305 | tt 2626, ss_hot 2367, ff_cold 2788, tt at 125 °C 2405, ff_cold at 125 °C 2118 | 70.4 | 80 |
+| vco | 3 | 7044 | tt 2244, ss_hot 1924, ff_cold 2876 | 29.1 | 30 |
+| pfdcp | 63 | 4615 | tt 86 and samples 1571, ss_hot 89 and 1185, ff_cold 91 and 1592 | 2.2 | 30 |
+| duty | 60 | 3229 | samples at tt 906, ss_hot 1044, ff_cold 1279 | 2.3 | 30 |
+| plant | 3 | 1825 | tt 606, ss_hot 526, ff_cold 693 | 8.4 | 30 |
+| restart | 3 | 1596 | tt 567, ss_hot 532, ff_cold 496 | 8.0 | 30 |
+| gate | 3 | 1345 | tt 445, ss_hot 385, ff_cold 514 | 12.0 | 30 |
+| pfd_late, cp_pulse, logic, vmon, vcobias, cp_current, reset | 15 | 928 | pfd_late 612, cp_pulse 192, logic 95, the rest 29 | 28.3 (logic) | 30 |
+| faults | 7 | 2312 | filter_resistor_decade 1637, short_lock_window 606, pump_release_early 69 | 5.3 | 30 |
+| flow | 1 | | | 62.7 | 70 |
+
+The drawn block's range bench's runs that ended, band 0 at each corner and band 31 at ss_hot, used 292 s of CPU; the two stopped runs left no CPU record. The loop, model and flow started together and held the cores for the first 70 minutes; the model's 125 °C runs started at 28 and 63 minutes, as places came free; vco, duty and pfdcp ran from 64 to 105 minutes, the project's rows from 103 to 117, and the faults from 117 to 127 minutes.
+
+44eea62 runs the drawn block's range bench unniced and gives rintile's vco and logic benches 60 minutes, the model and loop 100 and the flow 90. Its run here took 7007 s (116.8 min) and exited 0, with nothing else running. 162 and 40 unit tests passed. rintile_vco ended SIGNOFF PASS, its range bench done 4.7 minutes after it started, on 443 s of CPU, with the figures of fa9c418. rintile ended SIGNOFF OPEN: spec passed 41 of 42 items in 6295 s (vcobias_linearity open and listed), every row's figure the same as in the run of 36b48bb, and the faults check caught 3 of 3 in 529 s. ngspice CPU was 47 298 s for rintile: loop 15 068 (tt 5060, ss_hot 4554, ff_cold 5454), model 11 274, vco 6582, pfdcp 4158, duty 2914, faults 2113, plant 1520, restart 1486, gate 1163, pfd_late 691, cp_pulse 217, logic 83 and the rest 31. The longest commands against their time-outs: loop 61.0 of 100 minutes, model 62.5 of 100, flow 53.2 of 90, vco 28.5 of 60 and logic 24.4 of 60. The loop, model and flow held the cores for the first 61 minutes, vco, duty and pfdcp ran from 55 to 94 minutes, the project's rows from 93 to 105, and the faults from 105 to 114.
+
 ## CI run of revision cbaa9ff
 
 `.ci/run` on a clean clone of revision cbaa9ff (8 cores, empty HOME, nothing else running) took 3962 s (66.0 min) and exited 0. 160 and 40 unit tests passed. rintile_vco ended SIGNOFF PASS with range_low and range_high alone on the drawn block (164.69 and 1081.02 MHz at tt). rintile ended SIGNOFF OPEN: spec passed 40 of 41 items in 3588 s (vcobias_linearity open and listed), and the faults check caught 3 of 3 in 268 s, the lock-window fault on lock_window_lead, the filter fault on loop_bandwidth and the logic fault on logic_bench. The ngspice CPU was 26 851 s, against 41 615 s in the run of c45a604 and the plan's 25 000 s. The loop, the flow and the model's three plain runs started together, with every bench but the loop and the flow niced (the model by 5, the rest by 10).
