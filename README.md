@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk, and the CI run of revision 44eea62, which changes only time-outs, a bench's niceness and documents, printed the same figure for every row. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL. Unniced since, in the CI run of revision 44eea62 on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, as in the CI run of revision fa9c418. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk, and the CI run of revision 44eea62, which changes only time-outs, a bench's niceness, documents, comments and one error message, printed the same figure for every row. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL. Unniced since, in the CI run of revision 44eea62 on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, as in the CI run of revision fa9c418. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|

@@ -48,4 +48,4 @@ What the window protects is the loop: a bandwidth of 1.3 to 2.6 MHz and at least
 
 ## The redesigned converter
 
-The plan's window is now 0.48 to 0.68 GHz/V, with the central 80% of the control range narrowed to what vcobias's stack holds. The ring keeps its frequency range over 0.30 V of central span where it had 0.48 V, so the gain per volt rose by about 1.6 times. The vco bench's Kvco, band and vctrl of 600 MHz at each corner (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) are in doc/runs.md, section 'Redesigned converter and re-centred ring', and the CI run's in the README's Results. The model's fit at level 6 gives 776, 795 and 603 MHz/V. The spread from ss_hot to ff_cold fell from 1.85:1 to 1.61:1, against the window's 1.42:1, and tt and ss_hot lie over 680 MHz/V. The pump current (25 µA at tt) and the filter were set from these figures: 7.5 kΩ, 60 pF and 0.7 pF hold the plan's 1.3 to 2.6 MHz and 60° at every level, corner and 125 °C run of the model and at ff, 125 °C, 1.14 V, bcs (the README's Results and the same section of doc/runs.md). Best figure: 538 to 865 MHz/V as built.
+The plan's window is now 0.48 to 0.68 GHz/V, with the central 80% of the control range narrowed to what vcobias's stack holds. The ring keeps its frequency range over 0.30 V of central span where it had 0.48 V, so the gain per volt rose by about 1.6 times. The vco bench's Kvco, band and vctrl of 600 MHz at each corner (`signoff sim` at each corner on the working design before its sign-off run: the ring and vcobias from their merged extraction, the other blocks on their schematics) are in doc/runs.md, section 'Redesigned converter and re-centred ring', and the CI run's in the README's Results. The model's fit at level 6 gives 776, 795 and 603 MHz/V. The spread from ss_hot to ff_cold fell from 1.85:1 to 1.61:1, against the window's 1.42:1, and tt and ss_hot lie over 680 MHz/V. The pump current (25 µA at tt) and the filter were set from these figures: 7.5 kΩ, 60 pF and 0.7 pF hold the plan's 1.3 to 2.6 MHz and 60° at every level, corner and 125 °C run of the model and at ff, 125 °C, 1.14 V, bcs (the README's Results and the same section of doc/runs.md). Best figure: 538 to 865 MHz/V on the ring before its transmission-gate band switches; 535 to 903 MHz/V as built, in the CI run of revision 36b48bb (the README's Results).
