@@ -16,10 +16,27 @@ temp=${SIGNOFF_TEMP:?}
 # takes four at once and the loop three.
 jobs=${BENCH_JOBS:-4}
 [[ $mode != loop ]] || jobs=${BENCH_JOBS:-3}
-# The plant bench serves the filter fault, which runs two at a time on two cores each.
-[[ $mode != plant ]] || jobs=${BENCH_JOBS:-2}
+# The plant bench serves the filter fault, and signoff runs the faults two at a time on two cores
+# each after every row, so it too takes four at once and the two faults fill the eight cores.
 reference_hz=50e6
 level=$(calc "$vdd / 2")
+
+# RELOCK ALONE
+# Away from its corner's own temperature the model bench serves the relock_125 row alone, whose
+# relock runs read no noise term. There it takes vcobias's pole from the noise bench's first runs,
+# as the plant bench does, and leaves out the rest of the noise runs, the edge runs and the model's
+# summary, level and supply runs, whose figures no row reads at that temperature. The corner's
+# temperature is the one that the locked limits file gives it. A corner that the file does not
+# name, such as a crossing run outside CI, gets the whole bench.
+corner_temp=$(awk -v name="${SIGNOFF_CORNER:?}" '
+    /^\[\[/ { in_corner = ($0 == "[[corner]]"); found = 0 }
+    in_corner && $1 == "name" && $3 == "\"" name "\"" { found = 1 }
+    in_corner && found && $1 == "temp" { print $3; exit }' "$root/signoff/rintile.limits.toml")
+relock_only=0
+if [[ $mode == model && -n $corner_temp ]]; then
+    [[ $corner_temp =~ ^-?[0-9.]+$ ]] || fail "signoff/rintile.limits.toml gives corner $SIGNOFF_CORNER the temperature '$corner_temp'"
+    awk -v a="$temp" -v b="$corner_temp" 'BEGIN { exit !(a == b) }' || relock_only=1
+fi
 
 # TASKS SIDE BY SIDE
 # task NAME COMMAND... runs in the background, at most $jobs at once; tasks_wait fails if any failed.
@@ -123,12 +140,15 @@ law_low=$vctrl_inner_low
 law_high=$vctrl_inner_high
 echo "band vctrl period_s" > band_points.txt
 bands_runs=()
-# The plant bench fits the law on four of these codes at each voltage, whose runs take about half
-# the CPU of the nine codes' runs. Its bandwidths stay within 0.7% of the nine codes' at tt and
-# ff_cold. At ss_hot the least falls 1.7% (level 6, band 28). The fit on four codes takes 1.3% of
-# it, and band 31 at 0.72 V the rest, since it reads 0.5% slow after the longer step from band 16.
+# The plant and loop benches fit the law on four of these codes at each voltage, whose runs take
+# about half the CPU of the nine codes' runs. The plant's bandwidths stay within 0.7% of the nine
+# codes' at tt and ff_cold. At ss_hot the least falls 1.7% (level 6, band 28). The fit on four codes
+# takes 1.3% of it, and band 31 at 0.72 V the rest, since it reads 0.5% slow after the longer step
+# from band 16. The loop's runs hold the preset band alone, whose line comes from its own runs, and
+# the four codes named the same preset band as the nine at every corner in the CI run of revision
+# 44eea62 (bands 16, 27 and 8 at tt, ss_hot and ff_cold).
 for vctrl in "$law_low" "$law_high"; do
-    if [[ $mode == plant ]]; then
+    if [[ $mode != model ]]; then
         bands_deck "bands_${vctrl}_slow" "$vctrl" 0 8
         bands_deck "bands_${vctrl}_fast" "$vctrl" 16 31
     else
@@ -146,7 +166,7 @@ write_deck "$root/benches/model/leak.sp" node_leak.sp "VDD=$vdd" "VCTRL=$vctrl_m
 
 # The restart runs and the model's edge noise runs, the longest tasks, start first.
 [[ $mode == plant ]] || task restart sub_bench restart restart.sh "${restart_levels[@]}"
-[[ $mode != model ]] || task edges sub_bench edges edges.sh
+[[ $mode != model ]] || (( relock_only )) || task edges sub_bench edges edges.sh
 for run in "${bands_runs[@]}"; do
     task "$run" run_spice "$run" "$run.txt"
 done
@@ -224,7 +244,11 @@ if (( settle_only )); then
 fi
 
 if [[ $mode == model ]]; then
-    task noise sub_bench noise noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz"
+    if (( relock_only )); then
+        task pole sub_bench pole noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz" pole
+    else
+        task noise sub_bench noise noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz"
+    fi
     fixed_deck fixed_cold "$band_600" "$vctrl_mid" "$vdd" -40
     fixed_deck fixed_hot "$band_600" "$vctrl_mid" "$vdd" 125
     fixed_deck fixed_low "$band_600" "$vctrl_mid" "$(calc "$vdd - 0.03")" "$temp"
@@ -239,7 +263,8 @@ if [[ $mode == model ]]; then
 fi
 
 # VCOBIAS POLE
-# The plant bench takes the loop gain's vcobias pole from the noise bench's first runs alone.
+# The plant bench and the model's relock runs take the loop gain's vcobias pole from the noise
+# bench's first runs alone; the relock runs start it beside their drift and pushing runs.
 if [[ $mode == plant ]]; then
     task pole sub_bench pole noise.sh "$band_600" "$vctrl_600" "$kvco_600_hz" pole
     tasks_wait
@@ -305,12 +330,12 @@ extracted=$(awk '/^\* [a-z_]+, extracted/ { sub(/,$/, "", $2); printf "%s%s", (n
         echo "vmon.low_v $(value low_fall_v vmon.out)"
         echo "vmon.hysteresis_v $(calc "$(value hysteresis_mv vmon.out) * 1e-3")"
     fi
-    if [[ $mode == model ]]; then
+    if [[ $mode == model ]] && (( ! relock_only )); then
         [[ -s noise/plant_noise.txt ]] || fail "the noise run wrote no plant_noise.txt"
         [[ -s edges/plant_edges.txt ]] || fail "the edge run wrote no plant_edges.txt"
         cat noise/plant_noise.txt edges/plant_edges.txt
     fi
-    if [[ $mode == plant ]]; then
+    if [[ $mode == plant ]] || (( relock_only )); then
         [[ -s pole/plant_pole.txt ]] || fail "the pole run wrote no plant_pole.txt"
         cat pole/plant_pole.txt
     fi
@@ -320,12 +345,22 @@ echo "preset_band = $band_600"
 echo "preset_vctrl_v = $vctrl_600"
 echo "preset line: band $band_600 reaches 600 MHz at $vctrl_600 V with Kvco $kvco_600 MHz/V"
 
+# RESTART AND PUMP ROWS
+# The model's restart runs cover levels 0 to 6 and its pump-pulse run is the pump_first_pulse
+# bench's, so the restart and pump_first_pulse rows read them here rather than from benches of
+# their own that would repeat the same runs at each corner.
+if [[ $mode == model ]]; then
+    echo "restart_skew_ps = $(value skew_ps restart.out)"
+    echo "restart_first_pulse_ns = $(value first_pulse_ns restart.out)"
+    echo "pump_first_ratio_pct = $(value first_ratio_pct cp_pulse.out)"
+fi
+
 # NOISE GAINS
 # The noise and pole runs weight vcobias's small-signal gains by the ring's sensitivities to vbp,
 # vbn and the group nets. Their sum from vctrl is held to the line's Kvco.
 if [[ $mode != loop ]]; then
     gain_out=noise.out
-    [[ $mode != plant ]] || gain_out=pole.out
+    [[ $mode != plant ]] && (( ! relock_only )) || gain_out=pole.out
     gain_error=$(value gain_error_pct "$gain_out")
     echo "noise gains: summed from vctrl $(value vctrl_gain_mhz_per_v "$gain_out") MHz/V against Kvco $(value kvco_mhz_per_v "$gain_out") MHz/V, ${gain_error}%"
     awk -v e="$gain_error" 'BEGIN { printf "noise_gain_error_pct = %.2f\n", (e < 0 ? -e : e) }'
@@ -337,6 +372,12 @@ fi
 if [[ $mode == plant ]]; then
     "$rtmodel" loop plant.txt > loop.out || fail "rtmodel loop failed"
     cat loop.out
+    exit 0
+fi
+if (( relock_only )); then
+    echo "model at $temp C, away from corner $SIGNOFF_CORNER's $corner_temp C: relock alone, without the noise and edge runs"
+    "$rtmodel" relock plant.txt > relock.out || fail "rtmodel relock failed"
+    cat relock.out
     exit 0
 fi
 if [[ $mode == model ]]; then

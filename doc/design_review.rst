@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - blocker
      - ring_en and div_sync retimed by kit flip-flops clocked by ref_clk, the reference through a matching flip-flop, detector released on the following falling edge, skew under 0.4 ns and fitted into the model.
      - a restart bench at each corner; model relock at 125 °C at every level
-     - yes: divider moved to stage 3, restart bench at each corner in CI with every level, the model's relock at 125 °C from the fitted skew
+     - yes: divider moved to stage 3, restart runs (benches/restart.sh, run by the model bench) at each corner in CI with every level, the model's relock at 125 °C from the fitted skew
    * - R4
      - Measured only at vmid, a level just out of reach gives the same search trace as one just within reach.
      - major
@@ -143,13 +143,13 @@ The plan was reviewed against the specification before design work, by reviewers
      - With the I0 sources fingered the stack of sink, follower, pair and I0 source leaves about 0.36 V of input at one corner, less over the corners, and the bias gave 7.8 to 9.5 ps of the jitter estimate, which only a converter at three times its current brought under 9 ps.
      - blocker
      - The central 80% of the control range is as wide as the stack holds with 50 mV on every device at every corner, 0.44 to 0.74 V, and the pump range, vmon's thresholds and the filter follow it. I0 runs at about four times the first cut in 10 µm fingers and the output stage at 68 units; vcobias draws 3.25 mW at tt against its 2.5 mW budget (signoff/pending, vcobias_power).
-     - the vcobias bench's headroom and droop rows; the jitter rows at every corner and the model bench's 125 °C runs; the model's print of the bias's five largest devices
+     - the vcobias bench's headroom and droop rows; the jitter rows at every corner, ss_hot at 125 °C among them (the model bench's runs of tt and ff_cold at 125 °C serve relock_125 alone and give no jitter estimate); the model's print of the bias's five largest devices
      - yes: vcobias and model benches in CI
    * - R18
      - ck_ref passed a flip-flop and ck_fb only a buffer, so with the ports aligned the reference reached its detector flip-flop 95 to 189 ps late, up and dn differed by about 0.1 ns, and the lock and static-phase-error rows, read inside the detector, hid that offset.
      - major
      - The feedback reaches its detector flip-flop through a copy of the reference's launch flip-flop and its clear, the up gate pair's PMOS is doubled so up and dn pulses match, and every phase error is read at ref_clk and fb_clk.
-     - the pfd_late bench's width_difference_ps with the row pump_width_match (20 ps) at every corner; static_phase_error (pfdcp, 20 samples) and the loop bench's lock rows read at the ports; the restart bench
+     - the pfd_late bench's width_difference_ps with the row pump_width_match (20 ps) at every corner; static_phase_error (pfdcp, 20 samples) and the loop bench's lock rows read at the ports; the restart runs (benches/restart.sh, in the model bench)
      - yes: all in CI
    * - R19
      - Band tracking rescaled the other levels from their already rounded codes, so a level with 7 + c under half of 7 + b never moved and others overshot, and the warm-up case used the typical drift, which never raised a flag.
@@ -196,9 +196,9 @@ The plan was reviewed against the specification before design work, by reviewers
    * - R27
      - The feedback's matching flip-flop moves the restart skew by its clock-to-Q, to about +339 ps at ss_hot with a first pulse of about 1.08 ns.
      - major
-     - ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf that leads ref_clk by 137 to 266 ps over the corners and tracks gate delay; the restart bench at ss, −40 °C, 1.14 V, wcs gets its operating point by noopiter.
-     - the restart bench's restart_skew and restart_first_pulse rows at every corner in CI; the same bench at the four crossings (doc/runs.md)
-     - yes: restart bench in CI; crossings run once outside CI
+     - ring_en and div_sync are retimed on retime_clk, from a Schmitt copy in refbuf that leads ref_clk by 137 to 266 ps over the corners and tracks gate delay; the restart deck at ss, −40 °C, 1.14 V, wcs gets its operating point by noopiter.
+     - the restart runs' restart_skew and restart_first_pulse rows at every corner in CI, printed by the model bench, which runs benches/restart.sh over every level; the same script at the four crossings (doc/runs.md)
+     - yes: restart runs in CI; crossings run once outside CI
    * - R28
      - clk_en comes from the reference domain straight to the clock gate's latch, and falls while the ring is off frequency, so its edge can meet the latch as it closes.
      - major

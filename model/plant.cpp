@@ -228,7 +228,8 @@ Plant read_plant(const std::string &path, PlantKeys keys) {
 
     // NOISE
     if (keys != PlantKeys::all && !reader.has("noise.ring.a2")) {
-        if (loop_only) plant.bias_pole_hz = reader.number("vcobias.pole_hz", positive);
+        // The relock runs' operating points need the pole that the loop analysis needs.
+        if (loop_only || reader.has("vcobias.pole_hz")) plant.bias_pole_hz = reader.number("vcobias.pole_hz", positive);
         reader.refuse_unused();
         return plant;
     }

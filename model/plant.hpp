@@ -77,9 +77,10 @@ struct Plant {
     double level_hz(int level) const { return (lowest_ndiv + level) * reference_hz; }
 };
 
-// Keys a plant must hold. Runs without noise (the step run) may leave the noise keys and
-// vcobias.pole_hz out. The loop analysis needs the band lines, the pump lines, the filter, vmid_v
-// and vcobias.pole_hz, and reads every other group of keys only where the file gives it.
+// Keys a plant must hold. Runs without noise (the step and relock runs) may leave the noise keys
+// and vcobias.pole_hz out, and read the pole where it is given. The loop analysis needs the band
+// lines, the pump lines, the filter, vmid_v and vcobias.pole_hz, and reads every other group of
+// keys only where the file gives it.
 enum class PlantKeys { all, without_noise, loop };
 
 // Throws std::runtime_error naming the file, the line or the missing key. Every plant may leave

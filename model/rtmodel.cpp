@@ -211,9 +211,10 @@ const char *flag_name(Flag flag) { return flag == Flag::high ? "vhi up" : flag =
 
 // The relock and level-change figures are the worst of runs with no flag and with a band move
 // pending each way.
+// The relock runs hold no noise source, so their plant may leave the noise keys out.
 int relock(const Arguments &arguments) {
     expect_positional(arguments, 1, "relock");
-    Plant plant = read_plant(arguments.positional[0]);
+    Plant plant = read_plant(arguments.positional[0], false);
     Bench bench(plant);
     if (int status = calibrated(bench)) return status;
     double worst = 0;

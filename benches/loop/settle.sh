@@ -9,7 +9,12 @@ bench_init settle
 (( $# == 6 )) || fail "usage: settle.sh BAND VCTRL P0 P1 CKQ_NS SKEW_PS"
 band=$1 vctrl=$2 p0=$3 p1=$4 ckq_ns=$5 skew_ps=$6
 level=$(calc "$vdd / 2")
-cycles=150
+# 100 cycles, 2 us, for two thirds of the CPU of 150. Over 150 cycles the error last left 50 ps
+# of its final mean at 0.99 to 1.07 us at the three corners and ended at 31 to 49 ps (CI run of
+# revision 36b48bb). The loop's slow tail still moves it after that. At tt (make
+# loop-behavioural) 100 cycles ended at 53.0 ps with 51 cycles under 50 ps, and 80 cycles at
+# 73.3 ps with 34, still falling by about 5 ps every 100 ns at 1.6 us.
+cycles=100
 limit_ps=50
 phase_error_s=2.5e-9
 first_edge_s=10e-9

@@ -83,7 +83,7 @@ The rows that the specification reads over the central 80% of the control range,
 
 The jitter figures are estimates from the ring's impulse sensitivity function and the .noise of its devices, vcobias, vmid, the pump, the filter resistor and the edge paths (refbuf, the detector's launch flip-flops, the divider and outbuf), shaped by the loop with vcobias's pole and integrated from 10 kHz to 25 MHz. They are not a noise simulation of the oscillating loop. The bias source (vcobias with the band switches) gives most of each figure, led at every corner by the NMOS output diode XMND, with the I0 diode XMBD, the PMOS output diode XMPD, XMNM and the output units XMO next. The model prints the five largest devices and each source at each corner (doc/runs.md, section 'Settled noise gains, transmission-gate switches and a larger output stage'), and the plot below shows the sources.
 
-The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 150 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision 36b48bb.
+The loop bench measures the blocks at its corner, fits the model, and runs two transistor loops side by side from the presets that the fit gives (band and vctrl for 600 MHz, N = 12), with every phase error read at ref_clk and fb_clk, the detector's ports. The phase-step run starts in lock and takes a 2.5 ns step at 0.5 µs, and the frequency-step run a 0.5% reference step at 0.2 µs; each is followed for 0.5 µs and compared with the model. The lock rows take the specification's two-run form. The settling run, beside them, holds the ring, vcobias and divider behavioural, fitted by the bench's own block runs, and refbuf, pfd, cp, lpf, biasref and vmon on transistors; it starts from the presets 2.5 ns off and runs 100 reference cycles, and gives the lock error over its last 20 cycles and the row lock_settling (cycles under 50 ps at its end). The model bench runs the restart bench's script over levels 0 to 6 and the pump-pulse bench's script at each corner, and prints the restart and pump_first_pulse rows from them. At 125 °C, where it serves relock_125 alone, it runs the block fits, vcobias's pole and the relock runs, and leaves out the noise and edge runs and the model's jitter, level-change and supply-step runs. The phase-step run's last 20 reference cycles before its step give the output frequency, the power (the IP's supply, not the clock-root load), the edge count and, after the step, the sign of the correction. doc/runs.md holds the runs made outside the sign-off run and the wall times, and the plots below were made by the commands of `make plots-from-run` from the tt runs of the CI run of revision 36b48bb.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
