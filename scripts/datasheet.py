@@ -544,15 +544,25 @@ def model_runs(config, values, report_dir):
         same_run(config, values, "model", corner["name"], {}, runs[corner["name"]]["figures"],
                  runs[corner["name"]]["path"])
 
-    # runs at other conditions, for rows judged there
+    # Runs at other conditions, for the rows judged there at those rows' corners. The bench runs only
+    # what those rows read there (the relock runs), so only their printed figures are taken.
     conditions = []
+    corner_names = [corner["name"] for corner in config["corners"]]
     for spec in config["specs"]:
-        if spec["figure"].startswith("model.") and spec.get("at") and spec["at"] not in conditions:
-            conditions.append(spec["at"])
-    for at in conditions:
+        if not spec["figure"].startswith("model.") or not spec.get("at"):
+            continue
+        held = [entry for entry in conditions if entry[0] == spec["at"]]
+        if not held:
+            held = [(spec["at"], [])]
+            conditions.append(held[0])
+        held[0][1].extend(name for name in spec.get("corners", corner_names) if name not in held[0][1])
+    for at, held in conditions:
         for corner in config["corners"]:
+            if corner["name"] not in held:
+                continue
             folder = bench_folder(report_dir, "model", folder_name(corner["name"], at))
-            run = model_run(folder, corner["name"], at.get("temp", corner["temp"]), at.get("vdd", corner["vdd"]))
+            path = folder / "command.log"
+            run = {"figures": printed(path), "path": path}
             same_run(config, values, "model", corner["name"], at, run["figures"], run["path"])
             extra.setdefault(at_key(at), []).append((corner, run))
     return runs, extra
@@ -593,25 +603,9 @@ def levels_part(config, runs, extra, view, revision):
                   rows)
 
     for key, entries in extra.items():
-        ranges, repeated = [], []
-        for corner, run in entries:
-            own = all(str(corner.get(name)) == value for name, value in key)
-            if own and run["levels"] == runs[corner["name"]]["levels"]:
-                repeated.append(corner["name"])
-                continue
-            bandwidths = [entry["bandwidth"] for entry in run["levels"].values()]
-            margins = [entry["margin"] for entry in run["levels"].values()]
-            ranges.append(f"{fixed(min(bandwidths), 2)} to {fixed(max(bandwidths), 2)} MHz and "
-                          f"{fixed(min(margins), 1)}° to {fixed(max(margins), 1)}° at {corner['name']}")
-        text = (f"The model bench also runs each corner at {condition_text(key)} for the {rows_at(config, key)}, "
-                "and those runs are kept out of the table.")
-        if ranges:
-            joined = ranges[0] if len(ranges) == 1 else ", ".join(ranges[:-1]) + ", and " + ranges[-1]
-            text += f" Their bandwidth and phase margin over the levels are {joined}."
-        if repeated:
-            text += (f" {names(repeated)} {'is' if len(repeated) == 1 else 'are'} already at "
-                     f"{condition_text(key)} and {'gives' if len(repeated) == 1 else 'give'} the table's figures.")
-        part += ["", text]
+        held = names([corner["name"] for corner, _ in entries])
+        part += ["", f"The model bench also runs {held} at {condition_text(key)} for the {rows_at(config, key)} "
+                     "alone, without the loop analysis, and those runs are kept out of the table."]
     return part
 
 

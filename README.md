@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision 36b48bb, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62'). That revision has the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk, and the CI run of revision 44eea62, which changes only time-outs, a bench's niceness, documents, comments and one error message, printed the same figure for every row. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias. In that run it gave range_low and range_high of 116.38 and 814.15 MHz at ss_hot, the same as rintile's, and stopped at tt and ff_cold at its 30-minute time-out, so it ended SIGNOFF FAIL. Unniced since, in the CI run of revision 44eea62 on the same circuits, it ended SIGNOFF PASS with 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, as in the CI run of revision fa9c418. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision 9858230, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI run of revision 9858230'). Its circuits are those of revision 36b48bb: the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. Against the CI run of revision 44eea62 on the same circuits only the lock and lock_settling rows moved, since the settling run now ends after 100 reference cycles rather than 150 (44.2, 48.7 and 31.3 ps and 99, 97 and 101 cycles at 150). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias; in the same CI run it ended SIGNOFF PASS with range_low and range_high of 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, rintile's figures. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -50,15 +50,14 @@ Every figure below was printed by the CI run of revision 36b48bb, `signoff run s
 | reference_spur (stretch) | at most −35 dBc | −74.4 dBc | −77.5 dBc | −77.4 dBc | pfdcp | as static_phase_error |
 | jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 8.79 ps | 11.39 ps | 7.18 ps | model | model |
 | jitter_stretch (estimate) | at most 9 ps | 8.79 ps, met | 11.39 ps, missed | 7.18 ps, met | model | model |
-| jitter in the 125 °C runs (estimate), no row | | 9.50 ps | as ss_hot | 8.47 ps | model | model |
 | relock after 20 µs of standby at 125 °C, worst level, with no flag and with a band move pending | at most 1 µs | 0.279 µs | 0.319 µs | 0.339 µs | model | model |
 | level_change, worst adjacent step, with no flag and with a band move pending each way | at most 2 µs | 1.80 µs | 1.60 µs | 1.68 µs | model | model |
 | loop_bandwidth and loop_bandwidth_high (project), least and greatest over the levels | 1.3 to 2.6 MHz | 1.880 to 2.003 MHz | 1.868 to 2.187 MHz | 1.580 to 1.709 MHz | plant | model, on the plant measured at the corner with a four-code band law |
 | phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 58.6° | 53.1° | 60.5° | model | model |
 | noise_gain_match (project), the noise bench's summed gain from vctrl against Kvco | at most 5% | 0.57% | 1.15% | 0.29% | model | extracted ring and vcobias with the noise bench's settled sensitivities |
 | largest supply step, down or up, with no interruption of clk_out, both flags down and vhi up, no row | none | 60 mV (the largest run), 30 mV | 60 mV, 30 mV | 60 mV, 10 mV | model | model |
-| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 44.2 ps | 48.7 ps | 31.3 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
-| lock_settling (project), cycles at the end of the settling run within 50 ps of the mean of its last 20 | at least 10 | 99 | 97 | 101 | loop | as lock |
+| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 53.0 ps | 62.1 ps | 32.1 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
+| lock_settling (project), cycles at the end of the 100-cycle settling run within 50 ps of the mean of its last 20 | at least 10 | 51 | 51 | 51 | loop | as lock |
 | lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0171% | 0.0153% | 0.0079% | loop | extracted ring and vcobias, other blocks schematic |
 | power at 600 MHz, same cycles | at most 14 mW at tt | 4.953 mW | 3.581 mW | 7.388 mW | loop | extracted ring and vcobias, other blocks schematic |
 | model_phase_step | at most 20% | 5.86% | 7.98% | 5.28% | loop | extracted ring and vcobias, other blocks schematic, and the model |
@@ -71,9 +70,9 @@ Every figure below was printed by the CI run of revision 36b48bb, `signoff run s
 | lock_window_lag (project) | 0.7 to 1.6 ns | 1.003 ns | 1.456 ns | 0.751 ns | pfd_late | schematic |
 | pump_width_match (project), up and dn widths at zero phase error | at most 20 ps | 14.45 ps | 14.84 ps | 8.68 ps | pfd_late | schematic |
 | pump_match (project) | at most 5% | 0.45% | 0.57% | 0.66% | cp_current | schematic |
-| pump_first_pulse (project) | 95 to 105% | 99.02% | 98.92% | 99.18% | cp_pulse | schematic |
+| pump_first_pulse (project) | 95 to 105% | 99.02% | 98.92% | 99.18% | model (benches/cp_pulse.sh) | schematic |
 | vmon_high, vmon_low, vmon_hysteresis (project) | 0.65 to 0.74 V, 0.44 to 0.53 V, 10 to 40 mV | 0.701 V, 0.480 V, 21.5 mV | 0.666 V, 0.456 V, 20.6 mV | 0.735 V, 0.504 V, 22.2 mV | vmon | schematic |
-| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −124.2 ps, 0.609 ns | 220.1 ps, 0.834 ns | −220.0 ps, 0.572 ns | restart | extracted ring and vcobias, other blocks schematic |
+| restart_skew, restart_first_pulse (project) | ±400 ps, at most 1 ns | −124.2 ps, 0.609 ns | 220.1 ps, 0.834 ns | −220.0 ps, 0.572 ns | model (benches/restart.sh) | extracted ring and vcobias, other blocks schematic |
 | gate_pulse (project), shortest clk_out pulse over 20 clk_en phases at 300 and 600 MHz | at least 45% | 49.13% | 48.69% | 49.33% | gate | extracted ring and vcobias, other blocks schematic |
 | vcobias_headroom (project), least vds − vdsat over 0.44 to 0.74 V | at least 50 mV | 122.8 mV (XMD1) | 57.2 mV (XMKD) | 96.5 mV (XMD1) | vcobias | extracted vcobias with the ring as load |
 | vcobias_i0_droop (project) | at most 2% | 1.061% | 0.907% | 1.152% | vcobias | extracted vcobias with the ring as load |
@@ -133,7 +132,7 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught; in the CI run of revision 36b48bb its range bench, then niced, was stopped at its time-out at two corners), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught; in the CI run of revision 36b48bb its range bench, then niced, was stopped at its time-out at two corners, and it has passed unniced since), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
 
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
 - vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
@@ -143,7 +142,7 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - the detector's reset overlap against the plan's 0.4 to 0.6 ns;
 - the crossings outside the sign-off corners, recorded on the design before the band switches' transmission gates and the larger output stage, where several benches have not yet run and the range at ss, −40 °C, 1.14 V has not yet been measured on the present ring;
 - two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
-- CI's time: on the present design the whole run took 85 to 131 minutes here (117 in the last, of revision 44eea62), on a host whose speed varies up to twice from run to run, against the plan's 60 and the aim of 30 minutes on a slower machine, and the loop and model benches stay over their CPU budgets;
+- CI's time: on the present design the whole run took 85 to 131 minutes here, and 103.8 in the last, of revision 9858230, after the cuts that followed CI's machine stopping the run of revision 44eea62 at 120 minutes; the host's speed varies up to twice from run to run, the plan asks for 60 minutes with every command under half its time-out (the loop, model and flow end over half), the aim is 30 minutes on a slower machine, and the loop, model, vco, pfdcp and duty benches stay over their CPU budgets;
 - the model bench's block runs, some of which read the ring before it settles, and the vco bench's staircase, read before the ring and its bias settle;
 - the band group nets at cold, whose transmission gates have not yet been run at ss, −40 °C, 1.14 V;
 - pump steering after a band move up, which needs a new control of the pump (the row is met without it);

@@ -175,3 +175,4 @@ Each failure met while building the blocks, the controller and the model, with i
 ## sign-off time-outs
 
 - In the CI run of revision 36b48bb, on a host where the same decks cost up to twice their CPU of an earlier run, the drawn block's range bench was stopped at its 30-minute time-out at tt and ff_cold, and rintile_vco ended SIGNOFF FAIL. Cause: the bench ran niced by 10 beside rintile's loop, model and flow commands, which hold the 8 cores for their first 70 minutes, and got about 70 s of CPU a band in 21 to 23 minutes. Fix: the bench runs unniced; rintile's vco and logic benches, which ended at 29.1 and 28.3 of their 30 minutes, have 60, the model and loop 100 and the flow 90 (signoff/pending, ci_time).
+- CI's machine stopped the `.ci/run` of revision 44eea62 at its 120 minutes, inside the sign-off, where the same run here took 116.8 minutes. Cause: about 47 300 s of ngspice CPU, with the flow's, the model's and the logic's own CPU beside it, on 8 cores; the loop, model, vco, pfdcp and duty benches were over their budgets. Fix: the settling run takes 100 reference cycles, the loop fits its band law on four codes, the model's 125 °C runs serve relock_125 alone, and the restart and pump_first_pulse rows read the model bench's own runs of those scripts (doc/attempts/ci_time.md, section 'Cuts after the CI run of revision 44eea62'; signoff/pending, ci_time). The CI run of revision 9858230 then took 103.8 minutes here, with 42 217 s of ngspice CPU.

@@ -188,6 +188,28 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI run of revision 9858230
+
+CI's machine stopped the `.ci/run` of revision 44eea62 at its 120 minutes, inside the sign-off. Revision 9858230 keeps the circuits and cuts the sign-off's CPU (doc/attempts/ci_time.md, section 'Cuts after the CI run of revision 44eea62'): the settling run ends after 100 reference cycles, the loop fits its band law on four codes, the model's 125 °C runs serve relock_125 alone, and the restart and pump_first_pulse rows read the model bench's own runs of benches/restart.sh and benches/cp_pulse.sh, whose benches go.
+
+`.ci/run` on a clean clone of revision 9858230, beside the project's shared folder, with an empty HOME, on 8 cores with nothing else running, took 6227 s (103.8 min) and exited 0. 162 and 42 unit tests passed. rintile ended SIGNOFF OPEN: spec passed 41 of 42 items in 5606 s, vcobias_linearity open and listed, and the faults check caught 3 of 3 in 451 s. rintile_vco ended SIGNOFF PASS, with range_low and range_high of 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold. Against the run of 44eea62, values.csv differs only in lock (53.0, 62.1 and 32.1 ps at tt, ss_hot and ff_cold, against 44.2, 48.7 and 31.3) and lock_settling (51 cycles at each corner, against 99, 97 and 101); the restart and pump_first_pulse rows, now read from the model bench, and the loop's rows, now fitted on four codes, gave the same figures. ngspice CPU was 42 217 s, against 47 741 s:
+
+| bench | commands | ngspice CPU (s) | by corner or fault (s) | longest command (min) | time-out (min) |
+|---|---|---|---|---|---|
+| loop | 3 | 12 527 | tt 4249, ss_hot 3791, ff_cold 4487 | 53.6 | 100 |
+| model | 5 | 9525 | tt 2180, ss_hot 1953, ff_cold 2353, tt at 125 °C 1525, ff_cold at 125 °C 1514 | 53.8 | 100 |
+| vco | 3 | 6839 | tt 2191, ss_hot 1875, ff_cold 2773 | 26.6 | 60 |
+| pfdcp | 63 | 4380 | tt 61 and samples 1642, ss_hot 61 and 1378, ff_cold 68 and 1170 | 2.6 | 30 |
+| duty | 60 | 3027 | samples at tt 893, ss_hot 909, ff_cold 1226 | 2.4 | 30 |
+| plant | 3 | 1595 | tt 534, ss_hot 476, ff_cold 586 | 5.5 | 30 |
+| gate | 3 | 1142 | tt 381, ss_hot 331, ff_cold 430 | 9.2 | 30 |
+| pfd_late, logic, vmon, vcobias, cp_current, reset | 13 | 736 | pfd_late 634, logic 78, the rest 24 | 22.0 (logic) | 30 (logic 60) |
+| faults | 7 | 2081 | filter_resistor_decade 1508, short_lock_window 513, pump_release_early 60 | 4.4 | 30 |
+| flow | 1 | | | 48.6 | 90 |
+| rintile_vco's vco | 3 | 365 | tt 118, ss_hot 105, ff_cold 142 | 3.9 | 30 |
+
+The loop, model, flow and logic commands started together; the loop and the model's plain runs ended at 49 to 54 minutes, the flow at 48.6 and the logic at 22.0, and the model's 125 °C runs, started as places came free at 22.0 and 48.6 minutes, at 51.5 and 58.1. vco ran from 49 to 78 minutes, duty from 52 to 75, pfdcp from 74 to 86, the project's rows from 84 to 93, and the faults from 93.5 to 100.9 minutes. The loop, model and flow ended over half their time-outs, which the plan asks them to stay under.
+
 ## CI runs of revisions fa9c418, ddb2159, 36b48bb and 44eea62
 
 Each run was `.ci/run` on a clean clone beside the project's shared folder, with an empty HOME, on 8 cores with nothing else running but, where a line says so, a small job niced by 19. fa9c418 is the present design: the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. ddb2159 and 36b48bb change only the time-outs of signoff/rintile.toml, and 44eea62 the time-outs and the niceness of the drawn block's range bench, besides documents and comments. The same deck costs up to twice as much CPU from one run to the next on this host: the loop's three runs took 11 657 s in the run of fa9c418 and 17 265 s in that of 36b48bb.

@@ -28,7 +28,7 @@ The controller's outputs all pass clk_to_q before they reach the blocks, as kit 
 
 ## Plant file
 
-One `key value` pair a line, `#` starts a comment, SI units. The reader stops on a missing key, a value that is not a finite number or has the wrong sign, a key given twice and an unknown key, and names the file and line. `rtmodel step` accepts a plant without the `noise.*` keys and vcobias.pole_hz, since it runs without noise and without the loop gain. `rtmodel loop` needs only the header, the band lines, the pump lines, the filter, vmid_v and vcobias.pole_hz, which is what the plant bench (`benches/model.sh plant`) writes. It reads any other group of keys that the file gives (drift, pushing, pump pulse, leakage, detector and restart, preset, vmon, noise), and then needs the whole group. Every other command needs every key, and a plant with noise must hold all of them.
+One `key value` pair a line, `#` starts a comment, SI units. The reader stops on a missing key, a value that is not a finite number or has the wrong sign, a key given twice and an unknown key, and names the file and line. `rtmodel step` accepts a plant without the `noise.*` keys and vcobias.pole_hz, since it runs without noise and without the loop gain. `rtmodel relock` accepts a plant without the `noise.*` keys too, which is what the model bench writes at 125 °C for relock_125, but needs vcobias.pole_hz, since its bench sets its period tolerance from each level's loop gain. `rtmodel loop` needs only the header, the band lines, the pump lines, the filter, vmid_v and vcobias.pole_hz, which is what the plant bench (`benches/model.sh plant`) writes. It reads any other group of keys that the file gives (drift, pushing, pump pulse, leakage, detector and restart, preset, vmon, noise), and then needs the whole group. Every other command needs every key, and a plant with noise must hold all of them.
 
 | Key | Use |
 |---|---|
@@ -142,4 +142,4 @@ The reach cases print the band's end frequency and the same figure for each half
 
 ## Tests
 
-`make test` runs the unit tests with ctest. rtl.rescale runs the controller's rescale module in Icarus over a sequence of moves of an active level from code 24, with four other levels at 0, 2, 10 and 31 and one searched again midway, against codes worked by hand in model/tests/rescale_tb.sv. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. Further analysis tests check the static error's shift by the hold leakage, the margin the vcobias pole takes, white outbuf noise added unshaped, the launch source counted twice, and the pump's flicker and white noise against its duty squared and its duty. The plant tests refuse a plant without any one of the leakage, edge and pole keys, and a plant read without noise has no loop gain. tests/cases/model/plant_loop.txt holds only the loop keys of plant_test.txt. Read for the loop, it gives every level the bandwidth and margin of the full plant, where the closed forms of |L| and of the margin (the filter's zero and pole, the vcobias pole and the half-period delay) give exactly 1 and the same angle. It is refused by every other command and with a loop key missing, a group given in part or a garbled value (plant_loop_garbled.txt). The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.
+`make test` runs the unit tests with ctest. rtl.rescale runs the controller's rescale module in Icarus over a sequence of moves of an active level from code 24, with four other levels at 0, 2, 10 and 31 and one searched again midway, against codes worked by hand in model/tests/rescale_tb.sv. The filter is checked against a fine Runge-Kutta run, the plant reader against missing and malformed keys (bias device keys among them), the loop on a phase and a frequency step, and the analysis against the crossover estimate `Icp Kvco R/(2 pi N)`, an integral known in closed form and two bias devices that hold a quarter and three quarters of the bias noise. Further analysis tests check the static error's shift by the hold leakage, the margin the vcobias pole takes, white outbuf noise added unshaped, the launch source counted twice, and the pump's flicker and white noise against its duty squared and its duty. The plant tests refuse a plant without any one of the leakage, edge and pole keys, and a plant read without noise and without vcobias.pole_hz has no loop gain. relock gives the tt plant's 0.259 µs from that plant without its noise keys, and refuses it without vcobias.pole_hz as well. tests/cases/model/plant_loop.txt holds only the loop keys of plant_test.txt. Read for the loop, it gives every level the bandwidth and margin of the full plant, where the closed forms of |L| and of the margin (the filter's zero and pole, the vcobias pole and the half-period delay) give exactly 1 and the same angle. It is refused by every other command and with a loop key missing, a group given in part or a garbled value (plant_loop_garbled.txt). The comparison has tests with known answers, distances of both signs, swapped arguments, and missing, short, garbled and unordered files. tests/cases/model/plant_test.txt is a fixture built from the schematic figures at tt with period lines `(a + a' vctrl)/(8 + band)`, and it is not a fitted plant.

@@ -77,3 +77,18 @@ Each model run took 1380 to 1520 s of CPU against 1100 s, 7000 to 7500 s for fiv
 3. Restart runs without their idle reference cycle (73 to 53 ns a level): level 0's skew at tt and 125 °C moved from −68.0 to −14.9 ps, since the skews depend on how long each deck runs before its launch. Not kept.
 
 Analysis: the cuts that hold (the coarse pfd_late without its width run) save about 20 s a run. The rest needs the model bench's readings to settle first (signoff/pending, model_settled_reads): with a throwaway first hold in each band deck, a settled start for the restart runs and a longer read of the noise bench's sensitivity steps, the cheaper sizings could save 200 to 230 s a run.
+
+## Cuts after the CI run of revision 44eea62
+
+CI's machine stopped the `.ci/run` of revision 44eea62 at its 120 minutes, in the sign-off; here the same run took 116.8 minutes, with 47 298 s of ngspice CPU. Every row, corner, mismatch sample and transistor run stays. Revision 9858230 cuts:
+- the loop's settling run from 150 to 100 reference cycles. At tt (`make loop-behavioural`) it read 53.0 ps and 51 cycles under 50 ps, against 44.2 ps and 99 over 150 cycles in the CI run of 36b48bb, since the loop's slow tail still moves the error after 1 µs; 80 cycles read 73.3 ps and 34 cycles, still falling by about 5 ps every 100 ns. In the CI run of 9858230 the settling run took 885 to 958 s of CPU a corner, against 1374 to 1440 s at 150 cycles in the CI run of 44eea62, and read 53.0, 62.1 and 32.1 ps with 51 cycles under 50 ps at tt, ss_hot and ff_cold;
+- the loop bench's band law to the plant bench's four codes (bands 0, 8, 16 and 31 at 0.46 and 0.72 V). The loop's runs hold the preset band alone, whose line comes from its own runs, and refitting the CI run of 44eea62's band points on the four codes named the same preset band at every corner (16, 27 and 8);
+- the model bench at 125 °C for tt and ff_cold, which serves relock_125 alone: it takes vcobias's pole from the noise bench's first runs, as the plant bench does, and leaves out the rest of the noise runs, the edge runs and the model's jitter, level-change and supply-step runs. rtmodel relock reads a plant without noise keys and gave the same 0.279 µs from the CI run's tt plant at 125 °C with them removed. At ff_cold and 125 °C the run took 1557 s of ngspice CPU against 2222 s for the plain run beside it, and printed the CI run's 0.339 µs;
+- the restart and cp_pulse benches, whose scripts the model bench already ran at each corner: restart_skew, restart_first_pulse and pump_first_pulse read the model bench's runs, which gave the CI run's −220 ps, 0.572 ns and 99.18% at ff_cold. About 1700 s of CPU in the CI run of 44eea62;
+- the plant bench takes four runs at once, so that the filter fault's runs, two at a time on two cores each after every row, fill the cores.
+
+Result: `.ci/run` on a clean clone of revision 9858230 took 6227 s (103.8 min) here and 42 217 s of ngspice CPU, against 7007 s and 47 741 s for 44eea62, with every other row's figure unchanged (doc/runs.md, section 'CI run of revision 9858230'). The loop (12 527 s), the model (9525 s), the vco bench (6839 s), pfdcp (4380 s) and duty (3027 s) stay over their budgets, and the loop, model and flow commands ended at 53.6, 53.8 and 48.6 minutes, over half their time-outs. The plan's 60 minutes is still missed.
+
+Tried and not kept:
+- The settling run with a feedback edge that sets the simulator's breakpoints: the behavioural ring hands its frequency to the divider, whose XSPICE controlled oscillator (d_osc) at the ring's frequency over N integrates the phase and schedules each edge at the time its phase reaches it, through the divider's output inverter. Trap kept every edge at a 250 ps maximum step, and the run took 467 s of CPU against about 725 s for the 600 MHz form over the same 80 cycles on the same deck. But its loop settled with a faster tail than the 600 MHz form's: the error's distance from its end (taken as 42 ps and 44 ps) fell by about half every 100 ns, against about a quarter, and the transistor loop's phase-step run at tt in the CI run of 44eea62 falls by about a fifth every 100 ns from 0.35 µs after its step (distance from 44 ps). It read 44.6 ps and 32 cycles where the 600 MHz form read 73.3 ps and 34. A model that settles faster than the transistors would read the lock rows too easily, so it was not kept; the cause of the difference was not found.
+- The controller flow with the platform's routing tracks, and with the core at 30% utilisation: the first took 10 minutes of global routing against 2, and the second's detailed routing took about the same CPU an iteration as the present flow's (about 10 minutes each of the first two). Neither was run to the end or kept.
