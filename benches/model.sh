@@ -360,7 +360,7 @@ fi
 # vbn and the group nets. Their sum from vctrl is held to the line's Kvco.
 if [[ $mode != loop ]]; then
     gain_out=noise.out
-    [[ $mode != plant ]] && (( ! relock_only )) || gain_out=pole.out
+    if [[ $mode == plant ]] || (( relock_only )); then gain_out=pole.out; fi
     gain_error=$(value gain_error_pct "$gain_out")
     echo "noise gains: summed from vctrl $(value vctrl_gain_mhz_per_v "$gain_out") MHz/V against Kvco $(value kvco_mhz_per_v "$gain_out") MHz/V, ${gain_error}%"
     awk -v e="$gain_error" 'BEGIN { printf "noise_gain_error_pct = %.2f\n", (e < 0 ? -e : e) }'

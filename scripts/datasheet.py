@@ -546,17 +546,14 @@ def model_runs(config, values, report_dir):
 
     # Runs at other conditions, for the rows judged there at those rows' corners. The bench runs only
     # what those rows read there (the relock runs), so only their printed figures are taken.
-    conditions = []
+    conditions = {}
     corner_names = [corner["name"] for corner in config["corners"]]
     for spec in config["specs"]:
         if not spec["figure"].startswith("model.") or not spec.get("at"):
             continue
-        held = [entry for entry in conditions if entry[0] == spec["at"]]
-        if not held:
-            held = [(spec["at"], [])]
-            conditions.append(held[0])
-        held[0][1].extend(name for name in spec.get("corners", corner_names) if name not in held[0][1])
-    for at, held in conditions:
+        _, held = conditions.setdefault(at_key(spec["at"]), (spec["at"], []))
+        held.extend(name for name in spec.get("corners", corner_names) if name not in held)
+    for at, held in conditions.values():
         for corner in config["corners"]:
             if corner["name"] not in held:
                 continue
