@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := $(BUILD)/venv
 PLOT_PYTHON := $(VENV)/bin/python
 
-.PHONY: all deps meas model test check fingers lock vco layout extracted layout-plots plots plots-from-run flow power-blocks ring-stop loop-steps plant loop-behavioural cpu-table clean
+.PHONY: all deps meas model test check fingers ties lock vco layout extracted layout-plots plots plots-from-run flow power-blocks ring-stop loop-steps plant loop-behavioural cpu-table clean
 
 all: meas
 
@@ -38,7 +38,7 @@ test: meas model
 
 # SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed once it ends.
-check: test extracted fingers
+check: test extracted fingers ties
 	@pids=(); for config in $(CONFIGS); do \
 	  signoff run $$config > $(BUILD)/check-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
@@ -83,6 +83,12 @@ fingers: extracted
 	  $(addprefix --passive ,$(PASSIVE_CIRCUITS)) \
 	  $(BUILD)/merged/ring.spice $(BUILD)/merged/vcobias.spice \
 	  $(BUILD)/extracted/ring.spice $(BUILD)/extracted/vcobias.spice
+
+# TIE REACH
+# Every part of every diffusion in both drawn blocks lies within 20 um of a tie of its own well
+# (the kit's LU.a and LU.b), measured part by part by KLayout's Python module.
+ties: layout
+	$(KLAYOUT_PYTHON) tests/tie_reach.py $(LAYOUT)/ring.gds $(LAYOUT)/vcobias.gds
 
 # MAIN JOB
 lock: meas model extracted

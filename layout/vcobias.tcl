@@ -331,9 +331,13 @@ foreach index $tierows {
     tap n 0.3 $y [right XMB2] [expr {$y + 0.4}]
 }
 
-# N2 ties under and over the rows, clear of the pair wells
+# N2 ties under and over the rows, clear of the pair wells, and a column between XMF1 and XMF2
+# that joins them, so that every part of the followers' middle rows lies within 20 um of a tie
+# (LU.b); its diffusion keeps 0.21 um from theirs and its implant 0.18 um.
 tap p 0.3 15.7 [expr {$well1 - 0.3}] 16.1
 tap p 0.3 59.6 [expr {$well1 - 0.3}] 60.0
+set tiex [expr {([right XMF1] + 20.50) / 2.0}]
+tap p [expr {$tiex - 0.19}] 15.7 [expr {$tiex + 0.19}] 60.0
 tap p [expr {[right XMD1] + 1.6}] 15.7 [expr {$well2 - 0.3}] 16.1
 
 # Ties to the vss rail: Metal1 between N1 groups, Metal4 to the upper row and the XRD ring

@@ -99,7 +99,7 @@ The ring and vcobias are drawn by layout/ring.tcl and layout/vcobias.tcl, Magic 
 | ring | 189.6 × 42.2 µm | 7999 µm² |
 | vcobias | 126.6 × 155.2 µm | 19 650 µm² |
 
-The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, with the NMOS halves of the p-group transmission gates in a column of their own west of them, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and NMOS leg-unit diodes along the vss rail (XMNM in a second row over XMND), the followers and the converter pair (each half in its own n-well) in the middle, the output units, their replica and the PMOS leg-unit diode in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
+The five ring stages sit in one row, the NAND stage first and then stages 5, 2, 4 and 3, so that every hop spans at most two stage pitches. Each output has its own metal4 track, stretched to the length of the longest hop, and carries 35 to 44 fF of extracted wire. Each stage's legs are one row of 39 fingers on shared diffusion, the first an off dummy beside the fixed legs. The band switches sit at the west end, where vbp and vbn enter from vcobias, with the NMOS halves of the p-group transmission gates in a column of their own west of them, and the group gate buses run the row in metal3, gp above and gn below, beside the 1 µm bias lines. In vcobias the matched and ratioed devices sit side by side in one orientation: the sinks, loads and NMOS leg-unit diodes along the vss rail (XMNM in a second row over XMND), the followers, with a substrate tie column between their two halves, and the converter pair (each half in its own n-well) in the middle, the output units, their replica and the PMOS leg-unit diode in one row, and the I0 sources in an eight-row PMOS block under the vdd rail with two rows of well ties for latch-up. vbp and vbn leave its east edge beside their decoupling capacitors.
 
 `make extracted` runs Magic's extraction (capacitance only) through the sign-off command and merges parallel fingers and legs into single instances with m (scripts/merge_parallel.py), which keeps every capacitance and cuts the ring from 818 transistor instances to 209 and vcobias from 598 to 20. The signoff run checks this netlist against the schematic. `make layout-plots` draws the pictures below with KLayout.
 
@@ -128,7 +128,7 @@ make lock     # builds the tools and runs the closed transistor loop at tt (the 
 make check    # builds, runs the unit tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm (part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt, and `make loop-behavioural` the loop bench's settling run at tt (ring, vcobias and divider behavioural) with the block runs that fit it. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's phase-step run, which starts in lock, with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
+`make layout` draws the ring and vcobias, and `make extracted` extracts them for the benches. `make fingers` checks that no MOSFET finger in the circuits or the two extractions is wider than 10 µm, and `make ties` that every part of every diffusion in the two drawn blocks lies within 20 µm of a tie of its own well, the kit's LU.a and LU.b read part by part (both part of `make check`), and `make ring-stop` runs the ring-stop bench on the extracted ring and vcobias at the three corners, outside CI. `make vco` runs the oscillator bench at tt, and `make loop-behavioural` the loop bench's settling run at tt (ring, vcobias and divider behavioural) with the block runs that fit it. `make plant` remakes model/plant_tt.txt, the logic bench's plant, from the model bench at tt. `make loop-steps` prints the transistor loop's time steps at ss_hot. `make plots` remakes the PNG files in doc/plots/ from fresh runs (with matplotlib in a local virtual environment), and `make plots-from-run` from the tt runs of a whole sign-off run. `make flow` runs the controller's OpenROAD flow and draws the routed layout. `make power-blocks` repeats the loop's phase-step run, which starts in lock, with each block's supply metered (POWER_CORNER=tt by default), and `python3 scripts/datasheet.py --revision REV` writes the datasheet's tables from the last sign-off run's reports and those power runs. `.ci/run` runs `make check` and prints signoff/pending.
 
 ## Status
 

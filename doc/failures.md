@@ -48,6 +48,7 @@ Each failure met while building the blocks, the controller and the model, with i
 - XMBD, XMB1 and XMB2 were written and drawn as single 40 µm fingers of sg13_lv_pmos at l = 1 µm. The kit's model gives such a finger less current than one of 20 µm (3.5 against 16.3 µA at |vgs| 0.5 V and |vds| 0.8 V, tt), and four fingers of 10 µm 41.8 µA, so the simulated converter current and sink ratios are not those of the drawn sizes. A fingered copy draws 1.39 mW at tt against 1.74 mW and runs the ring 7 to 11% slower at tt. First listed as vcobias_fingers, then mended with the redesigned converter above, redrawn and extracted.
 - With the redesigned converter drawn and extracted, 600 MHz at ss_hot needed band 30 at 0.588 V, which left band tracking a single band upwards, while band 0 at ff_cold already ran at 261.5 MHz, 3% under the 270 MHz that the range's margin allows. A faster unit leg alone would take ff_cold past 270 MHz. Fix: 7 fixed half-unit legs in place of 8, with an off dummy at each row's end, and the bias diodes in 21 leg units in place of 24, so every leg carries 14% more current and band 0 keeps its frequency while the upper bands run faster. The band and vctrl of 600 MHz at each corner, and band 0 at ff_cold, are in the README's Results (the Kvco row and range_low).
 - In the fingered vcobias layout the I0 sources, four rows of 10 µm fingers, failed the kit's LU.a rule (every part of a P+ diffusion in an n-well within 20 µm of an n-well tie) in their middle rows, because their only ties lay under the block and in the vdd rail. Fix: a tie row between the second and third rows, 0.9 µm more height.
+- The followers XMF1 and XMF2, side by side in four rows of 10 µm fingers, had parts of their two middle rows up to 21.45 µm from a substrate tie, beyond the kit's 20 µm (LU.b), because their ties lay only under and over the block. The kit's DRC deck passes a diffusion once any part of it lies within reach, so the sign-off's DRC passed. Fix: a substrate tie column in the 0.8 µm between the two followers, joining those tie rows, which brings every part within 19.32 µm; the tie reach check (tests/tie_reach.py, `make ties`) measures every part of both drawn blocks.
 - Once the noise bench read settled sensitivities, the model put vcobias with the band switches at 12.24 of the 13.54 ps jitter estimate at ss_hot, over the jitter row's 12 ps. The p-group switches were PMOS alone, passing vbp (about 0.45 V at ss_hot) with their gate at vss, barely on, so their channel noise on the group gates gave 18% of the bias variance at ss_hot and 28% at tt. XMND and XMPD, mostly the flicker of 21 short leg units each, gave another 26% at ss_hot. Fix: an NMOS switch on band beside each PMOS one, and the output stage at 32 leg units' current in place of 21 (doc/attempts/jitter.md).
 - Output diodes made as stacks of two leg units cut their flicker to about a quarter at the same current, but the lower unit of a stack runs in triode, and the vcobias bench read a least headroom of −239.5 mV at ss_hot against the row's 50 mV. They were drawn and left out. Diodes of single units twice as long stay saturated but track the legs' units to only 7 to 11% over the corners, so they were not drawn.
 - With the transmission gates the restart skew at tt and ss_hot moved 105 to 200 ps late, and the model's first pulse after a restart at ss_hot lasted 1.041 ns against its 1 ns. The restart bench with each change alone put about 170 ps of it at ss_hot on the switches. Most likely the group nets, now held firmly, no longer move as the ring starts, so its first cycles no longer run fast; no run saved the nets to show it. Fix: two inverters at 0.2 µm in refbuf's ref_clk chain, which lead the retime clock by 137 to 266 ps over the corners.
