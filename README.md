@@ -35,7 +35,7 @@ circuits/rintile_analog.sp connects the analog blocks and carries the estimated 
 
 ## Results
 
-Every figure below was printed by the CI run of revision 9858230, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI run of revision 9858230'). Its circuits are those of revision 36b48bb: the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk. Against the CI run of revision 44eea62 on the same circuits only the lock and lock_settling rows moved, since the settling run now ends after 100 reference cycles rather than 150 (44.2, 48.7 and 31.3 ps and 99, 97 and 101 cycles at 150). doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias; in the same CI run it ended SIGNOFF PASS with range_low and range_high of 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, rintile's figures. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
+Every figure below was printed by the CI run of revision 554228f, `signoff run signoff/rintile.toml` through `.ci/run` on a clean clone, one run per corner, or per mismatch sample where the row has samples (doc/runs.md, section 'CI run of revision 554228f'). Its circuits are those of revision 36b48bb: the ring's transmission-gate band switches, vcobias's 32-unit output stage and refbuf's later ref_clk, with the substrate tie column between vcobias's followers that 554228f adds to the layout. That column moves vcobias's extracted capacitances by at most 0.12 fF, and against the CI run of revision 9858230 only the transistor loop's rows and the settling run moved with it: lock, lock_frequency, model_phase_step and model_frequency_step (the last by up to 3.4 points, at ss_hot). The settling run now ends after 100 reference cycles rather than the 150 of earlier runs. doc/datasheet.md still holds the release run of revision 0eef26b, before vcobias was redesigned and the controller repaired. The View column says what the run simulated: the ring and vcobias come from Magic's extraction of their layout, the other blocks are schematics with kit junction areas and estimated wire loads, the settling run holds the ring, vcobias and divider behavioural, and the model's rows come from the loop model fitted at the corner. Every phase error is read at ref_clk and fb_clk, the detector's ports. The drawn block's own configuration, signoff/rintile_vco.toml, runs bands 0 and 31 alone on the ring and vcobias; in the same CI run it ended SIGNOFF PASS with range_low and range_high of 163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot and 255.78 and 1536.46 MHz at ff_cold, rintile's figures. Corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and ff_cold (1.26 V, −40 °C, bcs passives).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|
@@ -56,12 +56,12 @@ Every figure below was printed by the CI run of revision 9858230, `signoff run s
 | phase margin with the half-period delay and vcobias's pole, least level, no row | plan at least 60° | 58.6° | 53.1° | 60.5° | model | model |
 | noise_gain_match (project), the noise bench's summed gain from vctrl against Kvco | at most 5% | 0.57% | 1.15% | 0.29% | model | extracted ring and vcobias with the noise bench's settled sensitivities |
 | largest supply step, down or up, with no interruption of clk_out, both flags down and vhi up, no row | none | 60 mV (the largest run), 30 mV | 60 mV, 30 mV | 60 mV, 10 mV | model | model |
-| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 53.0 ps | 62.1 ps | 32.1 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
+| lock, last 20 reference cycles of the settling run, at the ports | at most 300 ps | 52.9 ps | 62.0 ps | 32.0 ps | loop | ring, vcobias and divider behavioural, fitted at the corner; other blocks schematic |
 | lock_settling (project), cycles at the end of the 100-cycle settling run within 50 ps of the mean of its last 20 | at least 10 | 51 | 51 | 51 | loop | as lock |
-| lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0171% | 0.0153% | 0.0079% | loop | extracted ring and vcobias, other blocks schematic |
+| lock_frequency, 20 reference cycles of the phase-step run before its step | at most 0.1% | 0.0166% | 0.0153% | 0.0084% | loop | extracted ring and vcobias, other blocks schematic |
 | power at 600 MHz, same cycles | at most 14 mW at tt | 4.953 mW | 3.581 mW | 7.388 mW | loop | extracted ring and vcobias, other blocks schematic |
-| model_phase_step | at most 20% | 5.86% | 7.98% | 5.28% | loop | extracted ring and vcobias, other blocks schematic, and the model |
-| model_frequency_step | at most 20% | 13.56% | 12.99% | 14.65% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_phase_step | at most 20% | 5.79% | 7.97% | 4.85% | loop | extracted ring and vcobias, other blocks schematic, and the model |
+| model_frequency_step | at most 20% | 12.92% | 9.59% | 15.84% | loop | extracted ring and vcobias, other blocks schematic, and the model |
 | logic_bench and logic_cases (no corner) | 0 failures, at least 7 cases | 0 of 21 |  |  | logic | RTL and model |
 | logic_reset (no corner) | 0 unknown outputs | 0 |  |  | reset | RTL |
 | logic_setup_slack, logic_hold_slack (no corner; worst of slow and fast) | at least 0 | 2.732 ns, 0.089 ns |  |  | flow | routed controller |
@@ -132,7 +132,7 @@ make check    # builds, runs the unit tests, then `signoff run` on each configur
 
 ## Status
 
-Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and the layout fault caught; in the CI run of revision 36b48bb its range bench, then niced, was stopped at its time-out at two corners, and it has passed unniced since), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
+Signed off: the drawn ring and vcobias. `signoff run signoff/rintile_vco.toml` ends SIGNOFF PASS in CI (DRC, LVS, extraction, range_low and range_high at every corner on the extracted netlist, and both layout faults caught; in the CI run of revision 36b48bb its range bench, then niced, was stopped at its time-out at two corners, and it has passed unniced since), and `--release` at revision e0e9a97 also ended SIGNOFF PASS (doc/runs.md).
 
 Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGNOFF OPEN in CI and would end SIGNOFF FAIL with `--release`, because signoff/pending still holds open items. Every row of the specification passes at every corner and the three faults are caught. The one failed item in the run is the project row vcobias_linearity, and the stretch goal jitter_stretch, which gates nothing, is missed at ss_hot. signoff/pending, which CI prints, gives each open item with its best figure, and the rows of the plan and the specification among them have three recorded attempts in doc/attempts/. The open items are:
 - vcobias's own 1/I law against the plan's 1%, while the ring's period linearity row is met;
@@ -142,7 +142,7 @@ Not signed off: rintile as a whole. `signoff run signoff/rintile.toml` ends SIGN
 - the detector's reset overlap against the plan's 0.4 to 0.6 ns;
 - the crossings outside the sign-off corners, recorded on the design before the band switches' transmission gates and the larger output stage, where several benches have not yet run and the range at ss, −40 °C, 1.14 V has not yet been measured on the present ring;
 - two gaps in the output gate: the gate bench's sweep is too coarse to land in the clock gate's latch window, and the two retime flip-flops have no reset;
-- CI's time: on the present design the whole run took 85 to 131 minutes here, and 103.8 in the last, of revision 9858230, after the cuts that followed CI's machine stopping the run of revision 44eea62 at 120 minutes; the host's speed varies up to twice from run to run, the plan asks for 60 minutes with every command under half its time-out (the loop, model and flow end over half), the aim is 30 minutes on a slower machine, and the loop, model, vco, pfdcp and duty benches stay over their CPU budgets;
+- CI's time: on the present design the whole run took 56.4 to 131 minutes here: 103.8 for revision 9858230, after the cuts that followed CI's machine stopping the run of revision 44eea62 at 120 minutes, and 56.4 for revision 554228f on the same decks at about half their CPU; the host's speed varies up to twice from run to run, the plan asks for 60 minutes with every command under half its time-out (met in the run of 554228f, missed by the loop, model and flow in that of 9858230), the aim is 30 minutes on a slower machine, and the loop bench stayed over its CPU budget in both runs;
 - the model bench's block runs, some of which read the ring before it settles, and the vco bench's staircase, read before the ring and its bias settle;
 - the band group nets at cold, whose transmission gates have not yet been run at ss, −40 °C, 1.14 V;
 - pump steering after a band move up, which needs a new control of the pump (the row is met without it);

@@ -188,6 +188,30 @@ scripts/merge_parallel.py now keys each device by its subcircuit, model, gate, b
 
 The fault that moves a model row, filter_resistor_decade, is caught by the jitter row, whose model bench runs at three corners (668, 628 and 687 s of CPU on this machine). With the filter resistance cut tenfold in the tt plant, the model gives 25.5 ps of jitter, 0.83 to 0.86 MHz at about 10.5 degrees, and a level change of 4.70 µs, so one corner would show it. No row of the specification holds a model figure at fewer corners, and a row added only for the fault was not made, so the fault still runs three model benches.
 
+## CI run of revision 554228f
+
+Revision 554228f adds a substrate tie column between vcobias's followers XMF1 and XMF2 (doc/failures.md), the tie reach check `make ties` in `make check`, with its unit tests, and a planted fault in the drawn block's configuration that drops the column. The column moves the merged vcobias netlist's capacitances by at most 0.12 fF (vctrl and vmid to vss each gain about 0.11 fF).
+
+`.ci/run` on a clean clone of revision 554228f, beside the project's shared folder, with an empty HOME, on 8 cores with nothing else running, took 3386 s (56.4 min) and exited 0. 173 and 42 unit tests passed. rintile ended SIGNOFF OPEN: spec passed 41 of 42 items in 3053 s, vcobias_linearity open and listed, and the faults check caught 3 of 3 in 228 s. rintile_vco ended SIGNOFF PASS: DRC, LVS and extraction passed, range_low and range_high gave the figures of the run of 9858230 (163.50 and 1089.37 MHz at tt, 116.38 and 814.15 MHz at ss_hot, 255.78 and 1536.46 MHz at ff_cold), and the faults check caught 2 of 2, the copied ring track by LVS and the dropped tie column by the tie reach check. Every figure of the README's Results table is that of the run of 9858230 except lock (52.9, 62.0 and 32.0 ps at tt, ss_hot and ff_cold, against 53.0, 62.1 and 32.1), lock_frequency (0.0166, 0.0153 and 0.0084%, against 0.0171, 0.0153 and 0.0079), model_phase_step (5.79, 7.97 and 4.85%, against 5.86, 7.98 and 5.28) and model_frequency_step (12.92, 9.59 and 15.84%, against 13.56, 12.99 and 14.65). The loop bench of the earlier revision 3c4cb17, run alone at tt on the same host after this run (`signoff sim signoff/rintile.toml loop --corner tt`), gave 53 ps, 0.0171%, 5.86% and 13.56%, the figures of the run of 9858230, so these moves come from the changed extraction and not from the host; the two transistor step rows move by up to 3.4 points on it.
+
+ngspice CPU was 22 809 s, 22 614 s for rintile and 195 s for rintile_vco, against 42 217 s for the same decks and commands in the run of 9858230: the host ran them at about half their earlier CPU.
+
+| bench | commands | ngspice CPU (s) | by corner or fault (s) | longest command (min) | time-out (min) | budget (s) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 7439 | tt 2540, ss_hot 2230, ff_cold 2669 | 32.5 | 100 | 7000 |
+| model | 5 | 5402 | tt 1209, ss_hot 1095, ff_cold 1303, tt at 125 °C 864, ff_cold at 125 °C 931 | 30.2 | 100 | 5500 |
+| vco | 3 | 3339 | tt 1082, ss_hot 957, ff_cold 1300 | 13.6 | 60 | 3500 |
+| pfdcp | 63 | 2023 | tt 33 and samples 662, ss_hot 31 and 617, ff_cold 34 and 647 | 0.8 | 30 | 2700 |
+| duty | 60 | 1548 | samples at tt 512, ss_hot 494, ff_cold 543 | 1.4 | 30 | 1800 |
+| plant | 3 | 810 | tt 267, ss_hot 235, ff_cold 308 | 2.8 | 30 | |
+| gate | 3 | 564 | tt 185, ss_hot 160, ff_cold 218 | 4.9 | 30 | 900 |
+| pfd_late, logic, vmon, vcobias, cp_current, reset | 13 | 380 | pfd_late 322, logic 43, the rest 15 | 11.4 (logic) | 30 (logic 60) | |
+| faults | 7 | 1110 | filter_resistor_decade 801, short_lock_window 272, pump_release_early 36 | 1.9 | 30 | 1500 |
+| flow | 1 | | | 27.9 | 90 | |
+| rintile_vco's vco | 3 | 195 | tt 62, ss_hot 56, ff_cold 76 | 2.2 | 30 | 250 |
+
+The loop, model, flow and logic commands started together; the logic ended at 11.4 minutes, the flow at 27.9, the model's plain runs at 28.7 to 30.2 and the loop at 28.7 to 32.6, and the model's 125 °C runs, started at 11.4 and 27.9 minutes, at 28.8 and 33.6. vco ran from 28.7 to 42.4 minutes, duty from 30.1 to 41.9, pfdcp from 41.4 to 46.7, the project's rows from 45.9 to 50.9, and the faults from 50.9 to 54.7 minutes. Every command ended under half its time-out, and the loop bench was the one bench over its CPU budget, by 439 s.
+
 ## CI run of revision 9858230
 
 CI's machine stopped the `.ci/run` of revision 44eea62 at its 120 minutes, inside the sign-off. Revision 9858230 keeps the circuits and cuts the sign-off's CPU (doc/attempts/ci_time.md, section 'Cuts after the CI run of revision 44eea62'): the settling run ends after 100 reference cycles, the loop fits its band law on four codes, the model's 125 °C runs serve relock_125 alone, and the restart and pump_first_pulse rows read the model bench's own runs of benches/restart.sh and benches/cp_pulse.sh, whose benches go.
