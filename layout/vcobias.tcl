@@ -231,6 +231,10 @@ proc tiedown {name ytap y} {
     }
 }
 
+proc left {name} {
+    return [expr {[column $name 0] - 0.15}]
+}
+
 proc right {name} {
     return [expr {[column $name [param $name nf]] + 0.15}]
 }
@@ -336,7 +340,7 @@ foreach index $tierows {
 # (LU.b); its diffusion keeps 0.21 um from theirs and its implant 0.18 um.
 tap p 0.3 15.7 [expr {$well1 - 0.3}] 16.1
 tap p 0.3 59.6 [expr {$well1 - 0.3}] 60.0
-set tiex [expr {([right XMF1] + 20.50) / 2.0}]
+set tiex [expr {([right XMF1] + [left XMF2]) / 2.0}]
 tap p [expr {$tiex - 0.19}] 15.7 [expr {$tiex + 0.19}] 60.0
 tap p [expr {[right XMD1] + 1.6}] 15.7 [expr {$well2 - 0.3}] 16.1
 

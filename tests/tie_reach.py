@@ -59,7 +59,8 @@ def out_of_reach(diffusion, ties, um, dbu):
 
 
 def farthest(diffusion, ties, dbu):
-    """Distance in um, to STEP_UM, beyond which no part of the diffusion lies."""
+    """Distance in um, to STEP_UM, beyond which no part of the diffusion lies. It is at most
+    LIMIT_UM exactly when every part lies within LIMIT_UM, the first distance tried."""
     low, high = 0.0, LIMIT_UM
     while not out_of_reach(diffusion, ties, high, dbu).is_empty():
         low, high = high, 2 * high
@@ -120,11 +121,11 @@ def check(path):
             misses.append(f"{path}: {rule}: {what}: {count}, and no {tie}")
             continue
         distance = farthest(diffusion, ties, dbu)
-        far = out_of_reach(diffusion, ties, LIMIT_UM, dbu)
-        if far.is_empty():
+        if distance <= LIMIT_UM:
             print(f"{path}: {rule} {what}: {count}, farthest part {distance:.2f} um from a {tie} "
                   f"(limit {LIMIT_UM:g} um)")
             continue
+        far = out_of_reach(diffusion, ties, LIMIT_UM, dbu)
         places = ", ".join(f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
                            for box in (polygon.bbox() for polygon in far.each()))
         misses.append(f"{path}: {rule}: {what}: parts beyond {LIMIT_UM:g} um of a {tie}: {far.count()}, "
